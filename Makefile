@@ -1,0 +1,58 @@
+# bierail build
+
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= /usr/bin/python3
+BIERAIL = $(PYTHON) -m bierail.cli
+CELLS = canrx_divider
+
+RECORD = build/design/canrx.sizing.json
+NETLISTS = $(CELLS:%=build/cells/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all env size netlists layouts update test unit signoff pending clean
+
+all: env size netlists layouts
+
+# Python packages for bierail and for KLayout's own Python
+env: build/.env
+build/.env: pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	$(KLAYOUT_PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages laygo2==0.6.9 matplotlib numpy pyyaml
+	mkdir -p build && touch $@
+
+size: $(RECORD)
+$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py | build/.env
+	$(BIERAIL) size divider --record $@
+
+netlists: $(NETLISTS)
+build/cells/%.spice: templates/%.spice.j2 $(RECORD)
+	$(BIERAIL) netlist $* --record $(RECORD) --out build/cells
+
+layouts: $(LAYOUTS)
+build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
+	$(BIERAIL) layout $* --netlists build/cells --out build/gds
+
+# copy the built record and netlists over the committed ones
+update: size netlists
+	cp $(RECORD) design/canrx.sizing.json
+	cp $(NETLISTS) cells/
+
+# unit tests, then sign-off whole; the pending list is printed either way
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -v tests || status=1; \
+	signoff run signoff/canrx.toml || status=1; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run signoff/canrx.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+# bierail command line
+
+import argparse
+import sys
+
+from . import config, kit, netlist, sizing, spice
+
+LIMITS = "signoff/canrx.limits.toml"
+DESIGN = "design/canrx.toml"
+RECORD = "design/canrx.sizing.json"
+
+
+def _size(args):
+    spec = config.specification(args.limits)
+    design = config.design(args.design)
+    print(f"sizing {args.block} from {args.limits} and {args.design}")
+    divider = sizing.size_divider(spec, design)
+    body = sizing.record(divider, spec, design)
+    sizing.write(args.record, body)
+    found = body["divider"]
+    print(f"divider: {found['units']} units of rppd {found['unit']['w_um']} um x {found['unit']['l_um']} um, "
+          f"k = {found['k']}, threshold {found['predictions']['threshold_mv']}")
+    print(f"wrote {args.record}")
+
+
+def _netlist(args):
+    record = netlist.read_record(args.record)
+    for cell in args.cells or netlist.CELLS:
+        path = netlist.write(cell, record, args.out)
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from . import layout
+    for cell in args.cells or netlist.CELLS:
+        gds = f"{args.out}/{cell}.gds"
+        print(f"drawing {cell} into {gds}")
+        layout.build(cell, f"{args.netlists}/{cell}.spice", gds)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bierail", description="CAN receiver sizing on IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    size = commands.add_parser("size", help="size a block and write the sizing record")
+    size.add_argument("block", nargs="?", default="divider", choices=["divider"])
+    size.add_argument("--limits", default=LIMITS)
+    size.add_argument("--design", default=DESIGN)
+    size.add_argument("--record", default=RECORD)
+    size.set_defaults(run=_size)
+
+    render = commands.add_parser("netlist", help="render cell netlists from the templates")
+    render.add_argument("cells", nargs="*")
+    render.add_argument("--record", default=RECORD)
+    render.add_argument("--out", default="cells")
+    render.set_defaults(run=_netlist)
+
+    draw = commands.add_parser("layout", help="draw cell layouts from their netlists")
+    draw.add_argument("cells", nargs="*")
+    draw.add_argument("--netlists", default="cells")
+    draw.add_argument("--out", default="build/gds")
+    draw.set_defaults(run=_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError) as error:
+        print(f"bierail: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+# Specification and design targets
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+
+
+@dataclass
+class Specification:
+    kit: str
+    corners: list
+    rows: dict
+
+    def row(self, name):
+        if name not in self.rows:
+            raise ConfigError(f"the specification has no row {name!r}")
+        return self.rows[name]
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"the specification has no corner {name!r}")
+
+    def typical(self):
+        return self.corner("tt")
+
+    def vdd_range(self):
+        values = [corner.vdd for corner in self.corners]
+        return min(values), max(values)
+
+    def vcm_range(self):
+        values = self.row("vth_dominant").get("at", {}).get("vcm")
+        if not values:
+            raise ConfigError("row vth_dominant names no common-mode points")
+        return min(values), max(values)
+
+
+def _load(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such {what}")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{path}: unreadable {what}: {error}") from error
+
+
+_RES = {None: "typ", "typ": "typ", "bcs": "bcs", "wcs": "wcs"}
+
+
+def specification(path):
+    data = _load(path, "limits file")
+    try:
+        kit.root(data["kit"])
+        corners = []
+        for entry in data["corner"]:
+            res = entry.get("res")
+            if res not in _RES:
+                raise ConfigError(f"{path}: corner {entry['name']}: unknown resistor corner {res!r}")
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                  float(entry["temp"]), _RES[res]))
+        rows = {row["name"]: row for row in data["spec"]}
+    except kit.KitError as error:
+        raise ConfigError(f"{path}: {error}") from error
+    except (KeyError, TypeError, ValueError) as error:
+        raise ConfigError(f"{path}: garbled limits file ({error!r})") from error
+    if not corners or not rows:
+        raise ConfigError(f"{path}: no corners or no rows")
+    return Specification(data["kit"], corners, rows)
+
+
+DIVIDER_KEYS = {
+    "threshold_mv": float, "threshold_tolerance_mv": float, "k": float, "a": float,
+    "segments_min": int, "segments_max": int, "margin_v": float,
+    "pin_min_v": float, "pin_max_v": float, "nmos_drain_below_vdd_v": float,
+    "tap_floor_v": float, "tap_headroom_v": float, "sigma_max_mv": float,
+    "tap_delay_max_ns": float, "tap_load_pf": float, "delay_corner": str,
+    "bus_step_v": float, "bus_edge_ns": float, "ratio_tolerance": float,
+    "unit_w_min_um": float, "unit_w_max_um": float, "unit_l_min_um": float, "unit_l_max_um": float,
+    "arm_units_max": int,
+}
+
+
+def design(path):
+    data = _load(path, "design file")
+    section = data.get("divider")
+    if not isinstance(section, dict):
+        raise ConfigError(f"{path}: no [divider] table")
+    unknown = set(section) - set(DIVIDER_KEYS)
+    missing = set(DIVIDER_KEYS) - set(section)
+    if unknown or missing:
+        raise ConfigError(f"{path}: [divider] unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+    targets = {}
+    for key, kind in DIVIDER_KEYS.items():
+        value = section[key]
+        if kind is str:
+            if not isinstance(value, str):
+                raise ConfigError(f"{path}: {key} must be a string")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise ConfigError(f"{path}: {key} must be a {kind.__name__}")
+        targets[key] = kind(value)
+    return {"divider": targets}

@@ -1,0 +1,279 @@
+# Divider sizing
+
+import itertools
+import json
+import math
+from pathlib import Path
+
+from . import kit
+from .divider import ARMS, Divider
+
+
+class SizingError(Exception):
+    pass
+
+
+def worst(values, highest=True):
+    """Pick the worst (name, value) from a mapping, whatever the order of its entries."""
+    if not values:
+        raise SizingError("nothing to pick a worst case from")
+    sign = 1 if highest else -1
+    return max(sorted(values.items()), key=lambda item: sign * item[1])
+
+
+def _grid(low, high, step):
+    count = int(round((high - low) / step))
+    return [round(low + i * step, 6) for i in range(count + 1)]
+
+
+# DC constraints
+def stress_cases(divider, spec, targets):
+    low, high = spec.vdd_range()
+    cases = []
+    for canh, canl, vdd in itertools.product((targets["pin_min_v"], targets["pin_max_v"]),
+                                             (targets["pin_min_v"], targets["pin_max_v"]),
+                                             (0.0, low, high)):
+        inh, inl = divider.taps(canh, canl, vdd)
+        cases.append({"canh_v": canh, "canl_v": canl, "vdd_v": vdd, "vrefp_v": vdd,
+                      "inh_v": inh, "inl_v": inl})
+    return cases
+
+
+def window_cases(divider, spec):
+    low, high = spec.vdd_range()
+    vcm_low, vcm_high = spec.vcm_range()
+    cases = []
+    for vcm, vdd in itertools.product((vcm_low, vcm_high), (low, high)):
+        vid = divider.threshold(vcm, vdd)
+        inh, _ = divider.taps(vcm + vid / 2, vcm - vid / 2, vdd)
+        cases.append({"vcm_v": vcm, "vdd_v": vdd, "tap_v": inh})
+    return cases
+
+
+def constraints(divider, spec, targets):
+    limit = float(spec.row("device_stress")["max"])
+    stress = stress_cases(divider, spec, targets)
+    window = window_cases(divider, spec)
+    drain = targets["nmos_drain_below_vdd_v"]
+
+    def pick(cases, value):
+        named = {json.dumps(case, sort_keys=True): value(case) for case in cases}
+        key, figure = worst(named)
+        return figure, json.loads(key)
+
+    rows = []
+
+    def add(name, figure_case, bound, below=True):
+        figure, case = figure_case
+        margin = bound - figure if below else figure - bound
+        rows.append({"name": name, "worst_v": figure, "bound_v": bound, "margin_v": margin, "case": case})
+
+    add("tap_to_vss", pick(stress, lambda c: max(abs(c["inh_v"]), abs(c["inl_v"]))), limit)
+    add("tap_to_nmos_drain", pick(stress, lambda c: max(
+        abs(max(c["vdd_v"] - drain, 0.0) - c[tap]) for tap in ("inh_v", "inl_v"))), limit)
+    add("tap_to_pmos_well", pick(stress, lambda c: max(abs(c["vdd_v"] - c[tap]) for tap in ("inh_v", "inl_v"))),
+        limit)
+    add("unit_voltage", pick(stress, lambda c: max(divider.unit_voltages(c["canh_v"], c["canl_v"], c["vrefp_v"]).values())),
+        limit)
+    lowest = worst({json.dumps(c, sort_keys=True): c["tap_v"] for c in window}, highest=False)
+    add("tap_window_low", (lowest[1], json.loads(lowest[0])), targets["tap_floor_v"], below=False)
+    headroom = {json.dumps(c, sort_keys=True): c["tap_v"] - (c["vdd_v"] - targets["tap_headroom_v"]) for c in window}
+    name, excess = worst(headroom)
+    case = json.loads(name)
+    rows.append({"name": "tap_window_high", "worst_v": case["tap_v"],
+                 "bound_v": case["vdd_v"] - targets["tap_headroom_v"], "margin_v": -excess, "case": case})
+    return rows
+
+
+def failures(rows, margin):
+    return [row for row in rows if row["margin_v"] < margin - 1e-9]
+
+
+# candidate ratios
+def _arrays(target, tolerance, most):
+    found = []
+    for series in range(1, most + 1):
+        for parallel in range(1, most + 1):
+            if series * parallel > most:
+                continue
+            if abs(parallel / series / target - 1) <= tolerance and math.gcd(series, parallel) == 1:
+                found.append((series, parallel))
+    return found
+
+
+def candidates(spec, targets):
+    """Unit counts for every arm that hold the threshold and come near the first-cut k and a."""
+    vrefp = spec.typical().vdd
+    ratio = targets["threshold_mv"] / 1000 / vrefp
+    most = targets["arm_units_max"]
+    found = []
+    for segments in range(targets["segments_min"], targets["segments_max"] + 1):
+        total = (1 / segments) / targets["k"]
+        for x_parallel in (1, 2):
+            x_series = round(segments * x_parallel / ratio)
+            if x_series > most:
+                continue
+            g_x = x_parallel / x_series
+            if abs(g_x * segments * vrefp * 1000 - targets["threshold_mv"]) > targets["threshold_tolerance_mv"]:
+                continue
+            g_a = targets["a"] * total
+            g_b = total - 1 / segments - g_a - g_x
+            for (a_series, a_parallel), (b_series, b_parallel) in itertools.product(
+                    _arrays(g_a, targets["ratio_tolerance"], most), _arrays(g_b, targets["ratio_tolerance"], most)):
+                found.append(Divider(0.0, 0.0,
+                                     {"T": segments, "A": a_series, "B": b_series, "X": x_series},
+                                     {"T": 1, "A": a_parallel, "B": b_parallel, "X": x_parallel}))
+    return found
+
+
+def with_unit(divider, w_um, l_um):
+    return Divider(w_um, l_um, divider.series, divider.parallel)
+
+
+def tap_delay(divider, resistor, corner, targets):
+    unit = resistor.ohm(divider.w_um, divider.l_um, corner.res, corner.temp)
+    delays = divider.tap_delays(corner.vdd, unit, resistor.end_farad(divider.w_um, divider.l_um),
+                                targets["tap_load_pf"] * 1e-12, targets["bus_step_v"],
+                                targets["bus_edge_ns"] * 1e-9)
+    return {edge: value * 1e9 for edge, value in delays.items()}
+
+
+def divider_sigma(divider, resistor, spec):
+    vrefp = spec.typical().vdd
+    unit = resistor.sigma_rel(divider.w_um, divider.l_um)
+    return {vcm: divider.sigma(vcm, vrefp, unit) * 1000 for vcm in spec.vcm_range()}
+
+
+def fit_unit(divider, resistor, spec, targets):
+    """Smallest unit area that meets the delay and the sigma targets, or None."""
+    corner = spec.corner(targets["delay_corner"])
+    lengths = _grid(targets["unit_l_min_um"], targets["unit_l_max_um"], 0.1)
+    for width in _grid(targets["unit_w_min_um"], targets["unit_w_max_um"], 0.1):
+
+        # longest unit whose tap still settles in time
+        def fast(length):
+            return max(tap_delay(with_unit(divider, width, length), resistor, corner, targets).values()) \
+                <= targets["tap_delay_max_ns"]
+
+        if not fast(lengths[0]):
+            continue
+        low, high = 0, len(lengths) - 1
+        if fast(lengths[high]):
+            low = high
+        while high - low > 1:
+            middle = (low + high) // 2
+            if fast(lengths[middle]):
+                low = middle
+            else:
+                high = middle
+        sized = with_unit(divider, width, lengths[low])
+        if max(divider_sigma(sized, resistor, spec).values()) <= targets["sigma_max_mv"]:
+            return sized
+    return None
+
+
+def size_divider(spec, design):
+    targets = design["divider"]
+    resistor = kit.rppd(spec.kit)
+    ratios = candidates(spec, targets)
+    if not ratios:
+        raise SizingError("no unit counts hold the threshold within its tolerance")
+
+    # ratios that keep every node inside its stress bounds
+    passing = [d for d in ratios if not failures(constraints(d, spec, targets), targets["margin_v"])]
+    if not passing:
+        best = max(ratios, key=lambda d: min(r["margin_v"] for r in constraints(d, spec, targets)))
+        short = failures(constraints(best, spec, targets), targets["margin_v"])
+        text = "; ".join(f"{r['name']} {r['worst_v']:.3f} V against {r['bound_v']:.3f} V "
+                         f"(margin {r['margin_v']:.3f} V, {targets['margin_v']} V needed)" for r in short)
+        raise SizingError(f"no divider ratio keeps the stress margins: {text}")
+
+    # smallest area that meets delay and matching
+    sized = [d for d in (fit_unit(d, resistor, spec, targets) for d in passing) if d is not None]
+    if not sized:
+        raise SizingError("no unit meets both the tap delay and the divider sigma targets")
+    return min(sized, key=lambda d: (d.total_units() * d.w_um * d.l_um, d.total_units(),
+                                     json.dumps([d.series, d.parallel], sort_keys=True)))
+
+
+def _round(value, digits=4):
+    if isinstance(value, dict):
+        return {key: _round(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_round(item, digits) for item in value]
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    if hasattr(value, "item"):
+        return _round(value.item(), digits)
+    return value
+
+
+def record(divider, spec, design):
+    targets = design["divider"]
+    resistor = kit.rppd(spec.kit)
+    typical = spec.typical()
+    vcm_low, vcm_high = spec.vcm_range()
+    low, high = spec.vdd_range()
+    unit_ohm = resistor.ohm(divider.w_um, divider.l_um)
+
+    corners = sorted(spec.corners, key=lambda c: c.name)
+    delays = {c.name: tap_delay(divider, resistor, c, targets) for c in corners}
+    delay_pick = worst({f"{name} {edge}": value for name, edges in delays.items() for edge, value in edges.items()})
+    currents = {c.name: divider.vrefp_current(vcm_low, vcm_low, c.vdd, resistor.ohm(
+        divider.w_um, divider.l_um, c.res, c.temp)) * 1e6 for c in corners}
+    current_pick = worst(currents)
+    rin = {c.name: divider.input_resistance(resistor.ohm(divider.w_um, divider.l_um, c.res, c.temp)) / 1e3
+           for c in corners}
+    levers = {str(vcm): {f"{arm}_{side}": value for (arm, side), value in divider.levers(vcm, typical.vdd).items()}
+              for vcm in (vcm_low, vcm_high)}
+
+    arms = {arm: {"series": divider.series[arm], "parallel": divider.parallel[arm],
+                  "ohm": unit_ohm * divider.series[arm] / divider.parallel[arm]} for arm in ARMS}
+    body = {
+        "divider": {
+            "unit": {"device": "rppd", "w_um": divider.w_um, "l_um": divider.l_um, "ohm": unit_ohm,
+                     "sigma_pct": resistor.sigma_rel(divider.w_um, divider.l_um) * 100},
+            "arms": arms,
+            "units": divider.total_units(),
+            "area_um2": divider.total_units() * divider.w_um * divider.l_um,
+            "k": divider.k, "a": divider.a, "x": divider.x,
+            "threshold_ratio": divider.threshold_ratio(),
+            "predictions": {
+                "threshold_mv": {f"{v:.1f}": divider.threshold(2.5, v) * 1000 for v in (low, typical.vdd, high)},
+                "constraints": constraints(divider, spec, targets),
+                "stress_cases": stress_cases(divider, spec, targets),
+                "tap_window": window_cases(divider, spec),
+                "input_resistance_kohm": rin,
+                "vrefp_current_ua": currents,
+                "vrefp_current_worst": {"corner": current_pick[0], "ua": current_pick[1], "vcm_v": vcm_low},
+                "tap_delay_ns": delays,
+                "tap_delay_worst": {"case": delay_pick[0], "ns": delay_pick[1],
+                                    "load_pf": targets["tap_load_pf"]},
+                "threshold_sigma_mv": {str(k): v for k, v in divider_sigma(divider, resistor, spec).items()},
+                "levers_v": levers,
+            },
+        },
+    }
+    return _round(body)
+
+
+def divider_from_record(data):
+    try:
+        section = data["divider"]
+        arms = section["arms"]
+        return Divider(float(section["unit"]["w_um"]), float(section["unit"]["l_um"]),
+                       {arm: int(arms[arm]["series"]) for arm in ARMS},
+                       {arm: int(arms[arm]["parallel"]) for arm in ARMS})
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"garbled sizing record ({error!r})") from error
+
+
+GENERATOR = "generated by bierail size from signoff/canrx.limits.toml and design/canrx.toml; do not edit"
+
+
+def write(path, body):
+    """Write the record with the generator named on its first line."""
+    text = json.dumps(body, indent=1, sort_keys=True)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text('{"generator": "' + GENERATOR + '",' + text[1:] + "\n")

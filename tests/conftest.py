@@ -1,0 +1,37 @@
+# Shared test fixtures
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bierail import config, sizing  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return config.specification(ROOT / "signoff/canrx.limits.toml")
+
+
+@pytest.fixture(scope="session")
+def design():
+    return config.design(ROOT / "design/canrx.toml")
+
+
+@pytest.fixture(scope="session")
+def record():
+    return json.loads((ROOT / "design/canrx.sizing.json").read_text())
+
+
+@pytest.fixture(scope="session")
+def divider(record):
+    return sizing.divider_from_record(record)
