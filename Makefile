@@ -9,7 +9,7 @@ RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env size netlists layouts update test unit signoff pending clean
+.PHONY: all env size netlists layouts rings update test unit signoff pending clean
 
 all: env size netlists layouts
 
@@ -32,6 +32,10 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
 	$(BIERAIL) layout $* --netlists build/cells --out build/gds
 
+# guard rings on every built layout
+rings: layouts
+	@for gds in $(LAYOUTS); do $(BIERAIL) check guard-rings $$gds || exit 1; done
+
 # copy the built record and netlists over the committed ones
 update: size netlists
 	cp $(RECORD) design/canrx.sizing.json
@@ -41,6 +45,7 @@ update: size netlists
 test: all
 	@status=0; \
 	$(PYTHON) -m pytest -v tests || status=1; \
+	$(MAKE) --no-print-directory rings || status=1; \
 	signoff run signoff/canrx.toml || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

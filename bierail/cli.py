@@ -38,6 +38,16 @@ def _layout(args):
         layout.build(cell, f"{args.netlists}/{cell}.spice", gds)
 
 
+def _check(args):
+    from . import guard_rings
+    if not guard_rings.check(args.gds):
+        raise CheckFailed(f"guard-ring check failed on {args.gds}")
+
+
+class CheckFailed(Exception):
+    pass
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bierail", description="CAN receiver sizing on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,10 +71,16 @@ def main(argv=None):
     draw.add_argument("--out", default="build/gds")
     draw.set_defaults(run=_layout)
 
+    check = commands.add_parser("check", help="own layout checks")
+    kinds = check.add_subparsers(dest="kind", required=True)
+    rings = kinds.add_parser("guard-rings", help="every listed group inside a closed, contacted ring of the right type")
+    rings.add_argument("gds")
+    rings.set_defaults(run=_check)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError) as error:
+    except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError, CheckFailed) as error:
         print(f"bierail: {error}", file=sys.stderr)
         return 1
     return 0

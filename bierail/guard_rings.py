@@ -1,0 +1,301 @@
+# Guard-ring check
+
+from dataclasses import dataclass
+from itertools import combinations, product
+from pathlib import Path
+
+import klayout.db as kdb
+import numpy as np
+
+# GDS layers, from the kit's sg13g2.map
+LAYERS = {
+    "Activ": (1, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.text": (8, 25),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "NWell": (31, 0),
+    "PolyRes": (128, 0),
+}
+
+# Conductors bottom up, and the labels that name them
+CONDUCTORS = (("Metal1",), ("Via1",), ("Metal2", "Metal2.pin"))
+LABELS = {"Metal1.text": ("Metal1",), "Metal2.text": ("Metal2", "Metal2.pin")}
+
+# Longest stretch of ring without a contact, in um along the ring's inner edge.
+# ptap1 and ntap1 fill each side with contacts at minimum spacing; canrx_divider's largest gap is 0.18 um.
+MAX_CONTACT_GAP = 5.0
+
+
+@dataclass(frozen=True)
+class Implant:
+    psd: bool
+    nwell: bool
+
+
+# Ring types as ptap1 and ntap1 draw them: p+ is Activ under pSD, n+ is Activ inside NWell without pSD.
+RINGS = {"p+": Implant(psd=True, nwell=False), "n+": Implant(psd=False, nwell=True)}
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    layers: tuple
+    ring: str
+    net: str
+    excluding: tuple = ()
+
+    @property
+    def description(self):
+        """The group's shapes in words, such as 'PolyRes' or 'GatPoly and Activ outside NWell'."""
+        words = " and ".join(self.layers)
+        return f"{words} outside {' and '.join(self.excluding)}" if self.excluding else words
+
+
+# Groups of each top cell: the area common to layers, less the excluding layers, inside one ring.
+GROUPS = {
+    "canrx_divider": (
+        Group("divider array", layers=("PolyRes",), ring="p+", net="VSS"),
+    ),
+}
+
+# Stages a ring passes in turn, for choosing which failure to report
+IMPLANT, LOOP, CONTACTS, NET, PASSED = range(5)
+
+
+class TopCell:
+    """The top cell's shapes, flattened per layer, and its nets once asked for."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.name = cell.name
+        self.regions = {}
+        self.labels = None
+        self.extraction = None
+
+    def _iterator(self, name):
+        index = self.layout.find_layer(*LAYERS[name])
+        return None if index is None else self.cell.begin_shapes_rec(index)
+
+    def region(self, name):
+        if name not in self.regions:
+            shapes = self._iterator(name)
+            self.regions[name] = kdb.Region() if shapes is None else kdb.Region(shapes)
+        return self.regions[name]
+
+    def texts(self, name):
+        shapes = self._iterator(name)
+        return kdb.Texts() if shapes is None else kdb.Texts(shapes)
+
+    def nets(self):
+        """Extract the nets, and map each labelled net to the names on it."""
+        if self.extraction is not None:
+            return self.extraction, self.labels
+        extraction = kdb.LayoutToNetlist(self.name, self.layout.dbu)
+        for layers in CONDUCTORS:
+            for name in layers:
+                extraction.register(self.region(name), name)
+                extraction.connect(self.region(name))
+            for one, other in combinations(layers, 2):
+                extraction.connect(self.region(one), self.region(other))
+        for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+            for one, other in product(lower, upper):
+                extraction.connect(self.region(one), self.region(other))
+        texts = {}
+        for name, metals in LABELS.items():
+            texts[name] = self.texts(name)
+            extraction.register(texts[name], name)
+            for metal in metals:
+                extraction.connect(self.region(metal), texts[name])
+        extraction.extract_netlist()
+
+        # Find the net under each label
+        labels = {}
+        for name, metals in LABELS.items():
+            for text in texts[name].each():
+                for metal in metals:
+                    net = extraction.probe_net(self.region(metal), text.position())
+                    if net is not None:
+                        labels.setdefault(net.cluster_id, set()).add(text.string)
+                        break
+        self.extraction, self.labels = extraction, labels
+        return extraction, labels
+
+
+def read(gds):
+    """The layout in gds and its one top cell, or None after printing why it cannot be checked."""
+    path = Path(gds)
+    if not path.is_file():
+        print(f"guard rings: FAIL, cannot read {gds}: no such file", flush=True)
+        return None
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        print(f"guard rings: FAIL, cannot read {gds}: {error}", flush=True)
+        return None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        print(f"guard rings: FAIL, {gds} must have one top cell, it has {len(tops)} ({names})", flush=True)
+        return None
+    return TopCell(layout, tops[0])
+
+
+def coverage(region, cover):
+    """'all', 'none' or 'part' of region under cover."""
+    if (region & cover).is_empty():
+        return "none"
+    return "all" if (region - cover).is_empty() else "part"
+
+
+def implant(ring, top):
+    """The ring type that the Activ polygon ring has, or a description of what it has instead."""
+    psd, nwell = coverage(ring, top.region("pSD")), coverage(ring, top.region("NWell"))
+    if "part" not in (psd, nwell):
+        found = Implant(psd=psd == "all", nwell=nwell == "all")
+        for name, kind in RINGS.items():
+            if kind == found:
+                return name
+    doping = {"all": "p+", "none": "n+", "part": "partly under pSD"}[psd]
+    well = {"all": "in NWell", "none": "outside NWell", "part": "partly in NWell"}[nwell]
+    return f"{doping} {well}"
+
+
+def encloses(hole, group):
+    return (group - kdb.Region(hole)).is_empty()
+
+
+def holes(polygon):
+    return [kdb.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+
+
+def inside_point(polygon):
+    """A point well inside polygon, for probing its net."""
+    piece = polygon.decompose_trapezoids()[0]
+    points = np.array([[point.x, point.y] for point in piece.each_point()])
+    x, y = points.mean(axis=0)
+    return kdb.Point(int(round(x)), int(round(y)))
+
+
+def contact_gaps(contour, contacts, dbu):
+    """The longest stretch of contour without a contact in um, its middle in um, and the sides contacted.
+
+    Each contact counts on the side of the contour nearest to it, over its shadow on that side.
+    """
+    corners = np.array([[point.x, point.y] for point in contour.each_point_hull()], dtype=float)
+    starts, ends = corners, np.roll(corners, -1, axis=0)
+    lengths = np.hypot(*(ends - starts).T)
+    along = (ends - starts) / lengths[:, None]
+    offsets = np.concatenate([[0.0], np.cumsum(lengths)[:-1]])
+    perimeter = lengths.sum()
+
+    # Give each contact the side nearest its centre
+    boxes = np.array([[box.left, box.bottom, box.right, box.top]
+                      for box in (contact.bbox() for contact in contacts.each())], dtype=float)
+    centres = np.stack([(boxes[:, 0] + boxes[:, 2]) / 2, (boxes[:, 1] + boxes[:, 3]) / 2], axis=1)
+    relative = centres[:, None, :] - starts[None, :, :]
+    position = np.clip(np.einsum("mnk,nk->mn", relative, along), 0, lengths)
+    nearest = starts[None, :, :] + position[..., None] * along[None, :, :]
+    side = np.argmin(np.hypot(*(centres[:, None, :] - nearest).transpose(2, 0, 1)), axis=1)
+
+    # Cast each contact's box onto its side
+    box_corners = np.stack([boxes[:, [0, 1]], boxes[:, [2, 1]], boxes[:, [2, 3]], boxes[:, [0, 3]]], axis=1)
+    cast = np.einsum("mck,mk->mc", box_corners - starts[side][:, None, :], along[side])
+    cast = np.clip(cast, 0, lengths[side][:, None]) + offsets[side][:, None]
+    intervals = sorted(zip(cast.min(axis=1), cast.max(axis=1)))
+
+    # Walk the contour once round
+    gap, at, reach = 0.0, 0.0, intervals[0][1]
+    for start, end in intervals[1:]:
+        if start - reach > gap:
+            gap, at = start - reach, (start + reach) / 2
+        reach = max(reach, end)
+    wrap = perimeter - reach + intervals[0][0]
+    if wrap > gap:
+        gap, at = wrap, (reach + wrap / 2) % perimeter
+    index = max(int(np.searchsorted(offsets, at, side="right")) - 1, 0)
+    x, y = (starts[index] + (at - offsets[index]) * along[index]) * dbu
+    return gap * dbu, (x, y), len(set(side.tolist()))
+
+
+def judge(group, ring, hole, shapes, top):
+    """The stage the ring reached and its verdict."""
+    kind = implant(kdb.Region(ring), top)
+    if kind != group.ring:
+        return IMPLANT, f"FAIL the closed ring around the group is {kind}, not {group.ring}"
+
+    # Find the Metal1 loop over the ring
+    metal = (top.region("Metal1") & kdb.Region(ring)).merged()
+    loops = [polygon for polygon in metal.each() if any(encloses(inner, shapes) for inner in holes(polygon))]
+    if not loops:
+        return LOOP, f"FAIL no closed Metal1 loop over the {group.ring} ring"
+    loop = loops[0]
+
+    # Measure contact gaps along the ring
+    contacts = (top.region("Cont") & kdb.Region(loop)).merged()
+    if contacts.is_empty():
+        return CONTACTS, f"FAIL no contacts join the {group.ring} ring to its Metal1"
+    gap, (x, y), sides = contact_gaps(hole, contacts, top.layout.dbu)
+    if gap > MAX_CONTACT_GAP:
+        return CONTACTS, (f"FAIL the {group.ring} ring runs {gap:.3f} um without a contact at ({x:.2f}, {y:.2f}) um,"
+                          f" more than {MAX_CONTACT_GAP:g} um")
+
+    # Name the ring's net
+    extraction, labels = top.nets()
+    net = extraction.probe_net(top.region("Metal1"), inside_point(loop))
+    names = sorted(labels.get(net.cluster_id, ())) if net is not None else []
+    if not names:
+        return NET, f"FAIL the {group.ring} ring's Metal1 reaches no {group.net} label"
+    if names != [group.net]:
+        return NET, f"FAIL the {group.ring} ring is tied to {', '.join(names)}, not {group.net}"
+    return PASSED, (f"PASS {group.ring} ring tied to {group.net}, {sides} sides contacted,"
+                    f" largest contact gap {gap:.2f} um")
+
+
+def check_group(group, top):
+    """Whether the group passes, after printing its verdict."""
+    shapes = top.region(group.layers[0])
+    for name in group.layers[1:]:
+        shapes &= top.region(name)
+    for name in group.excluding:
+        shapes -= top.region(name)
+    shapes = shapes.merged()
+    if shapes.is_empty():
+        verdict = f"FAIL no {group.description} shapes to check"
+    else:
+        # Try every closed Activ ring round the group, innermost first
+        rings = [(hole.area(), polygon, hole) for polygon in top.region("Activ").merged().each()
+                 for hole in holes(polygon) if encloses(hole, shapes)]
+        if not rings:
+            verdict = f"FAIL no closed {group.ring} ring around the group"
+        else:
+            rings.sort(key=lambda ring: ring[0])
+            results = [judge(group, polygon, hole, shapes, top) for _, polygon, hole in rings]
+            verdict = max(results, key=lambda result: result[0])[1]
+    print(f"{top.name}: {group.name}: {verdict}", flush=True)
+    return verdict.startswith("PASS")
+
+
+def check(gds):
+    """Whether every group listed for the top cell of gds sits in its ring; False when gds cannot be checked."""
+    top = read(gds)
+    if top is None:
+        return False
+    cell = top.name
+    groups = GROUPS.get(cell)
+    if not groups:
+        print(f"guard rings: FAIL, no groups listed for top cell {cell}; there are {', '.join(GROUPS)}", flush=True)
+        return False
+    print(f"{cell}: checking {len(groups)} group{'s' if len(groups) > 1 else ''} in {gds}", flush=True)
+    failed = [group.name for group in groups if not check_group(group, top)]
+    if failed:
+        print(f"guard rings: FAIL, {len(failed)} of {len(groups)} groups in {cell}: {', '.join(failed)}", flush=True)
+        return False
+    print(f"guard rings: PASS, {len(groups)} of {len(groups)} groups in {cell}", flush=True)
+    return True

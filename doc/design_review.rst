@@ -1,0 +1,95 @@
+Design review of the receiver
+=============================
+
+The receiver plan was reviewed before design work by reviewers who had no part in it. Each worked concrete
+failing cases by hand and with short ngspice runs on the kit's models, and the plan was fixed. The table
+keeps each finding, the fix, and the test or run that covers it. Where that test does not exist yet, the
+row of signoff/pending that stands for it is named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 1 % error in one divider arm moves the bus threshold by 37 mV to 86 mV at 7 V common mode, and rhigh at
+       0.5 um to 1 um gave 113 mV to 269 mV of threshold sigma, against a budget of 15 mV.
+     - serious
+     - rppd only. ``bierail size divider`` computes every arm's lever from the nodal equations and sizes the
+       units for at most 12 mV of divider sigma at -2 V and 7 V. The random terms add in quadrature.
+     - tests/test_divider_math.py (lever of R_B by hand), tests/test_divider_ngspice.py (Monte Carlo of the
+       divider, 120 samples), rows vth_dominant_mc and vth_recessive_mc (pending)
+   * - R2
+     - A divider sized for matching at 200 kohm settled its tap 41 ns to 70 ns after the bus step at ss_hot,
+       against 10 ns in the delay budget.
+     - serious
+     - Matching is set by area and delay by resistance, so the sizing picks the longest unit whose tap settles
+       within the design target (18 ns, 2 ns under the 20 ns budget) at ss_hot with wcs resistors and 0.35 pF
+       per tap. The delay budget was redone.
+     - tests/test_divider_ngspice.py (predicted tap delay against a transient at ss_hot and tt), rows
+       delay_dominant and delay_recessive (pending)
+   * - R3
+     - A folded-cascode summing stage feeds the latch I_fold - I_n/2 + I_p/2, which swings 3:1 across the
+       common-mode range and takes the hysteresis from 60 mV to about 23 mV at 7 V and -55 C.
+     - serious
+     - The latch is its own current-mode stage biased from the constant-gm bias, the folding sources carry at
+       least tail plus cascode current, and the sizing record lists latch current and hysteresis at every
+       common-mode point.
+     - rows hysteresis, hysteresis_mc and the delay rows at -2 V and 7 V (pending with the latch,
+       bierail:cell:canrx_latch)
+   * - R4
+     - Halving the NMOS pair's width cuts its gm by only 18 % to 22 % in moderate inversion, so a flat design
+       can stay under a 25 % gm spread and the planted fault goes uncaught.
+     - serious
+     - ``bierail verify`` compares the table-based gm in the sizing record with an ngspice operating point of
+       the built netlist at 10 % tolerance. gm_flatness was tightened to 20 % as a second net.
+     - bierail:fault:halved_nmos_pair and bierail:verify (pending)
+   * - R5
+     - The reversed-latch patch never reached the simulated circuit because the layout generator did not read
+       the netlist template, so the patch either left +60 mV of hysteresis or broke LVS.
+     - serious
+     - Each cell's devices and nets are written once in its template, and the layout generator reads the
+       rendered netlist for every size and net. The divider generator does this today.
+     - the open_divider_resistor fault (lvs fails), bierail:fault:reversed_latch_feedback (pending)
+   * - R6
+     - The resistor model's substrate node sees 16 V from the pin-side segment, and a stress figure that leaves
+       that pair out reads as a revision of the device_stress row.
+     - serious
+     - device_stress counts every MOS terminal pair and both ends of every resistor. The stretch row
+       resistor_body_stress prints the end-to-substrate figure, which reads 16.0 V. The n-well island
+       variant is a later study.
+     - tests/test_stress.py (hand-worked string, one MOS, a case just past 3.6 V), rows device_stress and
+       resistor_body_stress, bierail:study:nwell_island (pending)
+   * - R7
+     - With CANL open and CANH recessive, CANL floats to 0.41 VREFP and the receiver reads dominant once CANH
+       passes about 2.06 V.
+     - moderate
+     - Stated in the README and the datasheet. A bench case records it, and the later sampled under-current
+       detector flags it.
+     - bierail:bench:open_pins and bierail:view:datasheet (pending)
+   * - R8
+     - With the bus held dominant RXD is already low at 0 V supply, so a bias that never starts can pass
+       power_up, and a 100 us ramp gives a negative figure that fails a lone maximum.
+     - moderate
+     - ready_us counts from the end of the ramp, never below 0, until RXD and the core current settle, and the
+       bench toggles the bus and prints 1000 when RXD fails to follow.
+     - row power_up, bierail:bench:startup (pending)
+   * - R9
+     - About 310 ngspice runs, 200 of them threshold transients, projected to 45 to 55 minutes of CI on two
+       cores against 60.
+     - moderate
+     - The threshold deck ramps fast until 50 mV short of each threshold and must take at most 6 s on the
+       extracted netlist. Planted faults run only their short rows. The stress grid runs on KLU, which took
+       one corner from 110 s to 8 s of ngspice.
+     - CI time, recorded in each closing note
+   * - R10
+     - The arms draw 75 uA at typical and up to 100 uA with bcs rhigh, and a constant-gm bias in rhigh rises 1.7
+       to 2.4 times at fs_hot.
+     - minor
+     - rppd in the bias as well as the divider, and currents stated at their worst corner. The sizing record
+       gives 86.9 uA from VREFP at ff_cold with the bus at -2 V.
+     - rows core_current and total_current (pending)

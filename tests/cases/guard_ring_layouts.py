@@ -1,0 +1,204 @@
+# Guard-ring test layouts
+
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+CELL = "canrx_divider"
+DBU = 0.001
+
+# GDS layers
+ACTIV = (1, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+POLYRES = (128, 0)
+
+# Sizes in nm, as ptap1 draws a 0.78 um wide side
+WIDTH, HEIGHT = 24000, 20000
+BAND = 780
+CONTACT = 160
+CONTACT_PITCH = 340
+CONTACT_END = 110
+METAL1_INSET = 130
+PSD_OVER = 30
+NWELL_OVER = 310
+VIA = 190
+
+# Contact gaps either side of the check's 5 um limit, and where the gap starts on the bottom side
+GAP_UNDER = 4990
+GAP_OVER = 5010
+GAP_START = 8000
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = kdb.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(CELL)
+
+    def box(self, layer, left, bottom, right, top):
+        self.top.shapes(self.layout.layer(*layer)).insert(kdb.Box(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.layout.layer(*layer)).insert(kdb.Text(text, kdb.Trans(x, y)))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def sides(inset=0):
+    """The ring's bottom, top, left and right sides as boxes, each inset from the band's edges."""
+    low, high = inset, BAND - inset
+    return {
+        "bottom": (low, low, WIDTH - low, high),
+        "top": (low, HEIGHT - high, WIDTH - low, HEIGHT - low),
+        "left": (low, low, high, HEIGHT - low),
+        "right": (WIDTH - high, low, WIDTH - low, HEIGHT - low),
+    }
+
+
+def spread(start, stop, gap=None):
+    """Contact positions from start to stop at the contact pitch, with one gap of gap nm from GAP_START on."""
+    positions, position = [], start
+    while position + CONTACT <= stop:
+        positions.append(position)
+        if gap is not None and position + CONTACT >= GAP_START:
+            position += CONTACT + gap
+            gap = None
+        else:
+            position += CONTACT_PITCH
+    return positions
+
+
+def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, metal_loop=True, via=True,
+           net="VSS", stray=False, resistors=4):
+    """Resistors in a ptap1-like ring with its Metal1 tied by Via1 and Metal2 to a net label."""
+    drawing = Drawing()
+
+    # Draw resistor bodies
+    for index in range(resistors):
+        left = 5000 + 4000 * index
+        drawing.box(POLYRES, left, 4000, left + 1000, 16000)
+    if stray:
+        drawing.box(POLYRES, WIDTH + 2000, 4000, WIDTH + 3000, 16000)
+
+    # Draw the ring's Activ and implant
+    for index, (name, (left, bottom, right, top)) in enumerate(sides().items()):
+        if cut_ring and name == "right":
+            drawing.box(ACTIV, left, bottom, right, 9000)
+            drawing.box(ACTIV, left, 10000, right, top)
+        elif implant is not None:
+            drawing.box(ACTIV, left, bottom, right, top)
+        if implant == "p+" and index < psd_sides:
+            drawing.box(PSD, left - PSD_OVER, bottom - PSD_OVER, right + PSD_OVER, top + PSD_OVER)
+        if implant == "n+":
+            drawing.box(NWELL, left - NWELL_OVER, bottom - NWELL_OVER, right + NWELL_OVER, top + NWELL_OVER)
+
+    # Place contacts along the middle of each side
+    middle = (BAND - CONTACT) // 2
+    if contacts and implant is not None:
+        for x in spread(CONTACT_END, WIDTH - CONTACT_END, gap):
+            drawing.box(CONT, x, middle, x + CONTACT, middle + CONTACT)
+        for x in spread(CONTACT_END, WIDTH - CONTACT_END):
+            drawing.box(CONT, x, HEIGHT - middle - CONTACT, x + CONTACT, HEIGHT - middle)
+        for y in spread(BAND + CONTACT_END, HEIGHT - BAND - CONTACT_END):
+            drawing.box(CONT, middle, y, middle + CONTACT, y + CONTACT)
+            drawing.box(CONT, WIDTH - middle - CONTACT, y, WIDTH - middle, y + CONTACT)
+
+    # Cover the contacts with Metal1, cut on the left side when the loop must be open
+    for name, (left, bottom, right, top) in sides(METAL1_INSET).items():
+        if not metal_loop and name == "left":
+            drawing.box(METAL1, left, bottom, right, 6000)
+            drawing.box(METAL1, left, 6500, right, top)
+        else:
+            drawing.box(METAL1, left, bottom, right, top)
+
+    # Tie the left side through Via1 to a labelled Metal2 track
+    if via:
+        drawing.box(VIA1, (BAND - VIA) // 2, 10000 - VIA // 2, (BAND + VIA) // 2, 10000 + VIA // 2)
+    drawing.box(METAL2, -6000, 9850, BAND - METAL1_INSET, 10150)
+    drawing.box(METAL2_PIN, -6000, 9850, -4000, 10150)
+    drawing.label(METAL2_TEXT, net, -5000, 10000)
+    return drawing
+
+
+def closed():
+    return ringed()
+
+
+def no_ring():
+    return ringed(implant=None)
+
+
+def open_ring():
+    return ringed(cut_ring=True)
+
+
+def stray_resistor():
+    return ringed(stray=True)
+
+
+def no_resistors():
+    return ringed(resistors=0)
+
+
+def n_ring():
+    return ringed(implant="n+")
+
+
+def half_implant():
+    return ringed(psd_sides=2)
+
+
+def no_contacts():
+    return ringed(contacts=False)
+
+
+def contact_gap_under():
+    return ringed(gap=GAP_UNDER)
+
+
+def contact_gap_over():
+    return ringed(gap=GAP_OVER)
+
+
+def open_metal1():
+    return ringed(metal_loop=False)
+
+
+def tied_to_vdd():
+    return ringed(net="VDD")
+
+
+def untied():
+    return ringed(via=False)
+
+
+CASES = {case.__name__: case for case in (closed, no_ring, open_ring, stray_resistor, no_resistors, n_ring,
+                                           half_implant, no_contacts, contact_gap_under, contact_gap_over,
+                                           open_metal1, tied_to_vdd, untied)}
+
+
+def write(folder):
+    """Draw every case into folder as CASE.gds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for name, case in CASES.items():
+        paths[name] = folder / f"{name}.gds"
+        case().write(paths[name])
+        print(f"wrote {paths[name]}", flush=True)
+    return paths
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {sys.argv[0]} FOLDER")
+    write(sys.argv[1])

@@ -1,0 +1,146 @@
+# Guard-ring check
+
+import importlib.util
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from bierail import cli, guard_rings
+
+SCRIPT = "tests/cases/guard_ring_layouts.py"
+PREFIX = "canrx_divider: divider array: "
+
+# Verdict of each case in the layouts script
+VERDICTS = {
+    "closed": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    "no_ring": "FAIL no closed p+ ring around the group",
+    "open_ring": "FAIL no closed p+ ring around the group",
+    "stray_resistor": "FAIL no closed p+ ring around the group",
+    "no_resistors": "FAIL no PolyRes shapes to check",
+    "n_ring": "FAIL the closed ring around the group is n+, not p+",
+    "half_implant": "FAIL the closed ring around the group is partly under pSD outside NWell, not p+",
+    "no_contacts": "FAIL no contacts join the p+ ring to its Metal1",
+    "contact_gap_under": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 4.99 um",
+    "contact_gap_over": "FAIL the p+ ring runs 5.010 um without a contact at (10.60, 0.78) um, more than 5 um",
+    "open_metal1": "FAIL no closed Metal1 loop over the p+ ring",
+    "tied_to_vdd": "FAIL the p+ ring is tied to VDD, not VSS",
+    "untied": "FAIL the p+ ring's Metal1 reaches no VSS label",
+}
+
+
+@pytest.fixture(scope="module")
+def cases(root):
+    spec = importlib.util.spec_from_file_location("guard_ring_layouts", root / SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="module")
+def layouts(cases, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("guard_rings")
+    print(f"drawing {len(cases.CASES)} test layouts into {folder}")
+    return cases.write(folder)
+
+
+def run(gds, capsys):
+    """The check's verdict on gds and what it printed, echoed for the test log."""
+    passed = guard_rings.check(gds)
+    printed = capsys.readouterr().out
+    with capsys.disabled():
+        print(printed, end="")
+    return passed, printed
+
+
+def test_every_case_has_a_verdict(cases):
+    assert set(cases.CASES) == set(VERDICTS)
+
+
+def test_gaps_straddle_the_limit(cases):
+    limit = guard_rings.MAX_CONTACT_GAP * 1000
+    assert cases.GAP_UNDER < limit < cases.GAP_OVER
+    assert cases.GAP_OVER - cases.GAP_UNDER <= 20
+
+
+@pytest.mark.parametrize("case", VERDICTS)
+def test_case(case, layouts, capsys):
+    passed, printed = run(layouts[case], capsys)
+    assert passed == VERDICTS[case].startswith("PASS")
+    assert PREFIX + VERDICTS[case] in printed.splitlines()
+    assert printed.splitlines()[-1].startswith("guard rings: PASS" if passed else "guard rings: FAIL")
+
+
+def test_ring_type_is_data(layouts, monkeypatch, capsys):
+    group = guard_rings.Group("divider array", layers=("PolyRes",), ring="n+", net="VSS")
+    monkeypatch.setitem(guard_rings.GROUPS, "canrx_divider", (group,))
+    passed, printed = run(layouts["n_ring"], capsys)
+    assert passed
+    assert PREFIX + "PASS n+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um" in printed
+    passed, printed = run(layouts["closed"], capsys)
+    assert not passed
+    assert PREFIX + "FAIL the closed ring around the group is p+, not n+" in printed
+
+
+def test_missing_gds(tmp_path, capsys):
+    passed, printed = run(tmp_path / "absent.gds", capsys)
+    assert not passed
+    assert "guard rings: FAIL, cannot read" in printed and "no such file" in printed
+
+
+def test_garbage_gds(tmp_path, capsys):
+    gds = tmp_path / "garbage.gds"
+    gds.write_bytes(bytes(range(256)) * 8)
+    passed, printed = run(gds, capsys)
+    assert not passed
+    assert f"guard rings: FAIL, cannot read {gds}: Stream has unknown format" in printed
+
+
+def test_truncated_gds(layouts, tmp_path, capsys):
+    gds = tmp_path / "truncated.gds"
+    gds.write_bytes(layouts["closed"].read_bytes()[:600])
+    passed, printed = run(gds, capsys)
+    assert not passed
+    assert f"guard rings: FAIL, cannot read {gds}" in printed
+
+
+def test_unlisted_top_cell(layouts, tmp_path, capsys):
+    layout = kdb.Layout()
+    layout.read(str(layouts["closed"]))
+    layout.top_cell().name = "canrx_latch"
+    gds = tmp_path / "canrx_latch.gds"
+    layout.write(str(gds))
+    passed, printed = run(gds, capsys)
+    assert not passed
+    assert "guard rings: FAIL, no groups listed for top cell canrx_latch" in printed
+
+
+def test_two_top_cells(layouts, tmp_path, capsys):
+    layout = kdb.Layout()
+    layout.read(str(layouts["closed"]))
+    layout.create_cell("canrx_latch")
+    gds = tmp_path / "two_tops.gds"
+    layout.write(str(gds))
+    passed, printed = run(gds, capsys)
+    assert not passed
+    assert "must have one top cell, it has 2" in printed
+
+
+def test_command_exits_nonzero_on_failure(layouts, capsys):
+    assert cli.main(["check", "guard-rings", str(layouts["closed"])]) == 0
+    assert cli.main(["check", "guard-rings", str(layouts["no_ring"])]) == 1
+    printed = capsys.readouterr()
+    assert f"bierail: guard-ring check failed on {layouts['no_ring']}" in printed.err
+
+
+def test_divider_layout(root, tmp_path, capsys):
+    print(f"drawing canrx_divider into {tmp_path}")
+    command = [sys.executable, "-m", "bierail.cli", "layout", "canrx_divider", "--netlists", "cells",
+               "--out", str(tmp_path)]
+    drawn = subprocess.run(command, cwd=root, capture_output=True, text=True)
+    print(drawn.stdout[-2000:], drawn.stderr[-2000:])
+    assert drawn.returncode == 0
+    passed, printed = run(tmp_path / "canrx_divider.gds", capsys)
+    assert passed
+    assert PREFIX + "PASS p+ ring tied to VSS, 4 sides contacted" in printed

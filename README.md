@@ -46,6 +46,26 @@ Every package that the project names is served: laygo2, Jinja2, NumPy and matplo
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
 
+## Benches, checks and planted faults
+
+Sign-off runs these benches on the extracted divider at every corner of the specification. Until the whole receiver exists they hold the divider alone.
+
+| bench | what it does | prints | result on the extracted divider |
+| --- | --- | --- | --- |
+| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | 232.2 kohm at tt, match at most 0.22 % over 50 mismatch samples |
+| stress (`python3 -m bierail.stress canrx_divider`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, over every device of the extracted netlist | max_v (every MOS terminal pair and both ends of every resistor), res_body_max_v (resistor end to substrate) | 2.026 V, and 16.0 V for the stretch row |
+
+The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed.
+
+`bierail check guard-rings GDS` checks that every group listed for the cell lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). `make test` runs it on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS.
+
+| planted fault | patch | caught by |
+| --- | --- | --- |
+| open_divider_resistor | the layout generator leaves R_T segment XRT_H4 unconnected | lvs |
+| missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
+
+The figures above come from `make test` (signoff run signoff/canrx.toml) on this machine. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+
 ## Open items
 
 signoff/pending holds every specification row that is not met yet and every cell, bench, view, check and planted fault that is not built yet. CI prints it after each run, and no release is cut while it holds a row.
