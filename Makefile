@@ -9,9 +9,9 @@ RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env size netlists layouts rings update test unit signoff pending clean
+.PHONY: all env tables size netlists layouts rings update test unit signoff pending bench-tables clean
 
-all: env size netlists layouts
+all: env tables size netlists layouts
 
 # Python packages for bierail and for KLayout's own Python
 env: build/.env
@@ -19,6 +19,13 @@ build/.env: pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
 	$(KLAYOUT_PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages laygo2==0.6.9 matplotlib numpy pyyaml
 	mkdir -p build && touch $@
+
+# gm/ID tables, one ngspice process a corner
+JOBS ?= $(shell nproc)
+tables: build/gmid/.done
+build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.env
+	$(BIERAIL) tables --jobs $(JOBS) --out build/gmid
+	touch $@
 
 size: $(RECORD)
 $(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py | build/.env
@@ -58,6 +65,10 @@ signoff:
 
 pending:
 	@cat signoff/pending
+
+# batch gm/ID table build against one ngspice process a sweep, two workers
+bench-tables: | build/.env
+	$(PYTHON) -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import config, kit, netlist, sizing, spice
+from . import config, kit, netlist, ngspice, rawfile, sizing, spice
+from .tables import TableError
 
 LIMITS = "signoff/canrx.limits.toml"
 DESIGN = "design/canrx.toml"
@@ -35,17 +36,30 @@ def _layout(args):
     for cell in args.cells or netlist.CELLS:
         gds = f"{args.out}/{cell}.gds"
         print(f"drawing {cell} into {gds}")
-        layout.build(cell, f"{args.netlists}/{cell}.spice", gds)
+        try:
+            layout.build(cell, f"{args.netlists}/{cell}.spice", gds)
+        except layout.LayoutError as error:
+            raise CommandFailed(str(error)) from error
+
+
+def _tables(args):
+    from . import tables
+    spec = config.specification(args.limits)
+    tables.build(args.out, args.corners or tables.CORNERS, spec.kit, args.jobs)
+    if args.charts:
+        from . import charts
+        charts.draw(args.out)
 
 
 def _check(args):
     from . import guard_rings
     if not guard_rings.check(args.gds):
-        raise CheckFailed(f"guard-ring check failed on {args.gds}")
+        raise CommandFailed(f"guard-ring check failed on {args.gds}")
 
 
-class CheckFailed(Exception):
+class CommandFailed(Exception):
     pass
+
 
 
 def main(argv=None):
@@ -58,6 +72,14 @@ def main(argv=None):
     size.add_argument("--design", default=DESIGN)
     size.add_argument("--record", default=RECORD)
     size.set_defaults(run=_size)
+
+    build = commands.add_parser("tables", help="build gm/ID tables from batch ngspice runs")
+    build.add_argument("--corners", nargs="*")
+    build.add_argument("--out", default="build/gmid")
+    build.add_argument("--jobs", type=int)
+    build.add_argument("--limits", default=LIMITS)
+    build.add_argument("--charts", action="store_true", help="also draw gm/ID charts as PNG")
+    build.set_defaults(run=_tables)
 
     render = commands.add_parser("netlist", help="render cell netlists from the templates")
     render.add_argument("cells", nargs="*")
@@ -80,7 +102,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError, CheckFailed) as error:
+    except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError, ngspice.SimulationError,
+            rawfile.RawError, TableError, CommandFailed) as error:
         print(f"bierail: {error}", file=sys.stderr)
         return 1
     return 0

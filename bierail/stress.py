@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, spice
+from . import ngspice, rawfile, spice
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
@@ -73,25 +73,13 @@ def worst(pairs, voltages, body):
 
 
 def read_raw(path):
-    """Vectors of a binary ngspice rawfile of real data, {lower-case name: array}."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"{path}: ngspice wrote no rawfile")
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise StressError(f"{path}: not a binary rawfile")
-    lines = data[:marker].decode(errors="replace").splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + i].split()[1].lower() for i in range(count)]
-        values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
-        values = values.reshape(points, count)
-    except (StopIteration, ValueError, IndexError) as error:
-        raise StressError(f"{path}: unreadable rawfile ({error!r})") from error
-    return {name: values[:, i] for i, name in enumerate(names)}
+        plots = rawfile.read(path)
+    except rawfile.RawError as error:
+        raise StressError(str(error)) from error
+    if len(plots) != 1:
+        raise StressError(f"{path}: {len(plots)} plots, one expected")
+    return plots[0]
 
 
 SOURCES = {"CANH": "canh", "CANL": "canl", "VDD": "vdd", "VREFP": "vrefp", "VSS": "0"}

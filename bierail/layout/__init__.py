@@ -6,6 +6,8 @@ import threading
 import time
 from pathlib import Path
 
+from bierail.kit import KitError, root
+
 GENERATORS = {"canrx_divider": "divider"}
 ROOT = Path(__file__).resolve().parents[2]
 RUNNER = Path(__file__).with_name("run.py")
@@ -17,7 +19,10 @@ class LayoutError(RuntimeError):
 
 
 def kit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    try:
+        return root("ihp-sg13g2") / "libs.tech" / "klayout"
+    except KitError as error:
+        raise LayoutError(str(error)) from None
 
 
 def build(cell, netlist, gds):

@@ -1,0 +1,204 @@
+# gm/ID table builder
+
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, ngspice, rawfile
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPS = (-55.0, 27.0, 125.0)
+VSB = (0.0, 0.5, 1.0, 1.5, 2.0)
+VDS = (0.2, 0.5, 1.0, 1.65, 2.5, 3.3)
+VGS_STOP, VGS_STEP = 3.6, 0.025
+WIDTH_UM = 5.0
+LENGTHS = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)
+
+# Each device's instance in the deck, its inner PSP instance and its shortest length
+DEVICES = {
+    "sg13_hv_nmos": {"instance": "xmn", "inner": "nsg13_hv_nmos", "lmin": 0.45, "param": "lnmos"},
+    "sg13_hv_pmos": {"instance": "xmp", "inner": "nsg13_hv_pmos", "lmin": 0.40, "param": "lpmos"},
+}
+
+# Saved name and stored name of each quantity
+QUANTITIES = {"ids": "id", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "cgd": "cgd",
+              "vth": "vth", "vdss": "vdsat"}
+PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgd")
+
+# Smallest fall of the threshold from -55 C to 125 C that shows the temperature took effect
+VTH_SHIFT_MIN = 0.02
+
+
+class TableError(Exception):
+    pass
+
+
+def lengths(device):
+    return (DEVICES[device]["lmin"],) + LENGTHS
+
+
+def vgs_axis():
+    return np.round(np.arange(0.0, VGS_STOP + VGS_STEP / 2, VGS_STEP), 6)
+
+
+def vectors():
+    names = ["v(gn)"]
+    for spec in DEVICES.values():
+        names += [f"@n.{spec['instance']}.{spec['inner']}[{quantity}]" for quantity in QUANTITIES]
+    return names
+
+
+def netlist(corner):
+    """Both devices, their gates, drains and bulks driven from one source each."""
+    nmos, pmos = (lengths(device) for device in DEVICES)
+    return [f"* gm/ID tables at corner {corner}",
+            f".lib cornerMOShv.lib mos_{corner}",
+            f".param lnmos={nmos[0]}u lpmos={pmos[0]}u",
+            f"XMN dn gn 0 bn sg13_hv_nmos w={WIDTH_UM}u l={{lnmos}} ng=1 m=1",
+            f"XMP dp gp 0 bp sg13_hv_pmos w={WIDTH_UM}u l={{lpmos}} ng=1 m=1",
+            "VG gn 0 0", "EGP gp 0 gn 0 -1",
+            "VD dn 0 0", "EDP dp 0 dn 0 -1",
+            "VB bn 0 0", "EBP bp 0 bn 0 -1"]
+
+
+def sweep_commands(length_n, length_p, temps=TEMPS, vsb=VSB, vds=VDS):
+    """Control lines for one length pair: every temperature, VSB and VDS, each with a gate sweep."""
+    lines = [f"alterparam lnmos={length_n}u", f"alterparam lpmos={length_p}u", "reset",
+             "save " + " ".join(vectors()), f"echo length {length_n}u {length_p}u"]
+
+    # step temperature after the reset, which restores the deck's own and drops the save list
+    lines += ["foreach temperature " + " ".join(f"{t:g}" for t in temps),
+              "option temp=$temperature",
+              "foreach vsb " + " ".join(f"{v:g}" for v in vsb),
+              "alter VB dc=-$vsb",
+              "foreach vds " + " ".join(f"{v:g}" for v in vds),
+              "alter VD dc=$vds",
+              f"dc VG 0 {VGS_STOP:g} {VGS_STEP:g}",
+              "write tables.raw",
+              "end", "end", "end"]
+    return lines
+
+
+def deck(corner):
+    """One deck for a corner: both devices swept together, every sweep appended to one rawfile."""
+    lines = netlist(corner) + [".control", "set filetype=binary", "set appendwrite"]
+    for length_n, length_p in zip(*(lengths(device) for device in DEVICES)):
+        lines += sweep_commands(length_n, length_p)
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def check_temperatures(output, expected):
+    """The temperature of every analysis, as ngspice reports it."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-\d.]+)", output)]
+    if found != expected:
+        shown = sorted(set(found))
+        raise TableError(f"ngspice ran {len(found)} sweeps at temperatures {shown}, "
+                         f"{len(expected)} expected at {sorted(set(expected))}: the temperature step did not take effect")
+
+
+def check_thresholds(device, table):
+    """The threshold must fall with temperature at every length, or the temperature did not change."""
+    vgs = table["vgs"]
+    column = int(np.argmin(np.abs(vgs - 1.2)))
+    vds = int(np.argmin(np.abs(table["vds"] - 1.65)))
+    threshold = table["vth"][:, :, 0, vds, column]
+    fall = threshold[0] - threshold[-1]
+    if np.any(fall < VTH_SHIFT_MIN):
+        raise TableError(f"{device}: the threshold did not move with temperature "
+                         f"(it fell by {fall.min() * 1000:.1f} mV from {TEMPS[0]:g} C to {TEMPS[-1]:g} C, "
+                         f"at least {VTH_SHIFT_MIN * 1000:.0f} mV expected)")
+
+
+def shape():
+    """Table axes in stored order: temperature, length, VSB, VDS and VGS."""
+    return (len(TEMPS), len(LENGTHS) + 1, len(VSB), len(VDS), len(vgs_axis()))
+
+
+def empty():
+    return {device: {name: np.empty(shape()) for name in QUANTITIES.values()} for device in DEVICES}
+
+
+def store(arrays, plot, index, where):
+    """Put one gate sweep of both devices at index (temperature, length, VSB, VDS)."""
+    vgs = vgs_axis()
+    if len(plot["v(gn)"]) != len(vgs) or not np.allclose(plot["v(gn)"], vgs, atol=1e-9):
+        raise TableError(f"{where}: unexpected gate axis")
+    for device, spec in DEVICES.items():
+        for saved, name in QUANTITIES.items():
+            key = f"@n.{spec['instance']}.{spec['inner']}[{saved}]"
+            if key not in plot:
+                raise TableError(f"{where}: ngspice saved no {key}")
+            arrays[device][name][index] = np.abs(plot[key])
+
+
+def finish(device, arrays):
+    """Scale to one um of width, add the axes and check the temperature took effect."""
+    table = dict(arrays)
+    for name in PER_WIDTH:
+        table[name] = table[name] / WIDTH_UM
+    table.update(temps=np.array(TEMPS), lengths=np.array(lengths(device)), vsb=np.array(VSB),
+                 vds=np.array(VDS), vgs=vgs_axis())
+    check_thresholds(device, table)
+    return table
+
+
+def build_corner(corner, folder, kit_name):
+    """Run one corner and return {device: arrays}."""
+    started = time.time()
+    print(f"tables: corner {corner} started", flush=True)
+    run_folder = Path(folder) / f"run_{corner}"
+    ngspice.run(deck(corner), run_folder, kit_name=kit_name, limit_s=1800)
+    temperatures, count, bias, drain = shape()[:4]
+    expected = [t for _ in range(count) for t in TEMPS for _ in range(bias * drain)]
+    check_temperatures((run_folder / "run.out").read_text(), expected)
+    plots = rawfile.read(run_folder / "tables.raw")
+    if len(plots) != len(expected):
+        raise TableError(f"corner {corner}: {len(plots)} sweeps in the rawfile, {len(expected)} expected")
+
+    # sweeps come in the deck's order: length, temperature, VSB, VDS
+    arrays = empty()
+    for number, plot in enumerate(plots):
+        length, rest = divmod(number, temperatures * bias * drain)
+        temperature, rest = divmod(rest, bias * drain)
+        store(arrays, plot, (temperature, length) + divmod(rest, drain), f"corner {corner}, sweep {number}")
+    result = {device: finish(device, arrays[device]) for device in DEVICES}
+    print(f"tables: corner {corner} done in {time.time() - started:.1f} s", flush=True)
+    return result
+
+
+GENERATOR = "bierail tables"
+
+
+def path(folder, device, corner):
+    return Path(folder) / f"{device}_{corner}.npz"
+
+
+def write(folder, device, corner, kit_name, table, generator=GENERATOR):
+    target = path(folder, device, corner)
+    np.savez_compressed(target, device=device, corner=corner, kit=kit_name, width_um=WIDTH_UM,
+                        generator=generator, **table)
+    return target
+
+
+def build(folder="build/gmid", corners=CORNERS, kit_name="ihp-sg13g2", jobs=None):
+    """Build every corner's tables, one ngspice process a corner, and write one file a device and corner."""
+    kit.models(kit_name)
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        raise TableError(f"unknown corners {unknown}; cornerMOShv.lib has {', '.join(CORNERS)}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = jobs or len(corners)
+    print(f"tables: {len(corners)} corners, {jobs} at a time, {len(TEMPS)} temperatures, "
+          f"{len(LENGTHS) + 1} lengths, {len(VSB)} source-bulk and {len(VDS)} drain-source voltages", flush=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(corners, pool.map(lambda corner: build_corner(corner, folder, kit_name), corners)))
+
+    # write only once every corner has passed its checks
+    written = [write(folder, device, corner, kit_name, table)
+               for corner in corners for device, table in results[corner].items()]
+    print(f"tables: wrote {len(written)} files into {folder}", flush=True)
+    return written

@@ -42,9 +42,27 @@ Every package that the project names is served: laygo2, Jinja2, NumPy and matplo
 
 | step | command | output |
 | --- | --- | --- |
+| tables | `bierail tables` | build/gmid/DEVICE_CORNER.npz |
 | sizing | `bierail size divider` | design/canrx.sizing.json |
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
+
+## gm/ID tables
+
+`bierail tables` runs one batch ngspice process for each corner of the kit's cornerMOShv.lib (tt, ss, ff, sf, fs). The models load once, and the control loop steps the length, the temperature, the source-bulk voltage and the drain-source voltage and sweeps the gate. Corners run in parallel, one ngspice thread each, each in its own folder. A run whose analyses did not happen at the stepped temperatures, or whose threshold did not fall from -55 C to 125 C, is refused and writes nothing.
+
+| axis | values |
+| --- | --- |
+| device | sg13_hv_nmos, sg13_hv_pmos, each 5 um wide with one finger |
+| temperature | -55, 27, 125 C |
+| length | 0.45 um (NMOS) or 0.4 um (PMOS), then 0.6, 0.8, 1, 1.5, 2, 3, 5, 10 um |
+| VSB | 0, 0.5, 1, 1.5, 2 V |
+| VDS | 0.2, 0.5, 1, 1.65, 2.5, 3.3 V |
+| VGS | 0 to 3.6 V in 25 mV steps |
+
+Each build/gmid/DEVICE_CORNER.npz holds id, gm, gds, gmb, cgg and cgd per um of width, and vth and vdsat, over those axes. `bierail.gmid.Table` interpolates them: at a gm/ID or a current density it gives the gate voltage, current density, gm/gds, fT and the capacitances, and it raises rather than extrapolate outside the table. `bierail tables --charts` draws gm/ID charts into the same folder.
+
+The tables are per um of a 5 um finger. A 2 um NMOS near threshold at -55 C draws 29 % more than the table scaled to its width (tests/test_tables.py keeps that case as an expected miss), so size in 5 um fingers.
 
 ## Benches, checks and planted faults
 
@@ -63,6 +81,7 @@ The stress bench refuses a device line that it cannot classify. Wiring capacitor
 | --- | --- | --- |
 | open_divider_resistor | the layout generator leaves R_T segment XRT_H4 unconnected | lvs |
 | missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
+| tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
 
 The figures above come from `make test` (signoff run signoff/canrx.toml) on this machine. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
