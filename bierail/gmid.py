@@ -2,7 +2,6 @@
 
 import itertools
 import zipfile
-from pathlib import Path
 
 import numpy as np
 

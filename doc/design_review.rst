@@ -1,10 +1,11 @@
 Design review of the receiver
 =============================
 
-The receiver plan was reviewed before design work by reviewers who had no part in it. Each worked concrete
-failing cases by hand and with short ngspice runs on the kit's models, and the plan was fixed. The table
-keeps each finding, the fix, and the test or run that covers it. Where that test does not exist yet, the
-row of signoff/pending that stands for it is named instead.
+Before design work the receiver plan went through a design review that hunted for failing cases in
+ordinary operation, in limits and mode changes, and in the budgets, working concrete cases by hand and with
+short ngspice runs on the kit's models. The plan was then fixed. The table keeps each finding, the fix, and
+the test or run of this project that covers it. Where that test does not exist yet, the row of
+signoff/pending that stands for it is named instead.
 
 .. list-table::
    :header-rows: 1
