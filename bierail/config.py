@@ -90,7 +90,7 @@ DIVIDER_KEYS = {
     "segments_min": int, "segments_max": int, "margin_v": float,
     "pin_min_v": float, "pin_max_v": float, "nmos_drain_below_vdd_v": float,
     "tap_floor_v": float, "tap_headroom_v": float, "sigma_max_mv": float,
-    "tap_delay_max_ns": float, "tap_load_pf": float, "delay_corner": str,
+    "tap_delay_max_ns": float, "tap_load_pf": float, "delay_corner": str, "extracted_capacitance_scale": float,
     "bus_step_v": float, "bus_edge_ns": float, "ratio_tolerance": float,
     "unit_w_min_um": float, "unit_w_max_um": float, "unit_l_min_um": float, "unit_l_max_um": float,
     "arm_units_max": int,

@@ -130,9 +130,10 @@ def with_unit(divider, w_um, l_um):
     return Divider(w_um, l_um, divider.series, divider.parallel)
 
 
-def tap_delay(divider, resistor, corner, targets):
+def tap_delay(divider, resistor, corner, targets, scale=1.0):
+    """Tap delay per edge in ns; scale multiplies the model's end capacitance."""
     unit = resistor.ohm(divider.w_um, divider.l_um, corner.res, corner.temp)
-    delays = divider.tap_delays(corner.vdd, unit, resistor.end_farad(divider.w_um, divider.l_um),
+    delays = divider.tap_delays(corner.vdd, unit, scale * resistor.end_farad(divider.w_um, divider.l_um),
                                 targets["tap_load_pf"] * 1e-12, targets["bus_step_v"],
                                 targets["bus_edge_ns"] * 1e-9)
     return {edge: value * 1e9 for edge, value in delays.items()}
@@ -147,12 +148,13 @@ def divider_sigma(divider, resistor, spec):
 def fit_unit(divider, resistor, spec, targets):
     """Smallest unit area that meets the delay and the sigma targets, or None."""
     corner = spec.corner(targets["delay_corner"])
+    scale = targets["extracted_capacitance_scale"]
     lengths = _grid(targets["unit_l_min_um"], targets["unit_l_max_um"], 0.1)
     for width in _grid(targets["unit_w_min_um"], targets["unit_w_max_um"], 0.1):
 
         # longest unit whose tap still settles in time
         def fast(length):
-            return max(tap_delay(with_unit(divider, width, length), resistor, corner, targets).values()) \
+            return max(tap_delay(with_unit(divider, width, length), resistor, corner, targets, scale).values()) \
                 <= targets["tap_delay_max_ns"]
 
         if not fast(lengths[0]):
@@ -218,7 +220,9 @@ def record(divider, spec, design):
 
     corners = sorted(spec.corners, key=lambda c: c.name)
     delays = {c.name: tap_delay(divider, resistor, c, targets) for c in corners}
-    delay_pick = worst({f"{name} {edge}": value for name, edges in delays.items() for edge, value in edges.items()})
+    scale = targets["extracted_capacitance_scale"]
+    extracted = {c.name: tap_delay(divider, resistor, c, targets, scale) for c in corners}
+    delay_pick = worst({f"{name} {edge}": value for name, edges in extracted.items() for edge, value in edges.items()})
     currents = {c.name: divider.vrefp_current(vcm_low, vcm_low, c.vdd, resistor.ohm(
         divider.w_um, divider.l_um, c.res, c.temp)) * 1e6 for c in corners}
     current_pick = worst(currents)
@@ -247,8 +251,9 @@ def record(divider, spec, design):
                 "vrefp_current_ua": currents,
                 "vrefp_current_worst": {"corner": current_pick[0], "ua": current_pick[1], "vcm_v": vcm_low},
                 "tap_delay_ns": delays,
-                "tap_delay_worst": {"case": delay_pick[0], "ns": delay_pick[1],
-                                    "load_pf": targets["tap_load_pf"]},
+                "tap_delay_extracted_ns": extracted,
+                "tap_delay_worst": {"case": delay_pick[0], "ns": delay_pick[1], "load_pf": targets["tap_load_pf"],
+                                    "capacitance_scale": scale},
                 "threshold_sigma_mv": {str(k): v for k, v in divider_sigma(divider, resistor, spec).items()},
                 "levers_v": levers,
             },

@@ -30,9 +30,10 @@ signoff/pending that stands for it is named instead.
      - serious
      - Matching is set by area and delay by resistance, so the sizing picks the longest unit whose tap settles
        within the design target (18 ns, 2 ns under the 20 ns budget) at ss_hot with wcs resistors and 0.35 pF
-       per tap. The delay budget was redone.
-     - tests/test_divider_ngspice.py (predicted tap delay against a transient at ss_hot and tt), rows
-       delay_dominant and delay_recessive (pending)
+       per tap. The model's capacitance is scaled by 1.5, because the first extracted divider settled in
+       22.8 ns where the model predicted 18.0 ns. The delay budget was redone.
+     - tests/test_divider_ngspice.py (predicted tap delay against a transient of the schematic at ss_hot and tt,
+       and of the extracted layout at ss_hot), rows delay_dominant and delay_recessive (pending)
    * - R3
      - A folded-cascode summing stage feeds the latch I_fold - I_n/2 + I_p/2, which swings 3:1 across the
        common-mode range and takes the hysteresis from 60 mV to about 23 mV at 7 V and -55 C.
@@ -92,5 +93,5 @@ signoff/pending that stands for it is named instead.
        to 2.4 times at fs_hot.
      - minor
      - rppd in the bias as well as the divider, and currents stated at their worst corner. The sizing record
-       gives 86.9 uA from VREFP at ff_cold with the bus at -2 V.
+       gives 100.8 uA from VREFP at ff_cold with the bus at -2 V.
      - rows core_current and total_current (pending)

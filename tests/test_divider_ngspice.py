@@ -1,5 +1,7 @@
 # Divider predictions against ngspice
 
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -69,9 +71,7 @@ print ih1
     assert rin == pytest.approx(predicted["input_resistance_kohm"]["ff_cold"], rel=2e-3)
 
 
-@pytest.mark.parametrize("corner_name", ["ss_hot", "tt"])
-def test_tap_delay(spec, design, divider, record, root, tmp_path, corner_name):
-    print(f"tap delay at {corner_name} against a transient")
+def _tap_delays(spec, design, corner_name, netlist, folder):
     corner = spec.corner(corner_name)
     load = design["divider"]["tap_load_pf"]
     body = f"""X1 CANH CANL INH INL VREFP 0 canrx_divider
@@ -80,6 +80,7 @@ CL INL 0 {load}p
 VREF VREFP 0 {corner.vdd}
 VH CANH 0 pulse(2.5 3.25 20n 5n 5n 195n 400n)
 VL CANL 0 pulse(2.5 1.75 20n 5n 5n 195n 400n)
+.option klu
 .control
 tran 0.05n 420n
 let vid = v(canh)-v(canl)
@@ -87,11 +88,36 @@ let dtap = v(inh)-v(inl)
 meas tran dominant trig vid val=0.75 rise=1 targ dtap val=0 rise=1
 meas tran recessive trig vid val=0.75 fall=1 targ dtap val=0 fall=1
 .endc"""
-    found = ngspice.run(_deck("divider tap delay", corner, body, root), tmp_path / "delay")
+    deck = "\n".join(["* divider tap delay", ngspice.header(corner), f".include {netlist}", body, ".end", ""])
+    found = ngspice.run(deck, folder)
+    return {edge: found[edge][0] * 1e9 for edge in ("dominant", "recessive")}
+
+
+@pytest.mark.parametrize("corner_name", ["ss_hot", "tt"])
+def test_tap_delay(spec, design, record, root, tmp_path, corner_name):
+    print(f"tap delay at {corner_name} against a transient of the schematic")
+    found = _tap_delays(spec, design, corner_name, root / CELL, tmp_path / "delay")
     predicted = record["divider"]["predictions"]["tap_delay_ns"][corner_name]
     for edge in ("dominant", "recessive"):
-        assert found[edge][0] * 1e9 == pytest.approx(predicted[edge], rel=0.03), edge
-    assert (found["recessive"][0] > found["dominant"][0]) == (predicted["recessive"] > predicted["dominant"])
+        assert found[edge] == pytest.approx(predicted[edge], rel=0.03), edge
+    assert (found["recessive"] > found["dominant"]) == (predicted["recessive"] > predicted["dominant"])
+
+
+def test_tap_delay_after_extraction(spec, design, record, root, tmp_path):
+    print("tap delay at ss_hot against a transient of the extracted layout")
+    gds = root / "build/gds/canrx_divider.gds"
+    if not gds.is_file():
+        built = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", "canrx_divider", "--netlists", "cells",
+                                "--out", "build/gds"], cwd=root, capture_output=True, text=True)
+        assert built.returncode == 0, built.stderr
+    extracted = subprocess.run(["signoff", "extract", "signoff/canrx.toml", "canrx_divider"], cwd=root,
+                               capture_output=True, text=True)
+    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
+    found = _tap_delays(spec, design, "ss_hot", root / "build/extracted/canrx_divider.spice", tmp_path / "delay")
+    predicted = record["divider"]["predictions"]["tap_delay_extracted_ns"]["ss_hot"]
+    print(f"extracted {found}, predicted {predicted}")
+    for edge in ("dominant", "recessive"):
+        assert found[edge] == pytest.approx(predicted[edge], rel=0.08), edge
 
 
 def _monte_carlo(spec, root, folder, seed, copies):

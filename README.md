@@ -13,17 +13,19 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |
 
-`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles in time at ss_hot with wcs resistors and 0.35 pF per tap. The result is in design/canrx.sizing.json.
+`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 1.5, because Magic's extraction of the first drawn divider gave that much more. The result is in design/canrx.sizing.json.
 
 | figure | predicted | second simulation |
 | --- | --- | --- |
-| units and unit size | 134 rppd of 1.0 um x 114.2 um (29.4 kohm), 7 top segments a side, 15,300 um2 of body | |
+| units and unit size | 134 rppd of 1.0 um x 98.4 um (25.4 kohm), 7 top segments a side, 13,190 um2 of body | |
 | k, threshold ratio R_T / R_X | 0.1126, 0.2121 | |
 | threshold at VREFP 3.0, 3.3, 3.6 V | 636.4, 700.0, 763.6 mV | 700.0 mV at 3.3 V and 7 V common mode (ngspice DC, tt) |
-| divider threshold sigma at -2 V, 7 V | 6.21, 10.16 mV | 10.3 mV at 7 V (ngspice Monte Carlo, 120 samples) |
-| tap delay at ss_hot, dominant and recessive | 12.75, 17.98 ns | 12.75, 17.87 ns (ngspice transient) |
-| input resistance at tt, at ff_cold | 232.0, 206.6 kohm | equal within 0.2 % at ff_cold (ngspice DC) |
-| VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 86.9 uA | equal within 0.2 % (ngspice DC) |
+| divider threshold sigma at -2 V, 7 V | 6.69, 10.94 mV | 10.93 mV at 7 V (ngspice Monte Carlo, 120 samples) |
+| tap delay at ss_hot, dominant and recessive, schematic | 10.14, 14.37 ns | 10.14, 14.33 ns (ngspice transient) |
+| the same after extraction (model capacitance times 1.5) | 12.86, 17.99 ns | 13.63, 18.66 ns (ngspice transient of the netlist from `signoff extract`) |
+| input resistance at tt, at ff_cold | 200.0, 178.1 kohm | equal within 0.2 % at ff_cold (ngspice DC) |
+| VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 100.8 uA | equal within 0.2 % (ngspice DC) |
+| largest voltage across one unit | 2.03 V (CANH -3 V, CANL 16 V, unpowered) | 2.026 V on the extracted divider (stress bench) |
 
 The second-simulation column comes from tests/test_divider_ngspice.py, which runs each of those decks on cells/canrx_divider.spice.
 
@@ -70,7 +72,7 @@ Sign-off runs these benches on the extracted divider at every corner of the spec
 
 | bench | what it does | prints | result on the extracted divider |
 | --- | --- | --- | --- |
-| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | 232.2 kohm at tt, match at most 0.22 % over 50 mismatch samples |
+| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.0003 % over the corners and 0.24 % over 50 mismatch samples |
 | stress (`python3 -m bierail.stress canrx_divider`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, over every device of the extracted netlist | max_v (every MOS terminal pair and both ends of every resistor), res_body_max_v (resistor end to substrate) | 2.026 V, and 16.0 V for the stretch row |
 
 The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed.
@@ -83,7 +85,7 @@ The stress bench refuses a device line that it cannot classify. Wiring capacitor
 | missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
 | tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
 
-The figures above come from `make test` (signoff run signoff/canrx.toml) on this machine. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+The bench figures above come from `make test` (signoff run signoff/canrx.toml, all five corners). The drawn divider is 20,811 um2 inside its ring, with 2.54 pF of extracted wiring and body capacitance. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
 ## Open items
 
