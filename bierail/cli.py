@@ -61,7 +61,6 @@ class CommandFailed(Exception):
     pass
 
 
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bierail", description="CAN receiver sizing on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)

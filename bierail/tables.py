@@ -19,8 +19,8 @@ LENGTHS = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)
 
 # Each device's instance in the deck, its inner PSP instance and its shortest length
 DEVICES = {
-    "sg13_hv_nmos": {"instance": "xmn", "inner": "nsg13_hv_nmos", "lmin": 0.45, "param": "lnmos"},
-    "sg13_hv_pmos": {"instance": "xmp", "inner": "nsg13_hv_pmos", "lmin": 0.40, "param": "lpmos"},
+    "sg13_hv_nmos": {"instance": "xmn", "inner": "nsg13_hv_nmos", "lmin": 0.45},
+    "sg13_hv_pmos": {"instance": "xmp", "inner": "nsg13_hv_pmos", "lmin": 0.40},
 }
 
 # Saved name and stored name of each quantity
