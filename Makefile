@@ -20,11 +20,11 @@ build/.env: pyproject.toml
 	$(KLAYOUT_PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages laygo2==0.6.9 matplotlib numpy pyyaml
 	mkdir -p build && touch $@
 
-# gm/ID tables, one ngspice process a corner
-JOBS ?= $(shell nproc)
+# gm/ID tables, one ngspice process a corner, as many at a time as the usable cores unless JOBS is given
+JOBS ?=
 tables: build/gmid/.done
 build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.env
-	$(BIERAIL) tables --jobs $(JOBS) --out build/gmid
+	$(BIERAIL) tables $(if $(JOBS),--jobs $(JOBS)) --out build/gmid
 	touch $@
 
 size: $(RECORD)

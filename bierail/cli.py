@@ -51,6 +51,26 @@ def _tables(args):
         charts.draw(args.out)
 
 
+def _lookup(args):
+    from . import gmid
+    key, values = next((key, values) for key, values in
+                       (("gm_id", args.gm_id), ("id_per_um", args.id_per_um), ("vgs", args.vgs)) if values)
+    table = gmid.Table.load(args.tables, args.device, args.corner)
+    unknown = [name for name in args.figures if name not in gmid.FIGURES]
+    if unknown:
+        raise CommandFailed(f"no figure {', '.join(unknown)}; there are {', '.join(gmid.FIGURES)}")
+    names = [key] + [name for name in args.figures if name != key]
+    points = [table.point(key, value, args.temp, args.length, args.vds, args.vsb, args.width) for value in values]
+
+    # print one row a point
+    headers = [f"{name} ({gmid.UNITS[name]})" for name in names]
+    print(f"{args.device} {args.corner}, {args.temp:g} C, L {args.length:g} um, finger width {args.width:g} um, "
+          f"VSB {args.vsb:g} V, VDS {args.vds:g} V")
+    print("  ".join(f"{header:>12}" for header in headers))
+    for point in points:
+        print("  ".join(f"{point[name]:>{max(12, len(header))}.5g}" for name, header in zip(names, headers)))
+
+
 def _check(args):
     from . import guard_rings
     if not guard_rings.check(args.gds):
@@ -75,7 +95,7 @@ def main(argv=None):
     build = commands.add_parser("tables", help="build gm/ID tables from batch ngspice runs")
     build.add_argument("--corners", nargs="*")
     build.add_argument("--out", default="build/gmid")
-    build.add_argument("--jobs", type=int)
+    build.add_argument("--jobs", type=int, help="ngspice processes at a time (default: the usable cores)")
     build.add_argument("--limits", default=LIMITS)
     build.add_argument("--charts", action="store_true", help="also draw gm/ID charts as PNG")
     build.set_defaults(run=_tables)
@@ -91,6 +111,23 @@ def main(argv=None):
     draw.add_argument("--netlists", default="cells")
     draw.add_argument("--out", default="build/gds")
     draw.set_defaults(run=_layout)
+
+    lookup = commands.add_parser("lookup", help="figures of one device from the gm/ID tables")
+    lookup.add_argument("device")
+    lookup.add_argument("--corner", required=True)
+    lookup.add_argument("--temp", type=float, required=True, help="degrees C")
+    lookup.add_argument("--length", type=float, required=True, help="um")
+    lookup.add_argument("--width", type=float, required=True, help="finger width in um")
+    lookup.add_argument("--vsb", type=float, required=True, help="V")
+    lookup.add_argument("--vds", type=float, required=True, help="V")
+    asked = lookup.add_mutually_exclusive_group(required=True)
+    asked.add_argument("--gm-id", type=float, nargs="+", help="1/V")
+    asked.add_argument("--id-per-um", type=float, nargs="+", help="A/um")
+    asked.add_argument("--vgs", type=float, nargs="+", help="V")
+    lookup.add_argument("--figures", nargs="+", default=["vgs", "gm_id", "id_per_um", "gm_gds", "ft_hz",
+                                                         "cgg_per_um", "cgd_per_um", "vdsat"])
+    lookup.add_argument("--tables", default="build/gmid")
+    lookup.set_defaults(run=_lookup)
 
     check = commands.add_parser("check", help="own layout checks")
     kinds = check.add_subparsers(dest="kind", required=True)

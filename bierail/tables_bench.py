@@ -17,11 +17,11 @@ KIT = "ihp-sg13g2"
 TOLERANCE = 1e-6
 GENERATOR = "bierail tables_bench, one ngspice process a sweep"
 
-# Points compared between the methods: temperature, length index, VSB, VDS and VGS
-POINTS = ((27.0, 0, 0.0, 1.65, 1.2),
-          (-55.0, 3, 0.5, 0.2, 0.8),
-          (125.0, 8, 2.0, 3.3, 2.5),
-          (27.0, 5, 1.0, 1.0, 0.6))
+# Points compared between the methods: finger width, temperature, length index, VSB, VDS and VGS
+POINTS = ((5.0, 27.0, 0, 0.0, 1.65, 1.2),
+          (1.0, -55.0, 3, 0.5, 0.2, 0.8),
+          (10.0, 125.0, 8, 2.0, 3.3, 2.5),
+          (2.0, 27.0, 5, 1.0, 1.0, 0.6))
 
 
 class BenchError(Exception):
@@ -125,17 +125,18 @@ class SweepRun:
 def compare(batch_folder, sweep_folder, corners):
     """Relative differences of id and gm at the chosen points; returns the largest."""
     largest = whole = 0.0
-    print("check: device corner temp L VSB VDS VGS, id batch, relative differences of id and gm")
+    print("check: device corner W temp L VSB VDS VGS, id batch, relative differences of id and gm")
     for corner, device in itertools.product(corners, tables.DEVICES):
         with np.load(tables.path(batch_folder, device, corner)) as batch, \
                 np.load(tables.path(sweep_folder, device, corner)) as single:
-            for celsius, length, vsb, vds, vgs in POINTS:
-                index = (int(np.argmin(np.abs(batch["temps"] - celsius))), length,
+            for width, celsius, length, vsb, vds, vgs in POINTS:
+                index = (int(np.argmin(np.abs(batch["widths"] - width))),
+                         int(np.argmin(np.abs(batch["temps"] - celsius))), length,
                          int(np.argmin(np.abs(batch["vsb"] - vsb))), int(np.argmin(np.abs(batch["vds"] - vds))),
                          int(np.argmin(np.abs(batch["vgs"] - vgs))))
                 differences = [abs(single[name][index] / batch[name][index] - 1) for name in ("id", "gm")]
                 largest = max(largest, *differences)
-                print(f"check: {device} {corner} {celsius:g} C {batch['lengths'][length]:g} um {vsb:g} V {vds:g} V "
+                print(f"check: {device} {corner} {width:g} um {celsius:g} C {batch['lengths'][length]:g} um {vsb:g} V {vds:g} V "
                       f"{vgs:g} V, {batch['id'][index]:.4e} A/um, {differences[0]:.1e} {differences[1]:.1e}",
                       flush=True)
 

@@ -95,3 +95,30 @@ signoff/pending that stands for it is named instead.
      - rppd in the bias as well as the divider, and currents stated at their worst corner. The sizing record
        gives 100.8 uA from VREFP at ff_cold with the bus at -2 V.
      - rows core_current and total_current (pending)
+   * - R13
+     - Lookups between grid points blended the curves at equal VGS. For sg13_hv_pmos at fs, 27 C, L 0.836 um,
+       VSB 0.971 V, VDS 0.968 V and gm/ID 19.47 the table gave 5.5 nA/um at 0.899 V where ngspice gives
+       68 nA/um at 1.069 V, and over 40 scored points id/W was off by a median of 10.6 % and a worst of 92 %.
+     - serious
+     - Each neighbouring grid point is first taken to the asked gm/ID, density or overdrive, and the figures are
+       then blended in log L and log id/W. Across temperature the gm/ID is scaled by the absolute temperature,
+       so that each neighbour sits at the asked inversion level.
+     - tests/test_tables.py (the failing cases and one axis at a time off the grid, each against a single
+       device at the same gm/ID, and one VGS lookup); ``python3 -m bierail.tables_check`` scores a new random
+       draw; bierail:miss:table_off_grid_temperature (pending)
+   * - R14
+     - The tables held the model's intrinsic cgg and cgd only. For sg13_hv_nmos at tt, 27 C, L 0.45 um and
+       gm/ID 15 the table's fT was 4.58 GHz against 2.38 GHz from the AC gate current, and its Cgd was 20 times
+       low.
+     - serious
+     - The tables save cgsol, cgdol and the gate-bulk overlap and store the totals as cgg and cgd, with the
+       intrinsic values kept apart.
+     - tests/test_tables.py (Cgg, Cgd and fT against the AC gate current of a single device, one point a device)
+   * - R15
+     - The tables held one 5 um finger. At equal gm/ID a 1 um NMOS finger drew 104 %, 46 % and 22 % more per um
+       at -55 C, 27 C and 125 C, because the model scales its current factor with the finger width.
+     - serious
+     - The tables have a finger-width axis (1, 2, 5 and 10 um) and every lookup takes the finger width and
+       refuses one that is not tabled.
+     - tests/test_tables.py (each tabled width against a single device at -55 C and 125 C, an untabled width
+       refused)

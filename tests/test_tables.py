@@ -1,29 +1,68 @@
 # gm/ID tables against ngspice and by hand
 
+import os
 import shutil
+import signal
 import subprocess
 import sys
+import time
 
 import numpy as np
 import pytest
 
-from bierail import gmid, kit, ngspice, tables
+from bierail import gmid, kit, ngspice, tables, tables_check
 from bierail.tables import TableError
+from bierail.tables_check import Bias
 
-CORNERS = ("tt", "ss")
 BOLTZMANN_OVER_Q = 8.617333e-5
+
+ID_TOLERANCE = 0.10
+VGS_TOLERANCE = 0.020
+
+# Off the grid: the review's failing cases, one axis at a time off a grid point, and the worst point of the
+# seed-1 score run, which misses and is listed in signoff/pending as bierail:miss:table_off_grid_temperature
+BASE = dict(corner="tt", temp=27.0, length=1.0, vds=1.65, vsb=0.5, width=5.0)
+OFF_GRID = [
+    pytest.param(Bias("sg13_hv_pmos", "fs", 27.0, 0.836, 0.968, 0.971, 5.0), 19.47, id="pmos_fs_review"),
+    pytest.param(Bias("sg13_hv_nmos", "tt", 27.0, 1.0, 1.65, 0.25, 5.0), 18.0, id="nmos_vsb_0.25_gm_id_18"),
+    pytest.param(Bias("sg13_hv_pmos", "tt", 27.0, 1.0, 1.65, 0.25, 5.0), 18.0, id="pmos_vsb_0.25_gm_id_18"),
+] + [
+    pytest.param(Bias(device, **(BASE | change)), 15.0, id=f"{device[-4:]}_{name}")
+    for device in tables.DEVICES
+    for name, change in (("length_1.25", {"length": 1.25}), ("temp_75", {"temp": 75.0}),
+                         ("vsb_0.25", {"vsb": 0.25}), ("vds_1.3", {"vds": 1.3}))
+] + [
+    pytest.param(Bias("sg13_hv_pmos", "fs", 75.5, 2.284, 1.058, 0.321, 5.0), 19.66, id="pmos_fs_75.5C_score_seed_1",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                         reason="listed miss: id/W 13.8 % low between temperature grid points "
+                                                "near the gm/ID peak")),
+]
 
 
 @pytest.fixture(scope="session")
-def folder(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gmid")
-    print(f"building tables for {', '.join(CORNERS)}")
-    tables.build(path, CORNERS, jobs=2)
+def folder(root):
+    """The tables that make builds, with any missing corner built in place."""
+    path = root / "build/gmid"
+    missing = sorted({corner for corner in tables.CORNERS for device in tables.DEVICES
+                      if not tables.path(path, device, corner).is_file()})
+    if missing:
+        print(f"building tables for {', '.join(missing)} into {path}")
+        tables.build(path, missing)
     return path
 
 
-def _operating_point(spec, device, corner, temp, tmp_path, width):
-    """One device in a deck of its own, on its own sources."""
+def _grid(table, width, temp, length, vsb, vds):
+    """Index of an exact grid point."""
+    where = (width, temp, length, vsb, vds)
+    index = [int(np.argmin(np.abs(table.axes[name] - value)))
+             for name, value in zip(("widths", "temps", "lengths", "vsb", "vds"), where)]
+    for name, place, value in zip(("widths", "temps", "lengths", "vsb", "vds"), index, where):
+        assert table.axes[name][place] == pytest.approx(value), f"{name} {value} is not a grid point"
+    return tuple(index)
+
+
+def _operating_point(device, corner, temp, tmp_path, width):
+    """One device of one finger in a deck of its own, on its own sources."""
     sign = 1 if device.endswith("nmos") else -1
     inner = tables.DEVICES[device]["inner"]
     deck = f"""* single {device}
@@ -46,79 +85,192 @@ print id gm
     return found["id"][0], found["gm"][0]
 
 
-@pytest.mark.parametrize("device", list(tables.DEVICES))
-@pytest.mark.parametrize("corner,temp", [("tt", -55.0), ("ss", 125.0)])
-def test_table_point_against_a_single_device(spec, folder, tmp_path, device, corner, temp):
-    print(f"{device} at {corner}, {temp:g} C: table against an operating point")
+def _on_grid(folder, device, corner, temp, width):
     table = gmid.Table.load(folder, device, corner)
-    curves = table.curves(temp, 1.0, 1.65, 0.5)
-    column = int(np.argmin(np.abs(curves["vgs"] - 0.9)))
-    assert curves["vgs"][column] == pytest.approx(0.9)
-    width = tables.WIDTH_UM
-    drain, transconductance = _operating_point(spec, device, corner, temp, tmp_path, width)
-    assert curves["id"][column] * width == pytest.approx(drain, rel=0.02)
-    assert curves["gm"][column] * width == pytest.approx(transconductance, rel=0.02)
+    curve = table.curve(_grid(table, width, temp, 1.0, 0.5, 1.65))
+    column = int(np.argmin(np.abs(curve.figures["vgs"] - 0.9)))
+    assert curve.figures["vgs"][column] == pytest.approx(0.9)
+    return curve.figures["id_per_um"][column] * width, curve.figures["gm_per_um"][column] * width
 
 
-# Listed in signoff/pending as bierail:miss:table_width_scaling: a 2 um NMOS near threshold at -55 C draws
-# 29 % more than the 5 um table scaled per um, so the per-um tables hold only at their own finger width.
-@pytest.mark.xfail(reason="per-um tables do not scale to a 2 um finger near threshold (narrow-width effect)",
-                   strict=False)
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+@pytest.mark.parametrize("width", tables.WIDTHS)
+@pytest.mark.parametrize("corner,temp", [("tt", -55.0), ("ss", 125.0)])
+def test_each_finger_width_against_a_single_device(folder, tmp_path, device, width, corner, temp):
+    print(f"{device} at {corner}, {temp:g} C, one finger of {width:g} um: table against an operating point")
+    table_id, table_gm = _on_grid(folder, device, corner, temp, width)
+    drain, transconductance = _operating_point(device, corner, temp, tmp_path, width)
+    print(f"  id {table_id:.6e} against {drain:.6e} A, gm {table_gm:.6e} against {transconductance:.6e} S")
+
+    # a neighbouring VSB, VDS or length index moves the current by several per cent
+    assert table_id == pytest.approx(drain, rel=1e-3)
+    assert table_gm == pytest.approx(transconductance, rel=1e-3)
+
+
 @pytest.mark.parametrize("device", list(tables.DEVICES))
 @pytest.mark.parametrize("corner,temp", [("tt", -55.0), ("ss", 125.0)])
-def test_table_scales_to_a_narrower_finger(spec, folder, tmp_path, device, corner, temp):
-    table = gmid.Table.load(folder, device, corner)
-    curves = table.curves(temp, 1.0, 1.65, 0.5)
-    column = int(np.argmin(np.abs(curves["vgs"] - 0.9)))
-    drain, transconductance = _operating_point(spec, device, corner, temp, tmp_path, 2.0)
-    assert curves["id"][column] * 2 == pytest.approx(drain, rel=0.02)
-    assert curves["gm"][column] * 2 == pytest.approx(transconductance, rel=0.02)
+def test_table_scales_to_a_narrower_finger(folder, tmp_path, device, corner, temp):
+    # a 2 um NMOS near threshold at -55 C draws 29 % more per um than a 5 um one, so it is looked up at its own width
+    narrow_id, narrow_gm = _on_grid(folder, device, corner, temp, 2.0)
+    wide_id, _ = _on_grid(folder, device, corner, temp, 5.0)
+    drain, transconductance = _operating_point(device, corner, temp, tmp_path, 2.0)
+    print(f"{device} {corner} {temp:g} C: 2 um table {narrow_id / drain - 1:+.2%}, "
+          f"5 um table scaled to 2 um {wide_id * 2 / 5 / drain - 1:+.2%}")
+    assert narrow_id == pytest.approx(drain, rel=1e-3)
+    assert narrow_gm == pytest.approx(transconductance, rel=1e-3)
+
+
+def test_a_wider_table_misses_a_narrow_finger(folder, tmp_path):
+    # the reason for the width axis: the 5 um table misses a 2 um NMOS at -55 C by far more than 2 %
+    wide_id, _ = _on_grid(folder, "sg13_hv_nmos", "tt", -55.0, 5.0)
+    drain, _ = _operating_point("sg13_hv_nmos", "tt", -55.0, tmp_path, 2.0)
+    print(f"5 um table scaled to 2 um against a 2 um device: {wide_id * 2 / 5 / drain - 1:+.1%}")
+    assert wide_id * 2 / 5 < 0.9 * drain
+
+
+@pytest.mark.parametrize("bias,gm_id", OFF_GRID)
+def test_off_grid_lookup_against_a_single_device(folder, tmp_path, bias, gm_id):
+    print(f"{bias.shown()}, gm/ID {gm_id:g}")
+    found = tables_check.compare(folder, bias, gm_id, tmp_path / "single")
+    print(f"  table VGS {found['table_vgs']:.4f} V, {found['table_id_per_um']:.4e} A/um; "
+          f"ngspice VGS {found['spice_vgs']:.4f} V, {found['spice_id_per_um']:.4e} A/um; "
+          f"errors {found['vgs_error_mv']:+.1f} mV, {found['id_error_pct']:+.1f} %")
+    assert abs(found["id_error_pct"]) <= 100 * ID_TOLERANCE
+    assert abs(found["vgs_error_mv"]) <= 1000 * VGS_TOLERANCE
+
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_off_grid_lookup_at_a_vgs(folder, tmp_path, device):
+    # between VSB grid points at a fixed VGS the threshold shift must not read as a change of current
+    bias = Bias(device, **(BASE | {"vsb": 0.25}))
+    curve = tables_check.sweep(bias, tmp_path / "single")
+    vgs = tables_check.at_gm_id(curve, 15.0)["vgs"]
+    simulated = float(np.exp(np.interp(vgs, curve["vgs"], np.log(curve["id_per_um"]))))
+    looked = gmid.Table.load(folder, device, "tt").at_vgs(bias.temp, bias.length, bias.vds, bias.vsb, vgs, bias.width)
+    print(f"{bias.shown()}, VGS {vgs:.4f} V: table {looked['id_per_um']:.4e}, ngspice {simulated:.4e} A/um")
+    assert looked["id_per_um"] == pytest.approx(simulated, rel=ID_TOLERANCE)
+
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_gate_capacitances_against_ac_gate_current(folder, tmp_path, device):
+    shortest = tables.DEVICES[device]["lmin"]
+    bias = Bias(device, "tt", 27.0, shortest, 1.65, 0.0, 5.0)
+    looked = gmid.Table.load(folder, device, "tt").at_gm_id(27.0, shortest, 1.65, 0.0, 15.0, 5.0)
+    cgg, cgd = tables_check.capacitances(bias, looked["vgs"], tmp_path / "ac")
+    transit = looked["gm_per_um"] / (2 * np.pi * cgg)
+    print(f"{device} L {shortest:g} um at gm/ID 15: Cgg {looked['cgg_per_um']:.4e} against {cgg:.4e} F/um, "
+          f"Cgd {looked['cgd_per_um']:.4e} against {cgd:.4e} F/um, fT {looked['ft_hz']:.4e} against {transit:.4e} Hz, "
+          f"intrinsic Cgd {looked['cgd_intrinsic_per_um']:.3e} F/um")
+    assert looked["cgg_per_um"] == pytest.approx(cgg, rel=0.03)
+    assert looked["cgd_per_um"] == pytest.approx(cgd, rel=0.03)
+    assert looked["ft_hz"] == pytest.approx(transit, rel=0.03)
+
+    # the model's intrinsic values alone leave out the overlaps
+    assert looked["cgg_intrinsic_per_um"] < 0.8 * cgg
+    assert abs(looked["cgd_intrinsic_per_um"]) < 0.2 * cgd
 
 
 @pytest.mark.parametrize("device", list(tables.DEVICES))
 def test_weak_inversion_limit(folder, device):
     # in weak inversion gmb/gm = n - 1, so the peak of gm/ID should be 1/(n UT)
     table = gmid.Table.load(folder, device, "tt")
-    curves = table.curves(27.0, 1.0, 1.65, 0.0)
-    ratio = curves["gm"] / curves["id"]
-    usable = curves["id"] > gmid.DENSITY_FLOOR
-    peak = int(np.argmax(np.where(usable, ratio, 0)))
-    slope = 1 + curves["gmb"][peak] / curves["gm"][peak]
+    curve = table.curve(_grid(table, 5.0, 27.0, 1.0, 0.0, 1.65))
+    peak = curve.branch[0]
+    ratio = curve.figures["gm_id"][peak]
+    slope = 1 + curve.figures["gmb_gm"][peak]
     thermal = BOLTZMANN_OVER_Q * (27 + 273.15)
-    print(f"{device}: peak gm/ID {ratio[peak]:.2f} /V, 1/(n UT) {1 / (slope * thermal):.2f} /V with n = {slope:.3f}")
+    print(f"{device}: peak gm/ID {ratio:.2f} /V, 1/(n UT) {1 / (slope * thermal):.2f} /V with n = {slope:.3f}")
     assert 1.1 < slope < 1.8
-    assert ratio[peak] == pytest.approx(1 / (slope * thermal), rel=0.08)
+    assert ratio == pytest.approx(1 / (slope * thermal), rel=0.08)
 
 
 @pytest.mark.parametrize("device", list(tables.DEVICES))
 def test_thresholds_fall_with_temperature(folder, device):
-    for corner in CORNERS:
+    for corner in ("tt", "ss"):
         table = gmid.Table.load(folder, device, corner)
-        threshold = table.arrays["vth"][:, :, 0, 3, 48]
-        assert np.all(np.diff(threshold, axis=0) < -0.01), f"{device} {corner}"
+        threshold = table.arrays["vth"][:, :, :, 0, 3, 48]
+        assert np.all(np.diff(threshold, axis=1) < -0.01), f"{device} {corner}"
 
 
-def test_lookup_returns_the_asked_gm_id(folder):
+def test_lookup_orders_and_round_trip(folder):
     table = gmid.Table.load(folder, "sg13_hv_nmos", "tt")
-    low, high = (table.at_gm_id(27.0, 1.0, 1.65, 0.0, value) for value in (8.0, 16.0))
-    assert low["gm_id"] == 8.0 and high["gm_id"] == 16.0
-    assert low["id_per_um"] > high["id_per_um"] and low["vgs"] > high["vgs"]
-    assert low["gm_per_um"] / low["id_per_um"] == pytest.approx(8.0)
-    back = table.at_density(27.0, 1.0, 1.65, 0.0, low["id_per_um"])
+    where = dict(temp=27.0, length=1.2, vds=1.4, vsb=0.3, width=5.0)
+    low, high = (table.at_gm_id(gm_id=value, **where) for value in (8.0, 16.0))
+    assert low["id_per_um"] > 3 * high["id_per_um"]
+    assert low["vgs"] > high["vgs"] + 0.05
+    assert low["ft_hz"] > high["ft_hz"]
+    back = table.at_density(id_per_um=low["id_per_um"], **where)
     assert back["gm_id"] == pytest.approx(8.0, rel=0.01)
+    assert back["vgs"] == pytest.approx(low["vgs"], abs=0.002)
+    again = table.at_vgs(vgs=low["vgs"], **where)
+    assert again["id_per_um"] == pytest.approx(low["id_per_um"], rel=0.05)
+
+
+def test_lookup_takes_vectors(folder):
+    table = gmid.Table.load(folder, "sg13_hv_pmos", "ss")
+    gm_ids = np.array([6.0, 10.0, 14.0])
+    lengths = np.array([[0.7], [2.5]])
+    gains = table.lookup("gm_gds", gm_id=gm_ids, temp=125.0, length=lengths, vds=1.0, vsb=0.2, width=2.0)
+    assert gains.shape == (2, 3)
+    for row, length in enumerate(lengths[:, 0]):
+        for column, gm_id in enumerate(gm_ids):
+            single = table.at_gm_id(125.0, length, 1.0, 0.2, gm_id, 2.0)["gm_gds"]
+            assert gains[row, column] == pytest.approx(single, rel=1e-12)
+
+    # a longer device has more intrinsic gain
+    assert np.all(gains[1] > gains[0])
+    transit = gmid.lookup(folder, "sg13_hv_pmos", "ss", "ft_hz", id_per_um=1e-7, temp=125.0, length=0.7, vds=1.0,
+                          vsb=0.2, width=2.0)
+    assert isinstance(transit, float) and transit > 0
+
+
+def test_lookup_asks_at_one_key(folder):
+    table = gmid.Table.load(folder, "sg13_hv_nmos", "tt")
+    where = dict(temp=27.0, length=1.0, vds=1.65, vsb=0.0, width=5.0)
+    with pytest.raises(TableError, match="exactly one"):
+        table.lookup("vgs", gm_id=10.0, vgs=0.8, **where)
+    with pytest.raises(TableError, match="no figure 'gain'"):
+        table.lookup("gain", gm_id=10.0, **where)
 
 
 @pytest.mark.parametrize("where", [
     {"temp": 150.0}, {"length": 0.3}, {"vds": 3.6}, {"vsb": -0.2}, {"gm_id": 60.0}, {"gm_id": 0.05}])
 def test_lookup_outside_the_table_raises(folder, where):
-    point = dict(temp=27.0, length=1.0, vds=1.65, vsb=0.0, gm_id=10.0) | where
+    point = dict(temp=27.0, length=1.0, vds=1.65, vsb=0.0, gm_id=10.0, width=5.0) | where
     with pytest.raises(TableError, match="outside"):
         gmid.Table.load(folder, "sg13_hv_nmos", "tt").at_gm_id(**point)
 
 
-def test_missing_table(folder):
+@pytest.mark.parametrize("width", [3.0, 0.5, 20.0])
+def test_untabled_width_is_refused(folder, width):
+    with pytest.raises(TableError, match=f"finger width {width:g} um is not tabled"):
+        gmid.Table.load(folder, "sg13_hv_nmos", "tt").at_gm_id(27.0, 1.0, 1.65, 0.0, 10.0, width)
+
+
+def test_lookup_command(root, folder):
+    command = [sys.executable, "-m", "bierail.cli", "lookup", "sg13_hv_nmos", "--corner", "tt", "--temp", "27",
+               "--length", "1", "--vsb", "0.25", "--vds", "1.65", "--tables", str(folder)]
+    result = subprocess.run(command + ["--width", "5", "--gm-id", "10", "18"], cwd=root, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    rows = result.stdout.splitlines()
+    assert rows[0].startswith("sg13_hv_nmos tt, 27 C, L 1 um, finger width 5 um")
+    assert [float(row.split()[0]) for row in rows[2:]] == [10.0, 18.0]
+    expected = gmid.Table.load(folder, "sg13_hv_nmos", "tt").at_gm_id(27.0, 1.0, 1.65, 0.25, 18.0, 5.0)
+    assert float(rows[3].split()[1]) == pytest.approx(expected["vgs"], rel=1e-4)
+
+    for extra, message in ((["--width", "3", "--gm-id", "10"], "finger width 3 um is not tabled"),
+                           (["--width", "5", "--gm-id", "10", "60"], "gm/ID 60 outside the table"),
+                           (["--width", "5", "--vgs", "0.8", "--figures", "gain"], "no figure gain")):
+        refused = subprocess.run(command + extra, cwd=root, capture_output=True, text=True)
+        assert refused.returncode == 1
+        assert message in refused.stderr
+        assert refused.stdout == ""
+
+
+def test_missing_table(tmp_path):
     with pytest.raises(TableError, match="no table"):
-        gmid.Table.load(folder, "sg13_hv_nmos", "ff")
+        gmid.Table.load(tmp_path, "sg13_hv_nmos", "ff")
 
 
 def test_table_of_the_wrong_device(folder, tmp_path):
@@ -127,7 +279,15 @@ def test_table_of_the_wrong_device(folder, tmp_path):
         gmid.Table.load(tmp_path, "sg13_hv_nmos", "tt")
 
 
-def test_corrupt_table(folder, tmp_path):
+def test_table_without_a_quantity(folder, tmp_path):
+    with np.load(tables.path(folder, "sg13_hv_nmos", "tt")) as stored:
+        data = {name: stored[name] for name in stored.files if name != "cgd"}
+    np.savez(tables.path(tmp_path, "sg13_hv_nmos", "tt"), **data)
+    with pytest.raises(TableError, match="missing cgd"):
+        gmid.Table.load(tmp_path, "sg13_hv_nmos", "tt")
+
+
+def test_half_written_table(folder, tmp_path):
     data = tables.path(folder, "sg13_hv_nmos", "tt").read_bytes()
     tables.path(tmp_path, "sg13_hv_nmos", "tt").write_bytes(data[: len(data) // 2])
     with pytest.raises(TableError, match="corrupt"):
@@ -135,6 +295,44 @@ def test_corrupt_table(folder, tmp_path):
     tables.path(tmp_path, "sg13_hv_nmos", "tt").write_bytes(b"not a table")
     with pytest.raises(TableError, match="corrupt"):
         gmid.Table.load(tmp_path, "sg13_hv_nmos", "tt")
+
+
+WRITER = """
+import sys, time
+from pathlib import Path
+import numpy as np
+from bierail import tables
+
+class Stalled:
+    def __array__(self, dtype=None, copy=None):
+        Path(sys.argv[2]).write_text("writing")
+        time.sleep(600)
+
+tables.write(sys.argv[1], "sg13_hv_nmos", "tt", "ihp-sg13g2", {"vgs": np.zeros(1000), "vth": Stalled()})
+"""
+
+
+def test_a_write_killed_halfway_leaves_the_old_table(root, folder, tmp_path):
+    # the writer stalls inside np.savez after its first arrays, and is killed there
+    target = tables.path(tmp_path, "sg13_hv_nmos", "tt")
+    shutil.copy(tables.path(folder, "sg13_hv_nmos", "tt"), target)
+    before = target.read_bytes()
+    marker = tmp_path / "writing"
+    writer = subprocess.Popen([sys.executable, "-c", WRITER, str(tmp_path), str(marker)], cwd=root)
+    for _ in range(600):
+        if marker.exists() or writer.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert marker.exists(), "the writer never reached its stall"
+    partial = [path for path in tmp_path.glob(".*.partial")]
+    assert partial and partial[0].stat().st_size > 0
+    writer.send_signal(signal.SIGKILL)
+    writer.wait()
+
+    # the old table is whole and no other table file appeared
+    assert target.read_bytes() == before
+    assert sorted(path.name for path in tmp_path.glob("*.npz")) == [target.name]
+    assert gmid.Table.load(tmp_path, "sg13_hv_nmos", "tt").device == "sg13_hv_nmos"
 
 
 def test_unknown_device(folder):
@@ -148,15 +346,26 @@ def test_kit_nokit_fails(tmp_path):
     assert not list(tmp_path.iterdir())
 
 
+def test_jobs_follow_the_usable_cores(root):
+    # one usable core gives one worker, whatever the machine has
+    first = min(os.sched_getaffinity(0))
+    result = subprocess.run([sys.executable, "-c", "from bierail import tables; print(tables.default_jobs(5))"],
+                            cwd=root, capture_output=True, text=True,
+                            preexec_fn=lambda: os.sched_setaffinity(0, {first}))
+    assert result.stdout.strip() == "1", result.stderr
+    assert tables.default_jobs(1) == 1
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_corner_ignores_order(folder, order):
-    # at one current density the slow corner has the higher gm/ID, so the lowest is the typical one
-    values = {corner: gmid.Table.load(folder, "sg13_hv_nmos", corner).at_density(27.0, 1.0, 1.65, 0.0, 2e-6)["gm_id"]
-              for corner in CORNERS}
-    assert values["tt"] != values["ss"]
-    corners = list(CORNERS)[::order]
-    lowest = gmid.worst_corner("sg13_hv_nmos", corners, 27.0, 1.0, 1.65, 0.0, 2e-6, folder=folder)
-    highest = gmid.worst_corner("sg13_hv_nmos", corners, 27.0, 1.0, 1.65, 0.0, 2e-6, highest=True, folder=folder)
+    # at one current density the corners give different gm/ID, so the lowest and highest are well defined
+    corners = ["tt", "ss", "ff"]
+    values = {corner: gmid.Table.load(folder, "sg13_hv_nmos", corner).at_density(27.0, 1.0, 1.65, 0.0, 2e-6, 5.0)["gm_id"]
+              for corner in corners}
+    assert len(set(values.values())) == 3
+    corners = corners[::order]
+    lowest = gmid.worst_corner("sg13_hv_nmos", corners, 27.0, 1.0, 1.65, 0.0, 2e-6, 5.0, folder=folder)
+    highest = gmid.worst_corner("sg13_hv_nmos", corners, 27.0, 1.0, 1.65, 0.0, 2e-6, 5.0, highest=True, folder=folder)
     assert lowest == min(values.items(), key=lambda item: item[1])
     assert highest == max(values.items(), key=lambda item: item[1])
 
@@ -174,3 +383,4 @@ def test_tables_without_temperature_step_are_refused(root, tmp_path):
     assert result.returncode != 0
     assert "temperature step did not take effect" in result.stderr
     assert not list((copy / "gmid").glob("*.npz"))
+    assert not list((copy / "gmid").glob(".*.partial"))

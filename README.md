@@ -45,26 +45,46 @@ Every package that the project names is served: laygo2, Jinja2, NumPy and matplo
 | step | command | output |
 | --- | --- | --- |
 | tables | `bierail tables` | build/gmid/DEVICE_CORNER.npz |
+| lookup | `bierail lookup DEVICE ...` | figures of one device at one bias, printed |
 | sizing | `bierail size divider` | design/canrx.sizing.json |
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
 
 ## gm/ID tables
 
-`bierail tables` runs one batch ngspice process for each corner of the kit's cornerMOShv.lib (tt, ss, ff, sf, fs). The models load once, and the control loop steps the length, the temperature, the source-bulk voltage and the drain-source voltage and sweeps the gate. Corners run in parallel, one ngspice thread each, each in its own folder. A run whose analyses did not happen at the stepped temperatures, or whose threshold did not fall from -55 C to 125 C, is refused and writes nothing.
+`bierail tables` runs one batch ngspice process for each corner of the kit's cornerMOShv.lib (tt, ss, ff, sf, fs). The models load once, one instance of each device and finger width shares the deck's sources, and the control loop steps the length, the temperature, the source-bulk voltage and the drain-source voltage and sweeps the gate. Corners run in parallel, one ngspice thread each, each in its own folder, as many at a time as the cores this process may use (`--jobs` sets another count). A run whose analyses did not happen at the stepped temperatures, or whose threshold did not fall from -55 C to 125 C, is refused and writes nothing. Each file is written under a temporary name and renamed only when every corner has passed, so a killed build never leaves a half-written table.
 
 | axis | values |
 | --- | --- |
-| device | sg13_hv_nmos, sg13_hv_pmos, each 5 um wide with one finger |
+| device | sg13_hv_nmos, sg13_hv_pmos, one finger each |
+| finger width | 1, 2, 5, 10 um |
 | temperature | -55, 27, 125 C |
 | length | 0.45 um (NMOS) or 0.4 um (PMOS), then 0.6, 0.8, 1, 1.5, 2, 3, 5, 10 um |
 | VSB | 0, 0.5, 1, 1.5, 2 V |
 | VDS | 0.2, 0.5, 1, 1.65, 2.5, 3.3 V |
 | VGS | 0 to 3.6 V in 25 mV steps |
 
-Each build/gmid/DEVICE_CORNER.npz holds id, gm, gds, gmb, cgg and cgd per um of width, and vth and vdsat, over those axes. `bierail.gmid.Table` interpolates them: at a gm/ID or a current density it gives the gate voltage, current density, gm/gds, fT and the capacitances, and it raises rather than extrapolate outside the table. `bierail tables --charts` draws gm/ID charts into the same folder.
+Each build/gmid/DEVICE_CORNER.npz holds id, gm, gds and gmb per um of finger width, vth and vdsat, and the gate capacitances cgg and cgd per um. cgg and cgd are the totals that load a node: the model's intrinsic values plus the gate-source, gate-drain and gate-bulk overlaps. The intrinsic values are kept as cgg_intrinsic and cgd_intrinsic.
 
-The tables are per um of a 5 um finger. A 2 um NMOS near threshold at -55 C draws 29 % more than the table scaled to its width (tests/test_tables.py keeps that case as an expected miss), so size in 5 um fingers.
+The model scales its current factor with the finger width, so look a device up at its own finger width and draw it in whole fingers of a tabled width. A lookup at an untabled width is refused. At -55 C a 2 um NMOS finger draws 29 % more per um than a 5 um one, which a single 5 um table would miss.
+
+### Looking up a device
+
+`bierail.gmid.Table.load(folder, device, corner)` reads a table once per process. `Table.point` gives every figure at one operating point, asked at a gm/ID, a current density or a VGS, and `Table.lookup` gives one figure over arrays of any of its inputs. Every lookup takes the temperature, length, VDS, VSB and finger width, and raises rather than extrapolate.
+
+    bierail lookup sg13_hv_nmos --corner tt --temp 27 --length 1 --width 5 --vsb 0.25 --vds 1.65 --gm-id 8 12 18
+
+| figure | unit | figure | unit |
+| --- | --- | --- | --- |
+| vgs | V | gm_gds | V/V |
+| gm_id | 1/V | ft_hz (from the total cgg) | Hz |
+| id_per_um | A/um | gmb_gm | |
+| gm_per_um, gds_per_um | S/um | cgg_per_um, cgd_per_um (totals) | F/um |
+| vth, vdsat | V | cgg_intrinsic_per_um, cgd_intrinsic_per_um | F/um |
+
+Between grid points each neighbouring grid point is first taken to the asked gm/ID (or current density, or overdrive for a VGS lookup), and the figures are then blended with weights linear in temperature, log L, VSB and VDS. Currents, conductances, gains and capacitances are blended as logarithms. A neighbour at another temperature is read at the gm/ID scaled by the ratio of absolute temperatures, which keeps the inversion level. Blending whole curves at equal VGS is wrong here, because the threshold moves 85 mV to 205 mV per VSB step.
+
+`python3 -m bierail.tables_check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
 
 ## Benches, checks and planted faults
 
