@@ -112,15 +112,17 @@ def compare(table_folder, bias, gm_id, folder, kit_name=KIT):
             "id_error_pct": 100 * (looked["id_per_um"] / simulated["id_per_um"] - 1)}
 
 
-def draw(seed, count, widths=(5.0,)):
-    """Random biases and gm/ID shares, the same for a given seed."""
+def draw(seed, count, widths=(5.0,), tabled_temps=False):
+    """Random biases and gm/ID shares, the same for a given seed; tabled_temps moves each to the nearest tabled temperature."""
     generator = np.random.default_rng(seed)
     drawn = []
     for _ in range(count):
         device = str(generator.choice(list(tables.DEVICES)))
         low = np.log(tables.DEVICES[device]["lmin"])
-        bias = Bias(device=device, corner=str(generator.choice(tables.CORNERS)),
-                    temp=round(float(generator.uniform(tables.TEMPS[0], tables.TEMPS[-1])), 1),
+        temp = round(float(generator.uniform(tables.TEMPS[0], tables.TEMPS[-1])), 1)
+        if tabled_temps:
+            temp = min(tables.TEMPS, key=lambda tabled: abs(tabled - temp))
+        bias = Bias(device=device, corner=str(generator.choice(tables.CORNERS)), temp=temp,
                     length=round(float(np.exp(generator.uniform(low, np.log(tables.LENGTHS[-1])))), 3),
                     vds=round(float(generator.uniform(tables.VDS[0], tables.VDS[-1])), 3),
                     vsb=round(float(generator.uniform(tables.VSB[0], tables.VSB[-1])), 3),
@@ -143,9 +145,9 @@ def score_one(table_folder, bias, share, folder, kit_name=KIT):
             "id_error_pct": 100 * (looked["id_per_um"] / simulated["id_per_um"] - 1)}
 
 
-def score(table_folder, seed, count, jobs, out, widths=(5.0,), kit_name=KIT):
+def score(table_folder, seed, count, jobs, out, widths=(5.0,), tabled_temps=False, kit_name=KIT):
     """Score a random draw of off-grid lookups; returns the rows."""
-    drawn = draw(seed, count, widths)
+    drawn = draw(seed, count, widths, tabled_temps)
     out = Path(out)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rows = list(pool.map(lambda item: score_one(table_folder, item[1][0], item[1][1],
@@ -173,12 +175,13 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--points", type=int, default=40)
     parser.add_argument("--widths", type=float, nargs="*", default=[5.0])
+    parser.add_argument("--tabled-temps", action="store_true", help="draw only the tabled temperatures")
     parser.add_argument("--jobs", type=int, default=tables.default_jobs(8))
     parser.add_argument("--out", default="build/tables_check")
     args = parser.parse_args(argv)
     try:
         kit.models(KIT)
-        rows = score(args.tables, args.seed, args.points, args.jobs, args.out, tuple(args.widths))
+        rows = score(args.tables, args.seed, args.points, args.jobs, args.out, tuple(args.widths), args.tabled_temps)
         for row in rows:
             if "refused" in row:
                 print(f"score: {row['bias'].shown()}, gm/ID {row['gm_id']:g}: refused ({row['refused']})")

@@ -63,3 +63,10 @@ def test_draw_is_fixed_by_its_seed():
     assert tables_check.draw(4, 5) != tables_check.draw(5, 5)
     widths = {bias.width for bias, _ in tables_check.draw(4, 40, (1.0, 10.0))}
     assert widths == {1.0, 10.0}
+
+
+def test_draw_at_the_tabled_temperatures():
+    free = tables_check.draw(4, 20)
+    tabled = tables_check.draw(4, 20, tabled_temps=True)
+    assert {bias.temp for bias, _ in tabled} <= {-55.0, 27.0, 125.0}
+    assert [bias.length for bias, _ in free] == [bias.length for bias, _ in tabled]
