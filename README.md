@@ -84,6 +84,18 @@ The model scales its current factor with the finger width, so look a device up a
 
 Between grid points each neighbouring grid point is first taken to the asked gm/ID (or current density, or overdrive for a VGS lookup), and the figures are then blended with weights linear in temperature, log L, VSB and VDS. Currents, conductances, gains and capacitances are blended as logarithms. A neighbour at another temperature is read at the gm/ID scaled by the ratio of absolute temperatures, which keeps the inversion level. Blending whole curves at equal VGS is wrong here, because the threshold moves 85 mV to 205 mV per VSB step.
 
+| figure | commit 5788195 (one width, curves blended at equal VGS) | commit ebb8c3b |
+| --- | --- | --- |
+| id/W error off the grid, median and worst, seed 1 (40 points) | 36.8 %, 97.5 % (6 points refused) | 2.5 %, 13.8 % |
+| VGS error off the grid, median and worst, seed 1 | 46.9 mV, 197.6 mV | 3.3 mV, 17.4 mV |
+| id/W and VGS error, seed 2 (100 points) | 38.7 %, 98.6 % and 57.0 mV, 295.8 mV (7 refused) | 2.1 %, 9.5 % and 3.2 mV, 14.0 mV |
+| id/W and VGS error, seed 3 (60 points, all four widths) | | 2.0 %, 5.5 % and 3.4 mV, 15.4 mV |
+| fT of sg13_hv_nmos, tt, 27 C, L 0.45 um, gm/ID 15 (AC gate current: 2.381 GHz) | 4.58 GHz | 2.380 GHz |
+| Cgd of the same, per um (AC: 0.3467 fF) | 0.0168 fF | 0.3467 fF |
+| fT and Cgd of sg13_hv_pmos, L 0.4 um, gm/ID 15 (AC: 678.2 MHz, 0.1650 fF) | 930 MHz, 0.0054 fF | 677.9 MHz, 0.1650 fF |
+
+The after column comes from `python3 -m bierail.tables_check --seed N` and tests/test_tables.py at commit ebb8c3b. The before column comes from the same draws scored against the tables and lookup of commit 5788195, run by a script kept outside the repository. Most of the remaining error sits between the temperature grid points. At the tabled temperatures, where the sizing asks, `python3 -m bierail.tables_check --seed 2 --points 100 --tabled-temps` at commit 80749db gave 0.5 % median and 6.9 % worst on id/W, and 1.7 mV and 12.1 mV on VGS.
+
 `python3 -m bierail.tables_check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
 
 ## Benches, checks and planted faults
