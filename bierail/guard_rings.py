@@ -7,20 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-# GDS layers, from the kit's sg13g2.map
-LAYERS = {
-    "Activ": (1, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Metal1.text": (8, 25),
-    "Metal2": (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "NWell": (31, 0),
-    "PolyRes": (128, 0),
-}
+from . import layers
 
 # Conductors bottom up, and the labels that name them
 CONDUCTORS = (("Metal1",), ("Via1",), ("Metal2", "Metal2.pin"))
@@ -79,7 +66,7 @@ class TopCell:
         self.extraction = None
 
     def _iterator(self, name):
-        index = self.layout.find_layer(*LAYERS[name])
+        index = self.layout.find_layer(*layers.gds(name))
         return None if index is None else self.cell.begin_shapes_rec(index)
 
     def region(self, name):

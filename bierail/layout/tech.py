@@ -7,15 +7,11 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 from laygo2.object.physical import Pin
 from laygo2.object.template import ParameterizedInstanceTemplate
 
+from ..layers import LAYERS
+
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
 DBU = 0.001
-
-# GDS layers
-LAYERS = {
-    "Metal1": {"drawing": (8, 0), "pin": (8, 2), "text": (8, 25)},
-    "Metal2": {"drawing": (10, 0), "pin": (10, 2), "text": (10, 25)},
-}
 
 # Rules and wire sizes in nm
 GRID = 5

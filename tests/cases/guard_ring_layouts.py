@@ -5,20 +5,23 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from bierail import layers  # noqa: E402
+
 CELL = "canrx_divider"
 DBU = 0.001
 
 # GDS layers
-ACTIV = (1, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-PSD = (14, 0)
-VIA1 = (19, 0)
-NWELL = (31, 0)
-POLYRES = (128, 0)
+ACTIV = layers.gds("Activ")
+CONT = layers.gds("Cont")
+METAL1 = layers.gds("Metal1")
+METAL2 = layers.gds("Metal2")
+METAL2_PIN = layers.gds("Metal2.pin")
+METAL2_TEXT = layers.gds("Metal2.text")
+PSD = layers.gds("pSD")
+VIA1 = layers.gds("Via1")
+NWELL = layers.gds("NWell")
+POLYRES = layers.gds("PolyRes")
 
 # Sizes in nm, as ptap1 draws a 0.78 um wide side
 WIDTH, HEIGHT = 24000, 20000
