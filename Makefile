@@ -28,7 +28,7 @@ build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | buil
 	touch $@
 
 size: $(RECORD)
-$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py | build/.env
+$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py | build/.env
 	$(BIERAIL) size divider --record $@
 
 netlists: $(NETLISTS)

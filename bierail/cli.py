@@ -12,28 +12,33 @@ RECORD = "design/canrx.sizing.json"
 
 
 def _size(args):
+    module = sizing.block(args.block)
     spec = config.specification(args.limits)
     design = config.design(args.design)
     print(f"sizing {args.block} from {args.limits} and {args.design}")
-    divider = sizing.size_divider(spec, design)
-    body = sizing.record(divider, spec, design)
-    sizing.write(args.record, body)
-    found = body["divider"]
-    print(f"divider: {found['units']} units of rppd {found['unit']['w_um']} um x {found['unit']['l_um']} um, "
-          f"k = {found['k']}, threshold {found['predictions']['threshold_mv']}")
+    found = module.size(spec, design)
+    body = module.record(found, spec, design)
+    sizing.write(args.record, body, sizing.generator_line(args.limits, args.design))
+    print(module.summary(body))
     print(f"wrote {args.record}")
 
 
+def _cells(asked):
+    known = netlist.cells()
+    unknown = [cell for cell in asked if cell not in known]
+    if unknown:
+        raise CommandFailed(f"unknown cell {', '.join(unknown)}; there are {', '.join(known)}")
+    return asked or known
+
+
 def _netlist(args):
-    record = netlist.read_record(args.record)
-    for cell in args.cells or netlist.CELLS:
-        path = netlist.write(cell, record, args.out)
+    for path in netlist.write(_cells(args.cells), args.record, args.out):
         print(f"wrote {path}")
 
 
 def _layout(args):
     from . import layout
-    for cell in args.cells or netlist.CELLS:
+    for cell in _cells(args.cells):
         gds = f"{args.out}/{cell}.gds"
         print(f"drawing {cell} into {gds}")
         try:
@@ -86,7 +91,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     size = commands.add_parser("size", help="size a block and write the sizing record")
-    size.add_argument("block", nargs="?", default="divider", choices=["divider"])
+    size.add_argument("block", nargs="?", default="divider", help="the block to size (divider)")
     size.add_argument("--limits", default=LIMITS)
     size.add_argument("--design", default=DESIGN)
     size.add_argument("--record", default=RECORD)

@@ -73,9 +73,15 @@ def specification(path):
             res = entry.get("res")
             if res not in _RES:
                 raise ConfigError(f"{path}: corner {entry['name']}: unknown resistor corner {res!r}")
+            for key in ("vdd", "temp"):
+                if not _is_number(entry[key]):
+                    raise ConfigError(f"{path}: corner {entry['name']}: {key} = {entry[key]!r} is not a number")
             corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
                                   float(entry["temp"]), _RES[res]))
         rows = {row["name"]: row for row in data["spec"]}
+        names = {corner.name for corner in corners}
+        for row in rows.values():
+            check_row(path, row, names)
     except kit.KitError as error:
         raise ConfigError(f"{path}: {error}") from error
     except (KeyError, TypeError, ValueError) as error:
@@ -83,6 +89,39 @@ def specification(path):
     if not corners or not rows:
         raise ConfigError(f"{path}: no corners or no rows")
     return Specification(data["kit"], corners, rows)
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def check_row(path, row, corners):
+    """Refuse a specification row that holds a value of the wrong type."""
+    name = row.get("name")
+    if not isinstance(name, str):
+        raise ConfigError(f"{path}: a row without a name")
+    for key in ("min", "max"):
+        if key in row and not _is_number(row[key]):
+            raise ConfigError(f"{path}: row {name}: {key} = {row[key]!r} is not a number")
+    if "samples" in row and (not isinstance(row["samples"], int) or isinstance(row["samples"], bool)
+                             or row["samples"] < 1):
+        raise ConfigError(f"{path}: row {name}: samples = {row['samples']!r} is not a positive whole number")
+    if "stretch" in row and not isinstance(row["stretch"], bool):
+        raise ConfigError(f"{path}: row {name}: stretch = {row['stretch']!r} is not true or false")
+    if "figure" in row and not isinstance(row["figure"], str):
+        raise ConfigError(f"{path}: row {name}: figure = {row['figure']!r} is not a name")
+    at = row.get("at", {})
+    if not isinstance(at, dict):
+        raise ConfigError(f"{path}: row {name}: at = {at!r} is not a table")
+    for key, values in at.items():
+        if not isinstance(values, list) or not values or not all(_is_number(value) for value in values):
+            raise ConfigError(f"{path}: row {name}: at.{key} = {values!r} is not a list of numbers")
+    listed = row.get("corners", [])
+    if not isinstance(listed, list) or not all(isinstance(corner, str) for corner in listed):
+        raise ConfigError(f"{path}: row {name}: corners = {listed!r} is not a list of corner names")
+    unknown = [corner for corner in listed if corner not in corners]
+    if unknown:
+        raise ConfigError(f"{path}: row {name}: unknown corners {unknown}")
 
 
 DIVIDER_KEYS = {

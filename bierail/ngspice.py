@@ -24,15 +24,16 @@ def header(corner, mismatch=False):
 
 def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600):
     """Run one deck in its own folder on one thread and return the figures it printed."""
+    # find the kit and ngspice before the folder of an earlier run is cleared
+    init = kit.spiceinit(kit_name).read_text()
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    init = kit.spiceinit(kit_name).read_text()
     (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nset rndseed={seed}\n")
     (folder / "deck.sp").write_text(deck)
-    if not shutil.which("ngspice"):
-        raise SimulationError("ngspice is not on PATH")
     environment = dict(os.environ, PDK=kit_name, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,

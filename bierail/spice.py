@@ -139,4 +139,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
-    return parse(path.read_text())
+    try:
+        return parse(path.read_text())
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, rawfile, spice
+from . import kit, ngspice, rawfile, spice
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
@@ -54,11 +54,12 @@ def classify(subckt):
     return pairs, capacitors
 
 
-def worst(pairs, voltages, body):
-    """Largest voltage over the chosen pairs: (volts, pair, point index)."""
+def worst(pairs, voltages, body=None):
+    """Largest voltage over every pair, or over the body pairs alone (body True) or the others (body False):
+    (volts, pair, point index)."""
     best = None
     for pair in pairs:
-        if pair.body != body:
+        if body is not None and pair.body != body:
             continue
         for net in (pair.first, pair.second):
             if net not in voltages:
@@ -146,7 +147,7 @@ def run(cell, netlist, header, folder, vdd):
         raise StressError(f"the grid has {size} points, {expected ** 2} expected")
 
     results = {}
-    for name, body in (("max_v", False), ("res_body_max_v", True)):
+    for name, body in (("max_v", None), ("res_body_max_v", True)):
         volts, pair, index = worst(pairs, merged, body)
         state = states[index // size][0]
         results[name] = volts
@@ -167,7 +168,7 @@ def main(argv=None):
             raise StressError(f"not run by signoff: {', '.join(missing)} unset")
         run(args.cell, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
             Path(os.environ["SIGNOFF_DIR"]) / "grid", float(os.environ["SIGNOFF_VDD"]))
-    except (StressError, spice.NetlistError, ngspice.SimulationError, ValueError) as error:
+    except (StressError, kit.KitError, spice.NetlistError, ngspice.SimulationError, ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     return 0

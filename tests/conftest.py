@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bierail import config, sizing  # noqa: E402
+from bierail import config  # noqa: E402
+from bierail.sizing import divider as divider_sizing  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -34,4 +35,4 @@ def record():
 
 @pytest.fixture(scope="session")
 def divider(record):
-    return sizing.divider_from_record(record)
+    return divider_sizing.divider_from_record(record)

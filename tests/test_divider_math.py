@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from bierail.divider import Divider
+from bierail.sizing.divider import Divider
 
 # G_T : G_A : G_B : G_X = 1 : 2 : 4 : 0.25, so G = 7.25
 HAND = Divider(1.0, 10.0, {"T": 1, "A": 1, "B": 1, "X": 4}, {"T": 1, "A": 2, "B": 4, "X": 1})

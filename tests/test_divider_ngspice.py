@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from bierail import kit, ngspice, sizing
+from bierail import kit, ngspice
 
 CELL = "cells/canrx_divider.spice"
 
@@ -162,4 +162,3 @@ print r
 .endc"""
     found = ngspice.run("\n".join(["* unit", ngspice.header(corner), body, ".end", ""]), tmp_path / "unit")
     assert found["r"][0] == pytest.approx(resistor.ohm(divider.w_um, divider.l_um, corner.res, corner.temp), rel=1e-3)
-    assert sizing.worst({"a": 1.0}) == ("a", 1.0)

@@ -7,7 +7,8 @@ import sys
 
 import pytest
 
-from bierail import config, sizing
+from bierail import config
+from bierail.sizing import divider as sizing
 
 
 def _pinned(design, record):
@@ -30,7 +31,7 @@ def _margins(divider, spec, targets):
 
 
 def test_pinned_targets_reproduce_the_record(spec, design, record):
-    divider = sizing.size_divider(spec, _pinned(design, record))
+    divider = sizing.size(spec, _pinned(design, record))
     assert divider == _chosen(record)
 
 
@@ -75,7 +76,7 @@ def test_constraint_just_past_margin_is_refused(spec, design, record, name):
     margins = _margins(_chosen(record), spec, pushed["divider"])
     assert margins[name]["margin_v"] == pytest.approx(pushed["divider"]["margin_v"] - 1e-3, abs=2e-5)
     with pytest.raises(sizing.SizingError, match=name):
-        sizing.size_divider(spec, pushed)
+        sizing.size(spec, pushed)
 
 
 def test_unit_voltage_just_past_margin_is_refused(spec, design):
@@ -93,7 +94,7 @@ def test_unit_voltage_just_past_margin_is_refused(spec, design):
         failed = [row["name"] for row in sizing.failures(sizing.constraints(d, spec, targets), targets["margin_v"])]
         assert failed == ["unit_voltage"]
     with pytest.raises(sizing.SizingError, match="unit_voltage"):
-        sizing.size_divider(spec, {"divider": targets})
+        sizing.size(spec, {"divider": targets})
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -105,7 +106,7 @@ def test_constraint_just_inside_margin_passes(spec, design, record, name):
             sign = {"pin_max_v": -1, "pin_min_v": 1, "nmos_drain_below_vdd_v": 1,
                     "tap_floor_v": -1, "tap_headroom_v": -1}[key]
             pushed["divider"][key] += sign * step
-    assert sizing.size_divider(spec, pushed) == _chosen(record)
+    assert sizing.size(spec, pushed) == _chosen(record)
 
 
 def _run(root, tmp_path, *args):
@@ -192,7 +193,7 @@ def test_worst_pick_of_two_unequal_values_both_orders():
 
 def test_record_ignores_corner_order(spec, design, record):
     reversed_spec = config.Specification(spec.kit, list(reversed(spec.corners)), spec.rows)
-    divider = sizing.size_divider(reversed_spec, design)
+    divider = sizing.size(reversed_spec, design)
     assert divider == _chosen(record)
     assert sizing.record(divider, reversed_spec, design) == sizing.record(divider, spec, design)
     assert sizing.constraints(divider, reversed_spec, design["divider"]) == \

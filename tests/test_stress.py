@@ -1,5 +1,7 @@
 # Stress bench
 
+import re
+
 import numpy as np
 import pytest
 
@@ -32,6 +34,10 @@ XM1 CANL n2 VSS VSS sg13_hv_nmos w=1u l=0.45u
     assert volts == pytest.approx(3.3) and pair.device == "XM1"
     volts, pair, _ = stress.worst(pairs, voltages, body=True)
     assert volts == pytest.approx(9.0) and (pair.device, pair.first) == ("XR1", "CANH")
+
+    # every pair together, the body pairs included, as device_stress counts them
+    volts, pair, _ = stress.worst(pairs, voltages)
+    assert volts == pytest.approx(9.0) and (pair.device, pair.first, pair.second) == ("XR1", "CANH", "VSS")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -73,8 +79,8 @@ def test_grid_on_a_string(spec, root, tmp_path):
     print("stress grid on five equal segments")
     found = _run(spec, root, tmp_path, "stress_string")
 
-    # CANL at 16 V puts the NMOS drain at 8 V between two equal units, above the 3.2 V of each CANH segment
-    assert found["max_v"] == pytest.approx(8.0, rel=1e-3)
+    # the units' bodies sit on VSS, so a pin at 16 V puts 16 V from the top unit's end to its body
+    assert found["max_v"] == pytest.approx(16.0, rel=1e-4)
     assert found["res_body_max_v"] == pytest.approx(16.0, rel=1e-4)
 
 
@@ -90,15 +96,52 @@ def test_grid_just_past_the_limit(spec, root, tmp_path, capsys):
     assert "worst pair: XR1 CANH to n1, CANH 16.00 V" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "unknown", "no_signoff"])
-def test_command_fails_cleanly(root, tmp_path, monkeypatch, case):
+def test_grid_just_past_the_limit_on_a_body(spec, root, tmp_path, capsys):
+    print("stress grid with 3.61 V from one unit's ends to its body")
+    found = _run(spec, root, tmp_path, "stress_body_past")
+
+    # the plain resistors split 16 V so that the body sits at 12.39 V, and no plain resistor sees 3.6 V
+    assert found["res_body_max_v"] == pytest.approx(3.61, rel=1e-4)
+    assert found["max_v"] == pytest.approx(3.61, rel=1e-4)
+    assert found["max_v"] > float(spec.row("device_stress")["max"])
+    # n1 floats at CANH through XR1, so either end may be named
+    printed = capsys.readouterr().out
+    assert re.search(r"worst pair: XR1 (CANH|n1) to nb, CANH 16\.00 V", printed)
+    assert re.search(r"worst body: XR1 (CANH|n1) to nb, CANH 16\.00 V", printed)
+
+
+def test_divider_body_pair_sets_max_v(spec, root, tmp_path, capsys):
+    print("stress grid on the divider's schematic")
+    found = stress.run("canrx_divider", root / "cells/canrx_divider.spice", _header(spec, tmp_path),
+                       tmp_path / "grid", 3.3)
+
+    # the pin-side R_T unit has the whole pin voltage from its end to the substrate
+    assert found["max_v"] == pytest.approx(16.0, rel=1e-4)
+    assert found["max_v"] == found["res_body_max_v"]
+    printed = capsys.readouterr().out
+    assert "worst pair: XRT_H7 CANH to VSS, CANH 16.00 V" in printed or \
+        "worst pair: XRT_L7 CANL to VSS, CANL 16.00 V" in printed
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "no such netlist"),
+    ("garbled", "XR1: a subcircuit call needs nets and a model"),
+    ("unknown", "D1: unknown device line"),
+    ("no_signoff", "not run by signoff: SIGNOFF_DIR unset"),
+    ("no_kit", "kit 'ihp-sg13g2' is not installed")])
+def test_command_fails_cleanly(spec, root, tmp_path, monkeypatch, capsys, case, message):
     netlist = tmp_path / "cells.spice"
-    header = tmp_path / "header.spice"
-    header.write_text("* empty header\n")
+    header = _header(spec, tmp_path)
     if case == "garbled":
         netlist.write_text(".subckt stress_string CANH CANL VSS\nXR1 CANH\n")
     elif case == "unknown":
         netlist.write_text((root / "tests/cases/stress_unknown.spice").read_text())
+    elif case == "no_kit":
+        netlist.write_text((root / "tests/cases/stress_string.spice").read_text())
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    earlier = tmp_path / "grid" / "powered.raw"
+    earlier.parent.mkdir()
+    earlier.write_text("an earlier run")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -107,3 +150,7 @@ def test_command_fails_cleanly(root, tmp_path, monkeypatch, case):
         monkeypatch.delenv("SIGNOFF_DIR")
     cell = "stress_unknown" if case == "unknown" else "stress_string"
     assert stress.main([cell]) == 1
+    printed = capsys.readouterr().err
+    print(printed)
+    assert printed.startswith("stress: ") and message in printed
+    assert earlier.read_text() == "an earlier run"

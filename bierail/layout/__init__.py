@@ -1,14 +1,15 @@
 # Layout generators
 
+import importlib.util
 import os
 import subprocess
 import threading
 import time
 from pathlib import Path
 
+from bierail import files, sizing, spice
 from bierail.kit import KitError, root
 
-GENERATORS = {"canrx_divider": "divider"}
 ROOT = Path(__file__).resolve().parents[2]
 RUNNER = Path(__file__).with_name("run.py")
 TIMEOUT = 900
@@ -25,16 +26,42 @@ def kit():
         raise LayoutError(str(error)) from None
 
 
+def generator(cell):
+    """The layout module of a cell, named like its sizing module."""
+    try:
+        name = sizing.module(cell).__name__.rsplit(".", 1)[1]
+    except sizing.SizingError as error:
+        raise LayoutError(str(error)) from None
+    if importlib.util.find_spec(f"{__name__}.{name}") is None:
+        raise LayoutError(f"no layout generator for {cell} (bierail/layout/{name}.py)")
+    return name
+
+
 def build(cell, netlist, gds):
-    """Draw cell from its rendered netlist into gds, running the generator in KLayout with the kit's PCells."""
-    if cell not in GENERATORS:
-        raise LayoutError(f"no layout generator for {cell}; there are {', '.join(GENERATORS)}")
+    """Draw cell from its rendered netlist into gds, running the generator in KLayout with the kit's PCells.
+
+    KLayout draws into a temporary file, which replaces gds only once it is complete.
+    """
+    module = generator(cell)
     netlist, gds = Path(netlist).resolve(), Path(gds).resolve()
-    if not netlist.is_file():
-        raise LayoutError(f"{netlist}: no such netlist")
+    try:
+        if cell not in spice.read(netlist):
+            raise LayoutError(f"{netlist}: no subcircuit {cell}")
+    except spice.NetlistError as error:
+        raise LayoutError(str(error)) from None
+    kit()
     gds.parent.mkdir(parents=True, exist_ok=True)
-    gds.unlink(missing_ok=True)
-    settings = {"root": ROOT, "generator": GENERATORS[cell], "cell": cell, "netlist": netlist, "gds": gds}
+    drawn = files.partial(gds).with_suffix(".gds")
+    try:
+        _run(cell, module, netlist, drawn, gds)
+        os.replace(drawn, gds)
+    finally:
+        drawn.unlink(missing_ok=True)
+    return gds
+
+
+def _run(cell, module, netlist, drawn, gds):
+    settings = {"root": ROOT, "generator": module, "cell": cell, "netlist": netlist, "gds": drawn}
     command = ["klayout", "-zz", "-r", str(RUNNER)]
     command += [word for key, value in settings.items() for word in ("-rd", f"{key}={value}")]
     environment = dict(os.environ, KLAYOUT_PATH=str(kit()))
@@ -58,7 +85,6 @@ def build(cell, netlist, gds):
         raise LayoutError(f"klayout took over {TIMEOUT} s on {cell}:\n{''.join(output)}")
     if process.returncode != 0:
         raise LayoutError(f"klayout failed on {cell} (exit {process.returncode}):\n{''.join(output)}")
-    if not gds.is_file() or gds.stat().st_size == 0:
+    if not drawn.is_file() or drawn.stat().st_size == 0:
         raise LayoutError(f"klayout wrote no {gds}:\n{''.join(output)}")
     print(f"layout: {cell} done in {time.time() - started:.1f} s", flush=True)
-    return gds

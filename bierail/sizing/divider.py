@@ -1,25 +1,186 @@
-# Divider sizing
+# Input divider: arithmetic and sizing
 
 import itertools
 import json
 import math
-from pathlib import Path
+from dataclasses import dataclass
 
-from . import kit
-from .divider import ARMS, Divider
+import numpy as np
+
+from .. import kit
+from . import SizingError, rounded, worst
+
+CELL = "canrx_divider"
+ARMS = ("T", "A", "B", "X")
+SIDES = ("H", "L")
 
 
-class SizingError(Exception):
-    pass
+@dataclass(frozen=True)
+class Divider:
+    """Both sides of the divider, every arm a series and parallel array of one rppd unit."""
+    w_um: float
+    l_um: float
+    series: dict     # arm -> units in series
+    parallel: dict   # arm -> strings in parallel
 
+    def units(self, arm):
+        return self.series[arm] * self.parallel[arm]
 
-def worst(values, highest=True):
-    """Pick the worst (name, value) from a mapping, whatever the order of its entries."""
-    if not values:
-        raise SizingError("nothing to pick a worst case from")
-    sign = 1 if highest else -1
-    return max(sorted(values.items()), key=lambda item: sign * item[1])
+    def total_units(self):
+        return 2 * sum(self.units(arm) for arm in ARMS)
 
+    def conductance(self, arm):
+        """Arm conductance in units of one unit's conductance."""
+        return self.parallel[arm] / self.series[arm]
+
+    @property
+    def k(self):
+        return self.conductance("T") / self.total_conductance()
+
+    @property
+    def a(self):
+        return self.conductance("A") / self.total_conductance()
+
+    @property
+    def x(self):
+        return self.conductance("X") / self.total_conductance()
+
+    def total_conductance(self):
+        return sum(self.conductance(arm) for arm in ARMS)
+
+    def threshold_ratio(self):
+        """R_T / R_X: the bus threshold over VREFP."""
+        return self.conductance("X") / self.conductance("T")
+
+    # tap voltages
+    def taps(self, canh, canl, vrefp, errors=None):
+        """INH and INL for pin and reference voltages; errors maps (arm, side) to a relative resistance error."""
+        result = []
+        for side, pin in (("H", canh), ("L", canl)):
+            ends = {"T": pin, "A": vrefp, "B": 0.0, "X": 0.0 if side == "H" else vrefp}
+            total = weighted = 0.0
+            for arm in ARMS:
+                error = (errors or {}).get((arm, side), 0.0)
+                g = self.conductance(arm) / (1 + error)
+                total += g
+                weighted += g * ends[arm]
+            result.append(weighted / total)
+        return tuple(result)
+
+    def threshold(self, vcm, vrefp, errors=None):
+        """Differential bus voltage at which INH equals INL."""
+        zero = np.subtract(*self.taps(vcm, vcm, vrefp, errors))
+        one = np.subtract(*self.taps(vcm + 0.5, vcm - 0.5, vrefp, errors))
+        return -zero / (one - zero)
+
+    def levers(self, vcm, vrefp, step=1e-6):
+        """Threshold shift per unit relative error of each arm, in volts."""
+        base = self.threshold(vcm, vrefp)
+        return {(arm, side): (self.threshold(vcm, vrefp, {(arm, side): step}) - base) / step
+                for arm in ARMS for side in SIDES}
+
+    def sigma(self, vcm, vrefp, unit_sigma):
+        """One-sigma threshold spread from independent unit errors."""
+        total = 0.0
+        for (arm, side), lever in self.levers(vcm, vrefp).items():
+            total += (lever * unit_sigma) ** 2 / self.units(arm)
+        return total ** 0.5
+
+    def input_resistance(self, unit_ohm):
+        """Resistance into either pin with VREFP and VSS at AC ground."""
+        arms = sum(self.conductance(arm) for arm in ("A", "B", "X"))
+        return unit_ohm * (1 / self.conductance("T") + 1 / arms)
+
+    def vrefp_current(self, canh, canl, vrefp, unit_ohm):
+        """Current drawn from VREFP by both sides."""
+        inh, inl = self.taps(canh, canl, vrefp)
+        g_unit = 1 / unit_ohm
+        current = self.conductance("A") * g_unit * ((vrefp - inh) + (vrefp - inl))
+        return current + self.conductance("X") * g_unit * (vrefp - inl)
+
+    def unit_voltages(self, canh, canl, vrefp):
+        """Largest voltage across one unit of each arm, over both sides."""
+        inh, inl = self.taps(canh, canl, vrefp)
+        worst = {}
+        for side, pin, tap in (("H", canh, inh), ("L", canl, inl)):
+            ends = {"T": pin, "A": vrefp, "B": 0.0, "X": 0.0 if side == "H" else vrefp}
+            for arm in ARMS:
+                across = abs(ends[arm] - tap) / self.series[arm]
+                worst[arm] = max(worst.get(arm, 0.0), across)
+        return worst
+
+    # settling
+    def network(self, unit_ohm, end_farad, load_farad):
+        """Conductance and capacitance matrices of one side, the tap as node 0, and the pin coupling."""
+        nodes = ["tap"]
+        branches = []
+        for arm in ARMS:
+            for string in range(self.parallel[arm]):
+                chain = ["tap"] + [f"{arm}{string}.{i}" for i in range(1, self.series[arm])]
+                nodes += chain[1:]
+                chain.append("pin" if arm == "T" else "ground")
+                branches += list(zip(chain[:-1], chain[1:]))
+        index = {name: i for i, name in enumerate(nodes)}
+        size = len(nodes)
+        conductance = np.zeros((size, size))
+        capacitance = np.zeros(size)
+        drive = np.zeros(size)
+        capacitance[0] += load_farad
+        g = 1 / unit_ohm
+        for a, b in branches:
+            for name in (a, b):
+                if name in index:
+                    capacitance[index[name]] += end_farad
+            if a in index and b in index:
+                i, j = index[a], index[b]
+                conductance[i, i] += g
+                conductance[j, j] += g
+                conductance[i, j] -= g
+                conductance[j, i] -= g
+            else:
+                inner, outer = (a, b) if a in index else (b, a)
+                conductance[index[inner], index[inner]] += g
+                if outer == "pin":
+                    drive[index[inner]] += g
+        return conductance, capacitance, drive
+
+    def tap_response(self, unit_ohm, end_farad, load_farad, ramp_s):
+        """Tap voltage over its final value after a pin ramp from 0 to 1 V, as a function of time."""
+        conductance, capacitance, drive = self.network(unit_ohm, end_farad, load_farad)
+        scale = 1 / np.sqrt(capacitance)
+        system = conductance * scale[:, None] * scale[None, :]
+        rates, modes = np.linalg.eigh(system)
+        weights = modes[0, :] * scale[0] * (modes.T @ (drive * scale)) / rates
+        final = weights.sum()
+
+        def ramp(t):
+            t = max(t, 0.0)
+            return (t + np.expm1(-rates * t) / rates) / ramp_s
+
+        def response(t):
+            return float((ramp(t) - ramp(t - ramp_s)) @ weights / final)
+
+        return response, 1 / rates[0]
+
+    def tap_delays(self, vrefp, unit_ohm, end_farad, load_farad, step_v=1.5, ramp_s=5e-9):
+        """Delay from the bus edge's midpoint to the tap crossing, for the dominant and recessive edges."""
+        response, slowest = self.tap_response(unit_ohm, end_farad, load_farad, ramp_s)
+        fraction = self.threshold_ratio() * vrefp / step_v
+        if not 0 < fraction < 1:
+            raise ValueError(f"a bus step of {step_v} V never crosses the threshold")
+        delays = {}
+        for edge, level in (("dominant", fraction), ("recessive", 1 - fraction)):
+            low, high = 0.0, ramp_s + 50 * slowest
+            if response(high) < level:
+                raise ValueError(f"tap never reaches {level:.3f} of its swing")
+            for _ in range(60):
+                middle = 0.5 * (low + high)
+                if response(middle) >= level:
+                    high = middle
+                else:
+                    low = middle
+            delays[edge] = high - ramp_s / 2
+        return delays
 
 def _grid(low, high, step):
     count = int(round((high - low) / step))
@@ -174,8 +335,34 @@ def fit_unit(divider, resistor, spec, targets):
     return None
 
 
-def size_divider(spec, design):
+def check_specification(spec):
+    """Refuse a specification that no divider can hold: a supply above the stress limit."""
+    limit = float(spec.row("device_stress")["max"])
+    for corner in sorted(spec.corners, key=lambda c: c.name):
+        if corner.vdd > limit:
+            raise SizingError(f"corner {corner.name}: VDD {corner.vdd:g} V is above row device_stress's "
+                              f"{limit:g} V, which the n-well at VDD would exceed to the substrate")
+
+
+def check_thresholds(divider, spec):
+    """Refuse a divider whose threshold at any corner's supply leaves the window of a threshold row."""
+    vcm_low, vcm_high = spec.vcm_range()
+    for name in ("vth_dominant", "vth_recessive"):
+        row = spec.row(name)
+        low, high = float(row["min"]), float(row["max"])
+        for corner in sorted(spec.corners, key=lambda c: c.name):
+            for vcm in (vcm_low, vcm_high):
+                threshold = divider.threshold(vcm, corner.vdd) * 1000
+                if not low <= threshold <= high:
+                    raise SizingError(f"row {name}, corner {corner.name}: the divider's threshold is "
+                                      f"{threshold:.1f} mV at VREFP {corner.vdd:g} V and common mode {vcm:g} V, "
+                                      f"outside {low:g} mV to {high:g} mV")
+
+
+def size(spec, design):
+    """The divider of least resistor area that holds every stress margin, the delay and the matching."""
     targets = design["divider"]
+    check_specification(spec)
     resistor = kit.rppd(spec.kit)
     ratios = candidates(spec, targets)
     if not ratios:
@@ -194,20 +381,10 @@ def size_divider(spec, design):
     sized = [d for d in (fit_unit(d, resistor, spec, targets) for d in passing) if d is not None]
     if not sized:
         raise SizingError("no unit meets both the tap delay and the divider sigma targets")
-    return min(sized, key=lambda d: (d.total_units() * d.w_um * d.l_um, d.total_units(),
-                                     json.dumps([d.series, d.parallel], sort_keys=True)))
-
-
-def _round(value, digits=4):
-    if isinstance(value, dict):
-        return {key: _round(item, digits) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [_round(item, digits) for item in value]
-    if isinstance(value, float):
-        return float(f"{value:.{digits}g}")
-    if hasattr(value, "item"):
-        return _round(value.item(), digits)
-    return value
+    chosen = min(sized, key=lambda d: (d.total_units() * d.w_um * d.l_um, d.total_units(),
+                                       json.dumps([d.series, d.parallel], sort_keys=True)))
+    check_thresholds(chosen, spec)
+    return chosen
 
 
 def record(divider, spec, design):
@@ -259,7 +436,23 @@ def record(divider, spec, design):
             },
         },
     }
-    return _round(body)
+    return rounded(body)
+
+
+def summary(body):
+    found = body["divider"]
+    return (f"divider: {found['units']} units of rppd {found['unit']['w_um']} um x {found['unit']['l_um']} um, "
+            f"k = {found['k']}, threshold {found['predictions']['threshold_mv']}")
+
+
+def netlist_context(record):
+    """What templates/canrx_divider.spice.j2 needs from the sizing record."""
+    try:
+        section = record["divider"]
+        unit = section["unit"]
+        return {"arms": section["arms"], "unit": {"w": f"{unit['w_um']:g}u", "l": f"{unit['l_um']:g}u"}}
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizing record has no usable divider ({error!r})") from error
 
 
 def divider_from_record(data):
@@ -271,14 +464,3 @@ def divider_from_record(data):
                        {arm: int(arms[arm]["parallel"]) for arm in ARMS})
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"garbled sizing record ({error!r})") from error
-
-
-GENERATOR = "generated by bierail size from signoff/canrx.limits.toml and design/canrx.toml; do not edit"
-
-
-def write(path, body):
-    """Write the record with the generator named on its first line."""
-    text = json.dumps(body, indent=1, sort_keys=True)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text('{"generator": "' + GENERATOR + '",' + text[1:] + "\n")
