@@ -1,7 +1,6 @@
 # Guard-ring check
 
 from dataclasses import dataclass
-from itertools import combinations, product
 from pathlib import Path
 
 import klayout.db as kdb
@@ -9,9 +8,10 @@ import numpy as np
 
 from . import layers
 
-# Conductors bottom up, and the labels that name them
-CONDUCTORS = (("Metal1",), ("Via1",), ("Metal2", "Metal2.pin"))
-LABELS = {"Metal1.text": ("Metal1",), "Metal2.text": ("Metal2", "Metal2.pin")}
+# Drawn conductors bottom up, each joined to the next
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+METALS = STACK[::2]
 
 # Longest stretch of ring without a contact, in um along the ring's inner edge.
 # ptap1 and ntap1 fill each side with contacts at minimum spacing; canrx_divider's largest gap is 0.18 um.
@@ -26,6 +26,9 @@ class Implant:
 
 # Ring types as ptap1 and ntap1 draw them: p+ is Activ under pSD, n+ is Activ inside NWell without pSD.
 RINGS = {"p+": Implant(psd=True, nwell=False), "n+": Implant(psd=False, nwell=True)}
+
+# The kit's LVS finds no ptap1 tie under nSD and no ntap1 tie under pSD, so either over a ring of that type spoils it.
+CONTRADICTING = {"p+": "nSD", "n+": "pSD"}
 
 
 @dataclass(frozen=True)
@@ -62,56 +65,65 @@ class TopCell:
         self.cell = cell
         self.name = cell.name
         self.regions = {}
-        self.labels = None
         self.extraction = None
+        self.ports = None
+        self.bare = None
 
-    def _iterator(self, name):
+    def _iterator(self, name, own=False):
         index = self.layout.find_layer(*layers.gds(name))
-        return None if index is None else self.cell.begin_shapes_rec(index)
+        if index is None:
+            return None
+        shapes = self.cell.begin_shapes_rec(index)
+        if own:
+            shapes.max_depth = 0
+        return shapes
 
-    def region(self, name):
-        if name not in self.regions:
-            shapes = self._iterator(name)
-            self.regions[name] = kdb.Region() if shapes is None else kdb.Region(shapes)
-        return self.regions[name]
+    def region(self, name, own=False):
+        """The shapes on a layer, flattened, or the top cell's own shapes only."""
+        key = (name, own)
+        if key not in self.regions:
+            shapes = self._iterator(name, own)
+            self.regions[key] = kdb.Region() if shapes is None else kdb.Region(shapes)
+        return self.regions[key]
 
-    def texts(self, name):
-        shapes = self._iterator(name)
+    def texts(self, name, own=False):
+        shapes = self._iterator(name, own)
         return kdb.Texts() if shapes is None else kdb.Texts(shapes)
 
     def nets(self):
-        """Extract the nets, and map each labelled net to the names on it."""
+        """Extract the drawn metal's nets, and map each net to its ports and to its labels without a pin.
+
+        A port is a text of the top cell on a metal's text purpose that lies on a pin shape of the top cell,
+        and it names the drawn metal under the text, as the kit's LVS attaches labels.
+        """
         if self.extraction is not None:
-            return self.extraction, self.labels
+            return self.extraction, self.ports, self.bare
         extraction = kdb.LayoutToNetlist(self.name, self.layout.dbu)
-        for layers in CONDUCTORS:
-            for name in layers:
-                extraction.register(self.region(name), name)
-                extraction.connect(self.region(name))
-            for one, other in combinations(layers, 2):
-                extraction.connect(self.region(one), self.region(other))
-        for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
-            for one, other in product(lower, upper):
-                extraction.connect(self.region(one), self.region(other))
-        texts = {}
-        for name, metals in LABELS.items():
-            texts[name] = self.texts(name)
-            extraction.register(texts[name], name)
-            for metal in metals:
-                extraction.connect(self.region(metal), texts[name])
+        for name in STACK:
+            extraction.register(self.region(name), name)
+            extraction.connect(self.region(name))
+        for lower, upper in zip(STACK, STACK[1:]):
+            extraction.connect(self.region(lower), self.region(upper))
         extraction.extract_netlist()
 
-        # Find the net under each label
-        labels = {}
-        for name, metals in LABELS.items():
-            for text in texts[name].each():
-                for metal in metals:
+        # Sort the top cell's labels into ports and bare texts by the net under each
+        ports, bare = {}, {}
+        for metal in METALS:
+            texts = self.texts(f"{metal}.text", own=True)
+            pins = self.region(f"{metal}.pin", own=True)
+            # KLayout 0.30.12 returns no texts for not_interacting with an empty Region, so take them all then.
+            unpinned = texts if pins.is_empty() else texts.not_interacting(pins)
+            for found, pinned in ((texts.interacting(pins), True), (unpinned, False)):
+                for text in found.each():
                     net = extraction.probe_net(self.region(metal), text.position())
-                    if net is not None:
-                        labels.setdefault(net.cluster_id, set()).add(text.string)
-                        break
-        self.extraction, self.labels = extraction, labels
-        return extraction, labels
+                    if net is None:
+                        continue
+                    if pinned:
+                        ports.setdefault(net.cluster_id, set()).add(text.string)
+                    else:
+                        bare.setdefault(net.cluster_id, set()).add((text.string, metal))
+        self.extraction, self.ports, self.bare = extraction, ports, bare
+        return extraction, ports, bare
 
 
 def read(gds):
@@ -139,6 +151,20 @@ def coverage(region, cover):
     if (region & cover).is_empty():
         return "none"
     return "all" if (region - cover).is_empty() else "part"
+
+
+def contradicted(ring, wanted, top):
+    """Where the implant against the wanted ring type is drawn over a ring otherwise of that type, or None."""
+    kind = RINGS[wanted]
+    psd, nwell = coverage(ring, top.region("pSD")), coverage(ring, top.region("NWell"))
+    if nwell != ("all" if kind.nwell else "none") or (kind.psd and psd != "all"):
+        return None
+    over = (ring & top.region(CONTRADICTING[wanted])).merged()
+    if over.is_empty():
+        return None
+    largest = max(over.each(), key=lambda polygon: polygon.area())
+    point = inside_point(largest)
+    return point.x * top.layout.dbu, point.y * top.layout.dbu
 
 
 def implant(ring, top):
@@ -213,6 +239,13 @@ def contact_gaps(contour, contacts, dbu):
 
 def judge(group, ring, hole, shapes, top):
     """The stage the ring reached and its verdict."""
+    # Check the ring's implants
+    where = contradicted(kdb.Region(ring), group.ring, top)
+    if where is not None:
+        against = CONTRADICTING[group.ring]
+        layer, datatype = layers.gds(against)
+        return IMPLANT, (f"FAIL {against} ({layer}/{datatype}) is drawn over the {group.ring} ring"
+                         f" at ({where[0]:.2f}, {where[1]:.2f}) um")
     kind = implant(kdb.Region(ring), top)
     if kind != group.ring:
         return IMPLANT, f"FAIL the closed ring around the group is {kind}, not {group.ring}"
@@ -233,12 +266,20 @@ def judge(group, ring, hole, shapes, top):
         return CONTACTS, (f"FAIL the {group.ring} ring runs {gap:.3f} um without a contact at ({x:.2f}, {y:.2f}) um,"
                           f" more than {MAX_CONTACT_GAP:g} um")
 
-    # Name the ring's net
-    extraction, labels = top.nets()
+    # Find the ports on the ring's net
+    extraction, ports, bare = top.nets()
     net = extraction.probe_net(top.region("Metal1"), inside_point(loop))
-    names = sorted(labels.get(net.cluster_id, ())) if net is not None else []
+    cluster = None if net is None else net.cluster_id
+    names = sorted(ports.get(cluster, ()))
     if not names:
-        return NET, f"FAIL the {group.ring} ring's Metal1 reaches no {group.net} label"
+        verdict = f"FAIL the {group.ring} ring's Metal1 reaches no {group.net} port"
+        texts = sorted(bare.get(cluster, ()))
+        if len(texts) == 1:
+            verdict += f", only the bare text {texts[0][0]} on {texts[0][1]} with no pin shape under it"
+        elif texts:
+            words = ", ".join(f"{name} on {metal}" for name, metal in texts)
+            verdict += f", only the bare texts {words} with no pin shape under them"
+        return NET, verdict
     if names != [group.net]:
         return NET, f"FAIL the {group.ring} ring is tied to {', '.join(names)}, not {group.net}"
     return PASSED, (f"PASS {group.ring} ring tied to {group.net}, {sides} sides contacted,"

@@ -7,7 +7,7 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from bierail import cli, guard_rings
+from bierail import cli, guard_rings, layers
 
 SCRIPT = "tests/cases/guard_ring_layouts.py"
 PREFIX = "canrx_divider: divider array: "
@@ -26,7 +26,26 @@ VERDICTS = {
     "contact_gap_over": "FAIL the p+ ring runs 5.010 um without a contact at (10.60, 0.78) um, more than 5 um",
     "open_metal1": "FAIL no closed Metal1 loop over the p+ ring",
     "tied_to_vdd": "FAIL the p+ ring is tied to VDD, not VSS",
-    "untied": "FAIL the p+ ring's Metal1 reaches no VSS label",
+    "untied": "FAIL the p+ ring's Metal1 reaches no VSS port",
+    "nsd_over": "FAIL nSD (7/0) is drawn over the p+ ring at (12.00, 0.39) um",
+    "nsd_beside": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    "n_ring_psd_over": "FAIL the closed ring around the group is partly under pSD in NWell, not p+",
+    "n_ring_psd_beside": "FAIL the closed ring around the group is n+, not p+",
+    "label_only": "FAIL the p+ ring's Metal1 reaches no VSS port, only the bare text VSS on Metal1"
+                  " with no pin shape under it",
+    "label_and_wire": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    "unpinned_port": "FAIL the p+ ring's Metal1 reaches no VSS port, only the bare text VSS on Metal2"
+                     " with no pin shape under it",
+    "metal1_port": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    "pin_on_ring": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+}
+
+# Verdicts when the group asks for an n+ ring
+N_VERDICTS = {
+    "n_ring": "PASS n+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    "n_ring_psd_over": "FAIL pSD (14/0) is drawn over the n+ ring at (12.00, 0.39) um",
+    "n_ring_psd_beside": "PASS n+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    "closed": "FAIL the closed ring around the group is p+, not n+",
 }
 
 
@@ -70,6 +89,15 @@ def test_case(case, layouts, capsys):
     assert passed == VERDICTS[case].startswith("PASS")
     assert PREFIX + VERDICTS[case] in printed.splitlines()
     assert printed.splitlines()[-1].startswith("guard rings: PASS" if passed else "guard rings: FAIL")
+
+
+@pytest.mark.parametrize("case", N_VERDICTS)
+def test_n_ring_case(case, layouts, monkeypatch, capsys):
+    group = guard_rings.Group("divider array", layers=("PolyRes",), ring="n+", net="VSS")
+    monkeypatch.setitem(guard_rings.GROUPS, "canrx_divider", (group,))
+    passed, printed = run(layouts[case], capsys)
+    assert passed == N_VERDICTS[case].startswith("PASS")
+    assert PREFIX + N_VERDICTS[case] in printed.splitlines()
 
 
 def test_ring_type_is_data(layouts, monkeypatch, capsys):
@@ -134,13 +162,60 @@ def test_command_exits_nonzero_on_failure(layouts, capsys):
     assert f"bierail: guard-ring check failed on {layouts['no_ring']}" in printed.err
 
 
-def test_divider_layout(root, tmp_path, capsys):
-    print(f"drawing canrx_divider into {tmp_path}")
+@pytest.fixture(scope="module")
+def divider_gds(root, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("divider")
+    print(f"drawing canrx_divider into {folder}")
     command = [sys.executable, "-m", "bierail.cli", "layout", "canrx_divider", "--netlists", "cells",
-               "--out", str(tmp_path)]
+               "--out", str(folder)]
     drawn = subprocess.run(command, cwd=root, capture_output=True, text=True)
     print(drawn.stdout[-2000:], drawn.stderr[-2000:])
     assert drawn.returncode == 0
-    passed, printed = run(tmp_path / "canrx_divider.gds", capsys)
+    return folder / "canrx_divider.gds"
+
+
+def edited(gds, folder, name, edit):
+    """A copy of gds as folder/name.gds after edit(layout, top cell, ring's outer box, ring's inner box)."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    activ = kdb.Region(top.begin_shapes_rec(layout.find_layer(*layers.gds("Activ")))).merged()
+    ring = max(activ.each(), key=lambda polygon: polygon.holes() * polygon.bbox().area())
+    inner = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+    edit(layout, top, ring.bbox(), inner)
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_divider_layout(divider_gds, capsys):
+    passed, printed = run(divider_gds, capsys)
     assert passed
     assert PREFIX + "PASS p+ ring tied to VSS, 4 sides contacted" in printed
+
+
+def test_divider_label_without_wire(divider_gds, tmp_path, capsys):
+    def edit(layout, top, outer, inner):
+        # Drop every Via1 tie, then label the middle of the ring's left side VSS on plain Metal1
+        vias = [instance for instance in top.each_inst() if instance.cell.name.startswith("via_stack")]
+        for instance in vias:
+            instance.delete()
+        x, y = (outer.left + inner.left) // 2, outer.center().y
+        top.shapes(layout.layer(*layers.gds("Metal1.text"))).insert(kdb.Text("VSS", kdb.Trans(x, y)))
+
+    passed, printed = run(edited(divider_gds, tmp_path, "label_without_wire", edit), capsys)
+    assert not passed
+    assert PREFIX + ("FAIL the p+ ring's Metal1 reaches no VSS port, only the bare text VSS on Metal1"
+                     " with no pin shape under it") in printed.splitlines()
+
+
+def test_divider_nsd_over_ring(divider_gds, tmp_path, capsys):
+    def edit(layout, top, outer, inner):
+        # Cover a stretch of the bottom side with nSD
+        x = outer.center().x
+        top.shapes(layout.layer(*layers.gds("nSD"))).insert(kdb.Box(x - 1000, outer.bottom - 200, x + 1000,
+                                                                     inner.bottom + 200))
+
+    passed, printed = run(edited(divider_gds, tmp_path, "nsd_over_ring", edit), capsys)
+    assert not passed
+    assert PREFIX + "FAIL nSD (7/0) is drawn over the p+ ring at" in printed

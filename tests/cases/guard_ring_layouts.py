@@ -15,9 +15,12 @@ DBU = 0.001
 ACTIV = layers.gds("Activ")
 CONT = layers.gds("Cont")
 METAL1 = layers.gds("Metal1")
+METAL1_PIN = layers.gds("Metal1.pin")
+METAL1_TEXT = layers.gds("Metal1.text")
 METAL2 = layers.gds("Metal2")
 METAL2_PIN = layers.gds("Metal2.pin")
 METAL2_TEXT = layers.gds("Metal2.text")
+NSD = layers.gds("nSD")
 PSD = layers.gds("pSD")
 VIA1 = layers.gds("Via1")
 NWELL = layers.gds("NWell")
@@ -38,6 +41,9 @@ VIA = 190
 GAP_UNDER = 4990
 GAP_OVER = 5010
 GAP_START = 8000
+
+# Stretch of the bottom side that the other implant covers or abuts
+OTHER_IMPLANT = (11000, 13000)
 
 
 class Drawing:
@@ -81,8 +87,13 @@ def spread(start, stop, gap=None):
 
 
 def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, metal_loop=True, via=True,
-           net="VSS", stray=False, resistors=4):
-    """Resistors in a ptap1-like ring with its Metal1 tied by Via1 and Metal2 to a net label."""
+           net="VSS", stray=False, resistors=4, other_implant=None, port="Metal2", pin=True, ring_label=False):
+    """Resistors in a ptap1-like ring with its Metal1 tied by Via1 and Metal2 to a net's port.
+
+    other_implant draws nSD (pSD round an n+ ring) 'over' the bottom side or 'beside' it. port 'Metal1' ties
+    the ring by a Metal1 wire to a Metal1 port instead, and 'ring' puts a Metal1 port on the ring itself.
+    ring_label adds a net text on the ring's Metal1 with no pin under it.
+    """
     drawing = Drawing()
 
     # Draw resistor bodies
@@ -104,6 +115,13 @@ def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, m
         if implant == "n+":
             drawing.box(NWELL, left - NWELL_OVER, bottom - NWELL_OVER, right + NWELL_OVER, top + NWELL_OVER)
 
+    # Draw the other implant over or beside the bottom side
+    if other_implant is not None:
+        layer = PSD if implant == "n+" else NSD
+        left, right = OTHER_IMPLANT
+        bottom, top = (-200, BAND + 200) if other_implant == "over" else (-2000, 0)
+        drawing.box(layer, left, bottom, right, top)
+
     # Place contacts along the middle of each side
     middle = (BAND - CONTACT) // 2
     if contacts and implant is not None:
@@ -123,12 +141,27 @@ def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, m
         else:
             drawing.box(METAL1, left, bottom, right, top)
 
-    # Tie the left side through Via1 to a labelled Metal2 track
-    if via:
-        drawing.box(VIA1, (BAND - VIA) // 2, 10000 - VIA // 2, (BAND + VIA) // 2, 10000 + VIA // 2)
-    drawing.box(METAL2, -6000, 9850, BAND - METAL1_INSET, 10150)
-    drawing.box(METAL2_PIN, -6000, 9850, -4000, 10150)
-    drawing.label(METAL2_TEXT, net, -5000, 10000)
+    # Tie the left side to the port
+    if port == "Metal1":
+        drawing.box(METAL1, -6000, 9850, BAND - METAL1_INSET, 10150)
+        if pin:
+            drawing.box(METAL1_PIN, -6000, 9850, -4000, 10150)
+        drawing.label(METAL1_TEXT, net, -5000, 10000)
+    elif port == "ring":
+        if pin:
+            drawing.box(METAL1_PIN, METAL1_INSET, 9000, BAND - METAL1_INSET, 11000)
+        drawing.label(METAL1_TEXT, net, BAND // 2, 10000)
+    else:
+        if via:
+            drawing.box(VIA1, (BAND - VIA) // 2, 10000 - VIA // 2, (BAND + VIA) // 2, 10000 + VIA // 2)
+        drawing.box(METAL2, -6000, 9850, BAND - METAL1_INSET, 10150)
+        if pin:
+            drawing.box(METAL2_PIN, -6000, 9850, -4000, 10150)
+        drawing.label(METAL2_TEXT, net, -5000, 10000)
+
+    # Label the ring's own Metal1
+    if ring_label:
+        drawing.label(METAL1_TEXT, net, BAND // 2, 12000)
     return drawing
 
 
@@ -184,9 +217,47 @@ def untied():
     return ringed(via=False)
 
 
+def nsd_over():
+    return ringed(other_implant="over")
+
+
+def nsd_beside():
+    return ringed(other_implant="beside")
+
+
+def n_ring_psd_over():
+    return ringed(implant="n+", other_implant="over")
+
+
+def n_ring_psd_beside():
+    return ringed(implant="n+", other_implant="beside")
+
+
+def label_only():
+    return ringed(via=False, ring_label=True)
+
+
+def label_and_wire():
+    return ringed(ring_label=True)
+
+
+def unpinned_port():
+    return ringed(pin=False)
+
+
+def metal1_port():
+    return ringed(port="Metal1")
+
+
+def pin_on_ring():
+    return ringed(port="ring")
+
+
 CASES = {case.__name__: case for case in (closed, no_ring, open_ring, stray_resistor, no_resistors, n_ring,
                                            half_implant, no_contacts, contact_gap_under, contact_gap_over,
-                                           open_metal1, tied_to_vdd, untied)}
+                                           open_metal1, tied_to_vdd, untied, nsd_over, nsd_beside,
+                                           n_ring_psd_over, n_ring_psd_beside, label_only, label_and_wire,
+                                           unpinned_port, metal1_port, pin_on_ring)}
 
 
 def write(folder):
