@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from bierail import kit, ngspice
+from bierail import kit, ngspice, taps
 
 CELL = "cells/canrx_divider.spice"
 
@@ -71,53 +71,82 @@ print ih1
     assert rin == pytest.approx(predicted["input_resistance_kohm"]["ff_cold"], rel=2e-3)
 
 
-def _tap_delays(spec, design, corner_name, netlist, folder):
-    corner = spec.corner(corner_name)
-    load = design["divider"]["tap_load_pf"]
-    body = f"""X1 CANH CANL INH INL VREFP 0 canrx_divider
-CH INH 0 {load}p
-CL INL 0 {load}p
-VREF VREFP 0 {corner.vdd}
-VH CANH 0 pulse(2.5 3.25 20n 5n 5n 195n 400n)
-VL CANL 0 pulse(2.5 1.75 20n 5n 5n 195n 400n)
-.option klu
-.control
-tran 0.05n 420n
-let vid = v(canh)-v(canl)
-let dtap = v(inh)-v(inl)
-meas tran dominant trig vid val=0.75 rise=1 targ dtap val=0 rise=1
-meas tran recessive trig vid val=0.75 fall=1 targ dtap val=0 fall=1
-.endc"""
-    deck = "\n".join(["* divider tap delay", ngspice.header(corner), f".include {netlist}", body, ".end", ""])
-    found = ngspice.run(deck, folder)
-    return {edge: found[edge][0] * 1e9 for edge in ("dominant", "recessive")}
-
-
 @pytest.mark.parametrize("corner_name", ["ss_hot", "tt"])
 def test_tap_delay(spec, design, record, root, tmp_path, corner_name):
     print(f"tap delay at {corner_name} against a transient of the schematic")
-    found = _tap_delays(spec, design, corner_name, root / CELL, tmp_path / "delay")
+    found = taps.delays(spec.corner(corner_name), root / CELL, tmp_path / "delay", design["divider"]["tap_load_pf"])
     predicted = record["divider"]["predictions"]["tap_delay_ns"][corner_name]
     for edge in ("dominant", "recessive"):
         assert found[edge] == pytest.approx(predicted[edge], rel=0.03), edge
     assert (found["recessive"] > found["dominant"]) == (predicted["recessive"] > predicted["dominant"])
 
 
-def test_tap_delay_after_extraction(spec, design, record, root, tmp_path):
-    print("tap delay at ss_hot against a transient of the extracted layout")
+@pytest.fixture(scope="module")
+def extracted(root):
+    """The netlist that signoff extract makes of the built layout."""
+    print("extracting the divider layout with signoff extract")
     gds = root / "build/gds/canrx_divider.gds"
     if not gds.is_file():
         built = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", "canrx_divider", "--netlists", "cells",
                                 "--out", "build/gds"], cwd=root, capture_output=True, text=True)
         assert built.returncode == 0, built.stderr
-    extracted = subprocess.run(["signoff", "extract", "signoff/canrx.toml", "canrx_divider"], cwd=root,
-                               capture_output=True, text=True)
-    assert extracted.returncode == 0, extracted.stdout + extracted.stderr
-    found = _tap_delays(spec, design, "ss_hot", root / "build/extracted/canrx_divider.spice", tmp_path / "delay")
-    predicted = record["divider"]["predictions"]["tap_delay_extracted_ns"]["ss_hot"]
+    result = subprocess.run(["signoff", "extract", "signoff/canrx.toml", "canrx_divider"], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return root / "build/extracted/canrx_divider.spice"
+
+
+@pytest.mark.parametrize("corner_name", ["ss_hot", "tt"])
+def test_tap_delay_after_extraction(spec, design, record, extracted, tmp_path, corner_name):
+    print(f"tap delay at {corner_name} against a transient of the extracted layout")
+    found = taps.delays(spec.corner(corner_name), extracted, tmp_path / "delay", design["divider"]["tap_load_pf"])
+    predicted = record["divider"]["predictions"]["tap_delay_extracted_ns"][corner_name]
     print(f"extracted {found}, predicted {predicted}")
     for edge in ("dominant", "recessive"):
-        assert found[edge] == pytest.approx(predicted[edge], rel=0.08), edge
+        assert found[edge] == pytest.approx(predicted[edge], rel=0.03), edge
+
+
+@pytest.mark.parametrize("corner_name", ["ss_hot", "tt"])
+def test_taps_matched_after_extraction(spec, design, extracted, tmp_path, corner_name):
+    print(f"tap skew at {corner_name} on the extracted layout")
+    skew = taps.skew(spec.corner(corner_name), extracted, tmp_path / "skew", design["divider"]["tap_load_pf"])
+    print(f"INH crosses {skew:+.3f} ns after INL")
+    assert abs(skew) <= 0.2
+
+
+def test_common_mode_step_after_extraction(spec, design, divider, extracted, tmp_path):
+    # the README gives 32.8 mV toward dominant and 32.7 mV toward recessive at tt; the unmatched taps gave 336 mV
+    found = taps.common_mode_step(spec.corner("tt"), extracted, tmp_path / "cmstep", design["divider"]["tap_load_pf"],
+                                  divider.k)
+    dominant, recessive = (max(values[side] for values in found.values()) for side in (0, 1))
+    print(f"common-mode step -2 V to 7 V and back: {dominant:.1f} mV toward dominant, "
+          f"{recessive:.1f} mV toward recessive, referred to the bus")
+    assert dominant == pytest.approx(32.8, rel=0.3)
+    assert recessive == pytest.approx(32.7, rel=0.3)
+
+
+def _unmatched(root, folder, extra_ff):
+    """The schematic with a capacitor added on INH alone."""
+    text = (root / CELL).read_text().replace(".ends canrx_divider", f"CEXTRA INH VSS {extra_ff}f\n.ends canrx_divider")
+    path = folder / "unmatched.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_tap_benches_on_the_schematic(spec, design, divider, root, tmp_path):
+    # both pins stepped together give matched taps, and a capacitor on INH alone makes INH late and pulls the
+    # difference toward recessive while the pins rise
+    corner, load = spec.corner("tt"), design["divider"]["tap_load_pf"]
+    assert abs(taps.skew(corner, root / CELL, tmp_path / "skew", load)) < 1e-3
+    matched = taps.common_mode_step(corner, root / CELL, tmp_path / "cm", load, divider.k)
+    assert max(max(values) for values in matched.values()) < 0.1
+    unmatched = _unmatched(root, tmp_path / "unmatched", 20)
+    assert taps.skew(corner, unmatched, tmp_path / "skew_unmatched", load) > 0.1
+    found = taps.common_mode_step(corner, unmatched, tmp_path / "cm_unmatched", load, divider.k)
+    print(f"20 fF on INH, (toward dominant, toward recessive) in mV: {found}")
+    assert found["rise"][1] > 10 and found["rise"][1] > 5 * found["rise"][0]
+    assert found["fall"][0] > 10 and found["fall"][0] > 5 * found["fall"][1]
 
 
 def _monte_carlo(spec, root, folder, seed, copies):

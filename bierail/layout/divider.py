@@ -14,6 +14,11 @@ from bierail.layout import export, tech
 
 CELL = "canrx_divider"
 GROUND = "VSS"
+TAPS = ("INH", "INL")
+
+# The R_X arms end on VSS on one side and on VREFP on the other, so the supplies are not mirror images
+SUPPLIES = (GROUND, "VREFP")
+SHIELD = "VSS shield"
 UNIT = re.compile(r"XR(?P<arm>[A-Z]+)_(?P<side>[HL])(?P<index>\d+)$", re.IGNORECASE)
 OTHER = {"H": "L", "L": "H"}
 DUMMIES = 2
@@ -178,18 +183,73 @@ def orient(strings):
             channels[lower].add(BOTTOM)
 
 
-def assign_tracks(spans):
-    """Left-edge channel routing: a track for each net, {net: track}, nets without overlap sharing one."""
-    gap = 2 * tech.TRACK_ENDCAP + tech.METAL2_SPACE
-    ends, tracks = [], {}
-    for net, (start, end) in sorted(spans.items(), key=lambda item: (item[1][0], -item[1][1], item[0])):
-        free = [track for track, last in enumerate(ends) if start - last >= gap]
-        if free:
-            ends[free[0]] = end
+def partners(channel, columns):
+    """Each signal net of a channel and the net on the mirror-image columns; a supply is its own partner."""
+    by_columns = {tuple(sorted(where)): net for net, where in channel.items()}
+    found = {net: net for net in SUPPLIES if net in channel}
+    for net, where in channel.items():
+        if net in SUPPLIES:
+            continue
+        mirrored = tuple(sorted(columns - 1 - column for column in where))
+        if mirrored not in by_columns:
+            raise ValueError(f"net {net} has no mirror image in its channel")
+        found[net] = by_columns[mirrored]
+    return found
+
+
+def _fits(taken, intervals, gap):
+    return all(start - last >= gap or first - end >= gap
+               for start, end in intervals for first, last in taken)
+
+
+def _pack(items, gap, tracks):
+    """Left-edge packing of items, each a list of nets sharing one track over a list of intervals."""
+    for nets, intervals in sorted(items, key=lambda item: (min(x for x, _ in item[1]), -max(x for _, x in item[1]),
+                                                           item[0])):
+        free = next((index for index, taken in enumerate(tracks) if _fits(taken, intervals, gap)), None)
+        if free is None:
+            tracks.append([])
+            free = len(tracks) - 1
+        tracks[free] += intervals
+        yield nets, free
+
+
+def assign_mirrored(spans, mirror, taps, gap):
+    """Tracks of a channel, {net: track} counted from the row outward, as a mirror image where a net allows it.
+
+    A net and its mirror image share a track when their spans stay apart; the pairs that meet at the centre take
+    a track each, outside the others. The taps come next, between a ground shield and the ground track, so that
+    each tap has ground on one side and the other tap on the other.
+    """
+    ordinary = [net for net in spans if net not in taps and net != GROUND]
+    shared, crossing, seen = [], [], set()
+    for net in sorted(ordinary):
+        if net in seen:
+            continue
+        partner = mirror[net]
+        seen |= {net, partner}
+        if partner == net:
+            shared.append(([net], [spans[net]]))
+        elif _fits([spans[net]], [spans[partner]], gap):
+            shared.append(([net, partner], [spans[net], spans[partner]]))
         else:
-            ends.append(end)
-        tracks[net] = free[0] if free else len(ends) - 1
-    return tracks
+            crossing += [([net], [spans[net]]), ([partner], [spans[partner]])]
+    print(f"    {len(shared)} nets and pairs on shared tracks, pairs meeting at the centre: {len(crossing) // 2}",
+          flush=True)
+    found, count = {}, 0
+    for group in (shared, crossing):
+        tracks = []
+        for nets, track in _pack(group, gap, tracks):
+            for net in nets:
+                found[net] = count + track
+        count += len(tracks)
+    present = [tap for tap in taps if tap in spans]
+    if present and len(present) != len(taps):
+        raise ValueError(f"taps {', '.join(present)} without {', '.join(set(taps) - set(present))} in one channel")
+    for net in ([SHIELD, *taps] if present else []) + [GROUND]:
+        found[net] = count
+        count += 1
+    return found
 
 
 def centroids(arms, x_of, centre):
@@ -303,8 +363,9 @@ def build(netlist, gds, cell=CELL):
     strap_x |= {net: ring_width - inner - index * tech.STRAP_PITCH for index, net in enumerate(right)}
     ring_x = [tie, ring_width - tech.RING_WIDTH + tie]
 
-    # Assign channel tracks
+    # Assign channel tracks, mirrored about the centre
     spans, tracks = {}, {}
+    gap = 2 * tech.TRACK_ENDCAP + tech.METAL2_SPACE
     for channel in (TOP, BOTTOM):
         for net, where in channels[channel].items():
             xs = [x_of(column) for column in where]
@@ -313,7 +374,10 @@ def build(netlist, gds, cell=CELL):
             if net == GROUND:
                 xs += ring_x
             spans[channel, net] = (min(xs), max(xs))
-        tracks[channel] = assign_tracks({net: spans[channel, net] for net in channels[channel]})
+        if any(tap in channels[channel] for tap in TAPS):
+            spans[channel, SHIELD] = (min(ring_x), max(ring_x))
+        mirror = partners(channels[channel], columns)
+        tracks[channel] = assign_mirrored({net: spans[channel, net] for net in channels[channel]}, mirror, TAPS, gap)
     counts = {channel: 1 + max(tracks[channel].values()) for channel in (TOP, BOTTOM)}
     print(f"{cell}: {counts[TOP]} tracks above, {counts[BOTTOM]} below, {len(split)} nets strapped across", flush=True)
 
@@ -356,7 +420,8 @@ def build(netlist, gds, cell=CELL):
         design.route(grid=grid, mn=[[line[x], level[track_y[BOTTOM][net]]], [line[x], level[track_y[TOP][net]]]],
                      via_tag=[True, True])
 
-    ties = [level[track_y[channel][GROUND]] for channel in (TOP, BOTTOM)]
+    ties = [level[track_y[channel][net]] for channel in (TOP, BOTTOM) for net in (GROUND, SHIELD)
+            if net in track_y[channel]]
     guard_ring(design, library, grid, ring_width, ring_height, ties)
 
     # Label ports on their Metal2 tracks

@@ -1,0 +1,125 @@
+# Divider tap benches
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import config, kit, ngspice, rawfile
+from .sizing import divider as divider_sizing
+
+CELL = "canrx_divider"
+INSTANCE = "X1 CANH CANL INH INL VREFP 0 canrx_divider"
+
+# Bus edges: a 0.75 V step on each pin for the delays, -2 V to 7 V on both pins for the common-mode step
+EDGE_NS = 5
+BUS_LOW, BUS_HIGH = -2.0, 7.0
+
+
+def _deck(title, corner, netlist, body):
+    return "\n".join([f"* {title}", ngspice.header(corner), f".include {Path(netlist).resolve()}", INSTANCE,
+                      body, ".end", ""])
+
+
+def _loads(load_pf):
+    return f"CH INH 0 {load_pf}p\nCL INL 0 {load_pf}p" if load_pf else ""
+
+
+def delays(corner, netlist, folder, load_pf):
+    """Delay from the differential bus edge at 0.75 V to the tap crossing, each edge, in ns."""
+    body = f"""{_loads(load_pf)}
+VREF VREFP 0 {corner.vdd}
+VH CANH 0 pulse(2.5 3.25 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
+VL CANL 0 pulse(2.5 1.75 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
+.option klu
+.control
+tran 0.05n 420n
+let vid = v(canh)-v(canl)
+let dtap = v(inh)-v(inl)
+meas tran dominant trig vid val=0.75 rise=1 targ dtap val=0 rise=1
+meas tran recessive trig vid val=0.75 fall=1 targ dtap val=0 fall=1
+.endc"""
+    found = ngspice.run(_deck("divider tap delay", corner, netlist, body), folder)
+    return {edge: found[edge][0] * 1e9 for edge in ("dominant", "recessive")}
+
+
+def skew(corner, netlist, folder, load_pf):
+    """How much later INH crosses the middle of its swing than INL, both pins stepped together, in ns."""
+    body = f"""{_loads(load_pf)}
+VREF VREFP 0 {corner.vdd}
+VH CANH 0 pulse(2.5 3.25 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
+VL CANL 0 pulse(2.5 3.25 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
+.option klu
+.control
+tran 0.02n 200n
+let hmid = (v(inh)[0] + v(inh)[length(v(inh))-1]) / 2
+let lmid = (v(inl)[0] + v(inl)[length(v(inl))-1]) / 2
+meas tran tinh when v(inh)=hmid rise=1
+meas tran tinl when v(inl)=lmid rise=1
+let skew = tinh - tinl
+print skew
+.endc"""
+    found = ngspice.run(_deck("divider tap skew", corner, netlist, body), folder)
+    return found["skew"][0] * 1e9
+
+
+def common_mode_step(corner, netlist, folder, load_pf, k):
+    """Largest excursions of V(INH) - V(INL) from its resting value while both pins step from -2 V to 7 V and back
+    in 5 ns, referred to the bus by 1/k, in mV: {edge: (toward dominant, toward recessive)}."""
+    body = f"""{_loads(load_pf)}
+VREF VREFP 0 {corner.vdd}
+VH CANH 0 pulse({BUS_LOW} {BUS_HIGH} 20n {EDGE_NS}n {EDGE_NS}n 200n 500n)
+VL CANL 0 pulse({BUS_LOW} {BUS_HIGH} 20n {EDGE_NS}n {EDGE_NS}n 200n 500n)
+.option klu
+.control
+set filetype=binary
+tran 0.02n 450n
+let dtap = v(inh)-v(inl)
+write cmstep.raw dtap v(canh)
+.endc"""
+    ngspice.run(_deck("divider common-mode step", corner, netlist, body), folder)
+    plot = rawfile.read(Path(folder) / "cmstep.raw")[0]
+    difference, pin = plot["dtap"], plot["v(canh)"]
+
+    # each edge runs until the next one starts, and its resting value is the settled one just before it
+    fall = int(np.nonzero(pin >= BUS_HIGH - 1e-9)[0][-1])
+    low, high = difference[0], difference[fall]
+    found = {}
+    for edge, excursion in (("rise", difference[:fall] - low), ("fall", difference[fall:] - high)):
+        found[edge] = (max(excursion.max(), 0.0) / k * 1000, max(-excursion.min(), 0.0) / k * 1000)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bierail.taps",
+                                     description="tap delay, tap skew and common-mode step of a divider netlist")
+    parser.add_argument("netlist")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--load-pf", type=float, default=0.35, help="capacitance on each tap (the sizing's 0.35 pF)")
+    parser.add_argument("--limits", default="signoff/canrx.limits.toml")
+    parser.add_argument("--record", default="design/canrx.sizing.json")
+    parser.add_argument("--out", default="build/taps")
+    args = parser.parse_args(argv)
+    try:
+        spec = config.specification(args.limits)
+        corner = spec.corner(args.corner)
+        from .netlist import read_record
+        k = divider_sizing.divider_from_record(read_record(args.record)).k
+        folder = Path(args.out)
+        found = delays(corner, args.netlist, folder / "delay", args.load_pf)
+        print(f"tap_delay_dominant_ns = {found['dominant']:.3f}")
+        print(f"tap_delay_recessive_ns = {found['recessive']:.3f}")
+        print(f"tap_skew_ns = {skew(corner, args.netlist, folder / 'skew', args.load_pf):.3f}")
+        found = common_mode_step(corner, args.netlist, folder / "cmstep", args.load_pf, k)
+        print(f"cm_step_dominant_mv = {max(dominant for dominant, _ in found.values()):.1f}")
+        print(f"cm_step_recessive_mv = {max(recessive for _, recessive in found.values()):.1f}")
+    except (config.ConfigError, kit.KitError, ngspice.SimulationError, rawfile.RawError,
+            divider_sizing.SizingError) as error:
+        print(f"taps: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
