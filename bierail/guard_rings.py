@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-from . import layers
+from . import layers, sizing
 
 # Drawn conductors bottom up, each joined to the next
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -46,12 +46,10 @@ class Group:
         return f"{words} outside {' and '.join(self.excluding)}" if self.excluding else words
 
 
-# Groups of each top cell: the area common to layers, less the excluding layers, inside one ring.
-GROUPS = {
-    "canrx_divider": (
-        Group("divider array", layers=("PolyRes",), ring="p+", net="VSS"),
-    ),
-}
+def groups():
+    """Each cell's groups, as its sizing module declares them in GUARD_RINGS."""
+    return {cell: tuple(Group(**entry) for entry in module.GUARD_RINGS)
+            for cell, module in sizing.modules_by_cell().items() if getattr(module, "GUARD_RINGS", None)}
 
 # Stages a ring passes in turn, for choosing which failure to report
 IMPLANT, LOOP, CONTACTS, NET, PASSED = range(5)
@@ -316,14 +314,16 @@ def check(gds):
     if top is None:
         return False
     cell = top.name
-    groups = GROUPS.get(cell)
-    if not groups:
-        print(f"guard rings: FAIL, no groups listed for top cell {cell}; there are {', '.join(GROUPS)}", flush=True)
+    listed = groups()
+    if cell not in listed:
+        print(f"guard rings: FAIL, no groups listed for top cell {cell}; there are {', '.join(listed)}", flush=True)
         return False
-    print(f"{cell}: checking {len(groups)} group{'s' if len(groups) > 1 else ''} in {gds}", flush=True)
-    failed = [group.name for group in groups if not check_group(group, top)]
+    groups_of_cell = listed[cell]
+    count = len(groups_of_cell)
+    print(f"{cell}: checking {count} group{'s' if count > 1 else ''} in {gds}", flush=True)
+    failed = [group.name for group in groups_of_cell if not check_group(group, top)]
     if failed:
-        print(f"guard rings: FAIL, {len(failed)} of {len(groups)} groups in {cell}: {', '.join(failed)}", flush=True)
+        print(f"guard rings: FAIL, {len(failed)} of {count} groups in {cell}: {', '.join(failed)}", flush=True)
         return False
-    print(f"guard rings: PASS, {len(groups)} of {len(groups)} groups in {cell}", flush=True)
+    print(f"guard rings: PASS, {count} of {count} groups in {cell}", flush=True)
     return True

@@ -27,12 +27,6 @@ class Subckt:
     ports: list
     devices: list = field(default_factory=list)
 
-    def device(self, name):
-        for dev in self.devices:
-            if dev.name == name:
-                return dev
-        raise NetlistError(f"{self.name}: no device {name}")
-
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

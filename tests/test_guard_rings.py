@@ -8,6 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from bierail import cli, guard_rings, layers
+from bierail.sizing import divider as divider_sizing
 
 SCRIPT = "tests/cases/guard_ring_layouts.py"
 PREFIX = "canrx_divider: divider array: "
@@ -93,16 +94,16 @@ def test_case(case, layouts, capsys):
 
 @pytest.mark.parametrize("case", N_VERDICTS)
 def test_n_ring_case(case, layouts, monkeypatch, capsys):
-    group = guard_rings.Group("divider array", layers=("PolyRes",), ring="n+", net="VSS")
-    monkeypatch.setitem(guard_rings.GROUPS, "canrx_divider", (group,))
+    group = {"name": "divider array", "layers": ("PolyRes",), "ring": "n+", "net": "VSS"}
+    monkeypatch.setattr(divider_sizing, "GUARD_RINGS", (group,))
     passed, printed = run(layouts[case], capsys)
     assert passed == N_VERDICTS[case].startswith("PASS")
     assert PREFIX + N_VERDICTS[case] in printed.splitlines()
 
 
 def test_ring_type_is_data(layouts, monkeypatch, capsys):
-    group = guard_rings.Group("divider array", layers=("PolyRes",), ring="n+", net="VSS")
-    monkeypatch.setitem(guard_rings.GROUPS, "canrx_divider", (group,))
+    group = {"name": "divider array", "layers": ("PolyRes",), "ring": "n+", "net": "VSS"}
+    monkeypatch.setattr(divider_sizing, "GUARD_RINGS", (group,))
     passed, printed = run(layouts["n_ring"], capsys)
     assert passed
     assert PREFIX + "PASS n+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um" in printed

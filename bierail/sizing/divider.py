@@ -11,6 +11,10 @@ from .. import kit
 from . import SizingError, rounded, worst
 
 CELL = "canrx_divider"
+
+# Guard-ring groups: the area common to the layers, less any excluded layers, inside one ring of its type
+GUARD_RINGS = ({"name": "divider array", "layers": ("PolyRes",), "ring": "p+", "net": "VSS"},)
+
 ARMS = ("T", "A", "B", "X")
 SIDES = ("H", "L")
 
