@@ -2,7 +2,10 @@
 
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= /usr/bin/python3
-BIERAIL = $(PYTHON) -m bierail.cli
+VENV = build/venv
+KLAYOUT_VENV = build/klayout-venv
+VENV_PYTHON = $(VENV)/bin/python
+BIERAIL = $(VENV_PYTHON) -m bierail.cli
 CELLS = canrx_divider
 
 RECORD = build/design/canrx.sizing.json
@@ -13,12 +16,17 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
 all: env tables size netlists layouts
 
-# Python packages for bierail and for KLayout's own Python
+# Python environments for bierail and for KLayout's own Python
+# KLayout embeds the system Python and activates no venv, so bierail.layout passes the second venv's
+# site-packages to klayout in KLAYOUT_PYTHONPATH. That venv must come from the Python that KLayout embeds.
 env: build/.env
 build/.env: pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
-	$(KLAYOUT_PYTHON) -m pip install --quiet --no-cache-dir --break-system-packages laygo2==0.6.9 matplotlib numpy pyyaml
-	mkdir -p build && touch $@
+	rm -rf $(VENV) $(KLAYOUT_VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	$(KLAYOUT_PYTHON) -m venv $(KLAYOUT_VENV)
+	$(KLAYOUT_VENV)/bin/python -m pip install --quiet --no-cache-dir laygo2==0.6.9 matplotlib numpy pyyaml
+	touch $@
 
 # gm/ID tables, one ngspice process a corner, as many at a time as the usable cores unless JOBS is given
 JOBS ?=
@@ -51,14 +59,14 @@ update: size netlists
 # unit tests, then sign-off whole; the pending list is printed either way
 test: all
 	@status=0; \
-	$(PYTHON) -m pytest -v tests || status=1; \
+	$(VENV_PYTHON) -m pytest -v tests || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
 	signoff run signoff/canrx.toml || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
 unit:
-	$(PYTHON) -m pytest -v tests
+	$(VENV_PYTHON) -m pytest -v tests
 
 signoff:
 	signoff run signoff/canrx.toml
@@ -68,7 +76,7 @@ pending:
 
 # batch gm/ID table build against one ngspice process a sweep, two workers
 bench-tables: | build/.env
-	$(PYTHON) -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2
+	$(VENV_PYTHON) -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2
 
 clean:
 	rm -rf build

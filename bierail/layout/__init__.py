@@ -11,6 +11,7 @@ from bierail.kit import KitError, root
 GENERATORS = {"canrx_divider": "divider"}
 ROOT = Path(__file__).resolve().parents[2]
 RUNNER = Path(__file__).with_name("run.py")
+PACKAGES = ROOT / "build" / "klayout-venv"
 TIMEOUT = 900
 
 
@@ -25,6 +26,19 @@ def kit():
         raise LayoutError(str(error)) from None
 
 
+def packages():
+    """The site-packages of the project's venv for KLayout's Python, which holds laygo2."""
+    found = sorted(PACKAGES.glob("lib/python3*/site-packages"))
+    if len(found) != 1:
+        raise LayoutError(f"{PACKAGES}: no single venv for KLayout's Python (found {len(found)}); run make env")
+    return found[0]
+
+
+def environment():
+    """The environment for klayout, with the kit's PCells and the project's packages ahead of the system's."""
+    return dict(os.environ, KLAYOUT_PATH=str(kit()), KLAYOUT_PYTHONPATH=str(packages()))
+
+
 def build(cell, netlist, gds):
     """Draw cell from its rendered netlist into gds, running the generator in KLayout with the kit's PCells."""
     if cell not in GENERATORS:
@@ -37,13 +51,12 @@ def build(cell, netlist, gds):
     settings = {"root": ROOT, "generator": GENERATORS[cell], "cell": cell, "netlist": netlist, "gds": gds}
     command = ["klayout", "-zz", "-r", str(RUNNER)]
     command += [word for key, value in settings.items() for word in ("-rd", f"{key}={value}")]
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit()))
 
     # Echo KLayout's lines as they come, and keep them for the error.
     print(f"layout: {cell} from {netlist.name}", flush=True)
     started, output = time.time(), []
     try:
-        process = subprocess.Popen(command, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+        process = subprocess.Popen(command, env=environment(), stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, cwd=ROOT)
     except FileNotFoundError as error:
         raise LayoutError(f"cannot run klayout: {error}") from None

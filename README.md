@@ -35,12 +35,14 @@ With the bus pins open or shorted together the receiver reads recessive. With on
 
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-    make          # installs the Python packages and builds the record, netlists and layouts into build/
+    make          # makes the Python environments and builds the record, netlists and layouts into build/
     make test     # runs the unit tests, then signoff run signoff/canrx.toml, then prints signoff/pending
 
 `make update` copies the built sizing record and netlists over the committed ones after a change to the sizing or a template. Sign-off compares the committed files with the built ones and fails when they differ.
 
 Every package that the project names is served: laygo2, Jinja2, NumPy and matplotlib (which laygo2 imports) come from PyPI, and the layout step runs inside KLayout's own Python, which gets laygo2 as well.
+
+Nothing is installed into a system interpreter, so on Debian you need the python3-venv package. `make` creates the venv build/venv from the `python3` on your PATH for bierail, pytest and the sign-off's commands (run bierail yourself as build/venv/bin/bierail), and the venv build/klayout-venv from /usr/bin/python3 (KLAYOUT_PYTHON), whose site-packages `bierail layout` passes to KLayout's own Python in KLAYOUT_PYTHONPATH.
 
 | step | command | output |
 | --- | --- | --- |
