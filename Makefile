@@ -19,8 +19,8 @@ all: env tables size netlists layouts
 # Python environments for bierail and for KLayout's own Python
 # KLayout embeds the system Python and activates no venv, so bierail.layout passes the second venv's
 # site-packages to klayout in KLAYOUT_PYTHONPATH. That venv must come from the Python that KLayout embeds.
-env: build/.env
-build/.env: pyproject.toml
+env: build/.venvs
+build/.venvs: pyproject.toml
 	rm -rf $(VENV) $(KLAYOUT_VENV)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
@@ -31,12 +31,12 @@ build/.env: pyproject.toml
 # gm/ID tables, one ngspice process a corner, as many at a time as the usable cores unless JOBS is given
 JOBS ?=
 tables: build/gmid/.done
-build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.env
+build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.venvs
 	$(BIERAIL) tables $(if $(JOBS),--jobs $(JOBS)) --out build/gmid
 	touch $@
 
 size: $(RECORD)
-$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py | build/.env
+$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py | build/.venvs
 	$(BIERAIL) size divider --record $@
 
 netlists: $(NETLISTS)
@@ -65,7 +65,7 @@ test: all
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-unit:
+unit: | build/.venvs
 	$(VENV_PYTHON) -m pytest -v tests
 
 signoff:
@@ -75,7 +75,7 @@ pending:
 	@cat signoff/pending
 
 # batch gm/ID table build against one ngspice process a sweep, two workers
-bench-tables: | build/.env
+bench-tables: | build/.venvs
 	$(VENV_PYTHON) -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2
 
 clean:
