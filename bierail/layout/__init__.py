@@ -12,6 +12,7 @@ from bierail.kit import KitError, root
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNNER = Path(__file__).with_name("run.py")
+PACKAGES = ROOT / "build" / "klayout-venv"
 TIMEOUT = 900
 
 
@@ -35,6 +36,19 @@ def generator(cell):
     if importlib.util.find_spec(f"{__name__}.{name}") is None:
         raise LayoutError(f"no layout generator for {cell} (bierail/layout/{name}.py)")
     return name
+
+
+def packages():
+    """The site-packages of the project's venv for KLayout's Python, which holds laygo2."""
+    found = sorted(PACKAGES.glob("lib/python3*/site-packages"))
+    if len(found) != 1:
+        raise LayoutError(f"{PACKAGES}: no single venv for KLayout's Python (found {len(found)}); run make env")
+    return found[0]
+
+
+def environment():
+    """The environment for klayout, with the kit's PCells and the project's packages ahead of the system's."""
+    return dict(os.environ, KLAYOUT_PATH=str(kit()), KLAYOUT_PYTHONPATH=str(packages()))
 
 
 def build(cell, netlist, gds):
@@ -64,13 +78,12 @@ def _run(cell, module, netlist, drawn, gds):
     settings = {"root": ROOT, "generator": module, "cell": cell, "netlist": netlist, "gds": drawn}
     command = ["klayout", "-zz", "-r", str(RUNNER)]
     command += [word for key, value in settings.items() for word in ("-rd", f"{key}={value}")]
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit()))
 
     # Echo KLayout's lines as they come, and keep them for the error.
     print(f"layout: {cell} from {netlist.name}", flush=True)
     started, output = time.time(), []
     try:
-        process = subprocess.Popen(command, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+        process = subprocess.Popen(command, env=environment(), stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, cwd=ROOT)
     except FileNotFoundError as error:
         raise LayoutError(f"cannot run klayout: {error}") from None
