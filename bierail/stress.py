@@ -147,12 +147,13 @@ def run(cell, netlist, header, folder, vdd):
         raise StressError(f"the grid has {size} points, {expected ** 2} expected")
 
     results = {}
-    for name, body in (("max_v", None), ("res_body_max_v", True)):
+    for name, body in (("max_v", None), ("ends_max_v", False), ("res_body_max_v", True)):
         volts, pair, index = worst(pairs, merged, body)
         state = states[index // size][0]
         results[name] = volts
         print(f"{name} = {volts:.4f}")
-        print(f"worst {'body' if body else 'pair'}: {pair.device} {pair.first} to {pair.second}, "
+        kind = {None: "pair", False: "end pair", True: "body"}[body]
+        print(f"worst {kind}: {pair.device} {pair.first} to {pair.second}, "
               f"CANH {canh[index]:.2f} V, CANL {canl[index]:.2f} V, {state}")
     return results
 

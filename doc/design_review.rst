@@ -95,6 +95,25 @@ signoff/pending that stands for it is named instead.
      - rppd in the bias as well as the divider, and currents stated at their worst corner. The sizing record
        gives 100.8 uA from VREFP at ff_cold with the bus at -2 V.
      - rows core_current and total_current (pending)
+   * - R11
+     - The resistor body was left out of device_stress. The kit's LVS deck extracts rppd with a body terminal
+       on the substrate, an isolated p-well or an n-well, so with a pin at 16 V the pin-side unit has 16.0 V from
+       its end to its body, and leaving that pair out eased a binding row.
+     - serious
+     - The stress bench counts the body pairs in max_v and prints res_body_max_v and ends_max_v apart.
+       device_stress is listed as unmet at 16.0 V, and the divider body study comes before the comparator.
+     - tests/test_stress.py (a body pair just past 3.6 V, the divider's body pair in max_v and its end pairs
+       against the sizing's unit_voltage), canrx:spec:device_stress and bierail:study:divider_body (pending)
+   * - R12
+     - The extracted taps were not matched. INH crossed 0.87 ns (tt) and 0.98 ns (ss_hot) after INL because the
+       channel tracks were not mirrored, and a -2 V to 7 V common-mode step in 5 ns moved the tap difference by
+       336 mV referred to the bus.
+     - moderate
+     - A net and its mirror image share a track wherever their spans stay apart, and the taps run side by side
+       between a ground shield and the ground track. After extraction the skew is 0.095 ns (tt) and 0.106 ns
+       (ss_hot) and the common-mode step gives 32.8 mV.
+     - tests/test_divider_ngspice.py (skew at tt and ss_hot after extraction, the common-mode step against its
+       figure, and the sense of both benches on a schematic with 20 fF on INH alone)
    * - R13
      - Lookups between grid points blended the curves at equal VGS. For sg13_hv_pmos at fs, 27 C, L 0.836 um,
        VSB 0.971 V, VDS 0.968 V and gm/ID 19.47 the table gave 5.5 nA/um at 0.899 V where ngspice gives
@@ -122,3 +141,38 @@ signoff/pending that stands for it is named instead.
        refuses one that is not tabled.
      - tests/test_tables.py (each tabled width against a single device at -55 C and 125 C, an untabled width
        refused)
+   * - R16
+     - The sizing ignored parts of the specification and bad inputs destroyed output. A threshold window of
+       800 mV to 1200 mV still sized at 700 mV, a VDD of 4.0 V sized silently, a string in a row ended in a
+       traceback, and a failed layout run deleted the good GDS.
+     - moderate
+     - ``bierail size`` refuses a supply above the stress limit, a threshold outside a vth row's window at any
+       corner and a value of the wrong type, naming the row and corner. Every generated file is written under a
+       temporary name, templates are found beside the package, an unknown cell is refused before anything is
+       written, and the headers name the files read.
+     - tests/test_bad_inputs.py with tests/cases/bad_inputs.toml (each refusal, a case just inside each limit,
+       earlier output byte-identical), tests/test_stress.py (an empty PDK_ROOT keeps the earlier grid),
+       tests/test_tables.py (a write killed halfway)
+   * - R17
+     - Set-up needed an interpreter that accepts system-wide installs, so ``make`` stopped at its first step where
+       python3 was the distribution's own, and a second clone repointed the first one's bierail.
+     - moderate
+     - ``make`` builds build/venv for bierail and the tests, and build/klayout-venv from the Python that KLayout
+       embeds, whose site-packages reach KLayout through KLAYOUT_PYTHONPATH. Nothing is installed into a system
+       interpreter.
+     - .ci/run; ``make test`` from a clone whose python3 was Debian's own, run once at commit f734834 and not part
+       of CI
+   * - R18
+     - Some tests proved little: exit-code-only checks of bad netlists, asserts on values that the lookup copies
+       from its input, a 2 % tolerance on an identical re-run, and a non-strict expected failure over four cases
+       where one was listed.
+     - moderate
+     - Message checks, tolerances that catch a neighbouring grid index (0.1 %), and one strict listed case.
+     - the tests themselves (tests/test_stress.py, tests/test_tables.py)
+
+The same review left three findings without a number. The guard-ring check passed a ring whose only tie was a
+text label on its own Metal1, and a p+ ring with nSD drawn over it. Both are now failing cases in
+tests/test_guard_rings.py, because a ring is tied to its net only through drawn metal to a port and a ring under
+the opposite implant is refused. The rppd units are 1 um wide where the process specification recommends 2 um or
+more for precision resistors. That stays as it is, because the matching is sized from the kit's mismatch model,
+which the divider Monte Carlo in tests/test_divider_ngspice.py confirms.

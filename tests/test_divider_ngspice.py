@@ -44,6 +44,7 @@ print zero
     assert found["inh"][0] == pytest.approx(inh, rel=1e-3)
     assert found["inl"][0] == pytest.approx(inl, rel=1e-3)
     threshold = -found["zero"][0] / (found["one"][0] - found["zero"][0])
+    print(f"threshold {threshold * 1000:.2f} mV at 3.3 V and 7 V common mode")
     assert threshold == pytest.approx(divider.threshold(7.0, 3.3), rel=1e-3)
 
 
@@ -68,6 +69,7 @@ print ih1
     predicted = record["divider"]["predictions"]
     assert found["iref"][0] * 1e6 == pytest.approx(predicted["vrefp_current_ua"]["ff_cold"], rel=2e-3)
     rin = 0.1 / (found["ih1"][0] - found["ih0"][0]) / 1e3
+    print(f"VREFP current {found['iref'][0] * 1e6:.2f} uA, input resistance {rin:.2f} kohm at ff_cold")
     assert rin == pytest.approx(predicted["input_resistance_kohm"]["ff_cold"], rel=2e-3)
 
 
@@ -76,6 +78,7 @@ def test_tap_delay(spec, design, record, root, tmp_path, corner_name):
     print(f"tap delay at {corner_name} against a transient of the schematic")
     found = taps.delays(spec.corner(corner_name), root / CELL, tmp_path / "delay", design["divider"]["tap_load_pf"])
     predicted = record["divider"]["predictions"]["tap_delay_ns"][corner_name]
+    print(f"schematic {found}, predicted {predicted}")
     for edge in ("dominant", "recessive"):
         assert found[edge] == pytest.approx(predicted[edge], rel=0.03), edge
     assert (found["recessive"] > found["dominant"]) == (predicted["recessive"] > predicted["dominant"])

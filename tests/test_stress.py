@@ -110,14 +110,17 @@ def test_grid_just_past_the_limit_on_a_body(spec, root, tmp_path, capsys):
     assert re.search(r"worst body: XR1 (CANH|n1) to nb, CANH 16\.00 V", printed)
 
 
-def test_divider_body_pair_sets_max_v(spec, root, tmp_path, capsys):
+def test_divider_body_pair_sets_max_v(spec, record, root, tmp_path, capsys):
     print("stress grid on the divider's schematic")
     found = stress.run("canrx_divider", root / "cells/canrx_divider.spice", _header(spec, tmp_path),
                        tmp_path / "grid", 3.3)
 
-    # the pin-side R_T unit has the whole pin voltage from its end to the substrate
+    # the pin-side R_T unit has the whole pin voltage from its end to the substrate, while the largest voltage
+    # between the ends of one unit is the sizing's unit_voltage
     assert found["max_v"] == pytest.approx(16.0, rel=1e-4)
     assert found["max_v"] == found["res_body_max_v"]
+    predicted = {row["name"]: row for row in record["divider"]["predictions"]["constraints"]}["unit_voltage"]
+    assert found["ends_max_v"] == pytest.approx(predicted["worst_v"], rel=2e-3)
     printed = capsys.readouterr().out
     assert "worst pair: XRT_H7 CANH to VSS, CANH 16.00 V" in printed or \
         "worst pair: XRT_L7 CANL to VSS, CANL 16.00 V" in printed

@@ -13,21 +13,34 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |
 
-`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 1.5, because Magic's extraction of the first drawn divider gave that much more. The result is in design/canrx.sizing.json.
+`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 1.45 for the wiring that the layout adds, a scale fitted on the extracted layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. The result is in design/canrx.sizing.json.
 
 | figure | predicted | second simulation |
 | --- | --- | --- |
-| units and unit size | 134 rppd of 1.0 um x 98.4 um (25.4 kohm), 7 top segments a side, 13,190 um2 of body | |
+| units and unit size | 134 rppd of 1.0 um x 99.6 um (25.66 kohm), 7 top segments a side, 13,350 um2 of body | |
 | k, threshold ratio R_T / R_X | 0.1126, 0.2121 | |
-| threshold at VREFP 3.0, 3.3, 3.6 V | 636.4, 700.0, 763.6 mV | 700.0 mV at 3.3 V and 7 V common mode (ngspice DC, tt) |
-| divider threshold sigma at -2 V, 7 V | 6.69, 10.94 mV | 10.93 mV at 7 V (ngspice Monte Carlo, 120 samples) |
-| tap delay at ss_hot, dominant and recessive, schematic | 10.14, 14.37 ns | 10.14, 14.33 ns (ngspice transient) |
-| the same after extraction (model capacitance times 1.5) | 12.86, 17.99 ns | 13.63, 18.66 ns (ngspice transient of the netlist from `signoff extract`) |
-| input resistance at tt, at ff_cold | 200.0, 178.1 kohm | equal within 0.2 % at ff_cold (ngspice DC) |
-| VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 100.8 uA | equal within 0.2 % (ngspice DC) |
-| largest voltage across one unit | 2.03 V (CANH -3 V, CANL 16 V, unpowered) | 2.026 V on the extracted divider (stress bench) |
+| threshold at VREFP 3.0, 3.3, 3.6 V | 636.4, 700.0, 763.6 mV | 700.01 mV at 3.3 V and 7 V common mode (ngspice DC, tt) |
+| divider threshold sigma at -2 V, 7 V | 6.65, 10.87 mV | 10.19 mV at 7 V (ngspice Monte Carlo, 120 samples) |
+| tap delay at ss_hot, dominant and recessive, schematic | 10.33, 14.63 ns | 10.33, 14.59 ns (ngspice transient) |
+| the same after extraction (model capacitance times 1.45) | 12.83, 17.97 ns | 12.83, 17.85 ns (transient of the netlist from `signoff extract`) |
+| tap delay at tt after extraction | 12.59, 14.59 ns | 12.58, 14.53 ns (same) |
+| input resistance at tt, at ff_cold | 202.4, 180.2 kohm | 180.25 kohm at ff_cold (ngspice DC) |
+| VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 99.61 uA | 99.61 uA (ngspice DC) |
+| largest voltage between the ends of one unit | 2.03 V (CANH -3 V, CANL 16 V, unpowered) | 2.028 V (stress bench on the schematic) |
 
-The second-simulation column comes from tests/test_divider_ngspice.py, which runs each of those decks on cells/canrx_divider.spice.
+The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_stress.py` at commit d4ce36a, which runs each of those decks on cells/canrx_divider.spice or on the netlist from `signoff extract`.
+
+### Matched taps
+
+The layout is a single row of units placed as a mirror image about its centre, with H and L swapped. Its channel tracks follow the same mirror: a net and its mirror image share a track wherever their spans stay apart, and only the few pairs that meet at the centre take a track each. The two taps run side by side between a ground shield and the ground track, so that each tap has ground on one side and the other tap on the other. `build/venv/bin/python -m bierail.taps NETLIST --corner CORNER` prints the tap delays, the skew between the taps with both pins stepped together, and the largest excursion of V(INH) - V(INL) while both pins step from -2 V to 7 V and back in 5 ns, referred to the bus by 1/k.
+
+| figure on the extracted divider, 0.35 pF per tap | tracks assigned left to right (commit 56a14df) | mirrored tracks (commit 587d703) |
+| --- | --- | --- |
+| INH later than INL, tt and ss_hot | 0.873, 0.977 ns | 0.095, 0.106 ns |
+| common-mode step, largest excursion toward dominant, tt and ss_hot | 335.7, 337.3 mV | 32.8, 33.0 mV |
+| area, as signoff measures it | 20,811 um2 | 21,809 um2 |
+
+Both columns come from `python -m bierail.taps` on the netlist from `signoff extract` of the layout that each commit draws. The mirrored layout has 13 tracks above the row and 9 below, five more than before.
 
 With the bus pins open or shorted together the receiver reads recessive. With only CANL open and CANH recessive, CANL floats to about 0.41 VREFP and the receiver reads dominant once CANH passes about 2 V. The sampled under-current detector of a later block is meant to flag that case.
 
@@ -96,9 +109,9 @@ Between grid points each neighbouring grid point is first taken to the asked gm/
 | Cgd of the same, per um (AC: 0.3467 fF) | 0.0168 fF | 0.3467 fF |
 | fT and Cgd of sg13_hv_pmos, L 0.4 um, gm/ID 15 (AC: 678.2 MHz, 0.1650 fF) | 930 MHz, 0.0054 fF | 677.9 MHz, 0.1650 fF |
 
-The after column comes from `python3 -m bierail.tables_check --seed N` and tests/test_tables.py at commit ebb8c3b. The before column comes from the same draws scored against the tables and lookup of commit 5788195, run by a script kept outside the repository. Most of the remaining error sits between the temperature grid points. At the tabled temperatures, where the sizing asks, `python3 -m bierail.tables_check --seed 2 --points 100 --tabled-temps` at commit 80749db gave 0.5 % median and 6.9 % worst on id/W, and 1.7 mV and 12.1 mV on VGS.
+The after column comes from `python -m bierail.tables_check --seed N` and tests/test_tables.py at commit ebb8c3b. The before column comes from the same draws scored against the tables and lookup of commit 5788195, run by a script kept outside the repository. Most of the remaining error sits between the temperature grid points. At the tabled temperatures, where the sizing asks, `python -m bierail.tables_check --seed 2 --points 100 --tabled-temps` at commit 80749db gave 0.5 % median and 6.9 % worst on id/W, and 1.7 mV and 12.1 mV on VGS.
 
-`python3 -m bierail.tables_check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
+`build/venv/bin/python -m bierail.tables_check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
 
 ## Benches, checks and planted faults
 
@@ -106,12 +119,12 @@ Sign-off runs these benches on the extracted divider at every corner of the spec
 
 | bench | what it does | prints | result on the extracted divider |
 | --- | --- | --- | --- |
-| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.0003 % over the corners and 0.24 % over 50 mismatch samples |
-| stress (`python3 -m bierail.stress canrx_divider`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, over every device of the extracted netlist | max_v (every MOS terminal pair and both ends of every resistor), res_body_max_v (resistor end to substrate) | 2.026 V, and 16.0 V for the stretch row |
+| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
+| stress (`build/venv/bin/python -m bierail.stress canrx_divider`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, over every device of the extracted netlist | max_v (every terminal pair of every device, resistor bodies included), ends_max_v (the same without the bodies), res_body_max_v (resistor ends to their bodies) | max_v 16.0 V, which misses device_stress, and res_body_max_v 16.0 V |
 
-The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed.
+The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. Each rppd unit's body is the substrate under its field oxide, so a pin at 16 V puts 16 V between the pin-side unit's end and its body. That is the whole of the device_stress miss, and the divider body study is the work that may meet it. Between the ends of one unit the largest voltage is 2.03 V.
 
-`bierail check guard-rings GDS` checks that every group listed for the cell lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). `make test` runs it on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS.
+`bierail check guard-rings GDS` checks that every group that a cell's sizing module lists lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). A ring is tied to its net only through drawn metal (Metal1, the vias and the upper metals) that reaches one of the cell's ports for that net. A port is a pin shape such as Metal2.pin (10/2) with the net's text on the matching text layer (10/25), as LVS sees it, so a text on plain metal with no pin shape under it ties nothing. A ring also fails when the opposite implant is drawn over it (nSD over a p+ ring, pSD over an n+ ring), because the kit's LVS finds no tap there. `make test` runs the check on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS.
 
 | planted fault | patch | caught by |
 | --- | --- | --- |
@@ -119,7 +132,21 @@ The stress bench refuses a device line that it cannot classify. Wiring capacitor
 | missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
 | tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
 
-The bench figures above come from `make test` (signoff run signoff/canrx.toml, all five corners). The drawn divider is 20,811 um2 inside its ring, with 2.54 pF of extracted wiring and body capacitance. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) in `make test` at commit d4ce36a. The drawn divider is 21,809 um2, with 2.52 pF of extracted wiring and body capacitance. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+
+## Adding a cell
+
+A cell lives in files of its own name, and the shared code finds them by that name.
+
+| file | holds |
+| --- | --- |
+| templates/CELL.spice.j2 | the cell's devices and nets, written once |
+| bierail/sizing/NAME.py | CELL, the sizing (`size`, `record`, `summary`), `netlist_context` for the template, and GUARD_RINGS, the groups that `bierail check guard-rings` holds to their rings |
+| bierail/layout/NAME.py | `build(netlist, gds, cell)`, the laygo2 generator, which reads every size and net from the rendered netlist |
+| benches/ | the cell's decks, or a module run as a command bench |
+| signoff/canrx.toml | a [[cell]] entry with the layout, schematic and ports, and the cell's [[bench]] and [[fault]] entries |
+
+Once the files exist, `bierail size NAME`, `bierail netlist CELL` and `bierail layout CELL` work. Add the cell to CELLS in the Makefile, run `make update`, and list on signoff/pending whatever of it is not built yet.
 
 ## Open items
 

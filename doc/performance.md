@@ -1,6 +1,6 @@
 # Table build performance
 
-`bierail tables` builds the gm/ID tables with one batch ngspice process per corner. Each process loads the kit's models once, holds one instance of each device at each of the four finger widths, then steps length, temperature, VSB and VDS in its control loop and sweeps VGS at every step, 810 sweeps a corner. The benchmark `python3 -m bierail.tables_bench` measures what this saves against the plain alternative, one ngspice process for every single VGS sweep.
+`bierail tables` builds the gm/ID tables with one batch ngspice process per corner. Each process loads the kit's models once, holds one instance of each device at each of the four finger widths, then steps length, temperature, VSB and VDS in its control loop and sweeps VGS at every step, 810 sweeps a corner. The benchmark `build/venv/bin/python -m bierail.tables_bench` measures what this saves against the plain alternative, one ngspice process for every single VGS sweep.
 
 ## What the benchmark compares
 
@@ -12,7 +12,7 @@ After both builds the benchmark compares id and gm at four grid points for each 
 
     make bench-tables
 
-This runs `python3 -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2`. You can pass fewer corners or another worker count to the module directly. The tables go to build/bench_tables/batch and build/bench_tables/per_sweep, and the script prints the progress of each method, the compared points, both wall times and their ratio. Wall times depend on the machine and its load, so `make test` does not run the benchmark and nothing checks the times.
+This runs `build/venv/bin/python -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2`. You can pass fewer corners or another worker count to the module directly. The tables go to build/bench_tables/batch and build/bench_tables/per_sweep, and the script prints the progress of each method, the compared points, both wall times and their ratio. Wall times depend on the machine and its load, so `make test` does not run the benchmark and nothing checks the times.
 
 With five corners on two workers the batch build runs in three rounds, and the last corner runs alone.
 
