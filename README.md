@@ -9,7 +9,7 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 | port | direction | notes |
 | --- | --- | --- |
 | CANH, CANL | input | bus pins, -3 V to 16 V, powered or not |
-| INH, INL | output | taps to the comparator, 0.8 V to 2.2 V over the bus common-mode range |
+| INH, INL | output | taps to the comparator, 0.82 V to 2.05 V at the threshold over the bus common-mode range (tap_window in the sizing record) |
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |
 
@@ -42,7 +42,7 @@ The layout is a single row of units placed as a mirror image about its centre, w
 
 Both columns come from `python -m bierail.taps` on the netlist from `signoff extract` of the layout that each commit draws. The mirrored layout has 13 tracks above the row and 9 below, five more than before.
 
-With the bus pins open or shorted together the receiver reads recessive. With only CANL open and CANH recessive, CANL floats to about 0.41 VREFP and the receiver reads dominant once CANH passes about 2 V. The sampled under-current detector of a later block is meant to flag that case.
+With the bus pins open or shorted together the receiver reads recessive. With only CANL open and CANH recessive, CANL floats to about 0.41 VREFP and the receiver reads dominant once CANH passes about 2 V (worked by hand in the design review; the open-pin bench case is still on signoff/pending). The sampled under-current detector of a later block is meant to flag that case.
 
 ## Setting up and testing
 
@@ -81,7 +81,7 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 
 Each build/gmid/DEVICE_CORNER.npz holds id, gm, gds and gmb per um of finger width, vth and vdsat, and the gate capacitances cgg and cgd per um. cgg and cgd are the totals that load a node: the model's intrinsic values plus the gate-source, gate-drain and gate-bulk overlaps. The intrinsic values are kept as cgg_intrinsic and cgd_intrinsic.
 
-The model scales its current factor with the finger width, so look a device up at its own finger width and draw it in whole fingers of a tabled width. A lookup at an untabled width is refused. At -55 C a 2 um NMOS finger draws 29 % more per um than a 5 um one, which a single 5 um table would miss.
+The model scales its current factor with the finger width, so look a device up at its own finger width and draw it in whole fingers of a tabled width. A lookup at an untabled width is refused. At -55 C a 2 um NMOS finger draws 29 % more per um than a 5 um one, which a single 5 um table would miss (tests/test_tables.py at commit ebb8c3b, L 1 um, VGS 0.9 V).
 
 ### Looking up a device
 
