@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config, kit, ngspice, rawfile
+from .netlist import read_record
 from .sizing import divider as divider_sizing
 
 CELL = "canrx_divider"
@@ -17,68 +18,44 @@ EDGE_NS = 5
 BUS_LOW, BUS_HIGH = -2.0, 7.0
 
 
-def _deck(title, corner, netlist, body):
-    return "\n".join([f"* {title}", ngspice.header(corner), f".include {Path(netlist).resolve()}", INSTANCE,
-                      body, ".end", ""])
-
-
-def _loads(load_pf):
-    return f"CH INH 0 {load_pf}p\nCL INL 0 {load_pf}p" if load_pf else ""
+def _deck(title, corner, netlist, load_pf, canh, canl, control, width_ns=195, period_ns=400):
+    """The divider with its tap loads, VREFP at the corner's supply and a pulse from low to high on each pin."""
+    lines = [f"* {title}", ngspice.header(corner), f".include {Path(netlist).resolve()}", INSTANCE]
+    if load_pf:
+        lines += [f"CH INH 0 {load_pf}p", f"CL INL 0 {load_pf}p"]
+    lines.append(f"VREF VREFP 0 {corner.vdd}")
+    for source, pin, (low, high) in (("VH", "CANH", canh), ("VL", "CANL", canl)):
+        lines.append(f"{source} {pin} 0 pulse({low} {high} 20n {EDGE_NS}n {EDGE_NS}n {width_ns}n {period_ns}n)")
+    return "\n".join(lines + [".option klu", ".control", *control, ".endc", ".end", ""])
 
 
 def delays(corner, netlist, folder, load_pf):
     """Delay from the differential bus edge at 0.75 V to the tap crossing, each edge, in ns."""
-    body = f"""{_loads(load_pf)}
-VREF VREFP 0 {corner.vdd}
-VH CANH 0 pulse(2.5 3.25 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
-VL CANL 0 pulse(2.5 1.75 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
-.option klu
-.control
-tran 0.05n 420n
-let vid = v(canh)-v(canl)
-let dtap = v(inh)-v(inl)
-meas tran dominant trig vid val=0.75 rise=1 targ dtap val=0 rise=1
-meas tran recessive trig vid val=0.75 fall=1 targ dtap val=0 fall=1
-.endc"""
-    found = ngspice.run(_deck("divider tap delay", corner, netlist, body), folder)
+    control = ["tran 0.05n 420n", "let vid = v(canh)-v(canl)", "let dtap = v(inh)-v(inl)",
+               "meas tran dominant trig vid val=0.75 rise=1 targ dtap val=0 rise=1",
+               "meas tran recessive trig vid val=0.75 fall=1 targ dtap val=0 fall=1"]
+    deck = _deck("divider tap delay", corner, netlist, load_pf, (2.5, 3.25), (2.5, 1.75), control)
+    found = ngspice.run(deck, folder)
     return {edge: found[edge][0] * 1e9 for edge in ("dominant", "recessive")}
 
 
 def skew(corner, netlist, folder, load_pf):
     """How much later INH crosses the middle of its swing than INL, both pins stepped together, in ns."""
-    body = f"""{_loads(load_pf)}
-VREF VREFP 0 {corner.vdd}
-VH CANH 0 pulse(2.5 3.25 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
-VL CANL 0 pulse(2.5 3.25 20n {EDGE_NS}n {EDGE_NS}n 195n 400n)
-.option klu
-.control
-tran 0.02n 200n
-let hmid = (v(inh)[0] + v(inh)[length(v(inh))-1]) / 2
-let lmid = (v(inl)[0] + v(inl)[length(v(inl))-1]) / 2
-meas tran tinh when v(inh)=hmid rise=1
-meas tran tinl when v(inl)=lmid rise=1
-let skew = tinh - tinl
-print skew
-.endc"""
-    found = ngspice.run(_deck("divider tap skew", corner, netlist, body), folder)
+    control = ["tran 0.02n 200n",
+               "let hmid = (v(inh)[0] + v(inh)[length(v(inh))-1]) / 2",
+               "let lmid = (v(inl)[0] + v(inl)[length(v(inl))-1]) / 2",
+               "meas tran tinh when v(inh)=hmid rise=1", "meas tran tinl when v(inl)=lmid rise=1",
+               "let skew = tinh - tinl", "print skew"]
+    found = ngspice.run(_deck("divider tap skew", corner, netlist, load_pf, (2.5, 3.25), (2.5, 3.25), control), folder)
     return found["skew"][0] * 1e9
 
 
 def common_mode_step(corner, netlist, folder, load_pf, k):
     """Largest excursions of V(INH) - V(INL) from its resting value while both pins step from -2 V to 7 V and back
     in 5 ns, referred to the bus by 1/k, in mV: {edge: (toward dominant, toward recessive)}."""
-    body = f"""{_loads(load_pf)}
-VREF VREFP 0 {corner.vdd}
-VH CANH 0 pulse({BUS_LOW} {BUS_HIGH} 20n {EDGE_NS}n {EDGE_NS}n 200n 500n)
-VL CANL 0 pulse({BUS_LOW} {BUS_HIGH} 20n {EDGE_NS}n {EDGE_NS}n 200n 500n)
-.option klu
-.control
-set filetype=binary
-tran 0.02n 450n
-let dtap = v(inh)-v(inl)
-write cmstep.raw dtap v(canh)
-.endc"""
-    ngspice.run(_deck("divider common-mode step", corner, netlist, body), folder)
+    control = ["set filetype=binary", "tran 0.02n 450n", "let dtap = v(inh)-v(inl)", "write cmstep.raw dtap v(canh)"]
+    bus = (BUS_LOW, BUS_HIGH)
+    ngspice.run(_deck("divider common-mode step", corner, netlist, load_pf, bus, bus, control, 200, 500), folder)
     plot = rawfile.read(Path(folder) / "cmstep.raw")[0]
     difference, pin = plot["dtap"], plot["v(canh)"]
 
@@ -104,7 +81,6 @@ def main(argv=None):
     try:
         spec = config.specification(args.limits)
         corner = spec.corner(args.corner)
-        from .netlist import read_record
         k = divider_sizing.divider_from_record(read_record(args.record)).k
         folder = Path(args.out)
         found = delays(corner, args.netlist, folder / "delay", args.load_pf)
