@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice, rawfile
+from . import files, kit, ngspice, rawfile
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-55.0, 27.0, 125.0)
@@ -216,14 +216,10 @@ def path(folder, device, corner):
     return Path(folder) / f"{device}_{corner}.npz"
 
 
-def partial_path(target):
-    return target.with_name(f".{target.name}.{os.getpid()}.partial")
-
-
 def stage(folder, device, corner, kit_name, table, generator=GENERATOR):
     """Write one table under a temporary name in its folder; returns the temporary and the final path."""
     target = path(folder, device, corner)
-    partial = partial_path(target)
+    partial = files.partial(target)
     try:
         with open(partial, "wb") as stream:
             np.savez(stream, device=device, corner=corner, kit=kit_name, generator=generator, **table)
