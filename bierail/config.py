@@ -133,6 +133,8 @@ DIVIDER_KEYS = {
     "bus_step_v": float, "bus_edge_ns": float, "ratio_tolerance": float,
     "unit_w_min_um": float, "unit_w_max_um": float, "unit_l_min_um": float, "unit_l_max_um": float,
     "arm_units_max": int,
+    "body_scheme": str, "ladder_w_um": float, "ladder_l_um": float, "diode_w_um": float, "diode_l_um": float,
+    "island_xd_um": float,
 }
 
 

@@ -16,6 +16,7 @@ CELL = "canrx_divider"
 GUARD_RINGS = ({"name": "divider array", "layers": ("PolyRes",), "ring": "p+", "net": "VSS"},)
 
 ARMS = ("T", "A", "B", "X")
+BODY_SCHEMES = ("substrate", "islands")
 SIDES = ("H", "L")
 
 
@@ -391,6 +392,22 @@ def size(spec, design):
     return chosen
 
 
+def check_body(divider, targets):
+    """The record's body section: the pin-side T units on n-well islands, or every body on VSS."""
+    scheme = targets["body_scheme"]
+    if scheme not in BODY_SCHEMES:
+        raise SizingError(f"body_scheme {scheme!r} is none of {', '.join(BODY_SCHEMES)}")
+    if scheme == "substrate":
+        return {"scheme": scheme}
+    if divider.parallel["T"] != 1:
+        raise SizingError(f"islands need one T string a side, not {divider.parallel['T']}: the ladder runs "
+                          "from island to island along the string")
+    return {"scheme": scheme,
+            "ladder": {"device": "rhigh", "w_um": targets["ladder_w_um"], "l_um": targets["ladder_l_um"]},
+            "diode": {"device": "dpantenna", "w_um": targets["diode_w_um"], "l_um": targets["diode_l_um"]},
+            "islands_a_side": divider.series["T"], "island_xd_um": targets["island_xd_um"]}
+
+
 def record(divider, spec, design):
     targets = design["divider"]
     resistor = kit.rppd(spec.kit)
@@ -412,6 +429,7 @@ def record(divider, spec, design):
     levers = {str(vcm): {f"{arm}_{side}": value for (arm, side), value in divider.levers(vcm, typical.vdd).items()}
               for vcm in (vcm_low, vcm_high)}
 
+    body_scheme = check_body(divider, targets)
     arms = {arm: {"series": divider.series[arm], "parallel": divider.parallel[arm],
                   "ohm": unit_ohm * divider.series[arm] / divider.parallel[arm]} for arm in ARMS}
     body = {
@@ -421,6 +439,7 @@ def record(divider, spec, design):
             "arms": arms,
             "units": divider.total_units(),
             "area_um2": divider.total_units() * divider.w_um * divider.l_um,
+            "body": body_scheme,
             "k": divider.k, "a": divider.a, "x": divider.x,
             "threshold_ratio": divider.threshold_ratio(),
             "predictions": {
@@ -454,7 +473,15 @@ def netlist_context(record):
     try:
         section = record["divider"]
         unit = section["unit"]
-        return {"arms": section["arms"], "unit": {"w": f"{unit['w_um']:g}u", "l": f"{unit['l_um']:g}u"}}
+        body = section["body"]
+        context_body = {"scheme": body["scheme"]}
+        if body["scheme"] == "islands":
+            context_body["ladder"] = {"w": f"{body['ladder']['w_um']:g}u", "l": f"{body['ladder']['l_um']:g}u"}
+            context_body["diode"] = {"w": f"{body['diode']['w_um']:g}u", "l": f"{body['diode']['l_um']:g}u"}
+        elif body["scheme"] != "substrate":
+            raise SizingError(f"sizing record names an unknown body scheme {body['scheme']!r}")
+        return {"arms": section["arms"], "unit": {"w": f"{unit['w_um']:g}u", "l": f"{unit['l_um']:g}u"},
+                "body": context_body}
     except (KeyError, TypeError) as error:
         raise SizingError(f"sizing record has no usable divider ({error!r})") from error
 
