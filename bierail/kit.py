@@ -99,6 +99,11 @@ def _values(block):
 
 
 def rppd(kit):
+    return resistor(kit, "rppd")
+
+
+def resistor(kit, name):
+    """A poly resistor's model, read from the kit: rppd or rhigh."""
     folder = models(kit)
     try:
         corners = (folder / "cornerRES.lib").read_text()
@@ -112,23 +117,25 @@ def rppd(kit):
         section = _block(corners, rf"\.LIB\s+res_{corner}\s*\n", rf"\.ENDL\s+res_{corner}\b",
                          f"res_{corner}")
         values = _values(section)
-        if "rsh_rppd" not in values:
-            raise KitError(f"res_{corner}: no rsh_rppd")
-        rsh[corner] = values["rsh_rppd"]
+        if f"rsh_{name}" not in values:
+            raise KitError(f"res_{corner}: no rsh_{name}")
+        rsh[corner] = values[f"rsh_{name}"]
 
     # model and instance parameters
-    cell = _block(body, r"\.subckt\s+rppd\s", r"\.ends\s+rppd", "subckt rppd")
-    values = _values(cell)
-    offset = re.search(r"weff\s*=\s*w\s*\+\s*(" + _NUMBER + ")", cell)
+    cell = _block(body, rf"\.subckt\s+{name}\s", rf"\.ends\s+{name}", f"subckt {name}")
+    model = _block(body, rf"\.model\s+\w*{name}\w*\s+r3_cmc", r"(?:\n\s*\n|\.ends|\.model)", f"model of {name}")
+    values = {**_values(model), **_values(cell)}
+    offset = re.search(r"weff\s*=\s*w\s*([-+])\s*(" + _NUMBER + ")", cell)
     if not offset:
-        raise KitError("rppd: no weff expression")
+        raise KitError(f"{name}: no weff expression")
     needed = ("lhead", "rzspec", "cax", "cpx", "tc1", "tc2", "tc1rc", "smm_rsh", "smm_w", "smm_l")
     missing = [key for key in needed if key not in values]
     if missing:
-        raise KitError(f"rppd: parameters missing: {', '.join(missing)}")
+        raise KitError(f"{name}: parameters missing: {', '.join(missing)}")
+    sign = -1.0 if offset.group(1) == "-" else 1.0
     return Resistor(
         rsh=rsh,
-        width_offset_um=float(offset.group(1)) * 1e6,
+        width_offset_um=sign * float(offset.group(2)) * 1e6,
         rz_ohm_um=values["rzspec"] * 1e6,
         lhead_um=values["lhead"] * 1e6,
         ca_f_per_um2=values["cax"],

@@ -19,7 +19,10 @@ def header(corner, mismatch=False):
     """Model lines for one corner of the specification."""
     res = RES_LIB[corner.res] + ("_mismatch" if mismatch else "")
     mos = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
-    return "\n".join([f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}", f".temp {corner.temp:g}"])
+    # the kit's diode corners are tt, ss and ff; the skewed MOS corners take the typical diodes
+    diodes = f"dio_{corner.process}" if corner.process in ("tt", "ss", "ff") else "dio_tt"
+    return "\n".join([f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerDIO.lib {diodes}",
+                      f".temp {corner.temp:g}"])
 
 
 def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600):

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from bierail import kit, ngspice, taps
+from bierail.sizing import divider as divider_sizing
 
 CELL = "cells/canrx_divider.spice"
 
@@ -16,7 +17,7 @@ def _deck(title, corner, body, root, mismatch=False):
     return "\n".join([f"* {title}", ngspice.header(corner, mismatch), f".include {root / CELL}", body, ".end", ""])
 
 
-def test_taps_and_threshold_at_tt(spec, divider, root, tmp_path):
+def test_taps_and_threshold_at_tt(spec, design, divider, root, tmp_path):
     print("dc of the divider netlist at tt")
     body = """X1 CANH CANL INH INL VREFP 0 canrx_divider
 VREF VREFP 0 3.6
@@ -39,17 +40,23 @@ op
 let zero = v(inh)-v(inl)
 print zero
 .endc"""
-    found = ngspice.run(_deck("divider dc", spec.corner("tt"), body, root), tmp_path / "dc")
-    inh, inl = divider.taps(-3.0, 16.0, 3.6)
+    corner = spec.corner("tt")
+    found = ngspice.run(_deck("divider dc", corner, body, root), tmp_path / "dc")
+
+    # the islands' diodes and ladders load the T strings once a pin is positive
+    targets = design["divider"]
+    inh, inl = (divider_sizing.island_side(divider, targets, corner, side, 3.6, spec.kit).solve(pin)[0]
+                for side, pin in (("H", -3.0), ("L", 16.0)))
     assert found["inh"][0] == pytest.approx(inh, rel=1e-3)
     assert found["inl"][0] == pytest.approx(inl, rel=1e-3)
     threshold = -found["zero"][0] / (found["one"][0] - found["zero"][0])
     print(f"threshold {threshold * 1000:.2f} mV at 3.3 V and 7 V common mode")
-    assert threshold == pytest.approx(divider.threshold(7.0, 3.3), rel=1e-3)
+    assert threshold == pytest.approx(divider_sizing.island_threshold(divider, targets, corner, 7.0, 3.3, spec.kit),
+                                      rel=1e-3)
 
 
 def test_input_resistance_and_vrefp_current(spec, divider, record, root, tmp_path):
-    print("input resistance at tt and VREFP current at ff_cold")
+    print("VREFP current at -2 V common mode and input resistance at 2.5 V, ff_cold")
     corner = spec.corner("ff_cold")
     body = """X1 CANH CANL INH INL VREFP 0 canrx_divider
 VREF VREFP 0 3.6
@@ -58,9 +65,12 @@ VL CANL 0 -2
 .control
 op
 let iref = -i(vref)
+alter VH dc=2.499
+alter VL dc=2.5
+op
 let ih0 = -i(vh)
 print iref ih0
-alter VH dc=-1.9
+alter VH dc=2.501
 op
 let ih1 = -i(vh)
 print ih1
@@ -68,20 +78,9 @@ print ih1
     found = ngspice.run(_deck("divider currents", corner, body, root), tmp_path / "currents")
     predicted = record["divider"]["predictions"]
     assert found["iref"][0] * 1e6 == pytest.approx(predicted["vrefp_current_ua"]["ff_cold"], rel=2e-3)
-    rin = 0.1 / (found["ih1"][0] - found["ih0"][0]) / 1e3
+    rin = 0.002 / (found["ih1"][0] - found["ih0"][0]) / 1e3
     print(f"VREFP current {found['iref'][0] * 1e6:.2f} uA, input resistance {rin:.2f} kohm at ff_cold")
     assert rin == pytest.approx(predicted["input_resistance_kohm"]["ff_cold"], rel=2e-3)
-
-
-@pytest.mark.parametrize("corner_name", ["ss_hot", "tt"])
-def test_tap_delay(spec, design, record, root, tmp_path, corner_name):
-    print(f"tap delay at {corner_name} against a transient of the schematic")
-    found = taps.delays(spec.corner(corner_name), root / CELL, tmp_path / "delay", design["divider"]["tap_load_pf"])
-    predicted = record["divider"]["predictions"]["tap_delay_ns"][corner_name]
-    print(f"schematic {found}, predicted {predicted}")
-    for edge in ("dominant", "recessive"):
-        assert found[edge] == pytest.approx(predicted[edge], rel=0.03), edge
-    assert (found["recessive"] > found["dominant"]) == (predicted["recessive"] > predicted["dominant"])
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import kit
+from .. import divider_body, kit
 from . import SizingError, rounded, worst
 
 CELL = "canrx_divider"
@@ -17,6 +17,8 @@ GUARD_RINGS = ({"name": "divider array", "layers": ("PolyRes",), "ring": "p+", "
 
 ARMS = ("T", "A", "B", "X")
 BODY_SCHEMES = ("substrate", "islands")
+RECESSIVE_V = 2.5
+STEP_EDGE_S, STEP_HOLD_S, STEP_DT_S = 1e-6, 3e-6, 20e-9
 SIDES = ("H", "L")
 
 
@@ -115,8 +117,11 @@ class Divider:
         return worst
 
     # settling
-    def network(self, unit_ohm, end_farad, load_farad):
-        """Conductance and capacitance matrices of one side, the tap as node 0, and the pin coupling."""
+    def network(self, unit_ohm, end_farad, load_farad, islands=None):
+        """Conductance and capacitance matrices of one side, the tap as node 0, and the pin's coupling through
+        a conductance and through a capacitance. islands, when given, puts each T unit's ends on its own island
+        node: a dict of the ladder's ohm and end farad, and per island (1 at the tap) the diode's small-signal
+        siemens and the junction's farad."""
         nodes = ["tap"]
         branches = []
         for arm in ARMS:
@@ -124,52 +129,81 @@ class Divider:
                 chain = ["tap"] + [f"{arm}{string}.{i}" for i in range(1, self.series[arm])]
                 nodes += chain[1:]
                 chain.append("pin" if arm == "T" else "ground")
-                branches += list(zip(chain[:-1], chain[1:]))
+                branches += [(arm, i + 1, a, b) for i, (a, b) in enumerate(zip(chain[:-1], chain[1:]))]
+        if islands:
+            nodes += [f"island{i}" for i in range(1, self.series["T"] + 1)] + ["foot"]
         index = {name: i for i, name in enumerate(nodes)}
         size = len(nodes)
         conductance = np.zeros((size, size))
-        capacitance = np.zeros(size)
+        capacitance = np.zeros((size, size))
         drive = np.zeros(size)
-        capacitance[0] += load_farad
-        g = 1 / unit_ohm
-        for a, b in branches:
-            for name in (a, b):
-                if name in index:
-                    capacitance[index[name]] += end_farad
+        coupling = np.zeros(size)
+        capacitance[0, 0] += load_farad
+
+        def connect(matrix, a, b, value, outside):
+            # a branch between two nodes, or from a node to ground or the pin
+            if a not in index and b not in index:
+                return
             if a in index and b in index:
                 i, j = index[a], index[b]
-                conductance[i, i] += g
-                conductance[j, j] += g
-                conductance[i, j] -= g
-                conductance[j, i] -= g
-            else:
-                inner, outer = (a, b) if a in index else (b, a)
-                conductance[index[inner], index[inner]] += g
-                if outer == "pin":
-                    drive[index[inner]] += g
-        return conductance, capacitance, drive
+                matrix[i, i] += value
+                matrix[j, j] += value
+                matrix[i, j] -= value
+                matrix[j, i] -= value
+                return
+            inner, outer = (a, b) if a in index else (b, a)
+            matrix[index[inner], index[inner]] += value
+            if outer == "pin":
+                outside[index[inner]] += value
 
-    def tap_response(self, unit_ohm, end_farad, load_farad, ramp_s):
+        g = 1 / unit_ohm
+        for arm, number, a, b in branches:
+            body = f"island{number}" if islands and arm == "T" else "ground"
+            for name in (a, b):
+                connect(capacitance, name, body, end_farad, coupling)
+            connect(conductance, a, b, g, drive)
+        if islands:
+            ladder = 1 / islands["ladder_ohm"]
+            for number in range(1, self.series["T"] + 1):
+                island = f"island{number}"
+                lower = f"island{number - 1}" if number > 1 else "foot"
+                far = "pin" if number == self.series["T"] else f"T0.{number}"
+                connect(conductance, island, lower, ladder, drive)
+                connect(conductance, far, island, islands["diode_siemens"][number - 1], drive)
+                connect(capacitance, island, "ground", islands["junction_farad"][number - 1], coupling)
+                connect(capacitance, lower, island, islands["ladder_end_farad"], coupling)
+            connect(conductance, "foot", "ground", ladder, drive)
+            connect(capacitance, "foot", "ground", islands["ladder_end_farad"], coupling)
+        return conductance, capacitance, drive, coupling
+
+    def tap_response(self, unit_ohm, end_farad, load_farad, ramp_s, islands=None):
         """Tap voltage over its final value after a pin ramp from 0 to 1 V, as a function of time."""
-        conductance, capacitance, drive = self.network(unit_ohm, end_farad, load_farad)
-        scale = 1 / np.sqrt(capacitance)
-        system = conductance * scale[:, None] * scale[None, :]
-        rates, modes = np.linalg.eigh(system)
-        weights = modes[0, :] * scale[0] * (modes.T @ (drive * scale)) / rates
-        final = weights.sum()
+        conductance, capacitance, drive, coupling = self.network(unit_ohm, end_farad, load_farad, islands)
+        lower = np.linalg.cholesky(capacitance)
+        inverse = np.linalg.inv(lower)
+        rates, modes = np.linalg.eigh(inverse @ conductance @ inverse.T)
+        output = (inverse.T @ modes)[0, :]
+        through_g = modes.T @ (inverse @ drive)
+        through_c = modes.T @ (inverse @ coupling)
+        final = float(output @ (through_g / rates))
 
         def ramp(t):
             t = max(t, 0.0)
-            return (t + np.expm1(-rates * t) / rates) / ramp_s
+            return (t + np.expm1(-rates * t) / rates) / (rates * ramp_s)
+
+        def pulse(t):
+            t = max(t, 0.0)
+            return -np.expm1(-rates * t) / (rates * ramp_s)
 
         def response(t):
-            return float((ramp(t) - ramp(t - ramp_s)) @ weights / final)
+            modal = through_g * (ramp(t) - ramp(t - ramp_s)) + through_c * (pulse(t) - pulse(t - ramp_s))
+            return float(output @ modal / final)
 
         return response, 1 / rates[0]
 
-    def tap_delays(self, vrefp, unit_ohm, end_farad, load_farad, step_v=1.5, ramp_s=5e-9):
+    def tap_delays(self, vrefp, unit_ohm, end_farad, load_farad, step_v=1.5, ramp_s=5e-9, islands=None):
         """Delay from the bus edge's midpoint to the tap crossing, for the dominant and recessive edges."""
-        response, slowest = self.tap_response(unit_ohm, end_farad, load_farad, ramp_s)
+        response, slowest = self.tap_response(unit_ohm, end_farad, load_farad, ramp_s, islands)
         fraction = self.threshold_ratio() * vrefp / step_v
         if not 0 < fraction < 1:
             raise ValueError(f"a bus step of {step_v} V never crosses the threshold")
@@ -296,12 +330,119 @@ def with_unit(divider, w_um, l_um):
     return Divider(w_um, l_um, divider.series, divider.parallel)
 
 
-def tap_delay(divider, resistor, corner, targets, scale=1.0):
+def island_side(divider, targets, corner, side, vrefp, kit_name, scale=1.0):
+    """One side's T string on islands at a corner, for the island predictions."""
+    try:
+        return divider_body.build(divider, body_section(divider, targets), kit_name, side, vrefp, corner.res,
+                                  corner.temp, targets["tap_load_pf"] * 1e-12, scale)
+    except (divider_body.BodyError, kit.KitError) as error:
+        raise SizingError(f"islands at {corner.name}: {error}") from error
+
+
+def islands_network(divider, targets, corner, kit_name, scale=1.0):
+    """The island terms of the tap-delay network, linearised with the pin at the bus's recessive level."""
+    if targets["body_scheme"] != "islands":
+        return None
+    found = island_side(divider, targets, corner, "H", corner.vdd, kit_name, scale)
+    volts = found.solve(RECESSIVE_V)
+    string = found.string(volts, RECESSIVE_V)
+    islands = found.islands(volts)
+    return {"ladder_ohm": found.ladder_ohm, "ladder_end_farad": found.ladder_end_farad,
+            "diode_siemens": [found.diode.evaluate(string[k] - islands[k - 1], found.temp)[1]
+                              for k in range(1, found.segments + 1)],
+            "junction_farad": [found.junction.capacitance(v) for v in islands]}
+
+
+def island_threshold(divider, targets, corner, vcm, vrefp, kit_name):
+    """Differential bus voltage at which INH equals INL, with the island diodes and ladders drawing current."""
+
+    def difference(vid):
+        taps = []
+        for side, pin in (("H", vcm + vid / 2), ("L", vcm - vid / 2)):
+            network = island_side(divider, targets, corner, side, vrefp, kit_name)
+            try:
+                taps.append(network.solve(pin)[0])
+            except divider_body.BodyError as error:
+                raise SizingError(f"islands at {corner.name}: {error}") from error
+        return taps[0] - taps[1]
+
+    zero, one = difference(0.0), difference(1.0)
+    return -zero / (one - zero)
+
+
+def island_predictions(divider, spec, targets):
+    """Per corner, the islands' worst DC figures over the pin range, powered and unpowered, and through a pin
+    step from the highest to the lowest pin voltage and back, powered."""
+    if targets["body_scheme"] != "islands":
+        return None
+    low, high = targets["pin_min_v"], targets["pin_max_v"]
+    pins = _grid(low, high, 0.5)
+    found = {}
+    for corner in sorted(spec.corners, key=lambda c: c.name):
+        figures = {"body_stress_v": 0.0, "island_forward_v": -math.inf, "island_reverse_v": 0.0}
+        cases = {}
+        for side, vrefp in itertools.product(SIDES, (corner.vdd, 0.0)):
+            network = island_side(divider, targets, corner, side, vrefp, spec.kit)
+            volts = None
+            for pin in pins:
+                try:
+                    volts = network.solve(pin, volts)
+                except divider_body.BodyError as error:
+                    raise SizingError(f"islands at {corner.name}: {error}") from error
+                body, forward = network.stress(volts, pin)
+                reverse = float(np.max(network.islands(volts)))
+                for name, value in (("body_stress_v", body), ("island_forward_v", forward),
+                                    ("island_reverse_v", reverse)):
+                    if value > figures[name]:
+                        figures[name] = value
+                        cases[name] = {"side": side, "pin_v": pin, "vrefp_v": vrefp}
+        figures["breakdown_v"] = network.junction.breakdown(corner.temp)
+        for side in SIDES:
+            network = island_side(divider, targets, corner, side, corner.vdd, spec.kit)
+            try:
+                body, forward = network.step([high, low, high], STEP_EDGE_S, STEP_HOLD_S, STEP_DT_S)
+            except divider_body.BodyError as error:
+                raise SizingError(f"islands at {corner.name}: {error}") from error
+            figures["step_body_stress_v"] = max(figures.get("step_body_stress_v", 0.0), body)
+            figures["step_island_forward_v"] = max(figures.get("step_island_forward_v", -math.inf), forward)
+        figures["rin_kohm"] = island_side(divider, targets, corner, "H", corner.vdd, spec.kit).input_resistance(
+            RECESSIVE_V) / 1e3
+        found[corner.name] = dict(figures, cases=cases)
+    return found
+
+
+def island_constraints(predictions, spec, targets):
+    """Each island pass condition with its margin: body stress, junction forward and reverse, DC and step."""
+    if predictions is None:
+        return []
+    limit = float(spec.row("device_stress")["max"]) - targets["margin_v"]
+    rows = []
+    for corner, figures in sorted(predictions.items()):
+        bounds = (("body_stress", max(figures["body_stress_v"], figures["step_body_stress_v"]), limit),
+                  ("island_forward", max(figures["island_forward_v"], figures["step_island_forward_v"]),
+                   divider_body.FORWARD_MAX_V),
+                  ("island_reverse", figures["island_reverse_v"], divider_body.REVERSE_SHARE * figures["breakdown_v"]))
+        for name, value, bound in bounds:
+            rows.append({"name": name, "corner": corner, "worst_v": value, "bound_v": bound,
+                         "margin_v": bound - value})
+    return rows
+
+
+def check_islands(rows):
+    """Refuse a divider whose islands break a pass condition at any corner."""
+    short = [row for row in rows if row["margin_v"] < 0]
+    if short:
+        text = "; ".join(f"{row['name']} at {row['corner']} {row['worst_v']:.3f} V against {row['bound_v']:.3f} V"
+                         for row in short)
+        raise SizingError(f"the islands break a pass condition: {text}")
+
+
+def tap_delay(divider, resistor, corner, targets, kit_name, scale=1.0):
     """Tap delay per edge in ns; scale multiplies the model's end capacitance."""
     unit = resistor.ohm(divider.w_um, divider.l_um, corner.res, corner.temp)
     delays = divider.tap_delays(corner.vdd, unit, scale * resistor.end_farad(divider.w_um, divider.l_um),
                                 targets["tap_load_pf"] * 1e-12, targets["bus_step_v"],
-                                targets["bus_edge_ns"] * 1e-9)
+                                targets["bus_edge_ns"] * 1e-9, islands_network(divider, targets, corner, kit_name, scale))
     return {edge: value * 1e9 for edge, value in delays.items()}
 
 
@@ -320,7 +461,7 @@ def fit_unit(divider, resistor, spec, targets):
 
         # longest unit whose tap still settles in time
         def fast(length):
-            return max(tap_delay(with_unit(divider, width, length), resistor, corner, targets, scale).values()) \
+            return max(tap_delay(with_unit(divider, width, length), resistor, corner, targets, spec.kit, scale).values()) \
                 <= targets["tap_delay_max_ns"]
 
         if not fast(lengths[0]):
@@ -349,7 +490,7 @@ def check_specification(spec):
                               f"{limit:g} V, which the n-well at VDD would exceed to the substrate")
 
 
-def check_thresholds(divider, spec):
+def check_thresholds(divider, spec, targets=None):
     """Refuse a divider whose threshold at any corner's supply leaves the window of a threshold row."""
     vcm_low, vcm_high = spec.vcm_range()
     for name in ("vth_dominant", "vth_recessive"):
@@ -357,7 +498,10 @@ def check_thresholds(divider, spec):
         low, high = float(row["min"]), float(row["max"])
         for corner in sorted(spec.corners, key=lambda c: c.name):
             for vcm in (vcm_low, vcm_high):
-                threshold = divider.threshold(vcm, corner.vdd) * 1000
+                if targets and targets["body_scheme"] == "islands":
+                    threshold = island_threshold(divider, targets, corner, vcm, corner.vdd, spec.kit) * 1000
+                else:
+                    threshold = divider.threshold(vcm, corner.vdd) * 1000
                 if not low <= threshold <= high:
                     raise SizingError(f"row {name}, corner {corner.name}: the divider's threshold is "
                                       f"{threshold:.1f} mV at VREFP {corner.vdd:g} V and common mode {vcm:g} V, "
@@ -388,11 +532,11 @@ def size(spec, design):
         raise SizingError("no unit meets both the tap delay and the divider sigma targets")
     chosen = min(sized, key=lambda d: (d.total_units() * d.w_um * d.l_um, d.total_units(),
                                        json.dumps([d.series, d.parallel], sort_keys=True)))
-    check_thresholds(chosen, spec)
+    check_thresholds(chosen, spec, targets)
     return chosen
 
 
-def check_body(divider, targets):
+def body_section(divider, targets):
     """The record's body section: the pin-side T units on n-well islands, or every body on VSS."""
     scheme = targets["body_scheme"]
     if scheme not in BODY_SCHEMES:
@@ -417,19 +561,24 @@ def record(divider, spec, design):
     unit_ohm = resistor.ohm(divider.w_um, divider.l_um)
 
     corners = sorted(spec.corners, key=lambda c: c.name)
-    delays = {c.name: tap_delay(divider, resistor, c, targets) for c in corners}
+    delays = {c.name: tap_delay(divider, resistor, c, targets, spec.kit) for c in corners}
     scale = targets["extracted_capacitance_scale"]
-    extracted = {c.name: tap_delay(divider, resistor, c, targets, scale) for c in corners}
+    extracted = {c.name: tap_delay(divider, resistor, c, targets, spec.kit, scale) for c in corners}
     delay_pick = worst({f"{name} {edge}": value for name, edges in extracted.items() for edge, value in edges.items()})
     currents = {c.name: divider.vrefp_current(vcm_low, vcm_low, c.vdd, resistor.ohm(
         divider.w_um, divider.l_um, c.res, c.temp)) * 1e6 for c in corners}
     current_pick = worst(currents)
     rin = {c.name: divider.input_resistance(resistor.ohm(divider.w_um, divider.l_um, c.res, c.temp)) / 1e3
            for c in corners}
+    islands = island_predictions(divider, spec, targets)
+    island_rows = island_constraints(islands, spec, targets)
+    check_islands(island_rows)
+    if islands:
+        rin = {name: figures["rin_kohm"] for name, figures in islands.items()}
     levers = {str(vcm): {f"{arm}_{side}": value for (arm, side), value in divider.levers(vcm, typical.vdd).items()}
               for vcm in (vcm_low, vcm_high)}
 
-    body_scheme = check_body(divider, targets)
+    body_scheme = body_section(divider, targets)
     arms = {arm: {"series": divider.series[arm], "parallel": divider.parallel[arm],
                   "ohm": unit_ohm * divider.series[arm] / divider.parallel[arm]} for arm in ARMS}
     body = {
@@ -444,10 +593,15 @@ def record(divider, spec, design):
             "threshold_ratio": divider.threshold_ratio(),
             "predictions": {
                 "threshold_mv": {f"{v:.1f}": divider.threshold(2.5, v) * 1000 for v in (low, typical.vdd, high)},
+                "threshold_with_islands_mv": None if not islands else {
+                    str(vcm): island_threshold(divider, targets, typical, vcm, typical.vdd, spec.kit) * 1000
+                    for vcm in (vcm_low, 2.5, vcm_high)},
                 "constraints": constraints(divider, spec, targets),
                 "stress_cases": stress_cases(divider, spec, targets),
                 "tap_window": window_cases(divider, spec),
                 "input_resistance_kohm": rin,
+                "islands": islands,
+                "island_constraints": island_rows,
                 "vrefp_current_ua": currents,
                 "vrefp_current_worst": {"corner": current_pick[0], "ua": current_pick[1], "vcm_v": vcm_low},
                 "tap_delay_ns": delays,
