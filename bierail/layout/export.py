@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 import numpy as np
-from laygo2.object.physical import Instance, Pin, Rect
+from laygo2.object.physical import Instance, Pin, Rect, Text
 
 from bierail.layout import tech
 
@@ -66,10 +66,19 @@ class Exporter:
         text.size = LABEL_SIZE
         self.top.shapes(_layer(self.layout, (name, purpose))).insert(text)
 
+    def text(self, text):
+        """A label with no pin shape, such as the name of an inner net on a metal text layer."""
+        x, y = (int(value) for value in np.asarray(text.xy).reshape(-1, 2)[0])
+        label = kdb.Text(text.text, kdb.Trans(x, y))
+        label.size = LABEL_SIZE
+        self.top.shapes(_layer(self.layout, text.layer)).insert(label)
+
     def run(self):
         for _, item in self.design.items():
             if isinstance(item, Pin):
                 self.pin(item)
+            elif isinstance(item, Text):
+                self.text(item)
             elif isinstance(item, Rect):
                 self.rect(item)
             elif type(item) is Instance:

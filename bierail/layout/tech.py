@@ -28,11 +28,14 @@ RING_WIDTH = 780
 # of neighbours merge, and any gap from there up to 0.82 um breaks Sal.b, pSD.b or EXTB.b.
 POLY_SPACE = 300
 
-# PCell pins, bottom up
-PIN_NAMES = {"rppd": ("PLUS", "MINUS"), "ptap1": ("TIE",)}
+# PCell pins, bottom up; the generators place ntap1 and dpantenna by their drawn Metal1 and read no pins from them
+PIN_NAMES = {"rppd": ("PLUS", "MINUS"), "rhigh": ("PLUS", "MINUS"), "ptap1": ("TIE",)}
 DEFAULTS = {
     "rppd": {"b": 0},
+    "rhigh": {"b": 0},
+    "dpantenna": {},
     "ptap1": {},
+    "ntap1": {},
     "via_stack": {"b_layer": "Metal1", "t_layer": "Metal2", "vn_columns": 1, "vn_rows": 1},
 }
 CENTRED = {"via_stack"}
@@ -82,6 +85,13 @@ def anchor(cellname, params=None):
     return np.array([box.left, box.bottom])
 
 
+def metal1_box(cellname, params=None):
+    """The box of a PCell's drawn Metal1 in its own coordinates, as (left, bottom, right, top)."""
+    cell = pcell(cellname, params)
+    box = cell.bbox_per_layer(cell.layout().layer(*LAYERS["Metal1"]["drawing"]))
+    return box.left, box.bottom, box.right, box.top
+
+
 def _bbox(cellname, params):
     box = pcell(cellname, params).bbox()
     return np.array([[box.left, box.bottom], [box.right, box.top]]) - anchor(cellname, params)
@@ -90,7 +100,7 @@ def _bbox(cellname, params):
 def _pins(cellname, params):
     cell = pcell(cellname, params)
     layer = cell.layout().find_layer(*LAYERS["Metal1"]["pin"])
-    if layer is None:
+    if layer is None or cellname not in PIN_NAMES:
         return {}
     boxes = sorted((shape.bbox() for shape in cell.shapes(layer).each()), key=lambda box: (box.bottom, box.left))
     names = PIN_NAMES.get(cellname, ())
