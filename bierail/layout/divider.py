@@ -543,7 +543,7 @@ def lay_columns(columns, first, width, rung, diode):
     return x
 
 
-def island_box(island, columns, width, length, rung, diode, row_y, height):
+def island_box(island, columns, width, rung, diode, row_y, height):
     """The NWell of an island, as (left, bottom, right, top)."""
     unit = next(column for column in columns if column.island is island and column.kind == "island")
     ladder = next(column for column in columns if column.island is island and column.kind == "ladder")
@@ -562,10 +562,10 @@ def island_reach(diode):
     return {"pin": DIODE_GAP + diode[1] + DIODE_NWELL + ISLAND_XD, "rung": NWELL_END + ISLAND_XD}
 
 
-def place_pair(design, library, placement, cellname, name, params, x, row_y, height, lower, upper, nets, at_top):
-    """Place a two-headed resistor PCell of length height with its box at the top or bottom of the row.
+def place_pair(design, library, placement, cellname, name, params, x, row_y, height, upper, nets, at_top):
+    """Place a two-headed resistor PCell on the line x with its box at the top or the bottom of the row.
 
-    lower and upper are the nets wanted at its lower and upper heads; PLUS carries nets[0].
+    upper is the net wanted at its upper head, and PLUS carries nets[0]. Returns the heads' y, lower first.
     """
     box = library[cellname].bbox(params=params)
     tall = box[1, 1]
@@ -590,9 +590,9 @@ def draw_island(design, library, placement, island, columns, cell, row_y, height
 
     # The rung sits at the end away from the diode, its far net on the outer head
     at_top = far == TOP
-    lower, upper = (island.net, island.outer) if at_top else (island.outer, island.net)
+    upper = island.outer if at_top else island.net
     ys = place_pair(design, library, placement, "rhigh", island.rung, rung_params, ladder.x, row_y, height,
-                    lower, upper, island.rung_nets, at_top)
+                    upper, island.rung_nets, at_top)
     inner = ys[0] if at_top else ys[1]
 
     # The tie at the diode's end, within 20 um of the diode (LU.a)
@@ -614,16 +614,18 @@ def draw_island(design, library, placement, island, columns, cell, row_y, height
     instance = library["dpantenna"].generate(name=island.diode, params=diode_params)
     design.place(instance, placement, (np.array([unit.x - diode[0] // 2, diode_bottom])
                                        + tech.anchor("dpantenna", diode_params)) // tech.GRID)
-    metal = tech.metal1_box("dpantenna", diode_params)
-    design.append(Rect(xy=np.array([[unit.x - diode[0] // 2 + metal[0] - DIODE_METAL, diode_bottom + metal[1] - DIODE_METAL],
-                                    [unit.x - diode[0] // 2 + metal[2] + DIODE_METAL, diode_bottom + metal[3] + DIODE_METAL]]),
+    left, bottom, right, top = tech.metal1_box("dpantenna", diode_params)
+    corner = np.array([unit.x - diode[0] // 2, diode_bottom])
+    design.append(Rect(xy=corner + np.array([[left - DIODE_METAL, bottom - DIODE_METAL],
+                                             [right + DIODE_METAL, top + DIODE_METAL]]),
                        layer=["Metal1", "drawing"], netname=island.anode))
     centre = diode_bottom + diode[1] // 2
-    design.append(Rect(xy=np.array([[unit.x - half, min(centre, head_y[pin])], [unit.x + half, max(centre, head_y[pin])]]),
+    design.append(Rect(xy=np.array([[unit.x - half, min(centre, head_y[pin])],
+                                    [unit.x + half, max(centre, head_y[pin])]]),
                        layer=["Metal1", "drawing"], netname=island.anode))
 
     # NWell and its PWell:block ring
-    left, bottom, right, top = island_box(island, columns, width, cell.length, rung, diode, row_y, height)
+    left, bottom, right, top = island_box(island, columns, width, rung, diode, row_y, height)
     design.append(Rect(xy=np.array([[left, bottom], [right, top]]), layer=["NWell", "drawing"], netname=island.net))
     xd = ISLAND_XD
     for xy in (((left - xd, bottom - xd), (right + xd, bottom)), ((left - xd, top), (right + xd, top + xd)),
@@ -633,11 +635,12 @@ def draw_island(design, library, placement, island, columns, cell, row_y, height
     # The foot, beside the ladder column, from the rung's far end to VSS
     if island.foot:
         foot = next(column for column in columns if column.island is island and column.kind == "foot")
-        lower, upper = (GROUND, island.outer) if at_top else (island.outer, GROUND)
+        upper = island.outer if at_top else GROUND
         ys = place_pair(design, library, placement, "rhigh", island.foot, rung_params, foot.x, row_y, height,
-                        lower, upper, island.foot_nets, at_top)
+                        upper, island.foot_nets, at_top)
         outer, inner = (ys[1], ys[0]) if at_top else (ys[0], ys[1])
-        design.append(Rect(xy=np.array([[foot.x - half, min(inner, head_y[pin])], [foot.x + half, max(inner, head_y[pin])]]),
+        design.append(Rect(xy=np.array([[foot.x - half, min(inner, head_y[pin])],
+                                        [foot.x + half, max(inner, head_y[pin])]]),
                            layer=["Metal1", "drawing"], netname=GROUND))
         design.append(Text(xy=np.array([foot.x, outer]), layer=["Metal1", "text"], text=island.outer))
     return (right - left) * (top - bottom), 2 * (right - left + top - bottom)
