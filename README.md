@@ -44,7 +44,7 @@ Both columns come from `python -m bierail.taps` on the netlist from `signoff ext
 
 ### Islands in the layout
 
-With the islands body scheme (`body_scheme` in design/canrx.toml) each pin-side T unit sits in an NWell of its own, 3.5 um x 102.9 um (360.05 um2, 212.7 um around). Beside the unit, on the side away from its H-L partner, a ladder column holds the island's rhigh rung at the end away from the diode and an n+ tie (ntap1, 1 um x 2 um) at the diode's end, joined by Metal1 that carries the island net's text on Metal1.text (isl_h1 ... isl_l7). The dpantenna diode, with the kit's diode marker, sits just outside the row on the unit's pin-side Metal1 drop, inside the same NWell and under the channel tracks, 2 um from the tie (LU.a asks for 20 um). A PWell:block ring (46/21) 1.0 um wide encloses every NWell by island_xd_um on every side and stays off the diode marker. Neighbouring rings keep 1.8 um of p-well between them (NW.b1), and a ring keeps 0.5 um from a neighbour's poly. The foot of each ladder, the rhigh from lad_h or lad_l to VSS, stands on the substrate beside island 1, and is labelled with its net. The rungs' nets take channel tracks like any other net, mirrored with their L images. The layout generator reads all of this from the netlist and refuses a unit whose body is neither VSS nor an island with one diode from one of the unit's ends and one rung to another island or to a foot. A netlist of the substrate scheme draws the layout it drew before, line for line.
+With the islands body scheme (`body_scheme` in design/canrx.toml) each pin-side T unit sits in an NWell of its own, 3.5 um x 102.9 um (360.04 um2, 212.7 um around). Beside the unit, on the side away from its H-L partner, a ladder column holds the island's rhigh rung at the end away from the diode and an n+ tie (ntap1, 1 um x 2 um) at the diode's end, joined by Metal1 that carries the island net's text on Metal1.text (isl_h1 ... isl_l7). The dpantenna diode, with the kit's diode marker, sits just outside the row on the unit's pin-side Metal1 drop, inside the same NWell and under the channel tracks, 2 um from the tie (LU.a asks for 20 um). A PWell:block ring (46/21) 1.0 um wide encloses every NWell by island_xd_um on every side and stays off the diode marker. Neighbouring rings keep 1.8 um of p-well between them (NW.b1), and a ring keeps 0.5 um from a neighbour's poly. The foot of each ladder, the rhigh from lad_h or lad_l to VSS, stands on the substrate beside island 1, and is labelled with its net. The rungs' nets take channel tracks like any other net, mirrored with their L images. The layout generator reads all of this from the netlist and refuses a unit whose body is neither VSS nor an island with one diode from one of the unit's ends and one rung to another island or to a foot. A netlist of the substrate scheme draws the layout it drew before, line for line.
 
 | figure | substrate (commit 587d703) | islands |
 | --- | --- | --- |
