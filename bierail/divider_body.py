@@ -225,6 +225,11 @@ class Side:
     ladder_end_farad: float  # a ladder unit's far end to its island
     tap_farad: float
     temp: float
+    rung_scale: tuple = ()   # per rung from island 1's to the foot's, 1 + relative error
+
+    def rung_ohm(self, rung):
+        """Rung k joins island k to the one below it (island 1 to the foot); rung 0 joins the foot to VSS."""
+        return self.ladder_ohm * (self.rung_scale[rung] if self.rung_scale else 1.0)
 
     @property
     def size(self):
@@ -278,7 +283,7 @@ class Side:
                 if anode is not None:
                     jacobian[cathode, anode] -= slope
 
-        g_unit, g_ladder = 1 / self.unit_ohm, 1 / self.ladder_ohm
+        g_unit = 1 / self.unit_ohm
         conductance(0, "ground", 1 / self.rest_ohm, self.rest_volts)
         for k in range(1, self.segments + 1):
             near, far = self.string_node(k - 1), self.string_node(k)
@@ -288,14 +293,14 @@ class Side:
                 conductance(near, far, g_unit)
             diode(far, self.island(k), self.diode)
             lower = self.island(k - 1) if k > 1 else self.foot
-            conductance(self.island(k), lower, g_ladder)
+            conductance(self.island(k), lower, 1 / self.rung_ohm(k))
 
             # island to substrate, forward when the island is below VSS
             island = self.island(k)
             current, slope = self.junction.forward.evaluate(-volts[island], self.temp)
             residual[island] -= current
             jacobian[island, island] += slope
-        conductance(self.foot, "ground", g_ladder)
+        conductance(self.foot, "ground", 1 / self.rung_ohm(0))
         return residual, jacobian
 
     def solve(self, pin, start=None):

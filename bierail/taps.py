@@ -51,20 +51,23 @@ def skew(corner, netlist, folder, load_pf):
 
 
 def common_mode_step(corner, netlist, folder, load_pf, k):
-    """Largest excursions of V(INH) - V(INL) from its resting value while both pins step from -2 V to 7 V and back
-    in 5 ns, referred to the bus by 1/k, in mV: {edge: (toward dominant, toward recessive)}."""
+    """Largest excursions of V(INH) - V(INL) beyond its settled values while both pins step from -2 V to 7 V and
+    back in 5 ns, referred to the bus by 1/k, in mV: {edge: (toward dominant, toward recessive)}."""
     control = ["set filetype=binary", "tran 0.02n 450n", "let dtap = v(inh)-v(inl)", "write cmstep.raw dtap v(canh)"]
     bus = (BUS_LOW, BUS_HIGH)
     ngspice.run(_deck("divider common-mode step", corner, netlist, load_pf, bus, bus, control, 200, 500), folder)
     plot = rawfile.read(Path(folder) / "cmstep.raw")[0]
     difference, pin = plot["dtap"], plot["v(canh)"]
 
-    # each edge runs until the next one starts, and its resting value is the settled one just before it
+    # Each edge runs until the next one starts. The islands move the settled difference with the common mode,
+    # so an excursion counts only beyond the settled values before and after the edge.
     fall = int(np.nonzero(pin >= BUS_HIGH - 1e-9)[0][-1])
-    low, high = difference[0], difference[fall]
     found = {}
-    for edge, excursion in (("rise", difference[:fall] - low), ("fall", difference[fall:] - high)):
-        found[edge] = (max(excursion.max(), 0.0) / k * 1000, max(-excursion.min(), 0.0) / k * 1000)
+    for edge, window in (("rise", difference[:fall + 1]), ("fall", difference[fall:])):
+        before, after = window[0], window[-1]
+        above = window.max() - max(before, after)
+        below = min(before, after) - window.min()
+        found[edge] = (max(above, 0.0) / k * 1000, max(below, 0.0) / k * 1000)
     return found
 
 

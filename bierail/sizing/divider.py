@@ -1,5 +1,6 @@
 # Input divider: arithmetic and sizing
 
+import dataclasses
 import itertools
 import json
 import math
@@ -353,13 +354,16 @@ def islands_network(divider, targets, corner, kit_name, scale=1.0):
             "junction_farad": [found.junction.capacitance(v) for v in islands]}
 
 
-def island_threshold(divider, targets, corner, vcm, vrefp, kit_name):
-    """Differential bus voltage at which INH equals INL, with the island diodes and ladders drawing current."""
+def island_threshold(divider, targets, corner, vcm, vrefp, kit_name, rung_scale=None):
+    """Differential bus voltage at which INH equals INL, with the island diodes and ladders drawing current;
+    rung_scale maps a side to its rungs' resistance factors."""
 
     def difference(vid):
         taps = []
         for side, pin in (("H", vcm + vid / 2), ("L", vcm - vid / 2)):
             network = island_side(divider, targets, corner, side, vrefp, kit_name)
+            if rung_scale and side in rung_scale:
+                network = dataclasses.replace(network, rung_scale=rung_scale[side])
             try:
                 taps.append(network.solve(pin)[0])
             except divider_body.BodyError as error:
@@ -446,10 +450,35 @@ def tap_delay(divider, resistor, corner, targets, kit_name, scale=1.0):
     return {edge: value * 1e9 for edge, value in delays.items()}
 
 
-def divider_sigma(divider, resistor, spec):
+def divider_sigma(divider, resistor, spec, targets):
+    """One-sigma threshold spread in mV by common mode: the rppd units, and with islands each ladder rung."""
     vrefp = spec.typical().vdd
     unit = resistor.sigma_rel(divider.w_um, divider.l_um)
-    return {vcm: divider.sigma(vcm, vrefp, unit) * 1000 for vcm in spec.vcm_range()}
+    found = {vcm: divider.sigma(vcm, vrefp, unit) * 1000 for vcm in spec.vcm_range()}
+    if targets["body_scheme"] == "islands":
+        for vcm, ladder in ladder_sigma(divider, spec, targets).items():
+            found[vcm] = (found[vcm] ** 2 + ladder ** 2) ** 0.5
+    return found
+
+
+def ladder_sigma(divider, spec, targets, step=0.01):
+    """Threshold spread in mV from the rungs' mismatch, by common mode, from each rung's lever."""
+    corner = spec.typical()
+    ladder = targets["ladder_w_um"], targets["ladder_l_um"]
+    rung = kit.resistor(spec.kit, "rhigh").sigma_rel(*ladder)
+    rungs = divider.series["T"] + 1
+    found = {}
+    for vcm in spec.vcm_range():
+        base = island_threshold(divider, targets, corner, vcm, corner.vdd, spec.kit)
+        total = 0.0
+        for side in SIDES:
+            for index in range(rungs):
+                scale = [1.0] * rungs
+                scale[index] += step
+                shifted = island_threshold(divider, targets, corner, vcm, corner.vdd, spec.kit, {side: tuple(scale)})
+                total += ((shifted - base) / step * rung) ** 2
+        found[vcm] = total ** 0.5 * 1000
+    return found
 
 
 def fit_unit(divider, resistor, spec, targets):
@@ -476,7 +505,7 @@ def fit_unit(divider, resistor, spec, targets):
             else:
                 high = middle
         sized = with_unit(divider, width, lengths[low])
-        if max(divider_sigma(sized, resistor, spec).values()) <= targets["sigma_max_mv"]:
+        if max(divider_sigma(sized, resistor, spec, targets).values()) <= targets["sigma_max_mv"]:
             return sized
     return None
 
@@ -608,7 +637,7 @@ def record(divider, spec, design):
                 "tap_delay_extracted_ns": extracted,
                 "tap_delay_worst": {"case": delay_pick[0], "ns": delay_pick[1], "load_pf": targets["tap_load_pf"],
                                     "capacitance_scale": scale},
-                "threshold_sigma_mv": {str(k): v for k, v in divider_sigma(divider, resistor, spec).items()},
+                "threshold_sigma_mv": {str(k): v for k, v in divider_sigma(divider, resistor, spec, targets).items()},
                 "levers_v": levers,
             },
         },
