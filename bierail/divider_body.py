@@ -11,6 +11,10 @@ from . import kit
 BOLTZMANN_OVER_Q = 8.617333e-5
 TNOM = 27.0
 
+# NWell around a T unit and its rung, beyond their widths and the unit's length, as the layout draws it
+ISLAND_SIDES_UM = 1.9
+ISLAND_ENDS_UM = 3.27
+
 # pass conditions for the island junctions
 FORWARD_MAX_V = 0.3
 REVERSE_SHARE = 0.8
@@ -444,10 +448,9 @@ def build(divider, body, kit_name, side, vrefp, res_corner="typ", temp=TNOM, tap
 
 
 def island_size(divider, body):
-    """Planned island outline in um: the record's, else the T unit with its ladder unit beside it."""
-    if "island_w_um" in body and "island_l_um" in body:
-        return body["island_w_um"], body["island_l_um"]
-    return divider.w_um + body["ladder"]["w_um"] + 4.0, divider.l_um + 4.0
+    """Planned island outline in um: the T unit with its ladder unit beside it, with the clearances that the
+    layout generator draws."""
+    return divider.w_um + body["ladder"]["w_um"] + ISLAND_SIDES_UM, divider.l_um + ISLAND_ENDS_UM
 
 
 def with_junctions(text, divider, body, cell="canrx_divider"):
