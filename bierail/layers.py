@@ -13,6 +13,8 @@ LAYERS = {
     "Via2": {"drawing": (29, 0)},
     "Metal3": {"drawing": (30, 0), "pin": (30, 2), "text": (30, 25)},
     "NWell": {"drawing": (31, 0)},
+    "nBuLay": {"drawing": (32, 0)},
+    "PWell": {"drawing": (46, 0), "block": (46, 21)},
     "Via3": {"drawing": (49, 0)},
     "Metal4": {"drawing": (50, 0), "pin": (50, 2), "text": (50, 25)},
     "Via4": {"drawing": (66, 0)},

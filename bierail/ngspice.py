@@ -9,6 +9,7 @@ from pathlib import Path
 from . import kit
 
 RES_LIB = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
+DIO_LIB = {"ss": "dio_ss", "ff": "dio_ff"}
 
 
 class SimulationError(Exception):
@@ -19,11 +20,16 @@ def header(corner, mismatch=False):
     """Model lines for one corner of the specification."""
     res = RES_LIB[corner.res] + ("_mismatch" if mismatch else "")
     mos = f"mos_{corner.process}" + ("_mismatch" if mismatch else "")
-    return "\n".join([f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}", f".temp {corner.temp:g}"])
+    dio = DIO_LIB.get(corner.process, "dio_tt")
+    return "\n".join([f".lib cornerMOShv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerDIO.lib {dio}",
+                      f".temp {corner.temp:g}"])
 
 
-def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600):
-    """Run one deck in its own folder on one thread and return the figures it printed."""
+def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600, files=None):
+    """Run one deck in its own folder on one thread and return the figures it printed.
+
+    files maps further file names in the folder to their text, for the deck to include.
+    """
     # find the kit and ngspice before the folder of an earlier run is cleared
     init = kit.spiceinit(kit_name).read_text()
     if not shutil.which("ngspice"):
@@ -34,6 +40,8 @@ def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600):
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nset rndseed={seed}\n")
     (folder / "deck.sp").write_text(deck)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     environment = dict(os.environ, PDK=kit_name, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,

@@ -8,11 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
+from . import junctions as wells
 from . import kit, ngspice, rawfile, spice
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 PIN_MIN, PIN_MAX, PIN_STEP = -3.0, 16.0, 0.5
+
+# Pin step: (time in us, pin volts) corners of the ramp, the other pin held, the supplies on
+STEP = ((0, 16.0), (1, 16.0), (2, -3.0), (7, -3.0), (8, 16.0), (13, 16.0))
+STEP_OTHER_V = 2.5
+STEP_PRINT_NS, STEP_MAX_NS = 10, 20
+GROUND = {"vss", "0"}
 
 
 class StressError(Exception):
@@ -24,15 +31,29 @@ class Pair:
     device: str
     first: str
     second: str
-    body: bool = False
+    kind: str = "ends"
+
+    @property
+    def body(self):
+        return self.kind == "body"
 
 
 def classify(subckt):
-    """Terminal pairs of every device, and the count of wiring capacitors left out."""
-    pairs, capacitors = [], 0
+    """Terminal pairs of every device, the count of wiring capacitors left out, and the well junctions drawn."""
+    pairs, capacitors, junctions = [], 0, []
     for device in subckt.devices:
         kind, model = device.kind, device.model.lower()
-        if kind == "X" and model in MOS:
+        if kind == "X" and model in wells.DRAWN_DIODES:
+            if len(device.nets) != 2:
+                raise StressError(f"{device.name}: a {model} needs two nets")
+            pairs.append(Pair(device.name, *device.nets, kind="diode"))
+        elif kind == "X" and model == "isolbox":
+            junctions.append(wells.from_device(device))
+            nets = device.nets
+            pairs += [Pair(device.name, nets[i], nets[j], kind="tub") for i in range(3) for j in range(i + 1, 3)]
+        elif kind == "X" and model == "ddnwpsub":
+            junctions.append(wells.from_device(device))
+        elif kind == "X" and model in MOS:
             if len(device.nets) != 4:
                 raise StressError(f"{device.name}: a MOS device needs four nets")
             nets = device.nets
@@ -42,7 +63,7 @@ def classify(subckt):
                 raise StressError(f"{device.name}: a {model} needs two ends and its substrate node")
             one, two, body = device.nets
             pairs.append(Pair(device.name, one, two))
-            pairs += [Pair(device.name, end, body, body=True) for end in (one, two)]
+            pairs += [Pair(device.name, end, body, kind="body") for end in (one, two)]
         elif kind == "R" and not device.model:
             pairs.append(Pair(device.name, *device.nets))
         elif kind == "C" and not device.model:
@@ -51,15 +72,15 @@ def classify(subckt):
             raise StressError(f"{device.name}: cannot classify device ({kind} {device.model or 'no model'})")
     if not pairs:
         raise StressError(f"{subckt.name}: no device to stress")
-    return pairs, capacitors
+    return pairs, capacitors, junctions
 
 
 def worst(pairs, voltages, body=None):
-    """Largest voltage over every pair, or over the body pairs alone (body True) or the others (body False):
-    (volts, pair, point index)."""
+    """Largest voltage over every pair, or over the resistor body pairs alone (body True) or the end pairs of
+    resistors and transistors (body False): (volts, pair, point index)."""
     best = None
     for pair in pairs:
-        if body is not None and pair.body != body:
+        if body is not None and pair.kind != ("body" if body else "ends"):
             continue
         for net in (pair.first, pair.second):
             if net not in voltages:
@@ -84,21 +105,32 @@ def read_raw(path):
 
 
 SOURCES = {"CANH": "canh", "CANL": "canl", "VDD": "vdd", "VREFP": "vrefp", "VSS": "0"}
+PINS = (("CANH", "VH", "VL"), ("CANL", "VL", "VH"))
 
 
-def deck(cell, ports, nets, header, netlist, vdd):
+def ramp(points):
+    return " ".join(f"{time:g}u {volts:g}" for time, volts in points)
+
+
+def deck(cell, ports, nets, header, netlist, vdd, ammeters=()):
     grid = f"{PIN_MIN:g} {PIN_MAX:g} {PIN_STEP:g}"
     supplies = [port for port in ("VDD", "VREFP") if port in ports]
-    lines = [f"* {cell} stress grid", f".include {header}", f".include {netlist}",
+    lines = [f"* {cell} stress grid and pin steps", f".include {header}", f".include {netlist}",
              f"X1 {' '.join(SOURCES.get(port, port.lower()) for port in ports)} {cell}",
-             "VH canh 0 0", "VL canl 0 0"]
+             "VH canh 0 dc 0 pwl(0 0 1u 0)", "VL canl 0 dc 0 pwl(0 0 1u 0)"]
     lines += [f"V{port} {SOURCES[port]} 0 0" for port in supplies]
     saved = sorted({SOURCES.get(net, net.lower()) if net in ports else f"x1.{net.lower()}" for net in nets} - {"0"})
     # Use KLU: Sparse 1.3 took 15 times longer on the extracted divider's grid, with equal voltages within 0.1 nV.
-    lines += [".option klu", ".control", "set filetype=binary", "save " + " ".join(f"v({net})" for net in saved)]
+    lines += [".option klu", ".control", "set filetype=binary",
+              "save " + " ".join([f"v({net})" for net in saved] + [f"v.x1.{name.lower()}#branch" for name in ammeters])]
     for state, level in (("powered", vdd), ("unpowered", 0.0)):
         lines += [f"alter V{port} dc={level:g}" for port in supplies]
         lines += [f"dc VH {grid} VL {grid}", f"write {state}.raw"]
+    end = STEP[-1][0]
+    for pin, stepped, held in PINS:
+        lines += [f"alter @{stepped.lower()}[pwl] = [ {ramp(STEP)} ]",
+                  f"alter @{held.lower()}[pwl] = [ {ramp(((0, STEP_OTHER_V), (end, STEP_OTHER_V)))} ]",
+                  f"tran {STEP_PRINT_NS}n {end:g}u 0 {STEP_MAX_NS}n", f"write step_{pin.lower()}.raw"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -117,7 +149,92 @@ def voltages(raw, subckt):
     return found
 
 
-def run(cell, netlist, header, folder, vdd):
+def with_junctions(text, cell, lines, dropped):
+    """The netlist text with lines added at the end of cell and the device lines named in dropped taken out."""
+    out, inside, skipping, closed = [], False, False, False
+    for raw in text.splitlines():
+        words = raw.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and head == ".ends":
+            out += lines
+            inside, closed = False, True
+        if skipping and raw.startswith("+"):
+            continue
+        skipping = inside and head in dropped
+        if not skipping:
+            out.append(raw)
+    if not closed:
+        raise StressError(f"no .ends closes {cell}")
+    return "\n".join(out) + "\n"
+
+
+def well_nets(subckt):
+    """Nets that lie in a well or tub: resistor bodies, the n-well of a p+ diode, the p side of an n+ diode."""
+    found = set()
+    for device in subckt.devices:
+        model = device.model.lower()
+        if device.kind == "X" and model in RESISTORS:
+            found.add(device.nets[2])
+        elif device.kind == "X" and model == "dpantenna":
+            found.add(device.nets[1])
+        elif device.kind == "X" and model == "dantenna":
+            found.add(device.nets[0])
+    return found
+
+
+@dataclass
+class Points:
+    """Where each simulated point came from, for naming the worst case."""
+    canh: np.ndarray
+    canl: np.ndarray
+    states: list
+
+    def describe(self, index):
+        state, time = self.states[index]
+        case = f"CANH {self.canh[index]:.2f} V, CANL {self.canl[index]:.2f} V, {state}"
+        return case if time is None else f"{case} at {time * 1e6:.2f} us"
+
+
+def junction_figures(junctions, diodes, merged, points, currents, left_out, temp):
+    """Print the junction figures and return them with the verdict of the junction check."""
+    sides = [side for junction in junctions for side in junction.sides()]
+    results = {}
+    volts, side, index = wells.forward(sides, merged)
+    results["junction_fwd_max_v"] = volts
+    print(f"junction_fwd_max_v = {volts:.4f}")
+    print(f"worst forward junction: {side.name} {side.anode} to {side.cathode}, {points.describe(index)}")
+    owner = {junction.name: junction for junction in junctions}.get(side.name)
+    if owner is None or side.anode != owner.nets[-1]:
+        print(f"junction_fwd_current_ua: not measured, {side.name} has no ammeter on that side")
+    elif owner.name in left_out:
+        print(f"junction_fwd_current_ua: not measured, {side.name} is left out at {temp:g} C")
+    else:
+        results["junction_fwd_current_ua"] = float(currents[owner.name][index]) * 1e6
+        print(f"junction_fwd_current_ua = {results['junction_fwd_current_ua']:.4g}")
+    forward = (volts, side.name)
+
+    (most, side, index), (ratio, reverse_v, worst_side, worst_index) = wells.reverse(sides, merged, temp)
+    results["junction_rev_max_v"] = most
+    print(f"junction_rev_max_v = {most:.4f}")
+    print(f"worst reverse junction: {side.name} {side.cathode} to {side.anode}, {points.describe(index)}")
+    results["junction_rev_ratio"] = ratio
+    print(f"junction_rev_ratio = {ratio:.4f}")
+    print(f"worst reverse junction against its breakdown: {worst_side.name} {worst_side.cathode} to "
+          f"{worst_side.anode}, {reverse_v:.2f} V of {worst_side.breakdown(temp):.2f} V at {temp:g} C, "
+          f"{points.describe(worst_index)}")
+
+    if diodes:
+        volts, side, index = wells.forward(diodes, merged)
+        results["diode_fwd_max_v"] = volts
+        print(f"diode_fwd_max_v = {volts:.4f}")
+        print(f"worst forward drawn diode: {side.name} {side.anode} to {side.cathode}, {points.describe(index)}")
+    results["junction_check"] = wells.verdict(forward[0], forward[1], ratio, reverse_v, worst_side.name)
+    return results
+
+
+def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None):
     cells = spice.read(netlist)
     if cell not in cells:
         raise StressError(f"{netlist}: no subcircuit {cell}")
@@ -125,54 +242,116 @@ def run(cell, netlist, header, folder, vdd):
     missing = [port for port in ("CANH", "CANL", "VSS") if port not in subckt.ports]
     if missing:
         raise StressError(f"{cell}: ports {missing} missing")
-    pairs, capacitors = classify(subckt)
+    pairs, capacitors, junctions = classify(subckt)
     print(f"stress: {cell}, {len(subckt.devices) - capacitors} devices, {len(pairs)} terminal pairs, "
-          f"{capacitors} wiring capacitors left out (no device terminals)")
-
+          f"{capacitors} wiring capacitors left out (no device terminals)", flush=True)
     nets = {net for device in subckt.devices for net in device.nets} | {"CANH", "CANL"}
-    text = deck(cell, subckt.ports, nets, Path(header).resolve(), Path(netlist).resolve(), vdd)
-    ngspice.run(text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
 
-    # Stack both supply states into one record of points
-    states = []
-    for state in ("powered", "unpowered"):
-        raw = read_raw(Path(folder) / f"{state}.raw")
-        states.append((state, raw, voltages(raw, subckt)))
-    merged = {net: np.concatenate([found[net] for _, _, found in states]) for net in states[0][2]}
-    canh = np.concatenate([raw["v(canh)"] for _, raw, _ in states])
-    canl = np.concatenate([raw["v(canl)"] for _, raw, _ in states])
-    size = len(states[0][1]["v(canh)"])
+    # Junctions that extraction leaves out, from the layout's n-well islands
+    if layout:
+        islands = wells.read_islands(layout, cell)
+        junctions += wells.added(islands, sorted(nets))
+        print(f"junctions: {len(islands)} n-well islands in {layout}")
+        for junction, island in zip(junctions[-len(islands):] if islands else [], islands):
+            print(f"  {junction.name} on {junction.nets[0]}: {island.area_um2:.2f} um2, "
+                  f"{island.perimeter_um:.2f} um around, xd {island.xd_um:.3f} um")
+    covered = {wells.base(net) for junction in junctions for net in junction.nets[:-1]}
+    bare = sorted({net for net in well_nets(subckt) if wells.base(net) not in covered | GROUND},
+                  key=wells.base)
+    left_out = {junction.name for junction in junctions if not wells.converges(junction.xd_um, temp)}
+    for junction in junctions:
+        if junction.name in left_out:
+            print(f"junction {junction.name} on {junction.nets[0]} (xd {junction.xd_um:g} um) left out: the kit's "
+                  f"{junction.model} does not converge in ngspice at {temp:g} C; its voltages are still judged")
+    if junctions:
+        print(f"junctions_left_out = {len(left_out)}")
+
+    # Every junction the deck carries gets a 0 V ammeter on its substrate side
+    kept = [junction for junction in junctions if junction.name not in left_out]
+    lines = []
+    for junction in kept:
+        ammeter = f"{junction.name}_bn"
+        lines += [junction.line(ammeter), f"V{junction.name} {junction.nets[-1]} {ammeter} 0"]
+    dropped = {junction.name.lower() for junction in junctions if not junction.added}
+    text = with_junctions(Path(netlist).read_text(), cell, lines, dropped)
+    ammeters = [f"V{junction.name}" for junction in kept]
+    deck_text = deck(cell, subckt.ports, nets, Path(header).resolve(), "cells.spice", vdd, ammeters)
+    ngspice.run(deck_text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1), files={"cells.spice": text})
+
+    # Stack both supply states of the grid and both pin steps into one record of points
+    runs = []
+    for name in ("powered", "unpowered", "step_canh", "step_canl"):
+        raw = read_raw(Path(folder) / f"{name}.raw")
+        runs.append((name, raw, voltages(raw, subckt)))
+    size = len(runs[0][1]["v(canh)"])
     expected = int(round((PIN_MAX - PIN_MIN) / PIN_STEP)) + 1
-    if size != expected ** 2:
-        raise StressError(f"the grid has {size} points, {expected ** 2} expected")
+    for name, raw, _ in runs[:2]:
+        if len(raw["v(canh)"]) != expected ** 2:
+            raise StressError(f"the {name} grid has {len(raw['v(canh)'])} points, {expected ** 2} expected")
+    merged = {net: np.concatenate([found[net] for _, _, found in runs]) for net in runs[0][2]}
+    states = []
+    for name, raw, _ in runs:
+        count = len(raw["v(canh)"])
+        if name.startswith("step"):
+            pin = name.split("_")[1].upper()
+            states += [(f"powered, {pin} step", time) for time in raw["time"]]
+        else:
+            states += [(name, None)] * count
+    points = Points(np.concatenate([raw["v(canh)"] for _, raw, _ in runs]),
+                    np.concatenate([raw["v(canl)"] for _, raw, _ in runs]), states)
 
-    results = {}
-    for name, body in (("max_v", None), ("ends_max_v", False), ("res_body_max_v", True)):
-        volts, pair, index = worst(pairs, merged, body)
-        state = states[index // size][0]
+    # max_v takes the steps in as well, the end and body figures keep to the grid
+    results, steps = {}, 2 * size
+    grid = {net: values[:steps] for net, values in merged.items()}
+    stepped = {net: values[steps:] for net, values in merged.items()}
+    for name, body, found, start in (("max_v", None, merged, 0), ("ends_max_v", False, grid, 0),
+                                     ("res_body_max_v", True, grid, 0), ("step_max_v", None, stepped, steps)):
+        volts, pair, index = worst(pairs, found, body)
         results[name] = volts
         print(f"{name} = {volts:.4f}")
-        kind = {None: "pair", False: "end pair", True: "body"}[body]
-        print(f"worst {kind}: {pair.device} {pair.first} to {pair.second}, "
-              f"CANH {canh[index]:.2f} V, CANL {canl[index]:.2f} V, {state}")
+        kind = {"max_v": "pair", "ends_max_v": "end pair", "res_body_max_v": "body", "step_max_v": "step pair"}[name]
+        print(f"worst {kind}: {pair.device} {pair.first} to {pair.second}, {points.describe(start + index)}")
+
+    # Junction figures and check
+    if not junctions and not bare:
+        results["junction_check"] = "N/A"
+        print("junction check: N/A, no n-well island or tub in the netlist")
+        return results
+    if junctions:
+        currents = {}
+        for junction in kept:
+            key = f"i(v.x1.v{junction.name.lower()})"
+            missing = [name for name, raw, _ in runs if key not in raw]
+            if missing:
+                raise StressError(f"ngspice saved no {key} in {', '.join(missing)}")
+            currents[junction.name] = np.concatenate([raw[key] for _, raw, _ in runs])
+        diodes = [wells.Side(pair.device, pair.first, pair.second) for pair in pairs if pair.kind == "diode"]
+        results.update(junction_figures(junctions, diodes, merged, points, currents, left_out, temp))
+    if bare:
+        results["junction_check"] = (f"FAIL no junction to the substrate on the well nets {', '.join(bare)}"
+                                     + ("" if layout else " (no --layout given)"))
+    print(f"junction check: {results['junction_check']}")
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bierail.stress")
     parser.add_argument("cell")
+    parser.add_argument("--layout", help="the cell's GDS, for the n-well junctions that extraction leaves out")
     args = parser.parse_args(argv)
     try:
-        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        names = ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise StressError(f"not run by signoff: {', '.join(missing)} unset")
-        run(args.cell, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
-            Path(os.environ["SIGNOFF_DIR"]) / "grid", float(os.environ["SIGNOFF_VDD"]))
-    except (StressError, kit.KitError, spice.NetlistError, ngspice.SimulationError, ValueError) as error:
+        results = run(args.cell, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"],
+                      Path(os.environ["SIGNOFF_DIR"]) / "grid", float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), args.layout)
+    except (StressError, wells.JunctionError, kit.KitError, spice.NetlistError, ngspice.SimulationError,
+            ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    return 0
+    return 1 if results["junction_check"].startswith("FAIL") else 0
 
 
 if __name__ == "__main__":

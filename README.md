@@ -120,9 +120,20 @@ Sign-off runs these benches on the extracted divider at every corner of the spec
 | bench | what it does | prints | result on the extracted divider |
 | --- | --- | --- | --- |
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
-| stress (`build/venv/bin/python -m bierail.stress canrx_divider`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, over every device of the extracted netlist | max_v (every terminal pair of every device, resistor bodies included), ends_max_v (the same without the bodies), res_body_max_v (resistor ends to their bodies) | max_v 16.0 V, which misses device_stress, and res_body_max_v 16.0 V |
+| stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and the supplies on | max_v (every terminal pair of every device over the grid and the steps), ends_max_v and res_body_max_v (grid only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | not yet run on the extracted divider with islands |
 
-The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. Each rppd unit's body is the substrate under its field oxide, so a pin at 16 V puts 16 V between the pin-side unit's end and its body. That is the whole of the device_stress miss, and the divider body study is the work that may meet it. Between the ends of one unit the largest voltage is 2.03 V.
+The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. A drawn diode (dpantenna, dantenna) counts as one terminal pair and an isolbox as three.
+
+Extraction leaves out the junction of each n-well island to the substrate. With `--layout` the bench reads the cell's GDS, takes every NWell (31/0) region without nBuLay under it as an island, names it by the one metal text inside it, and adds the kit's ddnwpsub with the island's area, perimeter and its enclosure by PWell block (46/21) as xd. A 0 V source in series measures each junction's current. The bench refuses a GDS with nBuLay, because tubs are not read yet. It also refuses an island without a label, with two labels, or with a label that names no net or a net that another island already names.
+
+The kit's ddnwpsub stops converging in ngspice above a temperature that depends on xd. At xd = 1 um that is 68 C, so at the 125 C corners the bench leaves every junction out, says so, and prints junctions_left_out. It still judges the island voltages. You should read such a corner as unproven, not as passed.
+
+| junction check limit | value |
+| --- | --- |
+| forward voltage of an island or tub junction | at most 0.3 V |
+| reverse voltage over the edge breakdown at the corner's temperature | at most 80 % |
+
+The bench prints `junction check: PASS` or `junction check: FAIL` with each broken limit, and exits 1 on a failure. A netlist whose resistor bodies or diode wells lie on a net without a junction fails the check, and so does the divider's schematic run without `--layout`.
 
 `bierail check guard-rings GDS` checks that every group that a cell's sizing module lists lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). A ring is tied to its net only through drawn metal (Metal1, the vias and the upper metals) that reaches one of the cell's ports for that net. A port is a pin shape such as Metal2.pin (10/2) with the net's text on the matching text layer (10/25), as LVS sees it, so a text on plain metal with no pin shape under it ties nothing. A ring also fails when the opposite implant is drawn over it (nSD over a p+ ring, pSD over an n+ ring), because the kit's LVS finds no tap there. `make test` runs the check on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS.
 
