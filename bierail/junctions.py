@@ -8,14 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import layers, ngspice
+from . import divider_body, layers, ngspice
 
-FORWARD_LIMIT_V = 0.3
-REVERSE_FRACTION = 0.8
-TNOM = 27.0
-
-# ddnwpsub switches from its plain edge diode to the enclosure-dependent one at xd = 0.6 um
-EDGE_XD_UM = 0.6
+FORWARD_LIMIT_V = divider_body.FORWARD_MAX_V
+REVERSE_FRACTION = divider_body.REVERSE_SHARE
+TNOM = divider_body.TNOM
+KIT = "ihp-sg13g2"
 
 # Inner p-well to tub junction of isolbox (dinner_mod and dinneredge_mod)
 TUB_BV, TUB_TCV = 9.7, -698.557e-6
@@ -57,7 +55,8 @@ class Side:
     tcv: float = 0.0
 
     def breakdown(self, temp):
-        return self.bv * (1 + self.tcv * (temp - TNOM))
+        # ngspice scales bv by 1 - tcv (T - tnom), so the kit's negative tcv raises it with temperature
+        return self.bv * (1 - self.tcv * (temp - TNOM))
 
 
 @dataclass(frozen=True)
@@ -93,12 +92,34 @@ class Junction:
         return f"{self.name} {' '.join(self.nets[:-1])} {ammeter} {self.model} {words}"
 
 
-def edge_breakdown(xd_um):
-    """Breakdown in V at 27 C and its temperature coefficient for ddnwpsub's edge diode at enclosure xd_um."""
-    if xd_um < EDGE_XD_UM:
-        return 13.54, -747.415e-6
-    bv = -11.70818 - 8.218455 * xd_um + 9.586918 * math.log(xd_um) + 51.45397 * math.sqrt(xd_um)
-    return bv, -980.73e-6
+def edge_breakdown(xd_um, kit_name=KIT):
+    """Breakdown in V at 27 C and its temperature coefficient for ddnwpsub's edge diode at enclosure xd_um,
+    read from the kit."""
+    try:
+        junction = divider_body.island_junction(kit_name, 1.0, 1.0, xd_um)
+    except divider_body.BodyError as error:
+        raise JunctionError(str(error)) from error
+    return junction.breakdown_v, junction.breakdown_tcv
+
+
+def stand_in(junction, kit_name=KIT):
+    """Own diodes carrying the capacitance of a ddnwpsub that the kit's model cannot simulate at this
+    temperature: its area and side terms from the kit's parameters, held at 27 C, with no DC current."""
+    if junction.model != "ddnwpsub":
+        raise JunctionError(f"{junction.name}: no stand-in for {junction.model}")
+    try:
+        model = divider_body.island_junction(kit_name, junction.params["ab"] * 1e12, junction.params["pb"] * 1e6,
+                                             junction.xd_um)
+    except (divider_body.BodyError, KeyError) as error:
+        raise JunctionError(f"{junction.name}: {error}") from error
+    well, substrate = junction.nets
+    lines = []
+    for part, farad, grading, potential in (("area", model.area_farad, model.area_grading, model.area_potential),
+                                            ("side", model.side_farad, model.side_grading, model.side_potential)):
+        name = f"{junction.name}_{part}"
+        lines += [f"D{name} {substrate} {well} {name} temp=27",
+                  f".model {name} d (is=1e-30 cjo={farad:.6g} m={grading:.6g} vj={potential:.6g})"]
+    return lines
 
 
 def converges(xd_um, temp):

@@ -262,13 +262,17 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None):
     for junction in junctions:
         if junction.name in left_out:
             print(f"junction {junction.name} on {junction.nets[0]} (xd {junction.xd_um:g} um) left out: the kit's "
-                  f"{junction.model} does not converge in ngspice at {temp:g} C; its voltages are still judged")
+                  f"{junction.model} does not converge in ngspice at {temp:g} C; its capacitance stands in, held "
+                  f"at 27 C, with no DC current, and its voltages are still judged")
     if junctions:
         print(f"junctions_left_out = {len(left_out)}")
 
     # Every junction the deck carries gets a 0 V ammeter on its substrate side
     kept = [junction for junction in junctions if junction.name not in left_out]
     lines = []
+    for junction in junctions:
+        if junction.name in left_out:
+            lines += wells.stand_in(junction)
     for junction in kept:
         ammeter = f"{junction.name}_bn"
         lines += [junction.line(ammeter), f"V{junction.name} {junction.nets[-1]} {ammeter} 0"]

@@ -53,7 +53,8 @@ def test_reverse_limit_for_both_edge_models(xd_um, bv, share, verdict):
     assert tcv == (-747.415e-6 if xd_um < 0.6 else -980.73e-6)
     junction = junctions.Junction("XJ1", "ddnwpsub", ("isl", "VSS"), {"xd": xd_um * 1e-6})
     side, = junction.sides()
-    hot = bv * (1 + tcv * (125 - 27))
+    # ngspice raises bv with temperature for a negative tcv (test_junction_breakdown_against_ngspice)
+    hot = bv * (1 - tcv * (125 - 27))
     assert side.breakdown(125) == pytest.approx(hot)
     (volts, _, _), (ratio, _, worst, _) = junctions.reverse([side], _voltages(share * hot), 125)
     assert ratio == pytest.approx(share) and volts == pytest.approx(share * hot)
@@ -223,8 +224,9 @@ def test_hot_corner_leaves_the_junctions_out(spec, root, tmp_path, capsys):
     assert "junction XJ1 on isl1 (xd 1 um) left out" in printed
     assert "junction_fwd_current_ua: not measured" in printed or "junction_fwd_current_ua" not in found
     deck = (tmp_path / "grid" / "cells.spice").read_text()
-    assert "ddnwpsub" not in deck
-    breakdown = (-11.70818 - 8.218455 + 51.45397) * (1 - 980.73e-6 * 98)
+    assert " ddnwpsub " not in deck
+    assert "DXJ1_area VSS isl1 XJ1_area temp=27" in deck and "DXJ1_side VSS isl1 XJ1_side temp=27" in deck
+    breakdown = (-11.70818 - 8.218455 + 51.45397) * (1 + 980.73e-6 * 98)
     assert found["junction_rev_ratio"] == pytest.approx(found["junction_rev_max_v"] / breakdown, rel=1e-6)
     assert 11 < found["junction_rev_max_v"] < 14
 
