@@ -215,7 +215,7 @@ class Island:
 
 
 def read_islands(gds, cell):
-    """The n-well islands of cell in gds: NWell regions without nBuLay, each named by the one text inside it."""
+    """The n-well islands of cell in gds, each named by the one text inside it; a tub is refused."""
     import klayout.db as kdb
 
     path = Path(gds)
@@ -235,9 +235,11 @@ def read_islands(gds, cell):
         index = layout.find_layer(*layers.gds(name))
         return kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
 
-    buried = region("nBuLay")
-    if not buried.is_empty():
-        raise JunctionError(f"{gds}: nBuLay drawn: tubs are not read yet")
+    # The kit's ntap1 draws nBuLay under its own NWell, which makes no tub. A tub is nBuLay under an NWell
+    # hole, the isolated p-well of the kit's LVS deck.
+    wells = region("NWell").merged()
+    if not (region("nBuLay") & wells.holes()).is_empty():
+        raise JunctionError(f"{gds}: an isolated p-well is drawn: tubs are not read yet")
     block = region("PWell.block").merged()
     texts = kdb.Texts()
     for name, purposes in layers.LAYERS.items():
@@ -247,7 +249,7 @@ def read_islands(gds, cell):
                 texts += kdb.Texts(top.begin_shapes_rec(index))
 
     islands = []
-    for polygon in region("NWell").merged().each():
+    for polygon in wells.each():
         well = kdb.Region(polygon)
         box = polygon.bbox()
         where = (box.center().x * dbu, box.center().y * dbu)

@@ -128,10 +128,15 @@ def test_island_without_block(layouts):
     assert island.xd_um == 0.0
 
 
+def test_buried_layer_under_a_tie_is_no_tub(layouts):
+    island, = junctions.read_islands(layouts / "tie_buried_layer.gds", CELL)
+    assert island.label == "isl1" and island.area_um2 == pytest.approx(200.0)
+
+
 @pytest.mark.parametrize("case,message", [
     ("unlabelled", "the n-well island at (35.00, 5.00) um has no label"),
     ("two_labels", "holds labels isl1, isl2; one is needed"),
-    ("tub", "tubs are not read yet"),
+    ("tub", "an isolated p-well is drawn: tubs are not read yet"),
     ("garbled", "cannot read the layout"),
     ("missing", "no such layout")])
 def test_unreadable_layouts_fail(layouts, case, message):

@@ -1,7 +1,6 @@
 # Divider T units in isolated p-well tubs
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,10 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bierail import ngspice, rawfile  # noqa: E402
+from bierail import config, ngspice, rawfile  # noqa: E402
 
 CELL = ROOT / "cells/canrx_divider.spice"
-HEADERS = Path(os.environ.get("TUBS_HEADERS", "/work/main/build/signoff/canrx/spec/stress"))
+LIMITS = ROOT / "signoff/canrx.limits.toml"
 UNITS = 7
 
 # isolbox drawn around one rppd unit of 1 x 99.6 um
@@ -208,10 +207,12 @@ def judge(folder, text, xd_um, outer=True):
 
 
 def study(scheme, corner, out, outer=True, xd_um=TUB_XD_UM):
-    header = HEADERS / corner / "header.spice"
-    vdd = float(re.search(r"\.param vdd=([\d.]+)", header.read_text()).group(1))
+    found = config.specification(LIMITS).corner(corner)
+    vdd = found.vdd
     folder = Path(out).resolve() / f"{scheme}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
+    header = folder.parent / f"header_{corner}.spice"
+    header.write_text(ngspice.header(found) + "\n")
     netlist = folder.parent / f"{scheme}_{corner}.spice"
     text = build(scheme, sense=True, outer=outer, xd_um=xd_um)
     netlist.write_text(text)

@@ -74,9 +74,18 @@ def cases(cell):
         drawing.label(METAL2_TEXT, "isl2", (0, 0, 2000, 2000))
 
     def tub(drawing):
+        # an NWell ring over nBuLay around an isolated p-well
         island(drawing, WIDE, "isl1", 1000)
         drawing.box(NBULAY, *SQUARE)
-        drawing.box(NWELL, *SQUARE)
+        left, bottom, right, top = SQUARE
+        for box in ((left, bottom, right, bottom + 2000), (left, top - 2000, right, top),
+                    (left, bottom + 2000, left + 2000, top - 2000), (right - 2000, bottom + 2000, right, top - 2000)):
+            drawing.box(NWELL, *box)
+
+    def tie_buried_layer(drawing):
+        # the kit's ntap1 draws nBuLay under its own NWell, which is no tub
+        island(drawing, WIDE, "isl1", 1000)
+        drawing.box(NBULAY, 1000, 1000, 2480, 3480)
 
     def shifted_block(drawing):
         # the block reaches 1 um past three edges and 0.7 um past the left one

@@ -8,7 +8,7 @@ You run the three schemes at tt, sf_cold and ff_cold with the following command.
 build/venv/bin/python study/divider_body/tubs.py
 ```
 
-You pick schemes and corners with `--schemes` and `--corners`. The hot corners need `--no-outer`, which leaves out only the tub to substrate junction because the kit's ddnwpsub does not converge at 85 C and above with xd of 0.6 um or more. The corner headers come from the signoff build of the main tree unless you set TUBS_HEADERS.
+You pick schemes and corners with `--schemes` and `--corners`. The hot corners need `--no-outer`, which leaves out only the tub to substrate junction because the kit's ddnwpsub does not converge at 85 C and above with xd of 0.6 um or more.
 
 ## Schemes
 
