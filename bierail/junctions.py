@@ -265,13 +265,12 @@ def read_islands(gds, cell):
 
 
 def enclosure(well, block, dbu, reach_um=20.0):
-    """Smallest enclosure of well by the PWell block in um, 0 where the block leaves part of the well bare."""
-    if not (well - block).is_empty():
-        return 0.0
+    """Smallest enclosure of well by the PWell block in um: how far the block reaches past the well's edge all
+    round, whether or not it also covers the well; 0 where any part of the edge meets no block."""
     low, high = 0, int(round(reach_um / dbu))
     while low < high:
         middle = (low + high + 1) // 2
-        if (well.sized(middle) - block).is_empty():
+        if (well.sized(middle) - well - block).is_empty():
             low = middle
         else:
             high = middle - 1
@@ -363,3 +362,19 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def netlist_with_islands(netlist, cell, layout, temp, kit_name=KIT):
+    """The netlist text with a junction on every n-well island of the layout: the kit's ddnwpsub, or its
+    capacitance stand-in at a temperature where the kit's model does not converge."""
+    from . import spice
+    from .stress import with_junctions
+    try:
+        subckt = spice.read(netlist)[cell]
+    except KeyError:
+        raise JunctionError(f"{netlist}: no subcircuit {cell}") from None
+    nets = sorted({net for device in subckt.devices for net in device.nets})
+    lines = []
+    for junction in added(read_islands(layout, cell), nets):
+        lines += [junction.line(junction.nets[-1])] if converges(junction.xd_um, temp) else stand_in(junction, kit_name)
+    return with_junctions(Path(netlist).read_text(), cell, lines, set())

@@ -112,7 +112,7 @@ def ramp(points):
     return " ".join(f"{time:g}u {volts:g}" for time, volts in points)
 
 
-def deck(cell, ports, nets, header, netlist, vdd, ammeters=()):
+def deck(cell, ports, nets, header, netlist, vdd, ammeters=(), steps=True):
     grid = f"{PIN_MIN:g} {PIN_MAX:g} {PIN_STEP:g}"
     supplies = [port for port in ("VDD", "VREFP") if port in ports]
     lines = [f"* {cell} stress grid and pin steps", f".include {header}", f".include {netlist}",
@@ -127,7 +127,7 @@ def deck(cell, ports, nets, header, netlist, vdd, ammeters=()):
         lines += [f"alter V{port} dc={level:g}" for port in supplies]
         lines += [f"dc VH {grid} VL {grid}", f"write {state}.raw"]
     end = STEP[-1][0]
-    for pin, stepped, held in PINS:
+    for pin, stepped, held in PINS if steps else ():
         lines += [f"alter @{stepped.lower()}[pwl] = [ {ramp(STEP)} ]",
                   f"alter @{held.lower()}[pwl] = [ {ramp(((0, STEP_OTHER_V), (end, STEP_OTHER_V)))} ]",
                   f"tran {STEP_PRINT_NS}n {end:g}u 0 {STEP_MAX_NS}n", f"write step_{pin.lower()}.raw"]
@@ -234,7 +234,8 @@ def junction_figures(junctions, diodes, merged, points, currents, left_out, temp
     return results
 
 
-def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None):
+def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
+    """Every figure of the bench; steps False runs the DC grid alone, for a study whose steps do not converge."""
     cells = spice.read(netlist)
     if cell not in cells:
         raise StressError(f"{netlist}: no subcircuit {cell}")
@@ -279,12 +280,12 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None):
     dropped = {junction.name.lower() for junction in junctions if not junction.added}
     text = with_junctions(Path(netlist).read_text(), cell, lines, dropped)
     ammeters = [f"V{junction.name}" for junction in kept]
-    deck_text = deck(cell, subckt.ports, nets, Path(header).resolve(), "cells.spice", vdd, ammeters)
+    deck_text = deck(cell, subckt.ports, nets, Path(header).resolve(), "cells.spice", vdd, ammeters, steps)
     ngspice.run(deck_text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1), files={"cells.spice": text})
 
     # Stack both supply states of the grid and both pin steps into one record of points
     runs = []
-    for name in ("powered", "unpowered", "step_canh", "step_canl"):
+    for name in ("powered", "unpowered") + (("step_canh", "step_canl") if steps else ()):
         raw = read_raw(Path(folder) / f"{name}.raw")
         runs.append((name, raw, voltages(raw, subckt)))
     size = len(runs[0][1]["v(canh)"])
@@ -305,11 +306,15 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None):
                     np.concatenate([raw["v(canl)"] for _, raw, _ in runs]), states)
 
     # max_v takes the steps in as well, the end and body figures keep to the grid
-    results, steps = {}, 2 * size
-    grid = {net: values[:steps] for net, values in merged.items()}
-    stepped = {net: values[steps:] for net, values in merged.items()}
-    for name, body, found, start in (("max_v", None, merged, 0), ("ends_max_v", False, grid, 0),
-                                     ("res_body_max_v", True, grid, 0), ("step_max_v", None, stepped, steps)):
+    results = {}
+    grid = {net: values[:2 * size] for net, values in merged.items()}
+    stepped = {net: values[2 * size:] for net, values in merged.items()}
+    figures = [("max_v", None, merged, 0), ("ends_max_v", False, grid, 0), ("res_body_max_v", True, grid, 0)]
+    if steps:
+        figures.append(("step_max_v", None, stepped, 2 * size))
+    else:
+        print("step_max_v: not run, the DC grid alone was asked for")
+    for name, body, found, start in figures:
         volts, pair, index = worst(pairs, found, body)
         results[name] = volts
         print(f"{name} = {volts:.4f}")

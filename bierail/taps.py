@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, kit, ngspice, rawfile
+from . import config, junctions, kit, ngspice, rawfile
 from .netlist import read_record
 from .sizing import divider as divider_sizing
 
@@ -80,12 +80,18 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/canrx.limits.toml")
     parser.add_argument("--record", default="design/canrx.sizing.json")
     parser.add_argument("--out", default="build/taps")
+    parser.add_argument("--layout", help="the cell's GDS, to add the n-well island junctions that extraction leaves out")
     args = parser.parse_args(argv)
     try:
         spec = config.specification(args.limits)
         corner = spec.corner(args.corner)
         k = divider_sizing.divider_from_record(read_record(args.record)).k
         folder = Path(args.out)
+        if args.layout:
+            folder.mkdir(parents=True, exist_ok=True)
+            with_islands = folder / "netlist.spice"
+            with_islands.write_text(junctions.netlist_with_islands(args.netlist, CELL, args.layout, corner.temp))
+            args.netlist = with_islands
         found = delays(corner, args.netlist, folder / "delay", args.load_pf)
         print(f"tap_delay_dominant_ns = {found['dominant']:.3f}")
         print(f"tap_delay_recessive_ns = {found['recessive']:.3f}")
@@ -94,7 +100,7 @@ def main(argv=None):
         print(f"cm_step_dominant_mv = {max(dominant for dominant, _ in found.values()):.1f}")
         print(f"cm_step_recessive_mv = {max(recessive for _, recessive in found.values()):.1f}")
     except (config.ConfigError, kit.KitError, ngspice.SimulationError, rawfile.RawError,
-            divider_sizing.SizingError) as error:
+            divider_sizing.SizingError, junctions.JunctionError) as error:
         print(f"taps: {error}", file=sys.stderr)
         return 1
     return 0

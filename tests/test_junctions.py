@@ -128,6 +128,11 @@ def test_island_without_block(layouts):
     assert island.xd_um == 0.0
 
 
+def test_block_ring_outside_the_well(layouts):
+    island, = junctions.read_islands(layouts / "ring_block.gds", CELL)
+    assert island.xd_um == pytest.approx(1.0)
+
+
 def test_buried_layer_under_a_tie_is_no_tub(layouts):
     island, = junctions.read_islands(layouts / "tie_buried_layer.gds", CELL)
     assert island.label == "isl1" and island.area_um2 == pytest.approx(200.0)

@@ -82,6 +82,15 @@ def cases(cell):
                     (left, bottom + 2000, left + 2000, top - 2000), (right - 2000, bottom + 2000, right, top - 2000)):
             drawing.box(NWELL, *box)
 
+    def ring_block(drawing):
+        # the block drawn as a 1 um ring outside the NWell, as the divider layout draws it
+        drawing.box(NWELL, *WIDE)
+        left, bottom, right, top = WIDE
+        for box in ((left - 1000, bottom - 1000, right + 1000, bottom), (left - 1000, top, right + 1000, top + 1000),
+                    (left - 1000, bottom, left, top), (right, bottom, right + 1000, top)):
+            drawing.box(BLOCK, *box)
+        drawing.label(METAL1_TEXT, "isl1", WIDE)
+
     def tie_buried_layer(drawing):
         # the kit's ntap1 draws nBuLay under its own NWell, which is no tub
         island(drawing, WIDE, "isl1", 1000)
