@@ -38,10 +38,36 @@ class Pair:
         return self.kind == "body"
 
 
+FLOATING_TIE_OHM = 1e12
+
+
+def floating_ties(subckt):
+    """Resistors of at least FLOATING_TIE_OHM that tie a net reached by nothing but capacitors to another net:
+    the extraction's ties for floating metal and poly, which are no device."""
+    users = {}
+    for device in subckt.devices:
+        if device.kind != "C":
+            for net in device.nets:
+                users.setdefault(net, set()).add(device.name)
+    found = set()
+    for device in subckt.devices:
+        if device.kind == "R" and not device.model and len(device.nets) == 2:
+            try:
+                ohm = spice.number(device.params.get("value", "0"))
+            except spice.NetlistError:
+                continue
+            if ohm >= FLOATING_TIE_OHM and any(users[net] == {device.name} for net in device.nets):
+                found.add(device.name)
+    return found
+
+
 def classify(subckt):
     """Terminal pairs of every device, the count of wiring capacitors left out, and the well junctions drawn."""
     pairs, capacitors, junctions = [], 0, []
+    ties = floating_ties(subckt)
     for device in subckt.devices:
+        if device.name in ties:
+            continue
         kind, model = device.kind, device.model.lower()
         if kind == "X" and model in wells.DRAWN_DIODES:
             if len(device.nets) != 2:
@@ -244,8 +270,10 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
     if missing:
         raise StressError(f"{cell}: ports {missing} missing")
     pairs, capacitors, junctions = classify(subckt)
-    print(f"stress: {cell}, {len(subckt.devices) - capacitors} devices, {len(pairs)} terminal pairs, "
-          f"{capacitors} wiring capacitors left out (no device terminals)", flush=True)
+    ties = floating_ties(subckt)
+    print(f"stress: {cell}, {len(subckt.devices) - capacitors - len(ties)} devices, {len(pairs)} terminal pairs, "
+          f"{capacitors} wiring capacitors and {len(ties)} ties of floating nets left out (no device terminals)",
+          flush=True)
     nets = {net for device in subckt.devices for net in device.nets} | {"CANH", "CANL"}
 
     # Junctions that extraction leaves out, from the layout's n-well islands

@@ -52,6 +52,15 @@ XR2 B C VSS rppd w=1u l=20u
     assert (volts, pair.device, index) == (3.0, "XR2", 1)
 
 
+def test_floating_net_ties_are_no_devices(root):
+    print("an extraction tie on a net of capacitors alone is left out; one on a device net or below 1 Tohm is kept")
+    subckt = spice.read(root / "tests/cases/stress_floating_tie.spice")["stress_floating_tie"]
+    assert stress.floating_ties(subckt) == {"Rfloat1"}
+    pairs, capacitors, _ = stress.classify(subckt)
+    assert {pair.device for pair in pairs} >= {"Rfloat2", "Rfloat3"} and "Rfloat1" not in {p.device for p in pairs}
+    assert capacitors == 2
+
+
 def test_unknown_device_line_fails(root):
     with pytest.raises((stress.StressError, spice.NetlistError), match="D1"):
         stress.classify(spice.read(root / "tests/cases/stress_unknown.spice")["stress_unknown"])
@@ -119,11 +128,10 @@ def test_divider_schematic_without_junctions(spec, record, root, tmp_path, capsy
     assert found["max_v"] < float(spec.row("device_stress")["max"])
     assert found["max_v"] >= found["step_max_v"]
 
-    # The sizing's unit_voltage still takes every body on VSS. With the pin-side units on islands that follow the
-    # pin, the pin-side unit takes 5 % more than predicted, so hold the measured figure until the sizing models it.
-    predicted = {row["name"]: row for row in record["divider"]["predictions"]["constraints"]}["unit_voltage"]
-    assert found["ends_max_v"] == pytest.approx(2.1334, rel=2e-3)
-    assert found["ends_max_v"] == pytest.approx(predicted["worst_v"] * 1.052, rel=2e-3)
+    # the largest voltage across one unit, against the sizing's island model at tt
+    predicted = record["divider"]["predictions"]["islands"]["tt"]["unit_voltage_v"]
+    print(f"ends_max_v {found['ends_max_v']:.4f} V, predicted {predicted} V")
+    assert found["ends_max_v"] == pytest.approx(predicted, rel=2e-3)
 
     # the islands have no junction to the substrate without the layout, and that fails the junction check
     islands = ", ".join([f"isl_h{k}" for k in range(1, 8)] + [f"isl_l{k}" for k in range(1, 8)])

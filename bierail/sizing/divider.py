@@ -383,7 +383,7 @@ def island_predictions(divider, spec, targets):
     pins = _grid(low, high, 0.5)
     found = {}
     for corner in sorted(spec.corners, key=lambda c: c.name):
-        figures = {"body_stress_v": 0.0, "island_forward_v": -math.inf, "island_reverse_v": 0.0}
+        figures = {"body_stress_v": 0.0, "island_forward_v": -math.inf, "island_reverse_v": 0.0, "unit_voltage_v": 0.0}
         cases = {}
         for side, vrefp in itertools.product(SIDES, (corner.vdd, 0.0)):
             network = island_side(divider, targets, corner, side, vrefp, spec.kit)
@@ -395,8 +395,9 @@ def island_predictions(divider, spec, targets):
                     raise SizingError(f"islands at {corner.name}: {error}") from error
                 body, forward = network.stress(volts, pin)
                 reverse = float(np.max(network.islands(volts)))
+                ends = float(np.max(np.abs(np.diff(network.string(volts, pin)))))
                 for name, value in (("body_stress_v", body), ("island_forward_v", forward),
-                                    ("island_reverse_v", reverse)):
+                                    ("island_reverse_v", reverse), ("unit_voltage_v", ends)):
                     if value > figures[name]:
                         figures[name] = value
                         cases[name] = {"side": side, "pin_v": pin, "vrefp_v": vrefp}
