@@ -100,18 +100,21 @@ signoff/pending that stands for it is named instead.
        on the substrate, an isolated p-well or an n-well, so with a pin at 16 V the pin-side unit has 16.0 V from
        its end to its body, and leaving that pair out eased a binding row.
      - serious
-     - The stress bench counts the body pairs in max_v and prints res_body_max_v and ends_max_v apart.
-       device_stress is listed as unmet at 16.0 V, and the divider body study comes before the comparator.
-     - tests/test_stress.py (a body pair just past 3.6 V, the divider's body pair in max_v and its end pairs
-       against the sizing's unit_voltage), canrx:spec:device_stress and bierail:study:divider_body (pending)
+     - The stress bench counts the body pairs in max_v and prints res_body_max_v and ends_max_v apart. The
+       divider body study (doc/divider_body_stress.md) put each pin-side T unit on an n-well island, and
+       device_stress now reads at most 3.597 V over the five corners on the extracted layout.
+     - tests/test_stress.py (a body pair just past 3.6 V, the divider's end pairs against the sizing's island
+       model), the device_stress row in ``signoff run``
    * - R12
      - The extracted taps were not matched. INH crossed 0.87 ns (tt) and 0.98 ns (ss_hot) after INL because the
        channel tracks were not mirrored, and a -2 V to 7 V common-mode step in 5 ns moved the tap difference by
        336 mV referred to the bus.
      - moderate
      - A net and its mirror image share a track wherever their spans stay apart, and the taps run side by side
-       between a ground shield and the ground track. After extraction the skew is 0.095 ns (tt) and 0.106 ns
-       (ss_hot) and the common-mode step gives 32.8 mV.
+       between a ground shield and the ground track. After extraction the skew was 0.095 ns (tt) and 0.106 ns
+       (ss_hot) and the common-mode step gave 32.8 mV. With the islands the skew is 0.076 ns and 0.084 ns, and
+       the step gives 88.9 mV beyond the settled values at tt, because the islands charge through their diodes at
+       slightly different rates on the two sides.
      - tests/test_divider_ngspice.py (skew at tt and ss_hot after extraction, the common-mode step against its
        figure, and the sense of both benches on a schematic with 20 fF on INH alone)
    * - R13
@@ -169,6 +172,23 @@ signoff/pending that stands for it is named instead.
      - moderate
      - Message checks, tolerances that catch a neighbouring grid index (0.1 %), and one strict listed case.
      - the tests themselves (tests/test_stress.py, tests/test_tables.py)
+   * - R19
+     - A body variant could read as met while a junction was forward-biased in normal operation. With n-well
+       islands tied to their own segment, three islands forward-biased by 0.7 V to 2 V at bus common mode -2 V,
+       and the LVS deck extracts no n-well to substrate device, so device_stress alone read about 2 V. Tubs held
+       at VDD, tied to the pin or shared each forward-biased a junction or overstressed a p-well.
+     - serious
+     - The stress bench reads every n-well island from the GDS and adds the kit's ddnwpsub with its drawn area,
+       perimeter and PWell:block enclosure. It prints the junction figures apart from max_v, runs a 16 V to -3 V
+       pin step in 1 us and back, and fails when a junction is forward-biased past 0.3 V or reverse-biased past
+       80 % of its model's breakdown. The study tried four variants. Islands charged by a p+ diode from the
+       unit's pin-side end and discharged by an rhigh ladder pass every condition, and the divider uses them.
+       Tied islands forward-biased by 3.0 V, and tubs forward-biased their p-wells by 0.58 V to 0.81 V.
+     - doc/divider_body_stress.md (the table of variants with commits and commands), tests/test_junctions.py
+       (forward 0.29 V and 0.31 V, reverse just inside and past 80 % for both edge models, worst picked in both
+       orders, bad layouts), tests/test_divider_islands.py (island voltages, step, input resistance, threshold,
+       tap delay, breakdown and capacitance against ngspice), study/divider_body/islands.py and tubs.py,
+       bierail:miss:island_junction_hot (pending)
 
 The same review left three findings without a number. The guard-ring check passed a ring whose only tie was a
 text label on its own Metal1, and a p+ ring with nSD drawn over it. Both are now failing cases in

@@ -143,11 +143,10 @@ REFUSED = [
      "XRL_H0 has its body on VSS, so it must run from the end of a ladder to VSS; it runs from lad_h to INH"),
     ("ladder_to_nowhere", lambda text: re.sub(r"XRL_L0 .*\n", "", text),
      "XRL_L1 runs from the island isl_l1 to lad_l, which is neither another island nor the end of an rhigh to VSS"),
-    ("bent_rung", lambda text: text.replace("XRL_H6 isl_h6 isl_h5 isl_h6 rhigh w=0.5u l=30u b=0",
-                                            "XRL_H6 isl_h6 isl_h5 isl_h6 rhigh w=0.5u l=30u b=2"),
+    ("bent_rung", lambda text: re.sub(r"^(XRL_H6 isl_h6 isl_h5 isl_h6 rhigh .*)b=0", r"\1b=2", text, flags=re.M),
      "XRL_H6 must be a straight single ladder unit (b=0, m=1)"),
-    ("rungs_differ", lambda text: text.replace("XRL_H6 isl_h6 isl_h5 isl_h6 rhigh w=0.5u l=30u",
-                                               "XRL_H6 isl_h6 isl_h5 isl_h6 rhigh w=0.5u l=20u"),
+    ("rungs_differ", lambda text: re.sub(r"^(XRL_H6 isl_h6 isl_h5 isl_h6 rhigh w=\S+) l=\S+", r"\1 l=20u", text,
+                                         flags=re.M),
      "ladder units differ in size"),
 ]
 

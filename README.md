@@ -13,22 +13,27 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |
 
-`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 1.45 for the wiring that the layout adds, a scale fitted on the extracted layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. The result is in design/canrx.sizing.json.
+`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 3.0 for the wiring that the layout adds, a scale fitted on the extracted island layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. The result is in design/canrx.sizing.json.
+
+The pin-side T units sit on n-well islands, one unit to an island, so that no unit has the pin voltage from its end to its body (doc/divider_body_stress.md holds the study). A p+ diode (dpantenna) from each unit's pin-side end charges its island, and a ladder of rhigh rungs (1 um x 60 um) from island to island down to VSS discharges it. The sizing models the islands at every corner: each island's voltage over the pin range and through a pin step from 16 V to -3 V in 1 us, the diodes' and rungs' share of the input resistance and of the threshold, the rungs' mismatch in the threshold sigma, and the island junctions' capacitance in the tap delay. It refuses a divider whose islands put more than 3.3 V from a unit's end to its island, forward-bias an island by more than 0.3 V, or reverse-bias one past 80 % of the kit's breakdown for its PWell:block enclosure.
 
 | figure | predicted | second simulation |
 | --- | --- | --- |
-| units and unit size | 134 rppd of 1.0 um x 99.6 um (25.66 kohm), 7 top segments a side, 13,350 um2 of body | |
+| units and unit size | 134 rppd of 1.1 um x 83.6 um (19.61 kohm), 7 top segments a side on islands | |
 | k, threshold ratio R_T / R_X | 0.1126, 0.2121 | |
-| threshold at VREFP 3.0, 3.3, 3.6 V | 636.4, 700.0, 763.6 mV | 700.01 mV at 3.3 V and 7 V common mode (ngspice DC, tt) |
-| divider threshold sigma at -2 V, 7 V | 6.65, 10.87 mV | 10.19 mV at 7 V (ngspice Monte Carlo, 120 samples) |
-| tap delay at ss_hot, dominant and recessive, schematic | 10.33, 14.63 ns | 10.33, 14.59 ns (ngspice transient) |
-| the same after extraction (model capacitance times 1.45) | 12.83, 17.97 ns | 12.83, 17.85 ns (transient of the netlist from `signoff extract`) |
-| tap delay at tt after extraction | 12.59, 14.59 ns | 12.58, 14.53 ns (same) |
-| input resistance at tt, at ff_cold | 202.4, 180.2 kohm | 180.25 kohm at ff_cold (ngspice DC) |
-| VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 99.61 uA | 99.61 uA (ngspice DC) |
-| largest voltage between the ends of one unit | 2.03 V (CANH -3 V, CANL 16 V, unpowered) | 2.028 V (stress bench on the schematic) |
+| threshold at VREFP 3.0, 3.3, 3.6 V, common mode -2 V | 636.4, 700.0, 763.6 mV | |
+| threshold at 3.3 V, common mode 2.5 V and 7 V (the diodes conduct) | 678.3, 675.0 mV | 678.26, 675.00 mV (ngspice DC, tt) |
+| divider threshold sigma at -2 V, 7 V | 6.82, 11.99 mV | 11.52 mV at 7 V (ngspice Monte Carlo, 120 samples) |
+| island voltages with CANH at 16 V, unpowered | 3.645 V to 13.97 V | the same within 1 mV (ngspice DC, tt) |
+| largest voltage from a unit's end to its island through the pin step | 3.0 V | 3.000 V (ngspice transient, tt) |
+| tap delay at tt, dominant and recessive, schematic with the island junctions | 9.37, 11.26 ns | 8.84, 11.50 ns (ngspice transient) |
+| tap delay at ss_hot after extraction (model capacitance times 3.0) | 11.94, 17.98 ns | 11.58, 18.36 ns (transient of the netlist from `signoff extract` with the junctions from the layout) |
+| tap delay at tt after extraction | 12.19, 14.59 ns | 11.75, 15.14 ns (same) |
+| input resistance at 2.5 V, tt and ff_cold | 129.5, 115.5 kohm | 129.48, 115.47 kohm (ngspice DC) |
+| VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 130.3 uA | 130.32 uA (ngspice DC) |
+| largest voltage between the ends of one unit, tt | 2.122 V | the stress bench on the schematic |
 
-The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_stress.py` at commit d4ce36a, which runs each of those decks on cells/canrx_divider.spice or on the netlist from `signoff extract`.
+The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
 
 ### Matched taps
 
@@ -44,15 +49,17 @@ Both columns come from `python -m bierail.taps` on the netlist from `signoff ext
 
 ### Islands in the layout
 
-With the islands body scheme (`body_scheme` in design/canrx.toml) each pin-side T unit sits in an NWell of its own, 3.5 um x 102.9 um (360.04 um2, 212.7 um around). Beside the unit, on the side away from its H-L partner, a ladder column holds the island's rhigh rung at the end away from the diode and an n+ tie (ntap1, 1 um x 2 um) at the diode's end, joined by Metal1 that carries the island net's text on Metal1.text (isl_h1 ... isl_l7). The dpantenna diode, with the kit's diode marker, sits just outside the row on the unit's pin-side Metal1 drop, inside the same NWell and under the channel tracks, 2 um from the tie (LU.a asks for 20 um). A PWell:block ring (46/21) 1.0 um wide encloses every NWell by island_xd_um on every side and stays off the diode marker. Neighbouring rings keep 1.8 um of p-well between them (NW.b1), and a ring keeps 0.5 um from a neighbour's poly. The foot of each ladder, the rhigh from lad_h or lad_l to VSS, stands on the substrate beside island 1, and is labelled with its net. The rungs' nets take channel tracks like any other net, mirrored with their L images. The layout generator reads all of this from the netlist and refuses a unit whose body is neither VSS nor an island with one diode from one of the unit's ends and one rung to another island or to a foot. A netlist of the substrate scheme draws the layout it drew before, line for line.
+With the islands body scheme (`body_scheme` in design/canrx.toml) each pin-side T unit sits in an NWell of its own, 4.0 um x 86.87 um for the 1.1 um x 83.6 um unit (347.48 um2, 181.74 um around). Beside the unit, on the side away from its H-L partner, a ladder column holds the island's rhigh rung at the end away from the diode and an n+ tie (ntap1, 1 um x 2 um) at the diode's end, joined by Metal1 that carries the island net's text on Metal1.text (isl_h1 ... isl_l7). The dpantenna diode, with the kit's diode marker, sits just outside the row on the unit's pin-side Metal1 drop, inside the same NWell and under the channel tracks, 2 um from the tie (LU.a asks for 20 um). A PWell:block ring (46/21) 1.0 um wide encloses every NWell by island_xd_um on every side and stays off the diode marker. Neighbouring rings keep 1.8 um of p-well between them (NW.b1), and a ring keeps 0.5 um from a neighbour's poly. The foot of each ladder, the rhigh from lad_h or lad_l to VSS, stands on the substrate beside island 1, and is labelled with its net. The rungs' nets take channel tracks like any other net, mirrored with their L images. The layout generator reads all of this from the netlist and refuses a unit whose body is neither VSS nor an island with one diode from one of the unit's ends and one rung to another island or to a foot. A netlist of the substrate scheme draws the layout it drew before, line for line.
 
 | figure | substrate (commit 587d703) | islands |
 | --- | --- | --- |
-| area inside the guard ring | 21,791 um2 (184.7 um x 118.0 um) | 31,939 um2 (264.0 um x 121.0 um; signoff's area_um2 31,962) |
+| area inside the guard ring, as signoff measures it | 21,809 um2 | 29,922 um2 |
 | channel tracks above and below the row | 13, 9 | 17, 10 |
-| extracted wiring and body capacitance (signoff pex, wiring_fF) | 2.52 pF | 2.84 pF |
+| extracted wiring and body capacitance (signoff pex, wiring_fF) | 2.52 pF | 2.69 pF |
+| INH later than INL, tt and ss_hot, after extraction | 0.095, 0.106 ns | 0.076, 0.084 ns |
+| common-mode step, excursion toward dominant beyond the settled values, tt | 32.8 mV | 88.9 mV |
 
-The islands column comes from `signoff run signoff/canrx.toml --only drc,lvs,pex`, clean in DRC and LVS, on the layout of the branch that added the islands; the extracted netlist holds the 14 dpantenna diodes, the 16 rhigh units and the 14 rppd units on isl_h1 ... isl_l7. The delay model's capacitance scale of 1.45 was fitted on the substrate layout and has not been refitted on this one.
+The islands column comes from `signoff run signoff/canrx.toml` and `python -m bierail.taps build/extracted/canrx_divider.spice --layout build/gds/canrx_divider.gds` at commit 3ec6155. The islands charge through their diodes at slightly different rates on the two sides, which is most of the larger common-mode step.
 
 With the bus pins open or shorted together the receiver reads recessive. With only CANL open and CANH recessive, CANL floats to about 0.41 VREFP and the receiver reads dominant once CANH passes about 2 V (worked by hand in the design review; the open-pin bench case is still on signoff/pending). The sampled under-current detector of a later block is meant to flag that case.
 
@@ -138,7 +145,7 @@ The stress bench refuses a device line that it cannot classify. Wiring capacitor
 
 Extraction leaves out the junction of each n-well island to the substrate. With `--layout` the bench reads the cell's GDS, takes every NWell (31/0) region without nBuLay under it as an island, names it by the one metal text inside it, and adds the kit's ddnwpsub with the island's area, perimeter and its enclosure by PWell block (46/21) as xd. A 0 V source in series measures each junction's current. The bench refuses a GDS with nBuLay, because tubs are not read yet. It also refuses an island without a label, with two labels, or with a label that names no net or a net that another island already names.
 
-The kit's ddnwpsub stops converging in ngspice above a temperature that depends on xd. At xd = 1 um that is 68 C, so at the 125 C corners the bench leaves every junction out, says so, and prints junctions_left_out. It still judges the island voltages. You should read such a corner as unproven, not as passed.
+The kit's ddnwpsub stops converging in ngspice above a temperature that depends on xd. At xd = 1 um that is 68 C, so at the 125 C corners the bench leaves every junction out, puts in its place two diodes of its own that carry the model's area and side capacitance held at 27 C with no DC current, says so, and prints junctions_left_out. It still judges the island voltages, but the junction currents there are not measured (bierail:miss:island_junction_hot on signoff/pending).
 
 | junction check limit | value |
 | --- | --- |
@@ -155,7 +162,7 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 | missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
 | tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
 
-The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) in `make test` at commit d4ce36a. The drawn divider is 21,809 um2, with 2.52 pF of extracted wiring and body capacitance. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
 ## Adding a cell
 
