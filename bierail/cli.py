@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from . import config, kit, netlist, ngspice, rawfile, sizing, spice
 from .tables import TableError
@@ -14,10 +15,17 @@ RECORD = "design/canrx.sizing.json"
 def _size(args):
     module = sizing.block(args.block)
     spec = config.specification(args.limits)
-    design = config.design(args.design)
+    design = dict(config.design(args.design), record=args.record)
     print(f"sizing {args.block} from {args.limits} and {args.design}")
     found = module.size(spec, design)
     body = module.record(found, spec, design)
+
+    # each block writes its own sections of the one record
+    record = Path(args.record)
+    if record.is_file():
+        earlier = netlist.read_record(record)
+        earlier.pop("generator", None)
+        body = {**earlier, **body}
     sizing.write(args.record, body, sizing.generator_line(args.limits, args.design))
     print(module.summary(body))
     print(f"wrote {args.record}")

@@ -138,6 +138,39 @@ DIVIDER_KEYS = {
 }
 
 
+INPUT_STAGE_KEYS = {
+    "tail_ua": float, "cascode_ua": float, "unit_ua": float, "finger_um": float, "pair_l_um": float,
+    "source_l_um": float, "cascode_l_um": float, "source_gm_id": float, "beta_ratio": int,
+    "pair_gm_id": list, "mirror_ratios": list, "spread_target_pct": float,
+}
+
+
+def _section(path, data, name, keys):
+    section = data.get(name)
+    if not isinstance(section, dict):
+        raise ConfigError(f"{path}: no [{name}] table")
+    unknown = set(section) - set(keys)
+    missing = set(keys) - set(section)
+    if unknown or missing:
+        raise ConfigError(f"{path}: [{name}] unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
+    found = {}
+    for key, kind in keys.items():
+        value = section[key]
+        if kind is list:
+            if not isinstance(value, list) or not value or not all(_is_number(item) for item in value):
+                raise ConfigError(f"{path}: {key} must be a list of numbers")
+            found[key] = [float(item) for item in value]
+        elif kind is str:
+            if not isinstance(value, str):
+                raise ConfigError(f"{path}: {key} must be a string")
+            found[key] = value
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise ConfigError(f"{path}: {key} must be a {kind.__name__}")
+        else:
+            found[key] = kind(value)
+    return found
+
+
 def design(path):
     data = _load(path, "design file")
     section = data.get("divider")
@@ -156,4 +189,7 @@ def design(path):
         elif isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
             raise ConfigError(f"{path}: {key} must be a {kind.__name__}")
         targets[key] = kind(value)
-    return {"divider": targets}
+    found = {"divider": targets}
+    if "input_stage" in data:
+        found["input_stage"] = _section(path, data, "input_stage", INPUT_STAGE_KEYS)
+    return found

@@ -1,0 +1,26 @@
+# Bias cell netlist
+
+from . import SizingError
+
+CELL = "canrx_bias"
+GUARD_RINGS = ()
+
+
+def size(spec, design):
+    raise SizingError("the bias is sized with the input stage: run bierail size input-stage")
+
+
+def netlist_context(record):
+    """What templates/canrx_bias.spice.j2 needs from the input stage's record."""
+    try:
+        section = record["input_stage"]
+        devices = {name: {"model": dev["model"], "w": f"{dev['w_um']:g}u", "l": f"{dev['l_um']:g}u",
+                          "ng": dev["fingers"]} for name, dev in section["devices"].items()}
+        resistor = section["resistor"]
+        reference = section["reference"]
+        return {"devices": devices,
+                "resistor": {"w": f"{resistor['w_um']:g}u", "l": f"{resistor['l_um']:g}u", "m": resistor["m"]},
+                "reference": {"w": f"{reference['w_um']:g}u", "top_l": f"{reference['top_l_um']:g}u",
+                              "bottom_l": f"{reference['bottom_l_um']:g}u"}}
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizing record has no usable bias ({error!r})") from error

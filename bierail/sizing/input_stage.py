@@ -1,0 +1,459 @@
+# Input stage and bias sizing
+
+import itertools
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from .. import gmid, kit
+from ..tables import TableError
+from . import SizingError, rounded, worst
+from . import divider as divider_sizing
+
+CELL = "canrx_input_stage"
+GUARD_RINGS = ()
+
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+TABLES = "build/gmid"
+
+# figures taken from the tables at fixed drain-source voltages, in V
+PAIR_VDS, SOURCE_VDS, CASCODE_VDS = 1.0, 0.6, 0.6
+
+# the switch reference's upper rhigh, 0.5 um wide: about 1.5 Mohm for the pair, 2 uA from VDD
+REFERENCE_TOP_L_UM = 300.0
+
+# the margin above vdsat that every current source and cascode keeps at VDD 3.0 V
+HEADROOM_V = 0.1
+
+# the kit's mismatch, one sigma: threshold in V um and current factor in um, from its mismatch library
+MISMATCH = {NMOS: (0.007, 0.005), PMOS: (0.0045, 0.004)}
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    w_um: float
+    l_um: float
+    fingers: int
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.fingers
+
+    def record(self):
+        return {"model": self.model, "w_um": self.w_um, "l_um": self.l_um, "fingers": self.fingers}
+
+
+def fingers_for(width_um, finger_um):
+    """Whole fingers of a tabled width, at least one."""
+    return max(1, int(math.ceil(width_um / finger_um - 1e-9)))
+
+
+def device(model, width_um, length_um, finger_um):
+    count = fingers_for(width_um, finger_um)
+    return Device(model, round(count * finger_um, 6), length_um, count)
+
+
+def _table(model, corner, folder):
+    try:
+        return gmid.Table.load(folder, model, corner.process)
+    except TableError as error:
+        raise SizingError(str(error)) from error
+
+
+def _point(table, key, value, corner, dev, vds, vsb=0.0):
+    try:
+        return table.point(key, value, corner.temp, dev.l_um, vds, vsb, dev.finger_um)
+    except TableError as error:
+        raise SizingError(f"{dev.model} at {corner.name}: {error}") from error
+
+
+def current_at(table, corner, dev, vgs, vds, vsb=0.0):
+    """Drain current of a whole device at a gate-source voltage, from the table."""
+    if vgs <= 0.0:
+        return 0.0
+    found = _point(table, "vgs", min(vgs, table.axes["vgs"][-1]), corner, dev, vds, vsb)
+    return found["id_per_um"] * dev.w_um
+
+
+def at_current(table, corner, dev, current, vds, vsb=0.0):
+    """Every figure of a whole device at a drain current; gm and capacitances scaled to its width. A device
+    below the table's lowest density is read there, and counts as off with no gm."""
+    density = max(current / dev.w_um, 1e-12)
+    for _ in range(6):
+        try:
+            found = table.point("id_per_um", density, corner.temp, dev.l_um, vds, vsb, dev.finger_um)
+            break
+        except TableError:
+            density *= 10
+    else:
+        found = _point(table, "id_per_um", density, corner, dev, vds, vsb)
+    off = density > current / dev.w_um * 1.0001
+    return dict(found, gm=0.0 if off else found["gm_per_um"] * dev.w_um, cgg=found["cgg_per_um"] * dev.w_um,
+                cgd=found["cgd_per_um"] * dev.w_um, current=current, off=off)
+
+
+@dataclass(frozen=True)
+class Stage:
+    """The sized input stage and bias."""
+    devices: dict
+    mirror_ratio: float
+    unit_a: float
+    resistor: dict
+    reference: dict
+    tail_ratio: float
+    fold_p_ratio: float
+    fold_n_ratio: float
+    cascode_ratio: float
+    pair_gm_id: float
+
+
+def targets(design):
+    found = design.get("input_stage")
+    if not isinstance(found, dict):
+        raise SizingError("design file has no [input_stage] table")
+    return found
+
+
+# bias: a beta multiplier, the wide device K times the diode
+def bias_current(stage, corner, folder=TABLES, kit_name="ihp-sg13g2", vdd=None):
+    """The beta multiplier's current through its resistor at a corner. The PMOS mirror's two sides run at
+    different drain voltages, so each device is read at its own VDS: the diode MB4 and the wide MB2 carry I,
+    the mirror MB3 gives the diode MB1 its current at MB4's VSG, and MB2's gate sits I R above its source."""
+    vdd = corner.vdd if vdd is None else vdd
+    ntable, ptable = _table(NMOS, corner, folder), _table(PMOS, corner, folder)
+    core, wide, mirror = stage.devices["core_n"], stage.devices["core_n_wide"], stage.devices["core_p"]
+    resistor = kit.rppd(kit_name)
+    ohm = resistor.ohm(stage.resistor["w_um"], stage.resistor["l_um"], corner.res, corner.temp) / stage.resistor["m"]
+
+    def vgs(table, dev, current, vds, vsb=0.0):
+        return _point(table, "id_per_um", current / dev.w_um, corner, dev, min(max(vds, 0.2), 2.5), min(vsb, 2.0))["vgs"]
+
+    def mismatch(current):
+        # the diode side: MB4's VSG at I, MB3 at that VSG into MB1
+        source_gate = vgs(ptable, mirror, current, 1.0)
+        source_gate = vgs(ptable, mirror, current, source_gate)
+        diode_current = current
+        for _ in range(3):
+            gate = vgs(ntable, core, diode_current, 1.0)
+            gate = vgs(ntable, core, diode_current, gate)
+            diode_current = current_at(ptable, corner, mirror, source_gate, min(max(vdd - gate, 0.2), 2.5))
+        # the wide side: its gate at MB1's VGS, its source I R up
+        drop = current * ohm
+        needed = vgs(ntable, wide, current, vdd - source_gate - drop, drop)
+        return gate - drop - needed
+
+    low, high = 2e-7, 2e-4
+    if mismatch(low) < 0 or mismatch(high) > 0:
+        raise SizingError(f"bias at {corner.name}: the beta multiplier has no operating point between "
+                          f"{low * 1e6:g} uA and {high * 1e6:g} uA")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if mismatch(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def switch_voltage(stage, corner):
+    return corner.vdd * stage.reference["bottom_l_um"] / (stage.reference["top_l_um"] + stage.reference["bottom_l_um"])
+
+
+@dataclass(frozen=True)
+class Operating:
+    tap_v: float
+    source_p_v: float
+    pair_p_a: float
+    switch_a: float
+    pair_n_a: float
+    gm_p: float
+    gm_n: float
+    vgs_p: float
+    vgs_n: float
+    cgg_p: float
+    cgg_n: float
+    tail_headroom_v: float
+    mirror_headroom_v: float
+
+    @property
+    def gm(self):
+        return self.gm_p + self.gm_n
+
+
+def operate(stage, corner, tap_v, vdd, folder=TABLES):
+    """Both pairs at a common-mode tap voltage: the PMOS tail shared between the PMOS pair and the switch by the
+    common source, and the switch's share mirrored into the NMOS pair."""
+    ptable, ntable = _table(PMOS, corner, folder), _table(NMOS, corner, folder)
+    unit = bias_current(stage, corner, folder)
+    tail = stage.tail_ratio * unit
+    pair_p, switch = stage.devices["pair_p"], stage.devices["switch"]
+    reference = switch_voltage(stage, corner) * vdd / corner.vdd
+
+    def excess(source):
+        pair = 2 * current_at(ptable, corner, pair_p, source - tap_v, PAIR_VDS)
+        steered = current_at(ptable, corner, switch, source - reference, PAIR_VDS)
+        return pair + steered - tail
+
+    low, high = max(tap_v, reference), max(tap_v, reference) + 2.5
+    if excess(high) < 0:
+        raise SizingError(f"input stage at {corner.name}: the PMOS tail finds no common source at tap {tap_v:.3f} V")
+    for _ in range(32):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    source = 0.5 * (low + high)
+    pair_current = 2 * current_at(ptable, corner, pair_p, source - tap_v, PAIR_VDS)
+    switch_current = max(tail - pair_current, 0.0)
+    pair_n_current = stage.mirror_ratio * switch_current
+
+    p_point = at_current(ptable, corner, pair_p, max(pair_current / 2, 1e-12), PAIR_VDS)
+    pair_n = stage.devices["pair_n"]
+    vsb = max(tap_v - 0.8, 0.0)
+    for _ in range(4):
+        n_point = at_current(ntable, corner, pair_n, max(pair_n_current / 2, 1e-12), PAIR_VDS, min(vsb, 2.0))
+        vsb = max(tap_v - n_point["vgs"], 0.0)
+    tail_source = stage.devices["tail_p"]
+    tail_point = at_current(ptable, corner, tail_source, tail, SOURCE_VDS)
+    mirror = stage.devices["mirror_out"]
+    mirror_point = at_current(ntable, corner, mirror, max(pair_n_current, 1e-12), SOURCE_VDS)
+    return Operating(tap_v, source, pair_current, switch_current, pair_n_current,
+                     p_point["gm"], n_point["gm"],
+                     p_point["vgs"], n_point["vgs"], p_point["cgg"], n_point["cgg"],
+                     (vdd - source) - tail_point["vdsat"], vsb - mirror_point["vdsat"])
+
+
+def common_modes(spec):
+    low, high = spec.vcm_range()
+    return [round(low + i * (high - low) / 10, 6) for i in range(11)]
+
+
+def tap_voltage(divider, vcm, vrefp):
+    return float(np.mean(divider.taps(vcm, vcm, vrefp)))
+
+
+def sweep(stage, spec, divider, folder=TABLES):
+    """Every corner's operating point at each of the common-mode points, at its own supply."""
+    found = {}
+    for corner in sorted(spec.corners, key=lambda c: c.name):
+        found[corner.name] = {vcm: operate(stage, corner, tap_voltage(divider, vcm, corner.vdd), corner.vdd, folder)
+                              for vcm in common_modes(spec)}
+    return found
+
+
+def spread(points):
+    values = [point.gm for point in points.values()]
+    return (max(values) - min(values)) / np.mean(values) * 100
+
+
+# sizing
+def _stage(spec, design, divider, gm_id, ratio, folder):
+    found = targets(design)
+    typical = spec.typical()
+    finger = found["finger_um"]
+    pair_l, source_l = found["pair_l_um"], found["source_l_um"]
+    unit = found["unit_ua"] * 1e-6
+    tail = found["tail_ua"] * 1e-6
+    ptable, ntable = _table(PMOS, typical, folder), _table(NMOS, typical, folder)
+
+    # pairs at the asked gm/ID with half their tail each, the NMOS pair at equal gm on the mirrored tail
+    probe_p = Device(PMOS, finger, pair_l, 1)
+    density_p = _point(ptable, "gm_id", gm_id, typical, probe_p, PAIR_VDS)["id_per_um"]
+    pair_p = device(PMOS, tail / 2 / density_p, pair_l, finger)
+    gm_p = gm_id * tail / 2
+    probe_n = Device(NMOS, finger, pair_l, 1)
+    n_current = ratio * tail / 2
+    density_n = _point(ntable, "gm_id", gm_p / n_current, typical, probe_n, PAIR_VDS, 0.5)["id_per_um"]
+    pair_n = device(NMOS, n_current / density_n, pair_l, finger)
+
+    # current sources at the source gm/ID, each a multiple of the bias unit
+    source_gm_id = found["source_gm_id"]
+    density_sp = _point(ptable, "gm_id", source_gm_id, typical, Device(PMOS, finger, source_l, 1), SOURCE_VDS)["id_per_um"]
+    density_sn = _point(ntable, "gm_id", source_gm_id, typical, Device(NMOS, finger, source_l, 1), SOURCE_VDS)["id_per_um"]
+    core_p = device(PMOS, unit / density_sp, source_l, finger)
+    core_n = device(NMOS, unit / density_sn, source_l, finger)
+    cascode = found["cascode_ua"] * 1e-6
+    tail_ratio = round(tail / unit)
+    fold_p_ratio = round((ratio * tail + cascode) / unit)
+    fold_n_ratio = round((tail + cascode) / unit)
+
+    def scaled(base, times):
+        return Device(base.model, round(base.w_um * times, 6), base.l_um, base.fingers * int(times))
+
+    if abs(2 * ratio - round(2 * ratio)) > 1e-9:
+        raise SizingError(f"steering ratio {ratio:g} needs whole fingers in a mirror of two input fingers")
+
+    devices = {
+        "pair_p": pair_p, "pair_n": pair_n,
+        "switch": pair_p,
+        "tail_p": scaled(core_p, tail_ratio),
+        "mirror_in": scaled(core_n, 2), "mirror_out": scaled(core_n, int(round(2 * ratio))),
+        "fold_n": scaled(core_n, fold_n_ratio), "fold_p": scaled(core_p, fold_p_ratio),
+        "cascode_n": device(NMOS, core_n.w_um * 2, found["cascode_l_um"], finger),
+        "cascode_p": device(PMOS, core_p.w_um * 2, found["cascode_l_um"], finger),
+        "core_n": core_n, "core_p": core_p,
+        "core_n_wide": scaled(core_n, found["beta_ratio"]),
+        "cascode_diode_n": device(NMOS, core_n.w_um / 4, source_l, finger if core_n.w_um / 4 >= finger else 1.0),
+        "cascode_diode_p": device(PMOS, core_p.w_um / 4, source_l, finger if core_p.w_um / 4 >= finger else 1.0),
+        "startup_pullup": Device(PMOS, 1.0, 10.0, 1),
+        "startup_kick": Device(NMOS, 1.0, 1.0, 1),
+    }
+    # the switch takes the tail at the middle of the tap window
+    windows = [tap_voltage(divider, vcm, typical.vdd) for vcm in spec.vcm_range()]
+    middle = 0.5 * (windows[0] + windows[1])
+    top = REFERENCE_TOP_L_UM
+    reference = {"w_um": 0.5, "top_l_um": top, "bottom_l_um": round(top * middle / (typical.vdd - middle), 1)}
+    stage = Stage(devices, ratio, unit, {"w_um": 1.0, "l_um": 10.0, "m": 1}, reference, tail_ratio,
+                  fold_p_ratio, fold_n_ratio, cascode / unit, gm_id)
+    return fit_resistor(stage, typical, unit, folder)
+
+
+def fit_resistor(stage, corner, unit, folder):
+    """The bias resistor's length that gives the unit current at the typical corner."""
+    low, high = 1.0, 400.0
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        trial = Stage(**{**stage.__dict__, "resistor": {"w_um": 1.0, "l_um": round(middle, 2), "m": 1}})
+        if bias_current(trial, corner, folder) > unit:
+            low = middle
+        else:
+            high = middle
+    return Stage(**{**stage.__dict__, "resistor": {"w_um": 1.0, "l_um": round(0.5 * (low + high), 1), "m": 1}})
+
+
+def size(spec, design, folder=TABLES, divider=None):
+    """(stage, divider): see choose."""
+    divider = divider or _divider(design, spec)
+    return choose(spec, design, divider, folder), divider
+
+
+def choose(spec, design, divider, folder=TABLES):
+    """The pairs' gm/ID and the steering ratio of least input capacitance that hold the gm spread target at
+    every corner."""
+    found = targets(design)
+    choices = []
+    for gm_id, ratio in itertools.product(found["pair_gm_id"], found["mirror_ratios"]):
+        try:
+            stage = _stage(spec, design, divider, float(gm_id), float(ratio), folder)
+            worst_spread = max(spread(points) for points in sweep(stage, spec, divider, folder).values())
+        except SizingError:
+            continue
+        capacitance = tap_capacitance(stage, spec, divider, folder)
+        choices.append((worst_spread <= found["spread_target_pct"], -capacitance, -worst_spread, gm_id, ratio, stage))
+    if not choices:
+        raise SizingError("no pair gm/ID and steering ratio gives an input stage")
+    meeting = [choice for choice in choices if choice[0]]
+    if not meeting:
+        best = min(choices, key=lambda c: -c[2])
+        raise SizingError(f"no choice holds the gm spread at {found['spread_target_pct']} %: the best is "
+                          f"{-best[2]:.1f} % at gm/ID {best[3]} and ratio {best[4]}")
+    return max(meeting, key=lambda c: (c[1], c[2], -c[3], -c[4]))[-1]
+
+
+def _divider(design, spec):
+    """The divider of the record being written, whose ratio sets the tap window."""
+    from ..netlist import read_record
+    return divider_sizing.divider_from_record(read_record(design.get("record", "design/canrx.sizing.json")))
+
+
+def tap_capacitance(stage, spec, divider, folder=TABLES):
+    """The largest gate capacitance that one tap sees over the common mode and corners, in F."""
+    values = {}
+    for corner_name, points in sweep(stage, spec, divider, folder).items():
+        for vcm, point in points.items():
+            values[f"{corner_name} {vcm}"] = point.cgg_p + point.cgg_n
+    return worst(values)[1]
+
+
+def offset_sigma(stage, point):
+    """Input-referred offset, one sigma, at the tap in V, from both pairs and the folding sources."""
+    terms = []
+    for key, gm, current in (("pair_p", point.gm_p, point.pair_p_a / 2), ("pair_n", point.gm_n, point.pair_n_a / 2)):
+        dev = stage.devices[key]
+        if current <= 0 or gm <= 0:
+            continue
+        vt, beta = MISMATCH[dev.model]
+        area = dev.w_um * dev.l_um
+        pair = math.sqrt(2) * math.hypot(vt, beta * current / gm) / math.sqrt(area)
+        terms.append((gm * pair) ** 2)
+    for key in ("fold_n", "fold_p"):
+        dev = stage.devices[key]
+        vt, beta = MISMATCH[dev.model]
+        area = dev.w_um * dev.l_um
+        unit = stage.unit_a * (stage.fold_n_ratio if key == "fold_n" else stage.fold_p_ratio)
+        gm_source = 10.0 * unit
+        terms.append((math.sqrt(2) * math.hypot(gm_source * vt, beta * unit) / math.sqrt(area)) ** 2)
+    return math.sqrt(sum(terms)) / point.gm
+
+
+def record(sized, spec, design, folder=TABLES):
+    stage, divider = sized
+    points = sweep(stage, spec, divider, folder)
+    corners = sorted(spec.corners, key=lambda c: c.name)
+    spreads = {name: spread(values) for name, values in points.items()}
+    bias = {c.name: bias_current(stage, c, folder) * 1e6 for c in corners}
+    currents = {}
+    for c in corners:
+        unit = bias[c.name]
+        branches = {"beta_multiplier": 2 * unit, "cascode_bias": 2 * unit, "startup": 0.0,
+                    "switch_reference": c.vdd / kit.resistor(spec.kit, "rhigh").ohm(
+                        stage.reference["w_um"], stage.reference["top_l_um"] + stage.reference["bottom_l_um"],
+                        c.res, c.temp) * 1e6,
+                    "tail_p": stage.tail_ratio * unit,
+                    "folding_p": 2 * stage.fold_p_ratio * unit, "mirror_in": 0.0}
+        branches["total"] = sum(branches.values())
+        currents[c.name] = branches
+    typical = spec.typical()
+    offsets = {str(vcm): offset_sigma(stage, point) * 1e3 for vcm, point in points[typical.name].items()}
+    offset_pick = worst({key: value for key, value in offsets.items()})
+    capacitance = {name: max(p.cgg_p + p.cgg_n for p in values.values()) * 1e15 for name, values in points.items()}
+    body = {
+        "input_stage": {
+            "devices": {name: dev.record() for name, dev in sorted(stage.devices.items())},
+            "mirror_ratio": stage.mirror_ratio, "pair_gm_id": stage.pair_gm_id,
+            "unit_ua": stage.unit_a * 1e6, "tail_ratio": stage.tail_ratio, "fold_p_ratio": stage.fold_p_ratio,
+            "fold_n_ratio": stage.fold_n_ratio,
+            "resistor": stage.resistor, "reference": stage.reference,
+            "predictions": {
+                "points": {name: {str(vcm): {"tap_v": p.tap_v, "source_p_v": p.source_p_v,
+                                             "pair_p_ua": p.pair_p_a * 1e6, "switch_ua": p.switch_a * 1e6,
+                                             "pair_n_ua": p.pair_n_a * 1e6, "vgs_p_v": p.vgs_p, "vgs_n_v": p.vgs_n,
+                                             "gm_p_us": p.gm_p * 1e6, "gm_n_us": p.gm_n * 1e6, "gm_us": p.gm * 1e6,
+                                             "tail_headroom_v": p.tail_headroom_v,
+                                             "mirror_headroom_v": p.mirror_headroom_v}
+                                  for vcm, p in values.items()} for name, values in points.items()},
+                "gm_spread_pct": spreads,
+                "gm_spread_worst": dict(zip(("corner", "pct"), worst(spreads))),
+                "switch_v": {c.name: switch_voltage(stage, c) for c in corners},
+                "bias_unit_ua": bias,
+                "currents_ua": currents,
+                "core_current_worst": dict(zip(("corner", "ua"), worst({n: v["total"] for n, v in currents.items()}))),
+                "tap_capacitance_ff": capacitance,
+                "offset_sigma_mv": offsets,
+                "offset_sigma_worst": {"vcm_v": float(offset_pick[0]), "tap_mv": offset_pick[1],
+                                       "bus_mv": offset_pick[1] / divider.k},
+            },
+        }
+    }
+    return rounded(body)
+
+
+def summary(body):
+    found = body["input_stage"]
+    worst_spread = found["predictions"]["gm_spread_worst"]
+    return (f"input stage: pairs at gm/ID {found['pair_gm_id']}, steering {found['mirror_ratio']}:1, "
+            f"gm spread {worst_spread['pct']} % at {worst_spread['corner']}")
+
+
+def netlist_context(record):
+    """What templates/canrx_input_stage.spice.j2 needs from the sizing record."""
+    try:
+        section = record["input_stage"]
+        devices = {name: {"model": dev["model"], "w": f"{dev['w_um']:g}u", "l": f"{dev['l_um']:g}u",
+                          "ng": dev["fingers"]} for name, dev in section["devices"].items()}
+        return {"devices": devices, "mirror": {"ratio": section["mirror_ratio"]}}
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizing record has no usable input stage ({error!r})") from error
