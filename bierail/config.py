@@ -142,6 +142,7 @@ INPUT_STAGE_KEYS = {
     "tail_ua": float, "cascode_ua": float, "unit_ua": float, "finger_um": float, "pair_l_um": float,
     "source_l_um": float, "cascode_l_um": float, "source_gm_id": float, "beta_ratio": int,
     "pair_gm_id": list, "mirror_ratios": list, "spread_target_pct": float,
+    "fold_n_vds_v": float, "fold_p_vds_v": float,
 }
 
 

@@ -19,8 +19,12 @@ XRB nr VSS VSS rppd w={{ resistor.w }} l={{ resistor.l }} b=0 m={{ resistor.m }}
 * switch reference: a fraction of VDD, which the taps follow through VREFP
 XRS1 VDD VSW VSS rhigh w={{ reference.w }} l={{ reference.top_l }} b=0 m=1
 XRS2 VSW VSS VSS rhigh w={{ reference.w }} l={{ reference.bottom_l }} b=0 m=1
-* start-up: a long PMOS holds su high until four times the bias current pulls it down; while high, XMS3 pulls VBP low
-{{- mos("XMS1", "su", "VSS", "VDD", "VDD", devices.startup_pullup) }}
+* start-up: a stack of long PMOS, each in its own n-well on its source, holds su high until four times the bias current pulls it down; while high, XMS3 pulls VBP low
+{%- for n in range(startup_stack) %}
+{%- set source = "VDD" if n == 0 else "ss" ~ n %}
+{{- mos("XMS1" ~ "abcdefgh"[n], "su" if n == startup_stack - 1 else "ss" ~ (n + 1), "VSS", source, source,
+        devices.startup_pullup) }}
+{%- endfor %}
 {{- mos("XMS2", "su", "VBN", "VSS", "VSS", devices.core_n_wide) }}
 {{- mos("XMS3", "VBP", "su", "VSS", "VSS", devices.startup_kick) }}
 .ends canrx_bias

@@ -18,7 +18,7 @@ def netlist_context(record):
                           "ng": dev["fingers"]} for name, dev in section["devices"].items()}
         resistor = section["resistor"]
         reference = section["reference"]
-        return {"devices": devices,
+        return {"devices": devices, "startup_stack": section["startup_stack"],
                 "resistor": {"w": f"{resistor['w_um']:g}u", "l": f"{resistor['l_um']:g}u", "m": resistor["m"]},
                 "reference": {"w": f"{reference['w_um']:g}u", "top_l": f"{reference['top_l_um']:g}u",
                               "bottom_l": f"{reference['bottom_l_um']:g}u"}}

@@ -23,6 +23,9 @@ PAIR_VDS, SOURCE_VDS, CASCODE_VDS = 1.0, 0.6, 0.6
 # the switch reference's upper rhigh, 0.5 um wide: about 1.5 Mohm for the pair, 2 uA from VDD
 REFERENCE_TOP_L_UM = 300.0
 
+# start-up pull-up: this many PMOS of 1 um x 10 um in series, which draw about 2 uA once the bias runs
+STARTUP_STACK = 4
+
 # the margin above vdsat that every current source and cascode keeps at VDD 3.0 V
 HEADROOM_V = 0.1
 
@@ -296,8 +299,7 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
         "cascode_p": device(PMOS, core_p.w_um * 2, found["cascode_l_um"], finger),
         "core_n": core_n, "core_p": core_p,
         "core_n_wide": scaled(core_n, found["beta_ratio"]),
-        "cascode_diode_n": device(NMOS, core_n.w_um / 4, source_l, finger if core_n.w_um / 4 >= finger else 1.0),
-        "cascode_diode_p": device(PMOS, core_p.w_um / 4, source_l, finger if core_p.w_um / 4 >= finger else 1.0),
+        "cascode_diode_n": None, "cascode_diode_p": None,
         "startup_pullup": Device(PMOS, 1.0, 10.0, 1),
         "startup_kick": Device(NMOS, 1.0, 1.0, 1),
     }
@@ -306,9 +308,38 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
     middle = 0.5 * (windows[0] + windows[1])
     top = REFERENCE_TOP_L_UM
     reference = {"w_um": 0.5, "top_l_um": top, "bottom_l_um": round(top * middle / (typical.vdd - middle), 1)}
+    # cascode gates: each diode's length sets how far the folding node sits from its rail
+    cascode_n_current = fold_n_ratio * unit - tail / 2
+    cascode_p_current = fold_p_ratio * unit - ratio * tail / 2
+    devices["cascode_diode_n"] = cascode_diode(
+        ntable, typical, NMOS, unit, devices["cascode_n"], cascode_n_current, found["fold_n_vds_v"])
+    devices["cascode_diode_p"] = cascode_diode(
+        ptable, typical, PMOS, unit, devices["cascode_p"], cascode_p_current, found["fold_p_vds_v"])
     stage = Stage(devices, ratio, unit, {"w_um": 1.0, "l_um": 10.0, "m": 1}, reference, tail_ratio,
                   fold_p_ratio, fold_n_ratio, cascode / unit, gm_id)
     return fit_resistor(stage, typical, unit, folder)
+
+
+def cascode_diode(table, corner, model, unit, cascode, current, fold_vds):
+    """A one-finger diode of 1 um at the bias unit whose VGS exceeds the cascode's by fold_vds, which is then
+    the folding device's drain-source voltage; its length found by bisection in log L over the table."""
+    target = at_current(table, corner, cascode, current, CASCODE_VDS, fold_vds)["vgs"] + fold_vds
+    low, high = math.log(table.axes["lengths"][0]), math.log(table.axes["lengths"][-1])
+
+    def vgs(length):
+        dev = Device(model, 1.0, length, 1)
+        return at_current(table, corner, dev, unit, 1.5)["vgs"]
+
+    if vgs(math.exp(high)) < target:
+        raise SizingError(f"no {model} diode of 1 um up to {math.exp(high):g} um long reaches a cascode gate "
+                          f"{target:.3f} V from its rail")
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if vgs(math.exp(middle)) < target:
+            low = middle
+        else:
+            high = middle
+    return Device(model, 1.0, round(math.exp(high), 2), 1)
 
 
 def fit_resistor(stage, corner, unit, folder):
@@ -415,6 +446,7 @@ def record(sized, spec, design, folder=TABLES):
             "devices": {name: dev.record() for name, dev in sorted(stage.devices.items())},
             "mirror_ratio": stage.mirror_ratio, "pair_gm_id": stage.pair_gm_id,
             "unit_ua": stage.unit_a * 1e6, "tail_ratio": stage.tail_ratio, "fold_p_ratio": stage.fold_p_ratio,
+            "startup_stack": STARTUP_STACK,
             "fold_n_ratio": stage.fold_n_ratio,
             "resistor": stage.resistor, "reference": stage.reference,
             "predictions": {
