@@ -6,11 +6,12 @@ VENV = build/venv
 KLAYOUT_VENV = build/klayout-venv
 VENV_PYTHON = $(VENV)/bin/python
 BIERAIL = $(VENV_PYTHON) -m bierail.cli
-CELLS = canrx_divider
+CELLS = canrx_divider canrx_bias canrx_input_stage
+DRAWN = canrx_divider
 
 RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all env tables size netlists layouts rings update test unit signoff pending bench-tables clean
 
@@ -36,7 +37,12 @@ build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | buil
 	touch $@
 
 size: $(RECORD)
-$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py | build/.venvs
+# The divider's ratio sets the tap window that the input stage is sized in, and the input stage's gate
+# capacitance sets the divider's resistance level, so the divider is sized again last.
+$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py build/gmid/.done | build/.venvs
+	rm -f $@
+	$(BIERAIL) size divider --record $@
+	$(BIERAIL) size input-stage --record $@
 	$(BIERAIL) size divider --record $@
 
 netlists: $(NETLISTS)

@@ -15,7 +15,7 @@ RECORD = "design/canrx.sizing.json"
 def _size(args):
     module = sizing.block(args.block)
     spec = config.specification(args.limits)
-    design = dict(config.design(args.design), record=args.record)
+    design = dict(config.design(args.design), record=args.record, tables=args.tables)
     print(f"sizing {args.block} from {args.limits} and {args.design}")
     found = module.size(spec, design)
     body = module.record(found, spec, design)
@@ -103,6 +103,7 @@ def main(argv=None):
     size.add_argument("--limits", default=LIMITS)
     size.add_argument("--design", default=DESIGN)
     size.add_argument("--record", default=RECORD)
+    size.add_argument("--tables", default="build/gmid", help="the gm/ID tables that the input stage is sized from")
     size.set_defaults(run=_size)
 
     build = commands.add_parser("tables", help="build gm/ID tables from batch ngspice runs")

@@ -14,9 +14,14 @@
 {{- mos("XMSW", "nm", "VSW", "sp", "sp", devices.switch) }}
 {{- mos("XMNM1", "nm", "nm", "VSS", "VSS", devices.mirror_in) }}
 {{- mos("XMNM2", "sn", "nm", "VSS", "VSS", devices.mirror_out) }}
-* NMOS pair
-{{- mos("XMN1", "fph", "INH", "sn", "VSS", devices.pair_n) }}
-{{- mos("XMN2", "fpl", "INL", "sn", "VSS", devices.pair_n) }}
+* NMOS pair under its protection cascodes, whose gate sits a PMOS VSG under VDD, so that a folding node pulled to
+* VDD leaves the pair's drains about a threshold under that gate
+{{- mos("XMN1", "dnh", "INH", "sn", "VSS", devices.pair_n) }}
+{{- mos("XMN2", "dnl", "INL", "sn", "VSS", devices.pair_n) }}
+{{- mos("XMNP1", "fph", "vpr", "dnh", "VSS", devices.protect_n) }}
+{{- mos("XMNP2", "fpl", "vpr", "dnl", "VSS", devices.protect_n) }}
+{{- mos("XMPR1", "vpr", "VBN", "VSS", "VSS", devices.core_n) }}
+{{- mos("XMPR2", "vpr", "vpr", "VDD", "VDD", devices.protect_diode) }}
 * folding sinks and NMOS cascodes
 {{- mos("XMNF1", "fnh", "VBN", "VSS", "VSS", devices.fold_n) }}
 {{- mos("XMNF2", "fnl", "VBN", "VSS", "VSS", devices.fold_n) }}

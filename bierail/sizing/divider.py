@@ -5,6 +5,7 @@ import itertools
 import json
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -538,8 +539,28 @@ def check_thresholds(divider, spec, targets=None):
                                       f"outside {low:g} mV to {high:g} mV")
 
 
+def tap_load(design):
+    """The load on each tap in pF and where it comes from: the input stage's largest gate capacitance over the
+    corners and common modes, when the record being written holds a sized input stage, else the design's."""
+    targets = design["divider"]
+    path = design.get("record")
+    if path and Path(path).is_file():
+        try:
+            found = json.loads(Path(path).read_text())["input_stage"]["predictions"]["tap_capacitance_ff"]
+            return max(float(value) for value in found.values()) / 1000, "input stage"
+        except (KeyError, TypeError, ValueError, json.JSONDecodeError):
+            pass
+    return targets["tap_load_pf"], "design"
+
+
+def with_tap_load(design):
+    load, _ = tap_load(design)
+    return dict(design, divider=dict(design["divider"], tap_load_pf=load))
+
+
 def size(spec, design):
     """The divider of least resistor area that holds every stress margin, the delay and the matching."""
+    design = with_tap_load(design)
     targets = design["divider"]
     check_specification(spec)
     resistor = kit.rppd(spec.kit)
@@ -583,6 +604,8 @@ def body_section(divider, targets):
 
 
 def record(divider, spec, design):
+    load_source = tap_load(design)[1]
+    design = with_tap_load(design)
     targets = design["divider"]
     resistor = kit.rppd(spec.kit)
     typical = spec.typical()
@@ -637,6 +660,7 @@ def record(divider, spec, design):
                 "tap_delay_ns": delays,
                 "tap_delay_extracted_ns": extracted,
                 "tap_delay_worst": {"case": delay_pick[0], "ns": delay_pick[1], "load_pf": targets["tap_load_pf"],
+                                    "load_from": load_source,
                                     "capacitance_scale": scale},
                 "threshold_sigma_mv": {str(k): v for k, v in divider_sigma(divider, resistor, spec, targets).items()},
                 "levers_v": levers,

@@ -29,6 +29,12 @@ STARTUP_STACK = 4
 # the margin above vdsat that every current source and cascode keeps at VDD 3.0 V
 HEADROOM_V = 0.1
 
+# the stress margin under the device_stress row, and the largest share of its full current that the other pair
+# may carry at each end of the tap window
+STRESS_MARGIN_V = 0.3
+END_SHARE = 0.1
+PIN_MIN_V, PIN_MAX_V = -3.0, 16.0
+
 # the kit's mismatch, one sigma: threshold in V um and current factor in um, from its mismatch library
 MISMATCH = {NMOS: (0.007, 0.005), PMOS: (0.0045, 0.004)}
 
@@ -110,6 +116,7 @@ class Stage:
     fold_n_ratio: float
     cascode_ratio: float
     pair_gm_id: float
+    fold_p_vds: float = 0.8
 
 
 def targets(design):
@@ -120,7 +127,18 @@ def targets(design):
 
 
 # bias: a beta multiplier, the wide device K times the diode
+_bias = {}
+
+
 def bias_current(stage, corner, folder=TABLES, kit_name="ihp-sg13g2", vdd=None):
+    """The beta multiplier's current, worked out once per stage, corner and supply (see solve_bias)."""
+    key = (id(stage), corner.name, corner.vdd if vdd is None else vdd, folder)
+    if key not in _bias or _bias[key][0] is not stage:
+        _bias[key] = (stage, solve_bias(stage, corner, folder, kit_name, vdd))
+    return _bias[key][1]
+
+
+def solve_bias(stage, corner, folder=TABLES, kit_name="ihp-sg13g2", vdd=None):
     """The beta multiplier's current through its resistor at a corner. The PMOS mirror's two sides run at
     different drain voltages, so each device is read at its own VDS: the diode MB4 and the wide MB2 carry I,
     the mirror MB3 gives the diode MB1 its current at MB4's VSG, and MB2's gate sits I R above its source."""
@@ -300,6 +318,8 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
         "core_n": core_n, "core_p": core_p,
         "core_n_wide": scaled(core_n, found["beta_ratio"]),
         "cascode_diode_n": None, "cascode_diode_p": None,
+        "protect_n": device(NMOS, pair_n.w_um, found["cascode_l_um"], finger),
+        "protect_diode": scaled(core_p, 4),
         "startup_pullup": Device(PMOS, 1.0, 10.0, 1),
         "startup_kick": Device(NMOS, 1.0, 1.0, 1),
     }
@@ -316,7 +336,7 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
     devices["cascode_diode_p"] = cascode_diode(
         ptable, typical, PMOS, unit, devices["cascode_p"], cascode_p_current, found["fold_p_vds_v"])
     stage = Stage(devices, ratio, unit, {"w_um": 1.0, "l_um": 10.0, "m": 1}, reference, tail_ratio,
-                  fold_p_ratio, fold_n_ratio, cascode / unit, gm_id)
+                  fold_p_ratio, fold_n_ratio, cascode / unit, gm_id, found["fold_p_vds_v"])
     return fit_resistor(stage, typical, unit, folder)
 
 
@@ -355,8 +375,11 @@ def fit_resistor(stage, corner, unit, folder):
     return Stage(**{**stage.__dict__, "resistor": {"w_um": 1.0, "l_um": round(0.5 * (low + high), 1), "m": 1}})
 
 
-def size(spec, design, folder=TABLES, divider=None):
+def size(spec, design, folder=None, divider=None):
     """(stage, divider): see choose."""
+    folder = folder or design.get("tables", TABLES)
+    for model, corner in itertools.product((NMOS, PMOS), sorted(spec.corners, key=lambda c: c.name)):
+        _table(model, corner, folder)
     divider = divider or _divider(design, spec)
     return choose(spec, design, divider, folder), divider
 
@@ -399,6 +422,96 @@ def tap_capacitance(stage, spec, divider, folder=TABLES):
     return worst(values)[1]
 
 
+def protected_drain(stage, corner, vdd, current, folder=TABLES):
+    """The NMOS pair's drain under its protection cascode: the gate a diode's VSG under VDD at the bias unit,
+    less the cascode's VGS at the pair device's current (its threshold when off)."""
+    ptable, ntable = _table(PMOS, corner, folder), _table(NMOS, corner, folder)
+    unit = bias_current(stage, corner, folder, vdd=vdd)
+    gate = vdd - at_current(ptable, corner, stage.devices["protect_diode"], unit, 0.8)["vgs"]
+    cascode = stage.devices["protect_n"]
+    drain = gate - 0.8
+    for _ in range(4):
+        # the table stops at 2 V of source-bulk bias, which reads the threshold a little low past it
+        found = at_current(ntable, corner, cascode, max(current, 1e-10 * cascode.w_um), 0.8, min(max(drain, 0.0), 2.0))
+        drain = gate - (found["vgs"] if current > 0 else min(found["vgs"], found["vth"]))
+    return drain
+
+
+def switching_tap(stage, corner, vdd, folder=TABLES):
+    """The common-mode tap voltage at which the switch takes half the PMOS tail."""
+    low, high = 0.3, vdd - 0.5
+
+    def share(tap):
+        point = operate(stage, corner, tap, vdd, folder)
+        return point.switch_a / (point.switch_a + point.pair_p_a)
+
+    if not share(low) < 0.5 < share(high):
+        raise SizingError(f"input stage at {corner.name}: the switch never takes half the tail between "
+                          f"{low:g} V and {high:g} V")
+    for _ in range(30):
+        middle = 0.5 * (low + high)
+        if share(middle) < 0.5:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def checks(stage, spec, divider, folder=TABLES):
+    """Rows of (name, corner, worst, bound, margin) for the switching point, the headroom at the lowest supply
+    and the gates' stress in the split supply states; a margin below 0 breaks the row."""
+    rows = []
+    low_vcm, high_vcm = spec.vcm_range()
+    lowest = min(c.vdd for c in spec.corners)
+    limit = float(spec.row("device_stress")["max"]) - STRESS_MARGIN_V
+    for corner in sorted(spec.corners, key=lambda c: c.name):
+        # switching point inside the tap window, each end served by one pair
+        bottom, top = (tap_voltage(divider, vcm, corner.vdd) for vcm in (low_vcm, high_vcm))
+        switching = switching_tap(stage, corner, corner.vdd, folder)
+        rows.append(("switch_above_window_bottom", corner.name, switching, bottom, switching - bottom))
+        rows.append(("switch_below_window_top", corner.name, switching, top, top - switching))
+        ends = (operate(stage, corner, bottom, corner.vdd, folder), operate(stage, corner, top, corner.vdd, folder))
+        rows.append(("nmos_share_at_window_bottom", corner.name, ends[0].pair_n_a / (stage.mirror_ratio * stage.tail_ratio * stage.unit_a),
+                     END_SHARE, END_SHARE - ends[0].pair_n_a / (stage.mirror_ratio * stage.tail_ratio * stage.unit_a)))
+        rows.append(("pmos_share_at_window_top", corner.name, ends[1].pair_p_a / (stage.tail_ratio * stage.unit_a),
+                     END_SHARE, END_SHARE - ends[1].pair_p_a / (stage.tail_ratio * stage.unit_a)))
+
+        # headroom at the lowest supply, both ends of the window
+        for tap in (tap_voltage(divider, low_vcm, lowest), tap_voltage(divider, high_vcm, lowest)):
+            point = operate(stage, corner, tap, lowest, folder)
+            rows.append(("tail_headroom", corner.name, point.tail_headroom_v, HEADROOM_V, point.tail_headroom_v - HEADROOM_V))
+            if point.pair_n_a > 0.01 * stage.mirror_ratio * stage.tail_ratio * stage.unit_a:
+                rows.append(("mirror_headroom", corner.name, point.mirror_headroom_v, HEADROOM_V,
+                             point.mirror_headroom_v - HEADROOM_V))
+
+        # the NMOS pair's drains under their protection cascodes: headroom at the top of the window at the lowest
+        # supply, and a tap at its lowest with VDD at its highest and VREFP at 0 V
+        highest = max(c.vdd for c in spec.corners)
+        top = operate(stage, corner, tap_voltage(divider, high_vcm, lowest), lowest, folder)
+        drain = protected_drain(stage, corner, lowest, top.pair_n_a / 2, folder)
+        source = top.tap_v - top.vgs_n
+        pair = at_current(_table(NMOS, corner, folder), corner, stage.devices["pair_n"], max(top.pair_n_a / 2, 1e-9),
+                          PAIR_VDS, max(source, 0.0))
+        rows.append(("nmos_pair_headroom", corner.name, drain - source - pair["vdsat"], HEADROOM_V,
+                     drain - source - pair["vdsat"] - HEADROOM_V))
+        tap_low = min(divider.taps(PIN_MIN_V, PIN_MIN_V, 0.0))
+        drain = protected_drain(stage, corner, highest, 0.0, folder)
+        rows.append(("nmos_gate_to_drain_split", corner.name, drain - tap_low, limit, limit - (drain - tap_low)))
+
+        # VDD at 0 V with VREFP up: the highest tap against the NMOS pair's drain and the PMOS pair's well at 0 V
+        tap_high = max(divider.taps(PIN_MAX_V, PIN_MAX_V, highest))
+        rows.append(("gate_to_unpowered_stage", corner.name, tap_high, limit, limit - tap_high))
+    return [dict(zip(("name", "corner", "worst", "bound", "margin"), row)) for row in rows]
+
+
+def check(rows):
+    """Refuse a stage that breaks any row, naming each."""
+    short = [row for row in rows if row["margin"] < 0]
+    if short:
+        raise SizingError("the input stage breaks " + "; ".join(
+            f"{row['name']} at {row['corner']}: {row['worst']:.3f} against {row['bound']:.3f}" for row in short))
+
+
 def offset_sigma(stage, point):
     """Input-referred offset, one sigma, at the tap in V, from both pairs and the folding sources."""
     terms = []
@@ -420,7 +533,8 @@ def offset_sigma(stage, point):
     return math.sqrt(sum(terms)) / point.gm
 
 
-def record(sized, spec, design, folder=TABLES):
+def record(sized, spec, design, folder=None):
+    folder = folder or design.get("tables", TABLES)
     stage, divider = sized
     points = sweep(stage, spec, divider, folder)
     corners = sorted(spec.corners, key=lambda c: c.name)
@@ -441,6 +555,9 @@ def record(sized, spec, design, folder=TABLES):
     offsets = {str(vcm): offset_sigma(stage, point) * 1e3 for vcm, point in points[typical.name].items()}
     offset_pick = worst({key: value for key, value in offsets.items()})
     capacitance = {name: max(p.cgg_p + p.cgg_n for p in values.values()) * 1e15 for name, values in points.items()}
+    rows = checks(stage, spec, divider, folder)
+    check(rows)
+    switching = {c.name: switching_tap(stage, c, c.vdd, folder) for c in corners}
     body = {
         "input_stage": {
             "devices": {name: dev.record() for name, dev in sorted(stage.devices.items())},
@@ -460,6 +577,8 @@ def record(sized, spec, design, folder=TABLES):
                 "gm_spread_pct": spreads,
                 "gm_spread_worst": dict(zip(("corner", "pct"), worst(spreads))),
                 "switch_v": {c.name: switch_voltage(stage, c) for c in corners},
+                "switching_tap_v": switching,
+                "checks": rows,
                 "bias_unit_ua": bias,
                 "currents_ua": currents,
                 "core_current_worst": dict(zip(("corner", "ua"), worst({n: v["total"] for n, v in currents.items()}))),

@@ -1,0 +1,116 @@
+# Input stage and bias sizing
+
+import json
+import math
+
+import pytest
+
+from bierail import config, gmid
+from bierail.sizing import SizingError
+from bierail.sizing import divider as divider_sizing
+from bierail.sizing import input_stage
+
+TABLES = "build/gmid"
+
+
+@pytest.fixture(scope="module")
+def stage_record(root):
+    return json.loads((root / "design/canrx.sizing.json").read_text())["input_stage"]
+
+
+@pytest.fixture(scope="module")
+def stage(stage_record):
+    devices = {name: input_stage.Device(dev["model"], dev["w_um"], dev["l_um"], dev["fingers"])
+               for name, dev in stage_record["devices"].items()}
+    return input_stage.Stage(devices, stage_record["mirror_ratio"], stage_record["unit_ua"] * 1e-6,
+                             stage_record["resistor"], stage_record["reference"], stage_record["tail_ratio"],
+                             stage_record["fold_p_ratio"], stage_record["fold_n_ratio"], 1.0,
+                             stage_record["pair_gm_id"])
+
+
+def test_beta_multiplier_against_the_strong_inversion_formula(spec, stage, root):
+    # I = 2 / (beta R^2) (1 - 1/sqrt(K))^2, with beta = 2 I / Vov^2 of the diode read from the tables
+    corner = spec.typical()
+    current = input_stage.bias_current(stage, corner, str(root / TABLES))
+    core = stage.devices["core_n"]
+    table = gmid.Table.load(str(root / TABLES), core.model, corner.process)
+    point = table.point("id_per_um", current / core.w_um, corner.temp, core.l_um, 0.8, 0.0, core.finger_um)
+    overdrive = point["vgs"] - point["vth"]
+    beta = 2 * current / overdrive ** 2
+    from bierail import kit
+    ohm = kit.rppd(spec.kit).ohm(stage.resistor["w_um"], stage.resistor["l_um"])
+    ratio = stage.devices["core_n_wide"].w_um / core.w_um
+    hand = 2 / (beta * ohm ** 2) * (1 - 1 / math.sqrt(ratio)) ** 2
+    print(f"beta multiplier: sized {current * 1e6:.2f} uA, strong-inversion formula {hand * 1e6:.2f} uA "
+          f"(overdrive {overdrive:.3f} V, R {ohm / 1e3:.1f} kohm, K {ratio:g})")
+    assert current == pytest.approx(hand, rel=0.35)
+
+
+def test_summed_gm_against_gm_over_id(spec, stage, stage_record, root):
+    corner = spec.typical()
+    point = stage_record["predictions"]["points"][corner.name]["-2.0"]
+    pair = stage.devices["pair_p"]
+    table = gmid.Table.load(str(root / TABLES), pair.model, corner.process)
+    current = point["pair_p_ua"] * 1e-6 / 2
+    found = table.point("id_per_um", current / pair.w_um, corner.temp, pair.l_um, input_stage.PAIR_VDS, 0.0,
+                        pair.finger_um)
+    hand = found["gm_id"] * current * 1e6
+    print(f"PMOS pair alone at -2 V: gm {point['gm_us']} uS predicted, gm/ID {found['gm_id']:.2f} times "
+          f"{current * 1e6:.3f} uA = {hand:.2f} uS")
+    assert point["gm_us"] == pytest.approx(hand, rel=0.05)
+
+
+def _row(name, worst, bound, below=True):
+    return {"name": name, "corner": "tt", "worst": worst, "bound": bound,
+            "margin": (bound - worst) if below else (worst - bound)}
+
+
+@pytest.mark.parametrize("row,refused", [
+    (_row("tail_headroom", 0.099, 0.1, below=False), True),
+    (_row("tail_headroom", 0.101, 0.1, below=False), False),
+    (_row("nmos_gate_to_drain_split", 3.301, 3.3), True),
+    (_row("nmos_gate_to_drain_split", 3.299, 3.3), False),
+    (_row("switch_below_window_top", 1.95, 1.943), True),
+    (_row("switch_above_window_bottom", 0.93, 0.9292, below=False), False),
+])
+def test_rows_just_past_are_refused(row, refused):
+    if refused:
+        with pytest.raises(SizingError, match=row["name"]):
+            input_stage.check([row])
+    else:
+        input_stage.check([row])
+
+
+def test_worst_spread_ignores_corner_order(spec, stage, root):
+    divider = divider_sizing.divider_from_record(json.loads((root / "design/canrx.sizing.json").read_text()))
+    forward = input_stage.sweep(stage, spec, divider, str(root / TABLES))
+    reversed_spec = config.Specification(spec.kit, list(reversed(spec.corners)), spec.rows)
+    backward = input_stage.sweep(stage, reversed_spec, divider, str(root / TABLES))
+    spreads = {name: input_stage.spread(points) for name, points in forward.items()}
+    again = {name: input_stage.spread(points) for name, points in backward.items()}
+    assert len(set(round(v, 6) for v in spreads.values())) > 1
+    assert max(spreads.items(), key=lambda item: item[1]) == max(again.items(), key=lambda item: item[1])
+
+
+def test_untabled_finger_width_fails(spec, stage, root):
+    odd = dict(stage.devices, pair_p=input_stage.Device(stage.devices["pair_p"].model, 21.0, 1.0, 7))
+    broken = input_stage.Stage(**{**stage.__dict__, "devices": odd})
+    with pytest.raises(SizingError, match="finger width 3 um is not tabled"):
+        input_stage.operate(broken, spec.typical(), 1.4, 3.3, str(root / TABLES))
+
+
+def test_missing_table_fails_and_writes_nothing(root, tmp_path):
+    import subprocess
+    import sys
+    record = tmp_path / "record.json"
+    record.write_text((root / "design/canrx.sizing.json").read_text())
+    before = record.read_text()
+    design = tmp_path / "design.toml"
+    design.write_text((root / "design/canrx.toml").read_text())
+    result = subprocess.run([sys.executable, "-m", "bierail.cli", "size", "input-stage", "--record", str(record),
+                             "--design", str(design), "--tables", str(tmp_path / "no_tables")],
+                            cwd=root, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "no table for sg13_hv_" in result.stderr
+    assert record.read_text() == before

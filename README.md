@@ -63,6 +63,33 @@ The islands column comes from `signoff run signoff/canrx.toml` and `python -m bi
 
 With the bus pins open or shorted together the receiver reads recessive. With only CANL open and CANH recessive, CANL floats to about 0.41 VREFP and the receiver reads dominant once CANH passes about 2 V (worked by hand in the design review; the open-pin bench case is still on signoff/pending). The sampled under-current detector of a later block is meant to flag that case.
 
+## The input stage and its bias
+
+The comparator's input stage takes both taps into an NMOS pair and a PMOS pair and sums them in a folded cascode. At the bottom of the tap window only the PMOS pair conducts and at the top only the NMOS pair. A current switch between them hands the PMOS tail to the NMOS pair through a mirror as the common mode rises, so that the summed transconductance stays flat. Each PMOS pair and the switch sit in an n-well on their common source, and the cascode gates keep the NMOS pair's drains 0.8 V under VDD, so that no gate sees more than 3.6 V in the split supply states.
+
+| port of canrx_input_stage | direction | meaning |
+| --- | --- | --- |
+| INH, INL | input | the divider's taps |
+| OUTH, OUTL | output | folded-cascode currents to the latch; OUTH falls as INH rises |
+| VDD, VSS | supply | 3.0 V to 3.6 V, ground |
+| VBN, VBP | input | gate voltages of the NMOS and PMOS current sources, from canrx_bias |
+| VCN, VCP | input | NMOS and PMOS cascode gates, from canrx_bias |
+| VSW | input | the switch reference, from canrx_bias |
+
+canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd resistor under it, and a start-up branch: a stack of four long PMOS holds a node high until four times the bias current pulls it down, and while it is high an NMOS pulls the PMOS mirror's gate low. Every current source of the stage mirrors the bias unit, and the latch is to mirror VBN as well, never the steered tails. VSW is a fraction of VDD from an rhigh pair, so it follows the taps, which follow VREFP.
+
+`bierail size input-stage` sizes both cells from the gm/ID tables and the divider's ratio in the record, and writes the input_stage section of design/canrx.sizing.json. It tries every pair gm/ID and steering ratio that design/canrx.toml lists, works out each corner's operating point at the 11 common-mode points from -2 V to 7 V (the PMOS tail shared between the pair and the switch by the common source, the switch's share mirrored into the NMOS pair), and keeps the choice of least tap capacitance whose gm spread stays within the target at every corner. It sizes the cascode diodes from the tables so that the folding devices keep their drain-source voltages, fits the bias resistor to the unit current at tt, and refuses a stage whose switching point leaves the tap window, whose window ends are served by both pairs, whose tail or mirror lacks 0.1 V of headroom over vdsat at the lowest supply, or whose NMOS gate sees more than 3.3 V to its drain with VDD at 3.6 V and VREFP at 0 V. `make` sizes the divider, then the input stage, then the divider again with the stage's tap capacitance as its load.
+
+| figure, from the sizing record | value |
+| --- | --- |
+| pairs | PMOS 125 um / 1 um, NMOS 25 um / 1 um, at gm/ID 20 and 1:1 steering |
+| gm spread over -2 V to 7 V, worst corner | 18.2 % at sf_cold (13.3 % at tt) |
+| switching point of the tap common mode | 1.33 V (sf_cold) to 1.61 V (fs_hot) |
+| tap capacitance, largest | 367 fF (ff_cold) |
+| bias unit current | 4.23 uA (sf_cold) to 6.21 uA (fs_hot), 5.00 uA at tt |
+| core current, comparator and bias without the latch | 61.9 uA at tt, 77.9 uA at fs_hot |
+| input-referred offset, one sigma | 3.45 mV at the tap, 30.7 mV at the bus (tt, 5.2 V common mode) |
+
 ## Setting up and testing
 
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
