@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +21,18 @@ STEP = ((0, 16.0), (1, 16.0), (2, -3.0), (7, -3.0), (8, 16.0), (13, 16.0))
 STEP_OTHER_V = 2.5
 STEP_PRINT_NS, STEP_MAX_NS = 10, 20
 GROUND = {"vss", "0"}
+
+# Supply states of the grid: (name, VDD, VREFP); None stands for the corner's VDD
+# A split state holds one supply at the highest VDD of the specification's corners and the other at 0 V, as a
+# reference on VREFP that starts after VDD, or a VDD that collapses first, leaves the receiver at power-up.
+SPLIT_V = 3.6
+STATES = (("powered", None, None), ("unpowered", 0.0, 0.0), ("split_vdd", SPLIT_V, 0.0), ("split_vrefp", 0.0, SPLIT_V))
+
+# Cells that the receiver hangs on the divider's taps, with the ports through which they connect
+ATTACHED = (("Xbias", "canrx_bias", ("VDD", "VSS", "VBN", "VBP", "VCN", "VCP", "VSW")),
+            ("Xstage", "canrx_input_stage", ("INH", "INL", "OUTH", "OUTL", "VDD", "VSS", "VBN", "VBP", "VCN", "VCP",
+                                             "VSW")))
+OUTPUT_LOAD_OHM = 1e6
 
 
 class StressError(Exception):
@@ -138,21 +151,58 @@ def ramp(points):
     return " ".join(f"{time:g}u {volts:g}" for time, volts in points)
 
 
-def deck(cell, ports, nets, header, netlist, vdd, ammeters=(), steps=True):
+@dataclass
+class Instance:
+    """One cell in the deck. Ports join the top-level net of their own name; the inner nets and the devices of an
+    attached cell carry its instance name, those of the cell under test keep their own."""
+    name: str
+    subckt: spice.Subckt
+    attached: bool = False
+
+    def net(self, net):
+        return net if net in self.subckt.ports or not self.attached else f"{self.name}.{net}"
+
+    def node(self, net):
+        """The ngspice node of one of the cell's nets."""
+        if net in self.subckt.ports:
+            return SOURCES.get(net, net.lower())
+        return "0" if net == "0" else f"{self.name.lower()}.{net.lower()}"
+
+    def line(self):
+        return f"{self.name} {' '.join(SOURCES.get(port, port.lower()) for port in self.subckt.ports)} {self.subckt.name}"
+
+
+def levels(vdd, supplies):
+    """(state, {supply: volts}, words for the printout) of every supply state."""
+    found = []
+    for state, on_vdd, on_vrefp in STATES:
+        volts = {"VDD": vdd if on_vdd is None else on_vdd, "VREFP": vdd if on_vrefp is None else on_vrefp}
+        words = ", ".join(f"{port} {volts[port]:g} V" for port in supplies)
+        found.append((state, {port: volts[port] for port in supplies}, f"{state}, {words}"))
+    return found
+
+
+def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
     grid = f"{PIN_MIN:g} {PIN_MAX:g} {PIN_STEP:g}"
+    ports = {port for instance in instances for port in instance.subckt.ports}
     supplies = [port for port in ("VDD", "VREFP") if port in ports]
-    lines = [f"* {cell} stress grid and pin steps", f".include {header}", f".include {netlist}",
-             f"X1 {' '.join(SOURCES.get(port, port.lower()) for port in ports)} {cell}",
-             "VH canh 0 dc 0 pwl(0 0 1u 0)", "VL canl 0 dc 0 pwl(0 0 1u 0)"]
+    lines = [f"* {instances[0].subckt.name} stress grid and pin steps", f".include {header}", f".include {netlist}"]
+    lines += [instance.line() for instance in instances]
+    lines += ["VH canh 0 dc 0 pwl(0 0 1u 0)", "VL canl 0 dc 0 pwl(0 0 1u 0)"]
     lines += [f"V{port} {SOURCES[port]} 0 0" for port in supplies]
-    saved = sorted({SOURCES.get(net, net.lower()) if net in ports else f"x1.{net.lower()}" for net in nets} - {"0"})
+    if any(instance.attached for instance in instances):
+        # The latch's gates will load OUTH and OUTL; until it is built, a large resistor to mid-supply holds each
+        # output where the stage's own currents put it, as a gate would.
+        lines += ["Emid mid 0 vdd 0 0.5", f"Routh outh mid {OUTPUT_LOAD_OHM:g}", f"Routl outl mid {OUTPUT_LOAD_OHM:g}"]
+    saved = sorted(set(nodes) - {"0"})
     # Use KLU: Sparse 1.3 took 15 times longer on the extracted divider's grid, with equal voltages within 0.1 nV.
     lines += [".option klu", ".control", "set filetype=binary",
-              "save " + " ".join([f"v({net})" for net in saved] + [f"v.x1.{name.lower()}#branch" for name in ammeters])]
-    for state, level in (("powered", vdd), ("unpowered", 0.0)):
-        lines += [f"alter V{port} dc={level:g}" for port in supplies]
+              "save " + " ".join([f"v({node})" for node in saved] + [f"v.x1.{name.lower()}#branch" for name in ammeters])]
+    for state, volts, _ in levels(vdd, supplies):
+        lines += [f"alter V{port} dc={level:g}" for port, level in volts.items()]
         lines += [f"dc VH {grid} VL {grid}", f"write {state}.raw"]
     end = STEP[-1][0]
+    lines += [f"alter V{port} dc={level:g}" for port, level in levels(vdd, supplies)[0][1].items()] if steps else []
     for pin, stepped, held in PINS if steps else ():
         lines += [f"alter @{stepped.lower()}[pwl] = [ {ramp(STEP)} ]",
                   f"alter @{held.lower()}[pwl] = [ {ramp(((0, STEP_OTHER_V), (end, STEP_OTHER_V)))} ]",
@@ -160,19 +210,64 @@ def deck(cell, ports, nets, header, netlist, vdd, ammeters=(), steps=True):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def voltages(raw, subckt):
-    """Net voltages of the cell, keyed by its own net names."""
+def nodes_of(instances):
+    """{net as the bench names it: ngspice node} over the nets of every device, and the pins."""
+    found = {"CANH": "canh", "CANL": "canl"}
+    for instance in instances:
+        for device in instance.subckt.devices:
+            for net in device.nets:
+                found[instance.net(net)] = instance.node(net)
+    return found
+
+
+def voltages(raw, nodes):
+    """Net voltages of the cells, keyed by the bench's net names."""
     ground = np.zeros(len(raw["v(canh)"]))
     found = {}
-    for net in {net for device in subckt.devices for net in device.nets}:
-        top = SOURCES.get(net, net.lower()) if net in subckt.ports else f"x1.{net.lower()}"
-        if net == "0" or top == "0":
+    for net, node in nodes.items():
+        if node == "0":
             found[net] = ground
-        elif f"v({top})" in raw:
-            found[net] = raw[f"v({top})"]
+        elif f"v({node})" in raw:
+            found[net] = raw[f"v({node})"]
         else:
-            raise StressError(f"net {net}: ngspice saved no v({top})")
+            raise StressError(f"net {net}: ngspice saved no v({node})")
     return found
+
+
+def inlined(path, parents=()):
+    """The netlist's text with each file that it includes put in its place."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.NetlistError(f"{path}: no such netlist")
+    out = []
+    for raw in path.read_text().splitlines():
+        match = re.match(r"""\s*\.inc(?:lude)?\s+['"]?([^'"\s]+)""", raw, re.I)
+        if not match:
+            out.append(raw)
+            continue
+        other = (path.parent / match[1]).resolve()
+        if other in parents:
+            raise StressError(f"{path}: {match[1]} includes itself")
+        out.append(inlined(other, (*parents, path.resolve())))
+    return "\n".join(out) + "\n"
+
+
+def instances_of(cells, cell):
+    """The cell under test, and the bias and input stage whenever the netlist holds them."""
+    found = [Instance("X1", cells[cell])]
+    held = [name for _, name, _ in ATTACHED if name in cells]
+    if not held:
+        return found
+    if len(held) < len(ATTACHED):
+        lacking = [name for _, name, _ in ATTACHED if name not in cells]
+        raise StressError(f"the netlist holds {', '.join(held)} without {', '.join(lacking)}")
+    for name, model, ports in ATTACHED:
+        if sorted(cells[model].ports) != sorted(ports):
+            raise StressError(f"{model}: ports {' '.join(cells[model].ports)}, the receiver joins {' '.join(ports)}")
+    taps = [port for port in ("INH", "INL") if port not in cells[cell].ports]
+    if taps:
+        raise StressError(f"{cell}: ports {taps} missing, so the input stage has no taps to hang on")
+    return found + [Instance(name, cells[model], attached=True) for name, model, _ in ATTACHED]
 
 
 def with_junctions(text, cell, lines, dropped):
@@ -260,21 +355,42 @@ def junction_figures(junctions, diodes, merged, points, currents, left_out, temp
     return results
 
 
-def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
+def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, limit_s=3600):
     """Every figure of the bench; steps False runs the DC grid alone, for a study whose steps do not converge."""
-    cells = spice.read(netlist)
+    text = inlined(netlist)
+    try:
+        cells = spice.parse(text)
+    except spice.NetlistError as error:
+        raise spice.NetlistError(f"{netlist}: {error}") from None
     if cell not in cells:
         raise StressError(f"{netlist}: no subcircuit {cell}")
     subckt = cells[cell]
     missing = [port for port in ("CANH", "CANL", "VSS") if port not in subckt.ports]
     if missing:
         raise StressError(f"{cell}: ports {missing} missing")
+    instances = instances_of(cells, cell)
+
+    # Terminal pairs of every cell, named as the bench names their nets
     pairs, capacitors, junctions = classify(subckt)
     ties = floating_ties(subckt)
     print(f"stress: {cell}, {len(subckt.devices) - capacitors - len(ties)} devices, {len(pairs)} terminal pairs, "
           f"{capacitors} wiring capacitors and {len(ties)} ties of floating nets left out (no device terminals)",
           flush=True)
+    for instance in instances[1:]:
+        found, left, extra = classify(instance.subckt)
+        if extra:
+            raise StressError(f"{instance.subckt.name}: the bench adds no junction inside an attached cell")
+        pairs += [Pair(f"{instance.name}.{pair.device}", instance.net(pair.first), instance.net(pair.second),
+                       pair.kind) for pair in found]
+        print(f"stress: {instance.subckt.name} as {instance.name}, {len(instance.subckt.devices) - left} devices, "
+              f"{len(found)} terminal pairs, its ports {' '.join(instance.subckt.ports)} on the nets of those names",
+              flush=True)
+    if len(instances) > 1:
+        print(f"stress: OUTH and OUTL each held by {OUTPUT_LOAD_OHM / 1e6:g} Mohm to VDD / 2 in place of the latch")
+    else:
+        print(f"stress: {cell} alone, the netlist holds no {' or '.join(name for _, name, _ in ATTACHED)}")
     nets = {net for device in subckt.devices for net in device.nets} | {"CANH", "CANL"}
+    nodes = nodes_of(instances)
 
     # Junctions that extraction leaves out, from the layout's n-well islands
     if layout:
@@ -285,8 +401,8 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
             print(f"  {junction.name} on {junction.nets[0]}: {island.area_um2:.2f} um2, "
                   f"{island.perimeter_um:.2f} um around, xd {island.xd_um:.3f} um")
     covered = {wells.base(net) for junction in junctions for net in junction.nets[:-1]}
-    bare = sorted({net for net in well_nets(subckt) if wells.base(net) not in covered | GROUND},
-                  key=wells.base)
+    in_wells = {instance.net(net) for instance in instances for net in well_nets(instance.subckt)}
+    bare = sorted({net for net in in_wells if wells.base(net) not in covered | GROUND}, key=wells.base)
     left_out = {junction.name for junction in junctions if not wells.converges(junction.xd_um, temp)}
     for junction in junctions:
         if junction.name in left_out:
@@ -306,47 +422,57 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
         ammeter = f"{junction.name}_bn"
         lines += [junction.line(ammeter), f"V{junction.name} {junction.nets[-1]} {ammeter} 0"]
     dropped = {junction.name.lower() for junction in junctions if not junction.added}
-    text = with_junctions(Path(netlist).read_text(), cell, lines, dropped)
+    text = with_junctions(text, cell, lines, dropped)
     ammeters = [f"V{junction.name}" for junction in kept]
-    deck_text = deck(cell, subckt.ports, nets, Path(header).resolve(), "cells.spice", vdd, ammeters, steps)
-    ngspice.run(deck_text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1), files={"cells.spice": text})
+    supplies = [port for port in ("VDD", "VREFP") if any(port in one.subckt.ports for one in instances)]
+    states = levels(vdd, supplies)
+    print(f"stress: {len(STATES)} supply states, {'; '.join(words for _, _, words in states)}, each pin "
+          f"{PIN_MIN:g} V to {PIN_MAX:g} V in {PIN_STEP:g} V steps", flush=True)
+    deck_text = deck(instances, nodes.values(), Path(header).resolve(), "cells.spice", vdd, ammeters, steps)
+    ngspice.run(deck_text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1), files={"cells.spice": text},
+                limit_s=limit_s)
 
-    # Stack both supply states of the grid and both pin steps into one record of points
+    # Stack the supply states of the grid and both pin steps into one record of points
     runs = []
-    for name in ("powered", "unpowered") + (("step_canh", "step_canl") if steps else ()):
+    for name in [state for state, _, _ in states] + (["step_canh", "step_canl"] if steps else []):
         raw = read_raw(Path(folder) / f"{name}.raw")
-        runs.append((name, raw, voltages(raw, subckt)))
+        runs.append((name, raw, voltages(raw, nodes)))
     size = len(runs[0][1]["v(canh)"])
     expected = int(round((PIN_MAX - PIN_MIN) / PIN_STEP)) + 1
-    for name, raw, _ in runs[:2]:
+    for name, raw, _ in runs[:len(states)]:
         if len(raw["v(canh)"]) != expected ** 2:
             raise StressError(f"the {name} grid has {len(raw['v(canh)'])} points, {expected ** 2} expected")
     merged = {net: np.concatenate([found[net] for _, _, found in runs]) for net in runs[0][2]}
-    states = []
+    labels = dict((state, words) for state, _, words in states)
+    named = []
     for name, raw, _ in runs:
         count = len(raw["v(canh)"])
         if name.startswith("step"):
             pin = name.split("_")[1].upper()
-            states += [(f"powered, {pin} step", time) for time in raw["time"]]
+            named += [(f"{labels['powered']}, {pin} step", time) for time in raw["time"]]
         else:
-            states += [(name, None)] * count
+            named += [(labels[name], None)] * count
     points = Points(np.concatenate([raw["v(canh)"] for _, raw, _ in runs]),
-                    np.concatenate([raw["v(canl)"] for _, raw, _ in runs]), states)
+                    np.concatenate([raw["v(canl)"] for _, raw, _ in runs]), named)
 
     # max_v takes the steps in as well, the end and body figures keep to the grid
     results = {}
-    grid = {net: values[:2 * size] for net, values in merged.items()}
-    stepped = {net: values[2 * size:] for net, values in merged.items()}
-    figures = [("max_v", None, merged, 0), ("ends_max_v", False, grid, 0), ("res_body_max_v", True, grid, 0)]
+    grids = len(states) * size
+    grid = {net: values[:grids] for net, values in merged.items()}
+    stepped = {net: values[grids:] for net, values in merged.items()}
+    figures = [("max_v", None, merged, 0, "pair"), ("ends_max_v", False, grid, 0, "end pair"),
+               ("res_body_max_v", True, grid, 0, "body")]
     if steps:
-        figures.append(("step_max_v", None, stepped, 2 * size))
+        figures.append(("step_max_v", None, stepped, grids, "step pair"))
     else:
         print("step_max_v: not run, the DC grid alone was asked for")
-    for name, body, found, start in figures:
+    for number, (state, _, _) in enumerate(states):
+        part = {net: values[number * size:(number + 1) * size] for net, values in merged.items()}
+        figures.append((f"{state}_max_v", None, part, number * size, f"pair {state}"))
+    for name, body, found, start, kind in figures:
         volts, pair, index = worst(pairs, found, body)
         results[name] = volts
         print(f"{name} = {volts:.4f}")
-        kind = {"max_v": "pair", "ends_max_v": "end pair", "res_body_max_v": "body", "step_max_v": "step pair"}[name]
         print(f"worst {kind}: {pair.device} {pair.first} to {pair.second}, {points.describe(start + index)}")
 
     # Junction figures and check

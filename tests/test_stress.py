@@ -125,8 +125,13 @@ def test_divider_schematic_without_junctions(spec, record, root, tmp_path, capsy
                        tmp_path / "grid", 3.3)
 
     # the pin-side R_T units sit on n-well islands, so no unit has the pin voltage from its end to the substrate
-    assert found["max_v"] < float(spec.row("device_stress")["max"])
+    limit = float(spec.row("device_stress")["max"])
+    assert max(found["powered_max_v"], found["unpowered_max_v"], found["step_max_v"]) < limit
     assert found["max_v"] >= found["step_max_v"]
+
+    # the divider has no VDD port, so split_vrefp is VREFP at 3.6 V, which an R_A unit carries to its body on VSS
+    assert found["split_vrefp_max_v"] == pytest.approx(stress.SPLIT_V, rel=1e-6)
+    assert found["max_v"] <= limit + 1e-9
 
     # the largest voltage across one unit, against the sizing's island model at tt
     predicted = record["divider"]["predictions"]["islands"]["tt"]["unit_voltage_v"]
@@ -171,3 +176,59 @@ def test_command_fails_cleanly(spec, root, tmp_path, monkeypatch, capsys, case, 
     print(printed)
     assert printed.startswith("stress: ") and message in printed
     assert earlier.read_text() == "an earlier run"
+
+
+# Split supply states
+
+@pytest.mark.parametrize("name,expected,verdict", [("stress_split_past", 3.62, "past"),
+                                                   ("stress_split_inside", 3.58, "inside")])
+def test_split_state_on_a_pmos_gate(spec, root, tmp_path, capsys, name, expected, verdict):
+    print(f"stress grid on a PMOS whose gate sits on a tap and whose well sits on VDD, {verdict} the limit")
+    found = _run(spec, root, tmp_path, name)
+    limit = float(spec.row("device_stress")["max"])
+    printed = capsys.readouterr().out
+    print(printed)
+
+    # VDD at 3.6 V, VREFP at 0 V and CANH at -3 V pull the tap to -0.02 V (past) or hold it at +0.02 V (inside)
+    assert found["split_vdd_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert found["max_v"] == pytest.approx(expected, abs=1e-3)
+    assert (found["max_v"] > limit) == (verdict == "past")
+    assert re.search(r"worst pair: XM1 VDD to tap, CANH -3\.00 V, CANL -?\d+\.\d+ V, split_vdd, VDD 3\.6 V, "
+                     r"VREFP 0 V\n", printed)
+
+    # each state names its own worst, and the other three stay under the split state's figure
+    for state in ("powered", "unpowered", "split_vrefp"):
+        assert found[f"{state}_max_v"] < found["split_vdd_max_v"]
+        assert re.search(rf"worst pair {state}: \S+ \S+ to \S+, .*, {state}, VDD ", printed)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_state_of_two_unequal_states_in_both_orders(order):
+    pairs = _pairs(".subckt x CANH CANL VDD VSS\nXM1 VDD CANH VDD VDD sg13_hv_pmos w=1u l=1u\n.ends", "x")
+    states = [("powered, VDD 3.3 V", 3.3, 0.3), ("split_vdd, VDD 3.6 V", 3.6, -0.05)][::order]
+    voltages = {"VDD": np.array([vdd for _, vdd, _ in states]), "CANH": np.array([tap for _, _, tap in states]),
+                "VSS": np.zeros(2)}
+    points = stress.Points(np.full(2, -3.0), np.full(2, -3.0), [(label, None) for label, _, _ in states])
+    volts, pair, index = stress.worst(pairs, voltages)
+    assert volts == pytest.approx(3.65) and points.describe(index).endswith("split_vdd, VDD 3.6 V")
+
+
+@pytest.mark.parametrize("parts,message", [
+    (["stress_string", "stress_lone_stage"], "holds canrx_input_stage without canrx_bias"),
+    (["stress_string", "stress_lone_stage", "stress_short_bias"], "canrx_bias: ports VDD VSS VBN VBP, the receiver"),
+    (["stress_string", "stress_absent"], "stress_absent.spice: no such netlist")])
+def test_attached_cells_that_do_not_fit_fail(spec, root, tmp_path, parts, message):
+    print(f"a netlist of {', '.join(parts)} is refused before ngspice runs")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".include {root / 'tests/cases' / part}.spice\n" for part in parts))
+    with pytest.raises((stress.StressError, spice.NetlistError), match=message):
+        stress.run("stress_string", netlist, _header(spec, tmp_path), tmp_path / "grid", 3.3)
+    assert not (tmp_path / "grid").exists()
+
+
+def test_receiver_taps_need_the_divider_ports(spec, root, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".include {root / 'tests/cases/stress_string.spice'}\n"
+                       f".include {root / 'cells/canrx_bias.spice'}\n.include {root / 'cells/canrx_input_stage.spice'}\n")
+    with pytest.raises(stress.StressError, match=r"stress_string: ports \['INH', 'INL'\] missing"):
+        stress.run("stress_string", netlist, _header(spec, tmp_path), tmp_path / "grid", 3.3)

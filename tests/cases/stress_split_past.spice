@@ -1,0 +1,16 @@
+* stress case: a tap 0.02 V under VSS with VDD at 3.6 V, VREFP at 0 V and CANH at -3 V puts 3.62 V from the PMOS gate to its well on VDD; a dummy rppd on the tap gives the case a body
+.subckt stress_split_past CANH CANL VDD VREFP VSS
+RT1 CANH t1 16666.67
+RT2 t1 t2 16666.67
+RT3 t2 t3 16666.67
+RT4 t3 t4 16666.67
+RT5 t4 t5 16666.67
+RT6 t5 tap 16666.67
+RA1 VREFP a1 50k
+RA2 a1 tap 50k
+RD1 VDD d1 64285.71
+RD2 d1 tap 64285.71
+RB tap VSS 13846.15
+XRDUM tap tap VSS rppd w=1u l=20u b=0 m=1
+XM1 VDD tap VDD VDD sg13_hv_pmos w=1u l=1u ng=1 m=1
+.ends stress_split_past

@@ -134,12 +134,23 @@ The after column comes from `python -m bierail.tables_check --seed N` and tests/
 
 ## Benches, checks and planted faults
 
-Sign-off runs these benches on the extracted divider at every corner of the specification. Until the whole receiver exists they hold the divider alone.
+Sign-off runs these benches on the extracted divider at every corner of the specification. rin holds the divider alone. stress also holds the schematics of the bias and the input stage.
 
 | bench | what it does | prints | result on the extracted divider |
 | --- | --- | --- | --- |
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
-| stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps, powered and with VDD and VREFP at 0 V, then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and the supplies on | max_v (every terminal pair of every device over the grid and the steps), ends_max_v and res_body_max_v (grid only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | not yet run on the extracted divider with islands |
+| stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | see the table of states below |
+
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. canrx_bias and canrx_input_stage are [[cell]] entries of signoff/canrx.toml with a schematic and no layout, and the bench names all three cells, so signoff puts the extracted divider and the two schematics into $SIGNOFF_NETLIST. Until they have layouts, signoff judges device_stress on the item device_stress/schematic, and signoff/pending holds the item device_stress. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built. Its gates draw no DC current, so in its place each output has 1 Mohm to VDD / 2, and the stage's own currents set where the output sits.
+
+| supply state | VDD | VREFP | what it stands for |
+| --- | --- | --- | --- |
+| powered | the corner's VDD | the corner's VDD | normal operation |
+| unpowered | 0 V | 0 V | bus live, receiver off |
+| split_vdd | 3.6 V | 0 V | a later reference on VREFP not yet up at power-up |
+| split_vrefp | 0 V | 3.6 V | VDD gone while VREFP stays up |
+
+The split states hold the live supply at 3.6 V, the highest VDD of the specification's corners, at every corner. Each state has its own line, STATE_max_v and the worst pair with its pin voltages, so you can see which state sets max_v. A cell without a VDD port sees only VREFP's level, so for the divider alone split_vdd matches unpowered and split_vrefp puts 3.6 V on VREFP. Before this change the pin steps ran with the supplies left at 0 V from the unpowered grid. They now run with both supplies at the corner's VDD.
 
 The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. A drawn diode (dpantenna, dantenna) counts as one terminal pair and an isolbox as three.
 
