@@ -152,6 +152,16 @@ The stress bench runs on the divider with the bias and the input stage hung on i
 
 The split states hold the live supply at 3.6 V, the highest VDD of the specification's corners, at every corner. Each state has its own line, STATE_max_v and the worst pair with its pin voltages, so you can see which state sets max_v. A cell without a VDD port sees only VREFP's level, so for the divider alone split_vdd matches unpowered and split_vrefp puts 3.6 V on VREFP. Before this change the pin steps ran with the supplies left at 0 V from the unpowered grid. They now run with both supplies at the corner's VDD.
 
+| state | tt | ss_hot | worst pair |
+| --- | --- | --- | --- |
+| powered | 3.300 V | 3.004 V | Xbias.XMS1a VSS to VDD (tt); divider diode X139 CANL to isl_l7 (ss_hot) |
+| unpowered | 3.002 V | 3.002 V | divider diode X139 CANL to isl_l7, CANH 16 V, CANL -3 V |
+| split_vdd | 3.898 V | 3.887 V | Xstage.XMN1 drain fph to gate INH, CANH -3 V, CANL 1 V (tt) or 4 V (ss_hot) |
+| split_vrefp | 3.597 V | 3.598 V | divider X96 VREFP to VSS, both pins -3 V |
+| max_v | 3.898 V | 3.887 V | split_vdd, past the 3.6 V device_stress limit |
+
+These figures come from `signoff run signoff/canrx.toml --only spec` on the extracted divider with the two schematics, at commit a98a929. In split_vdd with CANH at -3 V, INH sits below VSS while the NMOS pair's drain fph rises to nearly VDD, so XMN1 has 3.9 V from drain to gate. This is an open finding about the input stage, and the circuit is unchanged.
+
 The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. A drawn diode (dpantenna, dantenna) counts as one terminal pair and an isolbox as three.
 
 Extraction leaves out the junction of each n-well island to the substrate. With `--layout` the bench reads the cell's GDS, takes every NWell (31/0) region without nBuLay under it as an island, names it by the one metal text inside it, and adds the kit's ddnwpsub with the island's area, perimeter and its enclosure by PWell block (46/21) as xd. A 0 V source in series measures each junction's current. The bench refuses a GDS with nBuLay, because tubs are not read yet. It also refuses an island without a label, with two labels, or with a label that names no net or a net that another island already names.
