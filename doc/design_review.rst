@@ -190,6 +190,44 @@ signoff/pending that stands for it is named instead.
        tap delay, breakdown and capacitance against ngspice), study/divider_body/islands.py and tubs.py,
        bierail:miss:island_junction_hot (pending)
 
+   * - R20
+     - VDD up with VREFP at 0 V. With VDD at 3.6 V, VREFP at 0 V and a pin at -3 V the tap sits at -0.34 V, so a
+       PMOS gate saw 3.94 V to its n-well at VDD and an NMOS gate 3.69 V to its drain near VDD.
+     - serious
+     - Each PMOS pair and the switch sit in an n-well on their common source. The stress bench runs both split
+       states with the bias and input stage hung on the divider's taps. It found the NMOS pair's drains pulled to
+       VDD when the outputs rail (3.90 V at tt), so the pair now sits under protection cascodes whose gate is a
+       PMOS VSG under VDD, and the sizing predicts 2.2 V to 2.45 V from a gate to its drain in that state.
+     - the stress bench's split_vdd_max_v and split_vrefp_max_v (tests/test_stress.py with a case just past and
+       just inside 3.6 V), the sizing's rows nmos_gate_to_drain_split and gate_to_unpowered_stage
+       (tests/test_input_stage.py, a row just past refused)
+   * - R21
+     - The threshold bench's fast ramp stopped 50 mV short of the expected threshold, inside the random budget, so
+       many Monte Carlo readings would fall in the fast ramp and read late.
+     - moderate
+     - The threshold bench is not written yet. Its plan stops the fast ramp 100 mV short and fails a run in which
+       RXD switches during a fast ramp.
+     - bierail:bench:threshold (pending)
+   * - R22
+     - The current budget broke the folding rule. Folding sources carry tail plus cascode current, so the summing
+       stage draws at least 2 (I_tail + I_cascode).
+     - moderate
+     - 10 uA tails and 5 uA cascodes. Every branch is listed in the sizing record at every corner (currents_ua),
+       with the worst total.
+     - the record's currents_ua, checked against an ngspice supply current at tt (61.9 uA predicted without the
+       start-up's 2.2 uA, 62.5 uA simulated); core_current on signoff/pending until the supply bench exists
+   * - R23
+     - Flatness, input capacitance and the halved-pair catch pulled against each other. 1:1 steering left 22 % to
+       41 % excess gm at -55 C for L = 2 um, weak-inversion sizes gave 0.85 pF per tap, and halving the NMOS width
+       cut its gm by only 10 % to 18 %.
+     - moderate
+     - The sizing tries each pair gm/ID and steering ratio from the tables and keeps the least tap capacitance
+       that holds the spread target at every corner (gm/ID 20, 1:1, 18.2 % worst at sf_cold, 367 fF per tap). The
+       divider is sized again with that capacitance. ``bierail verify`` compares VGS at the bias current, which a
+       halved width moves, and the halved_nmos_pair fault checks that it does.
+     - gm_flatness on the schematic at every corner (the gm bench), ``bierail verify`` and the halved_nmos_pair
+       fault
+
 The same review left three findings without a number. The guard-ring check passed a ring whose only tie was a
 text label on its own Metal1, and a p+ ring with nSD drawn over it. Both are now failing cases in
 tests/test_guard_rings.py, because a ring is tied to its net only through drawn metal to a port and a ring under

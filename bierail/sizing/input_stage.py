@@ -543,7 +543,7 @@ def record(sized, spec, design, folder=None):
     currents = {}
     for c in corners:
         unit = bias[c.name]
-        branches = {"beta_multiplier": 2 * unit, "cascode_bias": 2 * unit, "startup": 0.0,
+        branches = {"beta_multiplier": 2 * unit, "cascode_bias": 2 * unit, "protection_bias": unit, "startup": 0.0,
                     "switch_reference": c.vdd / kit.resistor(spec.kit, "rhigh").ohm(
                         stage.reference["w_um"], stage.reference["top_l_um"] + stage.reference["bottom_l_um"],
                         c.res, c.temp) * 1e6,
