@@ -164,6 +164,34 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 
 The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
+### Input stage transconductance
+
+benches/gm.sp holds the gm_flatness row. It feeds canrx_divider, canrx_bias and canrx_input_stage from the corner's supply, holds OUTH and OUTL at half the supply, and steps the bus common mode through the specification's 11 points from -2 V to 7 V. At each point it first sets the bus differential where INH equals INL, which is the receiver's threshold, because at zero bus differential the divider leaves about 79 mV between the taps and both pairs would run unbalanced. It then applies a differential AC signal at 1 kHz and takes gm as the differential output current (OUTL minus OUTH, so that gm comes out positive) over the differential tap voltage. The deck reads no device size.
+
+| printed | meaning |
+| --- | --- |
+| `bus common mode V V, differential D mV: gm G uS` | one line a point, for information; no row reads it |
+| spread_pct | highest gm minus lowest over their mean, in % |
+
+Until the input stage and bias have layouts, sign-off runs the row on their schematics with the extracted divider. You can run the bench alone, or its test against the pairs' own gm:
+
+    taskset -c 4,5 signoff sim signoff/canrx.toml gm --schematic --corner tt
+    build/venv/bin/python -m pytest -s tests/test_gm_bench.py
+
+| corner | spread_pct | sizing prediction |
+| --- | --- | --- |
+| tt | 22.15 % | 13.28 % |
+| ss_hot | 22.07 % | 14.65 % |
+| ff_cold | 21.86 % | 15.76 % |
+| sf_cold | 19.05 % | 18.21 % |
+| fs_hot | 24.48 % | 15.90 % |
+
+| bus common mode (V) | -2 | -1.1 | -0.2 | 0.7 | 1.6 | 2.5 | 3.4 | 4.3 | 5.2 | 6.1 | 7 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gm at tt (uS) | 82.91 | 82.89 | 82.89 | 83.04 | 84.91 | 96.04 | 103.37 | 100.24 | 99.96 | 100.36 | 100.79 |
+
+The figures come from `signoff run signoff/canrx.toml --only spec` at commit 7ef65a8. The row misses its 20 % at four corners, and it stays on signoff/pending. Most of the gap to the prediction is at the low common modes, where the PMOS pair alone conducts. There the folding sinks XMNF1 and XMNF2 sit in triode (fnh at about 0.17 V at tt under VCN of 0.90 V), and about 16 % of the pair's signal current is lost in their output conductance. At -2 V and tt the bench reads 82.9 uS against 98.2 uS for gm_p + gm_n from ngspice's operating point, and at 7 V it reads 100.8 uS against 103.5 uS. At the cold sf corner the operating point at -2 V converges only through ngspice's transient fallback, which sign-off notes.
+
 ## Adding a cell
 
 A cell lives in files of its own name, and the shared code finds them by that name.
