@@ -7,12 +7,14 @@ KLAYOUT_VENV = build/klayout-venv
 VENV_PYTHON = $(VENV)/bin/python
 BIERAIL = $(VENV_PYTHON) -m bierail.cli
 CELLS = canrx_divider
+# cells that have a netlist but no layout yet
+NETLIST_CELLS = $(CELLS) canrx_bias canrx_input_stage
 
 RECORD = build/design/canrx.sizing.json
-NETLISTS = $(CELLS:%=build/cells/%.spice)
+NETLISTS = $(NETLIST_CELLS:%=build/cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all env tables size netlists layouts rings update test unit signoff pending bench-tables clean
+.PHONY: all env tables size netlists layouts rings verify update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -36,8 +38,10 @@ build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | buil
 	touch $@
 
 size: $(RECORD)
-$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py | build/.venvs
+# the input stage reads the divider's taps from the record, and the gm/ID tables
+$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py build/gmid/.done | build/.venvs
 	$(BIERAIL) size divider --record $@
+	$(BIERAIL) size input-stage --record $@
 
 netlists: $(NETLISTS)
 build/cells/%.spice: templates/%.spice.j2 $(RECORD)
@@ -51,6 +55,10 @@ build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
 rings: layouts
 	@for gds in $(LAYOUTS); do $(BIERAIL) check guard-rings $$gds || exit 1; done
 
+# the input stage's predictions against ngspice runs of its built netlists
+verify: size netlists
+	$(BIERAIL) verify --record $(RECORD) --cells build/cells
+
 # copy the built record and netlists over the committed ones
 update: size netlists
 	cp $(RECORD) design/canrx.sizing.json
@@ -61,6 +69,7 @@ test: all
 	@status=0; \
 	$(VENV_PYTHON) -m pytest -v tests || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory verify || status=1; \
 	signoff run signoff/canrx.toml || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -90,6 +90,21 @@ def _check(args):
         raise CommandFailed(f"guard-ring check failed on {args.gds}")
 
 
+def _verify(args):
+    from . import verify
+    spec = config.specification(args.limits)
+    record = netlist.read_record(args.record)
+    print(f"verify: {args.record} against ngspice runs of the netlists in {args.cells}")
+    try:
+        failures = verify.verify(spec, record, args.cells, args.out, args.tables, args.jobs)
+    except verify.VerifyError as error:
+        raise CommandFailed(f"verify: {error}") from error
+    if failures:
+        print("\n".join(failures))
+        raise CommandFailed(f"verify: {len(failures)} figures off their predictions")
+    print("verify: every judged figure within its tolerance")
+
+
 class CommandFailed(Exception):
     pass
 
@@ -147,6 +162,15 @@ def main(argv=None):
     rings = kinds.add_parser("guard-rings", help="every listed group inside a closed, contacted ring of the right type")
     rings.add_argument("gds")
     rings.set_defaults(run=_check)
+
+    compare = commands.add_parser("verify", help="the input stage's predictions against ngspice runs of its netlists")
+    compare.add_argument("--record", default=RECORD)
+    compare.add_argument("--cells", default="cells", help="folder of canrx_bias.spice and canrx_input_stage.spice")
+    compare.add_argument("--limits", default=LIMITS)
+    compare.add_argument("--tables", default="build/gmid", help="gm/ID tables, for the VGS tolerance")
+    compare.add_argument("--out", default="build/verify", help="folder of the decks and their logs")
+    compare.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    compare.set_defaults(run=_verify)
 
     args = parser.parse_args(argv)
     try:

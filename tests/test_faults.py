@@ -16,7 +16,8 @@ def test_every_patch_is_listed(root):
     assert listed == {f"tests/faults/{path.name}" for path in (root / "tests/faults").glob("*.patch")}
 
 
-@pytest.mark.parametrize("name", ["open_divider_resistor", "missing_guard_ring", "tables_without_temperature"])
+@pytest.mark.parametrize("name", ["open_divider_resistor", "missing_guard_ring", "tables_without_temperature",
+                                  "halved_nmos_pair"])
 def test_patch_applies_to_the_tree(root, name):
     # a patch that no longer applies fails signoff's faults check for the wrong reason
     path = root / f"tests/faults/{name}.patch"

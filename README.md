@@ -82,6 +82,7 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | lookup | `bierail lookup DEVICE ...` | figures of one device at one bias, printed |
 | sizing | `bierail size divider` | design/canrx.sizing.json |
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
+| input stage check | `bierail verify` | a table of predicted and simulated figures, printed |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
 
 ## gm/ID tables
@@ -161,8 +162,34 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 | open_divider_resistor | the layout generator leaves R_T segment XRT_H4 unconnected | lvs |
 | missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
 | tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
+| halved_nmos_pair | the input stage sizing halves the NMOS pair's width after it has written its predictions | `bierail verify`, on the NMOS pair's VGS |
 
 The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+
+## Checking the input stage against ngspice
+
+`bierail verify` holds every figure that the sizing record predicts for the input stage against ngspice runs of the schematic netlists canrx_bias and canrx_input_stage. `make verify` runs it on the built record and build/cells, and `make test` runs it after the unit tests, so a failure fails CI. Run it yourself as
+
+    build/venv/bin/python -m bierail.cli verify --record build/design/canrx.sizing.json --cells build/cells
+
+Each corner gets one deck: the bias cell and the input stage with VDD at the corner's supply, the taps driven by ideal sources at the record's tap voltage of each of the 11 common-mode points, and OUTH and OUTL held at VDD/2. gm, ids and VGS are read from the PSP operating point of XMP1 and XMN1, and the bias current from XMB1. The offset runs on 120 copies of both cells with the kit's mismatch libraries at tt, ten copies a deck over twelve fixed seeds. The corner decks and the offset decks run two at a time, one ngspice thread each, and the whole run takes about a minute and a half on two cores. The decks and their logs stay in build/verify.
+
+| figure | how it is simulated | bound |
+| --- | --- | --- |
+| each pair's gm, one device | operating point at each common-mode point and corner | 10 % |
+| each pair's VGS, one device | the same | 8 mV |
+| summed gm | the same | 10 % |
+| offset sigma at tt | the differential tap voltage that zeroes I(OUTH) - I(OUTL), interpolated between sweeps at -16 to 16 mV | 20 % |
+| bias current (XMB1) | operating point | printed only |
+| switch reference VSW | operating point | printed only |
+| tap where the pairs carry equal currents | sweep of the tap common mode in 2 mV steps | printed against switch_v only |
+| tap capacitance, largest over the common mode | gate current at 1 MHz with the taps driven in opposite phase | printed only |
+
+The record predicts only the switch reference (switch_v), not the tap voltage at which the pairs hand over, so the handover point from the sweep is printed beside switch_v for reference. A pair that carries less than 1 % of its largest current at that corner, in the record or in the run, has no meaningful gm or VGS, and its rows are skipped and listed with the currents. A pair whose predicted gm is 0 is skipped too, because the sizing read it below the tables' lowest density.
+
+The VGS bound comes from the gm/ID tables. Halving a pair's width at its predicted current moves its VGS by 17.1 mV at the least (the NMOS pair at sf_cold, 1.6 V, near the handover) and by 27 mV to 50 mV where a pair carries its whole current. The bound of 8 mV sits below half the least of those shifts, so a pair drawn at half its width cannot pass. Each run reads the shifts again at the record's currents and fails if the bound is no longer below half.
+
+A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command.
 
 ## Adding a cell
 
