@@ -276,8 +276,7 @@ def simulate_corner(corner, cells, taps, folder):
 
 def simulate_offsets(corner, cells, taps, folder, seed, copies):
     """Offsets in V, one row a copy and one column a tap voltage."""
-    found = ngspice.run(offset_deck(corner, cells, taps, copies, seed), folder, seed=seed, limit_s=150)
-    del found
+    ngspice.run(offset_deck(corner, cells, taps, copies, seed), folder, seed=seed, limit_s=150)
     currents = []
     for index in range(len(OFFSET_LEVELS_V)):
         path = Path(folder) / f"level{index}.txt"
