@@ -13,7 +13,7 @@ RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all env tables size netlists layouts rings update test unit signoff pending bench-tables clean
+.PHONY: all env tables size netlists layouts rings verify update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -57,6 +57,10 @@ build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
 rings: layouts
 	@for gds in $(LAYOUTS); do $(BIERAIL) check guard-rings $$gds || exit 1; done
 
+# the input stage's predictions against ngspice runs of its built netlists
+verify: size netlists
+	$(BIERAIL) verify --record $(RECORD) --cells build/cells
+
 # copy the built record and netlists over the committed ones
 update: size netlists
 	cp $(RECORD) design/canrx.sizing.json
@@ -67,6 +71,7 @@ test: all
 	@status=0; \
 	$(VENV_PYTHON) -m pytest -v tests || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory verify || status=1; \
 	signoff run signoff/canrx.toml || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
