@@ -39,7 +39,9 @@ def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600, files=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text(init + f"\nset num_threads=1\nset rndseed={seed}\n")
-    (folder / "deck.sp").write_text(deck)
+    # rndseed in .spiceinit leaves the mismatch draws free, so the seed goes into the deck as well
+    title, _, rest = deck.partition("\n")
+    (folder / "deck.sp").write_text(f"{title}\n.option seed={seed}\n{rest}")
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     environment = dict(os.environ, PDK=kit_name, OMP_NUM_THREADS="1")

@@ -117,6 +117,8 @@ class Stage:
     cascode_ratio: float
     pair_gm_id: float
     fold_p_vds: float = 0.8
+    fold_n_vds: float = 0.4
+    source_gm_id: float = 8.0
 
 
 def targets(design):
@@ -212,12 +214,16 @@ def operate(stage, corner, tap_v, vdd, folder=TABLES):
     pair_p, switch = stage.devices["pair_p"], stage.devices["switch"]
     reference = switch_voltage(stage, corner) * vdd / corner.vdd
 
+    # the PMOS pair's drains sit on the folding nodes, fold_n_vds over VSS
+    def drain_source(source):
+        return min(max(source - stage.fold_n_vds, 0.2), 2.5)
+
     def excess(source):
-        pair = 2 * current_at(ptable, corner, pair_p, source - tap_v, PAIR_VDS)
-        steered = current_at(ptable, corner, switch, source - reference, PAIR_VDS)
+        pair = 2 * current_at(ptable, corner, pair_p, source - tap_v, drain_source(source))
+        steered = current_at(ptable, corner, switch, source - reference, drain_source(source))
         return pair + steered - tail
 
-    low, high = max(tap_v, reference), max(tap_v, reference) + 2.5
+    low, high = min(tap_v, reference), max(tap_v, reference) + 2.5
     if excess(high) < 0:
         raise SizingError(f"input stage at {corner.name}: the PMOS tail finds no common source at tap {tap_v:.3f} V")
     for _ in range(32):
@@ -227,16 +233,23 @@ def operate(stage, corner, tap_v, vdd, folder=TABLES):
         else:
             low = middle
     source = 0.5 * (low + high)
-    pair_current = 2 * current_at(ptable, corner, pair_p, source - tap_v, PAIR_VDS)
+    pair_current = 2 * current_at(ptable, corner, pair_p, source - tap_v, drain_source(source))
     switch_current = max(tail - pair_current, 0.0)
     pair_n_current = stage.mirror_ratio * switch_current
 
-    p_point = at_current(ptable, corner, pair_p, max(pair_current / 2, 1e-12), PAIR_VDS)
+    p_point = at_current(ptable, corner, pair_p, max(pair_current / 2, 1e-12), drain_source(source))
+
+    # the NMOS pair's drains sit a protection cascode's VGS under its gate
     pair_n = stage.devices["pair_n"]
+    gate = protection_gate(stage, corner, vdd, folder)
     vsb = max(tap_v - 0.8, 0.0)
+    vds = PAIR_VDS
     for _ in range(4):
-        n_point = at_current(ntable, corner, pair_n, max(pair_n_current / 2, 1e-12), PAIR_VDS, min(vsb, 2.0))
+        n_point = at_current(ntable, corner, pair_n, max(pair_n_current / 2, 1e-12), vds, min(vsb, 2.0))
         vsb = max(tap_v - n_point["vgs"], 0.0)
+        drain = gate - at_current(ntable, corner, stage.devices["protect_n"], max(pair_n_current / 2, 1e-12), 0.8,
+                                  min(max(gate - 0.8, 0.0), 2.0))["vgs"]
+        vds = min(max(drain - vsb, 0.2), 2.5)
     tail_source = stage.devices["tail_p"]
     tail_point = at_current(ptable, corner, tail_source, tail, SOURCE_VDS)
     mirror = stage.devices["mirror_out"]
@@ -336,7 +349,8 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
     devices["cascode_diode_p"] = cascode_diode(
         ptable, typical, PMOS, unit, devices["cascode_p"], cascode_p_current, found["fold_p_vds_v"])
     stage = Stage(devices, ratio, unit, {"w_um": 1.0, "l_um": 10.0, "m": 1}, reference, tail_ratio,
-                  fold_p_ratio, fold_n_ratio, cascode / unit, gm_id, found["fold_p_vds_v"])
+                  fold_p_ratio, fold_n_ratio, cascode / unit, gm_id, found["fold_p_vds_v"], found["fold_n_vds_v"],
+                  source_gm_id)
     return fit_resistor(stage, typical, unit, folder)
 
 
@@ -420,6 +434,19 @@ def tap_capacitance(stage, spec, divider, folder=TABLES):
         for vcm, point in points.items():
             values[f"{corner_name} {vcm}"] = point.cgg_p + point.cgg_n
     return worst(values)[1]
+
+
+_gates = {}
+
+
+def protection_gate(stage, corner, vdd, folder=TABLES):
+    """The protection cascodes' gate: a PMOS diode's VSG under VDD at the bias unit."""
+    key = (id(stage), corner.name, vdd, folder)
+    if key not in _gates or _gates[key][0] is not stage:
+        unit = bias_current(stage, corner, folder, vdd=vdd)
+        found = at_current(_table(PMOS, corner, folder), corner, stage.devices["protect_diode"], unit, 0.8)
+        _gates[key] = (stage, vdd - found["vgs"])
+    return _gates[key][1]
 
 
 def protected_drain(stage, corner, vdd, current, folder=TABLES):
@@ -528,7 +555,7 @@ def offset_sigma(stage, point):
         vt, beta = MISMATCH[dev.model]
         area = dev.w_um * dev.l_um
         unit = stage.unit_a * (stage.fold_n_ratio if key == "fold_n" else stage.fold_p_ratio)
-        gm_source = 10.0 * unit
+        gm_source = stage.source_gm_id * unit
         terms.append((math.sqrt(2) * math.hypot(gm_source * vt, beta * unit) / math.sqrt(area)) ** 2)
     return math.sqrt(sum(terms)) / point.gm
 
