@@ -214,7 +214,7 @@ class Island:
     where: tuple
 
 
-def read_islands(gds, cell):
+def read_islands(gds, cell, ports=()):
     """The n-well islands of cell in gds, each named by the one text inside it; a tub is refused."""
     import klayout.db as kdb
 
@@ -245,15 +245,17 @@ def read_islands(gds, cell):
     for name, purposes in layers.LAYERS.items():
         if "text" in purposes and name.startswith(("Metal", "TopMetal")):
             index = layout.find_layer(*purposes["text"])
-            if index is not None:
-                texts += kdb.Texts(top.begin_shapes_rec(index))
+            if index is None:
+                continue
+            texts += kdb.Texts(top.begin_shapes_rec(index))
 
     islands = []
     for polygon in wells.each():
         well = kdb.Region(polygon)
         box = polygon.bbox()
         where = (box.center().x * dbu, box.center().y * dbu)
-        names = sorted({text.string for text in texts.interacting(well).each()})
+        # a port's text may lie over an island where its wire crosses it, and names no island
+        names = sorted({text.string for text in texts.interacting(well).each()} - set(ports))
         if not names:
             raise JunctionError(f"the n-well island at ({where[0]:.2f}, {where[1]:.2f}) um has no label")
         if len(names) > 1:
@@ -375,6 +377,6 @@ def netlist_with_islands(netlist, cell, layout, temp, kit_name=KIT):
         raise JunctionError(f"{netlist}: no subcircuit {cell}") from None
     nets = sorted({net for device in subckt.devices for net in device.nets})
     lines = []
-    for junction in added(read_islands(layout, cell), nets):
+    for junction in added(read_islands(layout, cell, subckt.ports), nets):
         lines += [junction.line(junction.nets[-1])] if converges(junction.xd_um, temp) else stand_in(junction, kit_name)
     return with_junctions(Path(netlist).read_text(), cell, lines, set())

@@ -394,7 +394,7 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, 
 
     # Junctions that extraction leaves out, from the layout's n-well islands
     if layout:
-        islands = wells.read_islands(layout, cell)
+        islands = wells.read_islands(layout, cell, subckt.ports)
         junctions += wells.added(islands, sorted(nets))
         print(f"junctions: {len(islands)} n-well islands in {layout}")
         for junction, island in zip(junctions[-len(islands):] if islands else [], islands):

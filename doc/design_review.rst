@@ -197,7 +197,8 @@ signoff/pending that stands for it is named instead.
      - Each PMOS pair and the switch sit in an n-well on their common source. The stress bench runs both split
        states with the bias and input stage hung on the divider's taps. It found the NMOS pair's drains pulled to
        VDD when the outputs rail (3.90 V at tt), so the pair now sits under protection cascodes whose gate is a
-       PMOS VSG under VDD, and the sizing predicts 2.2 V to 2.45 V from a gate to its drain in that state.
+       PMOS VSG under VDD. The sizing predicts 2.2 V to 2.45 V from a gate to its drain in that state, and the
+       bench's split_vdd_max_v is now 3.600 V at tt and ss_hot, set by the supply itself.
      - the stress bench's split_vdd_max_v and split_vrefp_max_v (tests/test_stress.py with a case just past and
        just inside 3.6 V), the sizing's rows nmos_gate_to_drain_split and gate_to_unpowered_stage
        (tests/test_input_stage.py, a row just past refused)
@@ -214,15 +215,15 @@ signoff/pending that stands for it is named instead.
      - moderate
      - 10 uA tails and 5 uA cascodes. Every branch is listed in the sizing record at every corner (currents_ua),
        with the worst total.
-     - the record's currents_ua, checked against an ngspice supply current at tt (61.9 uA predicted without the
-       start-up's 2.2 uA, 62.5 uA simulated); core_current on signoff/pending until the supply bench exists
+     - the record's currents_ua, checked by one ngspice supply current at tt (66.9 uA predicted without the
+       start-up's 2.8 uA, 68.4 uA simulated with it); core_current on signoff/pending until the supply bench exists
    * - R23
      - Flatness, input capacitance and the halved-pair catch pulled against each other. 1:1 steering left 22 % to
        41 % excess gm at -55 C for L = 2 um, weak-inversion sizes gave 0.85 pF per tap, and halving the NMOS width
        cut its gm by only 10 % to 18 %.
      - moderate
      - The sizing tries each pair gm/ID and steering ratio from the tables and keeps the least tap capacitance
-       that holds the spread target at every corner (gm/ID 20, 1:1, 18.2 % worst at sf_cold, 367 fF per tap). The
+       that holds the spread target at every corner (gm/ID 20, 1:1, 19.8 % worst at sf_cold, 366 fF per tap). The
        divider is sized again with that capacitance. ``bierail verify`` compares VGS at the bias current, which a
        halved width moves, and the halved_nmos_pair fault checks that it does.
      - gm_flatness on the schematic at every corner (the gm bench), ``bierail verify`` and the halved_nmos_pair

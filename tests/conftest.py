@@ -25,7 +25,8 @@ def spec():
 
 @pytest.fixture(scope="session")
 def design():
-    return config.design(ROOT / "design/canrx.toml")
+    # the committed record gives the divider its tap load, the input stage's gate capacitance
+    return dict(config.design(ROOT / "design/canrx.toml"), record=str(ROOT / "design/canrx.sizing.json"))
 
 
 @pytest.fixture(scope="session")

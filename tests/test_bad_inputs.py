@@ -34,19 +34,22 @@ def _edited(root, tmp_path, case):
 def test_sizing_refuses(root, tmp_path, case):
     limits = _edited(root, tmp_path, case)
     record = tmp_path / "record.json"
-    record.write_bytes(EARLIER)
+    # the committed record as the earlier output, whose input stage gives the divider its tap load
+    earlier = (root / "design/canrx.sizing.json").read_bytes()
+    record.write_bytes(earlier)
     result = _bierail(root, "size", "divider", "--limits", str(limits), "--record", str(record))
     assert result.returncode == 1
     assert result.stderr.startswith("bierail: ")
     for words in case["says"]:
         assert words in result.stderr
-    assert record.read_bytes() == EARLIER
+    assert record.read_bytes() == earlier
 
 
 @pytest.mark.parametrize("case", CASES["inside"], ids=[case["name"] for case in CASES["inside"]])
 def test_sizing_just_inside(root, tmp_path, case):
     limits = _edited(root, tmp_path, case)
     record = tmp_path / "record.json"
+    record.write_text((root / "design/canrx.sizing.json").read_text())
     result = _bierail(root, "size", "divider", "--limits", str(limits), "--record", str(record))
     assert result.returncode == 0
     written = json.loads(record.read_text())
@@ -64,7 +67,7 @@ def test_netlist_of_an_unknown_cell_writes_nothing(root, tmp_path):
     (out / "canrx_divider.spice").write_bytes(EARLIER)
     result = _bierail(root, "netlist", "canrx_divider", "canrx_nope", "--out", str(out))
     assert result.returncode == 1
-    assert "bierail: unknown cell canrx_nope; there are canrx_divider" in result.stderr
+    assert "bierail: unknown cell canrx_nope; there are canrx_bias, canrx_divider, canrx_input_stage" in result.stderr
     assert (out / "canrx_divider.spice").read_bytes() == EARLIER
     assert sorted(path.name for path in out.iterdir()) == ["canrx_divider.spice"]
 

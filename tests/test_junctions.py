@@ -133,6 +133,13 @@ def test_block_ring_outside_the_well(layouts):
     assert island.xd_um == pytest.approx(1.0)
 
 
+def test_port_text_over_an_island_names_no_island(layouts):
+    island, = junctions.read_islands(layouts / "port_over_island.gds", CELL, ports=("CANL", "CANH"))
+    assert island.label == "isl1"
+    with pytest.raises(junctions.JunctionError, match="holds labels CANL, isl1; one is needed"):
+        junctions.read_islands(layouts / "port_over_island.gds", CELL)
+
+
 def test_buried_layer_under_a_tie_is_no_tub(layouts):
     island, = junctions.read_islands(layouts / "tie_buried_layer.gds", CELL)
     assert island.label == "isl1" and island.area_um2 == pytest.approx(200.0)

@@ -111,6 +111,8 @@ def test_constraint_just_inside_margin_passes(spec, design, record, name):
 
 def _run(root, tmp_path, *args):
     record = tmp_path / "record.json"
+    # the divider takes its tap load from the input stage in the record it writes into
+    record.write_text((ROOT / "design/canrx.sizing.json").read_text())
     result = subprocess.run([sys.executable, "-m", "bierail.cli", "size", "--record", str(record), *args],
                             cwd=root, capture_output=True, text=True)
     return result, record

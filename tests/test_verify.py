@@ -141,8 +141,6 @@ def test_pairs_at_tt_against_ngspice(tt_point):
     assert verify.within_difference(point["vgs_p_v"], abs(found["vgs_p"][0]), verify.VGS_TOLERANCE_V)
 
 
-@pytest.mark.xfail(strict=True, reason="the sizing reads the NMOS pair at VDS 1.0 V, the netlist runs it near 2 V "
-                                       "and its VGS lands 8.3 mV lower at tt, 2.5 V")
 def test_nmos_vgs_at_tt_against_ngspice(tt_point):
     point, found = tt_point
     assert verify.within_difference(point["vgs_n_v"], abs(found["vgs_n"][0]), verify.VGS_TOLERANCE_V)

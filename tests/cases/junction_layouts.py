@@ -91,6 +91,11 @@ def cases(cell):
             drawing.box(BLOCK, *box)
         drawing.label(METAL1_TEXT, "isl1", WIDE)
 
+    def port_over_island(drawing):
+        # a port's wire and text cross the island
+        island(drawing, WIDE, "isl1", 1000)
+        drawing.label(METAL1_TEXT, "CANL", (5000, 2000, 6000, 3000))
+
     def tie_buried_layer(drawing):
         # the kit's ntap1 draws nBuLay under its own NWell, which is no tub
         island(drawing, WIDE, "isl1", 1000)

@@ -33,7 +33,7 @@ The pin-side T units sit on n-well islands, one unit to an island, so that no un
 | VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 130.3 uA | 130.32 uA (ngspice DC) |
 | largest voltage between the ends of one unit, tt | 2.122 V | the stress bench on the schematic |
 
-The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
+The table holds the divider as sized at commit 52b14ca, for 0.35 pF per tap. Since then the input stage's largest gate capacitance, 0.366 pF per tap, sizes the divider (`load_from` in the record), which re-sized the unit to 1.0 um x 67.9 um (17.51 kohm) and raised the worst VREFP current to 137.8 uA; the tests named below make the same comparisons on every run. The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
 
 ### Matched taps
 
@@ -82,13 +82,15 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 
 | figure, from the sizing record | value |
 | --- | --- |
-| pairs | PMOS 125 um / 1 um, NMOS 25 um / 1 um, at gm/ID 20 and 1:1 steering |
-| gm spread over -2 V to 7 V, worst corner | 18.2 % at sf_cold (13.3 % at tt) |
+| pairs | PMOS 125 um / 1 um, NMOS 25 um / 1 um, at gm/ID 20 and 1:1 steering, the NMOS pair under protection cascodes |
+| gm spread over -2 V to 7 V, worst corner | 19.8 % at sf_cold (13.3 % at tt) |
 | switching point of the tap common mode | 1.33 V (sf_cold) to 1.61 V (fs_hot) |
-| tap capacitance, largest | 367 fF (ff_cold) |
+| tap capacitance, largest | 366 fF (ff_cold) |
 | bias unit current | 4.23 uA (sf_cold) to 6.21 uA (fs_hot), 5.00 uA at tt |
-| core current, comparator and bias without the latch | 61.9 uA at tt, 77.9 uA at fs_hot |
-| input-referred offset, one sigma | 3.45 mV at the tap, 30.7 mV at the bus (tt, 5.2 V common mode) |
+| core current, comparator and bias without the latch and the start-up's 2.2 uA | 66.9 uA at tt, 83.3 uA at fs_hot |
+| input-referred offset, one sigma | 3.03 mV at the tap, 26.9 mV at the bus (tt, 5.2 V common mode), against the budget's 1.6 mV |
+
+`bierail verify` (below) holds these predictions against ngspice.
 
 ## Setting up and testing
 
