@@ -112,7 +112,7 @@ def test_constraint_just_inside_margin_passes(spec, design, record, name):
 def _run(root, tmp_path, *args):
     record = tmp_path / "record.json"
     # the divider takes its tap load from the input stage in the record it writes into
-    record.write_text((ROOT / "design/canrx.sizing.json").read_text())
+    record.write_text((root / "design/canrx.sizing.json").read_text())
     result = subprocess.run([sys.executable, "-m", "bierail.cli", "size", "--record", str(record), *args],
                             cwd=root, capture_output=True, text=True)
     return result, record
@@ -127,7 +127,7 @@ def test_command_refuses_and_writes_nothing(root, tmp_path, design, record, spec
     print(result.stderr)
     assert result.returncode != 0
     assert "tap_to_vss" in result.stderr
-    assert not written.exists()
+    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
 
 
 def test_command_writes_the_committed_record(root, tmp_path):
@@ -152,7 +152,7 @@ def test_bad_limits_file(root, tmp_path, case):
     assert result.stderr.startswith("bierail: ")
     assert {"missing": "no such", "garbled": "unreadable", "nokit": "nokit", "no_rows": "garbled"}[case] \
         in result.stderr
-    assert not written.exists()
+    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "unknown_key", "wrong_type", "no_table"])
@@ -171,7 +171,7 @@ def test_bad_design_file(root, tmp_path, case):
     print(result.stderr)
     assert result.returncode != 0
     assert result.stderr.startswith("bierail: ")
-    assert not written.exists()
+    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
 
 
 def test_nokit_fails_in_the_kit_reader():
