@@ -14,6 +14,8 @@ VL CANL CM 0 ac 0.5 180
 * outputs held at half the supply
 VOH OUTH 0 {vdd/2}
 VOL OUTL 0 {vdd/2}
+* KLU: the extracted divider's operating points take far longer in ngspice's default solver
+.option klu
 
 .control
 * loop state stays in the const plot, and each analysis hands its figures over in variables
