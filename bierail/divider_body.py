@@ -1,5 +1,6 @@
 # Divider island bodies
 
+import functools
 import math
 import re
 from dataclasses import dataclass
@@ -28,6 +29,14 @@ def thermal_voltage(temp):
     return BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
+@functools.lru_cache(maxsize=4096)
+def _saturation(part, temp):
+    ratio = (temp + 273.15) / (TNOM + 273.15)
+    vt = thermal_voltage(temp)
+    return part.saturation_a * ratio ** (part.temperature_exponent / part.emission) * \
+        math.exp((ratio - 1) * part.gap_ev / (part.emission * vt))
+
+
 @dataclass(frozen=True)
 class DiodePart:
     """One level-1 diode of a kit subcircuit, already scaled by its area factor."""
@@ -40,37 +49,63 @@ class DiodePart:
     gap_ev: float = 1.11
 
     def saturation(self, temp):
-        ratio = (temp + 273.15) / (TNOM + 273.15)
+        return _saturation(self, temp)
+
+    def _current(self, temp):
+        """The junction's current as a function of its voltage at one temperature, forward positive, and its
+        slope."""
         vt = thermal_voltage(temp)
-        return self.saturation_a * ratio ** (self.temperature_exponent / self.emission) * \
-            math.exp((ratio - 1) * self.gap_ev / (self.emission * vt))
+        saturation, main_vt, recombination, knee = _saturation(self, temp), self.emission * vt, self.recombination_a, \
+            self.knee_a
+
+        def current(volts):
+            main = min(volts / main_vt, 200.0)
+            low = min(volts / (2 * vt), 200.0)
+            value = saturation * math.expm1(main) + recombination * math.expm1(low)
+            slope = saturation * math.exp(main) / main_vt + recombination * math.exp(low) / (2 * vt)
+            if knee > 0 and value > 0:
+                root = math.sqrt(value / knee)
+                slope *= (1 + 0.5 * root) / (1 + root) ** 2
+                value /= 1 + root
+            return value, slope
+
+        return current
 
     def junction_current(self, volts, temp):
         """Current through the junction alone, forward positive."""
-        vt = thermal_voltage(temp)
-        current = self.saturation(temp) * math.expm1(min(volts / (self.emission * vt), 200.0))
-        current += self.recombination_a * math.expm1(min(volts / (2 * vt), 200.0))
-        if self.knee_a > 0 and current > 0:
-            current /= 1 + math.sqrt(current / self.knee_a)
-        return current
+        return self._current(temp)(volts)[0]
 
     def evaluate(self, volts, temp):
         """Current through the junction and its series resistance, and its slope; the junction voltage by
-        bisection."""
+        safeguarded Newton steps on the bracket [0, volts]."""
+        current_at = self._current(temp)
         if self.series_ohm <= 0 or volts <= 0:
             junction = volts
         else:
             low, high = 0.0, volts
-            for _ in range(48):
-                middle = 0.5 * (low + high)
-                if middle + self.junction_current(middle, temp) * self.series_ohm > volts:
-                    high = middle
+            # start where the main junction alone would carry the whole drop across the series resistance
+            scale = self.emission * thermal_voltage(temp)
+            junction = min(volts, scale * math.log1p(volts / (self.series_ohm * self.saturation(temp))))
+            for _ in range(100):
+                current, slope = current_at(junction)
+                error = junction + current * self.series_ohm - volts
+                if error > 0:
+                    high = junction
                 else:
-                    low = middle
-            junction = low
-        current = self.junction_current(junction, temp)
+                    low = junction
+                if high - low < 1e-14 * max(volts, 1.0):
+                    break
+                guess = junction - error / (1 + slope * self.series_ohm)
+                if not low < guess < high:
+                    guess = 0.5 * (low + high)
+                if abs(guess - junction) < 1e-13:
+                    junction = guess
+                    break
+                junction = guess
+            junction = min(max(junction, low), high)
+        current = current_at(junction)[0]
         step = 1e-5
-        slope = (self.junction_current(junction + step, temp) - self.junction_current(junction - step, temp)) / (2 * step)
+        slope = (current_at(junction + step)[0] - current_at(junction - step)[0]) / (2 * step)
         return current, slope / (1 + slope * self.series_ohm)
 
 
