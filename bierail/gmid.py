@@ -1,6 +1,8 @@
 # gm/ID table lookup
 
+import bisect
 import itertools
+import math
 import zipfile
 
 import numpy as np
@@ -51,6 +53,7 @@ class Curve:
             "vth": arrays["vth"].astype(float), "vdsat": arrays["vdsat"].astype(float)}
         self.figures["gm_gds"] = self.figures["gm_per_um"] / self.figures["gds_per_um"]
         self.figures["ft_hz"] = self.figures["gm_per_um"] / (2 * np.pi * self.figures["cgg_per_um"])
+        self._rows = {}
 
         # the usable branch runs from the gm/ID peak upward while gm/ID falls
         usable = np.nonzero(current > DENSITY_FLOOR)[0]
@@ -63,14 +66,15 @@ class Curve:
             stop += 1
         self.branch = np.arange(start, stop)
 
-    def _interpolate(self, value, keys, rows):
+    def _interpolate(self, value, keys, rows, kind):
+        # each figure along the rows, as logarithms where blended so, kept per kind of lookup
+        if kind not in self._rows:
+            self._rows[kind] = {name: (name in LOGARITHMIC, np.log(values[rows]) if name in LOGARITHMIC
+                                       else values[rows]) for name, values in self.figures.items()}
         point = {}
-        for name, values in self.figures.items():
-            values = values[rows]
-            if name in LOGARITHMIC:
-                point[name] = float(np.exp(np.interp(value, keys, np.log(values))))
-            else:
-                point[name] = float(np.interp(value, keys, values))
+        for name, (logarithmic, values) in self._rows[kind].items():
+            found = np.interp(value, keys, values)
+            point[name] = float(np.exp(found)) if logarithmic else float(found)
         return point
 
     def at(self, key, value):
@@ -79,19 +83,19 @@ class Curve:
             vgs = self.figures["vgs"]
             if not vgs[0] <= value <= vgs[-1]:
                 raise TableError(f"{self.where}: VGS {value:g} V outside the table ({vgs[0]:g} to {vgs[-1]:g} V)")
-            return self._interpolate(value, vgs, np.arange(len(vgs)))
+            return self._interpolate(value, vgs, np.arange(len(vgs)), "vgs")
         ratio = self.figures["gm_id"][self.branch]
         density = self.figures["id_per_um"][self.branch]
         if key == "gm_id":
             if not ratio[-1] <= value <= ratio[0]:
                 raise TableError(f"{self.where}: gm/ID {value:g} outside the table "
                                  f"({ratio[-1]:.3g} to {ratio[0]:.3g} per volt)")
-            point = self._interpolate(value, ratio[::-1], self.branch[::-1])
+            point = self._interpolate(value, ratio[::-1], self.branch[::-1], "gm_id")
         elif key == "id_per_um":
             if not density[0] <= value <= density[-1]:
                 raise TableError(f"{self.where}: current density {value:g} A/um outside the table "
                                  f"({density[0]:.3g} to {density[-1]:.3g})")
-            point = self._interpolate(np.log(value), np.log(density), self.branch)
+            point = self._interpolate(np.log(value), np.log(density), self.branch, "id_per_um")
         else:
             raise TableError(f"a lookup is asked at one of {', '.join(KEYS)}, not {key!r}")
         point[key] = float(value)
@@ -104,6 +108,8 @@ class Table:
         self.axes = {name: np.asarray(data[name], dtype=float) for name in tables.AXES}
         self.arrays = {name: np.asarray(data[name]) for name in tables.QUANTITIES}
         self._curves = {}
+        self._axes = {name: [float(value) for value in (np.log(values) if name == "lengths" else values)]
+                      for name, values in self.axes.items()}
 
     @classmethod
     def load(cls, folder, device, corner):
@@ -151,16 +157,16 @@ class Table:
         return int(found[0])
 
     def _weights(self, name, value):
-        axis = self.axes[name]
+        axis = self._axes[name]
         if name == "lengths":
-            axis, value = np.log(axis), np.log(value)
+            value = np.log(value)
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             low, high = self.axes[name][0], self.axes[name][-1]
             shown = np.exp(value) if name == "lengths" else value
             raise TableError(f"{self.device} {self.corner}: {ASKED[name]} {shown:g} outside the table "
                              f"({low:g} to {high:g})")
-        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-        fraction = float(np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0))
+        index = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
+        fraction = min(max((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0), 1.0)
         return [(index, 1 - fraction), (index + 1, fraction)]
 
     def neighbours(self, temp, length, vds, vsb, width):
@@ -169,7 +175,7 @@ class Table:
         weights = [self._weights(name, value) for name, value in zip(BLENDED, (temp, length, vsb, vds))]
         found = []
         for combination in itertools.product(*weights):
-            weight = float(np.prod([w for _, w in combination]))
+            weight = math.prod(w for _, w in combination)
             if weight > 0:
                 found.append(((column,) + tuple(i for i, _ in combination), weight))
         return found
