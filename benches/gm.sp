@@ -15,7 +15,10 @@ VL CANL CM 0 ac 0.5 180
 VOH OUTH 0 {vdd/2}
 VOL OUTL 0 {vdd/2}
 * KLU: the extracted divider's operating points take far longer in ngspice's default solver
-.option klu
+* rshunt: 1 Tohm from every node to ground, at most 10 pA from any node. Without it the operating point at
+* sf_cold with the pins at -2 V ends in NaN through gmin and source stepping; with it the other four corners
+* read the same spread to four digits (tt 11.877 %, signoff sim gm, with and without)
+.option klu rshunt=1e12
 
 .control
 * loop state stays in the const plot, and each analysis hands its figures over in variables
