@@ -174,22 +174,7 @@ def _section(path, data, name, keys):
 
 def design(path):
     data = _load(path, "design file")
-    section = data.get("divider")
-    if not isinstance(section, dict):
-        raise ConfigError(f"{path}: no [divider] table")
-    unknown = set(section) - set(DIVIDER_KEYS)
-    missing = set(DIVIDER_KEYS) - set(section)
-    if unknown or missing:
-        raise ConfigError(f"{path}: [divider] unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
-    targets = {}
-    for key, kind in DIVIDER_KEYS.items():
-        value = section[key]
-        if kind is str:
-            if not isinstance(value, str):
-                raise ConfigError(f"{path}: {key} must be a string")
-        elif isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
-            raise ConfigError(f"{path}: {key} must be a {kind.__name__}")
-        targets[key] = kind(value)
+    targets = _section(path, data, "divider", DIVIDER_KEYS)
     found = {"divider": targets}
     if "input_stage" in data:
         found["input_stage"] = _section(path, data, "input_stage", INPUT_STAGE_KEYS)

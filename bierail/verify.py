@@ -214,13 +214,13 @@ def corner_deck(corner, cells, taps, sweep):
     return "\n".join(lines)
 
 
-def offset_deck(corner, cells, taps, copies, seed):
+def offset_deck(corner, cells, taps, copies):
     """Copies of bias and input stage with the kit's mismatch on shared ideal taps, each holding its outputs
     at VDD/2. The tap common mode is swept at a few differential voltages and each copy's differential output
     current written out, for the differential voltage that zeroes it."""
     vdd = corner.vdd
-    # ngspice draws the mismatch at parse time from this seed; rndseed in .spiceinit comes too late for it
-    lines = [f"* input stage offset, {copies} mismatch copies at {corner.name}", f".option seed={seed}",
+    # ngspice.run puts the seed into the deck, where the mismatch draws at parse time take it
+    lines = [f"* input stage offset, {copies} mismatch copies at {corner.name}",
              ngspice.header(corner, mismatch=True), *_includes(cells), f"VDD VDD 0 {vdd:g}",
              f"VCM cm 0 {taps[0]:g}", "VD vd 0 0", "EH INH cm vd 0 0.5", "EL INL cm vd 0 -0.5"]
     for copy in range(copies):
@@ -276,7 +276,7 @@ def simulate_corner(corner, cells, taps, folder):
 
 def simulate_offsets(corner, cells, taps, folder, seed, copies):
     """Offsets in V, one row a copy and one column a tap voltage."""
-    ngspice.run(offset_deck(corner, cells, taps, copies, seed), folder, seed=seed, limit_s=150)
+    ngspice.run(offset_deck(corner, cells, taps, copies), folder, seed=seed, limit_s=150)
     currents = []
     for index in range(len(OFFSET_LEVELS_V)):
         path = Path(folder) / f"level{index}.txt"

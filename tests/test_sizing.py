@@ -205,3 +205,34 @@ def test_record_ignores_corner_order(spec, design, record):
 def test_garbled_record():
     with pytest.raises(sizing.SizingError):
         sizing.divider_from_record({"divider": {"unit": {}}})
+
+
+def _with_record(design, tmp_path, text):
+    path = tmp_path / "record.json"
+    path.write_text(text)
+    return dict(design, record=str(path))
+
+
+@pytest.mark.parametrize("order", [(380.0, 366.0), (366.0, 380.0)])
+def test_tap_load_takes_the_largest_stage_capacitance(design, tmp_path, order):
+    loads = dict(zip(("tt", "ss_hot"), order))
+    record = {"input_stage": {"predictions": {"tap_capacitance_ff": loads}}}
+    assert sizing.tap_load(_with_record(design, tmp_path, json.dumps(record))) == (0.38, "input stage")
+
+
+def test_tap_load_without_a_stage_is_the_design_target(design, tmp_path):
+    assert sizing.tap_load(_with_record(design, tmp_path, json.dumps({"divider": {}}))) == \
+        (design["divider"]["tap_load_pf"], "design")
+    assert sizing.tap_load(dict(design, record=str(tmp_path / "none.json")))[1] == "design"
+
+
+@pytest.mark.parametrize("text, says", [
+    ("{not json", "unreadable record"),
+    (json.dumps({"input_stage": {}}), "tap_capacitance_ff is missing"),
+    (json.dumps({"input_stage": {"predictions": {"tap_capacitance_ff": {"tt": "many"}}}}), "not positive numbers"),
+    (json.dumps({"input_stage": {"predictions": {"tap_capacitance_ff": {"tt": 0.0}}}}), "not positive numbers"),
+    (json.dumps({"input_stage": {"predictions": {"tap_capacitance_ff": {}}}}), "missing"),
+])
+def test_tap_load_from_a_garbled_record_fails(design, tmp_path, text, says):
+    with pytest.raises(sizing.SizingError, match=says):
+        sizing.tap_load(_with_record(design, tmp_path, text))

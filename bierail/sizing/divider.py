@@ -544,13 +544,24 @@ def tap_load(design):
     corners and common modes, when the record being written holds a sized input stage, else the design's."""
     targets = design["divider"]
     path = design.get("record")
-    if path and Path(path).is_file():
-        try:
-            found = json.loads(Path(path).read_text())["input_stage"]["predictions"]["tap_capacitance_ff"]
-            return max(float(value) for value in found.values()) / 1000, "input stage"
-        except (KeyError, TypeError, ValueError, json.JSONDecodeError):
-            pass
-    return targets["tap_load_pf"], "design"
+    if not path or not Path(path).is_file():
+        return targets["tap_load_pf"], "design"
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizingError(f"{path}: unreadable record ({error})") from None
+    if not isinstance(record, dict) or "input_stage" not in record:
+        return targets["tap_load_pf"], "design"
+
+    # a sized input stage must give a positive load at every corner
+    try:
+        found = record["input_stage"]["predictions"]["tap_capacitance_ff"]
+        loads = [float(value) for value in found.values()]
+    except (KeyError, TypeError, ValueError, AttributeError):
+        loads = []
+    if not loads or not all(math.isfinite(load) and load > 0 for load in loads):
+        raise SizingError(f"{path}: input_stage.predictions.tap_capacitance_ff is missing or not positive numbers")
+    return max(loads) / 1000, "input stage"
 
 
 def with_tap_load(design):
