@@ -196,7 +196,9 @@ def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
         lines += ["Emid mid 0 vdd 0 0.5", f"Routh outh mid {OUTPUT_LOAD_OHM:g}", f"Routl outl mid {OUTPUT_LOAD_OHM:g}"]
     saved = sorted(set(nodes) - {"0"})
     # Use KLU: Sparse 1.3 took 15 times longer on the extracted divider's grid, with equal voltages within 0.1 nV.
-    lines += [".option klu", ".control", "set filetype=binary",
+    # Shunt every node to ground by 1 Tohm, because at sf_cold the grid with the stage attached crawls through gmin
+    # and source stepping without it. At tt every voltage figure reads the same with and without the shunt.
+    lines += [".option klu rshunt=1e12", ".control", "set filetype=binary",
               "save " + " ".join([f"v({node})" for node in saved] + [f"v.x1.{name.lower()}#branch" for name in ammeters])]
     for state, volts, _ in levels(vdd, supplies):
         lines += [f"alter V{port} dc={level:g}" for port, level in volts.items()]

@@ -232,17 +232,17 @@ Until the input stage and bias have layouts, sign-off runs the row on their sche
 
 | corner | spread_pct | sizing prediction |
 | --- | --- | --- |
-| tt | 22.15 % | 13.28 % |
-| ss_hot | 22.07 % | 14.65 % |
-| ff_cold | 21.86 % | 15.76 % |
-| sf_cold | 19.05 % | 18.21 % |
-| fs_hot | 24.48 % | 15.90 % |
+| tt | 11.88 % | 13.28 % |
+| ss_hot | 13.18 % | 14.55 % |
+| ff_cold | 12.80 % | 16.17 % |
+| sf_cold | 19.28 % | 19.83 % |
+| fs_hot | 17.00 % | 16.16 % |
 
 | bus common mode (V) | -2 | -1.1 | -0.2 | 0.7 | 1.6 | 2.5 | 3.4 | 4.3 | 5.2 | 6.1 | 7 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gm at tt (uS) | 82.91 | 82.89 | 82.89 | 83.04 | 84.91 | 96.04 | 103.37 | 100.24 | 99.96 | 100.36 | 100.79 |
+| gm at tt (uS) | 97.09 | 97.07 | 97.06 | 97.18 | 98.93 | 108.98 | 107.76 | 100.26 | 99.56 | 99.77 | 99.95 |
 
-The figures come from `signoff run signoff/canrx.toml --only spec` at commit 7ef65a8. The row misses its 20 % at four corners, and it stays on signoff/pending. Most of the gap to the prediction is at the low common modes, where the PMOS pair alone conducts. There the folding sinks XMNF1 and XMNF2 sit in triode (fnh at about 0.17 V at tt under VCN of 0.90 V), and about 16 % of the pair's signal current is lost in their output conductance. At -2 V and tt the bench reads 82.9 uS against 98.2 uS for gm_p + gm_n from ngspice's operating point, and at 7 V it reads 100.8 uS against 103.5 uS. At the cold sf corner the operating point at -2 V converges only through ngspice's transient fallback, which sign-off notes.
+The figures come from `signoff sim signoff/canrx.toml gm` at commit f51a8d8. The row holds its 20 % at every corner on the schematics, closest at sf_cold. The deck shunts every node to ground by 1 Tohm (`.option rshunt`), because without it the operating point at sf_cold and -2 V ends in NaN after gmin and source stepping. The other four corners read the same spread with and without the shunt.
 
 ## Checking the input stage against ngspice
 
