@@ -94,9 +94,11 @@ def _verify(args):
     from . import verify
     spec = config.specification(args.limits)
     record = netlist.read_record(args.record)
-    print(f"verify: {args.record} against ngspice runs of the netlists in {args.cells}")
+    cells = args.cells or ("build/extracted" if args.extracted else "cells")
+    kind = "extracted netlists" if args.extracted else "netlists"
+    print(f"verify: {args.record} against ngspice runs of the {kind} in {cells}")
     try:
-        failures = verify.verify(spec, record, args.cells, args.out, args.tables, args.jobs)
+        failures = verify.verify(spec, record, cells, args.out, args.tables, args.jobs, extracted=args.extracted)
     except verify.VerifyError as error:
         raise CommandFailed(f"verify: {error}") from error
     if failures:
@@ -166,7 +168,10 @@ def main(argv=None):
 
     compare = commands.add_parser("verify", help="the input stage's predictions against ngspice runs of its netlists")
     compare.add_argument("--record", default=RECORD)
-    compare.add_argument("--cells", default="cells", help="folder of canrx_bias.spice and canrx_input_stage.spice")
+    compare.add_argument("--cells", help="folder of canrx_bias.spice and canrx_input_stage.spice (default cells, or "
+                         "build/extracted with --extracted)")
+    compare.add_argument("--extracted", action="store_true",
+                         help="netlists from signoff extract: the ports' figures only, as device names are lost")
     compare.add_argument("--limits", default=LIMITS)
     compare.add_argument("--tables", default="build/gmid", help="gm/ID tables, for the VGS tolerance")
     compare.add_argument("--out", default="build/verify", help="folder of the decks and their logs")

@@ -178,9 +178,10 @@ def _operating(name, instance, device, figure):
     return f"let {name} = {_parameter(instance, device, figure)}"
 
 
-def corner_deck(corner, cells, taps, sweep):
-    """Operating point and gate admittance at each tap voltage, then a sweep of the tap common mode for the
-    voltage where the pairs carry equal currents."""
+def corner_deck(corner, cells, taps, sweep, extracted=False):
+    """Operating point, gate admittance and differential output current at each tap voltage, then a sweep of the
+    tap common mode for the voltage where the pairs carry equal currents. An extracted netlist has lost the
+    devices' names, so on it the deck reads the ports only."""
     vdd = corner.vdd
     lines = [f"* input stage against its predictions at {corner.name}", ngspice.header(corner), *_includes(cells),
              f"VDD VDD 0 {vdd:g}",
@@ -194,15 +195,22 @@ def corner_deck(corner, cells, taps, sweep):
              "alter VCM dc=$tap",
              "op"]
     names = []
-    for side, (_, instance, device, _) in PAIRS.items():
-        for figure in ("gm", "ids", "vgs"):
-            lines.append(_operating(f"{figure}_{side}", f"xi.{instance}", device, figure))
-            names.append(f"{figure}_{side}")
-    lines += [_operating("ids_bias", "xb.xmb1", "sg13_hv_nmos", "ids"), "let v_switch = v(vsw)",
-              "print " + " ".join(names + ["ids_bias", "v_switch"]),
+    if not extracted:
+        for side, (_, instance, device, _) in PAIRS.items():
+            for figure in ("gm", "ids", "vgs"):
+                lines.append(_operating(f"{figure}_{side}", f"xi.{instance}", device, figure))
+                names.append(f"{figure}_{side}")
+        lines.append(_operating("ids_bias", "xb.xmb1", "sg13_hv_nmos", "ids"))
+        names.append("ids_bias")
+    lines += ["let v_switch = v(vsw)",
+              "print " + " ".join(names + ["v_switch"]),
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-              "let y_real = real(i(vh))", "let y_imag = imag(i(vh))", "print y_real y_imag",
+              "let y_real = real(i(vh))", "let y_imag = imag(i(vh))",
+              f"let gm_out = real(i(vol) - i(voh)) / {2 * AC_V:g}",
+              "print y_real y_imag gm_out",
               "end"]
+    if extracted:
+        return "\n".join(lines + [".endc", ".end", ""])
 
     # equal pair currents along the common mode
     p_ids, n_ids = (_parameter(f"xi.{instance}", device, "ids") for _, instance, device, _ in PAIRS.values())
@@ -262,15 +270,17 @@ def _values(found, name, count, where):
     return values[:count]
 
 
-def simulate_corner(corner, cells, taps, folder):
+def simulate_corner(corner, cells, taps, folder, extracted=False):
     sweep = (min(taps) - 0.2, max(taps) + 0.2)
-    found = ngspice.run(corner_deck(corner, cells, taps, sweep), folder, limit_s=120)
+    found = ngspice.run(corner_deck(corner, cells, taps, sweep, extracted), folder, limit_s=120)
     count = len(taps)
     where = f"{corner.name} deck"
-    names = [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")]
-    result = {name: _values(found, name, count, where) for name in names + ["ids_bias", "v_switch", "y_real",
-                                                                             "y_imag"]}
-    result["tap_switch"] = _values(found, "tap_switch", 1, where)[0]
+    names = ["v_switch", "y_real", "y_imag", "gm_out"]
+    if not extracted:
+        names += [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")] + ["ids_bias"]
+    result = {name: _values(found, name, count, where) for name in names}
+    if not extracted:
+        result["tap_switch"] = _values(found, "tap_switch", 1, where)[0]
     return result
 
 
@@ -329,7 +339,7 @@ def halving_shifts(expected, spec, tables):
 
 
 # comparison
-def compare(expected, simulated, offsets):
+def compare(expected, simulated, offsets, extracted=False):
     """Every row of the table: predictions against the runs."""
     rows = []
     for corner_name, points in expected["points"].items():
@@ -338,6 +348,10 @@ def compare(expected, simulated, offsets):
         full = {side: max(point[f"pair_{side}_ua"] for point in points.values()) for side in PAIRS}
         for index, vcm in enumerate(levels):
             point = points[vcm]
+            rows.append(Row(corner_name, vcm, "summed gm at the outputs", "uS", point["gm_us"],
+                            abs(found["gm_out"][index]) * 1e6, "ratio", GM_TOLERANCE))
+            if extracted:
+                continue
             for side, (_, _, _, label) in PAIRS.items():
                 predicted_ua = point[f"pair_{side}_ua"]
                 simulated_ua = 2 * abs(found[f"ids_{side}"][index]) * 1e6
@@ -356,12 +370,14 @@ def compare(expected, simulated, offsets):
             rows.append(Row(corner_name, vcm, "summed gm", "uS", point["gm_us"], summed, "ratio", GM_TOLERANCE))
 
         # per corner
-        rows.append(Row(corner_name, None, "bias current, XMB1", "uA", expected["bias_unit_ua"][corner_name],
-                        abs(found["ids_bias"][0]) * 1e6, ""))
+        if not extracted:
+            rows.append(Row(corner_name, None, "bias current, XMB1", "uA", expected["bias_unit_ua"][corner_name],
+                            abs(found["ids_bias"][0]) * 1e6, ""))
         rows.append(Row(corner_name, None, "switch reference VSW", "V", expected["switch_v"][corner_name],
                         found["v_switch"][0], ""))
-        rows.append(Row(corner_name, None, "tap at equal pair currents vs switch_v", "V",
-                        expected["switch_v"][corner_name], found["tap_switch"], ""))
+        if not extracted:
+            rows.append(Row(corner_name, None, "tap at equal pair currents vs switch_v", "V",
+                            expected["switch_v"][corner_name], found["tap_switch"], ""))
         capacitance = []
         for real, imaginary in zip(found["y_real"], found["y_imag"]):
             if abs(real) > 0.1 * abs(imaginary):
@@ -421,7 +437,7 @@ def summary(rows):
     return lines, failures
 
 
-def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=True):
+def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=True, extracted=False):
     """Print the comparison and return the failure lines, empty when every judged figure is within bounds."""
     corners = sorted(corner.name for corner in spec.corners)
     if TYPICAL not in corners:
@@ -431,13 +447,18 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
         if not (Path(cells) / f"{cell}.spice").is_file():
             raise VerifyError(f"{Path(cells) / cell}.spice: no netlist; run bierail netlist")
 
-    shift, where = halving_shifts(expected, spec, tables)
-    print(f"verify: halving a pair's width moves its VGS by {shift * 1e3:.1f} mV at the least ({where}); "
-          f"VGS tolerance {VGS_TOLERANCE_V * 1e3:g} mV")
+    # VGS tolerance against a halved pair, where the pairs' VGS can be read
     failures = []
-    if VGS_TOLERANCE_V >= shift / 2:
-        failures.append(f"failed: the VGS tolerance {VGS_TOLERANCE_V * 1e3:g} mV is not below half the "
-                        f"halving shift, {shift * 1e3 / 2:.1f} mV")
+    if not extracted:
+        shift, where = halving_shifts(expected, spec, tables)
+        print(f"verify: halving a pair's width moves its VGS by {shift * 1e3:.1f} mV at the least ({where}); "
+              f"VGS tolerance {VGS_TOLERANCE_V * 1e3:g} mV")
+        if VGS_TOLERANCE_V >= shift / 2:
+            failures.append(f"failed: the VGS tolerance {VGS_TOLERANCE_V * 1e3:g} mV is not below half the "
+                            f"halving shift, {shift * 1e3 / 2:.1f} mV")
+    else:
+        print("verify: extracted netlists name no devices, so each pair's gm and VGS, the bias current and the "
+              "equal-current tap are left out; the summed gm is read at the outputs")
 
     folder = Path(folder)
     taps = {name: [expected["points"][name][vcm]["tap_v"] for vcm in sorted(expected["points"][name])]
@@ -445,7 +466,7 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
     simulated, samples = {}, []
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {name: pool.submit(simulate_corner, spec.corner(name), cells, taps[name], folder / name)
+        runs = {name: pool.submit(simulate_corner, spec.corner(name), cells, taps[name], folder / name, extracted)
                 for name in corners}
         mismatch = [pool.submit(simulate_offsets, spec.corner(TYPICAL), cells, taps[TYPICAL],
                                 folder / f"offset_{seed}", seed, MONTE_CARLO_COPIES)
@@ -459,14 +480,15 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
         if mismatch:
             print(f"verify: offset Monte Carlo done, {sum(len(s) for s in samples)} copies at {TYPICAL}, "
                   f"seeds {', '.join(str(seed) for seed in MONTE_CARLO_SEEDS)}, {time.monotonic() - started:.0f} s")
-    rows = compare(expected, simulated, np.vstack(samples) if samples else None)
+    rows = compare(expected, simulated, np.vstack(samples) if samples else None, extracted)
     print(table(rows))
     print("skipped points:")
     for row in rows:
         if row.skipped and row.figure.endswith("gm"):
             print(f"  {row.corner} {row.vcm:g} V: {row.skipped}")
-    print("the record predicts only the switch reference VSW (switch_v): VSW is compared with it, and the tap "
-          "voltage where the pairs carry equal currents is printed against it for reference")
+    print("the record predicts only the switch reference VSW (switch_v): VSW is compared with it"
+          + ("" if extracted else ", and the tap voltage where the pairs carry equal currents is printed against it "
+             "for reference"))
     lines, judged_failures = summary(rows)
     print("\n".join(lines))
     return failures + judged_failures

@@ -144,3 +144,43 @@ def test_pairs_at_tt_against_ngspice(tt_point):
 def test_nmos_vgs_at_tt_against_ngspice(tt_point):
     point, found = tt_point
     assert verify.within_difference(point["vgs_n_v"], abs(found["vgs_n"][0]), verify.VGS_TOLERANCE_V)
+
+
+# extracted netlists
+def test_extracted_deck_reads_ports_only(spec):
+    deck = verify.corner_deck(spec.corner("tt"), "cells", [0.8, 1.2], (0.6, 1.4), extracted=True)
+    assert "@n." not in deck and "dc VCM" not in deck
+    assert "let gm_out = real(i(vol) - i(voh)) / 1" in deck
+    assert "@n.xi.xmn1.nsg13_hv_nmos[gm]" in verify.corner_deck(spec.corner("tt"), "cells", [0.8], (0.6, 1.4))
+
+
+def _extracted_run(expected, scale):
+    """Port figures as an extracted run prints them, with the output gm scaled."""
+    simulated = {}
+    for corner, points in expected["points"].items():
+        levels = sorted(points)
+        simulated[corner] = {"gm_out": [points[vcm]["gm_us"] * 1e-6 * scale for vcm in levels],
+                             "v_switch": [expected["switch_v"][corner]] * len(levels),
+                             "y_real": [0.0] * len(levels),
+                             "y_imag": [expected["tap_capacitance_ff"][corner] * 1e-15 * 2 * np.pi * verify.AC_HZ
+                                        * verify.AC_V] * len(levels)}
+    return simulated
+
+
+@pytest.mark.parametrize("scale, passed", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_extracted_rows_judge_the_output_gm(record, scale, passed):
+    expected = verify.predictions(record, CORNERS)
+    rows = verify.compare(expected, _extracted_run(expected, scale), None, extracted=True)
+    assert {row.figure for row in rows} == {"summed gm at the outputs", "switch reference VSW",
+                                            "tap capacitance, largest"}
+    _, failures = verify.summary(rows)
+    assert (not failures) == passed
+    if not passed:
+        assert failures[0].startswith("failed: summed gm at the outputs, 55 of 55 points past 10 %")
+
+
+def test_extracted_run_missing_its_output_gm_fails(spec, tmp_path, monkeypatch):
+    monkeypatch.setattr(verify.ngspice, "run", lambda *args, **kwargs: {"v_switch": [1.0], "y_real": [0.0],
+                                                                        "y_imag": [1e-9]})
+    with pytest.raises(verify.VerifyError, match="printed 0 values of gm_out"):
+        verify.simulate_corner(spec.corner("tt"), "cells", [0.8], tmp_path, extracted=True)

@@ -257,6 +257,7 @@ Each corner gets one deck: the bias cell and the input stage with VDD at the cor
 | each pair's gm, one device | operating point at each common-mode point and corner | 10 % |
 | each pair's VGS, one device | the same | 8 mV |
 | summed gm | the same | 10 % |
+| summed gm at the outputs | differential output current over the differential tap voltage at 1 MHz | 10 % |
 | offset sigma at tt | the differential tap voltage that zeroes I(OUTH) - I(OUTL), interpolated between sweeps at -16 to 16 mV | 20 % |
 | bias current (XMB1) | operating point | printed only |
 | switch reference VSW | operating point | printed only |
@@ -268,6 +269,11 @@ The record predicts only the switch reference (switch_v), not the tap voltage at
 The VGS bound comes from the gm/ID tables. Halving a pair's width at its predicted current moves its VGS by 17.1 mV at the least (the NMOS pair at sf_cold, 1.6 V, near the handover) and by 27 mV to 50 mV where a pair carries its whole current. The bound of 8 mV sits below half the least of those shifts, so a pair drawn at half its width cannot pass. Each run reads the shifts again at the record's currents and fails if the bound is no longer below half.
 
 A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command.
+
+With `--extracted` the same decks run on the netlists that `signoff extract signoff/canrx.toml canrx_bias canrx_input_stage` writes into build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the tap capacitance and the offset sigma.
+
+    signoff extract signoff/canrx.toml canrx_bias canrx_input_stage
+    build/venv/bin/python -m bierail.cli verify --extracted --record build/design/canrx.sizing.json
 
 ## Adding a cell
 
