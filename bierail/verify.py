@@ -95,7 +95,10 @@ def predictions(record, corners):
             offsets[float(vcm)] = _number(value, f"offset_sigma_mv.{vcm}")
         except ValueError:
             raise VerifyError(f"sizing record: offset_sigma_mv has a point {vcm!r}") from None
-    return {"pairs": pairs, "points": points, "offsets": offsets, **per_corner}
+    currents = _table(found, "currents_ua", "predictions.")
+    core = {corner: _number(_table(currents, corner, "predictions.currents_ua.").get("total"),
+                            f"currents_ua.{corner}.total") for corner in corners}
+    return {"pairs": pairs, "points": points, "offsets": offsets, "core_ua": core, **per_corner}
 
 
 # judgements
@@ -202,8 +205,8 @@ def corner_deck(corner, cells, taps, sweep, extracted=False):
                 names.append(f"{figure}_{side}")
         lines.append(_operating("ids_bias", "xb.xmb1", "sg13_hv_nmos", "ids"))
         names.append("ids_bias")
-    lines += ["let v_switch = v(vsw)",
-              "print " + " ".join(names + ["v_switch"]),
+    lines += ["let v_switch = v(vsw)", "let i_vdd = -i(vdd)",
+              "print " + " ".join(names + ["v_switch", "i_vdd"]),
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
               "let y_real = real(i(vh))", "let y_imag = imag(i(vh))",
               f"let gm_out = real(i(vol) - i(voh)) / {2 * AC_V:g}",
@@ -275,7 +278,7 @@ def simulate_corner(corner, cells, taps, folder, extracted=False):
     found = ngspice.run(corner_deck(corner, cells, taps, sweep, extracted), folder, limit_s=120)
     count = len(taps)
     where = f"{corner.name} deck"
-    names = ["v_switch", "y_real", "y_imag", "gm_out"]
+    names = ["v_switch", "i_vdd", "y_real", "y_imag", "gm_out"]
     if not extracted:
         names += [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")] + ["ids_bias"]
     result = {name: _values(found, name, count, where) for name in names}
@@ -375,6 +378,8 @@ def compare(expected, simulated, offsets, extracted=False):
                             abs(found["ids_bias"][0]) * 1e6, ""))
         rows.append(Row(corner_name, None, "switch reference VSW", "V", expected["switch_v"][corner_name],
                         found["v_switch"][0], ""))
+        rows.append(Row(corner_name, None, "core current from VDD, largest", "uA", expected["core_ua"][corner_name],
+                        max(found["i_vdd"]) * 1e6, ""))
         if not extracted:
             rows.append(Row(corner_name, None, "tap at equal pair currents vs switch_v", "V",
                             expected["switch_v"][corner_name], found["tap_switch"], ""))

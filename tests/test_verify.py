@@ -98,6 +98,7 @@ def _broken(record, change):
     (lambda r: r["input_stage"]["predictions"].pop("offset_sigma_mv"), "no predictions.offset_sigma_mv"),
     (lambda r: r["input_stage"]["devices"]["pair_n"].update(w_um=True), "not a number"),
     (lambda r: r["input_stage"].update(predictions=[1, 2]), "no input_stage.predictions"),
+    (lambda r: r["input_stage"]["predictions"]["currents_ua"]["fs_hot"].pop("total"), "fs_hot.total is None"),
 ])
 def test_garbled_record_fails(record, change, message):
     with pytest.raises(verify.VerifyError, match=message):
@@ -161,6 +162,7 @@ def _extracted_run(expected, scale):
         levels = sorted(points)
         simulated[corner] = {"gm_out": [points[vcm]["gm_us"] * 1e-6 * scale for vcm in levels],
                              "v_switch": [expected["switch_v"][corner]] * len(levels),
+                             "i_vdd": [expected["core_ua"][corner] * 1e-6] * len(levels),
                              "y_real": [0.0] * len(levels),
                              "y_imag": [expected["tap_capacitance_ff"][corner] * 1e-15 * 2 * np.pi * verify.AC_HZ
                                         * verify.AC_V] * len(levels)}
@@ -172,7 +174,7 @@ def test_extracted_rows_judge_the_output_gm(record, scale, passed):
     expected = verify.predictions(record, CORNERS)
     rows = verify.compare(expected, _extracted_run(expected, scale), None, extracted=True)
     assert {row.figure for row in rows} == {"summed gm at the outputs", "switch reference VSW",
-                                            "tap capacitance, largest"}
+                                            "core current from VDD, largest", "tap capacitance, largest"}
     _, failures = verify.summary(rows)
     assert (not failures) == passed
     if not passed:
@@ -180,7 +182,7 @@ def test_extracted_rows_judge_the_output_gm(record, scale, passed):
 
 
 def test_extracted_run_missing_its_output_gm_fails(spec, tmp_path, monkeypatch):
-    monkeypatch.setattr(verify.ngspice, "run", lambda *args, **kwargs: {"v_switch": [1.0], "y_real": [0.0],
-                                                                        "y_imag": [1e-9]})
+    monkeypatch.setattr(verify.ngspice, "run", lambda *args, **kwargs: {"v_switch": [1.0], "i_vdd": [6e-5],
+                                                                        "y_real": [0.0], "y_imag": [1e-9]})
     with pytest.raises(verify.VerifyError, match="printed 0 values of gm_out"):
         verify.simulate_corner(spec.corner("tt"), "cells", [0.8], tmp_path, extracted=True)

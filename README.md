@@ -261,6 +261,7 @@ Each corner gets one deck: the bias cell and the input stage with VDD at the cor
 | offset sigma at tt | the differential tap voltage that zeroes I(OUTH) - I(OUTL), interpolated between sweeps at -16 to 16 mV | 20 % |
 | bias current (XMB1) | operating point | printed only |
 | switch reference VSW | operating point | printed only |
+| core current from VDD, largest over the common mode | operating point, against the record's total, which leaves out the start-up branch | printed only |
 | tap where the pairs carry equal currents | sweep of the tap common mode in 2 mV steps | printed against switch_v only |
 | tap capacitance, largest over the common mode | gate current at 1 MHz with the taps driven in opposite phase | printed only |
 
@@ -270,7 +271,7 @@ The VGS bound comes from the gm/ID tables. Halving a pair's width at its predict
 
 A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command.
 
-With `--extracted` the same decks run on the netlists that `signoff extract signoff/canrx.toml canrx_bias canrx_input_stage` writes into build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the tap capacitance and the offset sigma.
+With `--extracted` the same decks run on the netlists that `signoff extract signoff/canrx.toml canrx_bias canrx_input_stage` writes into build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma.
 
     signoff extract signoff/canrx.toml canrx_bias canrx_input_stage
     build/venv/bin/python -m bierail.cli verify --extracted --record build/design/canrx.sizing.json
