@@ -13,6 +13,7 @@ LAYERS = {
     "Via2": {"drawing": (29, 0)},
     "Metal3": {"drawing": (30, 0), "pin": (30, 2), "text": (30, 25)},
     "NWell": {"drawing": (31, 0)},
+    "ThickGateOx": {"drawing": (44, 0)},
     "nBuLay": {"drawing": (32, 0)},
     "PWell": {"drawing": (46, 0), "block": (46, 21)},
     "Via3": {"drawing": (49, 0)},

@@ -26,13 +26,16 @@ def _layer(layout, layer):
 
 # laygo2's own GDS writer needs gdspy and drops instance transforms and PCell parameters.
 class Exporter:
-    def __init__(self, design):
+    def __init__(self, design, layout=None, variants=None):
         self.design = design
-        self.layout = kdb.Layout()
-        self.layout.dbu = tech.DBU
-        self.layout.technology_name = tech.TECHNOLOGY
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = tech.DBU
+            layout.technology_name = tech.TECHNOLOGY
+        self.layout = layout
         self.top = self.layout.create_cell(design.cellname)
-        self.variants = {}
+        self.variants = {} if variants is None else variants
+        self.children = {}
 
     def variant(self, instance):
         params = tech.parameters(instance.cellname, instance.params)
@@ -48,6 +51,11 @@ class Exporter:
         if instance.shape is not None:
             raise TypeError(f"{self.design.cellname}: instance array {instance.name} is not exported")
         rotation = TRANSFORMS[instance.transform]
+        child = self.children.get(instance.cellname) if instance.libname == self.design.libname else None
+        if child is not None:
+            shift = kdb.Vector(int(instance.xy[0]), int(instance.xy[1]))
+            self.top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(shift) * rotation))
+            return
         origin = rotation * kdb.Point(*map(int, tech.anchor(instance.cellname, instance.params)))
         shift = kdb.Vector(int(instance.xy[0]) - origin.x, int(instance.xy[1]) - origin.y)
         self.top.insert(kdb.CellInstArray(self.variant(instance).cell_index(), kdb.Trans(shift) * rotation))
@@ -88,13 +96,21 @@ class Exporter:
         return self.layout
 
 
-def layout(design):
-    """The design as a KLayout layout with SG13_dev PCell instances in its top cell."""
-    return Exporter(design).run()
+def layout(design, children=()):
+    """The design as a KLayout layout with SG13_dev PCell instances in its top cell.
+
+    Each of children is a design of the same library that the top cell places as an Instance of its cellname.
+    """
+    exporter = Exporter(design)
+    for child in children:
+        below = Exporter(child, exporter.layout, exporter.variants)
+        below.run()
+        exporter.children[child.cellname] = below.top
+    return exporter.run()
 
 
-def write(design, path):
-    result = layout(design)
+def write(design, path, children=()):
+    result = layout(design, children)
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"
     result.write(str(path), options)

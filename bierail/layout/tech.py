@@ -29,8 +29,11 @@ RING_WIDTH = 780
 POLY_SPACE = 300
 
 # PCell pins, bottom up; the generators place ntap1 and dpantenna by their drawn Metal1 and read no pins from them
-PIN_NAMES = {"rppd": ("PLUS", "MINUS"), "rhigh": ("PLUS", "MINUS"), "ptap1": ("TIE",)}
+PIN_NAMES = {"rppd": ("PLUS", "MINUS"), "rhigh": ("PLUS", "MINUS"), "ptap1": ("TIE",), "nmosHV": ("S", "D"),
+             "pmosHV": ("S", "D")}
 DEFAULTS = {
+    "nmosHV": {"ng": 1},
+    "pmosHV": {"ng": 1},
     "rppd": {"b": 0},
     "rhigh": {"b": 0},
     "dpantenna": {},
@@ -90,6 +93,17 @@ def metal1_box(cellname, params=None):
     cell = pcell(cellname, params)
     box = cell.bbox_per_layer(cell.layout().layer(*LAYERS["Metal1"]["drawing"]))
     return box.left, box.bottom, box.right, box.top
+
+
+def layer_boxes(cellname, params, layer):
+    """The boxes that a PCell draws on a layer such as 'Activ' or 'Metal1.pin', as (left, bottom, right, top)."""
+    cell = pcell(cellname, params)
+    name, _, purpose = layer.partition(".")
+    index = cell.layout().find_layer(*LAYERS[name][purpose or "drawing"])
+    if index is None:
+        return []
+    return sorted((box.left, box.bottom, box.right, box.top)
+                  for box in (shape.bbox() for shape in cell.shapes(index).each() if not shape.is_text()))
 
 
 def _bbox(cellname, params):
