@@ -33,11 +33,19 @@ CONTRADICTING = {"p+": "nSD", "n+": "pSD"}
 
 @dataclass(frozen=True)
 class Group:
+    """Shapes that must sit in a ring of their own.
+
+    With cell, the group is the shapes of the named sub-cell only, and a ring that also holds such shapes from
+    outside that sub-cell is not the group's. With port false, net is an inner net, which a bare text on the
+    ring's metal names, rather than a port.
+    """
     name: str
     layers: tuple
     ring: str
     net: str
     excluding: tuple = ()
+    cell: str = ""
+    port: bool = True
 
     @property
     def description(self):
@@ -82,6 +90,23 @@ class TopCell:
         if key not in self.regions:
             shapes = self._iterator(name, own)
             self.regions[key] = kdb.Region() if shapes is None else kdb.Region(shapes)
+        return self.regions[key]
+
+    def region_of(self, name, cellname):
+        """The shapes on a layer in every instance of the named cell and below, flattened into the top cell."""
+        key = (name, cellname)
+        if key not in self.regions:
+            index = self.layout.find_layer(*layers.gds(name))
+            child = self.layout.cell(cellname)
+            region = kdb.Region()
+            if index is not None:
+                inside = kdb.Region(child.begin_shapes_rec(index))
+                instances = self.cell.begin_instances_rec()
+                instances.targets = [child.cell_index()]
+                while not instances.at_end():
+                    region += inside.transformed(instances.trans() * instances.inst_trans())
+                    instances.next()
+            self.regions[key] = region
         return self.regions[key]
 
     def texts(self, name, own=False):
@@ -269,6 +294,17 @@ def judge(group, ring, hole, shapes, top):
     net = extraction.probe_net(top.region("Metal1"), inside_point(loop))
     cluster = None if net is None else net.cluster_id
     names = sorted(ports.get(cluster, ()))
+    passed = (PASSED, f"PASS {group.ring} ring tied to {group.net}, {sides} sides contacted,"
+                      f" largest contact gap {gap:.2f} um")
+    if not group.port:
+        labels = sorted({name for name, _ in bare.get(cluster, ())})
+        if names:
+            return NET, f"FAIL the {group.ring} ring is tied to the port {', '.join(names)}, not to {group.net}"
+        if not labels:
+            return NET, f"FAIL the {group.ring} ring's metal carries no {group.net} label"
+        if labels != [group.net]:
+            return NET, f"FAIL the {group.ring} ring's metal is labelled {', '.join(labels)}, not {group.net}"
+        return passed
     if not names:
         verdict = f"FAIL the {group.ring} ring's Metal1 reaches no {group.net} port"
         texts = sorted(bare.get(cluster, ()))
@@ -280,29 +316,45 @@ def judge(group, ring, hole, shapes, top):
         return NET, verdict
     if names != [group.net]:
         return NET, f"FAIL the {group.ring} ring is tied to {', '.join(names)}, not {group.net}"
-    return PASSED, (f"PASS {group.ring} ring tied to {group.net}, {sides} sides contacted,"
-                    f" largest contact gap {gap:.2f} um")
+    return passed
+
+
+def shapes_of(group, top, cellname=None):
+    """The group's layers, anded and merged, in the named cell only when cellname is given."""
+    def region(name):
+        return top.region(name) if cellname is None else top.region_of(name, cellname)
+
+    shapes = region(group.layers[0])
+    for name in group.layers[1:]:
+        shapes &= region(name)
+    for name in group.excluding:
+        shapes -= top.region(name)
+    return shapes.merged()
 
 
 def check_group(group, top):
     """Whether the group passes, after printing its verdict."""
-    shapes = top.region(group.layers[0])
-    for name in group.layers[1:]:
-        shapes &= top.region(name)
-    for name in group.excluding:
-        shapes -= top.region(name)
-    shapes = shapes.merged()
+    if group.cell and top.layout.cell(group.cell) is None:
+        verdict = f"FAIL no cell {group.cell} to take the group from"
+        print(f"{top.name}: {group.name}: {verdict}", flush=True)
+        return False
+    shapes = shapes_of(group, top, group.cell or None)
+    others = (shapes_of(group, top) - shapes).merged() if group.cell else kdb.Region()
     if shapes.is_empty():
-        verdict = f"FAIL no {group.description} shapes to check"
+        where = f" in {group.cell}" if group.cell else ""
+        verdict = f"FAIL no {group.description} shapes{where} to check"
     else:
         # Try every closed Activ ring round the group, innermost first
         rings = [(hole.area(), polygon, hole) for polygon in top.region("Activ").merged().each()
                  for hole in holes(polygon) if encloses(hole, shapes)]
-        if not rings:
+        own = [ring for ring in rings if (others & kdb.Region(ring[2])).is_empty()]
+        if rings and not own:
+            verdict = f"FAIL every closed ring around the group also holds {group.description} outside {group.cell}"
+        elif not rings:
             verdict = f"FAIL no closed {group.ring} ring around the group"
         else:
-            rings.sort(key=lambda ring: ring[0])
-            results = [judge(group, polygon, hole, shapes, top) for _, polygon, hole in rings]
+            own.sort(key=lambda ring: ring[0])
+            results = [judge(group, polygon, hole, shapes, top) for _, polygon, hole in own]
             verdict = max(results, key=lambda result: result[0])[1]
     print(f"{top.name}: {group.name}: {verdict}", flush=True)
     return verdict.startswith("PASS")

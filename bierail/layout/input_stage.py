@@ -112,6 +112,11 @@ def build(netlist, gds, cell=CELL):
 
     floor = mos.Floorplan(cell, ports)
     box = floor.stack(plans)
+
+    # Close every group's ring
+    for plan in plans:
+        floor.ring(plan.group)
+
     floor.route()
     floor.label_ports()
     floor.write(gds)

@@ -343,8 +343,11 @@ def arrange(group, width):
 
 
 class Floorplan:
-    """A cell of transistor groups stacked bottom up, each in its own ring, joined by Metal2 tracks over the rows
-    and Metal3 columns between them; every port is labelled on its column."""
+    """A cell of transistor groups stacked bottom up, each in room for its own ring, joined by Metal2 tracks over
+    the rows and Metal3 columns between them; every port is labelled on its column.
+
+    The generator draws in turn: stack, ring for each group, route and label_ports, then write.
+    """
 
     def __init__(self, cell, ports):
         self.cell = cell
@@ -416,7 +419,8 @@ class Floorplan:
         return reached
 
     def draw_group(self, plan, left, bottom):
-        """Draw a planned group with its ring's outer lower left at (left, bottom); return the ring's outer box."""
+        """Draw a planned group but for its ring, whose outer lower left goes at (left, bottom); return the ring's
+        outer box. The rows' rails reach the ring's sides."""
         group = plan.group
         tie = TIES[group.model]
         band = RING_WIDTHS[tie]
@@ -448,8 +452,7 @@ class Floorplan:
         outer = grown(inner, band)
         if group.model == PMOS:
             self.rect("NWell", grown(outer, NWELL_MARGIN), group.net)
-        self.ring(group, inner)
-        self.rings[group.name] = (inner, outer)
+        self.rings[group.name] = inner
 
         # Tracks, the rail reaching both sides of the ring
         sides = (inner[0] - band // 2, inner[2] + band // 2)
@@ -467,8 +470,9 @@ class Floorplan:
                                     text=group.net))
         return outer
 
-    def ring(self, group, inner):
-        """A closed ring of ptap1 or ntap1 sides round inner, with a Metal1 loop over it."""
+    def ring(self, group):
+        """Close the group's ring of ptap1 or ntap1 sides, with a Metal1 loop over it, round its drawn devices."""
+        inner = self.rings[group.name]
         tie = TIES[group.model]
         band = RING_WIDTHS[tie]
         left, bottom, right, top = inner

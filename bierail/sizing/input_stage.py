@@ -12,7 +12,15 @@ from . import SizingError, rounded, worst
 from . import divider as divider_sizing
 
 CELL = "canrx_input_stage"
-GUARD_RINGS = ()
+
+# The layout puts each pair's devices in a sub-cell of its own. The PMOS pair's ring also holds the switch, which
+# shares the pair's n-well, and is tied to that well's net, the common source sp, which is no port.
+GUARD_RINGS = (
+    {"name": "NMOS pair", "layers": ("GatPoly", "Activ"), "ring": "p+", "net": "VSS",
+     "cell": "canrx_input_stage_nmos_pair"},
+    {"name": "PMOS pair", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "sp", "port": False,
+     "cell": "canrx_input_stage_pmos_pair"},
+)
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 TABLES = "build/gmid"
