@@ -90,6 +90,12 @@ def _check(args):
         raise CommandFailed(f"guard-ring check failed on {args.gds}")
 
 
+def _centroids(args):
+    from . import centroids
+    if not centroids.check(args.gds):
+        raise CommandFailed(f"centroid check failed on {args.gds}")
+
+
 def _verify(args):
     from . import verify
     spec = config.specification(args.limits)
@@ -163,6 +169,9 @@ def main(argv=None):
     rings = kinds.add_parser("guard-rings", help="every listed group inside a closed, contacted ring of the right type")
     rings.add_argument("gds")
     rings.set_defaults(run=_check)
+    matched = kinds.add_parser("centroids", help="each listed pair's halves on one centroid, dummies at its rows' ends")
+    matched.add_argument("gds")
+    matched.set_defaults(run=_centroids)
 
     compare = commands.add_parser("verify", help="the input stage's predictions against ngspice runs of its netlists")
     compare.add_argument("--record", default=RECORD)

@@ -223,19 +223,22 @@ def single(transistor, rows=1):
 
 
 def fit(block_of, most, width):
-    """The block from block_of(rows) with the fewest rows, out of 1, 2, 4 ... most, that is at most width wide."""
-    rows, chosen = 1, None
+    """The block from block_of(rows) with the fewest rows, out of 1, 2, 4 ... most, that is at most width wide, or
+    else the narrowest."""
+    rows, narrowest, errors = 1, None, []
     while rows <= most:
         try:
             chosen = block_of(rows)
-        except ValueError:
-            chosen = None
-        if chosen is not None and chosen.width <= width:
-            return chosen
+        except ValueError as error:
+            errors.append(str(error))
+        else:
+            if chosen.width <= width:
+                return chosen
+            narrowest = chosen
         rows *= 2
-    if chosen is None:
-        raise ValueError(f"no arrangement in up to {most} rows")
-    return chosen
+    if narrowest is None:
+        raise ValueError(errors[0])
+    return narrowest
 
 
 @dataclass

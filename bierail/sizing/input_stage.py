@@ -22,6 +22,12 @@ GUARD_RINGS = (
      "cell": "canrx_input_stage_pmos_pair"},
 )
 
+# Each input pair's halves, named by their gates' ports, and the net of the dummies at the ends of its rows
+MATCHED_PAIRS = (
+    {"name": "NMOS pair", "cell": "canrx_input_stage_nmos_pair", "halves": ("INH", "INL"), "dummies": "VSS"},
+    {"name": "PMOS pair", "cell": "canrx_input_stage_pmos_pair", "halves": ("INH", "INL"), "dummies": "sp"},
+)
+
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 TABLES = "build/gmid"
 
