@@ -84,16 +84,17 @@ def groups(transistors, cell):
 
 def centroids(plan, pair):
     """Print where each half of a pair sits against the other, from the plan."""
-    points = {name: [] for name in pair}
-    for row in plan.rows:
+    points, rows = {name: [] for name in pair}, set()
+    for number, row in enumerate(plan.rows):
         for slot in row.slots:
             if slot.device in points:
                 gate = slot.shape.gate
                 points[slot.device].append((slot.x + (gate[0] + gate[1]) / 2, row.y + slot.width / 2))
+                rows.add(number)
     first, second = (np.mean(points[name], axis=0) for name in pair)
-    dx, dy = (first - second) / 1000
-    print(f"  {pair[0]}/{pair[1]}: {len(points[pair[0]])} + {len(points[pair[1]])} units, centroids apart by"
-          f" {dx:+.3f} um in x and {dy:+.3f} um in y", flush=True)
+    dx, dy = (round(offset, 6) + 0.0 for offset in (first - second) / 1000)
+    print(f"  {pair[0]}/{pair[1]}: {len(points[pair[0]])} + {len(points[pair[1]])} units in {len(rows)} rows,"
+          f" centroids apart by {dx:+.3f} um in x and {dy:+.3f} um in y", flush=True)
 
 
 def build(netlist, gds, cell=CELL):

@@ -92,6 +92,34 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 
 `bierail verify` (below) holds these predictions against ngspice.
 
+### The drawn input stage
+
+`bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers is drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
+
+The stage is four rings stacked bottom up, 56 um x 91.7 um, which signoff measures as 5,231 um2 with 640 fF of extracted wiring capacitance.
+
+| ring | contents | ring type and net |
+| --- | --- | --- |
+| NMOS on VSS | folding sinks, mirror, NMOS and protection cascodes, XMPR1 | p+ to VSS |
+| NMOS pair | XMN1 and XMN2, in the sub-cell canrx_input_stage_nmos_pair | p+ to VSS |
+| PMOS pair | XMP1, XMP2 and the switch XMSW in an n-well on sp, in the sub-cell canrx_input_stage_pmos_pair | n+ to sp |
+| PMOS on VDD | tail, folding sources, PMOS cascodes, XMPR2 in an n-well on VDD | n+ to VDD |
+
+The PMOS pair's bulk in the netlist is its common source sp, so its n+ ring is tied to that net, which the generator reads from the netlist. Because sp is no port, the ring's Metal1 carries a bare sp label instead of a pin.
+
+| matched halves | units per half | arrangement |
+| --- | --- | --- |
+| XMN1, XMN2 | 10 of 2.5 um x 1 um | two rows, ABBA... over BAAB... |
+| XMP1, XMP2 | 50 of 2.5 um x 1 um | four rows P S S P, where P is ABBA... and S its swap |
+| XMPF1, XMPF2 (folding sources) | 18 of 2.5 um x 2 um | four rows P S S P |
+| XMNF1, XMNF2 (folding sinks) | 6 of 2.5 um x 2 um | one row, ABBAAB followed by its mirror image |
+| XMNP1, XMNP2 | 10 of 2.5 um x 1 um | one row, ABBA... followed by its mirror image |
+| XMNM1, XMNM2; XMNC1, XMNC2; XMPC1, XMPC2 | 2, 2 and 6 of 5 um | one row, ABBA... followed by its mirror image |
+
+The two-dimensional arrangements cancel a linear gradient in x and in y, and the single rows cancel one along the row. A pair folds into more rows only when it would be wider than the longest single device in one row (XMSW, 51.6 um). The generator refuses a netlist that holds anything but sg13_hv_nmos and sg13_hv_pmos, a device with m other than 1, fingers off the PCell's 10 nm grid or under the kit's minimum, a missing pair, switch or matched partner, matched halves of different sizes, and a switch outside the PMOS pair's well. A refused netlist leaves the earlier GDS in place.
+
+`bierail check centroids GDS` reads the pairs that a cell's sizing module lists in MATCHED_PAIRS back from the drawn GDS. It names each gate by the port label that its poly reaches through the contacts, metals and vias, and passes a pair when the area-weighted centroids of its two halves lie within 0.1 um of each other in x and in y and every row of the pair's sub-cell ends in a dummy on the listed net. On the committed netlist both pairs read 0.000 um in x and in y.
+
 ## Setting up and testing
 
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -171,7 +199,7 @@ Sign-off runs these benches on the extracted divider at every corner of the spec
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
 | stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | see the table of states below |
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. canrx_bias and canrx_input_stage are [[cell]] entries of signoff/canrx.toml with a schematic and no layout, and the bench names all three cells, so signoff puts the extracted divider and the two schematics into $SIGNOFF_NETLIST. Until they have layouts, signoff judges device_stress on the item device_stress/schematic, and signoff/pending holds the item device_stress. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built. Its gates draw no DC current, so in its place each output has 1 Mohm to VDD / 2, and the stage's own currents set where the output sits.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. canrx_bias is a [[cell]] entry of signoff/canrx.toml with a schematic and no layout, and the bench names all three cells, so signoff puts the extracted divider and input stage and the bias's schematic into $SIGNOFF_NETLIST. Until they have layouts, signoff judges device_stress on the item device_stress/schematic, and signoff/pending holds the item device_stress. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built. Its gates draw no DC current, so in its place each output has 1 Mohm to VDD / 2, and the stage's own currents set where the output sits.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -205,7 +233,7 @@ The kit's ddnwpsub stops converging in ngspice above a temperature that depends 
 
 The bench prints `junction check: PASS` or `junction check: FAIL` with each broken limit, and exits 1 on a failure. A netlist whose resistor bodies or diode wells lie on a net without a junction fails the check, and so does the divider's schematic run without `--layout`.
 
-`bierail check guard-rings GDS` checks that every group that a cell's sizing module lists lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). A ring is tied to its net only through drawn metal (Metal1, the vias and the upper metals) that reaches one of the cell's ports for that net. A port is a pin shape such as Metal2.pin (10/2) with the net's text on the matching text layer (10/25), as LVS sees it, so a text on plain metal with no pin shape under it ties nothing. A ring also fails when the opposite implant is drawn over it (nSD over a p+ ring, pSD over an n+ ring), because the kit's LVS finds no tap there. `make test` runs the check on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS.
+`bierail check guard-rings GDS` checks that every group that a cell's sizing module lists lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). A ring is tied to its net only through drawn metal (Metal1, the vias and the upper metals) that reaches one of the cell's ports for that net. A port is a pin shape such as Metal2.pin (10/2) with the net's text on the matching text layer (10/25), as LVS sees it, so a text on plain metal with no pin shape under it ties nothing. A ring also fails when the opposite implant is drawn over it (nSD over a p+ ring, pSD over an n+ ring), because the kit's LVS finds no tap there. `make test` runs the check on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS. A group may also name a sub-cell, and then it is that sub-cell's shapes only, and a ring that also holds the same layers from outside the sub-cell is not the group's own. For canrx_input_stage the groups are the NMOS pair, in a p+ ring to VSS, and the PMOS pair with the switch, in an n+ ring to sp. A group whose net is no port (port false, as for sp) is tied when the ring's metal carries a bare text of that net and reaches no port.
 
 | planted fault | patch | caught by |
 | --- | --- | --- |
@@ -213,6 +241,7 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 | missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
 | tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
 | halved_nmos_pair | the input stage sizing halves the NMOS pair's width after it has written its predictions | `bierail verify`, on the NMOS pair's VGS |
+| missing_nmos_pair_ring | the input stage's layout generator leaves out the NMOS pair's ring | the guard-ring check |
 
 The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
@@ -276,8 +305,9 @@ A cell lives in files of its own name, and the shared code finds them by that na
 | file | holds |
 | --- | --- |
 | templates/CELL.spice.j2 | the cell's devices and nets, written once |
-| bierail/sizing/NAME.py | CELL, the sizing (`size`, `record`, `summary`), `netlist_context` for the template, and GUARD_RINGS, the groups that `bierail check guard-rings` holds to their rings |
+| bierail/sizing/NAME.py | CELL, the sizing (`size`, `record`, `summary`), `netlist_context` for the template, GUARD_RINGS, the groups that `bierail check guard-rings` holds to their rings, and MATCHED_PAIRS for `bierail check centroids` |
 | bierail/layout/NAME.py | `build(netlist, gds, cell)`, the laygo2 generator, which reads every size and net from the rendered netlist |
+| bierail/layout/mos.py | shared by MOS cells: transistors read from a netlist, common-centroid and single-device blocks, groups in rings, tracks and columns |
 | benches/ | the cell's decks, or a module run as a command bench |
 | signoff/canrx.toml | a [[cell]] entry with the layout, schematic and ports, and the cell's [[bench]] and [[fault]] entries |
 
