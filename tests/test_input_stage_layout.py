@@ -166,13 +166,9 @@ def test_pair_rings(drawn, capsys):
     assert f"{CELL}: PMOS pair: PASS n+ ring tied to sp, 4 sides contacted, largest contact gap 0.23 um" in printed
 
 
-def _pair_box(layout, top, cell):
-    return layout.cell(cell).bbox()
-
-
 def _drop_ring(layout, top):
     """Delete the ptap1 sides round the NMOS pair."""
-    box = _pair_box(layout, top, NMOS_PAIR).enlarged(5000, 5000)
+    box = layout.cell(NMOS_PAIR).bbox().enlarged(5000, 5000)
     sides = [instance for instance in top.each_inst()
              if instance.cell.name.startswith("ptap1") and instance.bbox().inside(box)]
     assert len(sides) == 4

@@ -14,7 +14,6 @@ LIBRARY = "bierail"
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 PCELLS = {NMOS: "nmosHV", PMOS: "pmosHV"}
 TIES = {NMOS: "ptap1", PMOS: "ntap1"}
-RING_TYPES = {NMOS: "p+", PMOS: "n+"}
 SHORTEST = {NMOS: 450, PMOS: 400}   # Gat.a3, Gat.a4
 NARROWEST = 300
 
@@ -371,7 +370,7 @@ class Floorplan:
                                             netname=net))
 
     def place(self, cellname, values, corner, name, design=None, transform="R0"):
-        """Place a PCell with the point corner + its anchor's offset at corner, on the 5 nm grid."""
+        """Place a PCell with its origin, the lower left of a MOS or tie PCell's Activ, at corner on the 5 nm grid."""
         instance = self.library[cellname].generate(name=name, params=values, transform=transform)
         xy = (np.array(corner) + tech.anchor(cellname, values)) // tech.GRID
         (design or self.design).place(instance, self.placement, xy)
