@@ -62,8 +62,11 @@ class Transistor:
     fingers: int
 
 
-def read_transistors(path, cell):
-    """The ports of cell in path and its transistors, {name: Transistor}; any other device is refused."""
+def read_transistors(path, cell, others=()):
+    """The ports of cell in path and its transistors, {name: Transistor}.
+
+    A device of a model named in others is left to the caller, and any other device is refused.
+    """
     try:
         subckt = spice.read(path).get(cell)
     except spice.NetlistError as error:
@@ -73,6 +76,8 @@ def read_transistors(path, cell):
     found = {}
     for device in subckt.devices:
         model = device.model.lower()
+        if model in others:
+            continue
         if model not in PCELLS or len(device.nets) != 4:
             raise ValueError(f"{cell}: {device.name} is not a four-terminal {NMOS} or {PMOS}; this generator"
                              f" draws transistors only")
