@@ -38,12 +38,14 @@ class Group:
     ring: str
     net: str
     excluding: tuple = ()
+    cell: str = ""
 
     @property
     def description(self):
-        """The group's shapes in words, such as 'PolyRes' or 'GatPoly and Activ outside NWell'."""
+        """The group's shapes in words, such as 'PolyRes' or 'GatPoly and Activ outside NWell in cell X'."""
         words = " and ".join(self.layers)
-        return f"{words} outside {' and '.join(self.excluding)}" if self.excluding else words
+        words = f"{words} outside {' and '.join(self.excluding)}" if self.excluding else words
+        return f"{words} in cell {self.cell}" if self.cell else words
 
 
 def groups():
@@ -82,6 +84,22 @@ class TopCell:
         if key not in self.regions:
             shapes = self._iterator(name, own)
             self.regions[key] = kdb.Region() if shapes is None else kdb.Region(shapes)
+        return self.regions[key]
+
+    def placed(self, name, child):
+        """The shapes on a layer under each placement of the sub-cell child in the top cell, flattened."""
+        key = (name, "placed", child)
+        if key not in self.regions:
+            region = kdb.Region()
+            index = self.layout.find_layer(*layers.gds(name))
+            below = self.layout.cell(child)
+            if index is not None and below is not None:
+                shapes = kdb.Region(below.begin_shapes_rec(index))
+                for instance in self.cell.each_inst():
+                    if instance.cell_index == below.cell_index():
+                        for trans in instance.cell_inst.each_cplx_trans():
+                            region += shapes.transformed(trans)
+            self.regions[key] = region
         return self.regions[key]
 
     def texts(self, name, own=False):
@@ -286,11 +304,16 @@ def judge(group, ring, hole, shapes, top):
 
 def check_group(group, top):
     """Whether the group passes, after printing its verdict."""
-    shapes = top.region(group.layers[0])
+    # Take the group's layers from its own sub-cell when it names one
+    def region(name):
+        return top.placed(name, group.cell) if group.cell else top.region(name)
+
+    # Work on a copy, because the operators below change a region in place and the regions are shared
+    shapes = region(group.layers[0]).dup()
     for name in group.layers[1:]:
-        shapes &= top.region(name)
+        shapes &= region(name)
     for name in group.excluding:
-        shapes -= top.region(name)
+        shapes -= region(name)
     shapes = shapes.merged()
     if shapes.is_empty():
         verdict = f"FAIL no {group.description} shapes to check"
