@@ -7,7 +7,7 @@ KLAYOUT_VENV = build/klayout-venv
 VENV_PYTHON = $(VENV)/bin/python
 BIERAIL = $(VENV_PYTHON) -m bierail.cli
 CELLS = canrx_divider canrx_bias canrx_input_stage
-DRAWN = canrx_divider
+DRAWN = canrx_divider canrx_bias
 
 RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)

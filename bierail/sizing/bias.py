@@ -3,7 +3,21 @@
 from . import SizingError
 
 CELL = "canrx_bias"
-GUARD_RINGS = ()
+
+# The layout generator draws each transistor ring's devices in a sub-cell named after the ring. The start-up
+# PMOS on ss1 to ss3 are left out, because their rings are tied to inner nets that no port reaches.
+GUARD_RINGS = (
+    {"name": "NMOS mirror", "layers": ("GatPoly", "Activ"), "ring": "p+", "net": "VSS",
+     "cell": "canrx_bias_nmos_mirror"},
+    {"name": "PMOS mirror", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "VDD",
+     "cell": "canrx_bias_pmos_mirror"},
+    {"name": "start-up NMOS", "layers": ("GatPoly", "Activ"), "ring": "p+", "net": "VSS",
+     "cell": "canrx_bias_startup_nmos_on_vss"},
+    {"name": "start-up PMOS on VDD", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "VDD",
+     "cell": "canrx_bias_startup_pmos_on_vdd"},
+    {"name": "beta multiplier resistor", "layers": ("PolyRes",), "excluding": ("nSD",), "ring": "p+", "net": "VSS"},
+    {"name": "switch reference", "layers": ("PolyRes", "nSD"), "ring": "p+", "net": "VSS"},
+)
 
 
 def size(spec, design):
