@@ -72,11 +72,22 @@ class ResistorRow:
 
 def read(netlist, cell):
     """The cell's ports, transistors and resistors, after checking that the generator can draw them."""
+    try:
+        subckt = spice.read(netlist).get(cell)
+    except spice.NetlistError as error:
+        raise ValueError(str(error)) from None
+    if subckt is None:
+        raise ValueError(f"{netlist}: no subcircuit {cell}")
+    drawn = [*mos.PCELLS, *sorted(set(RESISTORS.values()))]
+    for device in subckt.devices:
+        if device.model.lower() not in drawn:
+            raise ValueError(f"{cell}: {device.name} is none of {', '.join(drawn)}, the devices that the generator"
+                             f" draws")
     ports, transistors = mos.read_transistors(netlist, cell, others=set(RESISTORS.values()))
     if GROUND not in ports:
         raise ValueError(f"{cell}: no port {GROUND}")
     resistors = {}
-    for device in spice.read(netlist)[cell].devices:
+    for device in subckt.devices:
         model = device.model.lower()
         if model not in RESISTORS.values():
             continue
