@@ -228,19 +228,22 @@ def single(transistor, rows=1):
 
 
 def fit(block_of, most, width):
-    """The block from block_of(rows) with the fewest rows, out of 1, 2, 4 ... most, that is at most width wide."""
-    rows, chosen = 1, None
+    """The block from block_of(rows) with the fewest rows, out of 1, 2, 4 ... most, that is at most width wide, or
+    else the narrowest."""
+    rows, narrowest, errors = 1, None, []
     while rows <= most:
         try:
             chosen = block_of(rows)
-        except ValueError:
-            chosen = None
-        if chosen is not None and chosen.width <= width:
-            return chosen
+        except ValueError as error:
+            errors.append(str(error))
+        else:
+            if chosen.width <= width:
+                return chosen
+            narrowest = chosen
         rows *= 2
-    if chosen is None:
-        raise ValueError(f"no arrangement in up to {most} rows")
-    return chosen
+    if narrowest is None:
+        raise ValueError(errors[0])
+    return narrowest
 
 
 @dataclass
@@ -348,8 +351,11 @@ def arrange(group, width):
 
 
 class Floorplan:
-    """A cell of transistor groups stacked bottom up, each in its own ring, joined by Metal2 tracks over the rows
-    and Metal3 columns between them; every port is labelled on its column."""
+    """A cell of transistor groups stacked bottom up, each in room for its own ring, joined by Metal2 tracks over
+    the rows and Metal3 columns between them; every port is labelled on its column.
+
+    The generator draws in turn: stack, ring for each group, route and label_ports, then write.
+    """
 
     def __init__(self, cell, ports):
         self.cell = cell
@@ -421,7 +427,8 @@ class Floorplan:
         return reached
 
     def draw_group(self, plan, left, bottom):
-        """Draw a planned group with its ring's outer lower left at (left, bottom); return the ring's outer box."""
+        """Draw a planned group but for its ring, whose outer lower left goes at (left, bottom); return the ring's
+        outer box. The rows' rails reach the ring's sides."""
         group = plan.group
         tie = TIES[group.model]
         band = RING_WIDTHS[tie]
@@ -453,8 +460,7 @@ class Floorplan:
         outer = grown(inner, band)
         if group.model == PMOS:
             self.rect("NWell", grown(outer, NWELL_MARGIN), group.net)
-        self.ring(group, inner)
-        self.rings[group.name] = (inner, outer)
+        self.rings[group.name] = inner
 
         # Tracks, the rail reaching both sides of the ring
         sides = (inner[0] - band // 2, inner[2] + band // 2)
@@ -472,8 +478,9 @@ class Floorplan:
                                     text=group.net))
         return outer
 
-    def ring(self, group, inner):
-        """A closed ring of ptap1 or ntap1 sides round inner, with a Metal1 loop over it."""
+    def ring(self, group):
+        """Close the group's ring of ptap1 or ntap1 sides, with a Metal1 loop over it, round its drawn devices."""
+        inner = self.rings[group.name]
         tie = TIES[group.model]
         band = RING_WIDTHS[tie]
         left, bottom, right, top = inner
