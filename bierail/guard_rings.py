@@ -324,7 +324,8 @@ def shapes_of(group, top, cellname=None):
     def region(name):
         return top.region(name) if cellname is None else top.region_of(name, cellname)
 
-    shapes = region(group.layers[0])
+    # Work on a copy, because the operators below change a region in place and the top cell keeps its regions
+    shapes = region(group.layers[0]).dup()
     for name in group.layers[1:]:
         shapes &= region(name)
     for name in group.excluding:
