@@ -272,7 +272,7 @@ def test_startup_outside_mirror_rings(drawn):
 def test_guard_rings_pass(drawn, capsys):
     gds, _, _ = drawn
     assert guard_rings.check(gds)
-    assert "guard rings: PASS, 6 of 6 groups in canrx_bias" in capsys.readouterr().out
+    assert "guard rings: PASS, 9 of 9 groups in canrx_bias" in capsys.readouterr().out
 
 
 def test_resistor_units_are_printed(drawn):
@@ -379,7 +379,7 @@ def test_guard_ring_group_without_its_cell_fails(drawn, tmp_path, capsys):
     layout.write(str(edited))
     assert not guard_rings.check(edited)
     printed = capsys.readouterr().out
-    assert "NMOS mirror: FAIL no GatPoly and Activ in cell canrx_bias_nmos_mirror shapes to check" in printed
+    assert "NMOS mirror: FAIL no cell canrx_bias_nmos_mirror to take the group from" in printed
 
 
 # The beta multiplier's current after extraction
@@ -432,7 +432,8 @@ def test_bias_current_after_extraction(root, record, extracted, tmp_path):
     layout = bias_current(extracted, corner, tmp_path / "extracted", diode_units(extracted))
     sized = record["input_stage"]["predictions"]["bias_unit_ua"]["tt"] * 1e-6
     print(f"XMB1 at tt, 27 C, VDD 3.3 V: extracted {layout * 1e6:.3f} uA, schematic {schematic * 1e6:.3f} uA"
-          f" ({100 * (layout / schematic - 1):+.2f} %), record {sized * 1e6:.3f} uA ({100 * (layout / sized - 1):+.2f} %)")
+          f" ({100 * (layout / schematic - 1):+.2f} %), record {sized * 1e6:.3f} uA"
+          f" ({100 * (layout / sized - 1):+.2f} %)")
     assert abs(layout / schematic - 1) * 100 <= CURRENT_PCT
 
 

@@ -378,10 +378,9 @@ def draw_resistors(floor, row, left, bottom):
                 floor.rect("Metal1", (unit.x, low, unit.x + pitch + row.width, high), net)
 
     # Ring, the rail reaching both of its sides
-    stand_in = mos.Group(row.name, mos.NMOS, GROUND, [])
-    floor.ring(stand_in, inner)
+    floor.rings[row.name] = inner
+    floor.ring(mos.Group(row.name, mos.NMOS, GROUND, []))
     outer = mos.grown(inner, band)
-    floor.rings[row.name] = (inner, outer)
     sides = (inner[0] - band // 2, inner[2] + band // 2)
     for (channel, net), y in track_y.items():
         xs = vias.get((channel, net), [])
@@ -461,6 +460,11 @@ def build(netlist, gds, cell=CELL):
     pmos = [plan for plan in plans if plan.group.model == mos.PMOS]
     floor = mos.Floorplan(cell, ports)
     box = stack(floor, [reference, multiplier, *nmos, *pmos])
+
+    # Close every transistor group's ring
+    for plan in plans:
+        floor.ring(plan.group)
+
     floor.route()
     label_inner_nets(floor)
     floor.label_ports()

@@ -4,8 +4,8 @@ from . import SizingError
 
 CELL = "canrx_bias"
 
-# The layout generator draws each transistor ring's devices in a sub-cell named after the ring. The start-up
-# PMOS on ss1 to ss3 are left out, because their rings are tied to inner nets that no port reaches.
+# The layout generator draws each transistor ring's devices in a sub-cell named after the ring. The start-up PMOS
+# on ss1 to ss3 sit in n-wells on their own sources, so their rings are tied to those inner nets.
 GUARD_RINGS = (
     {"name": "NMOS mirror", "layers": ("GatPoly", "Activ"), "ring": "p+", "net": "VSS",
      "cell": "canrx_bias_nmos_mirror"},
@@ -15,6 +15,12 @@ GUARD_RINGS = (
      "cell": "canrx_bias_startup_nmos_on_vss"},
     {"name": "start-up PMOS on VDD", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "VDD",
      "cell": "canrx_bias_startup_pmos_on_vdd"},
+    {"name": "start-up PMOS on ss1", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "ss1", "port": False,
+     "cell": "canrx_bias_startup_pmos_on_ss1"},
+    {"name": "start-up PMOS on ss2", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "ss2", "port": False,
+     "cell": "canrx_bias_startup_pmos_on_ss2"},
+    {"name": "start-up PMOS on ss3", "layers": ("GatPoly", "Activ"), "ring": "n+", "net": "ss3", "port": False,
+     "cell": "canrx_bias_startup_pmos_on_ss3"},
     {"name": "beta multiplier resistor", "layers": ("PolyRes",), "excluding": ("nSD",), "ring": "p+", "net": "VSS"},
     {"name": "switch reference", "layers": ("PolyRes", "nSD"), "ring": "p+", "net": "VSS"},
 )
