@@ -120,6 +120,46 @@ The two-dimensional arrangements cancel a linear gradient in x and in y, and the
 
 `bierail check centroids GDS` reads the pairs that a cell's sizing module lists in MATCHED_PAIRS back from the drawn GDS. It names each gate by the port label that its poly reaches through the contacts, metals and vias, and passes a pair when the area-weighted centroids of its two halves lie within 0.1 um of each other in x and in y and every row of the pair's sub-cell ends in a dummy on the listed net. On the committed netlist both pairs read 0.000 um in x and in y.
 
+### The drawn bias cell
+
+`bierail layout canrx_bias` draws the bias cell from build/cells/canrx_bias.spice and reads every size and net from it, as the input stage's generator does, with the same single-finger rows, tracks, columns and pins. The cell is nine rings stacked bottom up in one column, 36.9 um x 130.1 um, which signoff measures as 4,924 um2 with 258 fF of extracted wiring capacitance.
+
+| ring | contents | ring type and net |
+| --- | --- | --- |
+| switch reference | XRS1 and XRS2, 23 rhigh units of 23.09 um x 0.5 um in one row, two dummies at each end | p+ to VSS |
+| beta multiplier resistor | XRB, 5 rppd units of 16.12 um x 1 um in series, two dummies at each end | p+ to VSS |
+| NMOS mirror | XMB1 and XMB2, with XMCP1 and XMCN2 in blocks of their own, in the sub-cell canrx_bias_nmos_mirror | p+ to VSS |
+| start-up NMOS on VSS | XMS2 and XMS3 | p+ to VSS |
+| PMOS mirror | XMB3 and XMB4, with XMCN1 and XMCP2 in blocks of their own, in an n-well on VDD | n+ to VDD |
+| start-up PMOS on VDD, ss1, ss2, ss3 | XMS1a to XMS1d, each in an n-well on its own source | n+ to that source |
+
+Each ring's devices sit in a sub-cell named after it (canrx_bias_startup_pmos_on_ss1, for example), so that `bierail check guard-rings` can hold each group to its own ring. The rings on ss1 to ss3 are tied to inner nets, and their Metal1 carries a bare label of that net.
+
+The mirrors are matched as follows.
+
+| mirror | units | arrangement |
+| --- | --- | --- |
+| XMB1 : XMB2, 1 : 4 | 1 and 4 of 5 um x 2 um | one row B B A B B, a mirror image about its centre with drain and source swapped on the right |
+| XMB3 : XMB4, 1 : 1 | 6 and 6 of 2.5 um x 2 um | two rows, ABBAAB over its swap |
+
+When both halves of an unequal mirror have an odd number of fingers, each finger is cut in two, because a row that is its own mirror image can hold at most one odd count. Every row ends in a dummy at both ends, and the start-up devices never share a ring with a mirror.
+
+A resistor is cut into series units of one length per row, because a head beside a longer neighbour's SalBlock breaks Sal.d. The generator picks the unit count that brings each resistor closest to its netlist length with units no longer than 20 um (rppd) or 25 um (rhigh). XRB is drawn at exactly 80.6 um. XRS1 and XRS2 come out 0.057 % long and 0.087 % short, which moves VSW by about 1 mV at 3.3 V and stays well inside LVS's 1 %, since LVS merges the series units before it compares sizes. The dummies have both heads on VSS, so LVS drops them.
+
+The generator refuses a netlist that holds any device but sg13_hv_nmos, sg13_hv_pmos, rppd and rhigh, that lacks a mirror half, XRB, XRS1 or XRS2, whose mirror halves differ in finger size or do not share gate and bulk, or whose resistors are bent, multiplied, off the 10 nm grid or not on the substrate (VSS). A refused netlist leaves the earlier GDS in place.
+
+Each unit of rppd adds the resistance of its two heads, so the drawn XRB is about 1.3 % above the schematic's single resistor, and the extracted cell runs about 2 % below the schematic's current.
+
+| XMB1 current at tt, 27 C, VDD 3.3 V | value |
+| --- | --- |
+| sizing record (bias_unit_ua) | 4.997 uA |
+| schematic, cells/canrx_bias.spice | 4.880 uA |
+| extracted, from `signoff extract signoff/canrx.toml canrx_bias` | 4.769 uA (-2.27 % on the schematic, -4.57 % on the record) |
+
+tests/test_bias_layout.py reads the drawn GDS back. It names every gate after the netlist transistor with its gate and diffusion nets, which it finds through the drawn metal from the labels, and holds each mirror's centroids within 0.1 um of each other in x and y, each of the mirror's rows to a dummy at both ends, and the start-up devices out of the mirrors' rings. It runs the same checks on GDS files that it edits itself (XMB1's unit moved by 0.09 um and by 0.11 um, an end dummy removed). It also compares the extracted XMB1 current with the schematic's and fails beyond 3 %. Run it with
+
+    build/venv/bin/python -m pytest -s tests/test_bias_layout.py
+
 ## Setting up and testing
 
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
