@@ -66,7 +66,6 @@ class ResistorRow:
     model: str
     width: int
     units: list
-    outside: tuple = ()
     channels: list = field(default_factory=lambda: [[], []])
 
 
@@ -393,9 +392,7 @@ def draw_resistors(floor, row, left, bottom):
 
 
 def resistor_outside(row):
-    band = mos.RING_WIDTHS["ptap1"]
-    width, height, _, _ = resistor_size(row)
-    return width + 2 * band, height + 2 * band
+    return resistor_size(row)[0] + 2 * mos.RING_WIDTHS["ptap1"]
 
 
 # Cell
@@ -406,7 +403,7 @@ def stack(floor, items):
     """
     def outside(item):
         if isinstance(item, ResistorRow):
-            return resistor_outside(item)[0]
+            return resistor_outside(item)
         return item.width + 2 * (mos.RING_WIDTHS[mos.TIES[item.group.model]] + mos.CLEARANCE)
 
     def model(item):
