@@ -307,6 +307,20 @@ def well_nets(subckt):
     return found
 
 
+def in_well(instance, net):
+    """A well net as the bench names it. Extraction splits a port's net into pieces (NET__...), and a piece of a
+    port is that port."""
+    ports = {port.lower(): port for port in instance.subckt.ports}
+    return instance.net(ports.get(wells.base(net), net))
+
+
+def bare_wells(instances, junctions):
+    """Well nets of every cell that no junction to the substrate covers and that are not ground."""
+    covered = {wells.base(net) for junction in junctions for net in junction.nets[:-1]}
+    found = {in_well(instance, net) for instance in instances for net in well_nets(instance.subckt)}
+    return sorted({net for net in found if wells.base(net) not in covered | GROUND}, key=wells.base)
+
+
 @dataclass
 class Points:
     """Where each simulated point came from, for naming the worst case."""
@@ -402,9 +416,7 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, 
         for junction, island in zip(junctions[-len(islands):] if islands else [], islands):
             print(f"  {junction.name} on {junction.nets[0]}: {island.area_um2:.2f} um2, "
                   f"{island.perimeter_um:.2f} um around, xd {island.xd_um:.3f} um")
-    covered = {wells.base(net) for junction in junctions for net in junction.nets[:-1]}
-    in_wells = {instance.net(net) for instance in instances for net in well_nets(instance.subckt)}
-    bare = sorted({net for net in in_wells if wells.base(net) not in covered | GROUND}, key=wells.base)
+    bare = bare_wells(instances, junctions)
     left_out = {junction.name for junction in junctions if not wells.converges(junction.xd_um, temp)}
     for junction in junctions:
         if junction.name in left_out:

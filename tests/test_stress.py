@@ -232,3 +232,17 @@ def test_receiver_taps_need_the_divider_ports(spec, root, tmp_path):
                        f".include {root / 'cells/canrx_bias.spice'}\n.include {root / 'cells/canrx_input_stage.spice'}\n")
     with pytest.raises(stress.StressError, match=r"stress_string: ports \['INH', 'INL'\] missing"):
         stress.run("stress_string", netlist, _header(spec, tmp_path), tmp_path / "grid", 3.3)
+
+
+def test_resistor_body_on_a_piece_of_an_attached_ground_is_no_bare_well():
+    print("an extracted bias whose resistor bodies sit on pieces of VSS needs no junction; an inner well does")
+    bias = spice.parse("""* extracted bias
+.subckt canrx_bias VDD VSS VBN VBP VCN VCP VSW
+XRB nr VSS__label9xt0 VSS__label9xt3 rppd w=1u l=20u
+XRS VDD VSW VSS__label9xt21 rhigh w=0.5u l=20u
+XRW VSW VCN nwell1 rppd w=1u l=20u
+.ends canrx_bias""")["canrx_bias"]
+    attached = stress.Instance("Xbias", bias, attached=True)
+    assert stress.bare_wells([attached], []) == ["Xbias.nwell1"]
+    assert stress.in_well(attached, "VSS__label9xt3") == "VSS"
+    assert stress.in_well(attached, "nwell1") == "Xbias.nwell1"
