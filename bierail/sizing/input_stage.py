@@ -73,8 +73,12 @@ def fingers_for(width_um, finger_um):
     return max(1, int(math.ceil(width_um / finger_um - 1e-9)))
 
 
-def device(model, width_um, length_um, finger_um):
+def device(model, width_um, length_um, finger_um, even=False):
+    """A device of whole tabled fingers; a matched one in an even count, so that its two halves share a centroid
+    in both directions of a common-centroid array."""
     count = fingers_for(width_um, finger_um)
+    if even and count % 2:
+        count += 1
     return Device(model, round(count * finger_um, 6), length_um, count)
 
 
@@ -310,19 +314,19 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
     # pairs at the asked gm/ID with half their tail each, the NMOS pair at equal gm on the mirrored tail
     probe_p = Device(PMOS, finger, pair_l, 1)
     density_p = _point(ptable, "gm_id", gm_id, typical, probe_p, PAIR_VDS)["id_per_um"]
-    pair_p = device(PMOS, tail / 2 / density_p, pair_l, finger)
+    pair_p = device(PMOS, tail / 2 / density_p, pair_l, finger, even=True)
     gm_p = gm_id * tail / 2
     probe_n = Device(NMOS, finger, pair_l, 1)
     n_current = ratio * tail / 2
     density_n = _point(ntable, "gm_id", gm_p / n_current, typical, probe_n, PAIR_VDS, 0.5)["id_per_um"]
-    pair_n = device(NMOS, n_current / density_n, pair_l, finger)
+    pair_n = device(NMOS, n_current / density_n, pair_l, finger, even=True)
 
     # current sources at the source gm/ID, each a multiple of the bias unit
     source_gm_id = found["source_gm_id"]
     density_sp = _point(ptable, "gm_id", source_gm_id, typical, Device(PMOS, finger, source_l, 1), SOURCE_VDS)["id_per_um"]
     density_sn = _point(ntable, "gm_id", source_gm_id, typical, Device(NMOS, finger, source_l, 1), SOURCE_VDS)["id_per_um"]
-    core_p = device(PMOS, unit / density_sp, source_l, finger)
-    core_n = device(NMOS, unit / density_sn, source_l, finger)
+    core_p = device(PMOS, unit / density_sp, source_l, finger, even=True)
+    core_n = device(NMOS, unit / density_sn, source_l, finger, even=True)
     cascode = found["cascode_ua"] * 1e-6
     tail_ratio = round(tail / unit)
     fold_p_ratio = round((ratio * tail + cascode) / unit)
@@ -345,7 +349,7 @@ def _stage(spec, design, divider, gm_id, ratio, folder):
         "core_n": core_n, "core_p": core_p,
         "core_n_wide": scaled(core_n, found["beta_ratio"]),
         "cascode_diode_n": None, "cascode_diode_p": None,
-        "protect_n": device(NMOS, pair_n.w_um, found["cascode_l_um"], finger),
+        "protect_n": device(NMOS, pair_n.w_um, found["cascode_l_um"], finger, even=True),
         "protect_diode": scaled(core_p, 4),
         "startup_pullup": Device(PMOS, 1.0, 10.0, 1),
         "startup_kick": Device(NMOS, 1.0, 1.0, 1),
