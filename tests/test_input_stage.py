@@ -28,21 +28,45 @@ def stage(stage_record):
                              stage_record["pair_gm_id"])
 
 
-def test_beta_multiplier_against_the_strong_inversion_formula(spec, stage, root):
-    # I = 2 / (beta R^2) (1 - 1/sqrt(K))^2, with beta = 2 I / Vov^2 of the diode read from the tables
+def _ekv_overdrive(level, slope, thermal):
+    """VGS - VT of the EKV interpolation at inversion level IC, valid from weak to strong inversion."""
+    return 2 * slope * thermal * math.log(math.exp(math.sqrt(level)) - 1)
+
+
+def test_beta_multiplier_against_the_ekv_formula(spec, stage, root):
+    # I R = VGS(I) - VGS(I/K) of the wide device, each from the EKV interpolation. The slope factor n comes from the
+    # table's gm/ID deep in weak inversion and the inversion level from gm/ID n UT = (1 - exp(-sqrt(IC))) / sqrt(IC)
+    # at the sized current; the diode sits in moderate inversion, where neither n UT ln(K) / R nor the square law
+    # holds.
     corner = spec.typical()
     current = input_stage.bias_current(stage, corner, str(root / TABLES))
     core = stage.devices["core_n"]
     table = gmid.Table.load(str(root / TABLES), core.model, corner.process)
-    point = table.point("id_per_um", current / core.w_um, corner.temp, core.l_um, 0.8, 0.0, core.finger_um)
-    overdrive = point["vgs"] - point["vth"]
-    beta = 2 * current / overdrive ** 2
+
+    def at(density):
+        return table.point("id_per_um", density, corner.temp, core.l_um, 0.8, 0.0, core.finger_um)
+
+    thermal = 8.617333e-5 * (corner.temp + 273.15)
+    slope = 1 / (thermal * at(1e-9)["gm_id"])
+    target = at(current / core.w_um)["gm_id"] * slope * thermal
+    low, high = 1e-6, 1e4
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if (1 - math.exp(-math.sqrt(middle))) / math.sqrt(middle) > target else (low, middle)
+    specific = current / low
+
     from bierail import kit
     ohm = kit.rppd(spec.kit).ohm(stage.resistor["w_um"], stage.resistor["l_um"])
     ratio = stage.devices["core_n_wide"].w_um / core.w_um
-    hand = 2 / (beta * ohm ** 2) * (1 - 1 / math.sqrt(ratio)) ** 2
-    print(f"beta multiplier: sized {current * 1e6:.2f} uA, strong-inversion formula {hand * 1e6:.2f} uA "
-          f"(overdrive {overdrive:.3f} V, R {ohm / 1e3:.1f} kohm, K {ratio:g})")
+    low, high = current / 10, current * 10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        drop = _ekv_overdrive(middle / specific, slope, thermal) - _ekv_overdrive(middle / specific / ratio, slope,
+                                                                                 thermal)
+        low, high = (low, middle) if middle * ohm > drop else (middle, high)
+    hand = low
+    print(f"beta multiplier: sized {current * 1e6:.2f} uA, EKV formula {hand * 1e6:.2f} uA (n {slope:.2f}, "
+          f"IC {current / specific:.2f}, R {ohm / 1e3:.1f} kohm, K {ratio:g})")
     assert current == pytest.approx(hand, rel=0.35)
 
 
@@ -114,3 +138,27 @@ def test_missing_table_fails_and_writes_nothing(root, tmp_path):
     assert result.returncode == 1
     assert "no table for sg13_hv_" in result.stderr
     assert record.read_text() == before
+
+
+def test_folding_source_gm_read_at_its_own_current(spec, stage, root):
+    corner = spec.typical()
+    found = input_stage.source_gms(stage, corner, str(root / TABLES))
+    for key, ratio in (("fold_n", stage.fold_n_ratio), ("fold_p", stage.fold_p_ratio)):
+        dev = stage.devices[key]
+        current = stage.unit_a * ratio
+        table = gmid.Table.load(str(root / TABLES), dev.model, corner.process)
+        vds = stage.fold_n_vds if key == "fold_n" else stage.fold_p_vds
+        point = table.point("id_per_um", current / dev.w_um, corner.temp, dev.l_um, vds, 0.0, dev.finger_um)
+        print(f"{key}: gm {found[key] * 1e6:.2f} uS, gm/ID {point['gm_id']:.2f} times {current * 1e6:.2f} uA")
+        assert found[key] == pytest.approx(point["gm_id"] * current, rel=1e-6)
+        # the design's source gm/ID is only the target the width was rounded up from
+        assert point["gm_id"] > stage.source_gm_id
+
+
+@pytest.mark.parametrize("source_gm", [{}, {"fold_n": 20e-6, "fold_p": 0.0}, {"fold_n": float("nan"), "fold_p": 1e-5}])
+def test_offset_without_a_source_gm_fails(spec, stage, stage_record, root, source_gm):
+    corner = spec.typical()
+    tap = stage_record["predictions"]["points"]["tt"]["0.7"]["tap_v"]
+    point = input_stage.operate(stage, corner, tap, corner.vdd, str(root / TABLES))
+    with pytest.raises(SizingError, match="no gm at its own current"):
+        input_stage.offset_sigma(stage, point, source_gm)

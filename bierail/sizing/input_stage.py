@@ -557,7 +557,17 @@ def check(rows):
             f"{row['name']} at {row['corner']}: {row['worst']:.3f} against {row['bound']:.3f}" for row in short))
 
 
-def offset_sigma(stage, point):
+def source_gms(stage, corner, folder):
+    """Each folding device's gm in S at its own current and drain voltage, from the tables."""
+    found = {}
+    for key, ratio, vds in (("fold_n", stage.fold_n_ratio, stage.fold_n_vds),
+                            ("fold_p", stage.fold_p_ratio, stage.fold_p_vds)):
+        dev = stage.devices[key]
+        found[key] = at_current(_table(dev.model, corner, folder), corner, dev, stage.unit_a * ratio, vds)["gm"]
+    return found
+
+
+def offset_sigma(stage, point, source_gm):
     """Input-referred offset, one sigma, at the tap in V, from both pairs and the folding sources."""
     terms = []
     for key, gm, current in (("pair_p", point.gm_p, point.pair_p_a / 2), ("pair_n", point.gm_n, point.pair_n_a / 2)):
@@ -573,8 +583,9 @@ def offset_sigma(stage, point):
         vt, beta = MISMATCH[dev.model]
         area = dev.w_um * dev.l_um
         unit = stage.unit_a * (stage.fold_n_ratio if key == "fold_n" else stage.fold_p_ratio)
-        gm_source = stage.source_gm_id * unit
-        terms.append((math.sqrt(2) * math.hypot(gm_source * vt, beta * unit) / math.sqrt(area)) ** 2)
+        if not source_gm.get(key, 0) > 0:
+            raise SizingError(f"{key}: no gm at its own current to refer its mismatch to the input")
+        terms.append((math.sqrt(2) * math.hypot(source_gm[key] * vt, beta * unit) / math.sqrt(area)) ** 2)
     return math.sqrt(sum(terms)) / point.gm
 
 
@@ -597,7 +608,8 @@ def record(sized, spec, design, folder=None):
         branches["total"] = sum(branches.values())
         currents[c.name] = branches
     typical = spec.typical()
-    offsets = {str(vcm): offset_sigma(stage, point) * 1e3 for vcm, point in points[typical.name].items()}
+    source_gm = source_gms(stage, typical, folder)
+    offsets = {str(vcm): offset_sigma(stage, point, source_gm) * 1e3 for vcm, point in points[typical.name].items()}
     offset_pick = worst({key: value for key, value in offsets.items()})
     capacitance = {name: max(p.cgg_p + p.cgg_n for p in values.values()) * 1e15 for name, values in points.items()}
     rows = checks(stage, spec, divider, folder)
