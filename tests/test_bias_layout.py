@@ -275,9 +275,12 @@ def test_guard_rings_pass(drawn, capsys):
     assert "guard rings: PASS, 9 of 9 groups in canrx_bias" in capsys.readouterr().out
 
 
-def test_resistor_units_are_printed(drawn):
+def test_resistor_units_are_printed(drawn, root):
     _, printed, _ = drawn
-    assert re.search(r"XRB: \d+ rppd units of [\d.]+ um x 1 um, nr to VSS, 80\.6 um against 80\.6 um", printed)
+    length = next(device for device in spice.read(root / NETLIST)["canrx_bias"].devices
+                  if device.name == "XRB").params["l"].rstrip("u")
+    assert re.search(rf"XRB: \d+ rppd units of [\d.]+ um x 1 um, nr to VSS, {re.escape(length)} um against "
+                     rf"{re.escape(length)} um", printed)
     assert re.search(r"XRS1: \d+ rhigh units", printed) and re.search(r"XRS2: \d+ rhigh units", printed)
     area = float(re.search(r"canrx_bias: [\d.]+ x [\d.]+ um = (\d+) um2", printed)[1])
     print(f"area {area:g} um2")
@@ -289,10 +292,11 @@ def test_resistor_units_are_printed(drawn):
                                             (-0.11, 0, False)])
 def test_centroid_bound(drawn, root, tmp_path, dx, dy, passes):
     gds, _, placement = drawn
-    unit = placement.devices["XMB1"][0]
-    edited = moved(gds, tmp_path / "moved.gds", unit, "nmosHV", dx, dy)
+    edited = gds
+    for unit in placement.devices["XMB1"]:
+        edited = moved(edited, tmp_path / "moved.gds", unit, "nmosHV", dx, dy)
     offset = centroid_offset(read_placement(edited, root / NETLIST), MIRRORS[0])
-    print(f"XMB1's unit moved by ({dx}, {dy}) um: centroids apart by ({offset[0]:+.3f}, {offset[1]:+.3f}) um")
+    print(f"XMB1's units moved by ({dx}, {dy}) um: centroids apart by ({offset[0]:+.3f}, {offset[1]:+.3f}) um")
     assert (abs(offset[0]) <= CENTROID_UM and abs(offset[1]) <= CENTROID_UM) == passes
 
 

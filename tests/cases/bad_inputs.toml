@@ -15,8 +15,8 @@ says = ["row vth_dominant, corner sf_cold", "636.4 mV at VREFP 3 V", "outside 63
 [[limits]]
 name = "island_threshold_just_past"
 old = "min = 500\nmax = 900"
-new = "min = 614.95\nmax = 900"
-says = ["row vth_dominant, corner ss_hot", "614.9 mV at VREFP 3 V and common mode 7 V", "outside 614.95 mV to 900 mV"]
+new = "min = 615.09\nmax = 900"
+says = ["row vth_dominant, corner ss_hot", "615.1 mV at VREFP 3 V and common mode 7 V", "outside 615.09 mV to 900 mV"]
 
 [[limits]]
 name = "vdd_just_past_the_stress_limit"
@@ -59,7 +59,7 @@ says = ["corner tt: vdd = '3.3' is not a number"]
 [[inside]]
 name = "threshold_window_just_inside"
 old = "min = 500\nmax = 900"
-new = "min = 614.8\nmax = 900"
+new = "min = 615.0\nmax = 900"
 
 [[inside]]
 name = "vdd_at_the_stress_limit"
