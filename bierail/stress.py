@@ -32,7 +32,10 @@ STATES = (("powered", None, None), ("unpowered", 0.0, 0.0), ("split_vdd", SPLIT_
 ATTACHED = (("Xbias", "canrx_bias", ("VDD", "VSS", "VBN", "VBP", "VCN", "VCP", "VSW")),
             ("Xstage", "canrx_input_stage", ("INH", "INL", "OUTH", "OUTL", "VDD", "VSS", "VBN", "VBP", "VCN", "VCP",
                                              "VSW")))
-OUTPUT_LOAD_OHM = 1e6
+# A diode-connected latch input at the folding currents is about 100 kohm (1/gm at 10 uA). With 1 Mohm the outputs
+# slam between the rails as the taps cross, and ngspice takes twice the Newton steps per grid point; with 100 kohm
+# the stage's gain of about 10 still takes them to the rails at the grid's larger tap differences.
+OUTPUT_LOAD_OHM = 1e5
 
 
 class StressError(Exception):
@@ -191,8 +194,7 @@ def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
     lines += ["VH canh 0 dc 0 pwl(0 0 1u 0)", "VL canl 0 dc 0 pwl(0 0 1u 0)"]
     lines += [f"V{port} {SOURCES[port]} 0 0" for port in supplies]
     if any(instance.attached for instance in instances):
-        # The latch's gates will load OUTH and OUTL; until it is built, a large resistor to mid-supply holds each
-        # output where the stage's own currents put it, as a gate would.
+        # Until the latch is built, a resistor to mid-supply loads each output in its place
         lines += ["Emid mid 0 vdd 0 0.5", f"Routh outh mid {OUTPUT_LOAD_OHM:g}", f"Routl outl mid {OUTPUT_LOAD_OHM:g}"]
     saved = sorted(set(nodes) - {"0"})
     # Use KLU: Sparse 1.3 took 15 times longer on the extracted divider's grid, with equal voltages within 0.1 nV.
@@ -402,7 +404,7 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, 
               f"{len(found)} terminal pairs, its ports {' '.join(instance.subckt.ports)} on the nets of those names",
               flush=True)
     if len(instances) > 1:
-        print(f"stress: OUTH and OUTL each held by {OUTPUT_LOAD_OHM / 1e6:g} Mohm to VDD / 2 in place of the latch")
+        print(f"stress: OUTH and OUTL each held by {OUTPUT_LOAD_OHM / 1e3:g} kohm to VDD / 2 in place of the latch")
     else:
         print(f"stress: {cell} alone, the netlist holds no {' or '.join(name for _, name, _ in ATTACHED)}")
     nets = {net for device in subckt.devices for net in device.nets} | {"CANH", "CANL"}
