@@ -31,6 +31,10 @@ MONTE_CARLO_SEEDS = tuple(range(31, 43))
 MONTE_CARLO_COPIES = 10
 OFFSET_LEVELS_V = (-0.016, -0.008, 0.0, 0.008, 0.016)
 OFFSET_STEP_V = 0.025
+# The extracted cells hold a device a finger, and their Monte Carlo takes several times longer, so it runs three
+# differential levels on the same 120 copies; 60 copies left about 9 % of noise on sigma, too much under the bound
+EXTRACTED_SEEDS = MONTE_CARLO_SEEDS
+EXTRACTED_LEVELS_V = (-0.016, 0.0, 0.016)
 TYPICAL = "tt"
 
 POINT_KEYS = ("tap_v", "pair_p_ua", "pair_n_ua", "vgs_p_v", "vgs_n_v", "gm_p_us", "gm_n_us", "gm_us")
@@ -225,7 +229,12 @@ def corner_deck(corner, cells, taps, sweep, extracted=False):
     return "\n".join(lines)
 
 
-def offset_deck(corner, cells, taps, copies):
+def monte_carlo(extracted=False):
+    """The seeds and differential levels of the offset Monte Carlo."""
+    return (EXTRACTED_SEEDS, EXTRACTED_LEVELS_V) if extracted else (MONTE_CARLO_SEEDS, OFFSET_LEVELS_V)
+
+
+def offset_deck(corner, cells, taps, copies, levels=OFFSET_LEVELS_V):
     """Copies of bias and input stage with the kit's mismatch on shared ideal taps, each holding its outputs
     at VDD/2. The tap common mode is swept at a few differential voltages and each copy's differential output
     current written out, for the differential voltage that zeroes it."""
@@ -241,7 +250,8 @@ def offset_deck(corner, cells, taps, copies):
                   f"VOH{copy} OUTH{copy} 0 {vdd / 2:g}", f"VOL{copy} OUTL{copy} 0 {vdd / 2:g}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
     differences = " ".join(f"i(voh{copy})-i(vol{copy})" for copy in range(copies))
-    for index, level in enumerate(OFFSET_LEVELS_V):
+    for index, level in enumerate(levels):
+        # fine steps carry each operating point to the next, which the extracted cells' fingers need most
         lines += [f"alter VD dc={level:g}", f"dc VCM {min(taps) - 0.01:.4f} {max(taps) + 0.01:.4f} {OFFSET_STEP_V:g}",
                   f"wrdata level{index}.txt {differences}"]
     lines += ["echo offset sweeps written", ".endc", ".end", ""]
@@ -287,11 +297,11 @@ def simulate_corner(corner, cells, taps, folder, extracted=False):
     return result
 
 
-def simulate_offsets(corner, cells, taps, folder, seed, copies):
+def simulate_offsets(corner, cells, taps, folder, seed, copies, levels=OFFSET_LEVELS_V):
     """Offsets in V, one row a copy and one column a tap voltage."""
-    ngspice.run(offset_deck(corner, cells, taps, copies), folder, seed=seed, limit_s=150)
+    ngspice.run(offset_deck(corner, cells, taps, copies, levels), folder, seed=seed, limit_s=600)
     currents = []
-    for index in range(len(OFFSET_LEVELS_V)):
+    for index in range(len(levels)):
         path = Path(folder) / f"level{index}.txt"
         try:
             data = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -303,7 +313,7 @@ def simulate_offsets(corner, cells, taps, folder, seed, copies):
         currents.append(np.array([np.interp(taps, data[:, 0], data[:, 1 + copy]) for copy in range(copies)]))
     # currents[level][copy][tap] to one crossing per copy and tap
     stacked = np.stack(currents, axis=-1)
-    return np.array([zero_crossings(OFFSET_LEVELS_V, stacked[:, tap, :]) for tap in range(len(taps))]).T
+    return np.array([zero_crossings(levels, stacked[:, tap, :]) for tap in range(len(taps))]).T
 
 
 # halving a pair
@@ -473,9 +483,10 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {name: pool.submit(simulate_corner, spec.corner(name), cells, taps[name], folder / name, extracted)
                 for name in corners}
+        seeds, levels = monte_carlo(extracted)
         mismatch = [pool.submit(simulate_offsets, spec.corner(TYPICAL), cells, taps[TYPICAL],
-                                folder / f"offset_{seed}", seed, MONTE_CARLO_COPIES)
-                    for seed in MONTE_CARLO_SEEDS] if offsets else []
+                                folder / f"offset_{seed}", seed, MONTE_CARLO_COPIES, levels)
+                    for seed in seeds] if offsets else []
         for name, run in runs.items():
             simulated[name] = run.result()
             print(f"verify: {name} deck done, {len(taps[name])} common-mode points, "
@@ -484,7 +495,7 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
             samples.append(run.result())
         if mismatch:
             print(f"verify: offset Monte Carlo done, {sum(len(s) for s in samples)} copies at {TYPICAL}, "
-                  f"seeds {', '.join(str(seed) for seed in MONTE_CARLO_SEEDS)}, {time.monotonic() - started:.0f} s")
+                  f"seeds {', '.join(str(seed) for seed in seeds)}, {time.monotonic() - started:.0f} s")
     rows = compare(expected, simulated, np.vstack(samples) if samples else None, extracted)
     print(table(rows))
     print("skipped points:")

@@ -6,7 +6,7 @@ import json
 import numpy as np
 import pytest
 
-from bierail import cli, verify
+from bierail import cli, config, verify
 
 CORNERS = ["ff_cold", "fs_hot", "sf_cold", "ss_hot", "tt"]
 
@@ -186,3 +186,12 @@ def test_extracted_run_missing_its_output_gm_fails(spec, tmp_path, monkeypatch):
                                                                         "y_real": [0.0], "y_imag": [1e-9]})
     with pytest.raises(verify.VerifyError, match="printed 0 values of gm_out"):
         verify.simulate_corner(spec.corner("tt"), "cells", [0.8], tmp_path, extracted=True)
+
+
+def test_extracted_monte_carlo_runs_fewer_levels_on_the_same_copies():
+    seeds, levels = verify.monte_carlo(extracted=True)
+    assert len(seeds) * verify.MONTE_CARLO_COPIES == 120 and seeds == verify.MONTE_CARLO_SEEDS
+    assert levels == (-0.016, 0.0, 0.016)
+    assert verify.monte_carlo() == (verify.MONTE_CARLO_SEEDS, verify.OFFSET_LEVELS_V)
+    deck = verify.offset_deck(config.Corner("tt", "tt", 3.3, 27.0, "typ"), "cells", [0.8, 1.0, 1.2], 2, levels)
+    assert deck.count("alter VD dc=") == 3 and "dc VCM 0.7900 1.2100 0.025" in deck
