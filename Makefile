@@ -13,7 +13,7 @@ RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all env tables size netlists layouts rings verify update test unit signoff pending bench-tables clean
+.PHONY: all env tables size netlists layouts rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -57,9 +57,19 @@ build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
 rings: layouts
 	@for gds in $(LAYOUTS); do $(BIERAIL) check guard-rings $$gds || exit 1; done
 
+# matched pairs read back from every built layout that lists them
+MATCHED = canrx_input_stage
+centroids: layouts
+	@for cell in $(MATCHED); do $(BIERAIL) check centroids build/gds/$$cell.gds || exit 1; done
+
 # the input stage's predictions against ngspice runs of its built netlists
 verify: size netlists
 	$(BIERAIL) verify --record $(RECORD) --cells build/cells
+
+# the same on the netlists that sign-off extracts from the layouts
+verify-extracted: size netlists layouts
+	signoff extract signoff/canrx.toml canrx_bias canrx_input_stage
+	$(BIERAIL) verify --extracted --record $(RECORD) --out build/verify_extracted
 
 # copy the built record and netlists over the committed ones
 update: size netlists
@@ -71,7 +81,9 @@ test: all
 	@status=0; \
 	$(VENV_PYTHON) -m pytest -v tests || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
+	$(MAKE) --no-print-directory centroids || status=1; \
 	$(MAKE) --no-print-directory verify || status=1; \
+	$(MAKE) --no-print-directory verify-extracted || status=1; \
 	signoff run signoff/canrx.toml || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
