@@ -215,19 +215,20 @@ signoff/pending that stands for it is named instead.
      - moderate
      - 10 uA tails and 5 uA cascodes. Every branch is listed in the sizing record at every corner (currents_ua),
        with the worst total.
-     - the record's currents_ua, checked by one ngspice supply current at tt (66.9 uA predicted without the
-       start-up's 2.8 uA, 68.4 uA simulated with it); core_current on signoff/pending until the supply bench exists
+     - the record's currents_ua, held against the VDD current of ``bierail verify`` at every corner (66.9 uA
+       predicted at tt without the start-up branch, 68.7 uA simulated with it); core_current on signoff/pending
+       until the supply bench exists
    * - R23
      - Flatness, input capacitance and the halved-pair catch pulled against each other. 1:1 steering left 22 % to
        41 % excess gm at -55 C for L = 2 um, weak-inversion sizes gave 0.85 pF per tap, and halving the NMOS width
        cut its gm by only 10 % to 18 %.
      - moderate
      - The sizing tries each pair gm/ID and steering ratio from the tables and keeps the least tap capacitance
-       that holds the spread target at every corner (gm/ID 20, 1:1, 19.8 % worst at sf_cold, 366 fF per tap). The
+       that holds the spread target at every corner (gm/ID 20, 1:1, 18.0 % worst at fs_hot, 385 fF per tap). The
        divider is sized again with that capacitance. ``bierail verify`` compares VGS at the bias current, which a
        halved width moves, and the halved_nmos_pair fault checks that it does.
-     - gm_flatness on the schematic at every corner (the gm bench), ``bierail verify`` and the halved_nmos_pair
-       fault
+     - gm_flatness on the extracted cells at every corner (the gm bench), ``bierail verify`` and the
+       halved_nmos_pair fault
 
 The same review left three findings without a number. The guard-ring check passed a ring whose only tie was a
 text label on its own Metal1, and a p+ ring with nSD drawn over it. Both are now failing cases in

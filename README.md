@@ -33,7 +33,7 @@ The pin-side T units sit on n-well islands, one unit to an island, so that no un
 | VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 130.3 uA | 130.32 uA (ngspice DC) |
 | largest voltage between the ends of one unit, tt | 2.122 V | the stress bench on the schematic |
 
-The table holds the divider as sized at commit 52b14ca, for 0.35 pF per tap. Since then the input stage's largest gate capacitance, 0.366 pF per tap, sizes the divider (`load_from` in the record), which re-sized the unit to 1.0 um x 67.9 um (17.51 kohm) and raised the worst VREFP current to 137.8 uA; the tests named below make the same comparisons on every run. The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
+The table holds the divider as sized at commit 52b14ca, for 0.35 pF per tap. Since then the input stage's largest gate capacitance, 0.385 pF per tap, sizes the divider (`load_from` in the record), which re-sized the unit to 1.0 um x 67.2 um (17.33 kohm) and raised the worst VREFP current to 139.3 uA; the tests named below make the same comparisons on every run. The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
 
 ### Matched taps
 
@@ -78,25 +78,25 @@ The comparator's input stage takes both taps into an NMOS pair and a PMOS pair a
 
 canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd resistor under it, and a start-up branch: a stack of four long PMOS holds a node high until four times the bias current pulls it down, and while it is high an NMOS pulls the PMOS mirror's gate low. Every current source of the stage mirrors the bias unit, and the latch is to mirror VBN as well, never the steered tails. VSW is a fraction of VDD from an rhigh pair, so it follows the taps, which follow VREFP.
 
-`bierail size input-stage` sizes both cells from the gm/ID tables and the divider's ratio in the record, and writes the input_stage section of design/canrx.sizing.json. It tries every pair gm/ID and steering ratio that design/canrx.toml lists, works out each corner's operating point at the 11 common-mode points from -2 V to 7 V (the PMOS tail shared between the pair and the switch by the common source, the switch's share mirrored into the NMOS pair), and keeps the choice of least tap capacitance whose gm spread stays within the target at every corner. It sizes the cascode diodes from the tables so that the folding devices keep their drain-source voltages, fits the bias resistor to the unit current at tt, and refuses a stage whose switching point leaves the tap window, whose window ends are served by both pairs, whose tail or mirror lacks 0.1 V of headroom over vdsat at the lowest supply, or whose NMOS gate sees more than 3.3 V to its drain with VDD at 3.6 V and VREFP at 0 V. `make` sizes the divider, then the input stage, then the divider again with the stage's tap capacitance as its load.
+`bierail size input-stage` sizes both cells from the gm/ID tables and the divider's ratio in the record, and writes the input_stage section of design/canrx.sizing.json. It tries every pair gm/ID and steering ratio that design/canrx.toml lists, works out each corner's operating point at the 11 common-mode points from -2 V to 7 V (the PMOS tail shared between the pair and the switch by the common source, the switch's share mirrored into the NMOS pair), and keeps the choice of least tap capacitance whose gm spread stays within the target at every corner. The pairs, their protection cascodes and the unit current sources get an even number of fingers, so that each matched pair's halves can share a centroid in both directions at the tabled finger width. It sizes the cascode diodes from the tables so that the folding devices keep their drain-source voltages, fits the bias resistor to the unit current at tt, and refuses a stage whose switching point leaves the tap window, whose window ends are served by both pairs, whose tail or mirror lacks 0.1 V of headroom over vdsat at the lowest supply, or whose NMOS gate sees more than 3.3 V to its drain with VDD at 3.6 V and VREFP at 0 V. `make` sizes the divider, then the input stage, then the divider again with the stage's tap capacitance as its load.
 
 | figure, from the sizing record | value |
 | --- | --- |
-| pairs | PMOS 125 um / 1 um, NMOS 25 um / 1 um, at gm/ID 20 and 1:1 steering, the NMOS pair under protection cascodes |
-| gm spread over -2 V to 7 V, worst corner | 19.8 % at sf_cold (13.3 % at tt) |
+| pairs | PMOS 130 um / 1 um, NMOS 30 um / 1 um, at gm/ID 20 and 1:1 steering, the NMOS pair under protection cascodes |
+| gm spread over -2 V to 7 V, worst corner | 18.0 % at fs_hot (13.9 % at tt) |
 | switching point of the tap common mode | 1.33 V (sf_cold) to 1.61 V (fs_hot) |
-| tap capacitance, largest | 366 fF (ff_cold) |
-| bias unit current | 4.23 uA (sf_cold) to 6.21 uA (fs_hot), 5.00 uA at tt |
-| core current, comparator and bias without the latch and the start-up's 2.2 uA | 66.9 uA at tt, 83.3 uA at fs_hot |
-| input-referred offset, one sigma | 3.03 mV at the tap, 26.9 mV at the bus (tt, 5.2 V common mode), against the budget's 1.6 mV |
+| tap capacitance, largest | 385 fF (ff_cold) |
+| bias unit current | 4.21 uA (sf_cold) to 6.20 uA (fs_hot), 5.00 uA at tt |
+| core current, comparator and bias without the latch and the start-up's 2.2 uA | 66.9 uA at tt, 83.2 uA at fs_hot |
+| input-referred offset, one sigma | 2.79 mV at the tap, 24.8 mV at the bus (tt, 5.2 V common mode), against the budget's 1.6 mV |
 
 `bierail verify` (below) holds these predictions against ngspice.
 
 ### The drawn input stage
 
-`bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers is drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
+`bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers would be drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. The sizing gives every matched device an even count, so the committed stage has none. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
 
-The stage is four rings stacked bottom up, 56 um x 91.7 um, which signoff measures as 5,231 um2 with 640 fF of extracted wiring capacitance.
+The stage is four rings stacked bottom up, 57.9 um x 99.3 um as the generator reports it, which signoff measures as 5,856 um2 (`signoff run signoff/canrx.toml --only drc,lvs,pex` at commit 23d24f9). Sign-off extracts it with capacitance alone (parasitics = "c"), because its microamp branches drop microvolts on the wiring.
 
 | ring | contents | ring type and net |
 | --- | --- | --- |
@@ -109,25 +109,25 @@ The PMOS pair's bulk in the netlist is its common source sp, so its n+ ring is t
 
 | matched halves | units per half | arrangement |
 | --- | --- | --- |
-| XMN1, XMN2 | 10 of 2.5 um x 1 um | two rows, ABBA... over BAAB... |
-| XMP1, XMP2 | 50 of 2.5 um x 1 um | four rows P S S P, where P is ABBA... and S its swap |
-| XMPF1, XMPF2 (folding sources) | 18 of 2.5 um x 2 um | four rows P S S P |
-| XMNF1, XMNF2 (folding sinks) | 6 of 2.5 um x 2 um | one row, ABBAAB followed by its mirror image |
-| XMNP1, XMNP2 | 10 of 2.5 um x 1 um | one row, ABBA... followed by its mirror image |
-| XMNM1, XMNM2; XMNC1, XMNC2; XMPC1, XMPC2 | 2, 2 and 6 of 5 um | one row, ABBA... followed by its mirror image |
+| XMN1, XMN2 | 6 of 5 um x 1 um | two rows, ABBA... over BAAB... |
+| XMP1, XMP2 | 26 of 5 um x 1 um | two rows, ABBA... over its swap |
+| XMPF1, XMPF2 (folding sources) | 12 of 5 um x 2 um | two rows, ABBA... over its swap |
+| XMNF1, XMNF2 (folding sinks) | 6 of 5 um x 2 um | one row, ABBA... followed by its mirror image |
+| XMNP1, XMNP2 | 6 of 5 um x 1 um | one row, ABBA... followed by its mirror image |
+| XMNM1, XMNM2; XMNC1, XMNC2; XMPC1, XMPC2 | 4, 4 and 8 of 5 um | one row, ABBA... followed by its mirror image |
 
-The two-dimensional arrangements cancel a linear gradient in x and in y, and the single rows cancel one along the row. A pair folds into more rows only when it would be wider than the longest single device in one row (XMSW, 51.6 um). The generator refuses a netlist that holds anything but sg13_hv_nmos and sg13_hv_pmos, a device with m other than 1, fingers off the PCell's 10 nm grid or under the kit's minimum, a missing pair, switch or matched partner, matched halves of different sizes, and a switch outside the PMOS pair's well. A refused netlist leaves the earlier GDS in place.
+The two-dimensional arrangements cancel a linear gradient in x and in y, and the single rows cancel one along the row. A pair folds into more rows only when it would be wider than the longest single device in one row (XMSW). The generator refuses a netlist that holds anything but sg13_hv_nmos and sg13_hv_pmos, a device with m other than 1, fingers off the PCell's 10 nm grid or under the kit's minimum, a missing pair, switch or matched partner, matched halves of different sizes, and a switch outside the PMOS pair's well. A refused netlist leaves the earlier GDS in place.
 
 `bierail check centroids GDS` reads the pairs that a cell's sizing module lists in MATCHED_PAIRS back from the drawn GDS. It names each gate by the port label that its poly reaches through the contacts, metals and vias, and passes a pair when the area-weighted centroids of its two halves lie within 0.1 um of each other in x and in y and every row of the pair's sub-cell ends in a dummy on the listed net. On the committed netlist both pairs read 0.000 um in x and in y.
 
 ### The drawn bias cell
 
-`bierail layout canrx_bias` draws the bias cell from build/cells/canrx_bias.spice and reads every size and net from it, as the input stage's generator does, with the same single-finger rows, tracks, columns and pins. The cell is nine rings stacked bottom up in one column, 36.9 um x 130.1 um, which signoff measures as 4,924 um2 with 258 fF of extracted wiring capacitance.
+`bierail layout canrx_bias` draws the bias cell from build/cells/canrx_bias.spice and reads every size and net from it, as the input stage's generator does, with the same single-finger rows, tracks, columns and pins. The cell is nine rings stacked bottom up in one column, 38.8 um x 138.5 um as the generator reports it, which signoff measures as 5,392 um2 (the same run). Sign-off extracts it with capacitance alone, as it does the stage.
 
 | ring | contents | ring type and net |
 | --- | --- | --- |
 | switch reference | XRS1 and XRS2, 23 rhigh units of 23.09 um x 0.5 um in one row, two dummies at each end | p+ to VSS |
-| beta multiplier resistor | XRB, 5 rppd units of 16.12 um x 1 um in series, two dummies at each end | p+ to VSS |
+| beta multiplier resistor | XRB, 5 rppd units of 12.78 um x 1 um in series, two dummies at each end | p+ to VSS |
 | NMOS mirror | XMB1 and XMB2, with XMCP1 and XMCN2 in blocks of their own, in the sub-cell canrx_bias_nmos_mirror | p+ to VSS |
 | start-up NMOS on VSS | XMS2 and XMS3 | p+ to VSS |
 | PMOS mirror | XMB3 and XMB4, with XMCN1 and XMCP2 in blocks of their own, in an n-well on VDD | n+ to VDD |
@@ -139,22 +139,22 @@ The mirrors are matched as follows.
 
 | mirror | units | arrangement |
 | --- | --- | --- |
-| XMB1 : XMB2, 1 : 4 | 1 and 4 of 5 um x 2 um | one row B B A B B, a mirror image about its centre with drain and source swapped on the right |
-| XMB3 : XMB4, 1 : 1 | 6 and 6 of 2.5 um x 2 um | two rows, ABBAAB over its swap |
+| XMB1 : XMB2, 1 : 4 | 2 and 8 of 5 um x 2 um | one row B B A B B B B A B B, a mirror image about its centre with drain and source swapped on the right |
+| XMB3 : XMB4, 1 : 1 | 4 and 4 of 5 um x 2 um | two rows, ABBA over its swap |
 
 When both halves of an unequal mirror have an odd number of fingers, each finger is cut in two, because a row that is its own mirror image can hold at most one odd count. Every row ends in a dummy at both ends, and the start-up devices never share a ring with a mirror.
 
-A resistor is cut into series units of one length per row, because a head beside a longer neighbour's SalBlock breaks Sal.d. The generator picks the unit count that brings each resistor closest to its netlist length with units no longer than 20 um (rppd) or 25 um (rhigh). XRB is drawn at exactly 80.6 um. XRS1 and XRS2 come out 0.057 % long and 0.087 % short, which moves VSW by about 1 mV at 3.3 V and stays well inside LVS's 1 %, since LVS merges the series units before it compares sizes. The dummies have both heads on VSS, so LVS drops them.
+A resistor is cut into series units of one length per row, because a head beside a longer neighbour's SalBlock breaks Sal.d. The generator picks the unit count that brings each resistor closest to its netlist length with units no longer than 20 um (rppd) or 25 um (rhigh). XRB is drawn at exactly 63.9 um. XRS1 and XRS2 come out 0.057 % long and 0.087 % short, which moves VSW by about 1 mV at 3.3 V and stays well inside LVS's 1 %, since LVS merges the series units before it compares sizes. The dummies have both heads on VSS, so LVS drops them.
 
 The generator refuses a netlist that holds any device but sg13_hv_nmos, sg13_hv_pmos, rppd and rhigh, that lacks a mirror half, XRB, XRS1 or XRS2, whose mirror halves differ in finger size or do not share gate and bulk, or whose resistors are bent, multiplied, off the 10 nm grid or not on the substrate (VSS). A refused netlist leaves the earlier GDS in place.
 
-Each unit of rppd adds the resistance of its two heads, so the drawn XRB is about 1.3 % above the schematic's single resistor, and the extracted cell runs about 2 % below the schematic's current.
+Each unit of rppd adds the resistance of its two heads, so the drawn XRB is above the schematic's single resistor, and the extracted cell runs about 2.4 % below the schematic's current (`pytest -s tests/test_bias_layout.py -k current` at the merge of the even-finger sizing).
 
 | XMB1 current at tt, 27 C, VDD 3.3 V | value |
 | --- | --- |
-| sizing record (bias_unit_ua) | 4.997 uA |
-| schematic, cells/canrx_bias.spice | 4.880 uA |
-| extracted, from `signoff extract signoff/canrx.toml canrx_bias` | 4.769 uA (-2.27 % on the schematic, -4.57 % on the record) |
+| sizing record (bias_unit_ua) | 4.999 uA |
+| schematic, cells/canrx_bias.spice | 4.893 uA |
+| extracted, from `signoff extract signoff/canrx.toml canrx_bias` | 4.775 uA (-2.41 % on the schematic, -4.49 % on the record) |
 
 tests/test_bias_layout.py reads the drawn GDS back. It names every gate after the netlist transistor with its gate and diffusion nets, which it finds through the drawn metal from the labels, and holds each mirror's centroids within 0.1 um of each other in x and y, each of the mirror's rows to a dummy at both ends, and the start-up devices out of the mirrors' rings. It runs the same checks on GDS files that it edits itself (XMB1's unit moved by 0.09 um and by 0.11 um, an end dummy removed). It also compares the extracted XMB1 current with the schematic's and fails beyond 3 %. Run it with
 
@@ -239,7 +239,7 @@ Sign-off runs these benches on the extracted divider at every corner of the spec
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
 | stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | see the table of states below |
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. canrx_bias is a [[cell]] entry of signoff/canrx.toml with a schematic and no layout, and the bench names all three cells, so signoff puts the extracted divider and input stage and the bias's schematic into $SIGNOFF_NETLIST. Until they have layouts, signoff judges device_stress on the item device_stress/schematic, and signoff/pending holds the item device_stress. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built. Its gates draw no DC current, so in its place each output has 1 Mohm to VDD / 2, and the stage's own currents set where the output sits.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, about what a diode-connected latch input presents at the folding currents. The stage's gain into it still takes the outputs to the rails at the grid's larger tap differences, and with 1 Mohm ngspice took twice the Newton steps per grid point.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -283,7 +283,7 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 | halved_nmos_pair | the input stage sizing halves the NMOS pair's width after it has written its predictions | `bierail verify`, on the NMOS pair's VGS |
 | missing_nmos_pair_ring | the input stage's layout generator leaves out the NMOS pair's ring | the guard-ring check |
 
-The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. With the extracted bias and input stage attached, `signoff sim signoff/canrx.toml stress` at commit 270d2bb (with the 100 kohm output loads) reads device_stress 3.600 V at every corner, the supply itself across a bias device in the split_vdd state (VDD 3.6 V, VREFP 0 V), and the junction check passes at every corner. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
 ### Input stage transconductance
 
@@ -294,24 +294,25 @@ benches/gm.sp holds the gm_flatness row. It feeds canrx_divider, canrx_bias and 
 | `bus common mode V V, differential D mV: gm G uS` | one line a point, for information; no row reads it |
 | spread_pct | highest gm minus lowest over their mean, in % |
 
-Until the input stage and bias have layouts, sign-off runs the row on their schematics with the extracted divider. You can run the bench alone, or its test against the pairs' own gm:
+Sign-off runs the row on the extracted netlists of all three cells. You can run the bench alone, on the schematics as well, or its test against the pairs' own gm:
 
+    taskset -c 4,5 signoff sim signoff/canrx.toml gm --corner tt
     taskset -c 4,5 signoff sim signoff/canrx.toml gm --schematic --corner tt
     build/venv/bin/python -m pytest -s tests/test_gm_bench.py
 
-| corner | spread_pct | sizing prediction |
-| --- | --- | --- |
-| tt | 11.88 % | 13.28 % |
-| ss_hot | 13.18 % | 14.55 % |
-| ff_cold | 12.80 % | 16.17 % |
-| sf_cold | 19.28 % | 19.83 % |
-| fs_hot | 17.00 % | 16.16 % |
+| corner | extracted | schematic | sizing prediction |
+| --- | --- | --- | --- |
+| tt | 13.24 % | 13.34 % | 13.93 % |
+| ss_hot | 14.42 % | 14.46 % | 15.36 % |
+| ff_cold | 12.33 % | 12.59 % | 11.58 % |
+| sf_cold | 15.50 % | 15.88 % | 17.06 % |
+| fs_hot | 18.39 % | 18.40 % | 18.01 % |
 
 | bus common mode (V) | -2 | -1.1 | -0.2 | 0.7 | 1.6 | 2.5 | 3.4 | 4.3 | 5.2 | 6.1 | 7 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gm at tt (uS) | 97.09 | 97.07 | 97.06 | 97.18 | 98.93 | 108.98 | 107.76 | 100.26 | 99.56 | 99.77 | 99.95 |
+| gm at tt, extracted (uS) | 96.19 | 96.17 | 96.16 | 96.28 | 98.00 | 108.55 | 109.58 | 103.62 | 103.22 | 103.54 | 103.82 |
 
-The figures come from `signoff sim signoff/canrx.toml gm` at commit f51a8d8. The row holds its 20 % at every corner on the schematics, closest at sf_cold. The deck shunts every node to ground by 1 Tohm (`.option rshunt`), because without it the operating point at sf_cold and -2 V ends in NaN after gmin and source stepping. The other four corners read the same spread with and without the shunt.
+The figures come from `signoff sim signoff/canrx.toml gm`, with and without `--schematic`, at commit 270d2bb. The row holds its 20 % at every corner, closest at fs_hot. The deck shunts every node to ground by 1 Tohm (`.option rshunt`), because without it the operating point at sf_cold and -2 V ends in NaN after gmin and source stepping. On the earlier sizing at commit f51a8d8 the other four corners read the same spread with and without the shunt.
 
 ## Checking the input stage against ngspice
 
@@ -340,7 +341,7 @@ The VGS bound comes from the gm/ID tables. Halving a pair's width at its predict
 
 A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command.
 
-With `--extracted` the same decks run on the netlists that `signoff extract signoff/canrx.toml canrx_bias canrx_input_stage` writes into build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma.
+With `--extracted` the same decks run on the netlists that `signoff extract signoff/canrx.toml canrx_bias canrx_input_stage` writes into build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma. The extracted cells hold one device a finger, and their Monte Carlo takes several times longer, so it runs the same 120 copies at three differential levels (-16, 0 and 16 mV) instead of five. With 60 copies the estimate of sigma carried about 9 % of sampling noise, too much under the 20 % bound: seeds 31 to 36 alone read 1.19 to 1.22 times the prediction where all twelve read at most 1.09. `make test` runs it after the schematic run.
 
     signoff extract signoff/canrx.toml canrx_bias canrx_input_stage
     build/venv/bin/python -m bierail.cli verify --extracted --record build/design/canrx.sizing.json
