@@ -283,7 +283,7 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 | halved_nmos_pair | the input stage sizing halves the NMOS pair's width after it has written its predictions | `bierail verify`, on the NMOS pair's VGS |
 | missing_nmos_pair_ring | the input stage's layout generator leaves out the NMOS pair's ring | the guard-ring check |
 
-The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. With the extracted bias and input stage attached, `signoff sim signoff/canrx.toml stress` at commit 270d2bb (with the 100 kohm output loads) reads device_stress 3.600 V at every corner, the supply itself across a bias device in the split_vdd state (VDD 3.6 V, VREFP 0 V), and the junction check passes at every corner. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. With the extracted bias and input stage attached, `signoff sim signoff/canrx.toml stress` on the bench of commit 14678b9 reads device_stress 3.600 V at every corner, the supply itself across a bias device in the split_vdd state (VDD 3.6 V, VREFP 0 V), and the junction check passes at every corner. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
 ### Input stage transconductance
 
