@@ -465,8 +465,5 @@ def build(netlist, gds, cell=CELL):
     floor.route()
     label_inner_nets(floor)
     floor.label_ports()
-    floor.write(gds)
-    area = (box[2] - box[0]) * (box[3] - box[1]) / 1e6
-    print(f"{cell}: {(box[2] - box[0]) / 1000:g} x {(box[3] - box[1]) / 1000:g} um = {area:.0f} um2", flush=True)
-    print(f"{cell}: wrote {gds} in {time.time() - started:.1f} s", flush=True)
+    floor.write(gds, box, started)
     return floor

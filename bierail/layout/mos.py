@@ -1,6 +1,7 @@
 # MOS arrays
 
 import functools
+import time
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -560,8 +561,14 @@ class Floorplan:
             xy = np.array([[x - COLUMN_WIDTH // 2, bottom], [x + COLUMN_WIDTH // 2, top]])
             self.design.append(Pin(xy=xy, layer=["Metal3", "pin"], netname=port, name=port))
 
-    def write(self, gds):
-        return export.write(self.design, gds, list(self.children.values()))
+    def write(self, gds, box, started):
+        """Write the cell to gds and report the stack's extent and the time since started."""
+        written = export.write(self.design, gds, list(self.children.values()))
+        area = (box[2] - box[0]) * (box[3] - box[1]) / 1e6
+        print(f"{self.cell}: {(box[2] - box[0]) / 1000:g} x {(box[3] - box[1]) / 1000:g} um = {area:.0f} um2",
+              flush=True)
+        print(f"{self.cell}: wrote {gds} in {time.time() - started:.1f} s", flush=True)
+        return written
 
 
 def grown(box, by):
