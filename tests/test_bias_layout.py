@@ -1,6 +1,5 @@
 # Bias layout
 
-import os
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import numpy as np
 import pytest
 
 from bierail import config, guard_rings, ngspice, spice
+from drawing import draw
 
 CELL = "canrx_bias"
 NETLIST = "cells/canrx_bias.spice"
@@ -48,11 +48,7 @@ class Placement:
 
 
 def _layout(root, netlists, out):
-    env = dict(os.environ, PYTHONPATH=str(root))
-    result = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", CELL, "--netlists", str(netlists),
-                             "--out", str(out)], cwd=root, env=env, capture_output=True, text=True)
-    print(result.stdout[-3000:], result.stderr[-3000:])
-    return result
+    return draw(root, CELL, netlists, out)
 
 
 def _centre(box, dbu):

@@ -1,14 +1,12 @@
 # Input stage layout: pairs on one centroid, dummies, rings, and netlists refused
 
-import os
 import re
-import subprocess
-import sys
 
 import klayout.db as kdb
 import pytest
 
 from bierail import centroids, guard_rings, layers, spice
+from drawing import draw
 
 CELL = "canrx_input_stage"
 NMOS_PAIR, PMOS_PAIR = f"{CELL}_nmos_pair", f"{CELL}_pmos_pair"
@@ -17,11 +15,7 @@ RAILS = {"VSS", "VDD", "sp"}
 
 
 def _layout(root, netlists, out):
-    env = dict(os.environ, PYTHONPATH=str(root))
-    result = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", CELL, "--netlists", str(netlists),
-                             "--out", str(out)], cwd=root, env=env, capture_output=True, text=True)
-    print(result.stdout[-3000:], result.stderr[-3000:])
-    return result
+    return draw(root, CELL, netlists, out)
 
 
 @pytest.fixture(scope="module")

@@ -1,14 +1,12 @@
 # Divider layout: the islands netlist and the substrate netlist drawn, and netlists it cannot draw refused
 
-import os
 import re
-import subprocess
-import sys
 
 import klayout.db as kdb
 import pytest
 
 from bierail import guard_rings, layers
+from drawing import draw
 
 CELL = "canrx_divider"
 EARLIER = b"an earlier output that a failed run must leave alone\n"
@@ -16,11 +14,7 @@ XD = 1000  # nm, island_xd_um of the body record
 
 
 def _layout(root, netlists, out):
-    env = dict(os.environ, PYTHONPATH=str(root))
-    result = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", CELL, "--netlists", str(netlists),
-                             "--out", str(out)], cwd=root, env=env, capture_output=True, text=True)
-    print(result.stdout[-3000:], result.stderr[-3000:])
-    return result
+    return draw(root, CELL, netlists, out)
 
 
 def _substrate(text):
