@@ -17,6 +17,9 @@ MATCHED = (("XMNF1", "XMNF2"), ("XMNM1", "XMNM2"), ("XMNC1", "XMNC2"), ("XMNP1",
 
 MOST_ROWS = 8
 
+# The folding devices' mismatch enters the offset, so they are matched in x and y as the input pairs are
+IN_TWO_DIRECTIONS = {("XMNF1", "XMNF2"), ("XMPF1", "XMPF2")}
+
 
 def pair_group(name, cell, pair, transistors, width, extra=()):
     """An input pair, common-centroid in x and y, in a ring of its own tied to the pair's bulk net."""
@@ -70,7 +73,8 @@ def groups(transistors, cell):
         first, second = (transistors[device] for device in pair)
         if first.bulk != second.bulk:
             raise ValueError(f"{cell}: {first.name} and {second.name} sit on different bulk nets")
-        block = mos.fit(lambda rows: mos.common_centroid(first, second, rows), MOST_ROWS, width)
+        least = 2 if pair in IN_TWO_DIRECTIONS else 1
+        block = mos.fit(lambda rows: mos.common_centroid(first, second, max(rows, least)), MOST_ROWS, width)
         rest.setdefault((first.model, first.bulk), []).append(block)
     for name in singles:
         transistor = transistors[name]

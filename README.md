@@ -96,7 +96,7 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 
 `bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers would be drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. The sizing gives every matched device an even count, so the committed stage has none. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
 
-The stage is four rings stacked bottom up, 57.9 um x 99.3 um as the generator reports it, which signoff measures as 5,856 um2 (`signoff run signoff/canrx.toml --only drc,lvs,pex` at commit 23d24f9). Sign-off extracts it with capacitance alone (parasitics = "c"), because its microamp branches drop microvolts on the wiring.
+The stage is four rings stacked bottom up, 57.9 um x 106.8 um as the generator reports it, which signoff measures as 6,297 um2 (`signoff run signoff/canrx.toml --only drc,lvs,pex` with the sinks in two rows). Sign-off extracts it with capacitance alone (parasitics = "c"), because its microamp branches drop microvolts on the wiring.
 
 | ring | contents | ring type and net |
 | --- | --- | --- |
@@ -112,11 +112,11 @@ The PMOS pair's bulk in the netlist is its common source sp, so its n+ ring is t
 | XMN1, XMN2 | 6 of 5 um x 1 um | two rows, ABBA... over BAAB... |
 | XMP1, XMP2 | 26 of 5 um x 1 um | two rows, ABBA... over its swap |
 | XMPF1, XMPF2 (folding sources) | 12 of 5 um x 2 um | two rows, ABBA... over its swap |
-| XMNF1, XMNF2 (folding sinks) | 6 of 5 um x 2 um | one row, ABBA... followed by its mirror image |
+| XMNF1, XMNF2 (folding sinks) | 6 of 5 um x 2 um | two rows, ABBA... over its swap |
 | XMNP1, XMNP2 | 6 of 5 um x 1 um | one row, ABBA... followed by its mirror image |
 | XMNM1, XMNM2; XMNC1, XMNC2; XMPC1, XMPC2 | 4, 4 and 8 of 5 um | one row, ABBA... followed by its mirror image |
 
-The two-dimensional arrangements cancel a linear gradient in x and in y, and the single rows cancel one along the row. A pair folds into more rows only when it would be wider than the longest single device in one row (XMSW). The generator refuses a netlist that holds anything but sg13_hv_nmos and sg13_hv_pmos, a device with m other than 1, fingers off the PCell's 10 nm grid or under the kit's minimum, a missing pair, switch or matched partner, matched halves of different sizes, and a switch outside the PMOS pair's well. A refused netlist leaves the earlier GDS in place.
+The two-dimensional arrangements cancel a linear gradient in x and in y, and the single rows cancel one along the row. The folding sinks and sources, whose mismatch enters the offset, always take at least two rows. A pair folds into more rows only when it would be wider than the longest single device in one row (XMSW). The generator refuses a netlist that holds anything but sg13_hv_nmos and sg13_hv_pmos, a device with m other than 1, fingers off the PCell's 10 nm grid or under the kit's minimum, a missing pair, switch or matched partner, matched halves of different sizes, and a switch outside the PMOS pair's well. A refused netlist leaves the earlier GDS in place.
 
 `bierail check centroids GDS` reads the pairs that a cell's sizing module lists in MATCHED_PAIRS back from the drawn GDS. It names each gate by the port label that its poly reaches through the contacts, metals and vias, and passes a pair when the area-weighted centroids of its two halves lie within 0.1 um of each other in x and in y and every row of the pair's sub-cell ends in a dummy on the listed net. On the committed netlist both pairs read 0.000 um in x and in y.
 
