@@ -165,7 +165,8 @@ tests/test_bias_layout.py reads the drawn GDS back. It names every gate after th
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make          # makes the Python environments and builds the record, netlists and layouts into build/
-    make test     # runs the unit tests, then signoff run signoff/canrx.toml, then prints signoff/pending
+    make test     # runs the unit tests, the ring and centroid checks, bierail verify on the schematics and on the
+                  # extracted stage and bias, then signoff run signoff/canrx.toml, then prints signoff/pending
 
 `make update` copies the built sizing record and netlists over the committed ones after a change to the sizing or a template. Sign-off compares the committed files with the built ones and fails when they differ.
 
@@ -177,10 +178,11 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | --- | --- | --- |
 | tables | `bierail tables` | build/gmid/DEVICE_CORNER.npz |
 | lookup | `bierail lookup DEVICE ...` | figures of one device at one bias, printed |
-| sizing | `bierail size divider` | design/canrx.sizing.json |
+| sizing | `bierail size divider`, `bierail size input-stage` | design/canrx.sizing.json |
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
 | input stage check | `bierail verify` | a table of predicted and simulated figures, printed |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
+| own layout checks | `bierail check guard-rings GDS`, `bierail check centroids GDS` | one verdict line a group or pair, printed |
 
 ## gm/ID tables
 
