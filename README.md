@@ -96,7 +96,7 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 
 `bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers would be drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. The sizing gives every matched device an even count, so the committed stage has none. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
 
-The stage is four rings stacked bottom up, 57.9 um x 106.8 um as the generator reports it, which signoff measures as 6,297 um2 (`signoff run signoff/canrx.toml --only drc,lvs,pex` with the sinks in two rows). Sign-off extracts it with capacitance alone (parasitics = "c"), because its microamp branches drop microvolts on the wiring.
+The stage is four rings stacked bottom up, 57.9 um x 106.8 um as the generator reports it, which signoff measures as 6,297 um2 (`signoff run signoff/canrx.toml` in the CI run at commit cd69b88). Sign-off extracts it with capacitance alone (parasitics = "c"), because its microamp branches drop microvolts on the wiring.
 
 | ring | contents | ring type and net |
 | --- | --- | --- |
