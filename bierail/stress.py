@@ -32,9 +32,10 @@ STATES = (("powered", None, None), ("unpowered", 0.0, 0.0), ("split_vdd", SPLIT_
 ATTACHED = (("Xbias", "canrx_bias", ("VDD", "VSS", "VBN", "VBP", "VCN", "VCP", "VSW")),
             ("Xstage", "canrx_input_stage", ("INH", "INL", "OUTH", "OUTL", "VDD", "VSS", "VBN", "VBP", "VCN", "VCP",
                                              "VSW")))
-# A diode-connected latch input at the folding currents is about 100 kohm (1/gm at 10 uA). With 1 Mohm the outputs
-# slam between the rails as the taps cross, and ngspice takes twice the Newton steps per grid point; with 100 kohm
-# the stage's gain of about 10 still takes them to the rails at the grid's larger tap differences.
+# A diode-connected latch input at the folding currents would be 10 to 20 kohm (1/gm at 10 uA), so 100 kohm still
+# lets the outputs swing further than the latch will. With 1 Mohm the outputs slam between the rails as the taps
+# cross, and ngspice takes twice the Newton steps per grid point; with 100 kohm the stage's gain of about 10 still
+# takes them to the rails at the grid's larger tap differences.
 OUTPUT_LOAD_OHM = 1e5
 
 

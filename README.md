@@ -241,7 +241,7 @@ Sign-off runs these benches on the extracted divider at every corner of the spec
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
 | stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | see the table of states below |
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, about what a diode-connected latch input presents at the folding currents. The stage's gain into it still takes the outputs to the rails at the grid's larger tap differences, and with 1 Mohm ngspice took twice the Newton steps per grid point.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch. The stage's gain into it still takes the outputs to the rails at the grid's larger tap differences, and with 1 Mohm ngspice took twice the Newton steps per grid point.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
