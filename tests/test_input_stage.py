@@ -162,3 +162,41 @@ def test_offset_without_a_source_gm_fails(spec, stage, stage_record, root, sourc
     point = input_stage.operate(stage, corner, tap, corner.vdd, str(root / TABLES))
     with pytest.raises(SizingError, match="no gm at its own current"):
         input_stage.offset_sigma(stage, point, source_gm)
+
+
+# start-up stack
+def _startup_simulated(corner, root, folder):
+    """The start-up stack's current in ngspice: the committed bias cell alone at the corner's supply."""
+    from bierail import ngspice
+    deck = "\n".join([f"* start-up stack at {corner.name}", ngspice.header(corner),
+                      f".include {root / 'cells/canrx_bias.spice'}", ".option rshunt=1e12",
+                      f"VDD VDD 0 {corner.vdd:g}", "XB VDD 0 VBN VBP VCN VCP VSW canrx_bias",
+                      ".control", "op", "let stack = abs(@n.xb.xms1a.nsg13_hv_pmos[ids])", "print stack",
+                      ".endc", ".end", ""])
+    return ngspice.run(deck, folder)["stack"][0]
+
+
+def test_startup_current_against_ngspice(spec, stage, stage_record, root, tmp_path):
+    # the upper three devices sit in triode at 0.3 V to 0.4 V, between the tables' VDS points of 0.2 V and 0.5 V
+    for corner in sorted(spec.corners, key=lambda c: c.name):
+        predicted = input_stage.startup_current(stage, corner, str(root / TABLES))
+        simulated = _startup_simulated(corner, root, tmp_path / corner.name)
+        print(f"start-up stack at {corner.name}: {predicted * 1e6:.3f} uA predicted, {simulated * 1e6:.3f} uA "
+              f"in ngspice, x{simulated / predicted:.3f}")
+        assert predicted == pytest.approx(simulated, rel=0.10)
+        assert stage_record["predictions"]["currents_ua"][corner.name]["startup"] == pytest.approx(predicted * 1e6,
+                                                                                                  rel=1e-3)
+
+
+def test_record_total_counts_the_startup_stack(stage_record):
+    for corner, branches in stage_record["predictions"]["currents_ua"].items():
+        parts = sum(value for name, value in branches.items() if name != "total")
+        print(f"{corner}: start-up {branches['startup']} uA of {branches['total']} uA")
+        assert branches["startup"] > 0
+        assert branches["total"] == pytest.approx(parts, rel=1e-3)
+
+
+@pytest.mark.parametrize("vdd", [0.5, 20.0])
+def test_startup_stack_out_of_reach_fails(spec, stage, root, vdd):
+    with pytest.raises(SizingError, match="start-up stack at tt"):
+        input_stage.startup_current(stage, spec.typical(), str(root / TABLES), vdd=vdd)

@@ -37,7 +37,7 @@ PAIR_VDS, SOURCE_VDS, CASCODE_VDS = 1.0, 0.6, 0.6
 # the switch reference's upper rhigh, 0.5 um wide: about 1.5 Mohm for the pair, 2 uA from VDD
 REFERENCE_TOP_L_UM = 300.0
 
-# start-up pull-up: this many PMOS of 1 um x 10 um in series, which draw about 2 uA once the bias runs
+# start-up pull-up: this many PMOS of 1 um x 10 um in series, which draw a few uA once the bias runs
 STARTUP_STACK = 4
 
 # the margin above vdsat that every current source and cascode keeps at VDD 3.0 V
@@ -195,6 +195,57 @@ def solve_bias(stage, corner, folder=TABLES, kit_name="ihp-sg13g2", vdd=None):
             low = middle
         else:
             high = middle
+    return math.sqrt(low * high)
+
+
+def startup_current(stage, corner, folder=TABLES, vdd=None):
+    """The start-up stack's current once the bias runs. Its long PMOS sit in series from VDD to su with their
+    gates on VSS and each well on its own source, so each device's VSG is its source's voltage. The wide sink on
+    su, at the diode's full VGS, holds su within about 15 mV of VSS, and the stack is taken to end at VSS."""
+    vdd = corner.vdd if vdd is None else vdd
+    table = _table(PMOS, corner, folder)
+    pullup = stage.devices["startup_pullup"]
+    lowest, highest = table.axes["vds"][0], table.axes["vds"][-1]
+
+    def source_for(current, drain):
+        # the source voltage at which one device carries the current into its drain, inf past the table's reach
+        low, high = drain + lowest, min(drain + highest, table.axes["vgs"][-1])
+        if high <= low or current_at(table, corner, pullup, high, high - drain) < current:
+            return math.inf
+        # Below the table's least VDS the device is taken to be linear in VDS, as deep in triode.
+        floor = current_at(table, corner, pullup, low, lowest)
+        if floor >= current:
+            return drain + lowest * current / floor
+        for _ in range(40):
+            middle = 0.5 * (low + high)
+            if current_at(table, corner, pullup, middle, middle - drain) < current:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def top(current):
+        node = 0.0
+        for _ in range(STARTUP_STACK):
+            if math.isinf(node):
+                break
+            node = source_for(current, node)
+        return node
+
+    # bisect the current until the stack spans VDD
+    low, high = 1e-9, 1e-4
+    if not top(low) < vdd < top(high):
+        raise SizingError(f"start-up stack at {corner.name}: no current between {low * 1e6:g} uA and "
+                          f"{high * 1e6:g} uA leaves it across {vdd:g} V")
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if top(middle) < vdd:
+            low = middle
+        else:
+            high = middle
+    if not abs(top(low) - vdd) < 1e-3:
+        raise SizingError(f"start-up stack at {corner.name}: across {vdd:g} V its devices leave the tables' "
+                          f"VGS and VDS range")
     return math.sqrt(low * high)
 
 
@@ -599,7 +650,8 @@ def record(sized, spec, design, folder=None):
     currents = {}
     for c in corners:
         unit = bias[c.name]
-        branches = {"beta_multiplier": 2 * unit, "cascode_bias": 2 * unit, "protection_bias": unit, "startup": 0.0,
+        branches = {"beta_multiplier": 2 * unit, "cascode_bias": 2 * unit, "protection_bias": unit,
+                    "startup": startup_current(stage, c, folder) * 1e6,
                     "switch_reference": c.vdd / kit.resistor(spec.kit, "rhigh").ohm(
                         stage.reference["w_um"], stage.reference["top_l_um"] + stage.reference["bottom_l_um"],
                         c.res, c.temp) * 1e6,
