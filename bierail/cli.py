@@ -104,7 +104,8 @@ def _verify(args):
     kind = "extracted netlists" if args.extracted else "netlists"
     print(f"verify: {args.record} against ngspice runs of the {kind} in {cells}")
     try:
-        failures = verify.verify(spec, record, cells, args.out, args.tables, args.jobs, extracted=args.extracted)
+        failures = verify.verify(spec, record, cells, args.out, args.tables, args.jobs, extracted=args.extracted,
+                                 pairs=args.pairs)
     except verify.VerifyError as error:
         raise CommandFailed(f"verify: {error}") from error
     if failures:
@@ -181,6 +182,8 @@ def main(argv=None):
                          "build/extracted with --extracted)")
     compare.add_argument("--extracted", action="store_true",
                          help="netlists from signoff extract: the ports' figures only, as device names are lost")
+    compare.add_argument("--pairs", action="store_true",
+                         help="each pair's gm and VGS alone, from the corner decks, with no Monte Carlo")
     compare.add_argument("--limits", default=LIMITS)
     compare.add_argument("--tables", default="build/gmid", help="gm/ID tables, for the VGS tolerance")
     compare.add_argument("--out", default="build/verify", help="folder of the decks and their logs")

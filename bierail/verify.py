@@ -26,16 +26,38 @@ OFF_FRACTION = 0.01
 CELLS = ("canrx_bias", "canrx_input_stage")
 AC_HZ = 1e6
 AC_V = 0.5
-SWEEP_STEP_V = 0.002
 MONTE_CARLO_SEEDS = tuple(range(31, 43))
 MONTE_CARLO_COPIES = 10
-OFFSET_LEVELS_V = (-0.016, -0.008, 0.0, 0.008, 0.016)
-OFFSET_STEP_V = 0.025
-# The extracted cells hold a device a finger, and their Monte Carlo takes several times longer, so it runs three
-# differential levels on the same 120 copies; 60 copies left about 9 % of noise on sigma, too much under the bound
-EXTRACTED_SEEDS = MONTE_CARLO_SEEDS
-EXTRACTED_LEVELS_V = (-0.016, 0.0, 0.016)
 TYPICAL = "tt"
+CORNER_LIMIT_S = 300
+OFFSET_LIMIT_S = 600
+
+# Every deck shunts each node to ground through 1 Tohm, as benches/gm.sp does. Without it the operating point of
+# stage and bias at sf_cold and a tap of 0.82 V fails gmin and source stepping, and ngspice falls back to a
+# transient that settles where the stage draws 15 % more from VDD; with it dynamic gmin stepping reaches the
+# state that a sweep down from higher taps reaches. KLU solves the extracted decks three times faster than the
+# default solver, to the same figures.
+OPTIONS = ".option klu rshunt=1e12"
+
+# Sweep steps between neighbouring points: about 10 mV of common mode in the corner decks, one step in the offset
+# decks, whose points lie 2 mV or a tap apart
+CORNER_STEPS = 10
+OFFSET_STEPS = 1
+CONTINUATION_FILE = "continuation.txt"
+OFFSET_FILE = "offsets.txt"
+
+# An AC run solves its operating point afresh, which must be the state that the continuation reached at the same
+# tap. The two agreed within 1e-7 of the VDD current and 0.4 uV of VSW at every corner; the state that the
+# transient fallback finds at sf_cold draws 15 % more and moves VSW by 57 uV.
+OPERATING_CURRENT_TOLERANCE = 1e-4
+OPERATING_SWITCH_TOLERANCE_V = 1e-5
+
+# Each copy's offset is the zero of the line through its differential output current at two differential levels.
+# At the default reltol of 1e-3 that current carries noise of about 30 uV of input, so the offset decks solve
+# to 1e-5. A zero further than ZERO_REACH_V past the levels, nine sigmas of the prediction, is no offset.
+OFFSET_LEVELS_V = (-0.002, 0.002)
+OFFSET_OPTIONS = OPTIONS + " reltol=1e-5"
+ZERO_REACH_V = 0.025
 
 POINT_KEYS = ("tap_v", "pair_p_ua", "pair_n_ua", "vgs_p_v", "vgs_n_v", "gm_p_us", "gm_n_us", "gm_us")
 CORNER_KEYS = ("switch_v", "bias_unit_ua", "tap_capacitance_ff")
@@ -100,9 +122,12 @@ def predictions(record, corners):
         except ValueError:
             raise VerifyError(f"sizing record: offset_sigma_mv has a point {vcm!r}") from None
     currents = _table(found, "currents_ua", "predictions.")
-    core = {corner: _number(_table(currents, corner, "predictions.currents_ua.").get("total"),
-                            f"currents_ua.{corner}.total") for corner in corners}
-    return {"pairs": pairs, "points": points, "offsets": offsets, "core_ua": core, **per_corner}
+    branches = {corner: _table(currents, corner, "predictions.currents_ua.") for corner in corners}
+    core = {corner: _number(found.get("total"), f"currents_ua.{corner}.total") for corner, found in branches.items()}
+    startup = {corner: _number(found.get("startup"), f"currents_ua.{corner}.startup")
+               for corner, found in branches.items()}
+    return {"pairs": pairs, "points": points, "offsets": offsets, "core_ua": core, "startup_ua": startup,
+            **per_corner}
 
 
 # judgements
@@ -181,97 +206,110 @@ def _parameter(instance, device, figure):
     return f"@n.{instance}.n{device}[{figure}]"
 
 
-def _operating(name, instance, device, figure):
-    return f"let {name} = {_parameter(instance, device, figure)}"
+def _stepped(name, node, values):
+    """A source that puts values[k] on its node at step k of the sweep of VSTEP, linear in between."""
+    pairs = ", ".join(f"{index}, {value:.6g}" for index, value in enumerate(values))
+    return f"B{name} {node} 0 V=pwl(v(step), {pairs})"
 
 
-def corner_deck(corner, cells, taps, sweep, extracted=False):
-    """Operating point, gate admittance and differential output current at each tap voltage, then a sweep of the
-    tap common mode for the voltage where the pairs carry equal currents. An extracted netlist has lost the
-    devices' names, so on it the deck reads the ports only."""
+def _sweep(points, steps):
+    """The sweep of VSTEP over a number of stepped values, in equal steps, so many between neighbours."""
+    return f"dc VSTEP 0 {points - 1} {1 / steps:g}"
+
+
+def corner_deck(corner, cells, taps, extracted=False):
+    """The tap common mode swept from the highest tap point down through the others, each solution the start of
+    the next, with the DC figures written at every step; then at each tap point an AC run, whose operating point
+    ngspice solves afresh and keeps (keepopinfo), so that it can be held against the sweep's. An extracted netlist
+    has lost the devices' names, so on it the deck reads the ports only."""
     vdd = corner.vdd
+    descending = sorted(taps, reverse=True)
     lines = [f"* input stage against its predictions at {corner.name}", ngspice.header(corner), *_includes(cells),
+             OPTIONS + " keepopinfo",
              f"VDD VDD 0 {vdd:g}",
              "XB VDD 0 VBN VBP VCN VCP VSW canrx_bias",
              "XI INH INL OUTH OUTL VDD 0 VBN VBP VCN VCP VSW canrx_input_stage",
-             f"VCM cm 0 {taps[0]:g}",
+             "VSTEP step 0 0", _stepped("CM", "cm", descending),
              f"VH INH cm dc 0 ac {AC_V:g}", f"VL INL cm dc 0 ac {AC_V:g} 180",
              f"VOH OUTH 0 {vdd / 2:g}", f"VOL OUTL 0 {vdd / 2:g}",
-             ".control",
-             "foreach tap " + " ".join(f"{tap:.6g}" for tap in taps),
-             "alter VCM dc=$tap",
-             "op"]
-    names = []
+             ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
+
+    # continuation down the common mode
+    names = {"tap": "v(cm)", "v_switch": "v(vsw)", "i_vdd": "-i(vdd)"}
     if not extracted:
         for side, (_, instance, device, _) in PAIRS.items():
             for figure in ("gm", "ids", "vgs"):
-                lines.append(_operating(f"{figure}_{side}", f"xi.{instance}", device, figure))
-                names.append(f"{figure}_{side}")
-        lines.append(_operating("ids_bias", "xb.xmb1", "sg13_hv_nmos", "ids"))
-        names.append("ids_bias")
-    lines += ["let v_switch = v(vsw)", "let i_vdd = -i(vdd)",
-              "print " + " ".join(names + ["v_switch", "i_vdd"]),
+                names[f"{figure}_{side}"] = _parameter(f"xi.{instance}", device, figure)
+        names["ids_bias"] = _parameter("xb.xmb1", "sg13_hv_nmos", "ids")
+        names["ids_startup"] = _parameter("xb.xms1a", "sg13_hv_pmos", "ids")
+    parameters = [value for value in names.values() if value.startswith("@")]
+    lines += [f"save all {' '.join(parameters)}".rstrip(), _sweep(len(descending), CORNER_STEPS)]
+    lines += [f"let {name} = {value}" for name, value in names.items()]
+    lines.append(f"wrdata {CONTINUATION_FILE} {' '.join(names)}")
+    if not extracted:
+        # equal pair currents along the common mode
+        lines += ["let share = abs(ids_p) - abs(ids_n)", "meas dc tap_switch find tap when share=0"]
+
+    # gate admittance and output current at each tap point, and the operating point they were solved at
+    lines += ["foreach point " + " ".join(str(index) for index in range(len(descending))),
+              "alter VSTEP dc=$point",
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
               "let y_real = real(i(vh))", "let y_imag = imag(i(vh))",
               f"let gm_out = real(i(vol) - i(voh)) / {2 * AC_V:g}",
               "print y_real y_imag gm_out",
-              "end"]
-    if extracted:
-        return "\n".join(lines + [".endc", ".end", ""])
-
-    # equal pair currents along the common mode
-    p_ids, n_ids = (_parameter(f"xi.{instance}", device, "ids") for _, instance, device, _ in PAIRS.values())
-    lines += [f"save {p_ids} {n_ids}",
-              f"dc VCM {sweep[0]:.4f} {sweep[1]:.4f} {SWEEP_STEP_V:g}",
-              f"let share = abs({p_ids}) - abs({n_ids})",
-              "meas dc tap_switch when share=0",
-              ".endc", ".end", ""]
+              "setplot previous",
+              "let op_i_vdd = -i(vdd)", "let op_v_switch = v(vsw)",
+              "print op_i_vdd op_v_switch",
+              "end", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def monte_carlo(extracted=False):
-    """The seeds and differential levels of the offset Monte Carlo."""
-    return (EXTRACTED_SEEDS, EXTRACTED_LEVELS_V) if extracted else (MONTE_CARLO_SEEDS, OFFSET_LEVELS_V)
 
 
 def offset_deck(corner, cells, taps, copies, levels=OFFSET_LEVELS_V):
     """Copies of bias and input stage with the kit's mismatch on shared ideal taps, each holding its outputs
-    at VDD/2. The tap common mode is swept at a few differential voltages and each copy's differential output
-    current written out, for the differential voltage that zeroes it."""
+    at VDD/2. One sweep visits each tap point, from the highest down, at each differential level in turn, every
+    solution the start of the next, and writes each copy's differential output current there."""
     vdd = corner.vdd
+    descending = sorted(taps, reverse=True)
+    common = [tap for tap in descending for _ in levels]
+    differential = [level for _ in descending for level in levels]
     # ngspice.run puts the seed into the deck, where the mismatch draws at parse time take it
     lines = [f"* input stage offset, {copies} mismatch copies at {corner.name}",
-             ngspice.header(corner, mismatch=True), *_includes(cells), f"VDD VDD 0 {vdd:g}",
-             f"VCM cm 0 {taps[0]:g}", "VD vd 0 0", "EH INH cm vd 0 0.5", "EL INL cm vd 0 -0.5"]
+             ngspice.header(corner, mismatch=True), *_includes(cells), OFFSET_OPTIONS, f"VDD VDD 0 {vdd:g}",
+             "VSTEP step 0 0", _stepped("CM", "cm", common), _stepped("VD", "vd", differential),
+             "EH INH cm vd 0 0.5", "EL INL cm vd 0 -0.5"]
     for copy in range(copies):
         lines += [f"XB{copy} VDD 0 VBN{copy} VBP{copy} VCN{copy} VCP{copy} VSW{copy} canrx_bias",
                   f"XI{copy} INH INL OUTH{copy} OUTL{copy} VDD 0 VBN{copy} VBP{copy} VCN{copy} VCP{copy} VSW{copy} "
                   "canrx_input_stage",
                   f"VOH{copy} OUTH{copy} 0 {vdd / 2:g}", f"VOL{copy} OUTL{copy} 0 {vdd / 2:g}"]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
     differences = " ".join(f"i(voh{copy})-i(vol{copy})" for copy in range(copies))
-    for index, level in enumerate(levels):
-        # fine steps carry each operating point to the next, which the extracted cells' fingers need most
-        lines += [f"alter VD dc={level:g}", f"dc VCM {min(taps) - 0.01:.4f} {max(taps) + 0.01:.4f} {OFFSET_STEP_V:g}",
-                  f"wrdata level{index}.txt {differences}"]
-    lines += ["echo offset sweeps written", ".endc", ".end", ""]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii",
+              _sweep(len(common), OFFSET_STEPS), f"wrdata {OFFSET_FILE} v(cm) v(vd) {differences}",
+              "echo offset sweep written", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def zero_crossings(levels, currents):
     """The differential voltage where each copy's differential current crosses zero, by linear interpolation
-    between the swept levels; a copy that does not cross inside them fails."""
+    between the neighbouring levels that hold it, or along the outer two where it lies past them, by at most
+    ZERO_REACH_V. A copy whose current is not a number, does not rise or fall throughout, or crosses too far out
+    fails."""
     levels = np.asarray(levels, dtype=float)
     currents = np.asarray(currents, dtype=float)
     found = []
     for row in currents:
-        signs = np.sign(row)
-        crossings = np.nonzero(signs[:-1] * signs[1:] <= 0)[0]
-        if len(crossings) != 1 or not np.all(np.isfinite(row)):
-            raise VerifyError(f"a copy's differential current crosses zero {len(crossings)} times between "
-                              f"{levels[0] * 1e3:g} and {levels[-1] * 1e3:g} mV")
-        index = crossings[0]
-        found.append(levels[index] - row[index] * (levels[index + 1] - levels[index]) / (row[index + 1] - row[index]))
+        between = f"between {levels[0] * 1e3:g} and {levels[-1] * 1e3:g} mV"
+        if not np.all(np.isfinite(row)):
+            raise VerifyError(f"a copy's differential current is not a number {between}")
+        steps = np.diff(row)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise VerifyError(f"a copy's differential current does not rise or fall throughout {between}")
+        index = int(np.clip(np.searchsorted(row if steps[0] > 0 else -row, 0.0) - 1, 0, len(row) - 2))
+        zero = levels[index] - row[index] * (levels[index + 1] - levels[index]) / (row[index + 1] - row[index])
+        if not levels[0] - ZERO_REACH_V <= zero <= levels[-1] + ZERO_REACH_V:
+            raise VerifyError(f"a copy's differential current crosses zero at {zero * 1e3:.1f} mV, more than "
+                              f"{ZERO_REACH_V * 1e3:g} mV past the levels ({between})")
+        found.append(zero)
     return np.array(found)
 
 
@@ -283,37 +321,94 @@ def _values(found, name, count, where):
     return values[:count]
 
 
+def read_sweep(path, names, points, where):
+    """The columns of a written sweep at each whole step of VSTEP, in the order the sweep visited them."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise VerifyError(f"{where}: unreadable {Path(path).name} ({error})") from error
+    missing = [name for name in names if name not in header]
+    if missing or data.shape[1] != len(header):
+        raise VerifyError(f"{where}: {Path(path).name} has columns {' '.join(header)}, not {' '.join(names)}")
+    rows = []
+    for point in range(points):
+        found = np.nonzero(np.abs(data[:, 0] - point) < 1e-6)[0]
+        if len(found) != 1:
+            raise VerifyError(f"{where}: {Path(path).name} holds step {point} {len(found)} times")
+        rows.append(found[0])
+    columns = {name: data[rows, header.index(name)] for name in names}
+    if not all(np.all(np.isfinite(values)) for values in columns.values()):
+        raise VerifyError(f"{where}: {Path(path).name} holds values that are not numbers")
+    return columns
+
+
+def disagreements(corner_name, taps, found):
+    """Each tap point whose freshly solved operating point, the one its AC run stands on, is not the one the
+    continuation reached there."""
+    lines = []
+    for index, tap in enumerate(taps):
+        current = (found["i_vdd"][index], found["op_i_vdd"][index])
+        switch = (found["v_switch"][index], found["op_v_switch"][index])
+        if not (within_ratio(current[0], current[1], OPERATING_CURRENT_TOLERANCE)
+                and within_difference(switch[0], switch[1], OPERATING_SWITCH_TOLERANCE_V)):
+            lines.append(f"{corner_name} at tap {tap:g} V: the AC run's operating point draws "
+                         f"{current[1] * 1e6:.3f} uA with VSW {switch[1]:.4f} V, the continuation "
+                         f"{current[0] * 1e6:.3f} uA with VSW {switch[0]:.4f} V")
+    return lines
+
+
 def simulate_corner(corner, cells, taps, folder, extracted=False):
-    sweep = (min(taps) - 0.2, max(taps) + 0.2)
-    found = ngspice.run(corner_deck(corner, cells, taps, sweep, extracted), folder, limit_s=120)
+    """The corner deck's figures, each a list over the tap points in ascending order."""
+    found = ngspice.run(corner_deck(corner, cells, taps, extracted), folder, limit_s=CORNER_LIMIT_S)
     count = len(taps)
     where = f"{corner.name} deck"
-    names = ["v_switch", "i_vdd", "y_real", "y_imag", "gm_out"]
+
+    # read the continuation at the tap points
+    names = ["tap", "v_switch", "i_vdd"]
     if not extracted:
-        names += [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")] + ["ids_bias"]
-    result = {name: _values(found, name, count, where) for name in names}
+        names += [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")]
+        names += ["ids_bias", "ids_startup"]
+    swept = read_sweep(Path(folder) / CONTINUATION_FILE, names, count, where)
+    ascending = np.argsort(swept["tap"])
+    if not np.allclose(swept["tap"][ascending], sorted(taps), rtol=0, atol=1e-6):
+        raise VerifyError(f"{where}: the sweep reached taps {swept['tap']}, not {sorted(taps)}")
+    result = {name: [float(value) for value in values[ascending]] for name, values in swept.items()}
+
+    # take the AC runs, which went down the taps as the sweep did
+    for name in ("y_real", "y_imag", "gm_out", "op_i_vdd", "op_v_switch"):
+        result[name] = list(reversed(_values(found, name, count, where)))
+
+    # hold each AC run's operating point against the continuation
+    wrong = disagreements(corner.name, sorted(taps), result)
+    if wrong:
+        raise VerifyError(f"{where}: an operating point that ngspice solved afresh is not the one the continuation "
+                          f"reached (bounds {OPERATING_CURRENT_TOLERANCE * 100:g} % and "
+                          f"{OPERATING_SWITCH_TOLERANCE_V * 1e6:g} uV): " + "; ".join(wrong))
     if not extracted:
         result["tap_switch"] = _values(found, "tap_switch", 1, where)[0]
     return result
 
 
 def simulate_offsets(corner, cells, taps, folder, seed, copies, levels=OFFSET_LEVELS_V):
-    """Offsets in V, one row a copy and one column a tap voltage."""
-    ngspice.run(offset_deck(corner, cells, taps, copies, levels), folder, seed=seed, limit_s=600)
-    currents = []
-    for index in range(len(levels)):
-        path = Path(folder) / f"level{index}.txt"
-        try:
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise VerifyError(f"offset deck, seed {seed}: unreadable {path.name} ({error})") from error
-        if data.shape[1] != copies + 1 or len(data) < 2:
-            raise VerifyError(f"offset deck, seed {seed}: {path.name} holds {data.shape} values, "
-                              f"{copies + 1} columns expected")
-        currents.append(np.array([np.interp(taps, data[:, 0], data[:, 1 + copy]) for copy in range(copies)]))
-    # currents[level][copy][tap] to one crossing per copy and tap
-    stacked = np.stack(currents, axis=-1)
-    return np.array([zero_crossings(levels, stacked[:, tap, :]) for tap in range(len(taps))]).T
+    """Offsets in V, one row a copy and one column a tap voltage in ascending order."""
+    ngspice.run(offset_deck(corner, cells, taps, copies, levels), folder, seed=seed, limit_s=OFFSET_LIMIT_S)
+
+    # each tap's levels in turn, from the highest tap down
+    where = f"offset deck, seed {seed}"
+    names = ["v(cm)", "v(vd)"] + [f"i(voh{copy})-i(vol{copy})" for copy in range(copies)]
+    swept = read_sweep(Path(folder) / OFFSET_FILE, names, len(taps) * len(levels), where)
+    descending = sorted(taps, reverse=True)
+    offsets = np.empty((copies, len(taps)))
+    for place, tap in enumerate(descending):
+        rows = slice(place * len(levels), (place + 1) * len(levels))
+        if not (np.allclose(swept["v(cm)"][rows], tap, rtol=0, atol=1e-6)
+                and np.allclose(swept["v(vd)"][rows], levels, rtol=0, atol=1e-7)):
+            raise VerifyError(f"{where}: the sweep did not reach tap {tap:g} V at the levels asked")
+        currents = np.array([swept[f"i(voh{copy})-i(vol{copy})"][rows] for copy in range(copies)])
+        offsets[:, len(taps) - 1 - place] = zero_crossings(levels, currents)
+    return offsets
 
 
 # halving a pair
@@ -352,8 +447,10 @@ def halving_shifts(expected, spec, tables):
 
 
 # comparison
-def compare(expected, simulated, offsets, extracted=False):
-    """Every row of the table: predictions against the runs."""
+def compare(expected, simulated, offsets, extracted=False, pairs=False):
+    """Every row of the table: predictions against the runs; with pairs, each pair's gm and VGS alone."""
+    if pairs and extracted:
+        raise VerifyError("the pair rows need the devices' names, which extracted netlists have lost")
     rows = []
     for corner_name, points in expected["points"].items():
         found = simulated[corner_name]
@@ -361,8 +458,9 @@ def compare(expected, simulated, offsets, extracted=False):
         full = {side: max(point[f"pair_{side}_ua"] for point in points.values()) for side in PAIRS}
         for index, vcm in enumerate(levels):
             point = points[vcm]
-            rows.append(Row(corner_name, vcm, "summed gm at the outputs", "uS", point["gm_us"],
-                            abs(found["gm_out"][index]) * 1e6, "ratio", GM_TOLERANCE))
+            if not pairs:
+                rows.append(Row(corner_name, vcm, "summed gm at the outputs", "uS", point["gm_us"],
+                                abs(found["gm_out"][index]) * 1e6, "ratio", GM_TOLERANCE))
             if extracted:
                 continue
             for side, (_, _, _, label) in PAIRS.items():
@@ -379,13 +477,19 @@ def compare(expected, simulated, offsets, extracted=False):
                                 abs(found[f"gm_{side}"][index]) * 1e6, "ratio", GM_TOLERANCE, skipped))
                 rows.append(Row(corner_name, vcm, f"{label} VGS", "V", point[f"vgs_{side}_v"],
                                 abs(found[f"vgs_{side}"][index]), "difference", VGS_TOLERANCE_V, skipped))
+            if pairs:
+                continue
             summed = sum(abs(found[f"gm_{side}"][index]) for side in PAIRS) * 1e6
             rows.append(Row(corner_name, vcm, "summed gm", "uS", point["gm_us"], summed, "ratio", GM_TOLERANCE))
 
         # per corner
+        if pairs:
+            continue
         if not extracted:
             rows.append(Row(corner_name, None, "bias current, XMB1", "uA", expected["bias_unit_ua"][corner_name],
                             abs(found["ids_bias"][0]) * 1e6, ""))
+            rows.append(Row(corner_name, None, "start-up stack current, XMS1A", "uA",
+                            expected["startup_ua"][corner_name], abs(found["ids_startup"][0]) * 1e6, ""))
         rows.append(Row(corner_name, None, "switch reference VSW", "V", expected["switch_v"][corner_name],
                         found["v_switch"][0], ""))
         rows.append(Row(corner_name, None, "core current from VDD, largest", "uA", expected["core_ua"][corner_name],
@@ -452,11 +556,14 @@ def summary(rows):
     return lines, failures
 
 
-def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=True, extracted=False):
-    """Print the comparison and return the failure lines, empty when every judged figure is within bounds."""
+def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=True, extracted=False, pairs=False):
+    """Print the comparison and return the failure lines, empty when every judged figure is within bounds. With
+    pairs only the corner decks run, and only each pair's gm and VGS are compared."""
     corners = sorted(corner.name for corner in spec.corners)
     if TYPICAL not in corners:
         raise VerifyError(f"the specification has no {TYPICAL} corner for the offset Monte Carlo")
+    if pairs and extracted:
+        raise VerifyError("the pair rows need the devices' names, which extracted netlists have lost")
     expected = predictions(record, corners)
     for cell in CELLS:
         if not (Path(cells) / f"{cell}.spice").is_file():
@@ -472,9 +579,12 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
             failures.append(f"failed: the VGS tolerance {VGS_TOLERANCE_V * 1e3:g} mV is not below half the "
                             f"halving shift, {shift * 1e3 / 2:.1f} mV")
     else:
-        print("verify: extracted netlists name no devices, so each pair's gm and VGS, the bias current and the "
-              "equal-current tap are left out; the summed gm is read at the outputs")
+        print("verify: extracted netlists name no devices, so each pair's gm and VGS, the bias and start-up "
+              "currents and the equal-current tap are left out; the summed gm is read at the outputs")
+    if pairs:
+        print("verify: the pair rows only, from the corner decks; no Monte Carlo")
 
+    # corner decks and offset Monte Carlo, two runs at a time
     folder = Path(folder)
     taps = {name: [expected["points"][name][vcm]["tap_v"] for vcm in sorted(expected["points"][name])]
             for name in corners}
@@ -483,28 +593,32 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {name: pool.submit(simulate_corner, spec.corner(name), cells, taps[name], folder / name, extracted)
                 for name in corners}
-        seeds, levels = monte_carlo(extracted)
         mismatch = [pool.submit(simulate_offsets, spec.corner(TYPICAL), cells, taps[TYPICAL],
-                                folder / f"offset_{seed}", seed, MONTE_CARLO_COPIES, levels)
-                    for seed in seeds] if offsets else []
+                                folder / f"offset_{seed}", seed, MONTE_CARLO_COPIES)
+                    for seed in MONTE_CARLO_SEEDS] if offsets and not pairs else []
         for name, run in runs.items():
             simulated[name] = run.result()
             print(f"verify: {name} deck done, {len(taps[name])} common-mode points, "
                   f"{time.monotonic() - started:.0f} s")
-        for run in mismatch:
+        for seed, run in zip(MONTE_CARLO_SEEDS, mismatch):
             samples.append(run.result())
+            print(f"verify: offset deck of seed {seed} done, {time.monotonic() - started:.0f} s")
         if mismatch:
             print(f"verify: offset Monte Carlo done, {sum(len(s) for s in samples)} copies at {TYPICAL}, "
-                  f"seeds {', '.join(str(seed) for seed in seeds)}, {time.monotonic() - started:.0f} s")
-    rows = compare(expected, simulated, np.vstack(samples) if samples else None, extracted)
+                  f"seeds {', '.join(str(seed) for seed in MONTE_CARLO_SEEDS)}, "
+                  f"{time.monotonic() - started:.0f} s")
+
+    # table and summary
+    rows = compare(expected, simulated, np.vstack(samples) if samples else None, extracted, pairs)
     print(table(rows))
     print("skipped points:")
     for row in rows:
         if row.skipped and row.figure.endswith("gm"):
             print(f"  {row.corner} {row.vcm:g} V: {row.skipped}")
-    print("the record predicts only the switch reference VSW (switch_v): VSW is compared with it"
-          + ("" if extracted else ", and the tap voltage where the pairs carry equal currents is printed against it "
-             "for reference"))
+    if not pairs:
+        print("the record predicts only the switch reference VSW (switch_v): VSW is compared with it"
+              + ("" if extracted else ", and the tap voltage where the pairs carry equal currents is printed "
+                 "against it for reference"))
     lines, judged_failures = summary(rows)
     print("\n".join(lines))
     return failures + judged_failures
