@@ -149,6 +149,7 @@ def read_raw(path):
 
 SOURCES = {"CANH": "canh", "CANL": "canl", "VDD": "vdd", "VREFP": "vrefp", "VSS": "0"}
 PINS = (("CANH", "VH", "VL"), ("CANL", "VL", "VH"))
+INDEX = "grid_index"
 
 
 def ramp(points):
@@ -186,13 +187,39 @@ def levels(vdd, supplies):
     return found
 
 
+def serpentine():
+    """Grid indexes (CANH, CANL) in the order that the sweep visits them: CANH runs up the first row, CANL steps
+    once, CANH runs back down, and so on, so that each point is one PIN_STEP of one pin from the one before."""
+    count = int(round((PIN_MAX - PIN_MIN) / PIN_STEP)) + 1
+    return [(h if row % 2 == 0 else count - 1 - h, row) for row in range(count) for h in range(count)]
+
+
+def pin_table(values):
+    """(index, volts) corners of a piecewise-linear table through values at index 0, 1, 2 ..., and 0 V at index -1,
+    where the index sits for the pin steps. Between two corners the volts change by the same whole number of grid
+    steps at each index, so ngspice's interpolation gives the exact grid value at every integer index."""
+    corners = [(-1, 0.0), (0, values[0])]
+    for index in range(1, len(values) - 1):
+        if values[index] - values[index - 1] != values[index + 1] - values[index]:
+            corners.append((index, values[index]))
+    return corners + [(len(values) - 1, values[-1])]
+
+
 def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
-    grid = f"{PIN_MIN:g} {PIN_MAX:g} {PIN_STEP:g}"
+    order = serpentine()
     ports = {port for instance in instances for port in instance.subckt.ports}
     supplies = [port for port in ("VDD", "VREFP") if port in ports]
     lines = [f"* {instances[0].subckt.name} stress grid and pin steps", f".include {header}", f".include {netlist}"]
     lines += [instance.line() for instance in instances]
-    lines += ["VH canh 0 dc 0 pwl(0 0 1u 0)", "VL canl 0 dc 0 pwl(0 0 1u 0)"]
+    # One swept index drives both pins through the tables of the serpentine; VH and VL add the pin steps and stay at
+    # 0 V over the grid, and the index sits at -1, where both tables give 0 V, for the steps.
+    lines += [f"Vindex {INDEX} 0 dc 0"]
+    for column, (pin, source) in enumerate((("h", "VH"), ("l", "VL"))):
+        table = pin_table([PIN_MIN + PIN_STEP * point[column] for point in order])
+        pairs = [f"{index}, {volts:g}" for index, volts in table]
+        lines += [f"B{pin}grid grid_{pin} 0 v = pwl(v({INDEX})"]
+        lines += ["+ , " + ", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)] + ["+ )"]
+        lines.append(f"{source} can{pin} grid_{pin} dc 0 pwl(0 0 1u 0)")
     lines += [f"V{port} {SOURCES[port]} 0 0" for port in supplies]
     if any(instance.attached for instance in instances):
         # Until the latch is built, a resistor to mid-supply loads each output in its place
@@ -200,14 +227,24 @@ def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
     saved = sorted(set(nodes) - {"0"})
     # Use KLU: Sparse 1.3 took 15 times longer on the extracted divider's grid, with equal voltages within 0.1 nV.
     # Shunt every node to ground by 1 Tohm, because at sf_cold the grid with the stage attached crawls through gmin
-    # and source stepping without it. At tt every voltage figure reads the same with and without the shunt.
+    # and source stepping without it. At tt every voltage figure reads the same with and without the shunt. The
+    # serpentine still needs it: without it the first point of the powered grid at sf_cold fails gmin and source
+    # stepping and falls to ngspice's transient operating point, which had not finished after 15 minutes.
     lines += [".option klu rshunt=1e12", ".control", "set filetype=binary",
               "save " + " ".join([f"v({node})" for node in saved] + [f"v.x1.{name.lower()}#branch" for name in ammeters])]
+    # Each state's grid is one sweep of the index along the serpentine, so that ngspice reaches every point from its
+    # neighbour. The nested sweep that this replaced (dc VH -3 16 0.5 VL -3 16 0.5) sent CANH from 16 V back to -3 V
+    # at the head of each row, where ngspice starts afresh from its junction guesses: on the extracted cells at tt it
+    # needed dynamic gmin stepping 98 times and took 961 s on one core, the serpentine 4 times (at the first point
+    # of the powered and split_vdd grids and of each pin step) and 219 s, with every figure within 0.02 mV at all
+    # five corners.
     for state, volts, _ in levels(vdd, supplies):
         lines += [f"alter V{port} dc={level:g}" for port, level in volts.items()]
-        lines += [f"dc VH {grid} VL {grid}", f"write {state}.raw"]
+        lines += [f"dc Vindex 0 {len(order) - 1} 1", f"write {state}.raw"]
     end = STEP[-1][0]
-    lines += [f"alter V{port} dc={level:g}" for port, level in levels(vdd, supplies)[0][1].items()] if steps else []
+    if steps:
+        lines += [f"alter V{port} dc={level:g}" for port, level in levels(vdd, supplies)[0][1].items()]
+        lines += ["alter Vindex dc=-1"]
     for pin, stepped, held in PINS if steps else ():
         lines += [f"alter @{stepped.lower()}[pwl] = [ {ramp(STEP)} ]",
                   f"alter @{held.lower()}[pwl] = [ {ramp(((0, STEP_OTHER_V), (end, STEP_OTHER_V)))} ]",
@@ -322,6 +359,32 @@ def bare_wells(instances, junctions):
     covered = {wells.base(net) for junction in junctions for net in junction.nets[:-1]}
     found = {in_well(instance, net) for instance in instances for net in well_nets(instance.subckt)}
     return sorted({net for net in found if wells.base(net) not in covered | GROUND}, key=wells.base)
+
+
+GRID_TOLERANCE_V = 1e-6
+
+
+def visits(state, canh, canl):
+    """The grid points that one supply state's sweep visited, as {(CANH, CANL) grid indexes: point}; a point off the
+    grid, a point visited twice or a point never visited fails, named with its state."""
+    count = int(round((PIN_MAX - PIN_MIN) / PIN_STEP)) + 1
+    seen = {}
+    for point, (high, low) in enumerate(zip(canh, canl)):
+        key = tuple(int(round((volts - PIN_MIN) / PIN_STEP)) for volts in (high, low))
+        if any(not 0 <= index < count or abs(PIN_MIN + PIN_STEP * index - volts) > GRID_TOLERANCE_V
+               for index, volts in zip(key, (high, low))):
+            raise StressError(f"the {state} grid visits CANH {high:.6g} V, CANL {low:.6g} V (point {point}), which "
+                              f"lies off the grid of {PIN_MIN:g} V to {PIN_MAX:g} V in {PIN_STEP:g} V steps")
+        if key in seen:
+            raise StressError(f"the {state} grid visits CANH {high:.2f} V, CANL {low:.2f} V twice (points "
+                              f"{seen[key]} and {point})")
+        seen[key] = point
+    missing = [(high, low) for low in range(count) for high in range(count) if (high, low) not in seen]
+    if missing:
+        high, low = (PIN_MIN + PIN_STEP * index for index in missing[0])
+        more = f" and {len(missing) - 1} more points" if len(missing) > 1 else ""
+        raise StressError(f"the {state} grid misses CANH {high:.2f} V, CANL {low:.2f} V{more}")
+    return seen
 
 
 @dataclass
@@ -454,11 +517,9 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, 
     for name in [state for state, _, _ in states] + (["step_canh", "step_canl"] if steps else []):
         raw = read_raw(Path(folder) / f"{name}.raw")
         runs.append((name, raw, voltages(raw, nodes)))
-    size = len(runs[0][1]["v(canh)"])
-    expected = int(round((PIN_MAX - PIN_MIN) / PIN_STEP)) + 1
     for name, raw, _ in runs[:len(states)]:
-        if len(raw["v(canh)"]) != expected ** 2:
-            raise StressError(f"the {name} grid has {len(raw['v(canh)'])} points, {expected ** 2} expected")
+        visits(name, raw["v(canh)"], raw["v(canl)"])
+    size = len(runs[0][1]["v(canh)"])
     merged = {net: np.concatenate([found[net] for _, _, found in runs]) for net in runs[0][2]}
     labels = dict((state, words) for state, _, words in states)
     named = []

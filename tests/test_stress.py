@@ -1,6 +1,9 @@
 # Stress bench
 
 import re
+import tomllib
+from collections import Counter
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -246,3 +249,69 @@ XRW VSW VCN nwell1 rppd w=1u l=20u
     assert stress.bare_wells([attached], []) == ["Xbias.nwell1"]
     assert stress.in_well(attached, "VSS__label9xt3") == "VSS"
     assert stress.in_well(attached, "nwell1") == "Xbias.nwell1"
+
+
+# The grid of each supply state
+
+VISITS = tomllib.loads((Path(__file__).parent / "cases/stress_visits.toml").read_text())["visits"]
+
+
+def _grid():
+    steps = int(round((stress.PIN_MAX - stress.PIN_MIN) / stress.PIN_STEP))
+    volts = [stress.PIN_MIN + stress.PIN_STEP * index for index in range(steps + 1)]
+    return [(high, low) for low in volts for high in volts]
+
+
+def _edited(points, case):
+    """The points with the case's points taken out, and its added points put in after their first visit (or at
+    the end), as a sweep that comes back to a point would visit them."""
+    dropped = {tuple(point) for point in case.get("drop", [])}
+    points = [point for point in points if point not in dropped]
+    for point in map(tuple, case.get("add", [])):
+        points.insert(points.index(point) + 1 if point in points else len(points), point)
+    return points
+
+
+@pytest.mark.parametrize("case", VISITS, ids=[case["name"] for case in VISITS])
+def test_grid_check_counts_each_point_once(case):
+    points = _edited(_grid(), case)
+    counts = Counter(points)
+    print(f"{case['name']}: {len(points)} points visited, {len(counts)} of them distinct, "
+          f"{sum(1 for count in counts.values() if count > 1)} visited more than once")
+    canh, canl = (np.array(column) for column in zip(*points))
+    if not case["says"]:
+        assert len(points) == len(counts) == 39 ** 2
+        seen = stress.visits(case["state"], canh, canl)
+        assert len(seen) == 39 ** 2 and sorted(seen.values()) == list(range(39 ** 2))
+        return
+    assert len(counts) < 39 ** 2 or max(counts.values()) > 1 or case["name"] == "off_grid"
+    with pytest.raises(stress.StressError, match=re.escape(f"the {case['state']} grid {case['says']}")):
+        stress.visits(case["state"], canh, canl)
+
+
+def test_serpentine_steps_one_pin_by_one_step():
+    print("the sweep visits every point of the grid once, each one step of one pin from the one before")
+    order = stress.serpentine()
+    assert sorted(order) == sorted((high, low) for high in range(39) for low in range(39))
+    for before, after in zip(order, order[1:]):
+        assert sorted(abs(a - b) for a, b in zip(before, after)) == [0, 1]
+    # the pin tables give each pin's grid volts at every integer index, and 0 V at -1 for the steps
+    for column in (0, 1):
+        volts = [stress.PIN_MIN + stress.PIN_STEP * point[column] for point in order]
+        table = np.array(stress.pin_table(volts))
+        assert len(table) < 100
+        assert list(np.interp(np.arange(-1, len(order)), table[:, 0], table[:, 1])) == [0.0] + volts
+
+
+@pytest.mark.parametrize("case", [case for case in VISITS if case["name"] in ("missing", "repeated")],
+                         ids=["missing", "repeated"])
+def test_bench_refuses_a_sweep_that_is_not_the_grid(spec, root, tmp_path, monkeypatch, case):
+    print(f"the bench run with the case's edit of its own sweep ({case['name']}) fails on the first state's grid")
+    steps = int(round((stress.PIN_MAX - stress.PIN_MIN) / stress.PIN_STEP))
+    order = stress.serpentine()
+    index = {stress.PIN_MIN + stress.PIN_STEP * step: step for step in range(steps + 1)}
+    volts = _edited([(stress.PIN_MIN + stress.PIN_STEP * high, stress.PIN_MIN + stress.PIN_STEP * low)
+                     for high, low in order], case)
+    monkeypatch.setattr(stress, "serpentine", lambda: [(index[high], index[low]) for high, low in volts])
+    with pytest.raises(stress.StressError, match=re.escape(f"the powered grid {case['says']}")):
+        _run(spec, root, tmp_path, "stress_string")
