@@ -232,12 +232,8 @@ def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
     # stepping and falls to ngspice's transient operating point, which had not finished after 15 minutes.
     lines += [".option klu rshunt=1e12", ".control", "set filetype=binary",
               "save " + " ".join([f"v({node})" for node in saved] + [f"v.x1.{name.lower()}#branch" for name in ammeters])]
-    # Each state's grid is one sweep of the index along the serpentine, so that ngspice reaches every point from its
-    # neighbour. The nested sweep that this replaced (dc VH -3 16 0.5 VL -3 16 0.5) sent CANH from 16 V back to -3 V
-    # at the head of each row, where ngspice starts afresh from its junction guesses: on the extracted cells at tt it
-    # needed dynamic gmin stepping 98 times and took 961 s on one core, the serpentine 4 times (at the first point
-    # of the powered and split_vdd grids and of each pin step) and 219 s, with every figure within 0.02 mV at all
-    # five corners.
+    # Sweep each state's grid along the serpentine, so that every point starts from its neighbour. A nested sweep
+    # sends CANH from 16 V back to -3 V at the head of each row, where ngspice starts afresh and needs gmin stepping.
     for state, volts, _ in levels(vdd, supplies):
         lines += [f"alter V{port} dc={level:g}" for port, level in volts.items()]
         lines += [f"dc Vindex 0 {len(order) - 1} 1", f"write {state}.raw"]
@@ -246,7 +242,10 @@ def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
         lines += [f"alter V{port} dc={level:g}" for port, level in levels(vdd, supplies)[0][1].items()]
         lines += ["alter Vindex dc=-1"]
     for pin, stepped, held in PINS if steps else ():
-        lines += [f"alter @{stepped.lower()}[pwl] = [ {ramp(STEP)} ]",
+        # The operating point before a transient takes each source's dc value, so the step starts from its own
+        # first levels and not from a jump at the first time point
+        lines += [f"alter {stepped} dc={STEP[0][1]:g}", f"alter {held} dc={STEP_OTHER_V:g}",
+                  f"alter @{stepped.lower()}[pwl] = [ {ramp(STEP)} ]",
                   f"alter @{held.lower()}[pwl] = [ {ramp(((0, STEP_OTHER_V), (end, STEP_OTHER_V)))} ]",
                   f"tran {STEP_PRINT_NS}n {end:g}u 0 {STEP_MAX_NS}n", f"write step_{pin.lower()}.raw"]
     return "\n".join(lines + [".endc", ".end", ""])
