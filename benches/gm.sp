@@ -7,62 +7,66 @@ VSUP VDD 0 {vdd}
 VREF VREFP 0 {vdd}
 
 * bus common mode, with the differential split about it
-VCM CM 0 -2
-VH CANH CM 0 ac 0.5
-VL CANL CM 0 ac 0.5 180
+VCM CM 0 7
+EH CANH CM D 0 0.5
+EL CANL CM D 0 -0.5
+
+* bus differential that holds INH at VTAP above INL
+* The islands move the balance of the taps with the common mode by tens of mV, so a fixed bus differential
+* would leave some points off balance. This loop finds each point's own balance.
+VTAP TAP INL 0
+ED D 0 TAP INH 1e6
 
 * outputs held at half the supply
 VOH OUTH 0 {vdd/2}
 VOL OUTL 0 {vdd/2}
+
 * KLU: the extracted divider's operating points take far longer in ngspice's default solver
-* rshunt: 1 Tohm from every node to ground, at most 10 pA from any node. Without it the operating point at
-* sf_cold with the pins at -2 V ends in NaN through gmin and source stepping; with it the other four corners
-* read the same spread to four digits (tt 11.877 %, signoff sim gm, with and without)
+* rshunt: 1 Tohm from every node to ground, at most 10 pA from any node. Without it Newton fails at a dozen
+* steps of the sweep on the extracted netlists, ngspice solves each of them from zero again, and at ff_cold and
+* sf_cold one of those ends in its transient fallback. Where both run through, gm moves by under 0.01 %.
 .option klu rshunt=1e12
 
 .control
-* loop state stays in the const plot, and each analysis hands its figures over in variables
+* Sweep the common mode from 7 V down to -2 V in steps of 0.1 V, with the taps 0.5 mV either side of
+* balance at each step. Only the first point is solved from zero, and it converges at every corner. An op or
+* ac at each point would solve it from zero, which at sf_cold and -2 V ends in ngspice's transient fallback.
+echo "point: taps 0.5 mV either side of balance, bus common mode 7 V to -2 V"
+dc VTAP -0.5m 0.5m 1m VCM 7 -2 -0.1
+let tap = v(inh) - v(inl)
+let out = i(vol) - i(voh)
+let common = v(cm)
+let bus = v(d)
+
+* gm and balance at the specification's 11 points, every ninth step
 let gm = vector(11)
+let missed = 0
+let points = length(tap)
+if points <> 182
+  echo "the sweep has $&points points, 182 expected"
+  let missed = 11
+end
 let k = 0
-foreach vcm -2 -1.1 -0.2 0.7 1.6 2.5 3.4 4.3 5.2 6.1 7
-  alter vcm dc = $vcm
+while k < 11 & missed = 0
+  let n = 2 * (90 - 9 * k)
+  let vcm = common[n]
+  let ratio = 1e6 * (out[n + 1] - out[n]) / (tap[n + 1] - tap[n])
+  let bus_mv = 1e3 * (bus[n] - tap[n] * (bus[n + 1] - bus[n]) / (tap[n + 1] - tap[n]))
+  let gm[k] = ratio
+  echo "bus common mode $&vcm V, differential $&bus_mv mV: gm $&ratio uS"
 
-  * bus differential that balances the taps
-  * The divider puts the receiver's threshold between the taps, so at zero bus differential both pairs
-  * would run unbalanced. Secant steps on the operating point find the threshold instead.
-  let bus = 0
-  let step = 0.5
-  let pass = 0
-  while pass < 3
-    alter vh dc = 0.5 * bus
-    alter vl dc = -0.5 * bus
-    op
-    let tap = v(inh) - v(inl)
-    set tap = "$&tap"
-    setplot const
-    let after = $tap
-    if pass > 0
-      let step = after * step / (before - after)
-    end
-    let before = after
-    let bus = bus + step
-    let pass = pass + 1
+  * check the point's common mode and that its taps straddle the balance
+  if abs(vcm - 0.9 * k + 2) > 1e-6 | tap[n] >= 0 | tap[n + 1] <= 0
+    echo "bus common mode $&vcm V: not the specification's point, or the taps do not straddle the balance"
+    let missed = missed + 1
   end
-  let bus = bus - step
-  alter vh dc = 0.5 * bus
-  alter vl dc = -0.5 * bus
-
-  * transconductance at 1 kHz
-  ac lin 1 1k 1k
-  let ratio = 1e6 * real((i(vol) - i(voh)) / (v(inh) - v(inl)))
-  set ratio = "$&ratio"
-  setplot const
-  let gm[k] = $ratio
-  let bus_mv = 1e3 * bus
-  echo "bus common mode $vcm V, differential $&bus_mv mV: gm $ratio uS"
   let k = k + 1
 end
-let spread_pct = 100 * (vecmax(gm) - vecmin(gm)) / mean(gm)
-print spread_pct
+
+* A point that missed leaves the spread out, so the row cannot pass
+if missed = 0
+  let spread_pct = 100 * (vecmax(gm) - vecmin(gm)) / mean(gm)
+  print spread_pct
+end
 .endc
 .end
