@@ -9,6 +9,8 @@ from bierail import ngspice
 
 CASES = tomllib.loads((Path(__file__).parent / "cases/ngspice_logs.toml").read_text())["log"]
 CELLS = ("canrx_bias", "canrx_input_stage")
+GARBLED = {"empty": b"", "binary": b"\x89PNG\r\n\x1a\n\xff\xfe", "null_bytes": b"Circuit: * a\0\0\0",
+           "no_circuit": b"Note: No compatibility mode\n"}
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
@@ -30,8 +32,7 @@ def test_a_missing_log_fails(tmp_path):
         ngspice.read_log(tmp_path)
 
 
-@pytest.mark.parametrize("text", [b"", b"\x89PNG\r\n\x1a\n\xff\xfe", b"Circuit: * a\0\0\0", b"Note: No compatibility mode\n"],
-                         ids=["empty", "binary", "null_bytes", "no_circuit"])
+@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
 def test_a_garbled_log_fails(tmp_path, text):
     print(f"a log of {len(text)} bytes that shows no circuit read")
     (tmp_path / "run.out").write_bytes(text)
@@ -40,6 +41,7 @@ def test_a_garbled_log_fails(tmp_path, text):
 
 
 def test_a_readable_log_passes(tmp_path):
+    print("a clean log in a run folder")
     (tmp_path / "run.out").write_text(CASES[-1]["log"])
     assert "Circuit:" in ngspice.read_log(tmp_path)
 
