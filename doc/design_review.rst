@@ -215,9 +215,9 @@ signoff/pending that stands for it is named instead.
      - moderate
      - 10 uA tails and 5 uA cascodes. Every branch is listed in the sizing record at every corner (currents_ua),
        with the worst total.
-     - the record's currents_ua, held against the VDD current of ``bierail verify`` at every corner (66.9 uA
-       predicted at tt without the start-up branch, 68.7 uA simulated with it); core_current on signoff/pending
-       until the supply bench exists
+     - the record's currents_ua, start-up stack included, printed beside the VDD current of ``bierail verify``
+       at every corner (69.6 uA predicted and 68.7 uA simulated at tt, commit e93ceb1) but not judged yet;
+       core_current on signoff/pending until the supply bench exists
    * - R23
      - Flatness, input capacitance and the halved-pair catch pulled against each other. 1:1 steering left 22 % to
        41 % excess gm at -55 C for L = 2 um, weak-inversion sizes gave 0.85 pF per tap, and halving the NMOS width
@@ -229,6 +229,41 @@ signoff/pending that stands for it is named instead.
        halved width moves, and the halved_nmos_pair fault checks that it does.
      - gm_flatness on the extracted cells at every corner (the gm bench), ``bierail verify`` and the
        halved_nmos_pair fault
+
+   * - R24
+     - ngspice reported success on an operating point that it never reached. Stage and bias at sf_cold with the
+       taps at 0.801 V and 0.85 V failed gmin and source stepping, took the transient operating point and read
+       66.33 uA from VDD, against 58.06 uA reached by a DC sweep from above. A pending row blamed 5 uA "not
+       located" on the circuit.
+     - serious
+     - ``ngspice.run`` fails every bierail run that fell back to a transient operating point, whose gmin and
+       source stepping both failed, or whose analysis was aborted, and names the point. ``bierail verify`` reaches
+       every tap point by a DC sweep and holds each AC run's fresh operating point to it. The gm bench and the
+       stress bench reach every point by continuation from a first point that converges. The record now counts the
+       start-up stack, and the pending row was removed.
+     - tests/test_ngspice.py (the sf_cold case in tests/cases fails, naming its point, and the same point reached
+       by a sweep agrees with a shunted operating point), tests/test_verify.py (an operating point that disagrees
+       with the continuation fails, the sf_cold current against a second simulation), tests/test_gm_bench.py
+       (the continuation bench against the AC form)
+   * - R27
+     - CI took 48.5 minutes on two cores with three cells drawn. The stress grid restarted every row from a far
+       point (689 s a corner on one core), pytest used one core, and four pieces of work ran twice.
+     - serious
+     - One back-and-forth sweep a supply state, which visits every grid point once (219 s to 272 s a corner on one
+       core, every figure within 0.02 mV). pytest runs on two workers. The tests and ``bierail verify --extracted``
+       share one extraction. The table refusal and the record command keep their own checks on fast paths, and
+       the halved_nmos_pair fault runs the pair rows of ``bierail verify`` alone.
+     - CI's own time on two cores, printed by step in the README's section on CI time; tests/test_stress.py (a
+       missing or repeated grid point fails)
+   * - R34
+     - With R and C on the stage and bias, one offset deck of ``bierail verify --extracted`` took 505 s instead of
+       157 s, so the extracted Monte Carlo would have taken about 50 minutes on two cores.
+     - moderate
+     - Every drawn cell is extracted with R and C. Each Monte Carlo copy is solved at two differential levels near
+       balance, reached by one continuation, and its offset is the zero of the line through them. An extracted
+       offset deck takes 30 s to 49 s.
+     - tests/test_verify.py (the two-level solve against a sweep every 2 mV, within 10 uV), CI's own time with
+       R and C on every cell
 
 The same review left three findings without a number. The guard-ring check passed a ring whose only tie was a
 text label on its own Metal1, and a p+ ring with nSD drawn over it. Both are now failing cases in

@@ -87,7 +87,8 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 | switching point of the tap common mode | 1.33 V (sf_cold) to 1.61 V (fs_hot) |
 | tap capacitance, largest | 385 fF (ff_cold) |
 | bias unit current | 4.21 uA (sf_cold) to 6.20 uA (fs_hot), 5.00 uA at tt |
-| core current, comparator and bias without the latch and the start-up's 2.2 uA | 66.9 uA at tt, 83.2 uA at fs_hot |
+| core current, comparator and bias without the latch, start-up stack included | 69.6 uA at tt, 85.7 uA at fs_hot |
+| start-up stack current | 1.56 uA (ss_hot) to 4.45 uA (ff_cold), 2.69 uA at tt |
 | input-referred offset, one sigma | 2.79 mV at the tap, 24.8 mV at the bus (tt, 5.2 V common mode), against the budget's 1.6 mV |
 
 `bierail verify` (below) holds these predictions against ngspice.
@@ -96,7 +97,7 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 
 `bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers would be drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. The sizing gives every matched device an even count, so the committed stage has none. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
 
-The stage is four rings stacked bottom up, 57.9 um x 106.8 um as the generator reports it, which signoff measures as 6,297 um2 (`signoff run signoff/canrx.toml` in the CI run at commit cd69b88). Sign-off extracts it with capacitance alone (parasitics = "c"), because its microamp branches drop microvolts on the wiring.
+The stage is four rings stacked bottom up, 57.9 um x 106.8 um as the generator reports it, which signoff measures as 6,297 um2 (`signoff run signoff/canrx.toml` in the CI run at commit cd69b88). Sign-off extracts it with R and C (parasitics = "rc"), as it does every drawn cell.
 
 | ring | contents | ring type and net |
 | --- | --- | --- |
@@ -234,14 +235,14 @@ The after column comes from `python -m bierail.tables_check --seed N` and tests/
 
 ## Benches, checks and planted faults
 
-Sign-off runs these benches on the extracted divider at every corner of the specification. rin holds the divider alone. stress also holds the schematics of the bias and the input stage.
+Sign-off runs these benches on the extracted cells at every corner of the specification. rin holds the divider alone, and stress the divider with the bias and the input stage on its taps.
 
-| bench | what it does | prints | result on the extracted divider |
-| --- | --- | --- | --- |
-| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct | match at most 0.001 % over the corners and 0.25 % over 50 mismatch samples |
-| stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | DC grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict | see the table of states below |
+| bench | what it does | prints |
+| --- | --- | --- |
+| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct |
+| stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | every point of a grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict |
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch. The stage's gain into it still takes the outputs to the rails at the grid's larger tap differences, and with 1 Mohm ngspice took twice the Newton steps per grid point.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -250,17 +251,29 @@ The stress bench runs on the divider with the bias and the input stage hung on i
 | split_vdd | 3.6 V | 0 V | a later reference on VREFP not yet up at power-up |
 | split_vrefp | 0 V | 3.6 V | VDD gone while VREFP stays up |
 
-The split states hold the live supply at 3.6 V, the highest VDD of the specification's corners, at every corner. Each state has its own line, STATE_max_v and the worst pair with its pin voltages, so you can see which state sets max_v. A cell without a VDD port sees only VREFP's level, so for the divider alone split_vdd matches unpowered and split_vrefp puts 3.6 V on VREFP. Before this change the pin steps ran with the supplies left at 0 V from the unpowered grid. They now run with both supplies at the corner's VDD.
+The split states hold the live supply at 3.6 V, the highest VDD of the specification's corners, at every corner. Each state has its own line, STATE_max_v and the worst pair with its pin voltages, so you can see which state sets max_v. A cell without a VDD port sees only VREFP's level, so for the divider alone split_vdd matches unpowered and split_vrefp puts 3.6 V on VREFP.
 
-| state | tt | ss_hot | worst pair |
-| --- | --- | --- | --- |
-| powered | 3.300 V | 3.004 V | Xbias.XMS1a VSS to VDD (tt); divider diode X139 CANL to isl_l7 (ss_hot) |
-| unpowered | 3.002 V | 3.002 V | divider diode X139 CANL to isl_l7, CANH 16 V, CANL -3 V |
-| split_vdd | 3.898 V | 3.887 V | Xstage.XMN1 drain fph to gate INH, CANH -3 V, CANL 1 V (tt) or 4 V (ss_hot) |
-| split_vrefp | 3.597 V | 3.598 V | divider X96 VREFP to VSS, both pins -3 V |
-| max_v | 3.898 V | 3.887 V | split_vdd, past the 3.6 V device_stress limit |
+Each state's grid is one back-and-forth DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL, so that CANH runs up a row, CANL steps by 0.5 V, and CANH runs back down. Every point is one 0.5 V step of one pin from the point before it, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
 
-These figures come from `signoff run signoff/canrx.toml --only spec` on the extracted divider with the two schematics, at commit a98a929. In split_vdd with CANH at -3 V, INH sits below VSS while the NMOS pair's drain fph rises to nearly VDD, so XMN1 has 3.9 V from drain to gate. This is an open finding about the input stage, and the circuit is unchanged.
+| figure, old nested sweep / one sweep a state | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| max_v | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 |
+| ends_max_v | 3.5997 / 3.5997 | 3.5997 / 3.5997 | 3.5997 / 3.5997 | 3.5997 / 3.5997 | 3.5997 / 3.5997 |
+| res_body_max_v | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 |
+| powered_max_v | 3.2998 / 3.2998 | 3.0021 / 3.0021 | 3.5998 / 3.5998 | 3.0022 / 3.0022 | 3.5998 / 3.5998 |
+| unpowered_max_v | 3.0013 / 3.0013 | 3.0012 / 3.0012 | 3.0015 / 3.0015 | 3.0012 / 3.0012 | 3.0015 / 3.0015 |
+| split_vdd_max_v | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 |
+| split_vrefp_max_v | 3.5983 / 3.5983 | 3.5985 / 3.5985 | 3.5981 / 3.5981 | 3.5983 / 3.5983 | 3.5984 / 3.5984 |
+| step_max_v | 3.2998 / 3.2998 | 3.0008 / 3.0008 | 3.5998 / 3.5998 | 3.0009 / 3.0009 | 3.5998 / 3.5998 |
+| junction_fwd_max_v | 0.0843 / 0.0843 | 0.0886 / 0.0886 | 0.2123 / 0.2123 | 0.1892 / 0.1892 | 0.0897 / 0.0897 |
+| junction_fwd_current_ua | 0.01365 / 0.01365 | not measured | 0.0925 / 0.0925 | 0.1125 / 0.1125 | not measured |
+| junction_rev_max_v | 14.0606 / 14.0606 | 14.1410 / 14.1410 | 13.9108 / 13.9108 | 14.1329 / 14.1329 | 13.9431 / 13.9431 |
+| junction_rev_ratio | 0.4460 / 0.4460 | 0.4092 / 0.4092 | 0.4798 / 0.4798 | 0.4875 / 0.4875 | 0.4035 / 0.4035 |
+| diode_fwd_max_v | 2.0203 / 2.0203 | 1.9409 / 1.9410 | 2.1744 / 2.1744 | 1.9378 / 1.9378 | 2.1503 / 2.1503 |
+| ngspice gmin-stepping runs | 98 / 4 | 69 / 3 | 134 / 4 | 127 / 4 | 66 / 3 |
+| one corner on one core, s | 961 / 219 | 580 / 261 | 1237 / 241 | 1175 / 272 | 636 / 251 |
+
+Both forms ran on the same netlists, the divider, bias and input stage extracted with R and C by `signoff extract` at commit c3cd267, with the bench of c3cd267 and of d95bf19, each corner's pair side by side on two cores of a loaded machine. No figure differs by more than 0.013 mV, so every state runs in one sweep. Single nodes at one grid point differ by up to 3.3 mV, on the input stage's high-impedance nodes (dnh, fph), where two solutions that each meet ngspice's tolerance may differ. The step rows come from d95bf19. At e9165a6 each pin step's operating point is solved at the step's first levels (16 V and 2.5 V) instead of 0 V, with the same step figures at tt and sf_cold. In the split_vdd state the supply itself lies across a bias device (3.5998 V), and the junction check passes at every corner.
 
 The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. A drawn diode (dpantenna, dantenna) counts as one terminal pair and an isolbox as three.
 
@@ -289,7 +302,9 @@ The bench figures above come from `signoff run signoff/canrx.toml` (all five cor
 
 ### Input stage transconductance
 
-benches/gm.sp holds the gm_flatness row. It feeds canrx_divider, canrx_bias and canrx_input_stage from the corner's supply, holds OUTH and OUTL at half the supply, and steps the bus common mode through the specification's 11 points from -2 V to 7 V. At each point it first sets the bus differential where INH equals INL, which is the receiver's threshold, because at zero bus differential the divider leaves about 79 mV between the taps and both pairs would run unbalanced. It then applies a differential AC signal at 1 kHz and takes gm as the differential output current (OUTL minus OUTH, so that gm comes out positive) over the differential tap voltage. The deck reads no device size.
+benches/gm.sp holds the gm_flatness row. It feeds canrx_divider, canrx_bias and canrx_input_stage from the corner's supply and holds OUTH and OUTL at half the supply. It sweeps the bus common mode from 7 V down to -2 V in 0.1 V steps, so that every point starts from its neighbour's solution and only the 7 V point is solved from nothing. At each step a high-gain source sets the bus differential that holds INH 0.5 mV below and then 0.5 mV above INL, so each point is taken at its own balance, which is the receiver's threshold. The n-well islands move that balance with the common mode by 47 mV to 79 mV at the bus, so a fixed bus differential would leave some points several mV off balance at the taps. gm is the change in the differential output current (OUTL minus OUTH, so that gm comes out positive) over the change in the differential tap voltage. A point off the specification's 11, or one whose taps do not straddle the balance, leaves spread_pct out, so the row fails. The deck reads no device size.
+
+An operating point or AC analysis at each point would solve it from nothing, and at sf_cold and -2 V that ends in ngspice's transient fallback. The deck shunts every node to ground by 1 Tohm (`.option rshunt`), because without it Newton fails at a dozen steps of the sweep on the extracted netlists and ngspice re-solves them from nothing, falling back at ff_cold and sf_cold. Where both run through, the shunt moves the spread by under 0.006 points.
 
 | printed | meaning |
 | --- | --- |
@@ -302,19 +317,19 @@ Sign-off runs the row on the extracted netlists of all three cells. You can run 
     taskset -c 4,5 signoff sim signoff/canrx.toml gm --schematic --corner tt
     build/venv/bin/python -m pytest -s tests/test_gm_bench.py
 
-| corner | extracted | schematic | sizing prediction |
-| --- | --- | --- | --- |
-| tt | 13.24 % | 13.34 % | 13.93 % |
-| ss_hot | 14.42 % | 14.46 % | 15.36 % |
-| ff_cold | 12.33 % | 12.59 % | 11.58 % |
-| sf_cold | 15.50 % | 15.88 % | 17.06 % |
-| fs_hot | 18.39 % | 18.40 % | 18.01 % |
+| corner | extracted | schematic | sizing prediction | earlier AC form, extracted |
+| --- | --- | --- | --- | --- |
+| tt | 13.23 % | 13.34 % | 13.93 % | 13.23 % |
+| ss_hot | 14.42 % | 14.46 % | 15.36 % | 14.42 % |
+| ff_cold | 12.33 % | 12.59 % | 11.58 % | 12.33 % |
+| sf_cold | 15.49 % | 15.88 % | 17.06 % | 15.49 % |
+| fs_hot | 18.38 % | 18.40 % | 18.01 % | 18.38 % |
 
 | bus common mode (V) | -2 | -1.1 | -0.2 | 0.7 | 1.6 | 2.5 | 3.4 | 4.3 | 5.2 | 6.1 | 7 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gm at tt, extracted (uS) | 96.19 | 96.17 | 96.16 | 96.28 | 98.00 | 108.55 | 109.58 | 103.62 | 103.22 | 103.54 | 103.82 |
+| gm at tt, extracted (uS) | 95.99 | 95.97 | 95.96 | 96.08 | 97.79 | 108.31 | 109.34 | 103.40 | 103.01 | 103.32 | 103.60 |
 
-The figures come from `signoff sim signoff/canrx.toml gm`, with and without `--schematic`, at commit 270d2bb. The row holds its 20 % at every corner, closest at fs_hot. The deck shunts every node to ground by 1 Tohm (`.option rshunt`), because without it the operating point at sf_cold and -2 V ends in NaN after gmin and source stepping. On the earlier sizing at commit f51a8d8 the other four corners read the same spread with and without the shunt.
+The figures come from `signoff sim signoff/canrx.toml gm`, with and without `--schematic`, at commit 89e266c, on the three cells extracted with R and C. The earlier column is the AC form that this bench replaced (an operating point and a 1 kHz AC analysis at each point), run on the same netlists at commit c3cd267. The two agree within 0.004 points of spread and 0.005 % at every point. The row holds its 20 % at every corner, closest at fs_hot. tests/test_gm_bench.py holds the bench against the pairs' own gm and against the AC form at fs_hot.
 
 ## Checking the input stage against ngspice
 
@@ -322,31 +337,44 @@ The figures come from `signoff sim signoff/canrx.toml gm`, with and without `--s
 
     build/venv/bin/python -m bierail.cli verify --record build/design/canrx.sizing.json --cells build/cells
 
-Each corner gets one deck: the bias cell and the input stage with VDD at the corner's supply, the taps driven by ideal sources at the record's tap voltage of each of the 11 common-mode points, and OUTH and OUTL held at VDD/2. gm, ids and VGS are read from the PSP operating point of XMP1 and XMN1, and the bias current from XMB1. The offset runs on 120 copies of both cells with the kit's mismatch libraries at tt, ten copies a deck over twelve fixed seeds. The corner decks and the offset decks run two at a time, one ngspice thread each, and the whole run takes about a minute and a half on two cores. The decks and their logs stay in build/verify.
+Each corner gets one deck: the bias cell and the input stage with VDD at the corner's supply, OUTH and OUTL held at VDD/2, and the tap common mode swept from the highest of the record's 11 tap points down through the others in steps of about 10 mV, so that each point starts from the solution before it. gm, ids and VGS of XMP1 and XMN1, the bias current from XMB1, the start-up stack's current from XMS1A, VSW and the VDD current are read from that sweep at the tap points. At each tap point an AC run then solves its operating point afresh. That operating point must draw the same VDD current as the sweep within 0.01 % and give the same VSW within 10 uV, or the run fails naming the corner and tap. Every deck shunts each node to ground through 1 Tohm and uses KLU. The offset runs on 120 copies of both cells with the kit's mismatch libraries at tt, ten copies a deck over twelve fixed seeds. The corner decks and the offset decks run two at a time, one ngspice thread each, and the whole run takes about 30 s on two cores (commit e93ceb1). The decks and their logs stay in build/verify.
 
 | figure | how it is simulated | bound |
 | --- | --- | --- |
-| each pair's gm, one device | operating point at each common-mode point and corner | 10 % |
+| each pair's gm, one device | the continuation, at each common-mode point and corner | 10 % |
 | each pair's VGS, one device | the same | 8 mV |
 | summed gm | the same | 10 % |
 | summed gm at the outputs | differential output current over the differential tap voltage at 1 MHz | 10 % |
-| offset sigma at tt | the differential tap voltage that zeroes I(OUTH) - I(OUTL), interpolated between sweeps at -16 to 16 mV | 20 % |
-| bias current (XMB1) | operating point | printed only |
-| switch reference VSW | operating point | printed only |
-| core current from VDD, largest over the common mode | operating point, against the record's total, which leaves out the start-up branch | printed only |
-| tap where the pairs carry equal currents | sweep of the tap common mode in 2 mV steps | printed against switch_v only |
+| offset sigma at tt | the zero of the line through I(OUTH) - I(OUTL) at -2 and 2 mV, at each tap point, reached by one continuation and solved to reltol 1e-5 | 20 % |
+| bias current (XMB1) | the continuation | printed only |
+| start-up stack current (XMS1A) | the continuation | printed only |
+| switch reference VSW | the continuation | printed only |
+| core current from VDD, largest over the common mode | the continuation, against the record's total, start-up stack included | printed only |
+| tap where the pairs carry equal currents | the same continuation, interpolated between its 10 mV steps | printed against switch_v only |
 | tap capacitance, largest over the common mode | gate current at 1 MHz with the taps driven in opposite phase | printed only |
 
 The record predicts only the switch reference (switch_v), not the tap voltage at which the pairs hand over, so the handover point from the sweep is printed beside switch_v for reference. A pair that carries less than 1 % of its largest current at that corner, in the record or in the run, has no meaningful gm or VGS, and its rows are skipped and listed with the currents. A pair whose predicted gm is 0 is skipped too, because the sizing read it below the tables' lowest density.
 
-The VGS bound comes from the gm/ID tables. Halving a pair's width at its predicted current moves its VGS by 17.1 mV at the least (the NMOS pair at sf_cold, 1.6 V, near the handover) and by 27 mV to 50 mV where a pair carries its whole current. The bound of 8 mV sits below half the least of those shifts, so a pair drawn at half its width cannot pass. Each run reads the shifts again at the record's currents and fails if the bound is no longer below half.
+The VGS bound comes from the gm/ID tables. Halving a pair's width at its predicted current moves its VGS by 16.9 mV at the least (the NMOS pair at sf_cold, 1.6 V, near the handover) and by 27 mV to 50 mV where a pair carries its whole current. The bound of 8 mV sits below half the least of those shifts, so a pair drawn at half its width cannot pass. Each run reads the shifts again at the record's currents and fails if the bound is no longer below half.
 
 A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command.
 
-With `--extracted` the same decks run on the netlists that `signoff extract signoff/canrx.toml canrx_bias canrx_input_stage` writes into build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma. The extracted cells hold one device a finger, and their Monte Carlo takes several times longer, so it runs the same 120 copies at three differential levels (-16, 0 and 16 mV) instead of five. With 60 copies the estimate of sigma carried about 9 % of sampling noise, too much under the 20 % bound: seeds 31 to 36 alone read 1.19 to 1.22 times the prediction where all twelve read at most 1.09. `make test` runs it after the schematic run.
+`--pairs` runs only the corner decks and compares each pair's gm and VGS. The halved_nmos_pair fault runs it, in about 6 s.
 
-    signoff extract signoff/canrx.toml canrx_bias canrx_input_stage
+With `--extracted` the same decks run on the netlists in build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma. The offset decks solve the same 120 copies at two differential levels. On seed 31 that agreed within 2.6 uV, extracted, and 2.1 uV, schematic, with a sweep every 2 mV from -16 mV to 16 mV, where the three-level sweep that it replaced was 20.7 uV off. An extracted offset deck takes 30 s to 49 s, and the whole extracted run about 5.5 minutes on two cores (commit e93ceb1). `make test` runs it after the schematic run.
+
+    make extract
     build/venv/bin/python -m bierail.cli verify --extracted --record build/design/canrx.sizing.json
+
+| supply current at commit e93ceb1 | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| record, start-up stack included | 69.60 uA | 74.34 uA | 70.31 uA | 59.01 uA | 85.73 uA |
+| schematic, `bierail verify` | 68.68 uA | 72.17 uA | 71.15 uA | 58.08 uA | 84.90 uA |
+| extracted, `bierail verify --extracted` | 66.95 uA | 70.63 uA | 69.07 uA | 56.49 uA | 82.94 uA |
+| start-up stack, record | 2.69 uA | 1.56 uA | 4.45 uA | 2.80 uA | 2.50 uA |
+| start-up stack, schematic (XMS1A) | 2.83 uA | 1.66 uA | 4.60 uA | 2.99 uA | 2.59 uA |
+
+The record stays within 3 % of the schematic at every corner. The rest of the gap comes from three places. The tables read the bias unit 0.2 % low to 3.5 % high against XMB1. The start-up stack's upper three devices sit in triode at 0.30 V to 0.41 V, between the tables' VDS points of 0.2 V and 0.5 V, so the stack is predicted 3 % to 7 % low. The branches counted at the unit current carry more in ngspice, because their mirror devices sit at other drain voltages (at sf_cold the protection diode draws 4.46 uA and the cascode diode 4.27 uA against 4.11 uA in XMB1). The extracted stage draws about 2.5 % less than the schematic, which is not located yet. At sf_cold an earlier deck of `bierail verify` read 66.3 uA, because its operating point at the lowest tap had come from ngspice's transient fallback. Reached by continuation the same point draws 58.08 uA.
 
 ## Adding a cell
 
