@@ -12,8 +12,13 @@ DRAWN = canrx_divider canrx_bias canrx_input_stage
 RECORD = build/design/canrx.sizing.json
 NETLISTS = $(CELLS:%=build/cells/%.spice)
 LAYOUTS = $(DRAWN:%=build/gds/%.gds)
+EXTRACTED = $(DRAWN:%=build/extracted/%.spice)
 
-.PHONY: all env tables size netlists layouts rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
+# pytest workers, one ngspice or KLayout run each
+WORKERS ?= 2
+PYTEST = $(VENV_PYTHON) -m pytest -v -n $(WORKERS) --dist loadgroup --durations=25 tests
+
+.PHONY: all env tables size netlists layouts extract rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -53,6 +58,12 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
 	$(BIERAIL) layout $* --netlists build/cells --out build/gds
 
+# The built layouts extracted with R and C, once for the unit tests and verify-extracted. signoff run extracts
+# them again in its own pex check.
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(LAYOUTS) $(DRAWN:%=cells/%.spice) signoff/canrx.toml
+	signoff extract signoff/canrx.toml $(DRAWN)
+
 # guard rings on every built layout
 rings: layouts
 	@for gds in $(LAYOUTS); do $(BIERAIL) check guard-rings $$gds || exit 1; done
@@ -67,8 +78,7 @@ verify: size netlists
 	$(BIERAIL) verify --record $(RECORD) --cells build/cells
 
 # the same on the netlists that sign-off extracts from the layouts
-verify-extracted: size netlists layouts
-	signoff extract signoff/canrx.toml canrx_bias canrx_input_stage
+verify-extracted: size extract
 	$(BIERAIL) verify --extracted --record $(RECORD) --out build/verify_extracted
 
 # copy the built record and netlists over the committed ones
@@ -77,9 +87,9 @@ update: size netlists
 	cp $(NETLISTS) cells/
 
 # unit tests, then sign-off whole; the pending list is printed either way
-test: all
+test: all extract
 	@status=0; \
-	$(VENV_PYTHON) -m pytest -v tests || status=1; \
+	$(PYTEST) || status=1; \
 	$(MAKE) --no-print-directory rings || status=1; \
 	$(MAKE) --no-print-directory centroids || status=1; \
 	$(MAKE) --no-print-directory verify || status=1; \
@@ -88,8 +98,9 @@ test: all
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-unit: | build/.venvs
-	$(VENV_PYTHON) -m pytest -v tests
+# unit tests alone, on the built tables, layouts and extracted netlists
+unit: all extract
+	$(PYTEST)
 
 signoff:
 	signoff run signoff/canrx.toml

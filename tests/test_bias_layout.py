@@ -1,8 +1,6 @@
 # Bias layout
 
 import re
-import subprocess
-import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -413,17 +411,8 @@ def diode_units(netlist):
 
 
 @pytest.fixture(scope="module")
-def extracted(root):
-    print("extracting the bias layout with signoff extract")
-    gds = root / "build/gds/canrx_bias.gds"
-    if not gds.is_file():
-        built = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", CELL, "--netlists", "cells",
-                                "--out", "build/gds"], cwd=root, capture_output=True, text=True)
-        assert built.returncode == 0, built.stderr
-    result = subprocess.run(["signoff", "extract", "signoff/canrx.toml", CELL], cwd=root, capture_output=True,
-                            text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return root / "build/extracted/canrx_bias.spice"
+def extracted(extraction):
+    return extraction(CELL)
 
 
 def test_bias_current_after_extraction(root, record, extracted, tmp_path):

@@ -1,7 +1,5 @@
 # Divider predictions against ngspice
 
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -85,18 +83,9 @@ print ih1
 
 
 @pytest.fixture(scope="module")
-def extracted(root):
-    """The netlist that signoff extract makes of the built layout."""
-    print("extracting the divider layout with signoff extract")
-    gds = root / "build/gds/canrx_divider.gds"
-    if not gds.is_file():
-        built = subprocess.run([sys.executable, "-m", "bierail.cli", "layout", "canrx_divider", "--netlists", "cells",
-                                "--out", "build/gds"], cwd=root, capture_output=True, text=True)
-        assert built.returncode == 0, built.stderr
-    result = subprocess.run(["signoff", "extract", "signoff/canrx.toml", "canrx_divider"], cwd=root,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return root / "build/extracted/canrx_divider.spice"
+def extracted(extraction):
+    """The netlist that make extract makes of the built layout with signoff extract."""
+    return extraction("canrx_divider")
 
 
 def _with_islands(extracted, root, folder, corner):

@@ -40,15 +40,9 @@ OFF_GRID = [
 
 
 @pytest.fixture(scope="session")
-def folder(root):
-    """The tables that make builds, with any missing corner built in place."""
-    path = root / "build/gmid"
-    missing = sorted({corner for corner in tables.CORNERS for device in tables.DEVICES
-                      if not tables.path(path, device, corner).is_file()})
-    if missing:
-        print(f"building tables for {', '.join(missing)} into {path}")
-        tables.build(path, missing)
-    return path
+def folder(gmid_tables):
+    """The tables that make tables builds."""
+    return gmid_tables
 
 
 def _grid(table, width, temp, length, vsb, vds):
