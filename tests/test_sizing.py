@@ -2,12 +2,14 @@
 
 import copy
 import json
+import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from bierail import config
+from bierail import cli, config
 from bierail.sizing import divider as sizing
 
 
@@ -130,10 +132,50 @@ def test_command_refuses_and_writes_nothing(root, tmp_path, design, record, spec
     assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
 
 
-def test_command_writes_the_committed_record(root, tmp_path):
-    result, written = _run(root, tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
+def test_command_writes_the_committed_record(root, tmp_path, monkeypatch, capsys):
+    # The committed divider and its section stand in for the search and the predictions, which signoff's rebuilt
+    # check repeats in full on make's last sizing step. Here the command merges the section into the earlier record
+    # and writes it.
+    committed = root / "design/canrx.sizing.json"
+    section = json.loads(committed.read_text())["divider"]
+    chosen = _chosen({"divider": section})
+
+    def recorded(divider, spec, design):
+        assert divider is chosen
+        return {"divider": section}
+
+    monkeypatch.setattr(sizing, "size", lambda spec, design: chosen)
+    monkeypatch.setattr(sizing, "record", recorded)
+    print(f"bierail size on the committed divider, {chosen.total_units()} units of {chosen.w_um} um x {chosen.l_um} um")
+
+    # an earlier record without the divider
+    earlier = json.loads(committed.read_text())
+    del earlier["divider"]
+    record = tmp_path / "record.json"
+    record.write_text(json.dumps(earlier))
+    before = record.read_text()
+
+    # watch the rename that puts the record in place
+    renames = []
+    replace = os.replace
+
+    def watched(source, target):
+        renames.append((Path(source), Path(target), Path(source).read_text(), Path(target).read_text()))
+        replace(source, target)
+
+    monkeypatch.setattr(os, "replace", watched)
+    monkeypatch.chdir(root)
+    status = cli.main(["size", "divider", "--record", str(record)])
+    print(capsys.readouterr().out)
+    assert status == 0
+    assert record.read_text() == committed.read_text()
+
+    # one rename from a whole temporary file beside the record, the earlier record untouched until then
+    assert len(renames) == 1
+    source, target, staged, replaced = renames[0]
+    assert target == record and source.parent == record.parent and source.name.endswith(".partial")
+    assert staged == committed.read_text() and replaced == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == [record.name]
 
 
 @pytest.mark.parametrize("case", ["missing", "garbled", "nokit", "no_rows"])

@@ -6,11 +6,12 @@ import signal
 import subprocess
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bierail import gmid, kit, ngspice, tables, tables_check
+from bierail import cli, gmid, kit, ngspice, tables, tables_check
 from bierail.tables import TableError
 from bierail.tables_check import Bias
 
@@ -364,17 +365,59 @@ def test_worst_corner_ignores_order(folder, order):
     assert highest == max(values.items(), key=lambda item: item[1])
 
 
-def test_tables_without_temperature_step_are_refused(root, tmp_path):
-    print("tables from a copy with the temperature step taken out")
-    copy = tmp_path / "copy"
-    shutil.copytree(root, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__", "*.egg-info"))
-    patched = subprocess.run(["patch", "-p1", "-i", str(root / "tests/faults/tables_without_temperature.patch")],
-                             cwd=copy, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-    result = subprocess.run([sys.executable, "-m", "bierail.cli", "tables", "--corners", "tt", "--out", "gmid"],
-                            cwd=copy, capture_output=True, text=True)
-    print(result.stdout[-500:], result.stderr[-500:])
-    assert result.returncode != 0
-    assert "temperature step did not take effect" in result.stderr
-    assert not list((copy / "gmid").glob("*.npz"))
-    assert not list((copy / "gmid").glob(".*.partial"))
+def _sweeps():
+    """Gate sweeps in one corner's deck: every length, temperature, VSB and VDS."""
+    _, temperatures, count, bias, drain, _ = tables.shape()
+    return count * temperatures * bias * drain
+
+
+def _run_at_27(deck, folder, **_):
+    """The log that ngspice writes for the deck of the planted fault tables_without_temperature."""
+    folder = Path(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.out").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n" * _sweeps())
+
+
+def test_temperature_check():
+    expected = [t for _ in range(2) for t in tables.TEMPS for _ in range(3)]
+    log = "".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n" for t in expected)
+    tables.check_temperatures(log, expected)
+
+    # one sweep at another temperature, one sweep short, and no sweep at all
+    moved = log.replace("TEMP = 125.000000", "TEMP = 27.000000", 1)
+    for output in (moved, log.split("\n", 1)[1], ""):
+        with pytest.raises(TableError, match="the temperature step did not take effect"):
+            tables.check_temperatures(output, expected)
+
+
+def test_tables_without_temperature_step_are_refused(root, folder, tmp_path, monkeypatch, capsys):
+    # The tt run is the planted fault's log, and ss passes and is staged under a temporary name meanwhile; signoff's
+    # faults check runs the patched deck in ngspice itself.
+    print("tables command on a tt run whose sweeps all ran at 27 C, beside an ss corner that passed")
+    out = tmp_path / "gmid"
+    out.mkdir()
+    earlier = tables.path(out, "sg13_hv_nmos", "tt")
+    shutil.copy(tables.path(folder, "sg13_hv_nmos", "tt"), earlier)
+    before = earlier.read_bytes()
+    build_corner = tables.build_corner
+
+    # stage the passing corner, run the failing one through the real checks
+    def staged_or_real(corner, where, kit_name):
+        if corner == "ss":
+            return [tables.stage(where, device, corner, kit_name, {"vgs": tables.vgs_axis()})
+                    for device in tables.DEVICES]
+        return build_corner(corner, where, kit_name)
+
+    monkeypatch.setattr(tables, "build_corner", staged_or_real)
+    monkeypatch.setattr(tables.ngspice, "run", _run_at_27)
+    status = cli.main(["tables", "--corners", "tt", "ss", "--jobs", "2", "--out", str(out),
+                       "--limits", str(root / "signoff/canrx.limits.toml")])
+    printed = capsys.readouterr()
+    print(printed.out[-500:], printed.err[-500:])
+    assert status == 1
+    assert "the temperature step did not take effect" in printed.err
+
+    # the earlier table is whole and nothing else was written, not even a partial file
+    assert earlier.read_bytes() == before
+    assert sorted(path.name for path in out.iterdir() if path.is_file()) == [earlier.name]
+    assert not list(out.rglob("*.partial"))
