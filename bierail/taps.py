@@ -17,6 +17,11 @@ INSTANCE = "X1 CANH CANL INH INL VREFP 0 canrx_divider"
 EDGE_NS = 5
 BUS_LOW, BUS_HIGH = -2.0, 7.0
 
+# Cap the internal time step at 0.2 ns, a 25th of an edge. Without the cap ngspice holds every step to the print
+# step, which on the extracted divider took nine times as long for delays within 1 ps, skew within 0.3 ps and
+# common-mode excursions within 0.03 mV (tt and ss_hot).
+MAX_STEP = "0.2n"
+
 
 def _deck(title, corner, netlist, load_pf, canh, canl, control, width_ns=195, period_ns=400):
     """The divider with its tap loads, VREFP at the corner's supply and a pulse from low to high on each pin."""
@@ -31,7 +36,7 @@ def _deck(title, corner, netlist, load_pf, canh, canl, control, width_ns=195, pe
 
 def delays(corner, netlist, folder, load_pf):
     """Delay from the differential bus edge at 0.75 V to the tap crossing, each edge, in ns."""
-    control = ["tran 0.05n 420n", "let vid = v(canh)-v(canl)", "let dtap = v(inh)-v(inl)",
+    control = [f"tran 0.05n 420n 0 {MAX_STEP}", "let vid = v(canh)-v(canl)", "let dtap = v(inh)-v(inl)",
                "meas tran dominant trig vid val=0.75 rise=1 targ dtap val=0 rise=1",
                "meas tran recessive trig vid val=0.75 fall=1 targ dtap val=0 fall=1"]
     deck = _deck("divider tap delay", corner, netlist, load_pf, (2.5, 3.25), (2.5, 1.75), control)
@@ -41,7 +46,7 @@ def delays(corner, netlist, folder, load_pf):
 
 def skew(corner, netlist, folder, load_pf):
     """How much later INH crosses the middle of its swing than INL, both pins stepped together, in ns."""
-    control = ["tran 0.02n 200n",
+    control = [f"tran 0.02n 200n 0 {MAX_STEP}",
                "let hmid = (v(inh)[0] + v(inh)[length(v(inh))-1]) / 2",
                "let lmid = (v(inl)[0] + v(inl)[length(v(inl))-1]) / 2",
                "meas tran tinh when v(inh)=hmid rise=1", "meas tran tinl when v(inl)=lmid rise=1",
@@ -53,7 +58,8 @@ def skew(corner, netlist, folder, load_pf):
 def common_mode_step(corner, netlist, folder, load_pf, k):
     """Largest excursions of V(INH) - V(INL) beyond its settled values while both pins step from -2 V to 7 V and
     back in 5 ns, referred to the bus by 1/k, in mV: {edge: (toward dominant, toward recessive)}."""
-    control = ["set filetype=binary", "tran 0.02n 450n", "let dtap = v(inh)-v(inl)", "write cmstep.raw dtap v(canh)"]
+    control = ["set filetype=binary", f"tran 0.02n 450n 0 {MAX_STEP}", "let dtap = v(inh)-v(inl)",
+               "write cmstep.raw dtap v(canh)"]
     bus = (BUS_LOW, BUS_HIGH)
     ngspice.run(_deck("divider common-mode step", corner, netlist, load_pf, bus, bus, control, 200, 500), folder)
     plot = rawfile.read(Path(folder) / "cmstep.raw")[0]
