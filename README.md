@@ -149,16 +149,17 @@ A resistor is cut into series units of one length per row, because a head beside
 
 The generator refuses a netlist that holds any device but sg13_hv_nmos, sg13_hv_pmos, rppd and rhigh, that lacks a mirror half, XRB, XRS1 or XRS2, whose mirror halves differ in finger size or do not share gate and bulk, or whose resistors are bent, multiplied, off the 10 nm grid or not on the substrate (VSS). A refused netlist leaves the earlier GDS in place.
 
-Each unit of rppd adds the resistance of its two heads, so the drawn XRB is above the schematic's single resistor, and the extracted cell runs about 2.4 % below the schematic's current (`pytest -s tests/test_bias_layout.py -k current` at the merge of the even-finger sizing).
+Each unit of rppd adds the resistance of its two heads, so the drawn XRB is above the schematic's single resistor, and the extracted cell runs about 2.8 % below the schematic's current (`pytest -s tests/test_bias_layout.py -k current` at commit 06f866b, extracted with R and C).
 
 | XMB1 current at tt, 27 C, VDD 3.3 V | value |
 | --- | --- |
 | sizing record (bias_unit_ua) | 4.999 uA |
 | schematic, cells/canrx_bias.spice | 4.893 uA |
-| extracted, from `signoff extract signoff/canrx.toml canrx_bias` | 4.775 uA (-2.41 % on the schematic, -4.49 % on the record) |
+| extracted with R and C, from `make extract` | 4.755 uA (-2.81 % on the schematic, -4.88 % on the record) |
 
 tests/test_bias_layout.py reads the drawn GDS back. It names every gate after the netlist transistor with its gate and diffusion nets, which it finds through the drawn metal from the labels, and holds each mirror's centroids within 0.1 um of each other in x and y, each of the mirror's rows to a dummy at both ends, and the start-up devices out of the mirrors' rings. It runs the same checks on GDS files that it edits itself (XMB1's unit moved by 0.09 um and by 0.11 um, an end dummy removed). It also compares the extracted XMB1 current with the schematic's and fails beyond 3 %. Run it with
 
+    make extract
     build/venv/bin/python -m pytest -s tests/test_bias_layout.py
 
 ## Setting up and testing
@@ -166,8 +167,11 @@ tests/test_bias_layout.py reads the drawn GDS back. It names every gate after th
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make          # makes the Python environments and builds the record, netlists and layouts into build/
-    make test     # runs the unit tests, the ring and centroid checks, bierail verify on the schematics and on the
-                  # extracted stage and bias, then signoff run signoff/canrx.toml, then prints signoff/pending
+    make test     # extracts the layouts, runs the unit tests, the ring and centroid checks, bierail verify on the
+                  # schematics and on the extracted stage and bias, then signoff run signoff/canrx.toml, then
+                  # prints signoff/pending
+
+`make extract` extracts the built divider, bias and input stage with R and C by `signoff extract` into build/extracted, once. The unit tests and `make verify-extracted` read them there, and a test fails with a message naming `make extract` when a netlist is missing or older than its layout. `make test` runs the unit tests on two pytest workers (`WORKERS=N` sets another count) and prints the 25 slowest. `make unit` runs the unit tests alone, after it has built the tables, layouts and extraction.
 
 `make update` copies the built sizing record and netlists over the committed ones after a change to the sizing or a template. Sign-off compares the committed files with the built ones and fails when they differ.
 
