@@ -18,7 +18,7 @@ EXTRACTED = $(DRAWN:%=build/extracted/%.spice)
 WORKERS ?= 2
 PYTEST = $(VENV_PYTHON) -m pytest -v -n $(WORKERS) --dist loadgroup --durations=25 tests
 
-.PHONY: all env tables size netlists layouts extract rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
+.PHONY: all env tables size netlists layouts extract signoff-netlists rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -58,11 +58,15 @@ layouts: $(LAYOUTS)
 build/gds/%.gds: build/cells/%.spice bierail/layout/*.py
 	$(BIERAIL) layout $* --netlists build/cells --out build/gds
 
-# The built layouts extracted with R and C, once for the unit tests and verify-extracted. signoff run extracts
-# them again in its own pex check.
+# The built layouts extracted with R and C into build/extracted, for the unit tests and verify-extracted. make test
+# takes instead the netlists that signoff run's own pex check wrote, as its report names them, so that one
+# extraction serves sign-off and the tests.
 extract: $(EXTRACTED)
 $(EXTRACTED) &: $(LAYOUTS) $(DRAWN:%=cells/%.spice) signoff/canrx.toml
 	signoff extract signoff/canrx.toml $(DRAWN)
+
+signoff-netlists:
+	$(BIERAIL) extracted $(DRAWN) --report build/signoff/canrx/report.json --out build/extracted
 
 # guard rings on every built layout
 rings: layouts
@@ -86,15 +90,19 @@ update: size netlists
 	cp $(RECORD) design/canrx.sizing.json
 	cp $(NETLISTS) cells/
 
-# unit tests, then sign-off whole; the pending list is printed either way
-test: all extract
+# sign-off whole, then the unit tests and own checks on its extraction; each step is timed, and the pending list is
+# printed either way
+test: all
 	@status=0; \
-	$(PYTEST) || status=1; \
-	$(MAKE) --no-print-directory rings || status=1; \
-	$(MAKE) --no-print-directory centroids || status=1; \
-	$(MAKE) --no-print-directory verify || status=1; \
-	$(MAKE) --no-print-directory verify-extracted || status=1; \
-	signoff run signoff/canrx.toml || status=1; \
+	step() { name=$$1; shift; start=$$(date +%s); echo "== $$name"; "$$@" || status=1; \
+		echo "== $$name took $$(( $$(date +%s) - start )) s"; }; \
+	step "signoff run" signoff run signoff/canrx.toml; \
+	step "netlists from sign-off" $(MAKE) --no-print-directory signoff-netlists; \
+	step "unit tests" $(PYTEST); \
+	step "guard rings" $(MAKE) --no-print-directory rings; \
+	step "centroids" $(MAKE) --no-print-directory centroids; \
+	step "verify" $(MAKE) --no-print-directory verify; \
+	step "verify on the extracted netlists" $(MAKE) --no-print-directory verify-extracted; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

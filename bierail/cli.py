@@ -114,6 +114,15 @@ def _verify(args):
     print("verify: every judged figure within its tolerance")
 
 
+def _extracted(args):
+    from . import extracted
+    try:
+        for path in extracted.take(args.report, args.cells, args.out):
+            print(f"wrote {path}")
+    except extracted.ReportError as error:
+        raise CommandFailed(str(error)) from error
+
+
 class CommandFailed(Exception):
     pass
 
@@ -189,6 +198,12 @@ def main(argv=None):
     compare.add_argument("--out", default="build/verify", help="folder of the decks and their logs")
     compare.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
     compare.set_defaults(run=_verify)
+
+    taken = commands.add_parser("extracted", help="copy the netlists that a signoff run extracted, named in its report")
+    taken.add_argument("cells", nargs="+")
+    taken.add_argument("--report", default="build/signoff/canrx/report.json")
+    taken.add_argument("--out", default="build/extracted")
+    taken.set_defaults(run=_extracted)
 
     args = parser.parse_args(argv)
     try:

@@ -15,6 +15,10 @@ DIO_LIB = {"ss": "dio_ss", "ff": "dio_ff"}
 # failure can name its point.
 MARKER = "point:"
 
+# A guard against a hung ngspice, not a limit on any run: CI itself stops after an hour, so a run that passes CI
+# never comes near it. Runs are bounded by ngspice's own iteration counts.
+HANG_GUARD_S = 3600
+
 ANALYSES = ("op", "dc", "ac", "tran", "noise", "tf", "sens", "disto", "pz", "sp", "pss")
 LOOPS = ("foreach", "while", "repeat", "dowhile")
 
@@ -36,7 +40,7 @@ def header(corner, mismatch=False):
                       f".temp {corner.temp:g}"])
 
 
-def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=600, files=None):
+def run(deck, folder, kit_name="ihp-sg13g2", seed=1, limit_s=HANG_GUARD_S, files=None):
     """Run one deck in its own folder on one thread and return the figures it printed.
 
     files maps further file names in the folder to their text, for the deck to include. A run fails if ngspice

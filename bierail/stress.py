@@ -436,7 +436,7 @@ def junction_figures(junctions, diodes, merged, points, currents, left_out, temp
     return results
 
 
-def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, limit_s=3600):
+def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
     """Every figure of the bench; steps False runs the DC grid alone, for a study whose steps do not converge."""
     text = inlined(netlist)
     try:
@@ -508,8 +508,7 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True, 
     print(f"stress: {len(STATES)} supply states, {'; '.join(words for _, _, words in states)}, each pin "
           f"{PIN_MIN:g} V to {PIN_MAX:g} V in {PIN_STEP:g} V steps", flush=True)
     deck_text = deck(instances, nodes.values(), Path(header).resolve(), "cells.spice", vdd, ammeters, steps)
-    ngspice.run(deck_text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1), files={"cells.spice": text},
-                limit_s=limit_s)
+    ngspice.run(deck_text, folder, seed=int(os.environ.get("SIGNOFF_SEED") or 1), files={"cells.spice": text})
 
     # Stack the supply states of the grid and both pin steps into one record of points
     runs = []

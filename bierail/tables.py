@@ -185,7 +185,7 @@ def build_corner(corner, folder, kit_name):
     started = time.time()
     print(f"tables: corner {corner} started", flush=True)
     run_folder = Path(folder) / f"run_{corner}"
-    ngspice.run(deck(corner), run_folder, kit_name=kit_name, limit_s=1800)
+    ngspice.run(deck(corner), run_folder, kit_name=kit_name)
     temperatures, count, bias, drain = shape()[1:5]
     expected = [t for _ in range(count) for t in TEMPS for _ in range(bias * drain)]
     check_temperatures((run_folder / "run.out").read_text(), expected)

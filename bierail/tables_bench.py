@@ -62,7 +62,7 @@ class SweepRun:
         length_n, length_p = (self.lengths[device][length] for device in tables.DEVICES)
         celsius = tables.TEMPS[temperature]
         text = sweep_deck(corner, length_n, length_p, celsius, tables.VSB[vsb], tables.VDS[vds])
-        ngspice.run(text, worker_folder, kit_name=KIT, limit_s=120)
+        ngspice.run(text, worker_folder, kit_name=KIT)
         tables.check_temperatures((worker_folder / "run.out").read_text(), [celsius])
         plots = rawfile.read(worker_folder / "tables.raw")
         if len(plots) != 1:

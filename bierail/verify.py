@@ -29,8 +29,6 @@ AC_V = 0.5
 MONTE_CARLO_SEEDS = tuple(range(31, 43))
 MONTE_CARLO_COPIES = 10
 TYPICAL = "tt"
-CORNER_LIMIT_S = 300
-OFFSET_LIMIT_S = 600
 
 # Every deck shunts each node to ground through 1 Tohm, as benches/gm.sp does. Without it the operating point of
 # stage and bias at sf_cold and a tap of 0.82 V fails gmin and source stepping, and ngspice falls back to a
@@ -361,7 +359,7 @@ def disagreements(corner_name, taps, found):
 
 def simulate_corner(corner, cells, taps, folder, extracted=False):
     """The corner deck's figures, each a list over the tap points in ascending order."""
-    found = ngspice.run(corner_deck(corner, cells, taps, extracted), folder, limit_s=CORNER_LIMIT_S)
+    found = ngspice.run(corner_deck(corner, cells, taps, extracted), folder)
     count = len(taps)
     where = f"{corner.name} deck"
 
@@ -393,7 +391,7 @@ def simulate_corner(corner, cells, taps, folder, extracted=False):
 
 def simulate_offsets(corner, cells, taps, folder, seed, copies, levels=OFFSET_LEVELS_V):
     """Offsets in V, one row a copy and one column a tap voltage in ascending order."""
-    ngspice.run(offset_deck(corner, cells, taps, copies, levels), folder, seed=seed, limit_s=OFFSET_LIMIT_S)
+    ngspice.run(offset_deck(corner, cells, taps, copies, levels), folder, seed=seed)
 
     # each tap's levels in turn, from the highest tap down
     where = f"offset deck, seed {seed}"

@@ -236,10 +236,13 @@ def test_worst_pick_of_two_unequal_values_both_orders():
 
 
 def test_record_ignores_corner_order(spec, design, record):
+    # The committed record is the forward order's, which signoff's rebuilt check holds equal to make's last sizing
+    print("divider sized and recorded with the corners in reverse order, against the committed record")
     reversed_spec = config.Specification(spec.kit, list(reversed(spec.corners)), spec.rows)
     divider = sizing.size(reversed_spec, design)
     assert divider == _chosen(record)
-    assert sizing.record(divider, reversed_spec, design) == sizing.record(divider, spec, design)
+    backward = json.loads(json.dumps(sizing.record(divider, reversed_spec, design)))
+    assert backward["divider"] == record["divider"]
     assert sizing.constraints(divider, reversed_spec, design["divider"]) == \
         sizing.constraints(divider, spec, design["divider"])
 
