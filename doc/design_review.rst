@@ -251,7 +251,8 @@ signoff/pending that stands for it is named instead.
      - serious
      - One back-and-forth sweep a supply state, which visits every grid point once (219 s to 272 s a corner on one
        core, every figure within 0.02 mV). pytest runs on two workers. The tests and ``bierail verify --extracted``
-       share one extraction. The table refusal and the record command keep their own checks on fast paths, and
+       read the netlists of sign-off's own extraction. The tap benches cap their time step at 0.2 ns. The table
+       refusal and the record command keep their own checks on fast paths, and
        the halved_nmos_pair fault runs the pair rows of ``bierail verify`` alone.
      - CI's own time on two cores, printed by step in the README's section on CI time; tests/test_stress.py (a
        missing or repeated grid point fails)

@@ -167,11 +167,11 @@ tests/test_bias_layout.py reads the drawn GDS back. It names every gate after th
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and the sign-off command `signoff`. The project does not make its own sign-off: `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification. Only its last line SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make          # makes the Python environments and builds the record, netlists and layouts into build/
-    make test     # extracts the layouts, runs the unit tests, the ring and centroid checks, bierail verify on the
-                  # schematics and on the extracted stage and bias, then signoff run signoff/canrx.toml, then
-                  # prints signoff/pending
+    make test     # runs signoff run signoff/canrx.toml, then the unit tests, the ring and centroid checks and
+                  # bierail verify on the schematics and on the extracted stage and bias, then prints
+                  # signoff/pending
 
-`make extract` extracts the built divider, bias and input stage with R and C by `signoff extract` into build/extracted, once. The unit tests and `make verify-extracted` read them there, and a test fails with a message naming `make extract` when a netlist is missing or older than its layout. `make test` runs the unit tests on two pytest workers (`WORKERS=N` sets another count) and prints the 25 slowest. `make unit` runs the unit tests alone, after it has built the tables, layouts and extraction.
+The unit tests and `make verify-extracted` read the divider, bias and input stage extracted with R and C from build/extracted. `make test` fills it with the netlists that the pex check of its own `signoff run` wrote (`bierail extracted`, which finds them in build/signoff/canrx/report.json), so one extraction serves sign-off and the tests. Outside `make test`, `make extract` runs `signoff extract` into the same folder. A test fails with a message naming `make extract` when a netlist is missing or older than its layout. `make test` runs the unit tests on two pytest workers (`WORKERS=N` sets another count), prints the 25 slowest, and times each of its steps. `make unit` runs the unit tests alone, after it has built the tables, layouts and extraction.
 
 `make update` copies the built sizing record and netlists over the committed ones after a change to the sizing or a template. Sign-off compares the committed files with the built ones and fails when they differ.
 
@@ -188,6 +188,7 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | input stage check | `bierail verify` | a table of predicted and simulated figures, printed |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
 | own layout checks | `bierail check guard-rings GDS`, `bierail check centroids GDS` | one verdict line a group or pair, printed |
+| netlists from sign-off | `bierail extracted CELL ...` | build/extracted/CELL.spice, copied from the netlists that the last `signoff run` extracted |
 
 ## gm/ID tables
 
