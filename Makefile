@@ -25,11 +25,17 @@ all: env tables size netlists layouts
 # Python environments for bierail and for KLayout's own Python
 # KLayout embeds the system Python and activates no venv, so bierail.layout passes the second venv's
 # site-packages to klayout in KLAYOUT_PYTHONPATH. That venv must come from the Python that KLayout embeds.
+# The two are made apart, so that make -j2 builds the second while the tables run.
 env: build/.venvs
-build/.venvs: pyproject.toml
-	rm -rf $(VENV) $(KLAYOUT_VENV)
+build/.venvs: build/.venv build/.klayout-venv
+	touch $@
+build/.venv: pyproject.toml
+	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
 	$(VENV_PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+build/.klayout-venv: pyproject.toml
+	rm -rf $(KLAYOUT_VENV)
 	$(KLAYOUT_PYTHON) -m venv $(KLAYOUT_VENV)
 	$(KLAYOUT_VENV)/bin/python -m pip install --quiet --no-cache-dir laygo2==0.6.9 matplotlib numpy pyyaml
 	touch $@
@@ -37,7 +43,7 @@ build/.venvs: pyproject.toml
 # gm/ID tables, one ngspice process a corner, as many at a time as the usable cores unless JOBS is given
 JOBS ?=
 tables: build/gmid/.done
-build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.venvs
+build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.venv
 	$(BIERAIL) tables $(if $(JOBS),--jobs $(JOBS)) --out build/gmid
 	touch $@
 

@@ -1,6 +1,7 @@
 # Input divider: arithmetic and sizing
 
 import dataclasses
+import functools
 import itertools
 import json
 import math
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import divider_body, kit
+from .. import divider_body, kit, parallel
 from . import SizingError, rounded, worst
 
 CELL = "canrx_divider"
@@ -380,41 +381,45 @@ def island_predictions(divider, spec, targets):
     step from the highest to the lowest pin voltage and back, powered."""
     if targets["body_scheme"] != "islands":
         return None
+    corners = sorted(spec.corners, key=lambda c: c.name)
+    found = parallel.mapped(functools.partial(corner_islands, divider, spec, targets), corners)
+    return {corner.name: figures for corner, figures in zip(corners, found)}
+
+
+def corner_islands(divider, spec, targets, corner):
+    """The island figures of island_predictions at one corner."""
     low, high = targets["pin_min_v"], targets["pin_max_v"]
     pins = _grid(low, high, 0.5)
-    found = {}
-    for corner in sorted(spec.corners, key=lambda c: c.name):
-        figures = {"body_stress_v": 0.0, "island_forward_v": -math.inf, "island_reverse_v": 0.0, "unit_voltage_v": 0.0}
-        cases = {}
-        for side, vrefp in itertools.product(SIDES, (corner.vdd, 0.0)):
-            network = island_side(divider, targets, corner, side, vrefp, spec.kit)
-            volts = None
-            for pin in pins:
-                try:
-                    volts = network.solve(pin, volts)
-                except divider_body.BodyError as error:
-                    raise SizingError(f"islands at {corner.name}: {error}") from error
-                body, forward = network.stress(volts, pin)
-                reverse = float(np.max(network.islands(volts)))
-                ends = float(np.max(np.abs(np.diff(network.string(volts, pin)))))
-                for name, value in (("body_stress_v", body), ("island_forward_v", forward),
-                                    ("island_reverse_v", reverse), ("unit_voltage_v", ends)):
-                    if value > figures[name]:
-                        figures[name] = value
-                        cases[name] = {"side": side, "pin_v": pin, "vrefp_v": vrefp}
-        figures["breakdown_v"] = network.junction.breakdown(corner.temp)
-        for side in SIDES:
-            network = island_side(divider, targets, corner, side, corner.vdd, spec.kit)
+    figures = {"body_stress_v": 0.0, "island_forward_v": -math.inf, "island_reverse_v": 0.0, "unit_voltage_v": 0.0}
+    cases = {}
+    for side, vrefp in itertools.product(SIDES, (corner.vdd, 0.0)):
+        network = island_side(divider, targets, corner, side, vrefp, spec.kit)
+        volts = None
+        for pin in pins:
             try:
-                body, forward = network.step([high, low, high], STEP_EDGE_S, STEP_HOLD_S, STEP_DT_S)
+                volts = network.solve(pin, volts)
             except divider_body.BodyError as error:
                 raise SizingError(f"islands at {corner.name}: {error}") from error
-            figures["step_body_stress_v"] = max(figures.get("step_body_stress_v", 0.0), body)
-            figures["step_island_forward_v"] = max(figures.get("step_island_forward_v", -math.inf), forward)
-        figures["rin_kohm"] = island_side(divider, targets, corner, "H", corner.vdd, spec.kit).input_resistance(
-            RECESSIVE_V) / 1e3
-        found[corner.name] = dict(figures, cases=cases)
-    return found
+            body, forward = network.stress(volts, pin)
+            reverse = float(np.max(network.islands(volts)))
+            ends = float(np.max(np.abs(np.diff(network.string(volts, pin)))))
+            for name, value in (("body_stress_v", body), ("island_forward_v", forward),
+                                ("island_reverse_v", reverse), ("unit_voltage_v", ends)):
+                if value > figures[name]:
+                    figures[name] = value
+                    cases[name] = {"side": side, "pin_v": pin, "vrefp_v": vrefp}
+    figures["breakdown_v"] = network.junction.breakdown(corner.temp)
+    for side in SIDES:
+        network = island_side(divider, targets, corner, side, corner.vdd, spec.kit)
+        try:
+            body, forward = network.step([high, low, high], STEP_EDGE_S, STEP_HOLD_S, STEP_DT_S)
+        except divider_body.BodyError as error:
+            raise SizingError(f"islands at {corner.name}: {error}") from error
+        figures["step_body_stress_v"] = max(figures.get("step_body_stress_v", 0.0), body)
+        figures["step_island_forward_v"] = max(figures.get("step_island_forward_v", -math.inf), forward)
+    figures["rin_kohm"] = island_side(divider, targets, corner, "H", corner.vdd, spec.kit).input_resistance(
+        RECESSIVE_V) / 1e3
+    return dict(figures, cases=cases)
 
 
 def island_constraints(predictions, spec, targets):
@@ -469,18 +474,29 @@ def ladder_sigma(divider, spec, targets, step=0.01):
     ladder = targets["ladder_w_um"], targets["ladder_l_um"]
     rung = kit.resistor(spec.kit, "rhigh").sigma_rel(*ladder)
     rungs = divider.series["T"] + 1
-    found = {}
+
+    # every threshold at once: each common mode as drawn, then with one rung of one side longer by step
+    cases = []
     for vcm in spec.vcm_range():
-        base = island_threshold(divider, targets, corner, vcm, corner.vdd, spec.kit)
-        total = 0.0
+        cases.append((vcm, None))
         for side in SIDES:
             for index in range(rungs):
                 scale = [1.0] * rungs
                 scale[index] += step
-                shifted = island_threshold(divider, targets, corner, vcm, corner.vdd, spec.kit, {side: tuple(scale)})
-                total += ((shifted - base) / step * rung) ** 2
-        found[vcm] = total ** 0.5 * 1000
+                cases.append((vcm, {side: tuple(scale)}))
+    thresholds = parallel.mapped(functools.partial(_ladder_threshold, divider, targets, corner, spec.kit), cases)
+
+    found = {}
+    for vcm in spec.vcm_range():
+        base = next(value for (level, scale), value in zip(cases, thresholds) if level == vcm and scale is None)
+        shifted = [value for (level, scale), value in zip(cases, thresholds) if level == vcm and scale is not None]
+        found[vcm] = sum(((value - base) / step * rung) ** 2 for value in shifted) ** 0.5 * 1000
     return found
+
+
+def _ladder_threshold(divider, targets, corner, kit_name, case):
+    vcm, rung_scale = case
+    return island_threshold(divider, targets, corner, vcm, corner.vdd, kit_name, rung_scale)
 
 
 def fit_unit(divider, resistor, spec, targets):
