@@ -3,6 +3,7 @@
 import importlib.util
 import os
 import subprocess
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -82,18 +83,22 @@ def _run(cell, module, netlist, drawn, gds):
     # Echo KLayout's lines as they come, and keep them for the error.
     print(f"layout: {cell} from {netlist.name}", flush=True)
     started, output = time.time(), []
-    try:
-        process = subprocess.Popen(command, env=environment(), stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, cwd=ROOT)
-    except FileNotFoundError as error:
-        raise LayoutError(f"cannot run klayout: {error}") from None
-    timer = threading.Timer(TIMEOUT, process.kill)
-    timer.start()
-    with process:
-        for line in process.stdout:
-            print(f"  {line.rstrip()}", flush=True)
-            output.append(line)
-    timer.cancel()
+
+    # The kit's PCell library writes each preprocessed module to one fixed name in the temporary folder and removes
+    # it after loading, so two KLayout runs at once take each other's files. Each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="bierail-klayout-") as scratch:
+        try:
+            process = subprocess.Popen(command, env=dict(environment(), TMPDIR=scratch), stdin=subprocess.DEVNULL,
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=ROOT)
+        except FileNotFoundError as error:
+            raise LayoutError(f"cannot run klayout: {error}") from None
+        timer = threading.Timer(TIMEOUT, process.kill)
+        timer.start()
+        with process:
+            for line in process.stdout:
+                print(f"  {line.rstrip()}", flush=True)
+                output.append(line)
+        timer.cancel()
     if time.time() - started >= TIMEOUT:
         raise LayoutError(f"klayout took over {TIMEOUT} s on {cell}:\n{''.join(output)}")
     if process.returncode != 0:
