@@ -280,6 +280,15 @@ Each state's grid is one back-and-forth DC sweep of an index. Two piecewise-line
 
 Both forms ran on the same netlists, the divider, bias and input stage extracted with R and C by `signoff extract` at commit c3cd267, with the bench of c3cd267 and of d95bf19, each corner's pair side by side on two cores of a loaded machine. No figure differs by more than 0.013 mV, so every state runs in one sweep. Single nodes at one grid point differ by up to 3.3 mV, on the input stage's high-impedance nodes (dnh, fph), where two solutions that each meet ngspice's tolerance may differ. The step rows come from d95bf19. At e9165a6 each pin step's operating point is solved at the step's first levels (16 V and 2.5 V) instead of 0 V, with the same step figures at tt and sf_cold. In the split_vdd state the supply itself lies across a bias device (3.5998 V), and the junction check passes at every corner.
 
+Every drawn cell is extracted with R and C. The stage and bias were extracted with capacitance alone until the stress grid ran as one sweep a state, and R and C moved their figures very little:
+
+| figure | capacitance alone | R and C |
+| --- | --- | --- |
+| device_stress, worst corner | 3.600 V (bench of 14678b9) | 3.5998 V (bench of d95bf19) |
+| gm spread, tt / fs_hot | 13.24 % / 18.39 % (270d2bb) | 13.23 % / 18.38 % (c3cd267, the AC form of the gm bench) |
+| offset sigma at the tap, extracted against the record | x1.013 to x1.069 (cd69b88) | x1.005 to x1.064 (e93ceb1) |
+| XMB1 current at tt against the schematic | -2.41 % | -2.81 % (06f866b) |
+
 The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. A drawn diode (dpantenna, dantenna) counts as one terminal pair and an isolbox as three.
 
 Extraction leaves out the junction of each n-well island to the substrate. With `--layout` the bench reads the cell's GDS, takes every NWell (31/0) region without nBuLay under it as an island, names it by the one metal text inside it, and adds the kit's ddnwpsub with the island's area, perimeter and its enclosure by PWell block (46/21) as xd. A 0 V source in series measures each junction's current. The bench refuses a GDS with nBuLay, because tubs are not read yet. It also refuses an island without a label, with two labels, or with a label that names no net or a net that another island already names.
