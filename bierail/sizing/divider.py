@@ -356,9 +356,10 @@ def islands_network(divider, targets, corner, kit_name, scale=1.0):
             "junction_farad": [found.junction.capacitance(v) for v in islands]}
 
 
-def island_threshold(divider, targets, corner, vcm, vrefp, kit_name, rung_scale=None):
+def island_threshold(divider, targets, corner, vcm, vrefp, kit_name, rung_scale=None, starts=None, solved=None):
     """Differential bus voltage at which INH equals INL, with the island diodes and ladders drawing current;
-    rung_scale maps a side to its rungs' resistance factors."""
+    rung_scale maps a side to its rungs' resistance factors. Each side's operating point at a bus differential of
+    0 V and 1 V starts from starts[(side, vid)] where given, and is kept in solved where that is given."""
 
     def difference(vid):
         taps = []
@@ -367,9 +368,12 @@ def island_threshold(divider, targets, corner, vcm, vrefp, kit_name, rung_scale=
             if rung_scale and side in rung_scale:
                 network = dataclasses.replace(network, rung_scale=rung_scale[side])
             try:
-                taps.append(network.solve(pin)[0])
+                volts = network.solve(pin, (starts or {}).get((side, vid)))
             except divider_body.BodyError as error:
                 raise SizingError(f"islands at {corner.name}: {error}") from error
+            if solved is not None:
+                solved[(side, vid)] = volts
+            taps.append(volts[0])
         return taps[0] - taps[1]
 
     zero, one = difference(0.0), difference(1.0)
@@ -474,29 +478,35 @@ def ladder_sigma(divider, spec, targets, step=0.01):
     ladder = targets["ladder_w_um"], targets["ladder_l_um"]
     rung = kit.resistor(spec.kit, "rhigh").sigma_rel(*ladder)
     rungs = divider.series["T"] + 1
+    levels = list(spec.vcm_range())
+    threshold = functools.partial(_ladder_threshold, divider, targets, corner, spec.kit)
 
-    # every threshold at once: each common mode as drawn, then with one rung of one side longer by step
+    # each common mode as drawn, whose operating points start every shifted case
+    bases = parallel.mapped(threshold, [(vcm, None, None) for vcm in levels])
+
+    # then with one rung of one side longer by step
     cases = []
-    for vcm in spec.vcm_range():
-        cases.append((vcm, None))
+    for vcm, (_, solved) in zip(levels, bases):
         for side in SIDES:
             for index in range(rungs):
                 scale = [1.0] * rungs
                 scale[index] += step
-                cases.append((vcm, {side: tuple(scale)}))
-    thresholds = parallel.mapped(functools.partial(_ladder_threshold, divider, targets, corner, spec.kit), cases)
+                cases.append((vcm, {side: tuple(scale)}, solved))
+    shifted = parallel.mapped(threshold, cases)
 
     found = {}
-    for vcm in spec.vcm_range():
-        base = next(value for (level, scale), value in zip(cases, thresholds) if level == vcm and scale is None)
-        shifted = [value for (level, scale), value in zip(cases, thresholds) if level == vcm and scale is not None]
-        found[vcm] = sum(((value - base) / step * rung) ** 2 for value in shifted) ** 0.5 * 1000
+    for vcm, (base, _) in zip(levels, bases):
+        values = [value for (level, _, _), (value, _) in zip(cases, shifted) if level == vcm]
+        found[vcm] = sum(((value - base) / step * rung) ** 2 for value in values) ** 0.5 * 1000
     return found
 
 
 def _ladder_threshold(divider, targets, corner, kit_name, case):
-    vcm, rung_scale = case
-    return island_threshold(divider, targets, corner, vcm, corner.vdd, kit_name, rung_scale)
+    """One threshold of ladder_sigma, with the operating points it reached."""
+    vcm, rung_scale, starts = case
+    solved = {}
+    value = island_threshold(divider, targets, corner, vcm, corner.vdd, kit_name, rung_scale, starts, solved)
+    return value, solved
 
 
 def fit_unit(divider, resistor, spec, targets):
