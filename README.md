@@ -190,6 +190,26 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | own layout checks | `bierail check guard-rings GDS`, `bierail check centroids GDS` | one verdict line a group or pair, printed |
 | netlists from sign-off | `bierail extracted CELL ...` | build/extracted/CELL.spice, copied from the netlists that the last `signoff run` extracted |
 
+### CI time
+
+CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project keeps it under 30 minutes. The table gives one run of `.ci/run` on a clean clone of commit ff7a7a4, pinned to two cores (`taskset -c 0,1`) of an 8-core machine whose other cores were busy, with an empty HOME. It was green and ended SIGNOFF OPEN, with every failing item on signoff/pending.
+
+| step | time |
+| --- | --- |
+| apt packages | 4 s |
+| `make -j2`: venvs, tables, sizing, netlists, layouts | 243 s |
+| `signoff run`, whole | 656 s |
+| of which lock, rebuilt, lvs, drc, pex | 0, 0, 19, 29, 78 s |
+| of which spec (gm about 30 s, rin about 70 s, stress 394 s for five corners two at a time) | 564 s |
+| of which faults (five planted faults) | 91 s |
+| unit tests, two workers (494 passed, 1 listed expected failure) | 278 s |
+| guard rings and centroids | 3 s |
+| `bierail verify` on the schematics | 19 s |
+| `bierail verify --extracted`, offset Monte Carlo included | 246 s |
+| whole run | 1449 s (24.1 minutes) |
+
+The stress bench is the largest single item. At fc4d273, before the stress grid ran as one sweep a state and the unit tests on two workers, the same kind of run took 2913 s.
+
 ## gm/ID tables
 
 `bierail tables` runs one batch ngspice process for each corner of the kit's cornerMOShv.lib (tt, ss, ff, sf, fs). The models load once, one instance of each device and finger width shares the deck's sources, and the control loop steps the length, the temperature, the source-bulk voltage and the drain-source voltage and sweeps the gate. Corners run in parallel, one ngspice thread each, each in its own folder, as many at a time as the cores this process may use (`--jobs` sets another count). A run whose analyses did not happen at the stepped temperatures, or whose threshold did not fall from -55 C to 125 C, is refused and writes nothing. Each file is written under a temporary name and renamed only when every corner has passed, so a killed build never leaves a half-written table.
