@@ -5,7 +5,6 @@ import time
 from dataclasses import dataclass, field
 
 import numpy as np
-from laygo2.object.physical import Text
 
 from bierail import spice
 from bierail.layout import mos, tech
@@ -426,13 +425,6 @@ def stack(floor, items):
     return 0, 0, widest, y
 
 
-def label_inner_nets(floor):
-    """Name each inner net that has a column with a text on its Metal3, as LVS reports it."""
-    for net, (x, bottom, top) in sorted(floor.columns.items()):
-        if net not in floor.ports:
-            floor.design.append(Text(xy=np.array([x, (bottom + top) // 2]), layer=["Metal3", "text"], text=net))
-
-
 def build(netlist, gds, cell=CELL):
     started = time.time()
     print(f"{cell}: reading {netlist}", flush=True)
@@ -463,7 +455,7 @@ def build(netlist, gds, cell=CELL):
         floor.ring(plan.group)
 
     floor.route()
-    label_inner_nets(floor)
+    floor.label_inner_nets()
     floor.label_ports()
     floor.write(gds, box, started)
     return floor

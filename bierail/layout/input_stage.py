@@ -123,6 +123,10 @@ def build(netlist, gds, cell=CELL):
         floor.ring(plan.group)
 
     floor.route()
+
+    # Name the inner nets for the centroid check. The PMOS pair's ring already names sp on its Metal1, and the
+    # guard-ring check must find that label alone on the ring's net.
+    floor.label_inner_nets(skip={group.net for group in found})
     floor.label_ports()
     floor.write(gds, box, started)
     return floor

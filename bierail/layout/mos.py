@@ -555,6 +555,12 @@ class Floorplan:
             self.rect("Metal2", (left, track.y - TRACK_WIDTH // 2, right, track.y + TRACK_WIDTH // 2), track.net)
         print(f"  {len(self.columns)} columns, {len(self.tracks)} tracks", flush=True)
 
+    def label_inner_nets(self, skip=()):
+        """Name each inner net that has a column with a text on its Metal3, as LVS reports it."""
+        for net, (x, bottom, top) in sorted(self.columns.items()):
+            if net not in self.ports and net not in skip:
+                self.design.append(Text(xy=np.array([x, (bottom + top) // 2]), layer=["Metal3", "text"], text=net))
+
     def label_ports(self):
         for port in self.ports:
             x, bottom, top = self.columns[port]
