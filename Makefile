@@ -78,10 +78,9 @@ signoff-netlists:
 rings: layouts
 	@for gds in $(LAYOUTS); do $(BIERAIL) check guard-rings $$gds || exit 1; done
 
-# matched pairs read back from every built layout that lists them
-MATCHED = canrx_input_stage
+# matched groups read back from the built layout of every cell whose sizing module lists them
 centroids: layouts
-	@for cell in $(MATCHED); do $(BIERAIL) check centroids build/gds/$$cell.gds || exit 1; done
+	$(BIERAIL) check centroids --folder build/gds
 
 # the input stage's predictions against ngspice runs of its built netlists
 verify: size netlists

@@ -92,8 +92,15 @@ def _check(args):
 
 def _centroids(args):
     from . import centroids
-    if not centroids.check(args.gds):
-        raise CommandFailed(f"centroid check failed on {args.gds}")
+    if bool(args.gds) == bool(args.folder):
+        raise CommandFailed("give either GDS files or --folder")
+    if args.folder:
+        if not centroids.check_folder(args.folder):
+            raise CommandFailed(f"centroid check failed on {args.folder}")
+        return
+    failed = [gds for gds in args.gds if not centroids.check(gds)]
+    if failed:
+        raise CommandFailed(f"centroid check failed on {', '.join(failed)}")
 
 
 def _verify(args):
@@ -181,8 +188,9 @@ def main(argv=None):
     rings = kinds.add_parser("guard-rings", help="every listed group inside a closed, contacted ring of the right type")
     rings.add_argument("gds")
     rings.set_defaults(run=_check)
-    matched = kinds.add_parser("centroids", help="each listed pair's halves on one centroid, dummies at its rows' ends")
-    matched.add_argument("gds")
+    matched = kinds.add_parser("centroids", help="each listed group's halves on one centroid, dummies beside them")
+    matched.add_argument("gds", nargs="*")
+    matched.add_argument("--folder", help="FOLDER/CELL.gds of every cell whose sizing module lists matched groups")
     matched.set_defaults(run=_centroids)
 
     compare = commands.add_parser("verify", help="the input stage's predictions against ngspice runs of its netlists")

@@ -1,5 +1,6 @@
-# Input stage layout: pairs on one centroid, dummies, rings, and netlists refused
+# Input stage layout
 
+import importlib.util
 import re
 
 import klayout.db as kdb
@@ -12,6 +13,7 @@ CELL = "canrx_input_stage"
 NMOS_PAIR, PMOS_PAIR = f"{CELL}_nmos_pair", f"{CELL}_pmos_pair"
 EARLIER = b"an earlier output that a failed run must leave alone\n"
 RAILS = {"VSS", "VDD", "sp"}
+CENTROID_CASES = "tests/cases/centroid_layouts.py"
 
 
 def _layout(root, netlists, out):
@@ -47,31 +49,31 @@ def run(check, gds, capsys):
     return passed, printed.splitlines()
 
 
-# Centroids and dummies, read from the GDS
-def test_pairs_share_their_centroids(drawn, capsys):
-    gds, _ = drawn
-    passed, printed = run(centroids.check, gds, capsys)
-    assert passed
-    layout, top = centroids.read(gds)
-    for cell in (NMOS_PAIR, PMOS_PAIR):
-        found = centroids.channels(layout, top, cell)
-        (x1, y1), (x2, y2) = centroids.centroid(found, "INH"), centroids.centroid(found, "INL")
-        print(f"{cell}: INH - INL = {x1 - x2:+.4f} um in x, {y1 - y2:+.4f} um in y")
-        assert abs(x1 - x2) <= 0.1 and abs(y1 - y2) <= 0.1
-
-
+# Matched groups, read from the GDS
 def _fingers(root, name):
     """A device's finger count in the committed netlist."""
     device = next(one for one in spice.read(root / f"cells/{CELL}.spice")[CELL].devices if one.name == name)
     return int(device.params["ng"])
 
 
-def test_pairs_have_equal_halves_and_dummies(root, drawn):
-    layout, top = centroids.read(drawn[0])
-    for cell, units in ((NMOS_PAIR, _fingers(root, "XMN1")), (PMOS_PAIR, _fingers(root, "XMP1"))):
-        found = centroids.channels(layout, top, cell)
-        assert sum("INH" in channel.nets for channel in found) == units
-        assert sum("INL" in channel.nets for channel in found) == units
+def test_groups_share_their_centroids(root, drawn, capsys):
+    gds, _ = drawn
+    passed, printed = run(centroids.check, gds, capsys)
+    assert passed
+    for group in centroids.groups()[CELL]:
+        first, second = (half.device for half in group.halves)
+        units = f"{_fingers(root, first)} and {_fingers(root, second)} units"
+        assert any(line.startswith(f"{CELL}: {group.name}: PASS {first} and {second}, {units}, centroids +0.000 um"
+                                   f" apart in x and +0.000 um in y") for line in printed), group.name
+    assert printed[-1] == f"centroids: PASS, 8 of 8 groups in {CELL}"
+
+
+def test_generator_draws_the_listed_groups(drawn):
+    _, output = drawn
+    drawn_pairs = set(re.findall(r"^\s+(XM\w+)/(XM\w+): \d+ \+ \d+ units", output, flags=re.M))
+    listed = {tuple(half.device for half in group.halves) for group in centroids.groups()[CELL]}
+    print(f"{len(drawn_pairs)} pairs drawn on one centroid, {len(listed)} listed")
+    assert drawn_pairs == listed
 
 
 def test_every_row_ends_in_dummies(drawn):
@@ -80,83 +82,68 @@ def test_every_row_ends_in_dummies(drawn):
     assert lines
     for line in lines:
         for end in (line[0], line[-1]):
-            assert end.nets and end.nets <= RAILS, (end.box, end.nets)
+            assert any(end.dummy_on(rail) for rail in RAILS), (end.box, end.gate, end.diffusions)
 
 
-def _move_half(net, dx, dy, units):
-    """An edit that moves every finger of the NMOS pair whose gate reaches net by (dx, dy) nm."""
-    def edit(layout, top):
-        pair = layout.cell(NMOS_PAIR)
-        found = centroids.channels(layout, top, NMOS_PAIR)
-        moved = 0
-        for instance in list(pair.each_inst()):
-            box = instance.bbox()
-            mine = [channel for channel in found if box.contains(kdb.Point(*(round(value / layout.dbu)
-                                                                              for value in channel.centre)))]
-            if len(mine) == 1 and net in mine[0].nets:
-                instance.transform(kdb.Trans(dx, dy))
-                moved += 1
-        assert moved == units
-    return edit
+@pytest.fixture(scope="module")
+def edited_cases(root, drawn, tmp_path_factory):
+    """The cell edited into every case of tests/cases/centroid_layouts.py."""
+    spec = importlib.util.spec_from_file_location("centroid_layouts", root / CENTROID_CASES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert set(module.CASES[CELL]) == set(CENTROID_VERDICTS)
+    return module.write(drawn[0], tmp_path_factory.mktemp("centroid_cases"))
 
 
-# One half moved against the other, just past and just within the 0.1 um bound
-MOVED = [
-    ("x_past", 110, 0, "FAIL the centroids of INH and INL are +0.110 um apart in x, more than 0.1 um"),
-    ("x_within", 90, 0, "PASS the centroids of INH and INL are +0.090 um apart in x and +0.000 um in y"),
-    ("y_past", 0, -110, "FAIL the centroids of INH and INL are -0.110 um apart in y, more than 0.1 um"),
-    ("y_within", 0, -90, "PASS the centroids of INH and INL are +0.000 um apart in x and -0.090 um in y"),
-]
+# Edited layouts and the lines they must print: just inside and past the 0.1 um bound, 1 um off, a half missing,
+# a row-end dummy missing or moved off the units' pitch, and straps between halves on gate and on drain
+SINKS = f"{CELL}: folding sinks: "
+CENTROID_VERDICTS = {
+    "sink_moved_1um": [SINKS + "FAIL the centroids of XMNF1 and XMNF2 are +1.000 um apart in y, more than 0.1 um"],
+    "sink_x_within": [SINKS + "PASS XMNF1 and XMNF2, 6 and 6 units, centroids +0.090 um apart in x and +0.000 um"
+                      " in y, 2 rows with dummies on VSS at both ends"],
+    "sink_x_past": [SINKS + "FAIL the centroids of XMNF1 and XMNF2 are +0.110 um apart in x, more than 0.1 um"],
+    "sink_x_past_left": [SINKS + "FAIL the centroids of XMNF1 and XMNF2 are -0.110 um apart in x, more than 0.1 um"],
+    "sink_y_within": [SINKS + "PASS XMNF1 and XMNF2, 6 and 6 units, centroids +0.000 um apart in x and -0.090 um"
+                      " in y, 2 rows with dummies on VSS at both ends"],
+    "sink_y_past": [SINKS + "FAIL the centroids of XMNF1 and XMNF2 are -0.110 um apart in y, more than 0.1 um"],
+    "pair_x_past": [f"{CELL}: NMOS pair: FAIL the centroids of XMN1 and XMN2 are +0.110 um apart in x, more than"
+                    " 0.1 um"],
+    "pair_y_within": [f"{CELL}: NMOS pair: PASS XMN1 and XMN2, 6 and 6 units, centroids +0.000 um apart in x and"
+                      " +0.090 um in y, 2 rows with dummies on VSS at both ends"],
+    "sink_half_missing": [SINKS + "FAIL no gate reaches the nets of XMNF2 (fnl, VBN, VSS)"],
+    "sink_end_dummy_missing": [SINKS + "FAIL the row at y = 2.16 um has its nearest dummy on VSS 6.200 um to the"
+                               " right of the group's unit at x = 21.48 um, more than the units' pitch of 2.920 um"
+                               " and 0.2 um"],
+    "sink_end_dummy_within": [SINKS + "PASS XMNF1 and XMNF2, 6 and 6 units, centroids +0.000 um apart in x and"
+                              " +0.000 um in y, 2 rows with dummies on VSS at both ends"],
+    "sink_end_dummy_past": [SINKS + "FAIL the row at y = 2.16 um has its nearest dummy on VSS 3.130 um to the right"
+                            " of the group's unit at x = 21.48 um, more than the units' pitch of 2.920 um and 0.2 um"],
+    "inputs_strapped": [f"{CELL}: NMOS pair: FAIL the gate of a unit of XMN1 at (24.16, 35.11) um reaches INH and"
+                        " INL",
+                        f"{CELL}: PMOS pair: FAIL the gate of a unit of XMP1 at (4.96, 53.06) um reaches INH and INL",
+                        f"centroids: FAIL, 2 of 8 groups in {CELL}: NMOS pair, PMOS pair"],
+    "folds_strapped": [f"{CELL}: PMOS pair: FAIL the diffusion of a unit of XMP1 at (4.96, 53.06) um reaches fnh and"
+                       " fnl",
+                       SINKS + "FAIL the diffusion of a unit of XMNF1 at (9.80, 4.66) um reaches fnh and fnl",
+                       f"{CELL}: NMOS cascodes: FAIL the diffusion of a unit of XMNC1 at (41.62, 17.50) um reaches"
+                       " fnh and fnl",
+                       f"centroids: FAIL, 3 of 8 groups in {CELL}: PMOS pair, folding sinks, NMOS cascodes"],
+    "unlisted_top": ["centroids: FAIL, no matched groups listed for top cell canrx_latch"],
+    "two_tops": ["centroids: FAIL, {gds} must have one top cell, it has 2"],
+}
 
 
-@pytest.mark.parametrize("name,dx,dy,verdict", MOVED, ids=[case[0] for case in MOVED])
-def test_moved_half(root, drawn, tmp_path, capsys, name, dx, dy, verdict):
-    gds = edited(drawn[0], tmp_path, name, _move_half("INH", dx, dy, _fingers(root, "XMN1")))
+@pytest.mark.parametrize("name", CENTROID_VERDICTS)
+def test_edited_layout(edited_cases, capsys, name):
+    gds = edited_cases[name]
     passed, printed = run(centroids.check, gds, capsys)
-    assert passed == verdict.startswith("PASS")
-    assert any(line.startswith(f"{CELL}: NMOS pair: {verdict}") for line in printed)
-
-
-def test_row_without_its_end_dummy(drawn, tmp_path, capsys):
-    def edit(layout, top):
-        pair = layout.cell(NMOS_PAIR)
-        lowest = min(instance.bbox().bottom for instance in pair.each_inst())
-        row = [instance for instance in pair.each_inst() if instance.bbox().bottom == lowest]
-        max(row, key=lambda instance: instance.bbox().left).delete()
-
-    passed, printed = run(centroids.check, edited(drawn[0], tmp_path, "no_end_dummy", edit), capsys)
-    assert not passed
-    assert any(line.startswith(f"{CELL}: NMOS pair: FAIL the row at y = ") and "not in a dummy on VSS" in line
-               for line in printed)
-
-
-def test_centroids_of_a_missing_pair_cell(drawn, tmp_path, capsys):
-    def edit(layout, top):
-        layout.cell(NMOS_PAIR).name = "renamed"
-
-    passed, printed = run(centroids.check, edited(drawn[0], tmp_path, "renamed", edit), capsys)
-    assert not passed
-    assert f"{CELL}: NMOS pair: FAIL no cell {NMOS_PAIR}" in printed
-
-
-def test_centroids_of_missing_and_garbled_files(tmp_path, capsys):
-    passed, printed = run(centroids.check, tmp_path / "absent.gds", capsys)
-    assert not passed
-    assert printed == [f"centroids: FAIL, cannot read {tmp_path / 'absent.gds'}: no such file"]
-    garbage = tmp_path / "garbage.gds"
-    garbage.write_bytes(bytes(range(256)) * 8)
-    passed, printed = run(centroids.check, garbage, capsys)
-    assert not passed
-    assert printed[0].startswith(f"centroids: FAIL, cannot read {garbage}")
-
-
-def test_centroids_of_an_unlisted_cell(drawn, tmp_path, capsys):
-    def edit(layout, top):
-        top.name = "canrx_latch"
-
-    passed, printed = run(centroids.check, edited(drawn[0], tmp_path, "canrx_latch", edit), capsys)
-    assert not passed
-    assert printed == ["centroids: FAIL, no pairs listed for top cell canrx_latch"]
+    expected = [line.format(gds=gds) for line in CENTROID_VERDICTS[name]]
+    assert passed == all(" PASS " in line for line in expected)
+    for line in expected:
+        assert line in printed
+    if not passed:
+        assert printed[-1].startswith("centroids: FAIL")
 
 
 # Guard rings of both pairs

@@ -25,6 +25,13 @@ GUARD_RINGS = (
     {"name": "switch reference", "layers": ("PolyRes", "nSD"), "ring": "p+", "net": "VSS"},
 )
 
+# The beta multiplier's mirrors as the layout draws them, each half a device with its drain, gate and source nets.
+# XMB1:XMB2 is 1:4, so its halves differ in units but must still share a centroid.
+MATCHED_GROUPS = (
+    {"name": "NMOS mirror", "halves": ("XMB1 VBN VBN VSS", "XMB2 VBP VBN nr"), "dummies": "VSS"},
+    {"name": "PMOS mirror", "halves": ("XMB3 VBN VBP VDD", "XMB4 VBP VBP VDD"), "dummies": "VDD"},
+)
+
 
 def size(spec, design):
     raise SizingError("the bias is sized with the input stage: run bierail size input-stage")

@@ -22,10 +22,18 @@ GUARD_RINGS = (
      "cell": "canrx_input_stage_pmos_pair"},
 )
 
-# Each input pair's halves, named by their gates' ports, and the net of the dummies at the ends of its rows
-MATCHED_PAIRS = (
-    {"name": "NMOS pair", "cell": "canrx_input_stage_nmos_pair", "halves": ("INH", "INL"), "dummies": "VSS"},
-    {"name": "PMOS pair", "cell": "canrx_input_stage_pmos_pair", "halves": ("INH", "INL"), "dummies": "sp"},
+# Matched groups as the layout draws them, each half a device with its drain, gate and source nets. Halves that
+# share a gate net are told apart by their diffusions, and the dummies at the ends of a group's rows sit on the
+# ring's net.
+MATCHED_GROUPS = (
+    {"name": "NMOS pair", "halves": ("XMN1 dnh INH sn", "XMN2 dnl INL sn"), "dummies": "VSS"},
+    {"name": "PMOS pair", "halves": ("XMP1 fnh INH sp", "XMP2 fnl INL sp"), "dummies": "sp"},
+    {"name": "folding sinks", "halves": ("XMNF1 fnh VBN VSS", "XMNF2 fnl VBN VSS"), "dummies": "VSS"},
+    {"name": "folding sources", "halves": ("XMPF1 fph VBP VDD", "XMPF2 fpl VBP VDD"), "dummies": "VDD"},
+    {"name": "protection cascodes", "halves": ("XMNP1 fph vpr dnh", "XMNP2 fpl vpr dnl"), "dummies": "VSS"},
+    {"name": "switch mirror", "halves": ("XMNM1 nm nm VSS", "XMNM2 sn nm VSS"), "dummies": "VSS"},
+    {"name": "NMOS cascodes", "halves": ("XMNC1 OUTH VCN fnh", "XMNC2 OUTL VCN fnl"), "dummies": "VSS"},
+    {"name": "PMOS cascodes", "halves": ("XMPC1 OUTH VCP fph", "XMPC2 OUTL VCP fpl"), "dummies": "VDD"},
 )
 
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
