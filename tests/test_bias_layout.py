@@ -1,14 +1,14 @@
 # Bias layout
 
+import importlib.util
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
-import numpy as np
 import pytest
 
-from bierail import config, guard_rings, ngspice, spice
+from bierail import centroids, config, guard_rings, ngspice, spice
 from drawing import draw
 
 CELL = "canrx_bias"
@@ -16,8 +16,7 @@ NETLIST = "cells/canrx_bias.spice"
 EARLIER = b"an earlier output that a failed run must leave alone\n"
 MIRRORS = (("XMB1", "XMB2"), ("XMB3", "XMB4"))
 STARTUP = "XMS"
-CENTROID_UM = 0.1
-ROW_UM = 0.5
+CENTROID_CASES = "tests/cases/centroid_layouts.py"
 CURRENT_PCT = 3.0
 
 
@@ -29,7 +28,6 @@ class ReadbackError(Exception):
 class Gate:
     x: float
     y: float
-    bottom: float
     nets: tuple
     ring: int
 
@@ -114,7 +112,7 @@ def read_placement(gds, netlist, cell=CELL):
         inside = [index for index, hole in enumerate(holes) if hole.inside(centre)]
         ring = min(inside, key=lambda index: holes[index].area()) if inside else -1
         x, y = _centre(box, dbu)
-        drawn = Gate(x, y, box.bottom * dbu, tuple(nets), ring)
+        drawn = Gate(x, y, tuple(nets), ring)
         if len(set(nets)) == 1:
             placement.dummies.append(drawn)
             continue
@@ -129,79 +127,11 @@ def read_placement(gds, netlist, cell=CELL):
     return placement
 
 
-def centroid_offset(placement, pair):
-    """How far the first half's centroid lies from the second's, (dx, dy) in um."""
-    first, second = (np.mean([(gate.x, gate.y) for gate in placement.devices[name]], axis=0) for name in pair)
-    return tuple(float(value) for value in first - second)
-
-
-def rows_of(placement, ring):
-    """The gates of one ring in rows bottom up, each row from left to right."""
-    gates = sorted((gate for gate in placement.gates() if gate.ring == ring), key=lambda gate: gate.bottom)
-    rows = []
-    for gate in gates:
-        if rows and gate.bottom - rows[-1][0].bottom <= ROW_UM:
-            rows[-1].append(gate)
-        else:
-            rows.append([gate])
-    return [sorted(row, key=lambda gate: gate.x) for row in rows]
-
-
-def unflanked(placement, pair):
-    """Where a row of the pair's ring does not begin and end with a dummy, as words; empty when every row does."""
-    rings = {gate.ring for name in pair for gate in placement.devices[name]}
-    problems = []
-    for ring in sorted(rings):
-        for row in rows_of(placement, ring):
-            if not any(gate in placement.devices[name] for name in pair for gate in row):
-                continue
-            for end, gate in (("left", row[0]), ("right", row[-1])):
-                if gate not in placement.dummies:
-                    problems.append(f"the row at y = {gate.bottom:.2f} um of {'/'.join(pair)} ends on the {end} in"
-                                    f" a device, not a dummy")
-    return problems
-
-
 def startup_inside(placement):
     """The start-up devices whose gates lie in a ring that holds a mirror's unit."""
     rings = {gate.ring for pair in MIRRORS for name in pair for gate in placement.devices[name]}
     return sorted(name for name, gates in placement.devices.items()
                   if name.startswith(STARTUP) and any(gate.ring in rings for gate in gates))
-
-
-def _pcell_at(layout, point, cellname):
-    """The instance of a PCell named cellname anywhere under the top cell whose box holds point, and its parent's
-    transformation to the top."""
-    found = []
-    iterator = layout.top_cell().begin_instances_rec()
-    while not iterator.at_end():
-        instance = iterator.current_inst_element().inst()
-        child = layout.cell(instance.cell_index)
-        if child.name.split("$")[0] == cellname and instance.bbox().transformed(iterator.trans()).contains(point):
-            found.append(instance)
-        iterator.next()
-    assert len(found) == 1, f"{len(found)} {cellname} instances at {point}"
-    return found[0]
-
-
-def moved(gds, out, gate, cellname, dx_um, dy_um):
-    """gds with the PCell under gate moved by (dx, dy) um, written to out."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    point = kdb.Point(int(round(gate.x / layout.dbu)), int(round(gate.y / layout.dbu)))
-    instance = _pcell_at(layout, point, cellname)
-    instance.transform(kdb.Trans(int(round(dx_um / layout.dbu)), int(round(dy_um / layout.dbu))))
-    layout.write(str(out))
-    return out
-
-
-def without(gds, out, gate, cellname):
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    point = kdb.Point(int(round(gate.x / layout.dbu)), int(round(gate.y / layout.dbu)))
-    _pcell_at(layout, point, cellname).delete()
-    layout.write(str(out))
-    return out
 
 
 @pytest.fixture(scope="module")
@@ -228,20 +158,22 @@ def test_every_transistor_is_drawn(drawn, root):
     assert placement.dummies
 
 
-@pytest.mark.parametrize("pair", MIRRORS, ids="/".join)
-def test_mirror_centroids_meet(drawn, pair):
-    _, _, placement = drawn
-    dx, dy = centroid_offset(placement, pair)
-    print(f"{'/'.join(pair)}: centroids apart by {dx:+.3f} um in x and {dy:+.3f} um in y")
-    assert abs(dx) <= CENTROID_UM and abs(dy) <= CENTROID_UM
+def test_mirror_centroids_meet(drawn, capsys):
+    gds, _, _ = drawn
+    assert centroids.check(gds)
+    printed = capsys.readouterr().out.splitlines()
+    assert (f"{CELL}: NMOS mirror: PASS XMB1 and XMB2, 2 and 8 units, centroids +0.000 um apart in x and +0.000 um in"
+            f" y, 1 row with dummies on VSS at both ends") in printed
+    assert (f"{CELL}: PMOS mirror: PASS XMB3 and XMB4, 4 and 4 units, centroids +0.000 um apart in x and +0.000 um in"
+            f" y, 2 rows with dummies on VDD at both ends") in printed
 
 
-@pytest.mark.parametrize("pair", MIRRORS, ids="/".join)
-def test_mirror_rows_end_in_dummies(drawn, pair):
-    _, _, placement = drawn
-    problems = unflanked(placement, pair)
-    print("\n".join(problems) or f"{'/'.join(pair)}: every row ends in dummies")
-    assert not problems
+def test_generator_draws_the_listed_mirrors(drawn):
+    _, output, _ = drawn
+    drawn_pairs = set(re.findall(r"^\s+(XM\w+)/(XM\w+): \d+ \+ \d+ units", output, flags=re.M))
+    listed = {tuple(half.device for half in group.halves) for group in centroids.groups()[CELL]}
+    print(f"{len(drawn_pairs)} mirrors drawn on one centroid, {len(listed)} listed")
+    assert drawn_pairs == listed == set(MIRRORS)
 
 
 def test_mirror_ratio_is_drawn(drawn, root):
@@ -281,29 +213,39 @@ def test_resistor_units_are_printed(drawn, root):
     assert area > 0
 
 
-# The checks on edited layouts, just past and just inside their bounds
-@pytest.mark.parametrize("dx, dy, passes", [(0.09, 0, True), (0.11, 0, False), (0, 0.09, True), (0, 0.11, False),
-                                            (-0.11, 0, False)])
-def test_centroid_bound(drawn, root, tmp_path, dx, dy, passes):
-    gds, _, placement = drawn
-    edited = gds
-    for unit in placement.devices["XMB1"]:
-        edited = moved(edited, tmp_path / "moved.gds", unit, "nmosHV", dx, dy)
-    offset = centroid_offset(read_placement(edited, root / NETLIST), MIRRORS[0])
-    print(f"XMB1's units moved by ({dx}, {dy}) um: centroids apart by ({offset[0]:+.3f}, {offset[1]:+.3f}) um")
-    assert (abs(offset[0]) <= CENTROID_UM and abs(offset[1]) <= CENTROID_UM) == passes
+# The centroid check on edited layouts: XMB1 moved just inside and past the 0.1 um bound, missing, and a row-end
+# dummy gone
+@pytest.fixture(scope="module")
+def edited_cases(root, drawn, tmp_path_factory):
+    spec = importlib.util.spec_from_file_location("centroid_layouts", root / CENTROID_CASES)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    assert set(module.CASES[CELL]) == set(CENTROID_VERDICTS)
+    return module.write(drawn[0], tmp_path_factory.mktemp("centroid_cases"))
 
 
-@pytest.mark.parametrize("end", ("left", "right"))
-def test_missing_end_dummy_fails(drawn, root, tmp_path, end):
-    gds, _, placement = drawn
-    ring = placement.devices["XMB1"][0].ring
-    row = next(row for row in rows_of(placement, ring) if any(gate in placement.devices["XMB1"] for gate in row))
-    dummy = row[0] if end == "left" else row[-1]
-    edited = without(gds, tmp_path / "no_dummy.gds", dummy, "nmosHV")
-    problems = unflanked(read_placement(edited, root / NETLIST), MIRRORS[0])
-    print("\n".join(problems))
-    assert len(problems) == 1 and f"ends on the {end} in a device" in problems[0]
+MIRROR = f"{CELL}: NMOS mirror: "
+CENTROID_VERDICTS = {
+    "diode_x_within": MIRROR + "PASS XMB1 and XMB2, 2 and 8 units, centroids +0.090 um apart in x and +0.000 um in y,"
+                               " 1 row with dummies on VSS at both ends",
+    "diode_x_past": MIRROR + "FAIL the centroids of XMB1 and XMB2 are +0.110 um apart in x, more than 0.1 um",
+    "diode_x_past_left": MIRROR + "FAIL the centroids of XMB1 and XMB2 are -0.110 um apart in x, more than 0.1 um",
+    "diode_y_within": MIRROR + "PASS XMB1 and XMB2, 2 and 8 units, centroids +0.000 um apart in x and +0.090 um in y,"
+                               " 1 row with dummies on VSS at both ends",
+    "diode_y_past": MIRROR + "FAIL the centroids of XMB1 and XMB2 are +0.110 um apart in y, more than 0.1 um",
+    "diode_half_missing": MIRROR + "FAIL no gate reaches the nets of XMB1 (VBN, VBN, VSS)",
+    "diode_end_dummy_missing": MIRROR + "FAIL the row at y = 52.59 um ends to the right of the group's unit at"
+                                        " x = 32.52 um without a dummy",
+}
+
+
+@pytest.mark.parametrize("name", CENTROID_VERDICTS)
+def test_edited_mirror(edited_cases, capsys, name):
+    passed = centroids.check(edited_cases[name])
+    printed = capsys.readouterr().out.splitlines()
+    print("\n".join(printed))
+    assert passed == (" PASS " in CENTROID_VERDICTS[name])
+    assert CENTROID_VERDICTS[name] in printed
 
 
 def test_startup_named_into_a_mirror_ring_fails(drawn, root, tmp_path):
