@@ -95,7 +95,7 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 
 ### The drawn input stage
 
-`bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers would be drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. The sizing gives every matched device an even count, so the committed stage has none. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin.
+`bierail layout canrx_input_stage` draws the stage from build/cells/canrx_input_stage.spice, reading every width, length, finger count and net from the netlist. Every transistor is a row of single-finger nmosHV or pmosHV PCells at its finger width, each with a poly contact above its channel, and each row ends in a dummy finger at both ends whose gate, drain and source sit on the ring's net, so LVS drops it as shorted. A matched half with an odd number of fingers would be drawn as twice as many fingers of half the width, because only an even count of units can share a centroid with its partner in both x and y. The sizing gives every matched device an even count, so the committed stage has none. Each net of a row runs on a Metal2 track over the row, and the tracks of one net meet on a Metal3 column. Every port is labelled on its column with a Metal3 pin, and every inner net that has a column carries a bare Metal3 label of its name, except sp (below).
 
 The stage is four rings stacked bottom up, 57.9 um x 106.8 um as the generator reports it, which signoff measures as 6,297 um2 (`signoff run signoff/canrx.toml` in the CI run at commit cd69b88). Sign-off extracts it with R and C (parasitics = "rc"), as it does every drawn cell.
 
@@ -119,7 +119,27 @@ The PMOS pair's bulk in the netlist is its common source sp, so its n+ ring is t
 
 The two-dimensional arrangements cancel a linear gradient in x and in y, and the single rows cancel one along the row. The folding sinks and sources, whose mismatch enters the offset, always take at least two rows. A pair folds into more rows only when it would be wider than the longest single device in one row (XMSW). The generator refuses a netlist that holds anything but sg13_hv_nmos and sg13_hv_pmos, a device with m other than 1, fingers off the PCell's 10 nm grid or under the kit's minimum, a missing pair, switch or matched partner, matched halves of different sizes, and a switch outside the PMOS pair's well. A refused netlist leaves the earlier GDS in place.
 
-`bierail check centroids GDS` reads the pairs that a cell's sizing module lists in MATCHED_PAIRS back from the drawn GDS. It names each gate by the port label that its poly reaches through the contacts, metals and vias, and passes a pair when the area-weighted centroids of its two halves lie within 0.1 um of each other in x and in y and every row of the pair's sub-cell ends in a dummy on the listed net. On the committed netlist both pairs read 0.000 um in x and in y.
+`bierail check centroids GDS` reads back from the drawn GDS every matched group that the cell's sizing module lists in MATCHED_GROUPS, which for the stage are the eight pairs of the table above. Each half is listed as a transistor with its drain, gate and source nets, so that halves on one gate net, such as XMNF1 and XMNF2 on VBN, are told apart by their drains. The check follows each channel's poly and both of its diffusions through the contacts, metals and vias to the top cell's labels, pins and bare texts alike, and takes a channel as a unit of a half when its gate and diffusions reach that half's nets. A group passes when all of the following hold:
+
+- No unit's gate or diffusion reaches a second label, which would be a short between the halves or to another net.
+- Each half has at least one unit.
+- The area-weighted centroids of the two halves lie within 0.1 um of each other in x and in y.
+- In every row, the group's units have a dummy at both ends whose gate, drain and source are on the listed net, no farther from the end unit than the units' median pitch and 0.2 um.
+
+The check prints one line a group. On the committed netlist every group reads as follows (`make centroids` at commit 206faf8).
+
+| group | halves | units | dx, dy (um) | rows | dummies on |
+| --- | --- | --- | --- | --- | --- |
+| NMOS pair | XMN1, XMN2 | 6, 6 | 0.000, 0.000 | 2 | VSS |
+| PMOS pair | XMP1, XMP2 | 26, 26 | 0.000, 0.000 | 2 | sp |
+| folding sinks | XMNF1, XMNF2 | 6, 6 | 0.000, 0.000 | 2 | VSS |
+| folding sources | XMPF1, XMPF2 | 12, 12 | 0.000, 0.000 | 2 | VDD |
+| protection cascodes | XMNP1, XMNP2 | 6, 6 | 0.000, 0.000 | 1 | VSS |
+| switch mirror | XMNM1, XMNM2 | 4, 4 | 0.000, 0.000 | 1 | VSS |
+| NMOS cascodes | XMNC1, XMNC2 | 4, 4 | 0.000, 0.000 | 1 | VSS |
+| PMOS cascodes | XMPC1, XMPC2 | 8, 8 | 0.000, 0.000 | 1 | VDD |
+
+tests/test_input_stage_layout.py runs the check on the drawn stage and on copies that tests/cases/centroid_layouts.py edits from it. These move every unit of XMNF1 by 1 um, and by 0.09 um and 0.11 um in x and y, move XMN1 by 0.11 um and 0.09 um, delete XMNF2, delete or move the dummy at the end of a folding-sink row, and strap the INH and INL columns, or the fnh and fnl columns, together on Metal3. Each copy must print its own verdict line.
 
 ### The drawn bias cell
 
@@ -157,7 +177,7 @@ Each unit of rppd adds the resistance of its two heads, so the drawn XRB is abov
 | schematic, cells/canrx_bias.spice | 4.893 uA |
 | extracted with R and C, from `make extract` | 4.755 uA (-2.81 % on the schematic, -4.88 % on the record) |
 
-tests/test_bias_layout.py reads the drawn GDS back. It names every gate after the netlist transistor with its gate and diffusion nets, which it finds through the drawn metal from the labels, and holds each mirror's centroids within 0.1 um of each other in x and y, each of the mirror's rows to a dummy at both ends, and the start-up devices out of the mirrors' rings. It runs the same checks on GDS files that it edits itself (XMB1's unit moved by 0.09 um and by 0.11 um, an end dummy removed). It also compares the extracted XMB1 current with the schematic's and fails beyond 3 %. Run it with
+tests/test_bias_layout.py reads the drawn GDS back. It names every gate after the netlist transistor with its gate and diffusion nets, which it finds through the drawn metal from the labels, and holds the start-up devices out of the mirrors' rings and each mirror's drawn ratio to the netlist's. The mirrors themselves are read by `bierail check centroids`, which takes XMB1:XMB2 and XMB3:XMB4 from MATCHED_GROUPS in bierail/sizing/bias.py and holds them as it holds the stage's pairs. XMB1 and XMB2 have 2 and 8 units, and their centroids must still coincide. Both mirrors read 0.000 um in x and in y in the run above (XMB1 and XMB2 in one row with dummies on VSS, XMB3 and XMB4 in two rows with dummies on VDD). The test runs the check on the drawn cell and on copies that tests/cases/centroid_layouts.py edits (XMB1's units moved by 0.09 um and 0.11 um in x and y, XMB1 deleted, an end dummy deleted). It also compares the extracted XMB1 current with the schematic's and fails beyond 3 %. Run it with
 
     make extract
     build/venv/bin/python -m pytest -s tests/test_bias_layout.py
@@ -187,7 +207,7 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
 | input stage check | `bierail verify` | a table of predicted and simulated figures, printed |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
-| own layout checks | `bierail check guard-rings GDS`, `bierail check centroids GDS` | one verdict line a group or pair, printed |
+| own layout checks | `bierail check guard-rings GDS`, `bierail check centroids GDS ...` or `--folder build/gds` | one verdict line a group, printed |
 | netlists from sign-off | `bierail extracted CELL ...` | build/extracted/CELL.spice, copied from the netlists that the last `signoff run` extracted |
 
 ## gm/ID tables
@@ -397,7 +417,7 @@ A cell lives in files of its own name, and the shared code finds them by that na
 | file | holds |
 | --- | --- |
 | templates/CELL.spice.j2 | the cell's devices and nets, written once |
-| bierail/sizing/NAME.py | CELL, the sizing (`size`, `record`, `summary`), `netlist_context` for the template, GUARD_RINGS, the groups that `bierail check guard-rings` holds to their rings, and MATCHED_PAIRS for `bierail check centroids` |
+| bierail/sizing/NAME.py | CELL, the sizing (`size`, `record`, `summary`), `netlist_context` for the template, GUARD_RINGS, the groups that `bierail check guard-rings` holds to their rings, and MATCHED_GROUPS, the matched pairs that `bierail check centroids` reads back (`make centroids` checks every cell that lists them) |
 | bierail/layout/NAME.py | `build(netlist, gds, cell)`, the laygo2 generator, which reads every size and net from the rendered netlist |
 | bierail/layout/mos.py | shared by MOS cells: transistors read from a netlist, common-centroid and single-device blocks, groups in rings, tracks and columns |
 | benches/ | the cell's decks, or a module run as a command bench |
