@@ -10,7 +10,9 @@ from bierail import centroids, layers  # noqa: E402
 
 DEVICES = ("nmosHV", "pmosHV")
 STRAP = 300   # nm, a Metal3 column's width
-SLOT_MARGIN = (200, 500)   # nm round a PCell that still holds its own straps, short of its neighbours'
+
+# Room round a dummy's PCell, in nm, that takes in its tie-off metal and via but none of its neighbours' straps
+SLOT_MARGIN = (200, 500)
 
 # Halves that the cases edit, in the sizing modules' form
 SINK = "XMNF1 fnh VBN VSS"
@@ -146,6 +148,7 @@ def second_top(name):
 # Edits of each drawn cell, by case name
 CASES = {
     "canrx_input_stage": {
+        # Up, because the moved poly still reaches the gate contact above the channel; 1 um down would float the gate
         "sink_moved_1um": moved(SINK, 0, 1000),
         "sink_x_within": moved(SINK, 90, 0),
         "sink_x_past": moved(SINK, 110, 0),
@@ -175,14 +178,12 @@ CASES = {
 }
 
 
-def write(gds, folder, names=None):
-    """Edit the drawn cell in gds into folder/CASE.gds for each case of its top cell, or for the named ones."""
+def write(gds, folder):
+    """Edit the drawn cell in gds into folder/CASE.gds for each case of its top cell."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = {}
     for name, edit in CASES[read_top(gds)].items():
-        if names is not None and name not in names:
-            continue
         layout = kdb.Layout()
         layout.read(str(gds))
         edit(layout, layout.top_cell())
