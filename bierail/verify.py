@@ -21,6 +21,30 @@ OFFSET_TOLERANCE = 0.20
 VGS_TOLERANCE_V = 0.008
 # a pair below this fraction of its largest current at the corner is off
 OFF_FRACTION = 0.01
+# The schematic's pair currents lie 6.2 % under to 2.7 % over the record wherever a pair conducts, because the
+# tables read the tail a few percent high and the handover shifts with it.
+PAIR_CURRENT_TOLERANCE = 0.15
+# The schematic draws 2.9 % less to 1.2 % more than the record's core current, and the extracted stage up to 5.0 %
+# less (ss_hot).
+CORE_CURRENT_TOLERANCE = 0.10
+# XMB1 reads 3.4 % under to 0.2 % over the record on the schematic. The extracted cell runs 2.8 % under the
+# schematic at tt, 4.9 % under the record.
+BIAS_CURRENT_TOLERANCE = 0.12
+# The start-up stack's upper devices sit in triode between the tables' VDS points, so the record reads XMS1A 3 %
+# to 7 % low.
+STARTUP_CURRENT_TOLERANCE = 0.15
+# The largest tap capacitance is at most 3.0 % over the record on the schematic. Extraction adds the wiring, which
+# the record leaves out, and reads up to 6.8 % over, so the one bound covers both.
+TAP_CAPACITANCE_TOLERANCE = 0.15
+# VSW is an rhigh ratio of VDD. It reads within 0.6 mV of the record on the schematic and 1.3 mV under it after
+# extraction, where the drawn units come out a little long and short.
+SWITCH_TOLERANCE_V = 0.005
+# The tap where XMSW takes half the PMOS tail lies within 0.7 mV of the record's switching_tap_v. A switch of half
+# or twice the pair's width moves it by 23 mV to 50 mV.
+SWITCHING_TAP_TOLERANCE_V = 0.010
+# The offset mean is 0 by symmetry, and the copies' mean scatters by sigma over the square root of their count,
+# 0.25 mV for 120 copies at tt. It reads at most 0.40 mV on the schematic and 0.37 mV extracted.
+OFFSET_MEAN_ERRORS = 4.0
 
 # benches
 CELLS = ("canrx_bias", "canrx_input_stage")
@@ -58,7 +82,7 @@ OFFSET_OPTIONS = OPTIONS + " reltol=1e-5"
 ZERO_REACH_V = 0.025
 
 POINT_KEYS = ("tap_v", "pair_p_ua", "pair_n_ua", "vgs_p_v", "vgs_n_v", "gm_p_us", "gm_n_us", "gm_us")
-CORNER_KEYS = ("switch_v", "bias_unit_ua", "tap_capacitance_ff")
+CORNER_KEYS = ("switch_v", "switching_tap_v", "bias_unit_ua", "tap_capacitance_ff")
 
 # each pair: record key, one device's instance, its PSP device, its name in print
 PAIRS = {"p": ("pair_p", "xmp1", "sg13_hv_pmos", "PMOS pair"),
@@ -152,10 +176,21 @@ def farthest(rows, relative):
         return None
 
     def distance(row):
+        if not math.isfinite(row.simulated):
+            return math.inf
         if not relative:
             return abs(row.simulated - row.predicted)
         return abs(row.simulated / row.predicted - 1) if row.predicted else math.inf
     return max(sorted(rows, key=lambda row: (row.corner, row.vcm if row.vcm is not None else 0.0)), key=distance)
+
+
+def farthest_value(values, predicted, relative):
+    """Of a figure's values along the common mode, the one farthest from its prediction; on a tie the first."""
+    def distance(value):
+        if not math.isfinite(value) or (relative and not predicted):
+            return math.inf
+        return abs(value / predicted - 1) if relative else abs(value - predicted)
+    return max(values, key=distance)
 
 
 @dataclass
@@ -166,32 +201,45 @@ class Row:
     unit: str
     predicted: float
     simulated: float
-    judged: str        # "ratio", "difference", or "" for a figure that is only reported
-    tolerance: float = 0.0
+    judged: str        # "ratio" or "difference"
+    tolerance: float
     skipped: str = ""
+    state: str = ""    # a pair on in only one of the record and the run
 
     @property
     def passed(self):
-        if self.skipped or not self.judged:
+        if self.skipped:
             return True
         if self.judged == "ratio":
             return within_ratio(self.predicted, self.simulated, self.tolerance)
         return within_difference(self.predicted, self.simulated, self.tolerance)
 
+    @property
+    def wrong_sign(self):
+        """A ratio row whose simulated figure points against its prediction, as a gm whose output moves the
+        wrong way."""
+        return self.judged == "ratio" and not self.skipped and self.predicted * self.simulated < 0
+
+    def bound(self):
+        if self.judged == "ratio":
+            return f"{self.tolerance * 100:g} %"
+        return f"{self.tolerance * (1e3 if self.unit == 'V' else 1.0):.3g} mV"
+
     def comparison(self):
         if self.skipped:
             return "skipped"
-        if self.judged == "difference" or (not self.judged and self.unit in ("V", "mV")):
+        if self.judged == "difference":
             scale = 1e3 if self.unit == "V" else 1.0
             return f"{(self.simulated - self.predicted) * scale:+.1f} mV"
         return f"x{self.simulated / self.predicted:.3f}" if self.predicted else "-"
 
     def verdict(self):
         if self.skipped:
-            return "skipped, off"
-        if not self.judged:
-            return "reported"
-        return "ok" if self.passed else "FAIL"
+            return "skipped"
+        if self.passed:
+            return "ok"
+        notes = (["wrong sign"] if self.wrong_sign else []) + ([self.state] if self.state else [])
+        return ", ".join(["FAIL"] + notes)
 
 
 # decks
@@ -232,12 +280,14 @@ def corner_deck(corner, cells, taps, extracted=False):
              f"VOH OUTH 0 {vdd / 2:g}", f"VOL OUTL 0 {vdd / 2:g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii"]
 
-    # continuation down the common mode
+    # Continuation down the common mode. PSP gives a conducting PMOS its ids, gm and VGS positive, as it does an
+    # NMOS, so every device figure is read with its sign.
     names = {"tap": "v(cm)", "v_switch": "v(vsw)", "i_vdd": "-i(vdd)"}
     if not extracted:
         for side, (_, instance, device, _) in PAIRS.items():
             for figure in ("gm", "ids", "vgs"):
                 names[f"{figure}_{side}"] = _parameter(f"xi.{instance}", device, figure)
+        names["ids_switch"] = _parameter("xi.xmsw", "sg13_hv_pmos", "ids")
         names["ids_bias"] = _parameter("xb.xmb1", "sg13_hv_nmos", "ids")
         names["ids_startup"] = _parameter("xb.xms1a", "sg13_hv_pmos", "ids")
     parameters = [value for value in names.values() if value.startswith("@")]
@@ -245,10 +295,11 @@ def corner_deck(corner, cells, taps, extracted=False):
     lines += [f"let {name} = {value}" for name, value in names.items()]
     lines.append(f"wrdata {CONTINUATION_FILE} {' '.join(names)}")
     if not extracted:
-        # equal pair currents along the common mode
-        lines += ["let share = abs(ids_p) - abs(ids_n)", "meas dc tap_switch find tap when share=0"]
+        # the switch at half the PMOS tail, as the record's switching_tap_v
+        lines += ["let share = ids_switch - 2 * ids_p", "meas dc tap_switch find tap when share=0"]
 
-    # gate admittance and output current at each tap point, and the operating point they were solved at
+    # Gate admittance and output current at each tap point, and the operating point they were solved at. gm_out is
+    # positive for a stage whose OUTH falls as INH rises.
     lines += ["foreach point " + " ".join(str(index) for index in range(len(descending))),
               "alter VSTEP dc=$point",
               f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
@@ -367,7 +418,7 @@ def simulate_corner(corner, cells, taps, folder, extracted=False):
     names = ["tap", "v_switch", "i_vdd"]
     if not extracted:
         names += [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")]
-        names += ["ids_bias", "ids_startup"]
+        names += ["ids_switch", "ids_bias", "ids_startup"]
     swept = read_sweep(Path(folder) / CONTINUATION_FILE, names, count, where)
     ascending = np.argsort(swept["tap"])
     if not np.allclose(swept["tap"][ascending], sorted(taps), rtol=0, atol=1e-6):
@@ -445,75 +496,125 @@ def halving_shifts(expected, spec, tables):
 
 
 # comparison
+def _run_figures(simulated, corner, count, extracted, pairs):
+    """A corner's run, each figure that the comparison reads checked to hold a number at every point."""
+    found = simulated.get(corner) if isinstance(simulated, dict) else None
+    if not isinstance(found, dict):
+        raise VerifyError(f"{corner}: no run")
+    names = [] if pairs else ["gm_out", "v_switch", "i_vdd", "y_real", "y_imag"]
+    if not extracted:
+        names += [f"{figure}_{side}" for side in PAIRS for figure in ("gm", "ids", "vgs")]
+        names += [] if pairs else ["ids_bias", "ids_startup"]
+    for name in names:
+        values = found.get(name)
+        if not isinstance(values, (list, tuple, np.ndarray)) or len(values) != count:
+            raise VerifyError(f"{corner} run: {name} holds {values!r}, not {count} points")
+    if not (extracted or pairs) and not isinstance(found.get("tap_switch"), (int, float)):
+        raise VerifyError(f"{corner} run: no tap_switch")
+    return found
+
+
+def pair_rows(corner, vcm, side, point, found, index, full):
+    """A pair's current, gm and VGS at one point. Only where the record and the run both find the pair off are
+    they skipped; a pair on in one alone is judged, and fails unless the two currents still agree."""
+    _, _, _, label = PAIRS[side]
+    predicted_ua = point[f"pair_{side}_ua"]
+    simulated_ua = 2 * found[f"ids_{side}"][index] * 1e6
+    predicted_off, simulated_off = is_off(predicted_ua, full), is_off(simulated_ua, full)
+    state = ""
+    if predicted_off != simulated_off:
+        state = "off in ngspice, on in the record" if simulated_off else "on in ngspice, off in the record"
+    skipped = ""
+    if predicted_off and simulated_off:
+        skipped = (f"{label} off, {predicted_ua:.3g} uA predicted and {simulated_ua:.3g} uA simulated "
+                   f"against {full:.3g} uA full; its gm and VGS mean nothing")
+    rows = [Row(corner, vcm, f"{label} current", "uA", predicted_ua, simulated_ua, "ratio", PAIR_CURRENT_TOLERANCE,
+                skipped, state)]
+    if not skipped and point[f"gm_{side}_us"] <= 0:
+        skipped = (f"{label} gm not predicted: its {predicted_ua:.3g} uA lie below the tables' lowest density, "
+                   f"where the record's VGS is no reading; its current is judged")
+    rows.append(Row(corner, vcm, f"{label} gm", "uS", point[f"gm_{side}_us"], found[f"gm_{side}"][index] * 1e6,
+                    "ratio", GM_TOLERANCE, skipped, state))
+    rows.append(Row(corner, vcm, f"{label} VGS", "V", point[f"vgs_{side}_v"], found[f"vgs_{side}"][index],
+                    "difference", VGS_TOLERANCE_V, skipped, state))
+    return rows
+
+
+def corner_rows(corner, expected, found, extracted):
+    """The figures that the record gives once a corner."""
+    rows = []
+    if not extracted:
+        predicted = expected["bias_unit_ua"][corner]
+        rows.append(Row(corner, None, "bias current, XMB1", "uA", predicted,
+                        farthest_value([value * 1e6 for value in found["ids_bias"]], predicted, True), "ratio",
+                        BIAS_CURRENT_TOLERANCE))
+        predicted = expected["startup_ua"][corner]
+        rows.append(Row(corner, None, "start-up stack current, XMS1A", "uA", predicted,
+                        farthest_value([value * 1e6 for value in found["ids_startup"]], predicted, True), "ratio",
+                        STARTUP_CURRENT_TOLERANCE))
+    predicted = expected["switch_v"][corner]
+    rows.append(Row(corner, None, "switch reference VSW", "V", predicted,
+                    farthest_value(list(found["v_switch"]), predicted, False), "difference", SWITCH_TOLERANCE_V))
+    largest = max(found["i_vdd"]) if all(math.isfinite(value) for value in found["i_vdd"]) else math.nan
+    rows.append(Row(corner, None, "core current from VDD, largest", "uA", expected["core_ua"][corner],
+                    largest * 1e6, "ratio", CORE_CURRENT_TOLERANCE))
+    if not extracted:
+        rows.append(Row(corner, None, "tap where XMSW takes half the tail", "V",
+                        expected["switching_tap_v"][corner], found["tap_switch"], "difference",
+                        SWITCHING_TAP_TOLERANCE_V))
+
+    # tap capacitance from the gate current
+    capacitance = []
+    for real, imaginary in zip(found["y_real"], found["y_imag"]):
+        if not (math.isfinite(real) and math.isfinite(imaginary)) or abs(real) > 0.1 * abs(imaginary):
+            raise VerifyError(f"{corner}: the tap admittance at {AC_HZ:g} Hz is not capacitive "
+                              f"({real:.3g} + j{imaginary:.3g} S)")
+        capacitance.append(abs(imaginary) / (2 * math.pi * AC_HZ * AC_V) * 1e15)
+    rows.append(Row(corner, None, "tap capacitance, largest", "fF", expected["tap_capacitance_ff"][corner],
+                    max(capacitance), "ratio", TAP_CAPACITANCE_TOLERANCE))
+    return rows
+
+
 def compare(expected, simulated, offsets, extracted=False, pairs=False):
-    """Every row of the table: predictions against the runs; with pairs, each pair's gm and VGS alone."""
+    """Every row of the table: predictions against the runs; with pairs, each pair's current, gm and VGS alone.
+    Every figure keeps its sign, so a gm whose output or device moves the wrong way fails."""
     if pairs and extracted:
         raise VerifyError("the pair rows need the devices' names, which extracted netlists have lost")
     rows = []
     for corner_name, points in expected["points"].items():
-        found = simulated[corner_name]
         levels = sorted(points)
+        found = _run_figures(simulated, corner_name, len(levels), extracted, pairs)
         full = {side: max(point[f"pair_{side}_ua"] for point in points.values()) for side in PAIRS}
         for index, vcm in enumerate(levels):
             point = points[vcm]
             if not pairs:
                 rows.append(Row(corner_name, vcm, "summed gm at the outputs", "uS", point["gm_us"],
-                                abs(found["gm_out"][index]) * 1e6, "ratio", GM_TOLERANCE))
+                                found["gm_out"][index] * 1e6, "ratio", GM_TOLERANCE))
             if extracted:
                 continue
-            for side, (_, _, _, label) in PAIRS.items():
-                predicted_ua = point[f"pair_{side}_ua"]
-                simulated_ua = 2 * abs(found[f"ids_{side}"][index]) * 1e6
-                skipped = ""
-                if is_off(predicted_ua, full[side]) or is_off(simulated_ua, full[side]):
-                    skipped = (f"{label} off, {predicted_ua:.3g} uA predicted and {simulated_ua:.3g} uA simulated "
-                               f"against {full[side]:.3g} uA full; its gm and VGS mean nothing")
-                elif point[f"gm_{side}_us"] <= 0:
-                    skipped = (f"{label} predicted off (gm 0): its {predicted_ua:.3g} uA lie below the tables' "
-                               f"lowest density, where the record's VGS is no reading")
-                rows.append(Row(corner_name, vcm, f"{label} gm", "uS", point[f"gm_{side}_us"],
-                                abs(found[f"gm_{side}"][index]) * 1e6, "ratio", GM_TOLERANCE, skipped))
-                rows.append(Row(corner_name, vcm, f"{label} VGS", "V", point[f"vgs_{side}_v"],
-                                abs(found[f"vgs_{side}"][index]), "difference", VGS_TOLERANCE_V, skipped))
-            if pairs:
-                continue
-            summed = sum(abs(found[f"gm_{side}"][index]) for side in PAIRS) * 1e6
-            rows.append(Row(corner_name, vcm, "summed gm", "uS", point["gm_us"], summed, "ratio", GM_TOLERANCE))
-
-        # per corner
-        if pairs:
-            continue
-        if not extracted:
-            rows.append(Row(corner_name, None, "bias current, XMB1", "uA", expected["bias_unit_ua"][corner_name],
-                            abs(found["ids_bias"][0]) * 1e6, ""))
-            rows.append(Row(corner_name, None, "start-up stack current, XMS1A", "uA",
-                            expected["startup_ua"][corner_name], abs(found["ids_startup"][0]) * 1e6, ""))
-        rows.append(Row(corner_name, None, "switch reference VSW", "V", expected["switch_v"][corner_name],
-                        found["v_switch"][0], ""))
-        rows.append(Row(corner_name, None, "core current from VDD, largest", "uA", expected["core_ua"][corner_name],
-                        max(found["i_vdd"]) * 1e6, ""))
-        if not extracted:
-            rows.append(Row(corner_name, None, "tap at equal pair currents vs switch_v", "V",
-                            expected["switch_v"][corner_name], found["tap_switch"], ""))
-        capacitance = []
-        for real, imaginary in zip(found["y_real"], found["y_imag"]):
-            if abs(real) > 0.1 * abs(imaginary):
-                raise VerifyError(f"{corner_name}: the tap admittance at {AC_HZ:g} Hz is not capacitive "
-                                  f"({real:.3g} + j{imaginary:.3g} S)")
-            capacitance.append(abs(imaginary) / (2 * math.pi * AC_HZ * AC_V) * 1e15)
-        rows.append(Row(corner_name, None, "tap capacitance, largest", "fF",
-                        expected["tap_capacitance_ff"][corner_name], max(capacitance), ""))
+            for side in PAIRS:
+                rows += pair_rows(corner_name, vcm, side, point, found, index, full[side])
+            if not pairs:
+                summed = sum(found[f"gm_{side}"][index] for side in PAIRS) * 1e6
+                rows.append(Row(corner_name, vcm, "summed gm", "uS", point["gm_us"], summed, "ratio", GM_TOLERANCE))
+        if not pairs:
+            rows += corner_rows(corner_name, expected, found, extracted)
 
     # offset at the typical corner
     if offsets is not None:
         levels = sorted(expected["points"][TYPICAL])
+        copies = offsets.shape[0]
+        if offsets.ndim != 2 or offsets.shape[1] != len(levels) or copies < 2:
+            raise VerifyError(f"the offset runs hold {offsets.shape} offsets, not copies at {len(levels)} taps")
         for index, vcm in enumerate(levels):
             if vcm not in expected["offsets"]:
                 raise VerifyError(f"sizing record: no offset_sigma_mv at {vcm:g} V")
             sigma = float(np.std(offsets[:, index], ddof=1)) * 1e3
             rows.append(Row(TYPICAL, vcm, "offset sigma", "mV", expected["offsets"][vcm], sigma, "ratio",
                             OFFSET_TOLERANCE))
-            rows.append(Row(TYPICAL, vcm, "offset mean", "mV", 0.0, float(np.mean(offsets[:, index])) * 1e3, ""))
+            bound = OFFSET_MEAN_ERRORS * expected["offsets"][vcm] / math.sqrt(copies)
+            rows.append(Row(TYPICAL, vcm, "offset mean", "mV", 0.0, float(np.mean(offsets[:, index])) * 1e3,
+                            "difference", bound))
     return rows
 
 
@@ -537,26 +638,29 @@ def summary(rows):
     for figure in figures:
         judged = [row for row in rows if row.figure == figure and not row.skipped]
         skipped = sum(1 for row in rows if row.figure == figure and row.skipped)
-        relative = judged and (judged[0].judged == "ratio" or (not judged[0].judged and judged[0].unit not in
-                                                                ("V", "mV")))
-        worst = farthest(judged, relative)
+        worst = farthest(judged, judged and judged[0].judged == "ratio")
         if worst is None:
             lines.append(f"{figure}: every point skipped")
             continue
         where = worst.corner + (f" {worst.vcm:g} V" if worst.vcm is not None else "")
-        note = f", {skipped} skipped as off" if skipped else ""
+        note = f", {skipped} skipped" if skipped else ""
         lines.append(f"{figure}: farthest {worst.comparison()} at {where}, {len(judged)} compared{note}")
         failed = [row for row in judged if not row.passed]
         if failed:
-            bound = f"{worst.tolerance * 100:g} %" if worst.judged == "ratio" else f"{worst.tolerance * 1e3:g} mV"
-            failures.append(f"failed: {figure}, {len(failed)} of {len(judged)} points past {bound}, "
+            notes = ""
+            signs = sum(1 for row in failed if row.wrong_sign)
+            if signs:
+                notes += f", {signs} of the wrong sign"
+            for state in sorted({row.state for row in failed if row.state}):
+                notes += f", {sum(1 for row in failed if row.state == state)} {state}"
+            failures.append(f"failed: {figure}, {len(failed)} of {len(judged)} points past {worst.bound()}{notes}, "
                             f"farthest {worst.comparison()} at {where}")
     return lines, failures
 
 
 def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=True, extracted=False, pairs=False):
-    """Print the comparison and return the failure lines, empty when every judged figure is within bounds. With
-    pairs only the corner decks run, and only each pair's gm and VGS are compared."""
+    """Print the comparison and return the failure lines, empty when every figure is within its bound. With pairs
+    only the corner decks run, and only each pair's current, gm and VGS are compared."""
     corners = sorted(corner.name for corner in spec.corners)
     if TYPICAL not in corners:
         raise VerifyError(f"the specification has no {TYPICAL} corner for the offset Monte Carlo")
@@ -577,8 +681,8 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
             failures.append(f"failed: the VGS tolerance {VGS_TOLERANCE_V * 1e3:g} mV is not below half the "
                             f"halving shift, {shift * 1e3 / 2:.1f} mV")
     else:
-        print("verify: extracted netlists name no devices, so each pair's gm and VGS, the bias and start-up "
-              "currents and the equal-current tap are left out; the summed gm is read at the outputs")
+        print("verify: extracted netlists name no devices, so each pair's current, gm and VGS, the bias and start-up "
+              "currents and the switching tap are left out; the summed gm is read at the outputs")
     if pairs:
         print("verify: the pair rows only, from the corner decks; no Monte Carlo")
 
@@ -613,10 +717,6 @@ def verify(spec, record, cells, folder, tables="build/gmid", jobs=2, offsets=Tru
     for row in rows:
         if row.skipped and row.figure.endswith("gm"):
             print(f"  {row.corner} {row.vcm:g} V: {row.skipped}")
-    if not pairs:
-        print("the record predicts only the switch reference VSW (switch_v): VSW is compared with it"
-              + ("" if extracted else ", and the tap voltage where the pairs carry equal currents is printed "
-                 "against it for reference"))
     lines, judged_failures = summary(rows)
     print("\n".join(lines))
     return failures + judged_failures

@@ -2,13 +2,16 @@
 
 import copy
 import json
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from bierail import cli, config, ngspice, verify
+from bierail import cli, config, netlist, ngspice, verify
 
 CORNERS = ["ff_cold", "fs_hot", "sf_cold", "ss_hot", "tt"]
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def _row(predicted, simulated, judged="ratio", tolerance=verify.GM_TOLERANCE, corner="tt", vcm=0.7):
@@ -119,6 +122,8 @@ def _broken(record, change):
     (lambda r: r["input_stage"]["predictions"]["points"]["tt"]["2.5"].update(gm_n_us="42"), "not a number"),
     (lambda r: r["input_stage"]["predictions"]["points"]["tt"]["2.5"].pop("vgs_p_v"), "vgs_p_v is None"),
     (lambda r: r["input_stage"]["predictions"]["bias_unit_ua"].update(tt=float("nan")), "not a number"),
+    (lambda r: r["input_stage"]["predictions"].pop("switching_tap_v"), "no predictions.switching_tap_v"),
+    (lambda r: r["input_stage"]["predictions"]["switching_tap_v"].pop("sf_cold"), "switching_tap_v.sf_cold is None"),
     (lambda r: r["input_stage"]["predictions"].pop("offset_sigma_mv"), "no predictions.offset_sigma_mv"),
     (lambda r: r["input_stage"]["devices"]["pair_n"].update(w_um=True), "not a number"),
     (lambda r: r["input_stage"].update(predictions=[1, 2]), "no input_stage.predictions"),
@@ -378,7 +383,8 @@ def _schematic_run(expected, nmos_vgs_shift=0.0):
 def test_pair_rows_alone(record, shift_mv, passed):
     expected = verify.predictions(record, CORNERS)
     rows = verify.compare(expected, _schematic_run(expected, shift_mv * 1e-3), None, pairs=True)
-    assert {row.figure for row in rows} == {"PMOS pair gm", "PMOS pair VGS", "NMOS pair gm", "NMOS pair VGS"}
+    assert {row.figure for row in rows} == {"PMOS pair current", "PMOS pair gm", "PMOS pair VGS",
+                                            "NMOS pair current", "NMOS pair gm", "NMOS pair VGS"}
     _, failures = verify.summary(rows)
     print(failures)
     assert (not failures) == passed
@@ -423,3 +429,131 @@ def test_extracted_rows_judge_the_output_gm(record, scale, passed):
 def test_extracted_monte_carlo_keeps_every_copy():
     assert len(verify.MONTE_CARLO_SEEDS) * verify.MONTE_CARLO_COPIES == 120
     assert verify.OFFSET_LEVELS_V == (-0.002, 0.002)
+
+
+# hand-made runs from tests/cases
+RUN_CASES = tomllib.loads((CASES / "verify_runs.toml").read_text())["case"]
+
+
+def _changed_run(changes):
+    """The hand-made run with each change made."""
+    run = json.loads((CASES / "verify_run.json").read_text())
+    for change in changes:
+        if change["key"] == "offsets_v":
+            places = [run]
+            key = "offsets_v"
+        else:
+            places = [run["corners"][change["corner"]]] if "corner" in change else list(run["corners"].values())
+            key = change["key"]
+        for place in places:
+            if change.get("drop"):
+                place.pop(key)
+                continue
+            values = np.array(place[key], dtype=float)
+            if "point" in change:
+                column = (slice(None), change["point"]) if key == "offsets_v" else change["point"]
+                values[column] = values[column] * change.get("times", 1.0) + change.get("plus", 0.0)
+            else:
+                values = values * change.get("times", 1.0) + change.get("plus", 0.0)
+            place[key] = values.tolist()
+    return run
+
+
+@pytest.mark.parametrize("case", RUN_CASES, ids=[case["name"] for case in RUN_CASES])
+def test_hand_made_run(case):
+    expected = verify.predictions(json.loads((CASES / "verify_record.json").read_text()), ["ss_hot", "tt"])
+    run = _changed_run(case.get("changes", []))
+    offsets = None if case.get("pairs") else np.array(run["offsets_v"])
+    arguments = (expected, run["corners"], offsets, case.get("extracted", False), case.get("pairs", False))
+    if "error" in case:
+        with pytest.raises(verify.VerifyError, match=case["error"]):
+            verify.compare(*arguments)
+        return
+    rows = verify.compare(*arguments)
+    _, failures = verify.summary(rows)
+    print(verify.table(rows))
+    print("\n".join(failures))
+    assert {row.figure for row in rows if not row.passed} == set(case["fails"])
+    assert len(failures) == len(case["fails"])
+    for text in case.get("says", []):
+        assert any(text in line for line in failures), text
+
+
+def test_hand_made_run_judges_every_row():
+    expected = verify.predictions(json.loads((CASES / "verify_record.json").read_text()), ["ss_hot", "tt"])
+    run = _changed_run([])
+    rows = verify.compare(expected, run["corners"], np.array(run["offsets_v"]))
+    assert all(row.judged in ("ratio", "difference") and row.tolerance > 0 for row in rows)
+    skipped = sorted((row.corner, row.vcm, row.figure) for row in rows if row.skipped)
+    print(skipped)
+    # both pairs off at each end, and the PMOS pair's gm and VGS at ss_hot 7 V, where the record has no gm
+    assert len(skipped) == 3 * 3 + 2
+    assert ("ss_hot", 7.0, "PMOS pair current") not in skipped
+
+
+def test_farthest_value_in_either_order():
+    assert verify.farthest_value([0.95, 1.13], 1.0, relative=True) == 1.13
+    assert verify.farthest_value([1.13, 0.95], 1.0, relative=True) == 1.13
+    assert verify.farthest_value([1.3, 1.2951], 1.3, relative=False) == 1.2951
+    assert verify.farthest_value([1.2951, 1.3], 1.3, relative=False) == 1.2951
+    assert np.isnan(verify.farthest_value([1.0, float("nan")], 1.0, relative=True))
+
+
+def test_missing_corner_run_fails():
+    expected = verify.predictions(json.loads((CASES / "verify_record.json").read_text()), ["ss_hot", "tt"])
+    run = _changed_run([])
+    run["corners"].pop("ss_hot")
+    with pytest.raises(verify.VerifyError, match="ss_hot: no run"):
+        verify.compare(expected, run["corners"], None)
+    with pytest.raises(verify.VerifyError, match=r"the offset runs hold \(4, 2\) offsets"):
+        verify.compare(expected, _changed_run([])["corners"], np.array(run["offsets_v"])[:, :2])
+
+
+# signs and a halved pair in ngspice
+def _stage_with_swapped_outputs(root, folder):
+    """The committed cells with the input stage inside the wrapper of tests/cases, which swaps OUTH and OUTL."""
+    folder.mkdir()
+    drawn = (root / "cells/canrx_input_stage.spice").read_text()
+    assert drawn.count(".subckt canrx_input_stage ") == 1
+    renamed = drawn.replace(".subckt canrx_input_stage ", ".subckt canrx_input_stage_drawn ")
+    wrapper = (CASES / "input_stage_swapped_outputs.spice").read_text()
+    (folder / "canrx_input_stage.spice").write_text(renamed + wrapper)
+    (folder / "canrx_bias.spice").write_text((root / "cells/canrx_bias.spice").read_text())
+    return folder
+
+
+def test_swapped_outputs_fail_at_the_ports(spec, record, root, tmp_path):
+    # the port figures alone, as verify --extracted reads them
+    expected = verify.predictions(record, ["tt"])
+    taps = [point["tap_v"] for _, point in sorted(expected["points"]["tt"].items())]
+    results = {}
+    for name, cells in (("clean", root / "cells"), ("swapped", _stage_with_swapped_outputs(root, tmp_path / "cells"))):
+        found = verify.simulate_corner(spec.corner("tt"), cells, taps, tmp_path / name, extracted=True)
+        _, results[name] = verify.summary(verify.compare(expected, {"tt": found}, None, extracted=True))
+        print(f"{name}: gm_out {np.round(np.array(found['gm_out']) * 1e6, 2).tolist()} uS; {results[name]}")
+    assert results["clean"] == []
+    assert len(results["swapped"]) == 1
+    assert results["swapped"][0].startswith("failed: summed gm at the outputs, 11 of 11 points past 10 %, 11 of the "
+                                            "wrong sign, farthest x-0.")
+
+
+def test_pair_rows_catch_a_halved_nmos_pair(spec, record, root, tmp_path):
+    # the record's predictions of the full pair against netlists rendered with the NMOS pair at half its width
+    halved = copy.deepcopy(record)
+    halved["input_stage"]["devices"]["pair_n"]["w_um"] /= 2
+    cells = tmp_path / "halved"
+    cells.mkdir()
+    (cells / "canrx_input_stage.spice").write_text(netlist.render("canrx_input_stage", halved, "a halved record"))
+    (cells / "canrx_bias.spice").write_text((root / "cells/canrx_bias.spice").read_text())
+    expected = verify.predictions(record, CORNERS)
+    results = {}
+    for name, folder in (("clean", root / "cells"), ("halved", cells)):
+        simulated = {}
+        for corner in CORNERS:
+            taps = [point["tap_v"] for _, point in sorted(expected["points"][corner].items())]
+            simulated[corner] = verify.simulate_corner(spec.corner(corner), folder, taps, tmp_path / name / corner)
+        _, results[name] = verify.summary(verify.compare(expected, simulated, None, pairs=True))
+        print(f"{name}: {results[name]}")
+    assert results["clean"] == []
+    assert any(line.startswith("failed: NMOS pair VGS, ") for line in results["halved"])
+    assert all(line.startswith("failed: NMOS pair ") for line in results["halved"])
