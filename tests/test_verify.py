@@ -557,3 +557,25 @@ def test_pair_rows_catch_a_halved_nmos_pair(spec, record, root, tmp_path):
     assert results["clean"] == []
     assert any(line.startswith("failed: NMOS pair VGS, ") for line in results["halved"])
     assert all(line.startswith("failed: NMOS pair ") for line in results["halved"])
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_a_resized_switch_moves_the_switching_tap(spec, record, root, tmp_path, scale):
+    # a second simulation of the switching tap: the record's predictions against XMSW at half or twice its width
+    resized = copy.deepcopy(record)
+    switch = resized["input_stage"]["devices"]["switch"]
+    switch["w_um"] *= scale
+    switch["fingers"] = round(switch["fingers"] * scale)
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "canrx_input_stage.spice").write_text(netlist.render("canrx_input_stage", resized, "a resized record"))
+    (cells / "canrx_bias.spice").write_text((root / "cells/canrx_bias.spice").read_text())
+    expected = verify.predictions(record, ["tt"])
+    taps = [point["tap_v"] for _, point in sorted(expected["points"]["tt"].items())]
+    found = verify.simulate_corner(spec.corner("tt"), cells, taps, tmp_path / "run")
+    shift = found["tap_switch"] - expected["switching_tap_v"]["tt"]
+    _, failures = verify.summary(verify.compare(expected, {"tt": found}, None))
+    print(f"XMSW at {scale:g} times its width: the switching tap moves {shift * 1e3:+.1f} mV; {failures}")
+    assert abs(shift) > 2 * verify.SWITCHING_TAP_TOLERANCE_V and (shift > 0) == (scale < 1)
+    assert any(line.startswith("failed: tap where XMSW takes half the tail, 1 of 1 points past 10 mV")
+               for line in failures)
