@@ -185,7 +185,7 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | lookup | `bierail lookup DEVICE ...` | figures of one device at one bias, printed |
 | sizing | `bierail size divider`, `bierail size input-stage` | design/canrx.sizing.json |
 | netlists | `bierail netlist` | cells/CELL.spice from templates/CELL.spice.j2 |
-| input stage check | `bierail verify` | a table of predicted and simulated figures, printed |
+| input stage check | `bierail verify` | a table of predicted and simulated figures, each judged against its bound, printed |
 | layout | `bierail layout` | build/gds/CELL.gds, laygo2 on the kit's SG13_dev PCells inside `klayout -zz` |
 | own layout checks | `bierail check guard-rings GDS`, `bierail check centroids GDS` | one verdict line a group or pair, printed |
 | netlists from sign-off | `bierail extracted CELL ...` | build/extracted/CELL.spice, copied from the netlists that the last `signoff run` extracted |
@@ -351,31 +351,52 @@ The figures come from `signoff sim signoff/canrx.toml gm`, with and without `--s
 
     build/venv/bin/python -m bierail.cli verify --record build/design/canrx.sizing.json --cells build/cells
 
-Each corner gets one deck: the bias cell and the input stage with VDD at the corner's supply, OUTH and OUTL held at VDD/2, and the tap common mode swept from the highest of the record's 11 tap points down through the others in steps of about 10 mV, so that each point starts from the solution before it. gm, ids and VGS of XMP1 and XMN1, the bias current from XMB1, the start-up stack's current from XMS1A, VSW and the VDD current are read from that sweep at the tap points. At each tap point an AC run then solves its operating point afresh. That operating point must draw the same VDD current as the sweep within 0.01 % and give the same VSW within 10 uV, or the run fails naming the corner and tap. Every deck shunts each node to ground through 1 Tohm and uses KLU. The offset runs on 120 copies of both cells with the kit's mismatch libraries at tt, ten copies a deck over twelve fixed seeds. The corner decks and the offset decks run two at a time, one ngspice thread each, and the whole run takes about 30 s on two cores (commit e93ceb1). The decks and their logs stay in build/verify.
+Each corner gets one deck: the bias cell and the input stage with VDD at the corner's supply, OUTH and OUTL held at VDD/2, and the tap common mode swept from the highest of the record's 11 tap points down through the others in steps of about 10 mV, so that each point starts from the solution before it. gm, ids and VGS of XMP1 and XMN1, the current of the switch XMSW, the bias current from XMB1, the start-up stack's current from XMS1A, VSW and the VDD current are read from that sweep at the tap points. At each tap point an AC run then solves its operating point afresh. That operating point must draw the same VDD current as the sweep within 0.01 % and give the same VSW within 10 uV, or the run fails naming the corner and tap. Every deck shunts each node to ground through 1 Tohm and uses KLU. The offset runs on 120 copies of both cells with the kit's mismatch libraries at tt, ten copies a deck over twelve fixed seeds. The corner decks and the offset decks run two at a time, one ngspice thread each, and the runs take about 17 s on two cores (`make verify` at commit d8b72ec). The decks and their logs stay in build/verify.
 
 | figure | how it is simulated | bound |
 | --- | --- | --- |
-| each pair's gm, one device | the continuation, at each common-mode point and corner | 10 % |
+| each pair's current, twice one device's | the continuation, at each common-mode point and corner | 15 % |
+| each pair's gm, one device | the same | 10 % |
 | each pair's VGS, one device | the same | 8 mV |
 | summed gm | the same | 10 % |
 | summed gm at the outputs | differential output current over the differential tap voltage at 1 MHz | 10 % |
+| bias current (XMB1) | the continuation, the tap point farthest from the record | 12 % |
+| start-up stack current (XMS1A) | the same | 15 % |
+| switch reference VSW | the same | 5 mV |
+| core current from VDD, largest over the common mode | the continuation, against the record's total, start-up stack included | 10 % |
+| tap where XMSW takes half the PMOS tail | the same continuation, interpolated between its 10 mV steps, against switching_tap_v | 10 mV |
+| tap capacitance, largest over the common mode | gate current at 1 MHz with the taps driven in opposite phase | 15 % |
 | offset sigma at tt | the zero of the line through I(OUTH) - I(OUTL) at -2 and 2 mV, at each tap point, reached by one continuation and solved to reltol 1e-5 | 20 % |
-| bias current (XMB1) | the continuation | printed only |
-| start-up stack current (XMS1A) | the continuation | printed only |
-| switch reference VSW | the continuation | printed only |
-| core current from VDD, largest over the common mode | the continuation, against the record's total, start-up stack included | printed only |
-| tap where the pairs carry equal currents | the same continuation, interpolated between its 10 mV steps | printed against switch_v only |
-| tap capacitance, largest over the common mode | gate current at 1 MHz with the taps driven in opposite phase | printed only |
+| offset mean at tt | the same copies, against 0 | four standard errors of the mean, 0.77 mV to 1.02 mV for 120 copies |
 
-The record predicts only the switch reference (switch_v), not the tap voltage at which the pairs hand over, so the handover point from the sweep is printed beside switch_v for reference. A pair that carries less than 1 % of its largest current at that corner, in the record or in the run, has no meaningful gm or VGS, and its rows are skipped and listed with the currents. A pair whose predicted gm is 0 is skipped too, because the sizing read it below the tables' lowest density.
+Every figure keeps its sign. The deck takes gm_out so that a stage whose OUTH falls as INH rises reads positive, and PSP gives each conducting pair device a positive ids, gm and VGS, PMOS as NMOS. A gm of the right size and the wrong sign therefore fails, on the schematic and on the extracted netlists, and its failure line counts the points of the wrong sign.
+
+A pair that carries less than 1 % of its largest current at that corner, in the record and in the run alike, is off, and its rows are skipped and listed with the currents. A pair that is on in only one of them is judged like any other point, so its current row fails (the failure line says "off in ngspice" or "on in ngspice") unless the two currents still agree within 15 %, which only happens just across the 1 % line. Where the record gives a conducting pair no gm, because the sizing read it below the tables' lowest density, its gm and VGS rows are skipped and its current is judged (the PMOS pair at fs_hot and 5.2 V).
+
+The record predicts the tap at which XMSW takes half the PMOS tail (switching_tap_v), and the deck finds that point in its sweep from the currents of XMSW and XMP1.
+
+Each bound is at least twice the farthest that the healthy design reads, so a figure at twice or half its prediction fails by far. The extracted tap capacitance includes the wiring, which the record leaves out. XMB1, XMS1A, the pair currents and the switching tap are not read on extracted netlists. For XMB1 tests/test_bias_layout.py reads the extracted cell 4.9 % under the record at tt.
+
+| figure, farthest from the record | schematic, `make verify` | extracted, `make verify-extracted` | bound |
+| --- | --- | --- | --- |
+| each pair's current | x0.938 (NMOS pair, sf_cold, 1.6 V) | not read | 15 % |
+| bias current (XMB1) | x0.966 (ss_hot) | not read | 12 % |
+| start-up stack current (XMS1A) | x1.067 (sf_cold) | not read | 15 % |
+| switch reference VSW | +0.6 mV (ff_cold) | -1.3 mV (tt) | 5 mV |
+| core current from VDD | x0.971 (ss_hot) | x0.950 (ss_hot) | 10 % |
+| tap where XMSW takes half the PMOS tail | +0.7 mV (tt) | not read | 10 mV |
+| tap capacitance | x1.030 (ff_cold) | x1.068 (fs_hot) | 15 % |
+| offset mean | +0.40 mV (5.2 V) | +0.37 mV (5.2 V) | 0.77 mV to 1.02 mV |
+
+Both runs are of commit d8b72ec. With XMSW drawn at half or twice its width, the switching tap at tt moves by +37.2 mV and -31.8 mV and the pair currents in the handover fail as well (`pytest -s tests/test_verify.py -k resized` at commit 5eb5f92).
 
 The VGS bound comes from the gm/ID tables. Halving a pair's width at its predicted current moves its VGS by 16.9 mV at the least (the NMOS pair at sf_cold, 1.6 V, near the handover) and by 27 mV to 50 mV where a pair carries its whole current. The bound of 8 mV sits below half the least of those shifts, so a pair drawn at half its width cannot pass. Each run reads the shifts again at the record's currents and fails if the bound is no longer below half.
 
-A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command.
+A missing or garbled record section, a missing netlist, an ngspice failure, a printed figure that is missing, or a tap admittance that is not capacitive fails the command. A figure that is not a number fails its row.
 
-`--pairs` runs only the corner decks and compares each pair's gm and VGS. The halved_nmos_pair fault runs it, in about 6 s.
+`--pairs` runs only the corner decks and compares each pair's current, gm and VGS. The halved_nmos_pair fault runs it, in about 6 s.
 
-With `--extracted` the same decks run on the netlists in build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma. The offset decks solve the same 120 copies at two differential levels. On seed 31 that agreed within 2.6 uV, extracted, and 2.1 uV, schematic, with a sweep every 2 mV from -16 mV to 16 mV, where the three-level sweep that it replaced was 20.7 uV off. An extracted offset deck takes 30 s to 49 s, and the whole extracted run about 5.5 minutes on two cores (commit e93ceb1). `make test` runs it after the schematic run.
+With `--extracted` the same decks run on the netlists in build/extracted. Magic names the extracted devices by number, so only the figures read at the ports are compared: the summed gm at the outputs, VSW, the core current, the tap capacitance and the offset sigma and mean. The offset decks solve the same 120 copies at two differential levels. On seed 31 that agreed within 2.6 uV, extracted, and 2.1 uV, schematic, with a sweep every 2 mV from -16 mV to 16 mV, where the three-level sweep that it replaced was 20.7 uV off. An extracted offset deck takes 30 s to 49 s, and the whole extracted run about 5.5 minutes on two cores (commit e93ceb1). `make test` runs it after the schematic run.
 
     make extract
     build/venv/bin/python -m bierail.cli verify --extracted --record build/design/canrx.sizing.json
