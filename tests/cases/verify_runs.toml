@@ -129,6 +129,18 @@ changes = [{key = "i_vdd", times = 0.8999}]
 fails = ["core current from VDD, largest"]
 
 [[case]]
+name = "core_current_twice"
+changes = [{key = "i_vdd", times = 2.0}]
+fails = ["core current from VDD, largest"]
+says = ["failed: core current from VDD, largest, 2 of 2 points past 10 %, farthest x2.000"]
+
+[[case]]
+name = "core_current_twice_extracted"
+extracted = true
+changes = [{key = "i_vdd", times = 2.0}]
+fails = ["core current from VDD, largest"]
+
+[[case]]
 name = "core_current_just_past_below_extracted"
 extracted = true
 changes = [{key = "i_vdd", corner = "tt", times = 0.8999}]
@@ -170,6 +182,12 @@ changes = [{key = "ids_bias", times = 0.8799}]
 fails = ["bias current, XMB1"]
 
 [[case]]
+name = "bias_current_half"
+changes = [{key = "ids_bias", times = 0.5}]
+fails = ["bias current, XMB1"]
+says = ["failed: bias current, XMB1, 2 of 2 points past 12 %, farthest x0.500"]
+
+[[case]]
 name = "bias_current_farthest_low_first"
 changes = [{key = "ids_bias", corner = "tt", point = 0, times = 0.95}, {key = "ids_bias", corner = "tt", point = 2, times = 1.13}]
 fails = ["bias current, XMB1"]
@@ -198,6 +216,12 @@ name = "startup_current_just_past_above"
 changes = [{key = "ids_startup", times = 1.1501}]
 fails = ["start-up stack current, XMS1A"]
 says = ["failed: start-up stack current, XMS1A, 2 of 2 points past 15 %"]
+
+[[case]]
+name = "startup_current_twice"
+changes = [{key = "ids_startup", times = 2.0}]
+fails = ["start-up stack current, XMS1A"]
+says = ["farthest x2.000"]
 
 [[case]]
 name = "startup_current_just_inside_below"
