@@ -215,9 +215,10 @@ signoff/pending that stands for it is named instead.
      - moderate
      - 10 uA tails and 5 uA cascodes. Every branch is listed in the sizing record at every corner (currents_ua),
        with the worst total.
-     - the record's currents_ua, start-up stack included, printed beside the VDD current of ``bierail verify``
-       at every corner (69.6 uA predicted and 68.7 uA simulated at tt, commit e93ceb1) but not judged yet;
-       core_current on signoff/pending until the supply bench exists
+     - the record's currents_ua, start-up stack included, held against the VDD current of ``bierail verify`` at
+       every corner within 10 % on the schematics and the extracted cells (tests/test_verify.py, cases
+       core_current_twice and core_current_twice_extracted); core_current on signoff/pending until the supply
+       bench exists
    * - R23
      - Flatness, input capacitance and the halved-pair catch pulled against each other. 1:1 steering left 22 % to
        41 % excess gm at -55 C for L = 2 um, weak-inversion sizes gave 0.85 pF per tap, and halving the NMOS width
@@ -245,6 +246,22 @@ signoff/pending that stands for it is named instead.
        by a sweep agrees with a shunted operating point), tests/test_verify.py (an operating point that disagrees
        with the continuation fails, the sf_cold current against a second simulation), tests/test_gm_bench.py
        (the continuation bench against the AC form)
+   * - R25
+     - ``bierail verify`` and the centroid check could not fail on what they printed. The tap capacitance times 2
+       or 0.5, the core current times 2, VSW 1 V off, both pairs at 0 A and a gm of the wrong sign all passed
+       verify. Moving every XMNF1 unit by 1 um, or strapping the INH and INL columns on Metal3, passed the centroid
+       check, which read back only the two input pairs.
+     - serious
+     - verify judges every figure that it prints against a bound named once in bierail/verify.py, keeps the sign
+       of every gm, and fails a pair that is on in the record and off in ngspice or the reverse. Each cell's sizing
+       module lists every matched group in MATCHED_GROUPS, halves that share a gate told apart by drain and
+       source, and ``bierail check centroids`` reads each back from the GDS, failing a gate or diffusion that
+       reaches two labels. ``make centroids`` runs on every drawn cell that lists groups.
+     - tests/test_verify.py with tests/cases/verify_runs.toml (79 hand-made cases, among them tap_capacitance_twice,
+       tap_capacitance_half, core_current_twice, switch_reference_a_volt_high, both_pairs_at_zero_at_tt and
+       output_gm_of_the_wrong_sign, each also on the extracted path, and test_swapped_outputs_fail_at_the_ports),
+       tests/test_centroids.py, tests/test_input_stage_layout.py (16 edited layouts, the moved XMNF1 and the
+       INH-INL strap among them) and tests/test_bias_layout.py (7 edited mirrors)
    * - R27
      - CI took 48.5 minutes on two cores with three cells drawn. The stress grid restarted every row from a far
        point (689 s a corner on one core), pytest used one core, and four pieces of work ran twice.
