@@ -1,10 +1,11 @@
 # bierail command line
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from . import config, kit, netlist, ngspice, rawfile, sizing, spice
+from . import config, files, kit, netlist, ngspice, rawfile, sizing, spice
 from .tables import TableError
 
 LIMITS = "signoff/canrx.limits.toml"
@@ -40,13 +41,17 @@ def _cells(asked):
 
 
 def _netlist(args):
-    for path in netlist.write(_cells(args.cells), args.record, args.out):
+    cells = _cells(args.cells)
+    files.check_folder(args.out)
+    for path in netlist.write(cells, args.record, args.out):
         print(f"wrote {path}")
 
 
 def _layout(args):
     from . import layout
-    for cell in _cells(args.cells):
+    cells = _cells(args.cells)
+    files.check_folder(args.out)
+    for cell in cells:
         gds = f"{args.out}/{cell}.gds"
         print(f"drawing {cell} into {gds}")
         try:
@@ -58,6 +63,7 @@ def _layout(args):
 def _tables(args):
     from . import tables
     spec = config.specification(args.limits)
+    files.check_folder(args.out)
     tables.build(args.out, args.corners or tables.CORNERS, spec.kit, args.jobs)
     if args.charts:
         from . import charts
@@ -101,6 +107,7 @@ def _verify(args):
     spec = config.specification(args.limits)
     record = netlist.read_record(args.record)
     cells = args.cells or ("build/extracted" if args.extracted else "cells")
+    files.check_folder(args.out)
     kind = "extracted netlists" if args.extracted else "netlists"
     print(f"verify: {args.record} against ngspice runs of the {kind} in {cells}")
     try:
@@ -116,6 +123,7 @@ def _verify(args):
 
 def _extracted(args):
     from . import extracted
+    files.check_folder(args.out)
     try:
         for path in extracted.take(args.report, args.cells, args.out):
             print(f"wrote {path}")
@@ -209,8 +217,12 @@ def main(argv=None):
     try:
         args.run(args)
     except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError, ngspice.SimulationError,
-            rawfile.RawError, TableError, CommandFailed) as error:
+            rawfile.RawError, TableError, files.OutputError, CommandFailed) as error:
         print(f"bierail: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        # A file that fails past the checks up front still gives one line, naming the file.
+        print(f"bierail: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 
