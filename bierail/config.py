@@ -68,8 +68,12 @@ def specification(path):
     data = _load(path, "limits file")
     try:
         kit.root(data["kit"])
+        processes = kit.mos_corners(data["kit"])
         corners = []
         for entry in data["corner"]:
+            if entry["process"] not in processes:
+                raise ConfigError(f"{path}: corner {entry['name']}: process {entry['process']!r} is no section of "
+                                  f"the kit's cornerMOShv.lib ({', '.join(processes)})")
             res = entry.get("res")
             if res not in _RES:
                 raise ConfigError(f"{path}: corner {entry['name']}: unknown resistor corner {res!r}")

@@ -38,6 +38,19 @@ def spiceinit(kit):
     return path
 
 
+def mos_corners(kit):
+    """The process corners of the 3.3 V devices: each .LIB mos_NAME section of the kit's cornerMOShv.lib."""
+    path = models(kit) / "cornerMOShv.lib"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: unreadable ({error.strerror})") from None
+    found = re.findall(r"^\s*\.lib\s+mos_(\w+)\s*$", text, re.M | re.I)
+    if not found:
+        raise KitError(f"{path}: no .LIB mos_ sections")
+    return found
+
+
 @dataclass(frozen=True)
 class Resistor:
     """rppd as the kit's r3_cmc model describes it, lengths in um."""
