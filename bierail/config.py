@@ -1,5 +1,6 @@
 # Specification and design targets
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -150,6 +151,67 @@ INPUT_STAGE_KEYS = {
 }
 
 
+# Least value of each design key, and whether the key may equal it; every item of a list is held to it
+LEAST = {
+    "divider": {
+        "threshold_mv": (0, False), "threshold_tolerance_mv": (0, False), "k": (0, False), "a": (0, False),
+        "ratio_tolerance": (0, False), "segments_min": (1, True), "segments_max": (1, True),
+        "arm_units_max": (1, True), "margin_v": (0, True), "nmos_drain_below_vdd_v": (0, True),
+        "tap_floor_v": (0, True), "tap_headroom_v": (0, True), "sigma_max_mv": (0, False),
+        "tap_delay_max_ns": (0, False), "tap_load_pf": (0, False), "extracted_capacitance_scale": (0, False),
+        "bus_step_v": (0, False), "bus_edge_ns": (0, False), "unit_w_min_um": (0, False),
+        "unit_w_max_um": (0, False), "unit_l_min_um": (0, False), "unit_l_max_um": (0, False),
+        "ladder_w_um": (0, False), "ladder_l_um": (0, False), "diode_w_um": (0, False), "diode_l_um": (0, False),
+        "island_xd_um": (0, False),
+    },
+    "input_stage": {
+        "tail_ua": (0, False), "cascode_ua": (0, False), "unit_ua": (0, False), "finger_um": (0, False),
+        "pair_l_um": (0, False), "source_l_um": (0, False), "cascode_l_um": (0, False),
+        "source_gm_id": (0, False), "beta_ratio": (2, True), "pair_gm_id": (0, False), "mirror_ratios": (0, False),
+        "spread_target_pct": (0, False), "fold_n_vds_v": (0, False), "fold_p_vds_v": (0, False),
+    },
+}
+
+# Pairs of design keys whose first must not exceed the second
+ORDERED = {
+    "divider": (("segments_min", "segments_max"), ("unit_w_min_um", "unit_w_max_um"),
+                ("unit_l_min_um", "unit_l_max_um"), ("pin_min_v", "pin_max_v")),
+}
+
+CHOICES = {"divider": {"body_scheme": ("substrate", "islands")}}
+
+
+def _shown(value):
+    if isinstance(value, list):
+        return "[" + ", ".join(f"{item:g}" for item in value) + "]"
+    return f"{value:g}" if isinstance(value, (int, float)) else repr(value)
+
+
+def _check_ranges(path, name, found):
+    """Refuse a design value that is not finite, lies below its key's least value or out of order with another."""
+    for key, value in found.items():
+        if any(isinstance(item, float) and not math.isfinite(item) for item in (value if isinstance(value, list)
+                                                                               else [value])):
+            raise ConfigError(f"{path}: [{name}] {key} = {_shown(value)} is not a finite number")
+    for key, (least, equal) in LEAST[name].items():
+        value = found[key]
+        for item in value if isinstance(value, list) else [value]:
+            if item < least or (item == least and not equal):
+                bound = "at least" if equal else "above"
+                raise ConfigError(f"{path}: [{name}] {key} = {_shown(value)} must be {bound} {least:g}")
+    for low, high in ORDERED.get(name, ()):
+        if found[low] > found[high]:
+            raise ConfigError(f"{path}: [{name}] {low} = {found[low]:g} is above {high} = {found[high]:g}")
+    for key, allowed in CHOICES.get(name, {}).items():
+        if found[key] not in allowed:
+            raise ConfigError(f"{path}: [{name}] {key} = {found[key]!r} is none of {', '.join(allowed)}")
+
+    # arm B takes what k and a leave of the tap's conductance
+    if name == "divider" and found["k"] + found["a"] >= 1:
+        raise ConfigError(f"{path}: [divider] k + a = {found['k'] + found['a']:g} must be below 1, or arm B "
+                          "has no conductance left")
+
+
 def _section(path, data, name, keys):
     section = data.get(name)
     if not isinstance(section, dict):
@@ -178,8 +240,10 @@ def _section(path, data, name, keys):
 
 def design(path):
     data = _load(path, "design file")
-    targets = _section(path, data, "divider", DIVIDER_KEYS)
-    found = {"divider": targets}
+    found = {"divider": _section(path, data, "divider", DIVIDER_KEYS), "file": str(path)}
     if "input_stage" in data:
         found["input_stage"] = _section(path, data, "input_stage", INPUT_STAGE_KEYS)
+    for name in ("divider", "input_stage"):
+        if name in found:
+            _check_ranges(path, name, found[name])
     return found
