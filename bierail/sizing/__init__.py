@@ -2,6 +2,7 @@
 
 import importlib
 import json
+import math
 import pkgutil
 
 from .. import files
@@ -30,6 +31,42 @@ def rounded(value, digits=4):
     if hasattr(value, "item"):
         return rounded(value.item(), digits)
     return value
+
+
+KINDS = {"number": "a positive number", "count": "a positive whole number", "name": "a name"}
+
+
+def field(record, dotted, kind="number"):
+    """A value of the sizing record by its dotted name, refused unless it is of its kind."""
+    value = record
+    for key in dotted.split("."):
+        if not isinstance(value, dict) or key not in value:
+            raise SizingError(f"{dotted} is missing")
+        value = value[key]
+    number = isinstance(value, (int, float)) and not isinstance(value, bool)
+    if kind == "name":
+        fits = isinstance(value, str) and bool(value)
+    elif kind == "count":
+        fits = number and isinstance(value, int) and value >= 1
+    else:
+        fits = number and math.isfinite(value) and value > 0
+    if not fits:
+        raise SizingError(f"{dotted} = {json.dumps(value)} is not {KINDS[kind]}")
+    return value
+
+
+def devices(record, section):
+    """Every transistor of a record's section as the templates take it, each value checked."""
+    listed = record.get(section) if isinstance(record, dict) else None
+    listed = listed.get("devices") if isinstance(listed, dict) else None
+    if not isinstance(listed, dict) or not listed:
+        raise SizingError(f"{section}.devices is missing")
+    found = {}
+    for name in listed:
+        where = f"{section}.devices.{name}"
+        found[name] = {"model": field(record, f"{where}.model", "name"), "w": f"{field(record, f'{where}.w_um'):g}u",
+                       "l": f"{field(record, f'{where}.l_um'):g}u", "ng": field(record, f"{where}.fingers", "count")}
+    return found
 
 
 def generator_line(limits, design):

@@ -1,6 +1,6 @@
 # Bias cell netlist
 
-from . import SizingError
+from . import SizingError, devices, field
 
 CELL = "canrx_bias"
 
@@ -26,21 +26,21 @@ GUARD_RINGS = (
 )
 
 
-def size(spec, design):
+def check_inputs(spec, design):
     raise SizingError("the bias is sized with the input stage: run bierail size input-stage")
 
 
+def size(spec, design):
+    check_inputs(spec, design)
+
+
 def netlist_context(record):
-    """What templates/canrx_bias.spice.j2 needs from the input stage's record."""
-    try:
-        section = record["input_stage"]
-        devices = {name: {"model": dev["model"], "w": f"{dev['w_um']:g}u", "l": f"{dev['l_um']:g}u",
-                          "ng": dev["fingers"]} for name, dev in section["devices"].items()}
-        resistor = section["resistor"]
-        reference = section["reference"]
-        return {"devices": devices, "startup_stack": section["startup_stack"],
-                "resistor": {"w": f"{resistor['w_um']:g}u", "l": f"{resistor['l_um']:g}u", "m": resistor["m"]},
-                "reference": {"w": f"{reference['w_um']:g}u", "top_l": f"{reference['top_l_um']:g}u",
-                              "bottom_l": f"{reference['bottom_l_um']:g}u"}}
-    except (KeyError, TypeError) as error:
-        raise SizingError(f"sizing record has no usable bias ({error!r})") from error
+    """What templates/canrx_bias.spice.j2 needs from the input stage's record, each value checked."""
+    return {"devices": devices(record, "input_stage"),
+            "startup_stack": field(record, "input_stage.startup_stack", "count"),
+            "resistor": {"w": f"{field(record, 'input_stage.resistor.w_um'):g}u",
+                         "l": f"{field(record, 'input_stage.resistor.l_um'):g}u",
+                         "m": field(record, "input_stage.resistor.m", "count")},
+            "reference": {"w": f"{field(record, 'input_stage.reference.w_um'):g}u",
+                          "top_l": f"{field(record, 'input_stage.reference.top_l_um'):g}u",
+                          "bottom_l": f"{field(record, 'input_stage.reference.bottom_l_um'):g}u"}}

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import divider_body, kit, parallel
-from . import SizingError, rounded, worst
+from . import SizingError, field, rounded, worst
 
 CELL = "canrx_divider"
 
@@ -714,21 +714,19 @@ def summary(body):
 
 
 def netlist_context(record):
-    """What templates/canrx_divider.spice.j2 needs from the sizing record."""
-    try:
-        section = record["divider"]
-        unit = section["unit"]
-        body = section["body"]
-        context_body = {"scheme": body["scheme"]}
-        if body["scheme"] == "islands":
-            context_body["ladder"] = {"w": f"{body['ladder']['w_um']:g}u", "l": f"{body['ladder']['l_um']:g}u"}
-            context_body["diode"] = {"w": f"{body['diode']['w_um']:g}u", "l": f"{body['diode']['l_um']:g}u"}
-        elif body["scheme"] != "substrate":
-            raise SizingError(f"sizing record names an unknown body scheme {body['scheme']!r}")
-        return {"arms": section["arms"], "unit": {"w": f"{unit['w_um']:g}u", "l": f"{unit['l_um']:g}u"},
-                "body": context_body}
-    except (KeyError, TypeError) as error:
-        raise SizingError(f"sizing record has no usable divider ({error!r})") from error
+    """What templates/canrx_divider.spice.j2 needs from the sizing record, each value checked."""
+    scheme = field(record, "divider.body.scheme", "name")
+    body = {"scheme": scheme}
+    if scheme == "islands":
+        for part in ("ladder", "diode"):
+            body[part] = {"w": f"{field(record, f'divider.body.{part}.w_um'):g}u",
+                          "l": f"{field(record, f'divider.body.{part}.l_um'):g}u"}
+    elif scheme != "substrate":
+        raise SizingError(f"divider.body.scheme = {scheme!r} is none of {', '.join(BODY_SCHEMES)}")
+    arms = {arm: {count: field(record, f"divider.arms.{arm}.{count}", "count") for count in ("series", "parallel")}
+            for arm in ARMS}
+    unit = {"w": f"{field(record, 'divider.unit.w_um'):g}u", "l": f"{field(record, 'divider.unit.l_um'):g}u"}
+    return {"arms": arms, "unit": unit, "body": body}
 
 
 def divider_from_record(data):

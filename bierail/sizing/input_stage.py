@@ -8,7 +8,7 @@ import numpy as np
 
 from .. import gmid, kit
 from ..tables import TableError
-from . import SizingError, rounded, worst
+from . import SizingError, devices, field, rounded, worst
 from . import divider as divider_sizing
 
 CELL = "canrx_input_stage"
@@ -709,11 +709,5 @@ def summary(body):
 
 
 def netlist_context(record):
-    """What templates/canrx_input_stage.spice.j2 needs from the sizing record."""
-    try:
-        section = record["input_stage"]
-        devices = {name: {"model": dev["model"], "w": f"{dev['w_um']:g}u", "l": f"{dev['l_um']:g}u",
-                          "ng": dev["fingers"]} for name, dev in section["devices"].items()}
-        return {"devices": devices, "mirror": {"ratio": section["mirror_ratio"]}}
-    except (KeyError, TypeError) as error:
-        raise SizingError(f"sizing record has no usable input stage ({error!r})") from error
+    """What templates/canrx_input_stage.spice.j2 needs from the sizing record, each value checked."""
+    return {"devices": devices(record, "input_stage"), "mirror": {"ratio": field(record, "input_stage.mirror_ratio")}}
