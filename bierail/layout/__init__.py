@@ -60,10 +60,12 @@ def build(cell, netlist, gds):
     module = generator(cell)
     netlist, gds = Path(netlist).resolve(), Path(gds).resolve()
     try:
-        if cell not in spice.read(netlist):
-            raise LayoutError(f"{netlist}: no subcircuit {cell}")
+        found = spice.read(netlist)
     except spice.NetlistError as error:
         raise LayoutError(str(error)) from None
+    if cell not in found:
+        raise LayoutError(f"{netlist}: no subcircuit {cell}")
+    check_ports(cell, found[cell].ports, netlist)
     kit()
     gds.parent.mkdir(parents=True, exist_ok=True)
     drawn = files.partial(gds).with_suffix(".gds")
@@ -73,6 +75,21 @@ def build(cell, netlist, gds):
     finally:
         drawn.unlink(missing_ok=True)
     return gds
+
+
+def check_ports(cell, ports, netlist):
+    """Refuse a netlist whose subcircuit has other ports than the cell's template, which LVS would only catch
+    against the committed schematic."""
+    from bierail.netlist import ports as template_ports
+    expected = template_ports(cell)
+    if ports == expected:
+        return
+    foreign = [port for port in ports if port not in expected]
+    missing = [port for port in expected if port not in ports]
+    text = ", ".join([f"{port} is no port of the cell" for port in foreign] +
+                     [f"{port} is missing" for port in missing])
+    raise LayoutError(f"{netlist}: {cell}: {text or 'the ports are in another order'} (the cell's ports are "
+                      f"{' '.join(expected)})")
 
 
 def _run(cell, module, netlist, drawn, gds):
