@@ -17,6 +17,8 @@ def _size(args):
     module = sizing.block(args.block)
     spec = config.specification(args.limits)
     design = dict(config.design(args.design), record=args.record, tables=args.tables)
+    files.check_folder(Path(args.record).parent)
+    module.check_inputs(spec, design)
     print(f"sizing {args.block} from {args.limits} and {args.design}")
     found = module.size(spec, design)
     body = module.record(found, spec, design)

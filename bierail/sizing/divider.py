@@ -455,9 +455,13 @@ def check_islands(rows):
 def tap_delay(divider, resistor, corner, targets, kit_name, scale=1.0):
     """Tap delay per edge in ns; scale multiplies the model's end capacitance."""
     unit = resistor.ohm(divider.w_um, divider.l_um, corner.res, corner.temp)
-    delays = divider.tap_delays(corner.vdd, unit, scale * resistor.end_farad(divider.w_um, divider.l_um),
-                                targets["tap_load_pf"] * 1e-12, targets["bus_step_v"],
-                                targets["bus_edge_ns"] * 1e-9, islands_network(divider, targets, corner, kit_name, scale))
+    try:
+        delays = divider.tap_delays(corner.vdd, unit, scale * resistor.end_farad(divider.w_um, divider.l_um),
+                                    targets["tap_load_pf"] * 1e-12, targets["bus_step_v"],
+                                    targets["bus_edge_ns"] * 1e-9, islands_network(divider, targets, corner,
+                                                                                   kit_name, scale))
+    except ValueError as error:
+        raise SizingError(f"tap delay at {corner.name}: {error}") from None
     return {edge: value * 1e9 for edge, value in delays.items()}
 
 
@@ -509,10 +513,11 @@ def _ladder_threshold(divider, targets, corner, kit_name, case):
     return value, solved
 
 
-def fit_unit(divider, resistor, spec, targets):
-    """Smallest unit area that meets the delay and the sigma targets, or None."""
+def fit_unit(divider, resistor, spec, targets, label="divider"):
+    """Smallest unit area that meets the delay and the sigma targets, or None; one progress line a width."""
     corner = spec.corner(targets["delay_corner"])
     scale = targets["extracted_capacitance_scale"]
+    vrefp = spec.typical().vdd
     lengths = _grid(targets["unit_l_min_um"], targets["unit_l_max_um"], 0.1)
     for width in _grid(targets["unit_w_min_um"], targets["unit_w_max_um"], 0.1):
 
@@ -522,6 +527,8 @@ def fit_unit(divider, resistor, spec, targets):
                 <= targets["tap_delay_max_ns"]
 
         if not fast(lengths[0]):
+            print(f"{label}, W {width:g} um: slower than {targets['tap_delay_max_ns']:g} ns at L {lengths[0]:g} um",
+                  flush=True)
             continue
         low, high = 0, len(lengths) - 1
         if fast(lengths[high]):
@@ -533,7 +540,17 @@ def fit_unit(divider, resistor, spec, targets):
             else:
                 high = middle
         sized = with_unit(divider, width, lengths[low])
-        if max(divider_sigma(sized, resistor, spec, targets).values()) <= targets["sigma_max_mv"]:
+
+        # The rppd units alone bound the sigma from below, so the rungs are left out once those miss.
+        unit = resistor.sigma_rel(width, lengths[low])
+        sigma = max(sized.sigma(vcm, vrefp, unit) * 1000 for vcm in spec.vcm_range())
+        part = " from the rppd units alone"
+        if sigma <= targets["sigma_max_mv"]:
+            sigma = max(divider_sigma(sized, resistor, spec, targets).values())
+            part = ""
+        print(f"{label}, W {width:g} um: L {lengths[low]:g} um settles in time, sigma {sigma:.2f} mV{part}",
+              flush=True)
+        if sigma <= targets["sigma_max_mv"]:
             return sized
     return None
 
@@ -545,6 +562,52 @@ def check_specification(spec):
         if corner.vdd > limit:
             raise SizingError(f"corner {corner.name}: VDD {corner.vdd:g} V is above row device_stress's "
                               f"{limit:g} V, which the n-well at VDD would exceed to the substrate")
+
+
+def no_candidates(targets):
+    return (f"no unit counts hold threshold_mv = {targets['threshold_mv']:g} within threshold_tolerance_mv = "
+            f"{targets['threshold_tolerance_mv']:g} for segments_min = {targets['segments_min']} to segments_max = "
+            f"{targets['segments_max']}, arm_units_max = {targets['arm_units_max']}, k = {targets['k']:g}, "
+            f"a = {targets['a']:g} and ratio_tolerance = {targets['ratio_tolerance']:g}")
+
+
+def check_inputs(spec, design):
+    """Refuse targets that the search can be known to miss before it starts: a supply above the stress limit, an
+    unknown delay corner, a bus step that never crosses the threshold, no unit counts for the threshold, and a sigma
+    target under what the largest unit of the search range gives."""
+    check_specification(spec)
+    targets = design["divider"]
+    where = f"{design.get('file', 'design file')}: [divider]"
+    names = sorted(corner.name for corner in spec.corners)
+    if targets["delay_corner"] not in names:
+        raise SizingError(f"{where} delay_corner = {targets['delay_corner']!r} is none of the specification's "
+                          f"corners ({', '.join(names)})")
+
+    # the threshold moves with VREFP, so the highest supply asks the most of the bus step
+    typical = spec.typical().vdd
+    highest = max(spec.corners, key=lambda c: (c.vdd, c.name))
+    threshold = (targets["threshold_mv"] + targets["threshold_tolerance_mv"]) * highest.vdd / typical
+    if threshold >= targets["bus_step_v"] * 1000:
+        raise SizingError(f"{where} bus_step_v = {targets['bus_step_v']:g} never crosses the threshold at "
+                          f"{highest.name}, up to {threshold:.1f} mV at VREFP {highest.vdd:g} V for threshold_mv = "
+                          f"{targets['threshold_mv']:g}")
+
+    ratios = candidates(spec, targets)
+    if not ratios:
+        raise SizingError(f"{where} {no_candidates(targets)}")
+
+    # least unit mismatch over the search range, to which the rungs only add
+    resistor = kit.rppd(spec.kit)
+    widths = np.array(_grid(targets["unit_w_min_um"], targets["unit_w_max_um"], 0.1))[:, None]
+    lengths = np.array(_grid(targets["unit_l_min_um"], targets["unit_l_max_um"], 0.1))[None, :]
+    spread = resistor.sigma_rel(widths, lengths)
+    row, column = np.unravel_index(np.argmin(spread), spread.shape)
+    least = min(max(found.sigma(vcm, typical, float(spread[row, column])) * 1000 for vcm in spec.vcm_range())
+                for found in ratios)
+    if least > targets["sigma_max_mv"]:
+        raise SizingError(f"{where} sigma_max_mv = {targets['sigma_max_mv']:g} is out of reach: the rppd units "
+                          f"alone give at least {least:.2f} mV, with units of {widths[row, 0]:g} um x "
+                          f"{lengths[0, column]:g} um inside unit_w_max_um and unit_l_max_um")
 
 
 def check_thresholds(divider, spec, targets=None):
@@ -603,7 +666,7 @@ def size(spec, design):
     resistor = kit.rppd(spec.kit)
     ratios = candidates(spec, targets)
     if not ratios:
-        raise SizingError("no unit counts hold the threshold within its tolerance")
+        raise SizingError(no_candidates(targets))
 
     # ratios that keep every node inside its stress bounds
     passing = [d for d in ratios if not failures(constraints(d, spec, targets), targets["margin_v"])]
@@ -615,9 +678,16 @@ def size(spec, design):
         raise SizingError(f"no divider ratio keeps the stress margins: {text}")
 
     # smallest area that meets delay and matching
-    sized = [d for d in (fit_unit(d, resistor, spec, targets) for d in passing) if d is not None]
+    widths = len(_grid(targets["unit_w_min_um"], targets["unit_w_max_um"], 0.1))
+    print(f"divider: {len(passing)} of {len(ratios)} unit counts keep the stress margins, each searched over "
+          f"{widths} unit widths", flush=True)
+    sized = [d for d in (fit_unit(d, resistor, spec, targets, f"divider: counts {number} of {len(passing)}")
+                         for number, d in enumerate(passing, 1)) if d is not None]
     if not sized:
-        raise SizingError("no unit meets both the tap delay and the divider sigma targets")
+        raise SizingError(f"{design.get('file', 'design file')}: [divider] no unit from "
+                          f"{targets['unit_w_min_um']:g} um to {targets['unit_w_max_um']:g} um wide meets both "
+                          f"tap_delay_max_ns = {targets['tap_delay_max_ns']:g} and sigma_max_mv = "
+                          f"{targets['sigma_max_mv']:g}, over {widths} widths for each of {len(passing)} unit counts")
     chosen = min(sized, key=lambda d: (d.total_units() * d.w_um * d.l_um, d.total_units(),
                                        json.dumps([d.series, d.parallel], sort_keys=True)))
     check_thresholds(chosen, spec, targets)

@@ -458,11 +458,31 @@ def fit_resistor(stage, corner, unit, folder):
     return Stage(**{**stage.__dict__, "resistor": {"w_um": 1.0, "l_um": round(0.5 * (low + high), 1), "m": 1}})
 
 
+def check_inputs(spec, design, folder=None, divider=None):
+    """Refuse what can be known before the search: a missing or garbled table, a length or finger width that the
+    tables do not hold, and a record without a divider unless one is given."""
+    folder = folder or design.get("tables", TABLES)
+    found = targets(design)
+    where = f"{design.get('file', 'design file')}: [input_stage]"
+    for model, corner in itertools.product((NMOS, PMOS), sorted(spec.corners, key=lambda c: c.name)):
+        table = _table(model, corner, folder)
+        lengths = table.axes["lengths"]
+        for key in ("pair_l_um", "source_l_um", "cascode_l_um"):
+            if not lengths[0] - 1e-9 <= found[key] <= lengths[-1] + 1e-9:
+                raise SizingError(f"{where} {key} = {found[key]:g} is outside the tables' lengths for {model} "
+                                  f"({lengths[0]:g} to {lengths[-1]:g} um)")
+        widths = table.axes["widths"]
+        if not np.any(np.abs(widths - found["finger_um"]) < 1e-6):
+            raise SizingError(f"{where} finger_um = {found['finger_um']:g} is no tabled finger width "
+                              f"({', '.join(f'{width:g}' for width in widths)} um)")
+    if divider is None:
+        _divider(design, spec)
+
+
 def size(spec, design, folder=None, divider=None):
     """(stage, divider): see choose."""
     folder = folder or design.get("tables", TABLES)
-    for model, corner in itertools.product((NMOS, PMOS), sorted(spec.corners, key=lambda c: c.name)):
-        _table(model, corner, folder)
+    check_inputs(spec, design, folder, divider)
     divider = divider or _divider(design, spec)
     return choose(spec, design, divider, folder), divider
 
@@ -471,22 +491,28 @@ def choose(spec, design, divider, folder=TABLES):
     """The pairs' gm/ID and the steering ratio of least input capacitance that hold the gm spread target at
     every corner."""
     found = targets(design)
-    choices = []
+    choices, errors = [], []
     for gm_id, ratio in itertools.product(found["pair_gm_id"], found["mirror_ratios"]):
         try:
             stage = _stage(spec, design, divider, float(gm_id), float(ratio), folder)
             worst_spread = max(spread(points) for points in sweep(stage, spec, divider, folder).values())
-        except SizingError:
+        except SizingError as error:
+            errors.append(f"gm/ID {gm_id:g} and ratio {ratio:g}: {error}")
+            print(f"input stage: {errors[-1]}", flush=True)
             continue
         capacitance = tap_capacitance(stage, spec, divider, folder)
+        print(f"input stage: gm/ID {gm_id:g} and ratio {ratio:g}: gm spread {worst_spread:.1f} %, "
+              f"tap capacitance {capacitance * 1e15:.1f} fF", flush=True)
         choices.append((worst_spread <= found["spread_target_pct"], -capacitance, -worst_spread, gm_id, ratio, stage))
+    where = f"{design.get('file', 'design file')}: [input_stage]"
     if not choices:
-        raise SizingError("no pair gm/ID and steering ratio gives an input stage")
+        raise SizingError(f"{where} no pair_gm_id and mirror_ratios give an input stage ({errors[0]})")
     meeting = [choice for choice in choices if choice[0]]
     if not meeting:
         best = min(choices, key=lambda c: -c[2])
-        raise SizingError(f"no choice holds the gm spread at {found['spread_target_pct']} %: the best is "
-                          f"{-best[2]:.1f} % at gm/ID {best[3]} and ratio {best[4]}")
+        raise SizingError(f"{where} no choice holds the gm spread at spread_target_pct = "
+                          f"{found['spread_target_pct']:g}: the best is {-best[2]:.1f} % at gm/ID {best[3]:g} "
+                          f"and ratio {best[4]:g}")
     return max(meeting, key=lambda c: (c[1], c[2], -c[3], -c[4]))[-1]
 
 
