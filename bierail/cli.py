@@ -76,6 +76,16 @@ def _lookup(args):
     from . import gmid
     key, values = next((key, values) for key, values in
                        (("gm_id", args.gm_id), ("id_per_um", args.id_per_um), ("vgs", args.vgs)) if values)
+
+    # refuse NaN, infinities and negative biases before any table is read
+    asked = [("--temp", args.temp, None), ("--length", args.length, True), ("--width", args.width, True),
+             ("--vsb", args.vsb, False), ("--vds", args.vds, False)]
+    asked += [(f"--{key.replace('_', '-')}", value, key != "vgs") for value in values]
+    for option, value, positive in asked:
+        if not math.isfinite(value):
+            raise CommandFailed(f"lookup: {option} {value:g} is not a finite number")
+        if positive is not None and (value < 0 or (positive and value == 0)):
+            raise CommandFailed(f"lookup: {option} {value:g} must be {'above' if positive else 'at least'} 0")
     table = gmid.Table.load(args.tables, args.device, args.corner)
     unknown = [name for name in args.figures if name not in gmid.FIGURES]
     if unknown:
