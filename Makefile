@@ -41,20 +41,30 @@ build/.klayout-venv: pyproject.toml
 	touch $@
 
 # gm/ID tables, one ngspice process a corner, as many at a time as the usable cores unless JOBS is given
+# The stamp also depends on every table file, so that a table rewritten or removed after the stamp (a corrupt one,
+# say) builds the tables again. A missing file counts as changed through its empty rule.
 JOBS ?=
+TABLE_DEVICES = sg13_hv_nmos sg13_hv_pmos
+TABLE_CORNERS = tt ss ff sf fs
+TABLE_FILES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/gmid/$(device)_$(corner).npz))
 tables: build/gmid/.done
-build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py | build/.venv
+$(TABLE_FILES):
+build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py $(TABLE_FILES) | build/.venv
 	$(BIERAIL) tables $(if $(JOBS),--jobs $(JOBS)) --out build/gmid
 	touch $@
 
 size: $(RECORD)
 # The divider's ratio sets the tap window that the input stage is sized in, and the input stage's gate
 # capacitance sets the divider's resistance level, so the divider is sized again last.
+# The three steps start from no record, so that the first divider takes the design's tap load as on a fresh
+# clone. They write a record of their own beside the built one, which replaces it only once all three pass, so a
+# failed sizing leaves the earlier record in place.
 $(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py build/gmid/.done | build/.venvs
-	rm -f $@
-	$(BIERAIL) size divider --record $@
-	$(BIERAIL) size input-stage --record $@
-	$(BIERAIL) size divider --record $@
+	rm -f $@.next
+	$(BIERAIL) size divider --record $@.next
+	$(BIERAIL) size input-stage --record $@.next
+	$(BIERAIL) size divider --record $@.next
+	mv $@.next $@
 
 netlists: $(NETLISTS)
 build/cells/%.spice: templates/%.spice.j2 $(RECORD)
