@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,55 +11,328 @@ from pathlib import Path
 
 import pytest
 
+from bierail import config
+from bierail.sizing import divider as divider_sizing
+
 CASES = tomllib.loads((Path(__file__).parent / "cases/bad_inputs.toml").read_text())
 EARLIER = b"an earlier output that a failed run must leave alone\n"
 
+# the committed file that each table of cases edits
+SOURCES = {"limits": "signoff/canrx.limits.toml", "inside": "signoff/canrx.limits.toml", "design": "design/canrx.toml",
+           "design_inside": "design/canrx.toml"}
 
-def _bierail(root, *args, cwd=None, **environment):
+# progress lines of the unit and stage searches
+PROGRESS = ("divider: counts ", "input stage: gm/ID ")
+
+
+def _bierail(root, *args, cwd=None, user=False, **environment):
+    """Run bierail; with user, as a user that is not root, for whom folder modes hold."""
     env = dict(os.environ, PYTHONPATH=str(root), **environment)
-    result = subprocess.run([sys.executable, "-m", "bierail.cli", *args], cwd=cwd or root, env=env,
-                            capture_output=True, text=True)
+    command = [sys.executable, "-m", "bierail.cli", *args]
+    if user and os.geteuid() == 0:
+        command = ["unshare", "--user", "--map-user=1000", "--map-group=1000"] + command
+    result = subprocess.run(command, cwd=cwd or root, env=env, capture_output=True, text=True)
     print(result.stdout[-1500:], result.stderr[-1500:])
     return result
 
 
-def _edited(root, tmp_path, case):
-    text = (root / "signoff/canrx.limits.toml").read_text()
-    assert case["old"] in text, f"{case['name']}: the edit finds nothing to replace"
+def _refused(result, *says):
+    """One line on stderr that starts with bierail: and holds every phrase."""
+    assert result.returncode == 1
+    assert result.stderr.startswith("bierail: ") and len(result.stderr.splitlines()) == 1
+    for words in says:
+        assert words in result.stderr
+
+
+def _source(root, table, case):
+    return root / (f"cells/{case['cell']}.spice" if table == "ports" else SOURCES[table])
+
+
+def _edited(text, case):
+    """The text with every edit of the case made; an edit that finds nothing or changes nothing fails."""
+    for old, new in case["edits"] if "edits" in case else [(case["old"], case["new"])]:
+        assert old in text, f"{case['name']}: the edit finds nothing to replace"
+        changed = text.replace(old, new)
+        assert changed != text, f"{case['name']}: the edit of {old!r} changes nothing"
+        text = changed
+    return text
+
+
+def _at(record, key):
+    *path, last = key.split(".")
+    for part in path:
+        record = record[part]
+    return record, last
+
+
+def test_every_edit_changes_its_file(root):
+    count = 0
+    for table, cases in CASES.items():
+        for case in cases:
+            if table == "record":
+                section, last = _at(json.loads((root / "design/canrx.sizing.json").read_text()), case["key"])
+                assert last in section and section[last] != case["value"], f"{case['name']}: changes nothing"
+            elif table != "lookup" and table != "read_only":
+                text = _source(root, table, case).read_text()
+                assert _edited(text, case) != text
+            count += 1
+    print(f"{count} cases, every edit changes its file")
+
+
+def test_the_guard_catches_an_edit_that_changes_nothing():
+    with pytest.raises(AssertionError, match="changes nothing"):
+        _edited("vdd = 3.6\ntemp = 125\n", {"name": "unchanged", "old": "vdd = 3.6", "new": "vdd = 3.6"})
+
+
+def _limits(root, tmp_path, case):
     path = tmp_path / "limits.toml"
-    path.write_text(text.replace(case["old"], case["new"]))
+    path.write_text(_edited((root / "signoff/canrx.limits.toml").read_text(), case))
     return path
 
 
 @pytest.mark.parametrize("case", CASES["limits"], ids=[case["name"] for case in CASES["limits"]])
 def test_sizing_refuses(root, tmp_path, case):
-    limits = _edited(root, tmp_path, case)
+    limits = _limits(root, tmp_path, case)
     record = tmp_path / "record.json"
     # the committed record as the earlier output, whose input stage gives the divider its tap load
     earlier = (root / "design/canrx.sizing.json").read_bytes()
     record.write_bytes(earlier)
     result = _bierail(root, "size", "divider", "--limits", str(limits), "--record", str(record))
-    assert result.returncode == 1
-    assert result.stderr.startswith("bierail: ")
-    for words in case["says"]:
-        assert words in result.stderr
+    _refused(result, *case["says"])
     assert record.read_bytes() == earlier
+    if case.get("early"):
+        assert result.stdout == "", "refused only after the sizing started"
 
 
-@pytest.mark.parametrize("case", CASES["inside"], ids=[case["name"] for case in CASES["inside"]])
-def test_sizing_just_inside(root, tmp_path, case):
-    limits = _edited(root, tmp_path, case)
-    record = tmp_path / "record.json"
-    record.write_text((root / "design/canrx.sizing.json").read_text())
-    result = _bierail(root, "size", "divider", "--limits", str(limits), "--record", str(record))
-    assert result.returncode == 0
+def _sized_like_the_committed(root, record, limits, design):
     written = json.loads(record.read_text())
     committed = json.loads((root / "design/canrx.sizing.json").read_text())
 
     # the first line names the files actually read
-    assert written.pop("generator") == f"generated by bierail size from {limits} and design/canrx.toml; do not edit"
+    assert written.pop("generator") == f"generated by bierail size from {limits} and {design}; do not edit"
     committed.pop("generator")
     assert written == committed
+
+
+@pytest.mark.parametrize("case", CASES["inside"], ids=[case["name"] for case in CASES["inside"]])
+def test_sizing_just_inside(root, tmp_path, case):
+    limits = _limits(root, tmp_path, case)
+    record = tmp_path / "record.json"
+    record.write_text((root / "design/canrx.sizing.json").read_text())
+    result = _bierail(root, "size", "divider", "--limits", str(limits), "--record", str(record))
+    assert result.returncode == 0
+    _sized_like_the_committed(root, record, limits, "design/canrx.toml")
+
+
+def _design(root, tmp_path, case):
+    path = tmp_path / "design.toml"
+    path.write_text(_edited((root / "design/canrx.toml").read_text(), case))
+    return path
+
+
+@pytest.mark.parametrize("case", CASES["design"], ids=[case["name"] for case in CASES["design"]])
+def test_design_refused(root, tmp_path, case):
+    design = _design(root, tmp_path, case)
+    record = tmp_path / "record.json"
+    earlier = (root / "design/canrx.sizing.json").read_bytes()
+    record.write_bytes(earlier)
+    result = _bierail(root, "size", case.get("block", "divider"), "--design", str(design), "--record", str(record))
+    _refused(result, f"bierail: {design}: ", *case["says"])
+    assert record.read_bytes() == earlier
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["design.toml", "record.json"]
+
+    # an unreachable target after a search of counted steps, every other case before the sizing starts
+    steps = [line for line in result.stdout.splitlines() if line.startswith(PROGRESS)]
+    if "progress" in case:
+        assert len(steps) == case["progress"]
+    else:
+        assert result.stdout == "", "refused only after the sizing started"
+
+
+@pytest.mark.parametrize("case", CASES["design_inside"], ids=[case["name"] for case in CASES["design_inside"]])
+def test_design_just_inside(root, tmp_path, case):
+    design = _design(root, tmp_path, case)
+    record = tmp_path / "record.json"
+    record.write_text((root / "design/canrx.sizing.json").read_text())
+    result = _bierail(root, "size", "divider", "--design", str(design), "--record", str(record))
+    assert result.returncode == 0
+    _sized_like_the_committed(root, record, "signoff/canrx.limits.toml", design)
+
+
+def _with(text, key, value):
+    changed = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
+    assert changed != text, f"{key}: nothing set"
+    return changed
+
+
+def _written(key, value):
+    """A value as the design file takes it and as a message shows it."""
+    if {**config.DIVIDER_KEYS, **config.INPUT_STAGE_KEYS}[key] is list:
+        return f"[{value}]", config._shown([value])
+    return f"{value}", config._shown(value)
+
+
+LEAST = [(section, key) for section, keys in config.LEAST.items() for key in keys]
+
+
+@pytest.mark.parametrize("section,key", LEAST, ids=[f"{section}.{key}" for section, key in LEAST])
+def test_least_design_values(root, tmp_path, section, key):
+    least, equal = config.LEAST[section][key]
+    whole = {**config.DIVIDER_KEYS, **config.INPUT_STAGE_KEYS}[key] is int
+    step = 1 if whole else 0.001
+    past, inside = (least - step, least) if equal else (least, least + step)
+    text = (root / "design/canrx.toml").read_text()
+    path = tmp_path / "design.toml"
+
+    # just past the least value
+    written, shown = _written(key, past)
+    path.write_text(_with(text, key, written))
+    bound = "at least" if equal else "above"
+    with pytest.raises(config.ConfigError, match=re.escape(f"[{section}] {key} = {shown} must be {bound} {least:g}")):
+        config.design(path)
+
+    # just inside, with the lower key of an ordered pair moved along
+    written, _ = _written(key, inside)
+    text = _with(text, key, written)
+    for low, high in config.ORDERED.get(section, ()):
+        if key == high:
+            text = _with(text, low, written)
+    path.write_text(text)
+    config.design(path)
+    print(f"[{section}] {key}: {past:g} refused, {inside:g} taken")
+
+
+ORDERED = [pair for pairs in config.ORDERED.values() for pair in pairs]
+
+
+@pytest.mark.parametrize("low,high", ORDERED, ids=[low for low, _ in ORDERED])
+def test_ordered_design_values(root, tmp_path, low, high):
+    text = (root / "design/canrx.toml").read_text()
+    top = config.design(root / "design/canrx.toml")["divider"][high]
+    step = 1 if isinstance(top, int) else 0.1
+    path = tmp_path / "design.toml"
+    path.write_text(_with(text, low, top + step))
+    with pytest.raises(config.ConfigError, match=re.escape(f"{low} = {top + step:g} is above {high} = {top:g}")):
+        config.design(path)
+    path.write_text(_with(text, low, top))
+    config.design(path)
+    print(f"{low} = {top + step:g} refused, {top:g} taken")
+
+
+def test_k_and_a_just_inside(root, tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text(_with((root / "design/canrx.toml").read_text(), "k", 0.6624))
+    config.design(path)
+
+
+@pytest.mark.parametrize("key,value", [("bus_step_v", 0.7691), ("sigma_max_mv", 2.3)])
+def test_divider_checks_just_inside(spec, design, key, value):
+    # each one step inside the refused case of the same key in bad_inputs.toml
+    moved = dict(design, divider=dict(design["divider"], **{key: value}))
+    divider_sizing.check_inputs(spec, moved)
+
+
+def _cells_with_earlier(root, folder):
+    folder.mkdir()
+    for path in sorted((root / "cells").glob("*.spice")):
+        (folder / path.name).write_bytes(EARLIER)
+    return sorted(path.name for path in folder.iterdir())
+
+
+@pytest.mark.parametrize("case", CASES["record"], ids=[case["name"] for case in CASES["record"]])
+def test_netlist_refuses_a_record_value(root, tmp_path, case):
+    record = json.loads((root / "design/canrx.sizing.json").read_text())
+    section, last = _at(record, case["key"])
+    section[last] = case["value"]
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    out = tmp_path / "cells"
+    names = _cells_with_earlier(root, out)
+    result = _bierail(root, "netlist", "--record", str(path), "--out", str(out))
+    _refused(result, f"bierail: {path}: ", *case["says"])
+    assert result.stdout == ""
+    assert sorted(path.name for path in out.iterdir()) == names
+    assert all((out / name).read_bytes() == EARLIER for name in names)
+
+
+@pytest.mark.parametrize("case", CASES["ports"], ids=[case["name"] for case in CASES["ports"]])
+def test_layout_refuses_other_ports(root, tmp_path, case):
+    netlists, out = tmp_path / "netlists", tmp_path / "gds"
+    netlists.mkdir()
+    out.mkdir()
+    cell = case["cell"]
+    netlist = netlists / f"{cell}.spice"
+    netlist.write_text(_edited(_source(root, "ports", case).read_text(), case))
+    (out / f"{cell}.gds").write_bytes(EARLIER)
+    result = _bierail(root, "layout", cell, "--netlists", str(netlists), "--out", str(out))
+    _refused(result, f"bierail: {netlist}: ", *case["says"])
+    assert "layout: " not in result.stdout, "KLayout started"
+    assert (out / f"{cell}.gds").read_bytes() == EARLIER
+    assert sorted(path.name for path in out.iterdir()) == [f"{cell}.gds"]
+
+
+LOOKUP = {"--corner": ["tt"], "--temp": ["27"], "--length": ["1"], "--width": ["5"], "--vsb": ["0"], "--vds": ["1"],
+          "--gm-id": ["10"]}
+
+
+@pytest.mark.parametrize("case", CASES["lookup"], ids=[case["name"] for case in CASES["lookup"]])
+def test_lookup_refused(root, tmp_path, case):
+    options = dict(LOOKUP)
+    option = case["args"][0]
+    if option in ("--gm-id", "--id-per-um", "--vgs"):
+        del options["--gm-id"]
+    options[option] = case["args"][1:]
+    args = [word for key, values in options.items() for word in [key, *values]]
+
+    # no tables, so that a refusal that came only after reading one would name the missing table instead
+    result = _bierail(root, "lookup", "sg13_hv_nmos", *args, "--tables", str(tmp_path / "none"))
+    _refused(result, *case["says"])
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("case", CASES["read_only"], ids=[case["name"] for case in CASES["read_only"]])
+def test_unwritable_output_folder(root, tmp_path, case):
+    folder = tmp_path / "out"
+    folder.mkdir()
+    (folder / case["earlier"]).write_bytes(EARLIER)
+    record = tmp_path / "record.json"
+    shutil.copy(root / "design/canrx.sizing.json", record)
+    args = [word.replace("FOLDER", str(folder)).replace("RECORD", str(record)) for word in case["args"]]
+    folder.chmod(0o555)
+    try:
+        result = _bierail(root, *args, user=True)
+    finally:
+        folder.chmod(0o755)
+    _refused(result, *(words.replace("FOLDER", str(folder)) for words in case["says"]))
+    assert result.stdout == "", "refused only after the work started"
+    assert (folder / case["earlier"]).read_bytes() == EARLIER
+    assert [path.name for path in folder.iterdir()] == [case["earlier"]]
+
+
+def _make(root, *args):
+    result = subprocess.run(["make", "--no-print-directory", *args], cwd=root, capture_output=True, text=True)
+    print(result.stdout[-1500:], result.stderr[-1500:])
+    return result
+
+
+def test_make_keeps_the_earlier_record_when_the_sizing_fails(root, tmp_path):
+    record = tmp_path / "canrx.sizing.json"
+    record.write_bytes(EARLIER)
+    os.utime(record, (0, 0))
+
+    # a sizing command that fails at once
+    result = _make(root, "size", f"RECORD={record}", "BIERAIL=false")
+    assert result.returncode != 0
+    assert f"false size divider --record {record}.next" in result.stdout
+    assert record.read_bytes() == EARLIER
+
+
+def test_make_builds_changed_or_missing_tables_again(root, tmp_path):
+    assert _make(root, "-q", "build/gmid/.done").returncode == 0, "build/gmid/.done is stale: run make tables"
+    changed = _make(root, "-n", "-W", "build/gmid/sg13_hv_nmos_tt.npz", "build/gmid/.done")
+    assert "bierail.cli tables" in changed.stdout
+    missing = _make(root, "-n", "build/gmid/.done", f"TABLE_FILES={tmp_path / 'sg13_hv_nmos_tt.npz'}")
+    assert "bierail.cli tables" in missing.stdout
 
 
 def test_netlist_of_an_unknown_cell_writes_nothing(root, tmp_path):

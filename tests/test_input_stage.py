@@ -95,11 +95,12 @@ def _row(name, worst, bound, below=True):
     (_row("nmos_gate_to_drain_split", 3.301, 3.3), True),
     (_row("nmos_gate_to_drain_split", 3.299, 3.3), False),
     (_row("switch_below_window_top", 1.95, 1.943), True),
+    (_row("switch_above_window_bottom", 0.9291, 0.9292, below=False), True),
     (_row("switch_above_window_bottom", 0.93, 0.9292, below=False), False),
 ])
 def test_rows_just_past_are_refused(row, refused):
     if refused:
-        with pytest.raises(SizingError, match=row["name"]):
+        with pytest.raises(SizingError, match=f"^the input stage breaks {row['name']} at tt: "):
             input_stage.check([row])
     else:
         input_stage.check([row])
