@@ -13,7 +13,7 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |
 
-`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 3.0 for the wiring that the layout adds, a scale fitted on the extracted island layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. The result is in design/canrx.sizing.json.
+`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 3.0 for the wiring that the layout adds, a scale fitted on the extracted island layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. Before the search starts it also refuses a corner whose process is no section of the kit's cornerMOShv.lib, a bus step that never crosses the threshold at the highest supply, segment and unit counts that hold no threshold, and a sigma target under what the rppd units of the largest unit in the search range give (2.23 mV for 4 um x 150 um). A target that only the search finds out of reach ends it with a message, and the search prints one line for each unit width it tries. The result is in design/canrx.sizing.json.
 
 The pin-side T units sit on n-well islands, one unit to an island, so that no unit has the pin voltage from its end to its body (doc/divider_body_stress.md holds the study). A p+ diode (dpantenna) from each unit's pin-side end charges its island, and a ladder of rhigh rungs (1 um x 60 um) from island to island down to VSS discharges it. The sizing models the islands at every corner: each island's voltage over the pin range and through a pin step from 16 V to -3 V in 1 us, the diodes' and rungs' share of the input resistance and of the threshold, the rungs' mismatch in the threshold sigma, and the island junctions' capacitance in the tap delay. It refuses a divider whose islands put more than 3.3 V from a unit's end to its island, forward-bias an island by more than 0.3 V, or reverse-bias one past 80 % of the kit's breakdown for its PWell:block enclosure.
 
@@ -174,6 +174,22 @@ You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen and 
 The unit tests and `make verify-extracted` read the divider, bias and input stage extracted with R and C from build/extracted. `make test` fills it with the netlists that the pex check of its own `signoff run` wrote (`bierail extracted`, which finds them in build/signoff/canrx/report.json), so one extraction serves sign-off and the tests. Outside `make test`, `make extract` runs `signoff extract` into the same folder. A test fails with a message naming `make extract` when a netlist is missing or older than its layout. `make test` runs the unit tests on two pytest workers (`WORKERS=N` sets another count), prints the 25 slowest, and times each of its steps. `make unit` runs the unit tests alone, after it has built the tables, layouts and extraction.
 
 `make update` copies the built sizing record and netlists over the committed ones after a change to the sizing or a template. Sign-off compares the committed files with the built ones and fails when they differ.
+
+`make` sizes into build/design/canrx.sizing.json.next and moves it over the built record only once all three sizing steps have passed, so a failed sizing leaves the earlier record in place. The stamp build/gmid/.done depends on every table file, so a table that is rewritten or removed after the stamp makes `make` build the tables again. A table damaged without a change of its time stamp is not seen by `make`, but every command that reads it names the file.
+
+### Refused inputs
+
+Every bierail command checks its inputs before the long work. A bad input stops it with one line on stderr that starts with `bierail:` and names the file and key, and the exit status is 1. The earlier output stays as it was, because nothing is written before the checks and every file is renamed into place only once complete.
+
+| command | refused before the work starts |
+| --- | --- |
+| every command that writes | an output folder that cannot be written or made |
+| `size divider`, `size input-stage` | a corner whose process is no section of the kit's cornerMOShv.lib, a design value that is not finite or lies below its least value (`threshold_mv`, `sigma_max_mv` and the other targets above 0, `beta_ratio` at least 2), `segments_min` above `segments_max` and the like, `k` + `a` of 1 or more, an unknown `delay_corner` or `body_scheme`, a length or finger width that the gm/ID tables do not hold |
+| `netlist` | a record value of the wrong kind, such as `divider.unit.w_um = "wide"`, a count that is not a positive whole number, a model that is not a name |
+| `layout` | a netlist whose subcircuit has other ports than the cell's template, or the same ports in another order |
+| `lookup` | a NaN or infinite argument, a negative bias, a length, width, gm/ID or current density at or below 0 |
+
+tests/test_bad_inputs.py runs each case of tests/cases/bad_inputs.toml. It checks the message, that the earlier output is byte-identical, and that no progress line was printed (no sizing, no KLayout run, no table read), and it fails on a case whose edit changes nothing. Every least value and order of the design keys is tried just past and just inside. The unwritable folder cases run as a user other than root (`unshare --user --map-user=1000`), because root writes into a read-only folder.
 
 Every package that the project names is served: laygo2, Jinja2, NumPy and matplotlib (which laygo2 imports) come from PyPI, and the layout step runs inside KLayout's own Python, which gets laygo2 as well.
 
