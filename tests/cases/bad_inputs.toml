@@ -116,7 +116,8 @@ old = "sigma_max_mv = 12"
 new = "sigma_max_mv = -12"
 says = ["[divider] sigma_max_mv = -12 must be above 0"]
 
-# The largest unit of the search range, 4 um x 150 um, gives 2.23 mV from the rppd units alone.
+# The largest unit of the search range, 4 um x 150 um, gives 2.23 mV from the rppd units alone, as the message
+# below says.
 [[design]]
 name = "sigma_out_of_reach"
 old = "sigma_max_mv = 12"
@@ -207,7 +208,8 @@ old = "finger_um = 5.0"
 new = "finger_um = 3.0"
 says = ["[input_stage] finger_um = 3 is no tabled finger width (1, 2, 5, 10 um)"]
 
-# gm/ID 20 alone reaches 17.94 % at fs_hot.
+# With the committed record's divider, gm/ID 20 alone reaches 17.94 % at fs_hot, as bierail size input-stage
+# prints it.
 [[design]]
 name = "stage_spread_missed_after_the_search"
 block = "input-stage"

@@ -13,7 +13,7 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |
 
-`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 3.0 for the wiring that the layout adds, a scale fitted on the extracted island layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. Before the search starts it also refuses a corner whose process is no section of the kit's cornerMOShv.lib, a bus step that never crosses the threshold at the highest supply, segment and unit counts that hold no threshold, and a sigma target under what the rppd units of the largest unit in the search range give (2.23 mV for 4 um x 150 um). A target that only the search finds out of reach ends it with a message, and the search prints one line for each unit width it tries. The result is in design/canrx.sizing.json.
+`bierail size divider` chooses the unit counts and the unit size from the specification (signoff/canrx.limits.toml) and the design targets (design/canrx.toml). It holds every tap, drain, well and segment voltage at least 0.3 V inside the 3.6 V device limit, sizes the resistor area so that the divider's one-sigma share of the threshold stays at or below 12 mV at -2 V and 7 V common mode, and picks the longest unit whose tap still settles within 18 ns at ss_hot with wcs resistors and 0.35 pF per tap. The delay model scales the resistor model's capacitance by 3.0 for the wiring that the layout adds, a scale fitted on the extracted island layout. The sizing refuses a specification that no divider can hold: a corner's VDD above the device_stress limit, a threshold outside the window of a vth row at any corner, or a row value of the wrong type. Before the search starts it also refuses a corner whose process is no section of the kit's cornerMOShv.lib, a bus step that never crosses the threshold at the highest supply, segment and unit counts that hold no threshold, and a sigma target under what the rppd units of the largest unit in the search range give. A target that only the search finds out of reach ends it with a message, and the search prints one line for each unit width it tries. The result is in design/canrx.sizing.json.
 
 The pin-side T units sit on n-well islands, one unit to an island, so that no unit has the pin voltage from its end to its body (doc/divider_body_stress.md holds the study). A p+ diode (dpantenna) from each unit's pin-side end charges its island, and a ladder of rhigh rungs (1 um x 60 um) from island to island down to VSS discharges it. The sizing models the islands at every corner: each island's voltage over the pin range and through a pin step from 16 V to -3 V in 1 us, the diodes' and rungs' share of the input resistance and of the threshold, the rungs' mismatch in the threshold sigma, and the island junctions' capacitance in the tap delay. It refuses a divider whose islands put more than 3.3 V from a unit's end to its island, forward-bias an island by more than 0.3 V, or reverse-bias one past 80 % of the kit's breakdown for its PWell:block enclosure.
 
