@@ -1,10 +1,11 @@
 # bierail command line
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from . import config, kit, netlist, ngspice, rawfile, sizing, spice
+from . import config, files, kit, netlist, ngspice, rawfile, sizing, spice
 from .tables import TableError
 
 LIMITS = "signoff/canrx.limits.toml"
@@ -16,6 +17,8 @@ def _size(args):
     module = sizing.block(args.block)
     spec = config.specification(args.limits)
     design = dict(config.design(args.design), record=args.record, tables=args.tables)
+    files.check_folder(Path(args.record).parent)
+    module.check_inputs(spec, design)
     print(f"sizing {args.block} from {args.limits} and {args.design}")
     found = module.size(spec, design)
     body = module.record(found, spec, design)
@@ -40,13 +43,17 @@ def _cells(asked):
 
 
 def _netlist(args):
-    for path in netlist.write(_cells(args.cells), args.record, args.out):
+    cells = _cells(args.cells)
+    files.check_folder(args.out)
+    for path in netlist.write(cells, args.record, args.out):
         print(f"wrote {path}")
 
 
 def _layout(args):
     from . import layout
-    for cell in _cells(args.cells):
+    cells = _cells(args.cells)
+    files.check_folder(args.out)
+    for cell in cells:
         gds = f"{args.out}/{cell}.gds"
         print(f"drawing {cell} into {gds}")
         try:
@@ -58,6 +65,7 @@ def _layout(args):
 def _tables(args):
     from . import tables
     spec = config.specification(args.limits)
+    files.check_folder(args.out)
     tables.build(args.out, args.corners or tables.CORNERS, spec.kit, args.jobs)
     if args.charts:
         from . import charts
@@ -68,6 +76,16 @@ def _lookup(args):
     from . import gmid
     key, values = next((key, values) for key, values in
                        (("gm_id", args.gm_id), ("id_per_um", args.id_per_um), ("vgs", args.vgs)) if values)
+
+    # refuse NaN, infinities and negative biases before any table is read
+    asked = [("--temp", args.temp, None), ("--length", args.length, True), ("--width", args.width, True),
+             ("--vsb", args.vsb, False), ("--vds", args.vds, False)]
+    asked += [(f"--{key.replace('_', '-')}", value, key != "vgs") for value in values]
+    for option, value, positive in asked:
+        if not math.isfinite(value):
+            raise CommandFailed(f"lookup: {option} {value:g} is not a finite number")
+        if positive is not None and (value < 0 or (positive and value == 0)):
+            raise CommandFailed(f"lookup: {option} {value:g} must be {'above' if positive else 'at least'} 0")
     table = gmid.Table.load(args.tables, args.device, args.corner)
     unknown = [name for name in args.figures if name not in gmid.FIGURES]
     if unknown:
@@ -108,6 +126,7 @@ def _verify(args):
     spec = config.specification(args.limits)
     record = netlist.read_record(args.record)
     cells = args.cells or ("build/extracted" if args.extracted else "cells")
+    files.check_folder(args.out)
     kind = "extracted netlists" if args.extracted else "netlists"
     print(f"verify: {args.record} against ngspice runs of the {kind} in {cells}")
     try:
@@ -123,6 +142,7 @@ def _verify(args):
 
 def _extracted(args):
     from . import extracted
+    files.check_folder(args.out)
     try:
         for path in extracted.take(args.report, args.cells, args.out):
             print(f"wrote {path}")
@@ -217,8 +237,12 @@ def main(argv=None):
     try:
         args.run(args)
     except (config.ConfigError, kit.KitError, sizing.SizingError, spice.NetlistError, ngspice.SimulationError,
-            rawfile.RawError, TableError, CommandFailed) as error:
+            rawfile.RawError, TableError, files.OutputError, CommandFailed) as error:
         print(f"bierail: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        # A file that fails past the checks up front still gives one line, naming the file.
+        print(f"bierail: {error.filename or 'a file'}: {error.strerror or error}", file=sys.stderr)
         return 1
     return 0
 
