@@ -10,7 +10,7 @@ from . import gmid, tables
 
 CORNER = "tt"
 VSB = 0.0
-VDS = 1.65
+VDS = 1.4
 
 
 def _chart(table, temperature, width, target):

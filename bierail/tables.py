@@ -13,7 +13,7 @@ from . import files, kit, ngspice, rawfile
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-55.0, 27.0, 125.0)
 VSB = (0.0, 0.5, 1.0, 1.5, 2.0)
-VDS = (0.2, 0.5, 1.0, 1.65, 2.5, 3.3)
+VDS = (0.2, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 1.9, 2.4, 2.9, 3.3)
 VGS_STOP, VGS_STEP = 3.6, 0.025
 LENGTHS = (0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0)
 
@@ -89,7 +89,8 @@ def sweep_commands(length_n, length_p, temps=TEMPS, vsb=VSB, vds=VDS):
     lines = [f"alterparam lnmos={length_n}u", f"alterparam lpmos={length_p}u", "reset",
              "save " + " ".join(vectors()), f"echo length {length_n}u {length_p}u"]
 
-    # step temperature after the reset, which restores the deck's own and drops the save list
+    # Step temperature after the reset, which restores the deck's own and drops the save list. Each sweep's plot is
+    # destroyed once written, because ngspice slows down as the plots it holds pile up.
     lines += ["foreach temperature " + " ".join(f"{t:g}" for t in temps),
               "option temp=$temperature",
               "foreach vsb " + " ".join(f"{v:g}" for v in vsb),
@@ -98,6 +99,7 @@ def sweep_commands(length_n, length_p, temps=TEMPS, vsb=VSB, vds=VDS):
               "alter VD dc=$vds",
               f"dc VG 0 {VGS_STOP:g} {VGS_STEP:g}",
               "write tables.raw",
+              "destroy all",
               "end", "end", "end"]
     return lines
 

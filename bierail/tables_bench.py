@@ -18,7 +18,7 @@ TOLERANCE = 1e-6
 GENERATOR = "bierail tables_bench, one ngspice process a sweep"
 
 # Points compared between the methods: finger width, temperature, length index, VSB, VDS and VGS
-POINTS = ((5.0, 27.0, 0, 0.0, 1.65, 1.2),
+POINTS = ((5.0, 27.0, 0, 0.0, 1.4, 1.2),
           (1.0, -55.0, 3, 0.5, 0.2, 0.8),
           (10.0, 125.0, 8, 2.0, 3.3, 2.5),
           (2.0, 27.0, 5, 1.0, 1.0, 0.6))

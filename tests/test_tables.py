@@ -20,8 +20,12 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 ID_TOLERANCE = 0.10
 VGS_TOLERANCE = 0.020
 
-# Off the grid: the review's failing cases, one axis at a time off a grid point, and the worst point of the
-# seed-1 score run, which misses and is listed in signoff/pending as bierail:miss:table_off_grid_temperature
+# a drain-source voltage on the table's grid
+GRID_VDS = 1.4
+
+# Off the grid: the review's failing cases, one more axis at a time off a grid point than VDS 1.65 V (between the
+# grid's 1.4 V and 1.9 V), and the worst point of the seed-1 score run, which misses and is listed in
+# signoff/pending as bierail:miss:table_off_grid_temperature
 BASE = dict(corner="tt", temp=27.0, length=1.0, vds=1.65, vsb=0.5, width=5.0)
 OFF_GRID = [
     pytest.param(Bias("sg13_hv_pmos", "fs", 27.0, 0.836, 0.968, 0.971, 5.0), 19.47, id="pmos_fs_review"),
@@ -64,7 +68,7 @@ def _operating_point(device, corner, temp, tmp_path, width):
 .lib cornerMOShv.lib mos_{corner}
 .temp {temp}
 XM1 d g s b {device} w={width}u l=1u ng=1 m=1
-VD d 0 {sign * 1.65}
+VD d 0 {sign * GRID_VDS}
 VG g 0 {sign * 0.9}
 VS s 0 0
 VB b 0 {-sign * 0.5}
@@ -82,7 +86,7 @@ print id gm
 
 def _on_grid(folder, device, corner, temp, width):
     table = gmid.Table.load(folder, device, corner)
-    curve = table.curve(_grid(table, width, temp, 1.0, 0.5, 1.65))
+    curve = table.curve(_grid(table, width, temp, 1.0, 0.5, GRID_VDS))
     column = int(np.argmin(np.abs(curve.figures["vgs"] - 0.9)))
     assert curve.figures["vgs"][column] == pytest.approx(0.9)
     return curve.figures["id_per_um"][column] * width, curve.figures["gm_per_um"][column] * width
@@ -169,7 +173,7 @@ def test_gate_capacitances_against_ac_gate_current(folder, tmp_path, device):
 def test_weak_inversion_limit(folder, device):
     # in weak inversion gmb/gm = n - 1, so the peak of gm/ID should be 1/(n UT)
     table = gmid.Table.load(folder, device, "tt")
-    curve = table.curve(_grid(table, 5.0, 27.0, 1.0, 0.0, 1.65))
+    curve = table.curve(_grid(table, 5.0, 27.0, 1.0, 0.0, GRID_VDS))
     peak = curve.branch[0]
     ratio = curve.figures["gm_id"][peak]
     slope = 1 + curve.figures["gmb_gm"][peak]
