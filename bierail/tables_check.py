@@ -1,10 +1,11 @@
 # gm/ID tables against single-device ngspice runs
 
 import argparse
+import bisect
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +15,17 @@ from . import gmid, kit, ngspice, rawfile, tables
 KIT = "ihp-sg13g2"
 VGS_STEP = 0.001
 
-# Limits of the draw; gm/ID is drawn below the device's own peak at the drawn bias
+# Lowest gm/ID of the draw; the highest is the greatest peak among the grid points around the drawn bias
 GM_ID_LOW = 5.0
-PEAK_SHARE = 0.9
+
+# Figures scored at every point both the table and the device reach, as absolute errors
+ERRORS = {"id_error_pct": ("id/W", "%"), "vgs_error_mv": ("VGS", "mV"), "gain_error_pct": ("gm/gds", "%"),
+          "peak_error_pct": ("gm/ID peak", "%")}
+GROUPS = ("tabled", "between")
+
+# Targets at the tabled temperatures, on the absolute errors
+TARGETS = {"id_error_pct": {"worst": 10.0}, "vgs_error_mv": {"worst": 15.0},
+           "gain_error_pct": {"median": 3.0, "worst": 10.0}}
 
 
 @dataclass(frozen=True)
@@ -44,18 +53,23 @@ def _instance(bias):
 
 
 def sweep(bias, folder, kit_name=KIT):
-    """One device alone, gate swept from 0 to 3.6 V in 1 mV steps; returns vgs, id and gm per um."""
+    """One device alone, gate swept from 0 to 3.6 V in 1 mV steps; returns vgs, and id, gm and gds per um."""
     sign = _sign(bias.device)
     line, inner = _instance(bias)
     deck = "\n".join([
         f"* single {bias.device}", f".lib cornerMOShv.lib mos_{bias.corner}", f".temp {bias.temp:g}", line,
         f"VD d 0 {sign * bias.vds:g}", "VG g 0 0", f"VB b 0 {-sign * bias.vsb:g}",
-        ".control", "set filetype=binary", f"save v(g) {inner}[ids] {inner}[gm]",
+        ".control", "set filetype=binary", f"save v(g) {inner}[ids] {inner}[gm] {inner}[gds]",
+        f"echo {ngspice.MARKER} {bias.shown()}",
         f"dc VG 0 {sign * tables.VGS_STOP:g} {sign * VGS_STEP:g}", "write single.raw", ".endc", ".end", ""])
     ngspice.run(deck, folder, kit_name=kit_name)
     plot = rawfile.read(Path(folder) / "single.raw")[0]
+    for quantity in ("ids", "gm", "gds"):
+        if f"{inner}[{quantity}]" not in plot:
+            raise rawfile.RawError(f"{folder}: the sweep saved no {inner}[{quantity}]")
     return {"vgs": np.abs(plot["v(g)"]), "id_per_um": np.abs(plot[f"{inner}[ids]"]) / bias.width,
-            "gm_per_um": np.abs(plot[f"{inner}[gm]"]) / bias.width}
+            "gm_per_um": np.abs(plot[f"{inner}[gm]"]) / bias.width,
+            "gds_per_um": np.abs(plot[f"{inner}[gds]"]) / bias.width}
 
 
 def peak(curve):
@@ -68,7 +82,7 @@ def peak(curve):
 
 
 def at_gm_id(curve, gm_id):
-    """VGS and current density where the sweep reaches gm_id on the strong-inversion side of its peak."""
+    """VGS, current density and gm/gds where the sweep reaches gm_id on the strong-inversion side of its peak."""
     start, ratio = peak(curve)
     stop = start + 1
     while stop < len(ratio) and ratio[stop] < ratio[stop - 1]:
@@ -77,8 +91,12 @@ def at_gm_id(curve, gm_id):
     if not ratio[branch[0]] <= gm_id <= ratio[branch[-1]]:
         raise tables.TableError(f"the single device does not reach gm/ID {gm_id:g} "
                                 f"({ratio[branch[0]]:.3g} to {ratio[branch[-1]]:.3g} per volt)")
-    return {"vgs": float(np.interp(gm_id, ratio[branch], curve["vgs"][branch])),
-            "id_per_um": float(np.exp(np.interp(gm_id, ratio[branch], np.log(curve["id_per_um"][branch]))))}
+    found = {"vgs": float(np.interp(gm_id, ratio[branch], curve["vgs"][branch])),
+             "id_per_um": float(np.exp(np.interp(gm_id, ratio[branch], np.log(curve["id_per_um"][branch]))))}
+    if "gds_per_um" in curve:
+        gain = curve["gm_per_um"][branch] / np.maximum(curve["gds_per_um"][branch], 1e-30)
+        found["gm_gds"] = float(np.exp(np.interp(gm_id, ratio[branch], np.log(gain))))
+    return found
 
 
 def capacitances(bias, vgs, folder, kit_name=KIT, frequency=1e6):
@@ -101,28 +119,51 @@ def capacitances(bias, vgs, folder, kit_name=KIT, frequency=1e6):
     return found["cgg"][0] / bias.width, found["cgd"][0] / bias.width
 
 
+def errors(looked, simulated):
+    """The table's VGS, current density and gm/gds against the single device's."""
+    return {"vgs_error_mv": 1000 * (looked["vgs"] - simulated["vgs"]),
+            "id_error_pct": 100 * (looked["id_per_um"] / simulated["id_per_um"] - 1),
+            "gain_error_pct": 100 * (looked["gm_gds"] / simulated["gm_gds"] - 1)}
+
+
 def compare(table_folder, bias, gm_id, folder, kit_name=KIT):
     """The table's operating point at gm_id against a single device at the same gm/ID."""
     table = gmid.Table.load(table_folder, bias.device, bias.corner)
     looked = table.at_gm_id(bias.temp, bias.length, bias.vds, bias.vsb, gm_id, bias.width)
     simulated = at_gm_id(sweep(bias, folder, kit_name), gm_id)
-    return {"table_vgs": looked["vgs"], "table_id_per_um": looked["id_per_um"],
+    return {"table_vgs": looked["vgs"], "table_id_per_um": looked["id_per_um"], "table_gm_gds": looked["gm_gds"],
             "spice_vgs": simulated["vgs"], "spice_id_per_um": simulated["id_per_um"],
-            "vgs_error_mv": 1000 * (looked["vgs"] - simulated["vgs"]),
-            "id_error_pct": 100 * (looked["id_per_um"] / simulated["id_per_um"] - 1)}
+            "spice_gm_gds": simulated["gm_gds"]} | errors(looked, simulated)
 
 
-def draw(seed, count, widths=(5.0,), tabled_temps=False):
-    """Random biases and gm/ID shares, the same for a given seed; tabled_temps moves each to the nearest tabled temperature."""
+def neighbour_peaks(table, bias):
+    """The gm/ID peak of every grid point around a bias, each scaled to the bias's absolute temperature."""
+    column = table.width_index(bias.width)
+    around = []
+    for name, value in zip(gmid.BLENDED, (bias.temp, bias.length, bias.vsb, bias.vds)):
+        axis = list(table.axes[name])
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise tables.TableError(f"{bias.shown()}: {gmid.ASKED[name]} {value:g} outside the table")
+        index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+        around.append(sorted({index, index + 1} if value > axis[index] + 1e-9 else {index}))
+    kelvin = bias.temp + gmid.ZERO_CELSIUS
+    peaks = []
+    for temp, length, vsb, vds in np.array(np.meshgrid(*around, indexing="ij")).reshape(4, -1).T:
+        curve = table.curve((column, temp, length, vsb, vds))
+        scale = (table.axes["temps"][temp] + gmid.ZERO_CELSIUS) / kelvin
+        peaks.append(float(curve.figures["gm_id"][curve.branch[0]]) * scale)
+    return min(peaks), max(peaks)
+
+
+def draw(seed, count, widths=(5.0,)):
+    """Random biases and gm/ID shares, the same for a given seed."""
     generator = np.random.default_rng(seed)
     drawn = []
     for _ in range(count):
         device = str(generator.choice(list(tables.DEVICES)))
         low = np.log(tables.DEVICES[device]["lmin"])
-        temp = round(float(generator.uniform(tables.TEMPS[0], tables.TEMPS[-1])), 1)
-        if tabled_temps:
-            temp = min(tables.TEMPS, key=lambda tabled: abs(tabled - temp))
-        bias = Bias(device=device, corner=str(generator.choice(tables.CORNERS)), temp=temp,
+        bias = Bias(device=device, corner=str(generator.choice(tables.CORNERS)),
+                    temp=round(float(generator.uniform(tables.TEMPS[0], tables.TEMPS[-1])), 1),
                     length=round(float(np.exp(generator.uniform(low, np.log(tables.LENGTHS[-1])))), 3),
                     vds=round(float(generator.uniform(tables.VDS[0], tables.VDS[-1])), 3),
                     vsb=round(float(generator.uniform(tables.VSB[0], tables.VSB[-1])), 3),
@@ -131,41 +172,111 @@ def draw(seed, count, widths=(5.0,), tabled_temps=False):
     return drawn
 
 
+def tabled(bias):
+    """The same bias at the nearest tabled temperature."""
+    return replace(bias, temp=min(tables.TEMPS, key=lambda temp: abs(temp - bias.temp)))
+
+
 def score_one(table_folder, bias, share, folder, kit_name=KIT):
+    """One drawn point: gm/ID at its share of the way from GM_ID_LOW to the highest neighbouring peak, the
+    table's answer or refusal, and the single device's."""
+    table = gmid.Table.load(table_folder, bias.device, bias.corner)
+    lowest, highest = neighbour_peaks(table, bias)
+    gm_id = round(GM_ID_LOW + share * (highest - GM_ID_LOW), 2)
+    row = {"bias": bias, "gm_id": gm_id, "group": "tabled" if bias.temp in tables.TEMPS else "between",
+           "neighbour_peaks": (lowest, highest)}
+
+    # the device's peak against the blended one
     curve = sweep(bias, folder, kit_name)
     start, ratio = peak(curve)
-    gm_id = round(GM_ID_LOW + share * (PEAK_SHARE * ratio[start] - GM_ID_LOW), 2)
-    simulated = at_gm_id(curve, gm_id)
+    row["device_peak"] = float(ratio[start])
+    row["table_peak"] = table.peak(bias.temp, bias.length, bias.vds, bias.vsb, bias.width)["gm_id"]
+    row["peak_error_pct"] = 100 * (row["table_peak"] / row["device_peak"] - 1)
+
+    # both answer, one refuses or both refuse
     try:
-        looked = gmid.Table.load(table_folder, bias.device, bias.corner).at_gm_id(
-            bias.temp, bias.length, bias.vds, bias.vsb, gm_id, bias.width)
+        looked = table.at_gm_id(bias.temp, bias.length, bias.vds, bias.vsb, gm_id, bias.width)
     except tables.TableError as error:
-        return {"bias": bias, "gm_id": gm_id, "refused": str(error)}
-    return {"bias": bias, "gm_id": gm_id, "vgs_error_mv": 1000 * (looked["vgs"] - simulated["vgs"]),
-            "id_error_pct": 100 * (looked["id_per_um"] / simulated["id_per_um"] - 1)}
+        looked, row["refused"] = None, str(error)
+    try:
+        simulated = at_gm_id(curve, gm_id)
+    except tables.TableError as error:
+        simulated, row["unreached"] = None, str(error)
+    if looked and simulated:
+        row |= errors(looked, simulated)
+    elif looked:
+        row["past_device_peak"] = True
+    return row
 
 
-def score(table_folder, seed, count, jobs, out, widths=(5.0,), tabled_temps=False, kit_name=KIT):
-    """Score a random draw of off-grid lookups; returns the rows."""
-    drawn = draw(seed, count, widths, tabled_temps)
+def points(seed, count, widths=(5.0,)):
+    """Each drawn bias at its nearest tabled temperature, then each at its own."""
+    drawn = draw(seed, count, widths)
+    return [(tabled(bias), share) for bias, share in drawn] + drawn
+
+
+def score(table_folder, drawn, jobs, out, kit_name=KIT):
+    """Score drawn (bias, share) points against single devices, each in a run folder of its own; returns the rows."""
     out = Path(out)
+
+    def one(item):
+        number, (bias, share) = item
+        return score_one(table_folder, bias, share, out / f"run_{number % jobs}_{number}", kit_name)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        rows = list(pool.map(lambda item: score_one(table_folder, item[1][0], item[1][1],
-                                                     out / f"run_{item[0] % jobs}_{item[0]}", kit_name),
-                             enumerate(drawn)))
-    return rows
+        return list(pool.map(one, enumerate(drawn)))
+
+
+def past_targets(row):
+    """The figures of one scored row whose error is past its worst target, as text."""
+    return [f"{ERRORS[name][0]} {row[name]:+.2f} {ERRORS[name][1]} against {target['worst']:g} {ERRORS[name][1]}"
+            for name, target in TARGETS.items() if name in row and abs(row[name]) > target["worst"]]
 
 
 def summary(rows):
-    """Median and worst of the absolute errors over the rows the table answered."""
-    answered = [row for row in rows if "refused" not in row]
-    if not answered:
-        raise tables.TableError("the table answered none of the drawn points")
-    ids = [abs(row["id_error_pct"]) for row in answered]
-    vgs = [abs(row["vgs_error_mv"]) for row in answered]
-    return {"answered": len(answered), "refused": len(rows) - len(answered),
-            "id_median_pct": statistics.median(ids), "id_worst_pct": max(ids),
-            "vgs_median_mv": statistics.median(vgs), "vgs_worst_mv": max(vgs)}
+    """Per group of rows (tabled temperatures, between them): counts, and median and worst of every absolute error
+    with the row of the worst."""
+    found = {}
+    for group in GROUPS:
+        members = [row for row in rows if row.get("group") == group]
+        if not members:
+            continue
+        scored = [row for row in members if "id_error_pct" in row]
+        if not scored:
+            raise tables.TableError(f"the table answered none of the {len(members)} drawn points {_named(group)}")
+        figures = {"points": len(members), "scored": len(scored),
+                   "refused": sum(1 for row in members if "refused" in row and "unreached" not in row),
+                   "past_device_peak": sum(1 for row in members if row.get("past_device_peak")),
+                   "beyond_both": sum(1 for row in members if "refused" in row and "unreached" in row)}
+        for name in ERRORS:
+            sample = scored if name != "peak_error_pct" else members
+            values = [abs(row[name]) for row in sample]
+            figures[name] = {"median": statistics.median(values), "worst": max(values),
+                             "row": max(sample, key=lambda row: abs(row[name]))}
+            figures[name]["past"] = [kind for kind, bound in TARGETS.get(name, {}).items()
+                                     if group == "tabled" and figures[name][kind] > bound]
+        found[group] = figures
+    if not found:
+        raise tables.TableError("no drawn points to summarise")
+    return found
+
+
+def _named(group):
+    return "at the tabled temperatures" if group == "tabled" else "between the tabled temperatures"
+
+
+def shown(row):
+    """One line for a scored row."""
+    text = f"{row['bias'].shown()}, gm/ID {row['gm_id']:g} (peaks: device {row['device_peak']:.2f}, table " \
+           f"{row['table_peak']:.2f}, grid points {row['neighbour_peaks'][0]:.2f} to {row['neighbour_peaks'][1]:.2f})"
+    if "id_error_pct" in row:
+        return (f"{text}: id/W {row['id_error_pct']:+.2f} %, VGS {row['vgs_error_mv']:+.2f} mV, "
+                f"gm/gds {row['gain_error_pct']:+.2f} %")
+    if row.get("past_device_peak"):
+        return f"{text}: answered past the device's peak"
+    if "unreached" in row:
+        return f"{text}: refused, past the device's peak too"
+    return f"{text}: refused ({row['refused']})"
 
 
 def main(argv=None):
@@ -173,28 +284,34 @@ def main(argv=None):
                                      description="score a random draw of gm/ID lookups against single devices")
     parser.add_argument("--tables", default="build/gmid")
     parser.add_argument("--seed", type=int, required=True)
-    parser.add_argument("--points", type=int, default=40)
+    parser.add_argument("--points", type=int, default=40, help="drawn biases, each scored at two temperatures")
     parser.add_argument("--widths", type=float, nargs="*", default=[5.0])
-    parser.add_argument("--tabled-temps", action="store_true", help="draw only the tabled temperatures")
     parser.add_argument("--jobs", type=int, default=tables.default_jobs(8))
     parser.add_argument("--out", default="build/tables_check")
     args = parser.parse_args(argv)
     try:
         kit.models(KIT)
-        rows = score(args.tables, args.seed, args.points, args.jobs, args.out, tuple(args.widths), args.tabled_temps)
+        print(f"score: seed {args.seed}, {args.points} biases at their nearest tabled temperature and at their own, "
+              f"{args.jobs} at a time", flush=True)
+        rows = score(args.tables, points(args.seed, args.points, tuple(args.widths)), args.jobs, args.out)
         for row in rows:
-            if "refused" in row:
-                print(f"score: {row['bias'].shown()}, gm/ID {row['gm_id']:g}: refused ({row['refused']})")
-            else:
-                print(f"score: {row['bias'].shown()}, gm/ID {row['gm_id']:g}: "
-                      f"id/W {row['id_error_pct']:+.1f} %, VGS {row['vgs_error_mv']:+.1f} mV")
+            past = past_targets(row) if row["group"] == "tabled" else []
+            print(f"score: {shown(row)}" + (f", past the target ({', '.join(past)})" if past else ""))
         found = summary(rows)
     except (kit.KitError, ngspice.SimulationError, rawfile.RawError, tables.TableError) as error:
         print(f"score: {error}", file=sys.stderr)
         return 1
-    print(f"score: seed {args.seed}, {found['answered']} points answered, {found['refused']} refused")
-    print(f"score: id/W error median {found['id_median_pct']:.2f} %, worst {found['id_worst_pct']:.2f} %")
-    print(f"score: VGS error median {found['vgs_median_mv']:.1f} mV, worst {found['vgs_worst_mv']:.1f} mV")
+
+    # one block a group: counts, then median and worst of each figure with the worst point
+    for group, figures in found.items():
+        print(f"score: {_named(group)}, {figures['points']} points: {figures['scored']} scored, "
+              f"{figures['refused']} refused, {figures['past_device_peak']} answered past the device's peak, "
+              f"{figures['beyond_both']} past both peaks")
+        for name, (label, unit) in ERRORS.items():
+            worst = figures[name]
+            past = "".join(f", {kind} past its target of {TARGETS[name][kind]:g} {unit}" for kind in worst["past"])
+            print(f"score:   {label} error median {worst['median']:.2f} {unit}, worst {worst['worst']:.2f} {unit} "
+                  f"at {worst['row']['bias'].shown()}, gm/ID {worst['row']['gm_id']:g}{past}")
     return 0
 
 

@@ -56,7 +56,7 @@ def extraction():
 # Modules whose module-scoped fixture draws layouts or runs ngspice. Each goes to one pytest worker as a whole
 # (make runs pytest with --dist loadgroup), so that the fixture runs once, not once a worker.
 SHARED_SETUP = ("test_bias_layout", "test_guard_rings", "test_input_stage_layout", "test_junctions", "test_layout",
-                "test_verify")
+                "test_tables_check", "test_verify")
 
 
 def pytest_collection_modifyitems(config, items):

@@ -19,13 +19,13 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 
 ID_TOLERANCE = 0.10
 VGS_TOLERANCE = 0.020
+GAIN_TOLERANCE = 0.10
 
 # a drain-source voltage on the table's grid
 GRID_VDS = 1.4
 
 # Off the grid: the review's failing cases, one more axis at a time off a grid point than VDS 1.65 V (between the
-# grid's 1.4 V and 1.9 V), and the worst point of the seed-1 score run, which misses and is listed in
-# signoff/pending as bierail:miss:table_off_grid_temperature
+# grid's 1.4 V and 1.9 V), and the worst point of the seed-1 score run
 BASE = dict(corner="tt", temp=27.0, length=1.0, vds=1.65, vsb=0.5, width=5.0)
 OFF_GRID = [
     pytest.param(Bias("sg13_hv_pmos", "fs", 27.0, 0.836, 0.968, 0.971, 5.0), 19.47, id="pmos_fs_review"),
@@ -37,10 +37,7 @@ OFF_GRID = [
     for name, change in (("length_1.25", {"length": 1.25}), ("temp_75", {"temp": 75.0}),
                          ("vsb_0.25", {"vsb": 0.25}), ("vds_1.3", {"vds": 1.3}))
 ] + [
-    pytest.param(Bias("sg13_hv_pmos", "fs", 75.5, 2.284, 1.058, 0.321, 5.0), 19.66, id="pmos_fs_75.5C_score_seed_1",
-                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
-                                         reason="listed miss: id/W 13.8 % low between temperature grid points "
-                                                "near the gm/ID peak")),
+    pytest.param(Bias("sg13_hv_pmos", "fs", 75.5, 2.284, 1.058, 0.321, 5.0), 19.66, id="pmos_fs_75.5C_score_seed_1"),
 ]
 
 
@@ -131,11 +128,89 @@ def test_a_wider_table_misses_a_narrow_finger(folder, tmp_path):
 def test_off_grid_lookup_against_a_single_device(folder, tmp_path, bias, gm_id):
     print(f"{bias.shown()}, gm/ID {gm_id:g}")
     found = tables_check.compare(folder, bias, gm_id, tmp_path / "single")
-    print(f"  table VGS {found['table_vgs']:.4f} V, {found['table_id_per_um']:.4e} A/um; "
-          f"ngspice VGS {found['spice_vgs']:.4f} V, {found['spice_id_per_um']:.4e} A/um; "
-          f"errors {found['vgs_error_mv']:+.1f} mV, {found['id_error_pct']:+.1f} %")
+    print(f"  table VGS {found['table_vgs']:.4f} V, {found['table_id_per_um']:.4e} A/um, gm/gds "
+          f"{found['table_gm_gds']:.1f}; ngspice VGS {found['spice_vgs']:.4f} V, {found['spice_id_per_um']:.4e} A/um, "
+          f"gm/gds {found['spice_gm_gds']:.1f}; errors {found['vgs_error_mv']:+.1f} mV, {found['id_error_pct']:+.1f} %, "
+          f"{found['gain_error_pct']:+.1f} %")
     assert abs(found["id_error_pct"]) <= 100 * ID_TOLERANCE
     assert abs(found["vgs_error_mv"]) <= 1000 * VGS_TOLERANCE
+    assert abs(found["gain_error_pct"]) <= 100 * GAIN_TOLERANCE
+
+
+# The review's cases: near the top of the gm/ID curve, where one VSB neighbour peaks at 20.75 and the other at 21.43,
+# and intrinsic gain at a VDS between grid points where gm/gds bends
+REVIEW = [
+    pytest.param(Bias("sg13_hv_pmos", "ss", 125.0, 1.0035, 2.129, 1.348, 5.0), 20.70, id="pmos_ss_125C_near_peak"),
+    pytest.param(Bias("sg13_hv_pmos", "ss", 125.0, 1.614, 0.312, 0.312, 5.0), 6.40, id="pmos_ss_125C_gain"),
+]
+
+
+@pytest.mark.parametrize("bias,gm_id", REVIEW)
+def test_review_cases_against_a_single_device(folder, tmp_path, bias, gm_id):
+    print(f"{bias.shown()}, gm/ID {gm_id:g}")
+    found = tables_check.compare(folder, bias, gm_id, tmp_path / "single")
+    print(f"  table VGS {found['table_vgs']:.4f} V, {found['table_id_per_um']:.4e} A/um, gm/gds "
+          f"{found['table_gm_gds']:.1f}; ngspice VGS {found['spice_vgs']:.4f} V, {found['spice_id_per_um']:.4e} A/um, "
+          f"gm/gds {found['spice_gm_gds']:.1f}")
+    past = tables_check.past_targets(found)
+    assert not past, ", ".join(past)
+
+
+def test_gm_id_past_the_blended_peak_is_refused_naming_it(folder):
+    table = gmid.Table.load(folder, "sg13_hv_pmos", "ss")
+    where = dict(temp=125.0, length=1.0035, vds=2.129, vsb=1.348, width=5.0)
+    top = table.peak(**where)
+    print(f"blended peak {top['gm_id']:.4f} per volt at {top['id_per_um']:.4e} A/um, VGS {top['vgs']:.4f} V")
+
+    # the neighbours in VSB peak at 20.75 and 21.43, and the single device at 21.25
+    assert 20.75 < top["gm_id"] < 21.43
+    below = table.at_gm_id(gm_id=top["gm_id"] * 0.999, **where)
+    assert below["id_per_um"] > top["id_per_um"]
+    assert below["vgs"] > top["vgs"]
+    with pytest.raises(TableError) as refused:
+        table.at_gm_id(gm_id=top["gm_id"] * 1.001, **where)
+    print(refused.value)
+    assert (f"peaks at {top['gm_id']:.4g} per volt at {top['id_per_um']:.3g} A/um and VGS {top['vgs']:.4f} V"
+            in str(refused.value))
+
+
+@pytest.mark.parametrize("share", [0.9, 0.99, 0.999])
+def test_round_trip_near_the_peak(folder, share):
+    # a density read back from a lookup at gm/ID gives that gm/ID again, up to the peak
+    table = gmid.Table.load(folder, "sg13_hv_pmos", "ss")
+    where = dict(temp=100.0, length=1.0035, vds=2.129, vsb=1.348, width=5.0)
+    asked = share * table.peak(**where)["gm_id"]
+    looked = table.at_gm_id(gm_id=asked, **where)
+    back = table.at_density(id_per_um=looked["id_per_um"], **where)
+    print(f"gm/ID {asked:.4f}: {looked['id_per_um']:.4e} A/um, back {back['gm_id']:.4f}")
+    assert back["gm_id"] == pytest.approx(asked, rel=2e-4)
+    assert back["vgs"] == pytest.approx(looked["vgs"], abs=1e-4)
+
+
+def test_cubic_weights():
+    # on the uneven VDS grid the weights add up to one, stand on a grid point and follow any parabola exactly
+    axis = list(tables.VDS)
+    for value in (0.2, 0.25, 0.312, 0.7, 1.65, 2.129, 3.1, 3.3):
+        weights = gmid._cubic(axis, value)
+        assert sum(weights.values()) == pytest.approx(1.0, abs=1e-12)
+        parabola = sum(weight * (3 * axis[i] ** 2 - 2 * axis[i] + 1) for i, weight in weights.items())
+        assert parabola == pytest.approx(3 * value ** 2 - 2 * value + 1, rel=1e-12)
+        if value in axis:
+            assert {i: w for i, w in weights.items() if w != 0} == {axis.index(value): 1.0}
+
+    # three temperatures: the parabola through all three, so a negative weight on the far one
+    weights = gmid._cubic(list(tables.TEMPS), 75.0)
+    assert set(weights) == {0, 1, 2} and weights[0] < 0
+
+
+def test_resampled_sweep_follows_an_exponential():
+    # in weak inversion log id is straight in VGS and gm/ID flat, between the points as well as on them
+    vgs = np.arange(0, 0.6001, 0.025)
+    current = 1e-9 * np.exp(vgs / 0.04)
+    fine_vgs, log_current, ratio = gmid._resample(vgs, current, current / 0.04)
+    assert len(fine_vgs) == 5 * (len(vgs) - 1) + 1
+    assert np.allclose(log_current, np.log(1e-9) + fine_vgs / 0.04, rtol=0, atol=1e-9)
+    assert np.allclose(ratio, 25.0, rtol=1e-9)
 
 
 @pytest.mark.parametrize("device", list(tables.DEVICES))

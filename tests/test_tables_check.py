@@ -1,17 +1,26 @@
-# Table score arithmetic
+# Table score arithmetic and the project's own draws
 
 import numpy as np
 import pytest
 
-from bierail import tables_check
+from bierail import gmid, tables, tables_check
 from bierail.tables import TableError
+from bierail.tables_check import TARGETS, Bias
+
+# Fixed draws scored at the tabled temperatures, and the points of them that miss a target
+SEEDS = (1, 2)
+POINTS = 60
+MISSES = {
+    (1, 4): "listed miss bierail:miss:table_at_gm_id_peak: id/W 17.0 % low at gm/ID 26.27, 0.3 % under the "
+            "device's peak",
+}
 
 
 def _curve():
     """An exponential device that saturates: gm/ID peaks at 25 /V and falls above 0.6 V."""
     vgs = np.linspace(0, 1.5, 1501)
     current = 1e-6 * np.log1p(np.exp((vgs - 0.6) / 0.04)) ** 2
-    return {"vgs": vgs, "id_per_um": current, "gm_per_um": np.gradient(current, vgs)}
+    return {"vgs": vgs, "id_per_um": current, "gm_per_um": np.gradient(current, vgs), "gds_per_um": current / 20}
 
 
 def test_operating_point_on_the_strong_inversion_side():
@@ -22,6 +31,9 @@ def test_operating_point_on_the_strong_inversion_side():
     assert found["vgs"] == pytest.approx(curve["vgs"][place], abs=0.002)
     assert found["vgs"] > curve["vgs"][start]
     assert found["id_per_um"] == pytest.approx(curve["id_per_um"][place], rel=0.02)
+
+    # gds is a twentieth of the current, so gm/gds is 20 times gm/ID
+    assert found["gm_gds"] == pytest.approx(200.0, rel=0.01)
 
 
 def test_gm_id_just_past_the_peak_is_refused():
@@ -38,24 +50,58 @@ def test_a_dead_device_is_refused():
         tables_check.peak(curve)
 
 
-def _row(id_error, vgs_error):
-    return {"id_error_pct": id_error, "vgs_error_mv": vgs_error}
+def _row(id_error, vgs_error, gain_error, group="tabled", peak_error=0.1):
+    return {"id_error_pct": id_error, "vgs_error_mv": vgs_error, "gain_error_pct": gain_error,
+            "peak_error_pct": peak_error, "group": group}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_takes_the_worst_in_either_order(order):
-    rows = [_row(1.0, -2.0), _row(-12.5, 3.0), _row(4.0, 19.0), {"refused": "outside"}][::order]
+    rows = [_row(1.0, -2.0, 0.5), _row(-12.5, 3.0, -4.0, peak_error=-0.3), _row(4.0, 19.0, 1.0),
+            {"refused": "outside", "group": "tabled", "peak_error_pct": 0.2},
+            _row(30.0, 40.0, 50.0, group="between")][::order]
     found = tables_check.summary(rows)
-    assert found["id_worst_pct"] == 12.5
-    assert found["vgs_worst_mv"] == 19.0
-    assert found["id_median_pct"] == 4.0
-    assert found["vgs_median_mv"] == 3.0
-    assert (found["answered"], found["refused"]) == (3, 1)
+    tabled, between = found["tabled"], found["between"]
+    assert tabled["id_error_pct"]["worst"] == 12.5
+    assert tabled["vgs_error_mv"]["worst"] == 19.0
+    assert tabled["gain_error_pct"]["worst"] == 4.0
+    assert tabled["peak_error_pct"]["worst"] == 0.3
+    assert tabled["id_error_pct"]["median"] == 4.0
+    assert tabled["vgs_error_mv"]["median"] == 3.0
+    assert tabled["gain_error_pct"]["median"] == 1.0
+    assert (tabled["scored"], tabled["refused"], tabled["points"]) == (3, 1, 4)
+    assert tabled["id_error_pct"]["row"]["id_error_pct"] == -12.5
+    assert between["id_error_pct"]["worst"] == 30.0
+
+    # targets are judged at the tabled temperatures only
+    assert tabled["id_error_pct"]["past"] == ["worst"]
+    assert tabled["vgs_error_mv"]["past"] == ["worst"]
+    assert tabled["gain_error_pct"]["past"] == []
+    assert between["gain_error_pct"]["past"] == []
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_targets_just_past_each_limit(sign):
+    within = _row(sign * 10.0, sign * 15.0, sign * 10.0)
+    assert tables_check.past_targets(within) == []
+    for name, label in (("id_error_pct", "id/W"), ("vgs_error_mv", "VGS"), ("gain_error_pct", "gm/gds")):
+        past = within | {name: sign * (TARGETS[name]["worst"] + 0.01)}
+        found = tables_check.past_targets(past)
+        assert len(found) == 1 and found[0].startswith(label), found
+
+
+def test_gain_median_just_past_its_target():
+    rows = [_row(0.0, 0.0, gain) for gain in (1.0, 3.0, 5.0)]
+    assert tables_check.summary(rows)["tabled"]["gain_error_pct"]["past"] == []
+    rows[1]["gain_error_pct"] = -3.01
+    assert tables_check.summary(rows)["tabled"]["gain_error_pct"]["past"] == ["median"]
 
 
 def test_summary_of_nothing_answered_fails():
-    with pytest.raises(TableError, match="answered none"):
-        tables_check.summary([{"refused": "outside"}])
+    with pytest.raises(TableError, match="answered none of the 1 drawn points at the tabled temperatures"):
+        tables_check.summary([{"refused": "outside", "group": "tabled", "peak_error_pct": 0.0}])
+    with pytest.raises(TableError, match="no drawn points"):
+        tables_check.summary([])
 
 
 def test_draw_is_fixed_by_its_seed():
@@ -65,8 +111,75 @@ def test_draw_is_fixed_by_its_seed():
     assert widths == {1.0, 10.0}
 
 
-def test_draw_at_the_tabled_temperatures():
-    free = tables_check.draw(4, 20)
-    tabled = tables_check.draw(4, 20, tabled_temps=True)
-    assert {bias.temp for bias, _ in tabled} <= {-55.0, 27.0, 125.0}
-    assert [bias.length for bias, _ in free] == [bias.length for bias, _ in tabled]
+def test_each_bias_at_a_tabled_temperature_and_its_own():
+    drawn = tables_check.draw(4, 20)
+    both = tables_check.points(4, 20)
+    assert both[20:] == drawn
+    assert {bias.temp for bias, _ in both[:20]} <= set(tables.TEMPS)
+    assert [bias.length for bias, _ in both[:20]] == [bias.length for bias, _ in drawn]
+    assert all(abs(bias.temp - own.temp) <= 49.0 for (bias, _), (own, _) in zip(both, drawn))
+
+
+def test_a_missing_table_fails_the_score(tmp_path, capsys):
+    status = tables_check.main(["--tables", str(tmp_path / "none"), "--seed", "1", "--points", "2", "--jobs", "1",
+                                "--out", str(tmp_path / "out")])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert status == 1
+    assert "no table for sg13_hv_" in printed.err
+
+
+@pytest.mark.parametrize("device", list(tables.DEVICES))
+def test_neighbour_peaks_on_the_grid(gmid_tables, device):
+    # On every grid axis there is one neighbour, and the lookup's peak is that curve's, found between its points
+    # and read back through the density, which leaves a few parts per million.
+    table = gmid.Table.load(gmid_tables, device, "tt")
+    bias = Bias(device, "tt", 27.0, 1.0, 1.4, 0.5, 5.0)
+    lowest, highest = tables_check.neighbour_peaks(table, bias)
+    top = table.peak(27.0, 1.0, 1.4, 0.5, 5.0)
+    print(f"{bias.shown()}: grid point peak {lowest:.3f}, lookup peak {top['gm_id']:.3f} per volt")
+    assert lowest == highest
+    assert highest * (1 - 1e-5) <= top["gm_id"] <= highest * 1.005
+
+    # off the grid in VSB and temperature, the peaks of the grid points around differ
+    lowest, highest = tables_check.neighbour_peaks(table, Bias(device, "tt", 50.0, 1.0, 1.4, 0.7, 5.0))
+    assert lowest < highest
+
+
+@pytest.fixture(scope="module")
+def scored(gmid_tables, tmp_path_factory):
+    """Every fixed draw scored at the tabled temperatures, one ngspice run at a time."""
+    found = {}
+    for seed in SEEDS:
+        print(f"scoring seed {seed}, {POINTS} points at the tabled temperatures", flush=True)
+        drawn = tables_check.points(seed, POINTS)[:POINTS]
+        found[seed] = tables_check.score(gmid_tables, drawn, 1, tmp_path_factory.mktemp(f"score_{seed}"))
+    return found
+
+
+DRAWN = [pytest.param(seed, index, id=f"seed_{seed}_point_{index}",
+                      marks=[pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[seed, index])]
+                      if (seed, index) in MISSES else [])
+         for seed in SEEDS for index in range(POINTS)]
+
+
+@pytest.mark.parametrize("seed,index", DRAWN)
+def test_drawn_point_at_a_tabled_temperature(scored, seed, index):
+    row = scored[seed][index]
+    print(tables_check.shown(row))
+    if "refused" in row:
+        assert "unreached" in row, f"the table refused a gm/ID that the device reaches: {row['refused']}"
+        return
+    assert not row.get("past_device_peak"), "the table answered a gm/ID past the device's own peak"
+    past = tables_check.past_targets(row)
+    assert not past, ", ".join(past)
+
+
+@pytest.mark.parametrize("seed", SEEDS)
+def test_gain_median_at_the_tabled_temperatures(scored, seed):
+    found = tables_check.summary(scored[seed])["tabled"]
+    gain = found["gain_error_pct"]
+    print(f"seed {seed}: {found['scored']} of {found['points']} points scored, gm/gds error median "
+          f"{gain['median']:.2f} %, worst {gain['worst']:.2f} %")
+    assert found["scored"] >= 0.9 * POINTS
+    assert gain["median"] <= TARGETS["gain_error_pct"]["median"]
