@@ -7,12 +7,16 @@ from bierail import gmid, tables, tables_check
 from bierail.tables import TableError
 from bierail.tables_check import TARGETS, Bias
 
-# Fixed draws scored at the tabled temperatures, and the points of them that miss a target
-SEEDS = (1, 2)
+# Fixed draws scored at the tabled temperatures, with their finger widths, and the points of them that miss a target
+DRAWS = {1: (5.0,), 2: (5.0,), 3: tables.WIDTHS}
 POINTS = 60
 MISSES = {
     (1, 4): "listed miss bierail:miss:table_at_gm_id_peak: id/W 17.0 % low at gm/ID 26.27, 0.3 % under the "
             "device's peak",
+    (3, 10): "listed miss bierail:miss:table_at_gm_id_peak: id/W 11.1 % low at gm/ID 24.15, 0.2 % under the "
+             "device's peak",
+    (3, 25): "listed miss bierail:miss:table_gain_low_vds: gm/gds 10.5 % low at VDS 0.228 V, between the grid's "
+             "0.2 V and 0.3 V",
 }
 
 
@@ -150,9 +154,9 @@ def test_neighbour_peaks_on_the_grid(gmid_tables, device):
 def scored(gmid_tables, tmp_path_factory):
     """Every fixed draw scored at the tabled temperatures, one ngspice run at a time."""
     found = {}
-    for seed in SEEDS:
+    for seed, widths in DRAWS.items():
         print(f"scoring seed {seed}, {POINTS} points at the tabled temperatures", flush=True)
-        drawn = tables_check.points(seed, POINTS)[:POINTS]
+        drawn = tables_check.points(seed, POINTS, widths)[:POINTS]
         found[seed] = tables_check.score(gmid_tables, drawn, 1, tmp_path_factory.mktemp(f"score_{seed}"))
     return found
 
@@ -160,7 +164,7 @@ def scored(gmid_tables, tmp_path_factory):
 DRAWN = [pytest.param(seed, index, id=f"seed_{seed}_point_{index}",
                       marks=[pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[seed, index])]
                       if (seed, index) in MISSES else [])
-         for seed in SEEDS for index in range(POINTS)]
+         for seed in DRAWS for index in range(POINTS)]
 
 
 @pytest.mark.parametrize("seed,index", DRAWN)
@@ -175,7 +179,7 @@ def test_drawn_point_at_a_tabled_temperature(scored, seed, index):
     assert not past, ", ".join(past)
 
 
-@pytest.mark.parametrize("seed", SEEDS)
+@pytest.mark.parametrize("seed", list(DRAWS))
 def test_gain_median_at_the_tabled_temperatures(scored, seed):
     found = tables_check.summary(scored[seed])["tabled"]
     gain = found["gain_error_pct"]
