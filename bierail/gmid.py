@@ -19,7 +19,7 @@ DENSITY_FLOOR = 1e-12
 ZERO_CELSIUS = 273.15
 
 # The threshold follows the square root of VSB plus about twice the Fermi potential (V), so VSB is blended in that
-# coordinate. Straight lines in VSB put VGS 2 mV to 4 mV low between grid points.
+# coordinate. Straight lines in VSB put VGS up to 4 mV low between the first two grid points.
 BODY_POTENTIAL = {"sg13_hv_nmos": 1.0, "sg13_hv_pmos": 1.25}
 
 # Steps of the resampled gate sweep (V) and of the blended gm/ID curve over log density
@@ -52,9 +52,9 @@ _loaded = {}
 
 def _resample(vgs, current, gm, step=FINE_VGS_STEP):
     """log id and gm/ID on a finer VGS grid. log id is a cubic Hermite curve with the model's gm/ID as its slope
-    at each table point, and gm/ID a Catmull-Rom curve through the table's values. The model's gm differs from
-    the slope of its own current by up to 2 % at VDS 3.3 V and -55 C, so gm/ID is not taken from the slope of
-    log id. Next to the floor both are straight lines."""
+    at each table point, and gm/ID a Catmull-Rom curve through the table's values. The NMOS model's gm/ID and
+    the slope of its log id between table points differ by up to 2.4 % at VDS 3.3 V and -55 C, so gm/ID is not
+    taken from the slope of log id. Next to the floor both are straight lines."""
     parts = max(1, int(round((vgs[1] - vgs[0]) / step)))
     s = np.arange(parts) / parts
     h = np.diff(vgs)[:, None]
