@@ -33,7 +33,7 @@ The pin-side T units sit on n-well islands, one unit to an island, so that no un
 | VREFP current, worst (ff_cold, bus at -2 V, VREFP 3.6 V) | 130.3 uA | 130.32 uA (ngspice DC) |
 | largest voltage between the ends of one unit, tt | 2.122 V | the stress bench on the schematic |
 
-The table holds the divider as sized at commit 52b14ca, for 0.35 pF per tap. Since then the input stage's largest gate capacitance, 0.385 pF per tap, sizes the divider (`load_from` in the record), which re-sized the unit to 1.0 um x 67.2 um (17.33 kohm) and raised the worst VREFP current to 139.3 uA; the tests named below make the same comparisons on every run. The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
+The table holds the divider as sized at commit 52b14ca, for 0.35 pF per tap. Since then the input stage's largest gate capacitance, 0.385 pF per tap, sizes the divider (`load_from` in the record), which re-sized the unit to 1.0 um x 67.3 um (17.36 kohm) and raised the worst VREFP current to 139.1 uA; the tests named below make the same comparisons on every run. The second-simulation column comes from `pytest -s tests/test_divider_ngspice.py tests/test_divider_islands.py tests/test_stress.py` at commit 52b14ca, which runs each of those decks on cells/canrx_divider.spice (with the island junctions added at their planned size) or on the netlist from `signoff extract`. The kit's island junction does not converge above 68 C, so the schematic delay runs at tt and sf_cold only.
 
 ### Matched taps
 
@@ -83,13 +83,13 @@ canrx_bias is a beta multiplier, its wide NMOS four times the diode with an rppd
 | figure, from the sizing record | value |
 | --- | --- |
 | pairs | PMOS 130 um / 1 um, NMOS 30 um / 1 um, at gm/ID 20 and 1:1 steering, the NMOS pair under protection cascodes |
-| gm spread over -2 V to 7 V, worst corner | 18.0 % at fs_hot (13.9 % at tt) |
+| gm spread over -2 V to 7 V, worst corner | 17.9 % at fs_hot (14.1 % at tt) |
 | switching point of the tap common mode | 1.33 V (sf_cold) to 1.61 V (fs_hot) |
 | tap capacitance, largest | 385 fF (ff_cold) |
-| bias unit current | 4.21 uA (sf_cold) to 6.20 uA (fs_hot), 5.00 uA at tt |
-| core current, comparator and bias without the latch, start-up stack included | 69.6 uA at tt, 85.7 uA at fs_hot |
-| start-up stack current | 1.56 uA (ss_hot) to 4.45 uA (ff_cold), 2.69 uA at tt |
-| input-referred offset, one sigma | 2.79 mV at the tap, 24.8 mV at the bus (tt, 5.2 V common mode), against the budget's 1.6 mV |
+| bias unit current | 4.21 uA (sf_cold) to 6.16 uA (fs_hot), 5.00 uA at tt |
+| core current, comparator and bias without the latch, start-up stack included | 69.7 uA at tt, 85.2 uA at fs_hot |
+| start-up stack current | 1.66 uA (ss_hot) to 4.60 uA (ff_cold), 2.83 uA at tt |
+| input-referred offset, one sigma | 2.79 mV at the tap, 24.8 mV at the bus (tt, 7 V common mode), against the budget's 1.6 mV |
 
 `bierail verify` (below) holds these predictions against ngspice.
 
@@ -201,8 +201,10 @@ Nothing is installed into a system interpreter, so on Debian you need the python
 | temperature | -55, 27, 125 C |
 | length | 0.45 um (NMOS) or 0.4 um (PMOS), then 0.6, 0.8, 1, 1.5, 2, 3, 5, 10 um |
 | VSB | 0, 0.5, 1, 1.5, 2 V |
-| VDS | 0.2, 0.5, 1, 1.65, 2.5, 3.3 V |
+| VDS | 0.2, 0.3, 0.4, 0.5, 0.7, 1, 1.4, 1.9, 2.4, 2.9, 3.3 V |
 | VGS | 0 to 3.6 V in 25 mV steps |
+
+The VDS points lie 0.1 V apart up to 0.5 V, where the devices leave triode and gm/gds bends most, and closer together above 1.9 V, where the gain of a long device falls again.
 
 Each build/gmid/DEVICE_CORNER.npz holds id, gm, gds and gmb per um of finger width, vth and vdsat, and the gate capacitances cgg and cgd per um. cgg and cgd are the totals that load a node: the model's intrinsic values plus the gate-source, gate-drain and gate-bulk overlaps. The intrinsic values are kept as cgg_intrinsic and cgd_intrinsic.
 
@@ -210,7 +212,7 @@ The model scales its current factor with the finger width, so look a device up a
 
 ### Looking up a device
 
-`bierail.gmid.Table.load(folder, device, corner)` reads a table once per process. `Table.point` gives every figure at one operating point, asked at a gm/ID, a current density or a VGS, and `Table.lookup` gives one figure over arrays of any of its inputs. Every lookup takes the temperature, length, VDS, VSB and finger width, and raises rather than extrapolate.
+`bierail.gmid.Table.load(folder, device, corner)` reads a table once per process. `Table.point` gives every figure at one operating point, asked at a gm/ID, a current density or a VGS, and `Table.lookup` gives one figure over arrays of any of its inputs. `Table.peak` gives the highest gm/ID that a lookup at a bias can answer, with its current density and VGS. Every lookup takes the temperature, length, VDS, VSB and finger width, and raises rather than extrapolate.
 
     bierail lookup sg13_hv_nmos --corner tt --temp 27 --length 1 --width 5 --vsb 0.25 --vds 1.65 --gm-id 8 12 18
 
@@ -222,21 +224,53 @@ The model scales its current factor with the finger width, so look a device up a
 | gm_per_um, gds_per_um | S/um | cgg_per_um, cgd_per_um (totals) | F/um |
 | vth, vdsat | V | cgg_intrinsic_per_um, cgd_intrinsic_per_um | F/um |
 
-Between grid points each neighbouring grid point is first taken to the asked gm/ID (or current density, or overdrive for a VGS lookup), and the figures are then blended with weights linear in temperature, log L, VSB and VDS. Currents, conductances, gains and capacitances are blended as logarithms. A neighbour at another temperature is read at the gm/ID scaled by the ratio of absolute temperatures, which keeps the inversion level. Blending whole curves at equal VGS is wrong here, because the threshold moves 85 mV to 205 mV per VSB step.
+Along the gate each grid point's sweep is resampled to 5 mV steps. log id becomes a cubic Hermite curve whose slope at each table point is the model's gm/ID there, and gm/ID a Catmull-Rom curve through the table's values, so that the rounded top of the gm/ID curve is not cut flat between the 25 mV points. gm/ID is not taken from the slope of log id, because in the NMOS tables the model's gm/ID and the slope of log id between table points differ by up to 2.4 % (at VDS 3.3 V and -55 C).
 
-| figure | commit 5788195 (one width, curves blended at equal VGS) | commit ebb8c3b |
-| --- | --- | --- |
-| id/W error off the grid, median and worst, seed 1 (40 points) | 36.8 %, 97.5 % (6 points refused) | 2.5 %, 13.8 % |
-| VGS error off the grid, median and worst, seed 1 | 46.9 mV, 197.6 mV | 3.3 mV, 17.4 mV |
-| id/W and VGS error, seed 2 (100 points) | 38.7 %, 98.6 % and 57.0 mV, 295.8 mV (7 refused) | 2.1 %, 9.5 % and 3.2 mV, 14.0 mV |
-| id/W and VGS error, seed 3 (60 points, all four widths) | | 2.0 %, 5.5 % and 3.4 mV, 15.4 mV |
-| fT of sg13_hv_nmos, tt, 27 C, L 0.45 um, gm/ID 15 (AC gate current: 2.381 GHz) | 4.58 GHz | 2.380 GHz |
-| Cgd of the same, per um (AC: 0.3467 fF) | 0.0168 fF | 0.3467 fF |
-| fT and Cgd of sg13_hv_pmos, L 0.4 um, gm/ID 15 (AC: 678.2 MHz, 0.1650 fF) | 930 MHz, 0.0054 fF | 677.9 MHz, 0.1650 fF |
+Between grid points the lookup blends the grid points around the asked bias with the weights of a cubic along each axis. Between the two points on either side the cubic is a Hermite curve whose slope at each point comes from the parabola through that point and its neighbours, so over the three temperatures it is the parabola through all three. Length is blended in log L, and VSB in the square root of VSB plus 1.0 V (NMOS) or 1.25 V (PMOS), which the threshold follows. The threshold's second difference over the first VSB step is 16 mV to 34 mV in the tables, so straight lines in VSB put VGS up to 4 mV low between the first two points. On a grid point only that point counts. Currents, conductances, gains and capacitances are blended as logarithms, and gm/gds, gm and fT are worked out from the blended current, gm/ID, gds and cgg.
 
-The after column comes from `python -m bierail.tables_check --seed N` and tests/test_tables.py at commit ebb8c3b. The before column comes from the same draws scored against the tables and lookup of commit 5788195, run by a script kept outside the repository. Most of the remaining error sits between the temperature grid points. At the tabled temperatures, where the sizing asks, `python -m bierail.tables_check --seed 2 --points 100 --tabled-temps` at commit 80749db gave 0.5 % median and 6.9 % worst on id/W, and 1.7 mV and 12.1 mV on VGS.
+A lookup at a current density reads each neighbour at the density that gives it the asked inversion level. The densities are lined up at the point where each curve's gm/ID has fallen to half its peak (by the ratio of lengths where a curve never falls that far), and gm/ID is scaled by the ratio of absolute temperatures. A density is answered wherever the current of every neighbour rises above 1e-12 A/um, below the gm/ID peak as well. A VGS lookup takes each neighbour to the same overdrive instead, because the threshold moves 85 mV to 205 mV per VSB step.
 
-`build/venv/bin/python -m bierail.tables_check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
+A lookup at a gm/ID goes through the current density, which rises monotonically with VGS. The lookup blends gm/ID over every density that all neighbours reach, finds the peak of the blended curve, and answers on its falling branch above the peak. A gm/ID above the blended peak is refused, and the message names the peak's gm/ID, current density and VGS. This replaced taking each neighbour to the asked gm/ID on its own, which near the top mixes a flat top with a slope. At sg13_hv_pmos ss 125 C, L 1.0035 um, VSB 1.348 V, VDS 2.129 V and gm/ID 20.70, one VSB neighbour peaks at 20.75 and the other at 21.43, and the design review read 2.811 nA/um at 0.9749 V from the table against 3.787 nA/um at 0.9915 V from ngspice. Through the density the same lookup reads 3.796 nA/um at 0.9915 V, and the blended curve peaks at 21.25 per volt, where the single device peaks too. A refusal at the lower neighbour's peak would also have refused every gm/ID between the two peaks that the device reaches.
+
+gds is blended like every other figure, with the cubic weights along the finer VDS grid. At sg13_hv_pmos ss 125 C, L 1.614 um, VSB 0.312 V, VDS 0.312 V and gm/ID 6.40 the device leaves triode between the old grid's 0.2 V and 0.5 V, and a straight blend there read gm/gds 32.2 against 66.0 in the review. The lookup now reads 65.2 against 65.8 from ngspice. Both cases are in tests/test_tables.py (`test_review_cases_against_a_single_device`, at commit 44def0d).
+
+### Accuracy against single devices
+
+`build/venv/bin/python -m bierail.tables_check --seed N --points 60` scores a random draw of lookups against single-device ngspice runs, gate swept in 1 mV steps, at the same gm/ID. Each drawn bias is scored twice, at its nearest tabled temperature and at its own, and the two groups are reported apart. It prints every point, then for each group the median and worst absolute error of id/W, VGS, gm/gds and the gm/ID peak (the lookup's blended peak against the single device's), each with its worst point.
+
+| drawn quantity | range |
+| --- | --- |
+| device, corner | either device, any of the five corners, uniformly |
+| temperature | -55 C to 125 C uniformly, in 0.1 C steps |
+| length | log-uniform from the device's shortest length to 10 um, in 1 nm steps |
+| VSB, VDS | 0 V to 2 V and 0.2 V to 3.3 V uniformly, in 1 mV steps |
+| finger width | 5 um, or each of `--widths` uniformly |
+| gm/ID | 5 per volt up to the highest peak among the grid points around the bias (the two on either side along each axis), each peak scaled to the bias's absolute temperature, uniformly in 0.01 steps |
+
+The gm/ID range thus runs past the lowest of the neighbours' peaks, where the old lookup failed, up to the highest, which the single device may not reach. A point that the device does not reach and the lookup refuses counts as past both peaks, and is not scored. A point that only one of them reaches is counted as refused or as answered past the device's peak.
+
+At the tabled temperatures, where the sizing asks, the targets are 10 % on the worst id/W error, 15 mV on the worst VGS error, and 3 % on the median and 10 % on the worst gm/gds error. tests/test_tables_check.py scores the tabled half of seeds 1 and 2 (5 um fingers) and seed 3 (all four finger widths), 60 biases each, holds every point to the worst targets (one test a point, named seed_N_point_I) and each seed to the median target. Three points miss and are kept as expected failures. Two lie within 0.3 % of the device's gm/ID peak, where a lookup peak 0.04 % and 0.11 % below the device's puts id/W 11.1 % and 17.0 % low (signoff/pending row bierail:miss:table_at_gm_id_peak). The third reads gm/gds 10.5 % low at VDS 0.228 V, between the grid's 0.2 V and 0.3 V (bierail:miss:table_gain_low_vds).
+
+| draw, temperatures | lookup | id/W error, median and worst | VGS error, median and worst | gm/gds error, median and worst | refused |
+| --- | --- | --- | --- | --- | --- |
+| seed 1, tabled | commit ff7a7a4 | 0.29 %, 16.8 % | 2.16 mV, 11.2 mV | 3.16 %, 49.6 % | 4 of 60 |
+| seed 1, tabled | commit b08162b | 0.05 %, 17.0 % | 0.09 mV, 7.6 mV | 0.33 %, 3.3 % | 0 |
+| seed 1, between | commit ff7a7a4 | 2.08 %, 11.6 % | 3.88 mV, 13.9 mV | 3.27 %, 49.8 % | 4 |
+| seed 1, between | commit b08162b | 0.80 %, 4.0 % | 0.21 mV, 4.3 mV | 0.37 %, 9.3 % | 0 |
+| seed 2, tabled | commit ff7a7a4 | 0.57 %, 22.3 % | 2.15 mV, 18.1 mV | 2.48 %, 40.8 % | 1 |
+| seed 2, tabled | commit b08162b | 0.07 %, 5.1 % | 0.09 mV, 5.4 mV | 0.53 %, 3.4 % | 0 |
+| seed 2, between | commit ff7a7a4 | 2.16 %, 22.0 % | 3.35 mV, 19.1 mV | 2.40 %, 40.3 % | 2 |
+| seed 2, between | commit b08162b | 0.66 %, 3.5 % | 0.31 mV, 5.2 mV | 0.47 %, 1.8 % | 0 |
+| seed 3, all widths, tabled | commit b08162b | 0.08 %, 11.1 % | 0.10 mV, 4.9 mV | 0.51 %, 10.5 % | 0 |
+| seed 3, all widths, between | commit b08162b | 0.75 %, 7.8 % | 0.25 mV, 5.2 mV | 0.58 %, 10.3 % | 0 |
+| seed 20261221, tabled | commit ff7a7a4 | 0.51 %, 14.3 % | 2.25 mV, 12.1 mV | 2.81 %, 57.4 % | 2 |
+| seed 20261221, tabled | commit b08162b | 0.10 %, 6.0 % | 0.12 mV, 2.9 mV | 0.58 %, 2.0 % | 0 |
+| seed 20261221, between | commit ff7a7a4 | 2.61 %, 10.2 % | 3.46 mV, 14.6 mV | 2.85 %, 55.7 % | 4 |
+| seed 20261221, between | commit b08162b | 0.95 %, 15.0 % | 0.28 mV, 7.5 mV | 0.62 %, 5.4 % | 0 |
+
+The rows of commit b08162b come from `build/venv/bin/python -m bierail.tables_check --seed N --points 60` (with `--widths 1 2 5 10` for seed 3) at that commit. The rows of commit ff7a7a4 come from the same scorer run on the tables and lookup of that commit by a script kept outside the repository. Each draw's gm/ID range follows its own tables' peaks, so the two lookups were asked at slightly different gm/ID. The lookup's peak lies within 0.6 % of the single device's in every draw above, 0.01 % to 0.03 % in the median, and no point was answered past the device's own peak. Every id/W error of 6 % or more lies within 1.4 % of the device's peak, where id/W follows gm/ID too steeply for any blend. Between the temperature points the parabola through three temperatures is all the table offers. The sizing asks only at the tabled temperatures.
+
+The command is a score, not a gate, and the fixed draws above run as tests. Their misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
 
 ## Benches, checks and planted faults
 
@@ -388,7 +422,7 @@ With `--extracted` the same decks run on the netlists in build/extracted. Magic 
 | start-up stack, record | 2.69 uA | 1.56 uA | 4.45 uA | 2.80 uA | 2.50 uA |
 | start-up stack, schematic (XMS1A) | 2.83 uA | 1.66 uA | 4.60 uA | 2.99 uA | 2.59 uA |
 
-The record stays within 3 % of the schematic at every corner. The rest of the gap comes from three places. The tables read the bias unit 0.2 % low to 3.5 % high against XMB1. The start-up stack's upper three devices sit in triode at 0.30 V to 0.41 V, between the tables' VDS points of 0.2 V and 0.5 V, so the stack is predicted 3 % to 7 % low. The branches counted at the unit current carry more in ngspice, because their mirror devices sit at other drain voltages (at sf_cold the protection diode draws 4.46 uA and the cascode diode 4.27 uA against 4.11 uA in XMB1). The extracted stage draws about 2.5 % less than the schematic, which is not located yet. At sf_cold an earlier deck of `bierail verify` read 66.3 uA, because its operating point at the lowest tap had come from ngspice's transient fallback. Reached by continuation the same point draws 58.08 uA.
+The record stays within 3 % of the schematic at every corner. The rest of the gap comes from three places. The tables read the bias unit 0.2 % low to 3.5 % high against XMB1. The start-up stack's upper three devices sit in triode at 0.30 V to 0.41 V, between the VDS points of 0.2 V and 0.5 V that the tables had then, so the stack is predicted 3 % to 7 % low. With points at 0.3 V and 0.4 V since commit 6066174, the record's stack current lies within 0.1 % of XMS1A at every corner, and XMB1 draws 0.4 % to 2.7 % more than the record's bias unit (`make verify` at commit 44def0d). The branches counted at the unit current carry more in ngspice, because their mirror devices sit at other drain voltages (at sf_cold the protection diode draws 4.46 uA and the cascode diode 4.27 uA against 4.11 uA in XMB1). The extracted stage draws about 2.5 % less than the schematic, which is not located yet. At sf_cold an earlier deck of `bierail verify` read 66.3 uA, because its operating point at the lowest tap had come from ngspice's transient fallback. Reached by continuation the same point draws 58.08 uA.
 
 ## Adding a cell
 
