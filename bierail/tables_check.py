@@ -215,16 +215,22 @@ def points(seed, count, widths=(5.0,)):
     return [(tabled(bias), share) for bias, share in drawn] + drawn
 
 
-def score(table_folder, drawn, jobs, out, kit_name=KIT):
-    """Score drawn (bias, share) points against single devices, each in a run folder of its own; returns the rows."""
+def score(table_folder, drawn, jobs, out, kit_name=KIT, report=None):
+    """Score drawn (bias, share) points against single devices, each in a run folder of its own; returns the rows
+    and hands each to report as it comes in."""
     out = Path(out)
 
     def one(item):
         number, (bias, share) = item
         return score_one(table_folder, bias, share, out / f"run_{number % jobs}_{number}", kit_name)
 
+    rows = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, enumerate(drawn)))
+        for row in pool.map(one, enumerate(drawn)):
+            rows.append(row)
+            if report:
+                report(row)
+    return rows
 
 
 def past_targets(row):
@@ -293,10 +299,13 @@ def main(argv=None):
         kit.models(KIT)
         print(f"score: seed {args.seed}, {args.points} biases at their nearest tabled temperature and at their own, "
               f"{args.jobs} at a time", flush=True)
-        rows = score(args.tables, points(args.seed, args.points, tuple(args.widths)), args.jobs, args.out)
-        for row in rows:
+
+        def report(row):
             past = past_targets(row) if row["group"] == "tabled" else []
-            print(f"score: {shown(row)}" + (f", past the target ({', '.join(past)})" if past else ""))
+            print(f"score: {shown(row)}" + (f", past the target ({', '.join(past)})" if past else ""), flush=True)
+
+        rows = score(args.tables, points(args.seed, args.points, tuple(args.widths)), args.jobs, args.out,
+                     report=report)
         found = summary(rows)
     except (kit.KitError, ngspice.SimulationError, rawfile.RawError, tables.TableError) as error:
         print(f"score: {error}", file=sys.stderr)

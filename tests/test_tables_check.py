@@ -133,6 +133,23 @@ def test_a_missing_table_fails_the_score(tmp_path, capsys):
     assert "no table for sg13_hv_" in printed.err
 
 
+def test_a_sweep_without_gds_fails(tmp_path, monkeypatch):
+    # a rawfile that lacks one saved vector, as a garbled or truncated run would leave it
+    bias = Bias("sg13_hv_nmos", "tt", 27.0, 1.0, 1.4, 0.5, 5.0)
+    inner = f"@n.xm1.{tables.DEVICES[bias.device]['inner']}"
+    plot = {"v(g)": np.linspace(0, 3.6, 3601), f"{inner}[ids]": np.ones(3601), f"{inner}[gm]": np.ones(3601)}
+    monkeypatch.setattr(tables_check.ngspice, "run", lambda *args, **kwargs: {})
+    monkeypatch.setattr(tables_check.rawfile, "read", lambda path: [plot])
+    with pytest.raises(tables_check.rawfile.RawError, match=r"saved no @n\.xm1\.nsg13_hv_nmos\[gds\]"):
+        tables_check.sweep(bias, tmp_path)
+
+
+def test_a_bias_outside_the_table_fails(gmid_tables):
+    table = gmid.Table.load(gmid_tables, "sg13_hv_pmos", "tt")
+    with pytest.raises(TableError, match="vds 3.4 outside the table"):
+        tables_check.neighbour_peaks(table, Bias("sg13_hv_pmos", "tt", 27.0, 1.0, 3.4, 0.5, 5.0))
+
+
 @pytest.mark.parametrize("device", list(tables.DEVICES))
 def test_neighbour_peaks_on_the_grid(gmid_tables, device):
     # On every grid axis there is one neighbour, and the lookup's peak is that curve's, found between its points
