@@ -268,7 +268,7 @@ At the tabled temperatures, where the sizing asks, the targets are 10 % on the w
 | seed 20261221, between | commit ff7a7a4 | 2.61 %, 10.2 % | 3.46 mV, 14.6 mV | 2.85 %, 55.7 % | 4 |
 | seed 20261221, between | commit b08162b | 0.95 %, 15.0 % | 0.28 mV, 7.5 mV | 0.62 %, 5.4 % | 0 |
 
-The rows of commit b08162b come from `build/venv/bin/python -m bierail.tables_check --seed N --points 60` (with `--widths 1 2 5 10` for seed 3) at that commit. The rows of commit ff7a7a4 come from the same scorer run on the tables and lookup of that commit by a script kept outside the repository. Each draw's gm/ID range follows its own tables' peaks, so the two lookups were asked at slightly different gm/ID. The lookup's peak lies within 0.6 % of the single device's in every draw above, 0.01 % to 0.03 % in the median, and no point was answered past the device's own peak. Every id/W error of 6 % or more lies within 1.4 % of the device's peak, where id/W follows gm/ID too steeply for any blend. Between the temperature points the parabola through three temperatures is all the table offers. The sizing asks only at the tabled temperatures.
+The rows of commit b08162b come from `build/venv/bin/python -m bierail.tables_check --seed N --points 60` (with `--widths 1 2 5 10` for seed 3) at that commit. The rows of commit ff7a7a4 come from the same scorer run on the tables and lookup of that commit by a script kept outside the repository. Each draw's gm/ID range follows its own tables' peaks, so the two lookups were asked at slightly different gm/ID. The lookup's peak lies within 0.6 % of the single device's in every draw above, 0.01 % to 0.03 % in the median, and no point was answered past the device's own peak. The old lookup read VGS below ngspice at 329 of the 338 points it scored in seeds 1, 2 and 20261221, and the new one at 172 of 354. Every id/W error of 6 % or more lies within 1.4 % of the device's peak, where id/W follows gm/ID too steeply for any blend. Between the temperature points the parabola through three temperatures is all the table offers. The sizing asks only at the tabled temperatures.
 
 The command is a score, not a gate, and the fixed draws above run as tests. Their misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
 
