@@ -127,7 +127,7 @@ signoff/pending that stands for it is named instead.
        so that each neighbour sits at the asked inversion level.
      - tests/test_tables.py (the failing cases and one axis at a time off the grid, each against a single
        device at the same gm/ID, and one VGS lookup); ``python3 -m bierail.tables_check`` scores a new random
-       draw; bierail:miss:table_off_grid_temperature (pending)
+       draw
    * - R14
      - The tables held the model's intrinsic cgg and cgd only. For sg13_hv_nmos at tt, 27 C, L 0.45 um and
        gm/ID 15 the table's fT was 4.58 GHz against 2.38 GHz from the AC gate current, and its Cgd was 20 times
@@ -262,6 +262,20 @@ signoff/pending that stands for it is named instead.
        output_gm_of_the_wrong_sign, each also on the extracted path, and test_swapped_outputs_fail_at_the_ports),
        tests/test_centroids.py, tests/test_input_stage_layout.py (16 edited layouts, the moved XMNF1 and the
        INH-INL strap among them) and tests/test_bias_layout.py (7 edited mirrors)
+   * - R26
+     - Table lookups failed at the top of the gm/ID curve and in intrinsic gain. For sg13_hv_pmos at ss, 125 C, L
+       1.0035 um, VSB 1.348 V, VDS 2.129 V and gm/ID 20.70 the table gave 2.811 nA/um where a single device gives
+       3.787 nA/um, because one VSB neighbour peaks at 20.75 and the other at 21.43. gm/gds read low at all 120
+       points of a draw, 51 % low at VDS 0.31 V, because the gain rises and falls between the VDS grid points.
+     - serious
+     - The lookup goes through the current density, blends gm/ID over the densities that every neighbour reaches,
+       answers on the falling side of that curve and refuses a gm/ID above its peak, naming the peak. The VDS grid
+       holds 11 points from 0.2 V to 3.3 V, and every axis is blended with cubic weights. ``bierail.tables_check``
+       scores gm/gds and the peak as well, and draws gm/ID up to the highest neighbouring peak.
+     - tests/test_tables.py (the two cases above against a single device, a gm/ID past the blended peak refused,
+       round trips near the peak, off-grid lookups with gm/gds), tests/test_tables_check.py (180 drawn points at
+       tabled temperatures, the gain median); bierail:miss:table_at_gm_id_peak and bierail:miss:table_gain_low_vds
+       (pending) for the three drawn points past their targets
    * - R27
      - CI took 48.5 minutes on two cores with three cells drawn. The stress grid restarted every row from a far
        point (689 s a corner on one core), pytest used one core, and four pieces of work ran twice.
