@@ -17,8 +17,8 @@ says = ["row vth_dominant, corner sf_cold", "636.4 mV at VREFP 3 V", "outside 63
 [[limits]]
 name = "island_threshold_just_past"
 old = "min = 500\nmax = 900"
-new = "min = 615.09\nmax = 900"
-says = ["row vth_dominant, corner ss_hot", "615.1 mV at VREFP 3 V and common mode 7 V", "outside 615.09 mV to 900 mV"]
+new = "min = 615.04\nmax = 900"
+says = ["row vth_dominant, corner ss_hot", "615.0 mV at VREFP 3 V and common mode 7 V", "outside 615.04 mV to 900 mV"]
 
 [[limits]]
 name = "vdd_just_past_the_stress_limit"
