@@ -49,7 +49,7 @@ TABLE_CORNERS = tt ss ff sf fs
 TABLE_FILES = $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/gmid/$(device)_$(corner).npz))
 tables: build/gmid/.done
 $(TABLE_FILES):
-build/gmid/.done: bierail/tables.py bierail/ngspice.py bierail/rawfile.py $(TABLE_FILES) | build/.venv
+build/gmid/.done: bierail/tables/build.py bierail/sim/ngspice.py bierail/sim/rawfile.py $(TABLE_FILES) | build/.venv
 	$(BIERAIL) tables $(if $(JOBS),--jobs $(JOBS)) --out build/gmid
 	touch $@
 
@@ -59,7 +59,8 @@ size: $(RECORD)
 # The three steps start from no record, so that the first divider takes the design's tap load as on a fresh
 # clone. They write a record of their own beside the built one, which replaces it only once all three pass, so a
 # failed sizing leaves the earlier record in place.
-$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizing/*.py build/gmid/.done | build/.venvs
+$(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sim/*.py bierail/tables/*.py bierail/sizing/*.py \
+		build/gmid/.done | build/.venvs
 	rm -f $@.next
 	$(BIERAIL) size divider --record $@.next
 	$(BIERAIL) size input-stage --record $@.next
@@ -133,7 +134,7 @@ pending:
 
 # batch gm/ID table build against one ngspice process a sweep, two workers
 bench-tables: | build/.venvs
-	$(VENV_PYTHON) -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2
+	$(VENV_PYTHON) -m bierail.tables.bench --corners tt ss ff sf fs --jobs 2
 
 clean:
 	rm -rf build

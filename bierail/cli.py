@@ -5,8 +5,9 @@ import math
 import sys
 from pathlib import Path
 
-from . import config, files, kit, netlist, ngspice, rawfile, sizing, spice
-from .tables import TableError
+from . import config, files, kit, netlist, sizing
+from .sim import ngspice, rawfile, spice
+from .tables.build import TableError
 
 LIMITS = "signoff/canrx.limits.toml"
 DESIGN = "design/canrx.toml"
@@ -63,17 +64,17 @@ def _layout(args):
 
 
 def _tables(args):
-    from . import tables
+    from .tables import build as tables
     spec = config.specification(args.limits)
     files.check_folder(args.out)
     tables.build(args.out, args.corners or tables.CORNERS, spec.kit, args.jobs)
     if args.charts:
-        from . import charts
+        from .tables import charts
         charts.draw(args.out)
 
 
 def _lookup(args):
-    from . import gmid
+    from .tables import lookup as gmid
     key, values = next((key, values) for key, values in
                        (("gm_id", args.gm_id), ("id_per_um", args.id_per_um), ("vgs", args.vgs)) if values)
 
@@ -103,13 +104,13 @@ def _lookup(args):
 
 
 def _check(args):
-    from . import guard_rings
+    from .checks import guard_rings
     if not guard_rings.check(args.gds):
         raise CommandFailed(f"guard-ring check failed on {args.gds}")
 
 
 def _centroids(args):
-    from . import centroids
+    from .checks import centroids
     if bool(args.gds) == bool(args.folder):
         raise CommandFailed("give either GDS files or --folder")
     if args.folder:
@@ -122,7 +123,7 @@ def _centroids(args):
 
 
 def _verify(args):
-    from . import verify
+    from .checks import verify
     spec = config.specification(args.limits)
     record = netlist.read_record(args.record)
     cells = args.cells or ("build/extracted" if args.extracted else "cells")

@@ -2,7 +2,7 @@
 
 import pytest
 
-from bierail import tables
+from bierail.tables import build as tables
 
 
 def gmid_tables(root):

@@ -8,7 +8,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from bierail import centroids, config, guard_rings, ngspice, spice
+from bierail import config
+from bierail.checks import centroids, guard_rings
+from bierail.sim import ngspice, spice
 from drawing import draw
 
 CELL = "canrx_bias"

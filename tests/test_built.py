@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 import built
-from bierail import tables
+from bierail.tables import build as tables
 
 CELL = "canrx_bias"
 

@@ -2,7 +2,9 @@
 
 import pytest
 
-from bierail import centroids, cli, sizing, spice
+from bierail import cli, sizing
+from bierail.checks import centroids
+from bierail.sim import spice
 
 CELLS = ("canrx_input_stage", "canrx_bias")
 

@@ -5,9 +5,11 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from bierail import divider_body, kit, ngspice, rawfile
+from bierail import kit
+from bierail.sim import ngspice, rawfile
 from bierail.sizing import SizingError
 from bierail.sizing import divider as divider_sizing
+from bierail.sizing import divider_body
 
 CELL = "cells/canrx_divider.spice"
 INSTANCE = "X1 CANH CANL INH INL VREFP 0 canrx_divider"
@@ -127,7 +129,7 @@ print zero
 def test_island_tap_delay_against_ngspice(spec, design, record, islands_netlist, tmp_path, corner_name):
     # The kit's island junction does not converge at 125 C (its capacitance term's junction potential goes
     # negative), so the schematic runs at the corners where it does.
-    from bierail import taps
+    from bierail.checks import taps
     print(f"tap delay at {corner_name} against a transient of the schematic with its island junctions")
     found = taps.delays(spec.corner(corner_name), islands_netlist, tmp_path / "delay", design["divider"]["tap_load_pf"])
     predicted = record["divider"]["predictions"]["tap_delay_ns"][corner_name]

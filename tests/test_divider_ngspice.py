@@ -5,7 +5,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from bierail import junctions, kit, ngspice, taps
+from bierail import kit
+from bierail.checks import junctions, taps
+from bierail.sim import ngspice
 from bierail.sizing import divider as divider_sizing
 
 CELL = "cells/canrx_divider.spice"

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from bierail import ngspice
+from bierail.sim import ngspice
 
 CELLS = ("canrx_divider", "canrx_bias", "canrx_input_stage")
 POINT = r"bus common mode (\S+) V, differential (\S+) mV: gm (\S+) uS"

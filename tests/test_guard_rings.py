@@ -7,7 +7,8 @@ import sys
 import klayout.db as kdb
 import pytest
 
-from bierail import cli, guard_rings, layers
+from bierail import cli, layers
+from bierail.checks import guard_rings
 from bierail.sizing import divider as divider_sizing
 
 SCRIPT = "tests/cases/guard_ring_layouts.py"

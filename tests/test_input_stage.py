@@ -5,7 +5,8 @@ import math
 
 import pytest
 
-from bierail import config, gmid
+from bierail import config
+from bierail.tables import lookup as gmid
 from bierail.sizing import SizingError
 from bierail.sizing import divider as divider_sizing
 from bierail.sizing import input_stage
@@ -168,7 +169,7 @@ def test_offset_without_a_source_gm_fails(spec, stage, stage_record, root, sourc
 # start-up stack
 def _startup_simulated(corner, root, folder):
     """The start-up stack's current in ngspice: the committed bias cell alone at the corner's supply."""
-    from bierail import ngspice
+    from bierail.sim import ngspice
     deck = "\n".join([f"* start-up stack at {corner.name}", ngspice.header(corner),
                       f".include {root / 'cells/canrx_bias.spice'}", ".option rshunt=1e12",
                       f"VDD VDD 0 {corner.vdd:g}", "XB VDD 0 VBN VBP VCN VCP VSW canrx_bias",

@@ -6,7 +6,9 @@ import re
 import klayout.db as kdb
 import pytest
 
-from bierail import centroids, guard_rings, layers, spice
+from bierail import layers
+from bierail.checks import centroids, guard_rings
+from bierail.sim import spice
 from drawing import draw
 
 CELL = "canrx_input_stage"

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from bierail import junctions, ngspice, rawfile, spice, stress
+from bierail.checks import junctions, stress
+from bierail.sim import ngspice, rawfile, spice
 
 CELL = "stress_islands"
 

@@ -5,7 +5,8 @@ import re
 import klayout.db as kdb
 import pytest
 
-from bierail import guard_rings, layers
+from bierail import layers
+from bierail.checks import guard_rings
 from drawing import draw
 
 CELL = "canrx_divider"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from bierail import ngspice
+from bierail.sim import ngspice
 
 CASES = tomllib.loads((Path(__file__).parent / "cases/ngspice_logs.toml").read_text())["log"]
 CELLS = ("canrx_bias", "canrx_input_stage")

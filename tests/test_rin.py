@@ -2,7 +2,8 @@
 
 import pytest
 
-from bierail import kit, ngspice
+from bierail import kit
+from bierail.sim import ngspice
 
 
 def test_rin_bench_against_hand(spec, divider, record, root, tmp_path):

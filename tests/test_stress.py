@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bierail import kit, ngspice, spice, stress
+from bierail import kit
+from bierail.checks import stress
+from bierail.sim import ngspice, spice
 
 
 def _pairs(text, cell):

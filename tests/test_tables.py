@@ -11,9 +11,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bierail import cli, gmid, kit, ngspice, tables, tables_check
-from bierail.tables import TableError
-from bierail.tables_check import Bias
+from bierail import cli, kit
+from bierail.sim import ngspice
+from bierail.tables import build as tables
+from bierail.tables import check as tables_check
+from bierail.tables import lookup as gmid
+from bierail.tables.build import TableError
+from bierail.tables.check import Bias
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -296,7 +300,7 @@ WRITER = """
 import sys, time
 from pathlib import Path
 import numpy as np
-from bierail import tables
+from bierail.tables import build as tables
 
 class Stalled:
     def __array__(self, dtype=None, copy=None):
@@ -344,7 +348,7 @@ def test_kit_nokit_fails(tmp_path):
 def test_jobs_follow_the_usable_cores(root):
     # one usable core gives one worker, whatever the machine has
     first = min(os.sched_getaffinity(0))
-    result = subprocess.run([sys.executable, "-c", "from bierail import tables; print(tables.default_jobs(5))"],
+    result = subprocess.run([sys.executable, "-c", "from bierail.tables import build; print(build.default_jobs(5))"],
                             cwd=root, capture_output=True, text=True,
                             preexec_fn=lambda: os.sched_setaffinity(0, {first}))
     assert result.stdout.strip() == "1", result.stderr

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from bierail import tables_check
-from bierail.tables import TableError
+from bierail.tables import check as tables_check
+from bierail.tables.build import TableError
 
 
 def _curve():

@@ -4,7 +4,7 @@ import importlib.util
 
 import pytest
 
-from bierail import spice
+from bierail.sim import spice
 
 
 @pytest.fixture(scope="module")

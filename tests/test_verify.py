@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bierail import cli, config, netlist, ngspice, verify
+from bierail import cli, config, netlist
+from bierail.checks import verify
+from bierail.sim import ngspice
 
 CORNERS = ["ff_cold", "fs_hot", "sf_cold", "ss_hot", "tt"]
 CASES = Path(__file__).resolve().parent / "cases"

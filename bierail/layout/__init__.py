@@ -8,8 +8,9 @@ import threading
 import time
 from pathlib import Path
 
-from bierail import files, sizing, spice
+from bierail import files, sizing
 from bierail.kit import KitError, root
+from bierail.sim import spice
 
 ROOT = Path(__file__).resolve().parents[2]
 RUNNER = Path(__file__).with_name("run.py")

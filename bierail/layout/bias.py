@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from bierail import spice
+from bierail.sim import spice
 from bierail.layout import mos, tech
 
 CELL = "canrx_bias"

@@ -8,7 +8,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
-from bierail import spice
+from bierail.sim import spice
 from bierail.layout import export, tech
 
 LIBRARY = "bierail"

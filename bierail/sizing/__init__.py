@@ -81,7 +81,10 @@ def write(path, body, generator):
 
 def modules():
     """Every cell's sizing module, by its own name."""
-    return {info.name: importlib.import_module(f"{__name__}.{info.name}") for info in pkgutil.iter_modules(__path__)}
+    found = {info.name: importlib.import_module(f"{__name__}.{info.name}") for info in pkgutil.iter_modules(__path__)}
+
+    # skip shared models such as divider_body, which size no cell of their own
+    return {name: module for name, module in found.items() if hasattr(module, "CELL")}
 
 
 def modules_by_cell():

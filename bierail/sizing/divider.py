@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import divider_body, kit, parallel
-from . import SizingError, field, rounded, worst
+from .. import kit, parallel
+from . import SizingError, divider_body, field, rounded, worst
 
 CELL = "canrx_divider"
 

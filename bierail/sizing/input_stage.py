@@ -6,8 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .. import gmid, kit
-from ..tables import TableError
+from .. import kit
+from ..tables import lookup as gmid
+from ..tables.build import TableError
 from . import SizingError, devices, field, rounded, worst
 from . import divider as divider_sizing
 

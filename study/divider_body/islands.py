@@ -7,9 +7,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bierail import config, divider_body, ngspice, spice, stress  # noqa: E402
+from bierail import config  # noqa: E402
+from bierail.checks import stress  # noqa: E402
+from bierail.sim import ngspice, spice  # noqa: E402
 from bierail.netlist import read_record  # noqa: E402
 from bierail.sizing import divider as divider_sizing  # noqa: E402
+from bierail.sizing import divider_body  # noqa: E402
 
 CELL = "canrx_divider"
 LIMITS = ROOT / "signoff/canrx.limits.toml"

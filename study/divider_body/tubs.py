@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from bierail import config, ngspice, rawfile  # noqa: E402
+from bierail import config  # noqa: E402
+from bierail.sim import ngspice, rawfile  # noqa: E402
 
 CELL = ROOT / "cells/canrx_divider.spice"
 LIMITS = ROOT / "signoff/canrx.limits.toml"

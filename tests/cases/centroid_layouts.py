@@ -6,7 +6,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from bierail import centroids, layers  # noqa: E402
+from bierail import layers  # noqa: E402
+from bierail.checks import centroids  # noqa: E402
 
 DEVICES = ("nmosHV", "pmosHV")
 STRAP = 300   # nm, a Metal3 column's width

@@ -137,3 +137,24 @@ def read(path):
         return parse(path.read_text())
     except NetlistError as error:
         raise NetlistError(f"{path}: {error}") from None
+
+
+def with_junctions(text, cell, lines, dropped):
+    """The netlist text with lines added at the end of cell and the device lines named in dropped taken out."""
+    out, inside, skipping, closed = [], False, False, False
+    for raw in text.splitlines():
+        words = raw.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and head == ".ends":
+            out += lines
+            inside, closed = False, True
+        if skipping and raw.startswith("+"):
+            continue
+        skipping = inside and head in dropped
+        if not skipping:
+            out.append(raw)
+    if not closed:
+        raise NetlistError(f"no .ends closes {cell}")
+    return "\n".join(out) + "\n"

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import divider_body, layers, ngspice
+from .. import layers
+from ..sim import ngspice
+from ..sizing import divider_body
 
 FORWARD_LIMIT_V = divider_body.FORWARD_MAX_V
 REVERSE_FRACTION = divider_body.REVERSE_SHARE
@@ -22,7 +24,7 @@ DRAWN_DIODES = ("dpantenna", "dantenna")
 JUNCTION_MODELS = {"ddnwpsub": ("NWell", "bn"), "isolbox": ("isosub", "NWell", "bn")}
 
 # Temperatures in C over which the kit's ddnwpsub converges in ngspice, by enclosure xd in um, as
-#   build/venv/bin/python -m bierail.junctions scan
+#   build/venv/bin/python -m bierail.checks.junctions scan
 # found them: an operating point, a DC sweep and a pin step on one junction behind 100 kohm at each whole degree,
 # outward from 27 C to the first failure, within -60 C to 150 C. At 1.5 um it fails at 27 C already (None).
 # Past the hot end ngspice stops with a time step too small or runs on without end. Dropping the model's
@@ -142,7 +144,7 @@ def from_device(device):
     terminals = JUNCTION_MODELS[model]
     if len(device.nets) != len(terminals):
         raise JunctionError(f"{device.name}: a {model} needs {len(terminals)} nets ({' '.join(terminals)})")
-    from .spice import NetlistError, number
+    from ..sim.spice import NetlistError, number
     try:
         params = {key: number(value) for key, value in device.params.items()}
     except NetlistError as error:
@@ -348,7 +350,7 @@ def scan(xd_um, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bierail.junctions")
+    parser = argparse.ArgumentParser(prog="python3 -m bierail.checks.junctions")
     parser.add_argument("command", choices=["scan"])
     parser.add_argument("--xd", type=float, nargs="*", default=list(SCAN_XD_UM))
     parser.add_argument("--folder", default="build/junction_scan")
@@ -369,8 +371,8 @@ if __name__ == "__main__":
 def netlist_with_islands(netlist, cell, layout, temp, kit_name=KIT):
     """The netlist text with a junction on every n-well island of the layout: the kit's ddnwpsub, or its
     capacitance stand-in at a temperature where the kit's model does not converge."""
-    from . import spice
-    from .stress import with_junctions
+    from ..sim import spice
+    from ..sim.spice import with_junctions
     try:
         subckt = spice.read(netlist)[cell]
     except KeyError:

@@ -7,8 +7,9 @@ import zipfile
 
 import numpy as np
 
-from . import sizing, tables
-from .tables import TableError
+from .. import sizing
+from . import build as tables
+from .build import TableError
 
 # Axes a lookup blends over, in stored order after the finger width
 BLENDED = ("temps", "lengths", "vsb", "vds")

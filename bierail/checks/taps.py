@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, junctions, kit, ngspice, rawfile
-from .netlist import read_record
-from .sizing import divider as divider_sizing
+from .. import config, kit
+from ..netlist import read_record
+from ..sim import ngspice, rawfile
+from ..sizing import divider as divider_sizing
+from . import junctions
 
 CELL = "canrx_divider"
 INSTANCE = "X1 CANH CANL INH INL VREFP 0 canrx_divider"
@@ -78,7 +80,7 @@ def common_mode_step(corner, netlist, folder, load_pf, k):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bierail.taps",
+    parser = argparse.ArgumentParser(prog="python3 -m bierail.checks.taps",
                                      description="tap delay, tap skew and common-mode step of a divider netlist")
     parser.add_argument("netlist")
     parser.add_argument("--corner", default="tt")

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit
+from .. import kit
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 TNOM = 27.0

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gmid, ngspice
-from .tables import TableError
+from ..sim import ngspice
+from ..tables import lookup as gmid
+from ..tables.build import TableError
 
 # tolerances
 GM_TOLERANCE = 0.10
@@ -464,7 +465,7 @@ def simulate_offsets(corner, cells, taps, folder, seed, copies, levels=OFFSET_LE
 def halving_shifts(expected, spec, tables):
     """The least VGS shift, over each pair's conducting points and corners, that halving the pair's width at its
     predicted current gives in the gm/ID tables; with the point where it is least."""
-    from .sizing import input_stage
+    from ..sizing import input_stage
     least = (math.inf, "")
     for corner_name, points in expected["points"].items():
         corner = spec.corner(corner_name)

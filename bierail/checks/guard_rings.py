@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-from . import layers, sizing
+from .. import layers, sizing
 
 # Drawn conductors bottom up, each joined to the next
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",

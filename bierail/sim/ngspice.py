@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import kit
+from .. import kit
 
 RES_LIB = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
 DIO_LIB = {"ss": "dio_ss", "ff": "dio_ff"}

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from . import junctions as wells
-from . import kit, ngspice, rawfile, spice
+from .. import kit
+from ..sim import ngspice, rawfile, spice
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
@@ -311,27 +312,6 @@ def instances_of(cells, cell):
     return found + [Instance(name, cells[model], attached=True) for name, model, _ in ATTACHED]
 
 
-def with_junctions(text, cell, lines, dropped):
-    """The netlist text with lines added at the end of cell and the device lines named in dropped taken out."""
-    out, inside, skipping, closed = [], False, False, False
-    for raw in text.splitlines():
-        words = raw.split()
-        head = words[0].lower() if words else ""
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside = True
-        elif inside and head == ".ends":
-            out += lines
-            inside, closed = False, True
-        if skipping and raw.startswith("+"):
-            continue
-        skipping = inside and head in dropped
-        if not skipping:
-            out.append(raw)
-    if not closed:
-        raise StressError(f"no .ends closes {cell}")
-    return "\n".join(out) + "\n"
-
-
 def well_nets(subckt):
     """Nets that lie in a well or tub: resistor bodies, the n-well of a p+ diode, the p side of an n+ diode."""
     found = set()
@@ -501,7 +481,7 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
         ammeter = f"{junction.name}_bn"
         lines += [junction.line(ammeter), f"V{junction.name} {junction.nets[-1]} {ammeter} 0"]
     dropped = {junction.name.lower() for junction in junctions if not junction.added}
-    text = with_junctions(text, cell, lines, dropped)
+    text = spice.with_junctions(text, cell, lines, dropped)
     ammeters = [f"V{junction.name}" for junction in kept]
     supplies = [port for port in ("VDD", "VREFP") if any(port in one.subckt.ports for one in instances)]
     states = levels(vdd, supplies)
@@ -574,7 +554,7 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bierail.stress")
+    parser = argparse.ArgumentParser(prog="python3 -m bierail.checks.stress")
     parser.add_argument("cell")
     parser.add_argument("--layout", help="the cell's GDS, for the n-well junctions that extraction leaves out")
     args = parser.parse_args(argv)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, kit, ngspice, rawfile
+from .. import files, kit
+from ..sim import ngspice, rawfile
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-55.0, 27.0, 125.0)

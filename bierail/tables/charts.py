@@ -6,7 +6,8 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from . import gmid, tables
+from . import build as tables
+from . import lookup as gmid
 
 CORNER = "tt"
 VSB = 0.0

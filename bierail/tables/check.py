@@ -9,7 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gmid, kit, ngspice, rawfile, tables
+from .. import kit
+from ..sim import ngspice, rawfile
+from . import build as tables
+from . import lookup as gmid
 
 KIT = "ihp-sg13g2"
 VGS_STEP = 0.001
@@ -169,7 +172,7 @@ def summary(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bierail.tables_check",
+    parser = argparse.ArgumentParser(prog="python3 -m bierail.tables.check",
                                      description="score a random draw of gm/ID lookups against single devices")
     parser.add_argument("--tables", default="build/gmid")
     parser.add_argument("--seed", type=int, required=True)

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-from . import layers, sizing
+from .. import layers, sizing
 from .guard_rings import METALS, STACK
 
 # Largest distance between the centroids of a group's halves, in x and in y

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, ngspice, rawfile, tables
+from .. import kit
+from ..sim import ngspice, rawfile
+from . import build as tables
 
 FOLDER = Path("build/bench_tables")
 KIT = "ihp-sg13g2"
@@ -150,7 +152,7 @@ def compare(batch_folder, sweep_folder, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m bierail.tables_bench",
+    parser = argparse.ArgumentParser(prog="python3 -m bierail.tables.bench",
                                      description="batch gm/ID table build against one ngspice process a sweep")
     parser.add_argument("--corners", nargs="*", default=list(tables.CORNERS))
     parser.add_argument("--jobs", type=int, default=2)

@@ -1,0 +1,1 @@
+# Simulator runs and netlists
