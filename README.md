@@ -37,7 +37,7 @@ The table holds the divider as sized at commit 52b14ca, for 0.35 pF per tap. Sin
 
 ### Matched taps
 
-The layout is a single row of units placed as a mirror image about its centre, with H and L swapped. Its channel tracks follow the same mirror: a net and its mirror image share a track wherever their spans stay apart, and only the few pairs that meet at the centre take a track each. The two taps run side by side between a ground shield and the ground track, so that each tap has ground on one side and the other tap on the other. `build/venv/bin/python -m bierail.taps NETLIST --corner CORNER` prints the tap delays, the skew between the taps with both pins stepped together, and the largest excursion of V(INH) - V(INL) while both pins step from -2 V to 7 V and back in 5 ns, referred to the bus by 1/k.
+The layout is a single row of units placed as a mirror image about its centre, with H and L swapped. Its channel tracks follow the same mirror: a net and its mirror image share a track wherever their spans stay apart, and only the few pairs that meet at the centre take a track each. The two taps run side by side between a ground shield and the ground track, so that each tap has ground on one side and the other tap on the other. `build/venv/bin/python -m bierail.checks.taps NETLIST --corner CORNER` prints the tap delays, the skew between the taps with both pins stepped together, and the largest excursion of V(INH) - V(INL) while both pins step from -2 V to 7 V and back in 5 ns, referred to the bus by 1/k.
 
 | figure on the extracted divider, 0.35 pF per tap | tracks assigned left to right (commit 56a14df) | mirrored tracks (commit 587d703) |
 | --- | --- | --- |
@@ -266,7 +266,7 @@ The model scales its current factor with the finger width, so look a device up a
 
 ### Looking up a device
 
-`bierail.gmid.Table.load(folder, device, corner)` reads a table once per process. `Table.point` gives every figure at one operating point, asked at a gm/ID, a current density or a VGS, and `Table.lookup` gives one figure over arrays of any of its inputs. Every lookup takes the temperature, length, VDS, VSB and finger width, and raises rather than extrapolate.
+`bierail.tables.lookup.Table.load(folder, device, corner)` reads a table once per process. `Table.point` gives every figure at one operating point, asked at a gm/ID, a current density or a VGS, and `Table.lookup` gives one figure over arrays of any of its inputs. Every lookup takes the temperature, length, VDS, VSB and finger width, and raises rather than extrapolate.
 
     bierail lookup sg13_hv_nmos --corner tt --temp 27 --length 1 --width 5 --vsb 0.25 --vds 1.65 --gm-id 8 12 18
 
@@ -292,7 +292,7 @@ Between grid points each neighbouring grid point is first taken to the asked gm/
 
 The after column comes from `python -m bierail.tables_check --seed N` and tests/test_tables.py at commit ebb8c3b. The before column comes from the same draws scored against the tables and lookup of commit 5788195, run by a script kept outside the repository. Most of the remaining error sits between the temperature grid points. At the tabled temperatures, where the sizing asks, `python -m bierail.tables_check --seed 2 --points 100 --tabled-temps` at commit 80749db gave 0.5 % median and 6.9 % worst on id/W, and 1.7 mV and 12.1 mV on VGS.
 
-`build/venv/bin/python -m bierail.tables_check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
+`build/venv/bin/python -m bierail.tables.check --seed N` scores a random draw of off-grid lookups against single-device ngspice runs at the same gm/ID and prints the median and worst errors. It is a score, not a gate, and its misses go on signoff/pending. `bierail tables --charts` draws gm/ID charts into the table folder.
 
 ## Benches, checks and planted faults
 
@@ -301,7 +301,7 @@ Sign-off runs these benches on the extracted cells at every corner of the specif
 | bench | what it does | prints |
 | --- | --- | --- |
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct |
-| stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | every point of a grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict |
+| stress (`build/venv/bin/python -m bierail.checks.stress canrx_divider --layout build/gds/canrx_divider.gds`) | every point of a grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict |
 
 The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch.
 
@@ -469,6 +469,8 @@ The record stays within 3 % of the schematic at every corner. The rest of the ga
 
 ## Adding a cell
 
+The package folders follow the flow. bierail/sim runs ngspice and reads netlists and rawfiles, bierail/tables builds the gm/ID tables and looks devices up in them, bierail/sizing and bierail/layout hold one module a cell, and bierail/checks holds the project's own checks and the benches that run as commands. The command line, the configuration, the kit and the netlist rendering stay at the top of bierail. Runs cited at a commit before this layout name the modules by their earlier flat paths, such as bierail.taps for bierail.checks.taps and bierail.tables_check for bierail.tables.check.
+
 A cell lives in files of its own name, and the shared code finds them by that name.
 
 | file | holds |
@@ -476,9 +478,11 @@ A cell lives in files of its own name, and the shared code finds them by that na
 | templates/CELL.spice.j2 | the cell's devices and nets, written once |
 | bierail/sizing/NAME.py | CELL, the sizing (`size`, `record`, `summary`), `netlist_context` for the template, GUARD_RINGS, the groups that `bierail check guard-rings` holds to their rings, and MATCHED_GROUPS, the matched pairs that `bierail check centroids` reads back (`make centroids` checks every cell that lists them) |
 | bierail/layout/NAME.py | `build(netlist, gds, cell)`, the laygo2 generator, which reads every size and net from the rendered netlist |
-| bierail/layout/mos.py | shared by MOS cells: transistors read from a netlist, common-centroid and single-device blocks, groups in rings, tracks and columns |
-| benches/ | the cell's decks, or a module run as a command bench |
+| benches/ | the cell's decks |
+| bierail/checks/NAME.py | a bench that sign-off runs as a command (`python -m bierail.checks.NAME`), as it runs stress |
 | signoff/canrx.toml | a [[cell]] entry with the layout, schematic and ports, and the cell's [[bench]] and [[fault]] entries |
+
+A module of bierail/sizing that defines no CELL, such as divider_body, is a model shared with the checks and sizes no cell. MOS cells draw with bierail/layout/mos.py, which reads transistors from a netlist and places common-centroid and single-device blocks, groups in rings, tracks and columns.
 
 Once the files exist, `bierail size NAME`, `bierail netlist CELL` and `bierail layout CELL` work. Add the cell to CELLS in the Makefile, run `make update`, and list on signoff/pending whatever of it is not built yet.
 

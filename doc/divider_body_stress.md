@@ -19,7 +19,7 @@ corner of the specification:
 | tap delay at ss_hot after extraction, both edges | 20 ns |
 | threshold sigma at 7 V common mode | 12 mV |
 
-The stress bench (`python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`, run by
+The stress bench (`python -m bierail.checks.stress canrx_divider --layout build/gds/canrx_divider.gds`, run by
 `signoff run signoff/canrx.toml` at each corner) adds the junctions that extraction leaves out. It reads every
 n-well island from the GDS, with its area, perimeter and PWell:block enclosure xd, and puts the kit's
 ddnwpsub on the island's net. The bench prints the junction figures apart from max_v and exits with a failure
@@ -30,7 +30,7 @@ Two things about the kit's ddnwpsub shape the numbers:
 - Its edge breakdown depends on xd: 13.54 V below 0.6 um and 31.53 V at 1 um at 27 C. ngspice raises it with
   temperature (28.99 V at -55 C and 34.56 V at 125 C for xd = 1 um).
 - For xd of 0.6 um and more it does not converge in ngspice above about 70 C (68 C at xd = 1 um, from
-  `python -m bierail.junctions scan`). At ss_hot and fs_hot the bench leaves the kit's junction out and puts
+  `python -m bierail.checks.junctions scan`). At ss_hot and fs_hot the bench leaves the kit's junction out and puts
   in its place two diodes of its own that carry the model's area and side capacitance, held at 27 C, with no
   DC current. The junction voltages are still judged there, but the junction currents are not measured.
 

@@ -1,10 +1,10 @@
 # Table build performance
 
-`bierail tables` builds the gm/ID tables with one batch ngspice process per corner. Each process loads the kit's models once, holds one instance of each device at each of the four finger widths, then steps length, temperature, VSB and VDS in its control loop and sweeps VGS at every step, 810 sweeps a corner. The benchmark `build/venv/bin/python -m bierail.tables_bench` measures what this saves against the plain alternative, one ngspice process for every single VGS sweep.
+`bierail tables` builds the gm/ID tables with one batch ngspice process per corner. Each process loads the kit's models once, holds one instance of each device at each of the four finger widths, then steps length, temperature, VSB and VDS in its control loop and sweeps VGS at every step, 810 sweeps a corner. The benchmark `build/venv/bin/python -m bierail.tables.bench` measures what this saves against the plain alternative, one ngspice process for every single VGS sweep.
 
 ## What the benchmark compares
 
-The benchmark builds the full grid twice, finger widths included. The batch method is `bierail.tables.build` itself. The other method runs the same netlist and the same control commands for one sweep at a time, so every process loads the models and the OSDI libraries on its own. Both methods use the same corners, lengths, temperatures, VSB, VDS and VGS, the same number of parallel workers and one ngspice thread per process (`set num_threads=1` in each run's .spiceinit). The batch method gives each corner its own run folder, and the other method gives one to each worker. Both check the temperature of every sweep and the threshold shift with temperature, and both write their tables in the same npz layout.
+The benchmark builds the full grid twice, finger widths included. The batch method is `build` of bierail.tables.build itself. The other method runs the same netlist and the same control commands for one sweep at a time, so every process loads the models and the OSDI libraries on its own. Both methods use the same corners, lengths, temperatures, VSB, VDS and VGS, the same number of parallel workers and one ngspice thread per process (`set num_threads=1` in each run's .spiceinit). The batch method gives each corner its own run folder, and the other method gives one to each worker. Both check the temperature of every sweep and the threshold shift with temperature, and both write their tables in the same npz layout.
 
 After both builds the benchmark compares id and gm at four grid points for each device and corner, one at each finger width, and fails when they differ by more than 1e-6 relative. It also prints the largest relative difference over the whole grid.
 
@@ -12,7 +12,7 @@ After both builds the benchmark compares id and gm at four grid points for each 
 
     make bench-tables
 
-This runs `build/venv/bin/python -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2`. You can pass fewer corners or another worker count to the module directly. The tables go to build/bench_tables/batch and build/bench_tables/per_sweep, and the script prints the progress of each method, the compared points, both wall times and their ratio. Wall times depend on the machine and its load, so `make test` does not run the benchmark and nothing checks the times.
+This runs `build/venv/bin/python -m bierail.tables.bench --corners tt ss ff sf fs --jobs 2`. You can pass fewer corners or another worker count to the module directly. The tables go to build/bench_tables/batch and build/bench_tables/per_sweep, and the script prints the progress of each method, the compared points, both wall times and their ratio. Wall times depend on the machine and its load, so `make test` does not run the benchmark and nothing checks the times.
 
 With five corners on two workers the batch build runs in three rounds, and the last corner runs alone.
 
