@@ -236,8 +236,10 @@ CENTROID_VERDICTS = {
                                " 1 row with dummies on VSS at both ends",
     "diode_y_past": MIRROR + "FAIL the centroids of XMB1 and XMB2 are +0.110 um apart in y, more than 0.1 um",
     "diode_half_missing": MIRROR + "FAIL no gate reaches the nets of XMB1 (VBN, VBN, VSS)",
-    "diode_end_dummy_missing": MIRROR + "FAIL the row at y = 52.59 um ends to the right of the group's unit at"
-                                        " x = 32.52 um without a dummy",
+    # the row's place follows the drawn cell, so only its words are fixed
+    "diode_end_dummy_missing": re.compile(re.escape(MIRROR + "FAIL the row at y = ") + r"\d+\.\d\d" +
+                                          re.escape(" um ends to the right of the group's unit at x = ") +
+                                          r"\d+\.\d\d" + re.escape(" um without a dummy")),
 }
 
 
@@ -246,8 +248,13 @@ def test_edited_mirror(edited_cases, capsys, name):
     passed = centroids.check(edited_cases[name])
     printed = capsys.readouterr().out.splitlines()
     print("\n".join(printed))
-    assert passed == (" PASS " in CENTROID_VERDICTS[name])
-    assert CENTROID_VERDICTS[name] in printed
+    verdict = CENTROID_VERDICTS[name]
+    if isinstance(verdict, re.Pattern):
+        assert not passed
+        assert any(verdict.fullmatch(line) for line in printed)
+    else:
+        assert passed == (" PASS " in verdict)
+        assert verdict in printed
 
 
 def test_startup_named_into_a_mirror_ring_fails(drawn, root, tmp_path):
