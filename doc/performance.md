@@ -35,4 +35,4 @@ With five corners on two workers the batch build runs in three rounds, and the l
 
 The figures come from one run of `taskset -c 0,1 python3 -m bierail.tables_bench --corners tt ss ff sf fs --jobs 2` at commit ebb8c3b, started on Sun Dec 20 21:34:01 UTC 2026, pinned to two cores of an 8-core machine, with ngspice-45. Both methods gave identical id and gm: the relative difference was 0 at every compared point and over the whole grid.
 
-The benchmark's figures come from the grid of 6 VDS points, before the plots were destroyed. The batch build is the table step of CI, which took 143.5 s on two cores in that run and about 124 s at commit b08162b (above). Since the width axis came in, each sweep evaluates eight devices instead of two, so the device evaluations outweigh the model loads that the batch method saves, and the ratio fell to 2.52 from the 6.98 that the one-width tables gave (28.7 s against 200.2 s, two workers on an 8-core machine that was not pinned).
+The benchmark's figures come from the grid of 6 VDS points, before the plots were destroyed. The batch build is the table step of CI, which took 143.5 s on two cores in that run and about 124 s at commit b08162b (above). Since the width axis came in, each sweep evaluates eight devices instead of two, so the device evaluations outweigh the model loads that the batch method saves, and the ratio fell to 2.52 from the 6.98 that the one-width tables gave (28.7 s against 200.2 s from `make bench-tables` at commit 7e08e0c, two workers on an 8-core machine that was not pinned).
