@@ -30,8 +30,9 @@ signoff/pending that stands for it is named instead.
      - serious
      - Matching is set by area and delay by resistance, so the sizing picks the longest unit whose tap settles
        within the design target (18 ns, 2 ns under the 20 ns budget) at ss_hot with wcs resistors and 0.35 pF
-       per tap. The model's capacitance is scaled by 1.5, because the first extracted divider settled in
-       22.8 ns where the model predicted 18.0 ns. The delay budget was redone.
+       per tap. The model's capacitance is scaled by 3.0 (extracted_capacitance_scale in design/canrx.toml),
+       because the first extracted divider settled in 22.8 ns where the model predicted 18.0 ns, and the scale
+       was fitted again on the extracted island layout. The delay budget was redone.
      - tests/test_divider_ngspice.py (predicted tap delay against a transient of the schematic at ss_hot and tt,
        and of the extracted layout at ss_hot), rows delay_dominant and delay_recessive (pending)
    * - R3
@@ -49,7 +50,7 @@ signoff/pending that stands for it is named instead.
      - serious
      - ``bierail verify`` compares the table-based gm in the sizing record with an ngspice operating point of
        the built netlist at 10 % tolerance. gm_flatness was tightened to 20 % as a second net.
-     - bierail:fault:halved_nmos_pair and bierail:verify (pending)
+     - the halved_nmos_pair fault in ``signoff run`` and ``bierail verify`` (tests/test_verify.py)
    * - R5
      - The reversed-latch patch never reached the simulated circuit because the layout generator did not read
        the netlist template, so the patch either left +60 mV of hysteresis or broke LVS.
@@ -65,7 +66,7 @@ signoff/pending that stands for it is named instead.
        resistor_body_stress prints the end-to-substrate figure, which reads 16.0 V. The n-well island
        variant is a later study.
      - tests/test_stress.py (hand-worked string, one MOS, a case just past 3.6 V), rows device_stress and
-       resistor_body_stress, bierail:study:nwell_island (pending)
+       resistor_body_stress, the divider body study (doc/divider_body_stress.md)
    * - R7
      - With CANL open and CANH recessive, CANL floats to 0.41 VREFP and the receiver reads dominant once CANH
        passes about 2.06 V.
