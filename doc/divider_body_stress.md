@@ -28,9 +28,11 @@ when a junction condition breaks, so the junction check gates CI through the dev
 Two things about the kit's ddnwpsub shape the numbers:
 
 - Its edge breakdown depends on xd: 13.54 V below 0.6 um and 31.53 V at 1 um at 27 C. ngspice raises it with
-  temperature (28.99 V at -55 C and 34.56 V at 125 C for xd = 1 um).
+  temperature (28.99 V at -55 C and 34.56 V at 125 C for xd = 1 um). These are the sizing's model figures in
+  the record at commit 86f4e16. `pytest -s tests/test_divider_islands.py` at that commit reads 13.45 V,
+  31.42 V and 28.91 V at 1 uA from ngspice for the first three.
 - For xd of 0.6 um and more it does not converge in ngspice above about 70 C (68 C at xd = 1 um, from
-  `python -m bierail.checks.junctions scan`). At ss_hot and fs_hot the bench leaves the kit's junction out and puts
+  `python -m bierail.checks.junctions scan --xd 1.0` at commit 86f4e16). At ss_hot and fs_hot the bench leaves the kit's junction out and puts
   in its place two diodes of its own that carry the model's area and side capacitance, held at 27 C, with no
   DC current. The junction voltages are still judged there, but the junction currents are not measured.
 
@@ -90,8 +92,8 @@ follow. Each island therefore has to sit near its unit's voltage when that is po
 is negative. A p+ diode from the unit's pin-side end charges the island, and the ladder of rhigh units from
 island to island down to VSS discharges it. The ladder is fast enough (1 x 60 um rungs) for the island to
 follow a pin falling from 16 V to -3 V in 1 us, and no island goes below VSS, so no junction to the substrate
-is forward-biased. The pin-side island sits about 2 V under a 16 V pin, because the kit's dpantenna carries
-about 180 kohm of series resistance at 0.78 x 0.78 um.
+is forward-biased. The pin-side island sits about 2 V under a 16 V pin (13.98 V in the same pytest run at
+commit 86f4e16), because the kit's dpantenna at 0.78 x 0.78 um carries a large series resistance.
 
 Variant 2a forward-biases every island whose segment goes below VSS, which a pin at bus common mode -2 V
 already does. In variant 3 a tub charged through a diode sits one diode drop under its source, so its p-well
@@ -101,11 +103,11 @@ forward-biases into it whenever a unit carries less than a diode drop, which hap
 
 | effect | figure | source |
 | --- | --- | --- |
-| area inside the guard ring | 21,809 um2 to 29,922 um2 | `signoff run` |
-| threshold at 2.5 V and 7 V common mode, tt | 676.7 mV and 673.3 mV against 700.1 mV at -2 V | sizing record, checked against ngspice in tests/test_divider_islands.py |
-| threshold sigma from the ladder rungs | 4.7 mV of the 11.99 mV at 7 V | sizing record (rung levers) |
-| input resistance at 2.5 V, tt | about 140 kohm against 176 kohm for the string alone | sizing record, tests/test_rin.py |
-| tap delay | the islands' junction capacitance hangs on the T nodes through the diodes, so the units are shorter (1.1 x 83.6 um) | sizing record |
+| area inside the guard ring | 21,809 um2 to 29,922 um2 | `signoff run` at 679c5ba and 3ec6155 |
+| threshold at 2.5 V and 7 V common mode, tt | 678.3 mV and 675.0 mV against 700.1 mV at -2 V | sizing record at 52b14ca, checked against ngspice in tests/test_divider_islands.py |
+| threshold sigma at 7 V, the rungs' mismatch included | 11.99 mV | sizing record at 52b14ca |
+| input resistance at 2.5 V, tt | 129.5 kohm | sizing record at 52b14ca, tests/test_rin.py |
+| tap delay | the islands' junction capacitance hangs on the T nodes through the diodes, so the units are shorter (1.1 x 83.6 um) | sizing record at 52b14ca |
 
-The diodes load the T strings once a pin is positive, so the threshold falls by up to 27 mV at high common
-mode. That is inside the specification's 500 mV to 900 mV window, and the sizing checks every corner with it.
+The diodes load the T strings once a pin is positive, so the threshold falls by 25 mV at tt and 7 V common
+mode (sizing record at 52b14ca). That is inside the specification's 500 mV to 900 mV window, and the sizing checks every corner with it.

@@ -1,0 +1,118 @@
+# Benches, checks and planted faults
+
+Sign-off runs two benches of the project on the extracted cells at every corner of the specification. rin holds the divider alone, and stress holds the divider with the bias and the input stage on its taps. The gm bench of the input stage is described in doc/input_stage.md.
+
+| bench | what it does | prints |
+| --- | --- | --- |
+| rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct |
+| stress (`build/venv/bin/python -m bierail.checks.stress canrx_divider --layout build/gds/canrx_divider.gds`) | every point of a grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict |
+
+## Stress bench
+
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch.
+
+| supply state | VDD | VREFP | what it stands for |
+| --- | --- | --- | --- |
+| powered | the corner's VDD | the corner's VDD | normal operation |
+| unpowered | 0 V | 0 V | bus live, receiver off |
+| split_vdd | 3.6 V | 0 V | a later reference on VREFP not yet up at power-up |
+| split_vrefp | 0 V | 3.6 V | VDD gone while VREFP stays up |
+
+The split states hold the live supply at 3.6 V, the highest VDD of the specification's corners, at every corner. Each state has its own line, STATE_max_v and the worst pair with its pin voltages, so you can see which state sets max_v. A cell without a VDD port sees only VREFP's level, so for the divider alone split_vdd matches unpowered and split_vrefp puts 3.6 V on VREFP.
+
+The figures below are those of the `signoff run` in `.ci/run` on a clone of commit 86f4e16, at every corner. `signoff sim signoff/canrx.toml stress --corner tt` and `--corner ss_hot` at the same commit, run on a fresh `signoff extract` of the three cells, print the same figures at those two corners (3.6 minutes and 3.4 minutes on one core).
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| max_v | 3.5998 | 3.5998 | 3.5998 | 3.5998 | 3.5998 |
+| ends_max_v | 3.5997 | 3.5997 | 3.5997 | 3.5997 | 3.5997 |
+| res_body_max_v | 3.5998 | 3.5998 | 3.5998 | 3.5998 | 3.5998 |
+| powered_max_v | 3.2998 | 3.0021 | 3.5998 | 3.0022 | 3.5998 |
+| unpowered_max_v | 3.0013 | 3.0012 | 3.0014 | 3.0012 | 3.0015 |
+| split_vdd_max_v | 3.5998 | 3.5998 | 3.5998 | 3.5998 | 3.5998 |
+| split_vrefp_max_v | 3.5983 | 3.5985 | 3.5981 | 3.5983 | 3.5984 |
+| step_max_v | 3.2998 | 3.0008 | 3.5998 | 3.0009 | 3.5998 |
+| junction_fwd_max_v | 0.0839 | 0.0883 | 0.2121 | 0.1888 | 0.0894 |
+| junction_fwd_current_ua | 0.01377 | not measured | 0.09271 | 0.1127 | not measured |
+| junction_rev_max_v | 14.0605 | 14.1409 | 13.9107 | 14.1329 | 13.9430 |
+| junction_rev_ratio | 0.4460 | 0.4092 | 0.4798 | 0.4875 | 0.4035 |
+| diode_fwd_max_v | 2.0203 | 1.9410 | 2.1744 | 1.9378 | 2.1503 |
+
+device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V as well. The worst pair is the same bias device at every corner (Xbias.X10, from VDD to VSS), which carries the supply itself. It is set in the split_vdd grid at tt, ss_hot and sf_cold, and during a powered pin step at ff_cold and fs_hot, whose VDD is 3.6 V too. The divider's own worst pair is an R_A unit, from its VREFP end to its body on VSS, in the split_vrefp grid (3.5981 V to 3.5985 V). The worst reverse-biased junction is island isl_l7 with CANL at 16 V, at 40 % to 49 % of its breakdown. The junction check passes at every corner. At ss_hot and fs_hot the 14 island junctions are left out, as described below, so junction_fwd_current_ua is not measured there.
+
+### One sweep a state
+
+Each state's grid is one back-and-forth DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL, so that CANH runs up a row, CANL steps by 0.5 V, and CANH runs back down. Every point is one 0.5 V step of one pin from the point before it, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
+
+| figure, old nested sweep / one sweep a state | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| max_v | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 |
+| ends_max_v | 3.5997 / 3.5997 | 3.5997 / 3.5997 | 3.5997 / 3.5997 | 3.5997 / 3.5997 | 3.5997 / 3.5997 |
+| res_body_max_v | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 |
+| powered_max_v | 3.2998 / 3.2998 | 3.0021 / 3.0021 | 3.5998 / 3.5998 | 3.0022 / 3.0022 | 3.5998 / 3.5998 |
+| unpowered_max_v | 3.0013 / 3.0013 | 3.0012 / 3.0012 | 3.0015 / 3.0015 | 3.0012 / 3.0012 | 3.0015 / 3.0015 |
+| split_vdd_max_v | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 | 3.5998 / 3.5998 |
+| split_vrefp_max_v | 3.5983 / 3.5983 | 3.5985 / 3.5985 | 3.5981 / 3.5981 | 3.5983 / 3.5983 | 3.5984 / 3.5984 |
+| step_max_v | 3.2998 / 3.2998 | 3.0008 / 3.0008 | 3.5998 / 3.5998 | 3.0009 / 3.0009 | 3.5998 / 3.5998 |
+| junction_fwd_max_v | 0.0843 / 0.0843 | 0.0886 / 0.0886 | 0.2123 / 0.2123 | 0.1892 / 0.1892 | 0.0897 / 0.0897 |
+| junction_fwd_current_ua | 0.01365 / 0.01365 | not measured | 0.0925 / 0.0925 | 0.1125 / 0.1125 | not measured |
+| junction_rev_max_v | 14.0606 / 14.0606 | 14.1410 / 14.1410 | 13.9108 / 13.9108 | 14.1329 / 14.1329 | 13.9431 / 13.9431 |
+| junction_rev_ratio | 0.4460 / 0.4460 | 0.4092 / 0.4092 | 0.4798 / 0.4798 | 0.4875 / 0.4875 | 0.4035 / 0.4035 |
+| diode_fwd_max_v | 2.0203 / 2.0203 | 1.9409 / 1.9410 | 2.1744 / 2.1744 | 1.9378 / 1.9378 | 2.1503 / 2.1503 |
+| ngspice gmin-stepping runs | 98 / 4 | 69 / 3 | 134 / 4 | 127 / 4 | 66 / 3 |
+| one corner on one core, s | 961 / 219 | 580 / 261 | 1237 / 241 | 1175 / 272 | 636 / 251 |
+
+Both forms ran on the same netlists, the divider, bias and input stage extracted with R and C by `signoff extract` at commit c3cd267, with the bench of c3cd267 and of d95bf19, each corner's pair side by side on two cores of a loaded machine. No figure differs by more than 0.013 mV, so every state runs in one sweep. Single nodes at one grid point differ by up to 3.3 mV, on the input stage's high-impedance nodes (dnh, fph), where two solutions that each meet ngspice's tolerance may differ. The step rows come from d95bf19. At e9165a6 each pin step's operating point is solved at the step's first levels (16 V and 2.5 V) instead of 0 V, with the same step figures at tt and sf_cold. In the split_vdd state the supply itself lies across a bias device (3.5998 V), and the junction check passes at every corner.
+
+### Extraction with R and C
+
+Every drawn cell is extracted with R and C. The stage and bias were extracted with capacitance alone until the stress grid ran as one sweep a state, and R and C moved their figures very little:
+
+| figure | capacitance alone | R and C |
+| --- | --- | --- |
+| device_stress, worst corner | 3.600 V (bench of 14678b9) | 3.5998 V (bench of d95bf19) |
+| gm spread, tt / fs_hot | 13.24 % / 18.39 % (270d2bb) | 13.23 % / 18.38 % (c3cd267, the AC form of the gm bench) |
+| offset sigma at the tap, extracted against the record | x1.013 to x1.069 (cd69b88) | x1.005 to x1.064 (e93ceb1) |
+| XMB1 current at tt against the schematic | -2.41 % | -2.81 % (06f866b) |
+
+### Devices and junctions
+
+The stress bench refuses a device line that it cannot classify. Wiring capacitors of the extracted netlist have no device terminals and are counted but not stressed. A drawn diode (dpantenna, dantenna) counts as one terminal pair and an isolbox as three.
+
+Extraction leaves out the junction of each n-well island to the substrate. With `--layout` the bench reads the cell's GDS, takes every NWell (31/0) region without nBuLay under it as an island, names it by the one metal text inside it, and adds the kit's ddnwpsub with the island's area, perimeter and its enclosure by PWell block (46/21) as xd. A 0 V source in series measures each junction's current. The bench refuses a GDS with nBuLay, because tubs are not read yet. It also refuses an island without a label, with two labels, or with a label that names no net or a net that another island already names.
+
+The kit's ddnwpsub stops converging in ngspice above a temperature that depends on xd. At xd = 1 um that is 68 C (`build/venv/bin/python -m bierail.checks.junctions scan --xd 1.0` at commit 86f4e16 reaches -60 C to 68 C), so at the 125 C corners the bench leaves every junction out, puts in its place two diodes of its own that carry the model's area and side capacitance held at 27 C with no DC current, says so, and prints junctions_left_out. It still judges the island voltages, but the junction currents there are not measured (bierail:miss:island_junction_hot on signoff/pending).
+
+| junction check limit | value |
+| --- | --- |
+| forward voltage of an island or tub junction | at most 0.3 V |
+| reverse voltage over the edge breakdown at the corner's temperature | at most 80 % |
+
+The bench prints `junction check: PASS` or `junction check: FAIL` with each broken limit, and exits 1 on a failure. A netlist whose resistor bodies or diode wells lie on a net without a junction fails the check, and so does the divider's schematic run without `--layout`.
+
+## Input resistance bench
+
+benches/rin.sp holds the rows rin_match, at every corner, and rin_match_mc, over 50 mismatch samples at tt. The `signoff run` above reads rin_match at most 0.055 % (fs_hot) and rin_match_mc at most 0.266 % (tt, sample 41), both against 3 %.
+
+| figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
+| --- | --- | --- | --- | --- | --- |
+| rin_h_kohm, rin_l_kohm | 117.78, 117.81 | 129.84, 129.89 | 105.06, 105.09 | 119.29, 119.31 | 115.94, 116.01 |
+| match_pct | 0.0314 | 0.0345 | 0.0291 | 0.0161 | 0.0555 |
+
+## Guard rings
+
+`bierail check guard-rings GDS` checks that every group that a cell's sizing module lists lies inside a closed ring of Activ with the right implant, contacted to Metal1 with no gap over 5 um, and tied to the right net (p+ to VSS, n+ to VDD). A ring is tied to its net only through drawn metal (Metal1, the vias and the upper metals) that reaches one of the cell's ports for that net. A port is a pin shape such as Metal2.pin (10/2) with the net's text on the matching text layer (10/25), as LVS sees it, so a text on plain metal with no pin shape under it ties nothing. A ring also fails when the opposite implant is drawn over it (nSD over a p+ ring, pSD over an n+ ring), because the kit's LVS finds no tap there. `make test` runs the check on every built layout. For canrx_divider the group is every rppd body, inside a p+ ring to VSS. A group may also name a sub-cell, and then it is that sub-cell's shapes only, and a ring that also holds the same layers from outside the sub-cell is not the group's own. For canrx_input_stage the groups are the NMOS pair, in a p+ ring to VSS, and the PMOS pair with the switch, in an n+ ring to sp. A group whose net is no port (port false, as for sp) is tied when the ring's metal carries a bare text of that net and reaches no port.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project. The fault passes when the named check fails on that copy, and all five passed in the `signoff run` above.
+
+| planted fault | patch | caught by |
+| --- | --- | --- |
+| open_divider_resistor | the layout generator leaves R_T segment XRT_H4 unconnected | lvs |
+| missing_guard_ring | the layout generator drops the divider's guard ring | the guard-ring check |
+| tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
+| halved_nmos_pair | the input stage sizing halves the NMOS pair's width after it has written its predictions | `bierail verify`, on the NMOS pair's VGS |
+| missing_nmos_pair_ring | the input stage's layout generator leaves out the NMOS pair's ring | the guard-ring check |
+
+doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
