@@ -20,23 +20,23 @@ Both times come from the run of `.ci/run` that the CI time section below gives s
 
 ### CI time
 
-CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project keeps it under 30 minutes. The table gives one run of `.ci/run` on a clone of commit 86f4e16, on two cores of an 8-core machine whose other cores were busy. It was green and ended SIGNOFF OPEN, with every failing item on signoff/pending.
+CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project keeps it under 30 minutes. The table gives two runs of `.ci/run` on a clean clone, each on two cores of an 8-core machine whose other cores were busy. The run of commit ff7a7a4 was pinned with `taskset -c 0,1`. Both were green and ended SIGNOFF OPEN, with every failing item on signoff/pending.
 
-| step | time |
-| --- | --- |
-| apt packages | 4 s |
-| `make -j2`: venvs, tables, sizing, netlists, layouts | 260 s |
-| `signoff run`, whole | 691 s |
-| of which lock, rebuilt, lvs, drc, pex | 0, 0, 10, 24, 72 s |
-| of which spec (the gm, rin and stress benches at five corners) | 572 s |
-| of which faults (five planted faults) | 118 s |
-| unit tests, two workers (897 passed, 4 listed expected failures) | 363 s |
-| guard rings and centroids | 3 s |
-| `bierail verify` on the schematics | 19 s |
-| `bierail verify --extracted`, offset Monte Carlo included | 216 s |
-| whole run | 1557 s (25.9 minutes) |
+| step | commit 86f4e16 | commit ff7a7a4 |
+| --- | --- | --- |
+| apt packages | 4 s | 4 s |
+| `make -j2`: venvs, tables, sizing, netlists, layouts | 260 s | 243 s |
+| `signoff run`, whole | 691 s | 656 s |
+| of which lock, rebuilt, lvs, drc, pex | 0, 0, 10, 24, 72 s | 0, 0, 19, 29, 78 s |
+| of which spec (the gm, rin and stress benches at five corners) | 572 s | 564 s (gm about 30 s, rin about 70 s, stress 394 s for five corners two at a time) |
+| of which faults (five planted faults) | 118 s | 91 s |
+| unit tests, two workers | 363 s (897 passed, 4 listed expected failures) | 278 s (494 passed, 1 listed expected failure) |
+| guard rings and centroids | 3 s | 3 s |
+| `bierail verify` on the schematics | 19 s | 19 s |
+| `bierail verify --extracted`, offset Monte Carlo included | 216 s | 246 s |
+| whole run | 1557 s (25.9 minutes) | 1449 s (24.1 minutes) |
 
-The stress bench is the largest single item, 3.4 to 3.6 minutes a corner on one core (`signoff sim signoff/canrx.toml stress` at tt and ss_hot, commit 86f4e16). The same kind of run at commit ff7a7a4, with 494 unit tests, took 1449 s. At fc4d273, before the stress grid ran as one sweep a state and the unit tests on two workers, it took 2913 s.
+The stress bench is the largest single item, 3.4 to 3.6 minutes a corner on one core (`signoff sim signoff/canrx.toml stress` at tt and ss_hot, commit 86f4e16). At fc4d273, before the stress grid ran as one sweep a state and the unit tests on two workers, the same kind of run took 2913 s.
 
 ## Commands
 
@@ -91,6 +91,8 @@ A module of bierail/sizing that defines no CELL, such as divider_body, is a mode
 Once the files exist, `bierail size NAME`, `bierail netlist CELL` and `bierail layout CELL` work. Add the cell to CELLS in the Makefile, run `make update`, and list on signoff/pending whatever of it is not built yet.
 
 ## Unit tests and sign-off
+
+The project does not make its own sign-off. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs the benches on the extracted netlists and holds each figure against the specification.
 
 The unit tests read the divider, bias and input stage extracted with R and C from build/extracted. `make test` fills that folder from its own `signoff run` (`bierail extracted`, which finds the netlists in build/signoff/canrx/report.json), so one extraction serves sign-off and the tests. Outside `make test` you extract with `make extract`, which runs `signoff extract` into the same folder. A test fails with a message naming `make extract` when a netlist is missing or older than its layout.
 

@@ -92,7 +92,7 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 
 ## Input resistance bench
 
-benches/rin.sp holds the rows rin_match, at every corner, and rin_match_mc, over 50 mismatch samples at tt. The `signoff run` above reads rin_match at most 0.055 % (fs_hot) and rin_match_mc at most 0.266 % (tt, sample 41), both against 3 %.
+benches/rin.sp holds the rows rin_match, at every corner, and rin_match_mc, over 50 mismatch samples at tt. The `signoff run` above reads rin_match at most 0.055 % (fs_hot) and rin_match_mc at most 0.266 % (tt, sample 41), both against 3 %. At commit 3ec6155, with the divider alone under the stress bench, `signoff run` read device_stress at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %.
 
 | figure | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
