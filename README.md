@@ -20,7 +20,7 @@ Both times come from the run of `.ci/run` that the CI time section below gives s
 
 ### CI time
 
-CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project keeps it under 30 minutes. The table gives two runs of `.ci/run` on a clean clone, each on two cores of an 8-core machine whose other cores were busy. The run of commit ff7a7a4 was pinned with `taskset -c 0,1`. Both were green and ended SIGNOFF OPEN, with every failing item on signoff/pending.
+CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project keeps it under 30 minutes. The table gives two runs of `.ci/run` on a clean clone with an empty HOME, each pinned to two cores of an 8-core machine whose other cores were busy (`taskset -c 6,7` for commit 86f4e16, `taskset -c 0,1` for ff7a7a4). Both were green and ended SIGNOFF OPEN, with every failing item on signoff/pending.
 
 | step | commit 86f4e16 | commit ff7a7a4 |
 | --- | --- | --- |
