@@ -94,7 +94,7 @@ signoff/pending that stands for it is named instead.
        to 2.4 times at fs_hot.
      - minor
      - rppd in the bias as well as the divider, and currents stated at their worst corner. The sizing record
-       gives 100.8 uA from VREFP at ff_cold with the bus at -2 V.
+       gives 139.1 uA from VREFP at ff_cold with the bus at -2 V (record at commit 86f4e16).
      - rows core_current and total_current (pending)
    * - R11
      - The resistor body was left out of device_stress. The kit's LVS deck extracts rppd with a body terminal
@@ -103,7 +103,7 @@ signoff/pending that stands for it is named instead.
      - serious
      - The stress bench counts the body pairs in max_v and prints res_body_max_v and ends_max_v apart. The
        divider body study (doc/divider_body_stress.md) put each pin-side T unit on an n-well island, and
-       device_stress now reads at most 3.597 V over the five corners on the extracted layout.
+       device_stress now reads at most 3.5998 V over the five corners on the extracted cells (CI run at commit 86f4e16).
      - tests/test_stress.py (a body pair just past 3.6 V, the divider's end pairs against the sizing's island
        model), the device_stress row in ``signoff run``
    * - R12
@@ -226,7 +226,7 @@ signoff/pending that stands for it is named instead.
        cut its gm by only 10 % to 18 %.
      - moderate
      - The sizing tries each pair gm/ID and steering ratio from the tables and keeps the least tap capacitance
-       that holds the spread target at every corner (gm/ID 20, 1:1, 18.0 % worst at fs_hot, 385 fF per tap). The
+       that holds the spread target at every corner (gm/ID 20, 1:1, 17.9 % worst at fs_hot, 385 fF per tap, record at commit 86f4e16). The
        divider is sized again with that capacitance. ``bierail verify`` compares VGS at the bias current, which a
        halved width moves, and the halved_nmos_pair fault checks that it does.
      - gm_flatness on the extracted cells at every corner (the gm bench), ``bierail verify`` and the
