@@ -40,6 +40,11 @@ VERDICTS = {
                      " with no pin shape under it",
     "metal1_port": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
     "pin_on_ring": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um",
+    # two rings round the group, either one good or both bad, and the ring that got furthest speaks
+    "good_ring_inside": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 4.99 um",
+    "good_ring_outside": "PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 4.99 um",
+    "bad_rings_n_inside": "FAIL the p+ ring runs 5.010 um without a contact at (10.55, -3.00) um, more than 5 um",
+    "bad_rings_n_outside": "FAIL the p+ ring runs 5.010 um without a contact at (10.60, 0.78) um, more than 5 um",
 }
 
 # Verdicts when the group asks for an n+ ring

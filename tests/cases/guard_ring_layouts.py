@@ -45,6 +45,9 @@ GAP_START = 8000
 # Stretch of the bottom side that the other implant covers or abuts
 OTHER_IMPLANT = (11000, 13000)
 
+# Space between the inner ring and a second ring drawn around it
+RING_SPACE = 3000
+
 
 class Drawing:
     def __init__(self):
@@ -62,14 +65,16 @@ class Drawing:
         self.layout.write(str(path))
 
 
-def sides(inset=0):
-    """The ring's bottom, top, left and right sides as boxes, each inset from the band's edges."""
+def sides(inset=0, grow=0):
+    """The ring's bottom, top, left and right sides as boxes, each inset from the band's edges, with the ring
+    grown outward by grow nm on every side."""
+    left, bottom, right, top = -grow, -grow, WIDTH + grow, HEIGHT + grow
     low, high = inset, BAND - inset
     return {
-        "bottom": (low, low, WIDTH - low, high),
-        "top": (low, HEIGHT - high, WIDTH - low, HEIGHT - low),
-        "left": (low, low, high, HEIGHT - low),
-        "right": (WIDTH - high, low, WIDTH - low, HEIGHT - low),
+        "bottom": (left + low, bottom + low, right - low, bottom + high),
+        "top": (left + low, top - high, right - low, top - low),
+        "left": (left + low, bottom + low, left + high, top - low),
+        "right": (right - high, bottom + low, right - low, top - low),
     }
 
 
@@ -84,6 +89,41 @@ def spread(start, stop, gap=None):
         else:
             position += CONTACT_PITCH
     return positions
+
+
+def band(drawing, grow=0, implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, metal_loop=True):
+    """A ptap1-like ring grown outward by grow nm: its Activ, implant, contacts and Metal1 loop."""
+    # Draw the ring's Activ and implant
+    for index, (name, (left, bottom, right, top)) in enumerate(sides(grow=grow).items()):
+        if cut_ring and name == "right":
+            drawing.box(ACTIV, left, bottom, right, 9000)
+            drawing.box(ACTIV, left, 10000, right, top)
+        elif implant is not None:
+            drawing.box(ACTIV, left, bottom, right, top)
+        if implant == "p+" and index < psd_sides:
+            drawing.box(PSD, left - PSD_OVER, bottom - PSD_OVER, right + PSD_OVER, top + PSD_OVER)
+        if implant == "n+":
+            drawing.box(NWELL, left - NWELL_OVER, bottom - NWELL_OVER, right + NWELL_OVER, top + NWELL_OVER)
+
+    # Place contacts along the middle of each side
+    middle = (BAND - CONTACT) // 2
+    left, bottom, right, top = -grow, -grow, WIDTH + grow, HEIGHT + grow
+    if contacts and implant is not None:
+        for x in spread(left + CONTACT_END, right - CONTACT_END, gap):
+            drawing.box(CONT, x, bottom + middle, x + CONTACT, bottom + middle + CONTACT)
+        for x in spread(left + CONTACT_END, right - CONTACT_END):
+            drawing.box(CONT, x, top - middle - CONTACT, x + CONTACT, top - middle)
+        for y in spread(bottom + BAND + CONTACT_END, top - BAND - CONTACT_END):
+            drawing.box(CONT, left + middle, y, left + middle + CONTACT, y + CONTACT)
+            drawing.box(CONT, right - middle - CONTACT, y, right - middle, y + CONTACT)
+
+    # Cover the contacts with Metal1, cut on the left side when the loop must be open
+    for name, (left, bottom, right, top) in sides(METAL1_INSET, grow).items():
+        if not metal_loop and name == "left":
+            drawing.box(METAL1, left, bottom, right, 6000)
+            drawing.box(METAL1, left, 6500, right, top)
+        else:
+            drawing.box(METAL1, left, bottom, right, top)
 
 
 def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, metal_loop=True, via=True,
@@ -103,17 +143,8 @@ def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, m
     if stray:
         drawing.box(POLYRES, WIDTH + 2000, 4000, WIDTH + 3000, 16000)
 
-    # Draw the ring's Activ and implant
-    for index, (name, (left, bottom, right, top)) in enumerate(sides().items()):
-        if cut_ring and name == "right":
-            drawing.box(ACTIV, left, bottom, right, 9000)
-            drawing.box(ACTIV, left, 10000, right, top)
-        elif implant is not None:
-            drawing.box(ACTIV, left, bottom, right, top)
-        if implant == "p+" and index < psd_sides:
-            drawing.box(PSD, left - PSD_OVER, bottom - PSD_OVER, right + PSD_OVER, top + PSD_OVER)
-        if implant == "n+":
-            drawing.box(NWELL, left - NWELL_OVER, bottom - NWELL_OVER, right + NWELL_OVER, top + NWELL_OVER)
+    # Draw the ring
+    band(drawing, 0, implant, cut_ring, psd_sides, contacts, gap, metal_loop)
 
     # Draw the other implant over or beside the bottom side
     if other_implant is not None:
@@ -121,25 +152,6 @@ def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, m
         left, right = OTHER_IMPLANT
         bottom, top = (-200, BAND + 200) if other_implant == "over" else (-2000, 0)
         drawing.box(layer, left, bottom, right, top)
-
-    # Place contacts along the middle of each side
-    middle = (BAND - CONTACT) // 2
-    if contacts and implant is not None:
-        for x in spread(CONTACT_END, WIDTH - CONTACT_END, gap):
-            drawing.box(CONT, x, middle, x + CONTACT, middle + CONTACT)
-        for x in spread(CONTACT_END, WIDTH - CONTACT_END):
-            drawing.box(CONT, x, HEIGHT - middle - CONTACT, x + CONTACT, HEIGHT - middle)
-        for y in spread(BAND + CONTACT_END, HEIGHT - BAND - CONTACT_END):
-            drawing.box(CONT, middle, y, middle + CONTACT, y + CONTACT)
-            drawing.box(CONT, WIDTH - middle - CONTACT, y, WIDTH - middle, y + CONTACT)
-
-    # Cover the contacts with Metal1, cut on the left side when the loop must be open
-    for name, (left, bottom, right, top) in sides(METAL1_INSET).items():
-        if not metal_loop and name == "left":
-            drawing.box(METAL1, left, bottom, right, 6000)
-            drawing.box(METAL1, left, 6500, right, top)
-        else:
-            drawing.box(METAL1, left, bottom, right, top)
 
     # Tie the left side to the port
     if port == "Metal1":
@@ -162,6 +174,28 @@ def ringed(implant="p+", cut_ring=False, psd_sides=4, contacts=True, gap=None, m
     # Label the ring's own Metal1
     if ring_label:
         drawing.label(METAL1_TEXT, net, BAND // 2, 12000)
+    return drawing
+
+
+def two_rings(inner, outer):
+    """Resistors in a ring and a second ring around it, each drawn by band with its own arguments, both tied by
+    Via1 to one Metal2 wire to the VSS port."""
+    drawing = Drawing()
+    for index in range(4):
+        left = 5000 + 4000 * index
+        drawing.box(POLYRES, left, 4000, left + 1000, 16000)
+
+    # Draw both rings
+    grow = BAND + RING_SPACE
+    band(drawing, 0, **inner)
+    band(drawing, grow, **outer)
+
+    # Tie both left sides to the port
+    for left in (0, -grow):
+        drawing.box(VIA1, left + (BAND - VIA) // 2, 10000 - VIA // 2, left + (BAND + VIA) // 2, 10000 + VIA // 2)
+    drawing.box(METAL2, -grow - 6000, 9850, BAND - METAL1_INSET, 10150)
+    drawing.box(METAL2_PIN, -grow - 6000, 9850, -grow - 4000, 10150)
+    drawing.label(METAL2_TEXT, "VSS", -grow - 5000, 10000)
     return drawing
 
 
@@ -253,11 +287,28 @@ def pin_on_ring():
     return ringed(port="ring")
 
 
+def good_ring_inside():
+    return two_rings({"gap": GAP_UNDER}, {"gap": GAP_OVER})
+
+
+def good_ring_outside():
+    return two_rings({"gap": GAP_OVER}, {"gap": GAP_UNDER})
+
+
+def bad_rings_n_inside():
+    return two_rings({"implant": "n+"}, {"gap": GAP_OVER})
+
+
+def bad_rings_n_outside():
+    return two_rings({"gap": GAP_OVER}, {"implant": "n+"})
+
+
 CASES = {case.__name__: case for case in (closed, no_ring, open_ring, stray_resistor, no_resistors, n_ring,
                                            half_implant, no_contacts, contact_gap_under, contact_gap_over,
                                            open_metal1, tied_to_vdd, untied, nsd_over, nsd_beside,
                                            n_ring_psd_over, n_ring_psd_beside, label_only, label_and_wire,
-                                           unpinned_port, metal1_port, pin_on_ring)}
+                                           unpinned_port, metal1_port, pin_on_ring, good_ring_inside,
+                                           good_ring_outside, bad_rings_n_inside, bad_rings_n_outside)}
 
 
 def write(folder):
