@@ -13,19 +13,16 @@ from bierail.checks import stress
 from bierail.sim import ngspice, spice
 
 
-def _pairs(text, cell):
-    return stress.classify(spice.parse(text)[cell])[0]
+CASES = Path(__file__).parent / "cases"
+
+
+def _pairs(name):
+    return stress.classify(spice.read(CASES / f"{name}.spice")[name])[0]
 
 
 def test_hand_worked_string_and_mos_at_one_point():
     print("stress of a hand-worked string and one NMOS at one point")
-    text = """.subckt hand CANH CANL VSS
-XR1 CANH n1 VSS rppd w=1u l=20u
-XR2 n1 n2 VSS rppd w=1u l=20u
-XR3 n2 VSS VSS rppd w=1u l=20u
-XM1 CANL n2 VSS VSS sg13_hv_nmos w=1u l=0.45u
-.ends"""
-    pairs = _pairs(text, "hand")
+    pairs = _pairs("stress_hand")
     assert len(pairs) == 3 * 3 + 6
 
     # CANH at 9 V puts 3 V on each segment; the NMOS sees 3.3 V drain to gate
@@ -47,35 +44,31 @@ XM1 CANL n2 VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_of_two_unequal_devices_in_both_orders(order):
-    text = """.subckt two A B C VSS
-XR1 A B VSS rppd w=1u l=20u
-XR2 B C VSS rppd w=1u l=20u
-.ends"""
-    pairs = _pairs(text, "two")[::order]
+    pairs = _pairs("stress_two")[::order]
     voltages = {"A": np.array([2.0, 5.0]), "B": np.array([0.0, 3.0]), "C": np.array([0.0, 0.0]), "VSS": np.zeros(2)}
     volts, pair, index = stress.worst(pairs, voltages, body=False)
     assert (volts, pair.device, index) == (3.0, "XR2", 1)
 
 
-def test_floating_net_ties_are_no_devices(root):
+def test_floating_net_ties_are_no_devices():
     print("an extraction tie on a net of capacitors alone is left out; one on a device net or below 1 Tohm is kept")
-    subckt = spice.read(root / "tests/cases/stress_floating_tie.spice")["stress_floating_tie"]
+    subckt = spice.read(CASES / "stress_floating_tie.spice")["stress_floating_tie"]
     assert stress.floating_ties(subckt) == {"Rfloat1"}
     pairs, capacitors, _ = stress.classify(subckt)
     assert {pair.device for pair in pairs} >= {"Rfloat2", "Rfloat3"} and "Rfloat1" not in {p.device for p in pairs}
     assert capacitors == 2
 
 
-def test_unknown_device_line_fails(root):
+def test_unknown_device_line_fails():
     with pytest.raises((stress.StressError, spice.NetlistError), match="D1"):
-        stress.classify(spice.read(root / "tests/cases/stress_unknown.spice")["stress_unknown"])
+        _pairs("stress_unknown")
     with pytest.raises(stress.StressError, match="cannot classify"):
-        _pairs(".subckt x CANH CANL VSS\nX1 CANH CANL VSS cap_cmim w=1u l=1u\n.ends", "x")
+        _pairs("stress_unclassified")
 
 
 def test_missing_voltage_fails():
-    pairs = _pairs(".subckt x A VSS\nXR1 A B VSS rppd w=1u l=1u\n.ends", "x")
-    with pytest.raises(stress.StressError, match="no voltage"):
+    pairs = _pairs("stress_open_end")
+    with pytest.raises(stress.StressError, match="no voltage for net B"):
         stress.worst(pairs, {"A": np.zeros(1), "VSS": np.zeros(1)}, body=False)
 
 
@@ -85,41 +78,61 @@ def _header(spec, folder):
     return path
 
 
-def _run(spec, root, tmp_path, name):
-    return stress.run(name, root / f"tests/cases/{name}.spice", _header(spec, tmp_path), tmp_path / "grid", 3.3)
+def _run(spec, tmp_path, name):
+    return stress.run(name, CASES / f"{name}.spice", _header(spec, tmp_path), tmp_path / "grid", 3.3)
 
 
-def test_grid_on_a_string(spec, root, tmp_path):
+def test_grid_on_a_string(spec, tmp_path):
     print("stress grid on five equal segments")
-    found = _run(spec, root, tmp_path, "stress_string")
+    found = _run(spec, tmp_path, "stress_string")
 
     # the units' bodies sit on VSS, so a pin at 16 V puts 16 V from the top unit's end to its body
     assert found["max_v"] == pytest.approx(16.0, rel=1e-4)
     assert found["res_body_max_v"] == pytest.approx(16.0, rel=1e-4)
 
 
-def test_grid_just_past_the_limit(spec, root, tmp_path, capsys):
-    print("stress grid with 3.61 V on one unit")
-    found = _run(spec, root, tmp_path, "stress_past")
-    resistor = kit.rppd(spec.kit)
-    top, lower = resistor.ohm(1, 10), resistor.ohm(1, 8.54)
-    expected = 16 * top / (top + 4 * lower)
-    assert expected > 3.6
-    assert found["max_v"] == pytest.approx(expected, rel=2e-3)
-    assert found["max_v"] > float(spec.row("device_stress")["max"])
-    assert "worst pair: XR1 CANH to n1, CANH 16.00 V" in capsys.readouterr().out
+def _devices(name):
+    return {device.name: device for device in spice.read(CASES / f"{name}.spice")[name].devices}
 
 
-def test_grid_just_past_the_limit_on_a_body(spec, root, tmp_path, capsys):
-    print("stress grid with 3.61 V from one unit's ends to its body")
-    found = _run(spec, root, tmp_path, "stress_body_past")
-
-    # the plain resistors split 16 V so that the body sits at 12.39 V, and no plain resistor sees 3.6 V
-    assert found["res_body_max_v"] == pytest.approx(3.61, rel=1e-4)
-    assert found["max_v"] == pytest.approx(3.61, rel=1e-4)
-    assert found["max_v"] > float(spec.row("device_stress")["max"])
-    # n1 floats at CANH through XR1, so either end may be named
+@pytest.mark.parametrize("name,verdict", [("stress_past", "past"), ("stress_inside", "inside")])
+def test_grid_either_side_of_the_limit(spec, tmp_path, capsys, name, verdict):
+    print(f"stress grid with the top unit of a string 10 mV {verdict} the limit")
+    found = _run(spec, tmp_path, name)
     printed = capsys.readouterr().out
+    print(printed)
+
+    # the top unit's share of 16 V, from the kit's resistance of each unit as the case draws it
+    devices = _devices(name)
+    resistor = kit.rppd(spec.kit)
+    top, lower = (resistor.ohm(1, spice.number(devices[unit].params["l"]) * 1e6) for unit in ("XR1", "XR2"))
+    expected = 16 * top / (top + 4 * lower)
+    limit = float(spec.row("device_stress")["max"])
+    print(f"top unit {expected:.4f} V by hand, {found['max_v']:.4f} V on the grid, limit {limit:g} V")
+    assert 0.005 < abs(expected - limit) < 0.015 and (expected > limit) == (verdict == "past")
+    assert found["max_v"] == pytest.approx(expected, abs=1e-3)
+    assert (found["max_v"] > limit) == (verdict == "past")
+    assert "worst pair: XR1 CANH to n1, CANH 16.00 V" in printed
+
+
+@pytest.mark.parametrize("name,verdict", [("stress_body_past", "past"), ("stress_body_inside", "inside")])
+def test_grid_either_side_of_the_limit_on_a_body(spec, tmp_path, capsys, name, verdict):
+    print(f"stress grid with one unit's ends 10 mV {verdict} the limit from its body")
+    found = _run(spec, tmp_path, name)
+    printed = capsys.readouterr().out
+    print(printed)
+
+    # the plain resistors split 16 V, and R1 and R2 carry the drop from CANH to the body
+    devices = _devices(name)
+    ohm = {device: spice.number(devices[device].params["value"]) for device in ("R1", "R2", "R3", "R4", "R5", "R6")}
+    expected = 16 * (ohm["R1"] + ohm["R2"]) / sum(ohm.values())
+    limit = float(spec.row("device_stress")["max"])
+    assert 0.005 < abs(expected - limit) < 0.015 and (expected > limit) == (verdict == "past")
+    assert found["res_body_max_v"] == pytest.approx(expected, abs=1e-3)
+    assert found["max_v"] == pytest.approx(expected, abs=1e-3)
+    assert (found["max_v"] > limit) == (verdict == "past")
+
+    # n1 floats at CANH through XR1, so either end may be named
     assert re.search(r"worst pair: XR1 (CANH|n1) to nb, CANH 16\.00 V", printed)
     assert re.search(r"worst body: XR1 (CANH|n1) to nb, CANH 16\.00 V", printed)
 
@@ -155,15 +168,12 @@ def test_divider_schematic_without_junctions(spec, record, root, tmp_path, capsy
     ("unknown", "D1: unknown device line"),
     ("no_signoff", "not run by signoff: SIGNOFF_DIR unset"),
     ("no_kit", "kit 'ihp-sg13g2' is not installed")])
-def test_command_fails_cleanly(spec, root, tmp_path, monkeypatch, capsys, case, message):
-    netlist = tmp_path / "cells.spice"
+def test_command_fails_cleanly(spec, tmp_path, monkeypatch, capsys, case, message):
+    print(f"the bench command on a {case} case")
+    netlist = {"missing": tmp_path / "cells.spice", "garbled": CASES / "stress_garbled.spice",
+               "unknown": CASES / "stress_unknown.spice"}.get(case, CASES / "stress_string.spice")
     header = _header(spec, tmp_path)
-    if case == "garbled":
-        netlist.write_text(".subckt stress_string CANH CANL VSS\nXR1 CANH\n")
-    elif case == "unknown":
-        netlist.write_text((root / "tests/cases/stress_unknown.spice").read_text())
-    elif case == "no_kit":
-        netlist.write_text((root / "tests/cases/stress_string.spice").read_text())
+    if case == "no_kit":
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
     earlier = tmp_path / "grid" / "powered.raw"
     earlier.parent.mkdir()
@@ -187,9 +197,9 @@ def test_command_fails_cleanly(spec, root, tmp_path, monkeypatch, capsys, case, 
 
 @pytest.mark.parametrize("name,expected,verdict", [("stress_split_past", 3.62, "past"),
                                                    ("stress_split_inside", 3.58, "inside")])
-def test_split_state_on_a_pmos_gate(spec, root, tmp_path, capsys, name, expected, verdict):
+def test_split_state_on_a_pmos_gate(spec, tmp_path, capsys, name, expected, verdict):
     print(f"stress grid on a PMOS whose gate sits on a tap and whose well sits on VDD, {verdict} the limit")
-    found = _run(spec, root, tmp_path, name)
+    found = _run(spec, tmp_path, name)
     limit = float(spec.row("device_stress")["max"])
     printed = capsys.readouterr().out
     print(printed)
@@ -209,7 +219,7 @@ def test_split_state_on_a_pmos_gate(spec, root, tmp_path, capsys, name, expected
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_state_of_two_unequal_states_in_both_orders(order):
-    pairs = _pairs(".subckt x CANH CANL VDD VSS\nXM1 VDD CANH VDD VDD sg13_hv_pmos w=1u l=1u\n.ends", "x")
+    pairs = _pairs("stress_split_pmos")
     states = [("powered, VDD 3.3 V", 3.3, 0.3), ("split_vdd, VDD 3.6 V", 3.6, -0.05)][::order]
     voltages = {"VDD": np.array([vdd for _, vdd, _ in states]), "CANH": np.array([tap for _, _, tap in states]),
                 "VSS": np.zeros(2)}
@@ -218,35 +228,26 @@ def test_worst_state_of_two_unequal_states_in_both_orders(order):
     assert volts == pytest.approx(3.65) and points.describe(index).endswith("split_vdd, VDD 3.6 V")
 
 
-@pytest.mark.parametrize("parts,message", [
-    (["stress_string", "stress_lone_stage"], "holds canrx_input_stage without canrx_bias"),
-    (["stress_string", "stress_lone_stage", "stress_short_bias"], "canrx_bias: ports VDD VSS VBN VBP, the receiver"),
-    (["stress_string", "stress_absent"], "stress_absent.spice: no such netlist")])
-def test_attached_cells_that_do_not_fit_fail(spec, root, tmp_path, parts, message):
-    print(f"a netlist of {', '.join(parts)} is refused before ngspice runs")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".include {root / 'tests/cases' / part}.spice\n" for part in parts))
+@pytest.mark.parametrize("name,message", [
+    ("stress_attached_lone", "holds canrx_input_stage without canrx_bias"),
+    ("stress_attached_short_bias", "canrx_bias: ports VDD VSS VBN VBP, the receiver"),
+    ("stress_attached_absent", "stress_absent.spice: no such netlist")])
+def test_attached_cells_that_do_not_fit_fail(spec, tmp_path, name, message):
+    print(f"the string with the cells that {name}.spice includes is refused before ngspice runs")
     with pytest.raises((stress.StressError, spice.NetlistError), match=message):
-        stress.run("stress_string", netlist, _header(spec, tmp_path), tmp_path / "grid", 3.3)
+        stress.run("stress_string", CASES / f"{name}.spice", _header(spec, tmp_path), tmp_path / "grid", 3.3)
     assert not (tmp_path / "grid").exists()
 
 
-def test_receiver_taps_need_the_divider_ports(spec, root, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".include {root / 'tests/cases/stress_string.spice'}\n"
-                       f".include {root / 'cells/canrx_bias.spice'}\n.include {root / 'cells/canrx_input_stage.spice'}\n")
+def test_receiver_taps_need_the_divider_ports(spec, tmp_path):
     with pytest.raises(stress.StressError, match=r"stress_string: ports \['INH', 'INL'\] missing"):
-        stress.run("stress_string", netlist, _header(spec, tmp_path), tmp_path / "grid", 3.3)
+        stress.run("stress_string", CASES / "stress_receiver_taps.spice", _header(spec, tmp_path), tmp_path / "grid",
+                   3.3)
 
 
 def test_resistor_body_on_a_piece_of_an_attached_ground_is_no_bare_well():
     print("an extracted bias whose resistor bodies sit on pieces of VSS needs no junction; an inner well does")
-    bias = spice.parse("""* extracted bias
-.subckt canrx_bias VDD VSS VBN VBP VCN VCP VSW
-XRB nr VSS__label9xt0 VSS__label9xt3 rppd w=1u l=20u
-XRS VDD VSW VSS__label9xt21 rhigh w=0.5u l=20u
-XRW VSW VCN nwell1 rppd w=1u l=20u
-.ends canrx_bias""")["canrx_bias"]
+    bias = spice.read(CASES / "stress_bias_pieces.spice")["canrx_bias"]
     attached = stress.Instance("Xbias", bias, attached=True)
     assert stress.bare_wells([attached], []) == ["Xbias.nwell1"]
     assert stress.in_well(attached, "VSS__label9xt3") == "VSS"
@@ -255,7 +256,7 @@ XRW VSW VCN nwell1 rppd w=1u l=20u
 
 # The grid of each supply state
 
-VISITS = tomllib.loads((Path(__file__).parent / "cases/stress_visits.toml").read_text())["visits"]
+VISITS = tomllib.loads((CASES / "stress_visits.toml").read_text())["visits"]
 
 
 def _grid():
@@ -307,7 +308,7 @@ def test_serpentine_steps_one_pin_by_one_step():
 
 @pytest.mark.parametrize("case", [case for case in VISITS if case["name"] in ("missing", "repeated")],
                          ids=["missing", "repeated"])
-def test_bench_refuses_a_sweep_that_is_not_the_grid(spec, root, tmp_path, monkeypatch, case):
+def test_bench_refuses_a_sweep_that_is_not_the_grid(spec, tmp_path, monkeypatch, case):
     print(f"the bench run with the case's edit of its own sweep ({case['name']}) fails on the first state's grid")
     steps = int(round((stress.PIN_MAX - stress.PIN_MIN) / stress.PIN_STEP))
     order = stress.serpentine()
@@ -316,4 +317,4 @@ def test_bench_refuses_a_sweep_that_is_not_the_grid(spec, root, tmp_path, monkey
                      for high, low in order], case)
     monkeypatch.setattr(stress, "serpentine", lambda: [(index[high], index[low]) for high, low in volts])
     with pytest.raises(stress.StressError, match=re.escape(f"the powered grid {case['says']}")):
-        _run(spec, root, tmp_path, "stress_string")
+        _run(spec, tmp_path, "stress_string")
