@@ -184,6 +184,22 @@ def _point(folder, name, canh, net):
     return float(raw[f"v(x1.{net})"][index])
 
 
+def _hand_islands():
+    """isl1 and isl2 of the hand-worked case with a pin at 16 V and the supply off, by hand.
+
+    The diode charges isl1 and the rhigh ladder (1360 ohm/sq over 30/0.42 squares, plus 160 ohm at each head)
+    drains it. The kit's dpantenna is built for reverse bias and its series resistances (172.8 kohm um2 over the
+    area, 1.577 Mohm over the perimeter, 473.4 kohm over four corners) dominate its forward drop past 0.3 uA, so
+    each diode is taken as a 1.0 V knee behind those resistances in parallel. isl2 is charged from n1, two thirds
+    of the pin.
+    """
+    ladder = 1360 * 30 / 0.42 + 2 * 160
+    diode = 1 / (0.6084 / 1.728e5 + 3.12 / 1.577e6 + 4 / 4.734e5)
+    knee, n1 = 1.0, 16 * 2 / 3
+    matrix = np.array([[1 / diode + 1 / ladder, -1 / ladder], [-1 / ladder, 1 / diode + 1.5 / ladder]])
+    return np.linalg.solve(matrix, [(16 - knee) / diode, (n1 - knee) / diode])
+
+
 def test_hand_worked_islands_at_tt(spec, root, tmp_path, capsys):
     print("island voltages of the hand-worked case against a hand calculation, tt")
     found = stress.run(CELL, root / "tests/cases/stress_islands.spice", _header(spec, tmp_path, "tt"),
@@ -194,16 +210,8 @@ def test_hand_worked_islands_at_tt(spec, root, tmp_path, capsys):
     # A pin at -3 V, powered: the p+ diode is reverse and the ladder holds the island at VSS
     assert abs(_point(tmp_path / "grid", "powered", -3.0, "isl1")) < 0.005
 
-    # A pin at 16 V, supply off: the diode charges isl1 and the rhigh ladder (1360 ohm/sq over 30/0.42 squares,
-    # plus 160 ohm at each head) drains it. The kit's dpantenna is built for reverse bias and its series
-    # resistances (172.8 kohm um2 over the area, 1.577 Mohm over the perimeter, 473.4 kohm over four corners)
-    # dominate its forward drop past 0.3 uA, so take each diode as a 1.0 V knee behind those resistances in
-    # parallel. isl2 is charged from n1, two thirds of the pin.
-    ladder = 1360 * 30 / 0.42 + 2 * 160
-    diode = 1 / (0.6084 / 1.728e5 + 3.12 / 1.577e6 + 4 / 4.734e5)
-    knee, n1 = 1.0, 16 * 2 / 3
-    matrix = np.array([[1 / diode + 1 / ladder, -1 / ladder], [-1 / ladder, 1 / diode + 1.5 / ladder]])
-    island1, island2 = np.linalg.solve(matrix, [(16 - knee) / diode, (n1 - knee) / diode])
+    # A pin at 16 V, supply off, against the hand calculation
+    island1, island2 = _hand_islands()
     assert 12.3 < island1 < 12.6 and 8.8 < island2 < 9.1
     assert _point(tmp_path / "grid", "unpowered", 16.0, "isl1") == pytest.approx(island1, abs=0.1)
     assert found["junction_rev_max_v"] == pytest.approx(island1, abs=0.1)
@@ -225,7 +233,9 @@ def test_junctions_from_the_layout_match_the_drawn_ones(spec, root, tmp_path, la
     printed = capsys.readouterr().out
     print(printed)
     assert "XJ1 on isl1: 200.00 um2, 60.00 um around, xd 1.000 um" in printed
-    assert found["junction_rev_max_v"] == pytest.approx(12.43, abs=0.1)
+    island1, _ = _hand_islands()
+    print(f"isl1 at 16 V: {found['junction_rev_max_v']:.3f} V on the grid, {island1:.3f} V by hand")
+    assert found["junction_rev_max_v"] == pytest.approx(island1, abs=0.1)
     assert found["junction_check"] == "PASS"
     deck = (tmp_path / "grid" / "cells.spice").read_text()
     assert "XJ1 isl1 XJ1_bn ddnwpsub ab=2e-10 pb=6e-05 xd=1e-06" in deck
@@ -268,17 +278,11 @@ def test_bench_exits_one_on_a_failed_check(spec, root, tmp_path, monkeypatch, ca
     assert "junction check: FAIL" in capsys.readouterr().out
 
 
-def test_classified_devices():
+def test_classified_devices(root):
     print("dpantenna and dantenna count one pair, isolbox three, ddnwpsub none but a junction")
-    text = """.subckt c CANH CANL VSS
-XD1 CANH w dpantenna w=1u l=1u
-XD2 VSS CANL dantenna w=1u l=1u
-XT1 pw w VSS isolbox l=10u w=10u xd=1u
-XJ1 w VSS ddnwpsub ab=1p pb=4u xd=1u
-.ends"""
-    pairs, _, found = stress.classify(spice.parse(text)["c"])
+    pairs, _, found = stress.classify(spice.read(root / "tests/cases/junction_devices.spice")["junction_devices"])
     assert [(pair.device, pair.kind) for pair in pairs] == [("XD1", "diode"), ("XD2", "diode")] + [("XT1", "tub")] * 3
     assert [(junction.name, junction.model) for junction in found] == [("XT1", "isolbox"), ("XJ1", "ddnwpsub")]
     with pytest.raises(junctions.JunctionError, match="XJ2: a ddnwpsub needs 2 nets"):
-        stress.classify(spice.parse(".subckt c A VSS\nXJ2 A ddnwpsub xd=1u\n.ends")["c"])
+        stress.classify(spice.read(root / "tests/cases/junction_one_net.spice")["junction_one_net"])
     assert math.isinf(junctions.Side("D", "a", "b").bv)
