@@ -79,9 +79,14 @@ def test_every_edit_changes_its_file(root):
     print(f"{count} cases, every edit changes its file")
 
 
-def test_the_guard_catches_an_edit_that_changes_nothing():
-    with pytest.raises(AssertionError, match="changes nothing"):
-        _edited("vdd = 3.6\ntemp = 125\n", {"name": "unchanged", "old": "vdd = 3.6", "new": "vdd = 3.6"})
+GUARD = tomllib.loads((Path(__file__).parent / "cases/bad_input_guard.toml").read_text())["edit"]
+
+
+@pytest.mark.parametrize("case", GUARD, ids=[case["name"] for case in GUARD])
+def test_the_guard_catches_an_edit_that_does_nothing(root, case):
+    print(f"{case['name']}: the guard must say the edit {case['says']}")
+    with pytest.raises(AssertionError, match=f"{case['name']}: the edit .*{case['says']}"):
+        _edited((root / "signoff/canrx.limits.toml").read_text(), case)
 
 
 def _limits(root, tmp_path, case):
@@ -377,7 +382,7 @@ def test_layout_keeps_the_earlier_gds(root, tmp_path, case, message):
     environment = {}
     cell = "canrx_divider"
     if case == "garbled":
-        (netlists / "canrx_divider.spice").write_text(".subckt canrx_divider CANH\nXR1 a\n")
+        shutil.copy(root / "tests/cases/divider_garbled.spice", netlists / "canrx_divider.spice")
     elif case == "no_netlist":
         (netlists / "canrx_divider.spice").unlink()
     elif case == "no_kit":
