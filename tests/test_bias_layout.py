@@ -2,6 +2,8 @@
 
 import importlib.util
 import re
+import shutil
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +13,7 @@ import pytest
 from bierail import config
 from bierail.checks import centroids, guard_rings
 from bierail.sim import ngspice, spice
+from decks import CASES, deck
 from drawing import draw
 
 CELL = "canrx_bias"
@@ -20,6 +23,7 @@ MIRRORS = (("XMB1", "XMB2"), ("XMB3", "XMB4"))
 STARTUP = "XMS"
 CENTROID_CASES = "tests/cases/centroid_layouts.py"
 CURRENT_PCT = 3.0
+EDITS = {edit["name"]: edit for edit in tomllib.loads((CASES / "bias_edits.toml").read_text())["edit"]}
 
 
 class ReadbackError(Exception):
@@ -47,6 +51,24 @@ class Placement:
 
 def _layout(root, netlists, out):
     return draw(root, CELL, netlists, out)
+
+
+def _module(root, path):
+    spec = importlib.util.spec_from_file_location(Path(path).stem, root / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def _edited(root, folder, name):
+    """The committed netlist with the edit of that name from bias_edits.toml, written to folder/NAME.spice."""
+    edit = EDITS[name]
+    text = (root / NETLIST).read_text()
+    changed = re.sub(edit["pattern"], edit["replace"], text, flags=re.M)
+    assert changed != text, f"{name}: the edit changes nothing"
+    path = folder / f"{name}.spice"
+    path.write_text(changed)
+    return path
 
 
 def _centre(box, dbu):
@@ -219,9 +241,7 @@ def test_resistor_units_are_printed(drawn, root):
 # dummy gone
 @pytest.fixture(scope="module")
 def edited_cases(root, drawn, tmp_path_factory):
-    spec = importlib.util.spec_from_file_location("centroid_layouts", root / CENTROID_CASES)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = _module(root, CENTROID_CASES)
     assert set(module.CASES[CELL]) == set(CENTROID_VERDICTS)
     return module.write(drawn[0], tmp_path_factory.mktemp("centroid_cases"))
 
@@ -259,9 +279,7 @@ def test_edited_mirror(edited_cases, capsys, name):
 
 def test_startup_named_into_a_mirror_ring_fails(drawn, root, tmp_path):
     gds, _, _ = drawn
-    netlist = tmp_path / "renamed.spice"
-    netlist.write_text(re.sub(r"^XMCP1 ", "XMS9 ", (root / NETLIST).read_text(), flags=re.M))
-    inside = startup_inside(read_placement(gds, netlist))
+    inside = startup_inside(read_placement(gds, _edited(root, tmp_path, "startup_named")))
     print(f"start-up devices in a mirror's ring: {inside}")
     assert inside == ["XMS9"]
 
@@ -274,25 +292,21 @@ def test_readback_refuses_missing_gds(root, tmp_path):
 
 def test_readback_refuses_garbled_gds(root, tmp_path):
     gds = tmp_path / "garbled.gds"
-    gds.write_bytes(bytes(range(256)) * 8)
+    shutil.copy(CASES / "garbled_layout.txt", gds)
     with pytest.raises(ReadbackError, match="cannot read"):
         read_placement(gds, root / NETLIST)
 
 
 def test_readback_refuses_a_gate_the_netlist_lacks(drawn, root, tmp_path):
     gds, _, _ = drawn
-    netlist = tmp_path / "short.spice"
-    netlist.write_text(re.sub(r"^XMCP1 .*\n", "", (root / NETLIST).read_text(), flags=re.M))
     with pytest.raises(ReadbackError, match="which no transistor"):
-        read_placement(gds, netlist)
+        read_placement(gds, _edited(root, tmp_path, "no_xmcp1"))
 
 
-def test_readback_refuses_a_garbled_netlist(drawn, tmp_path):
+def test_readback_refuses_a_garbled_netlist(drawn):
     gds, _, _ = drawn
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(".subckt canrx_bias VDD VSS\nXMB1 VBN VBN VSS sg13_hv_nmos w=\n")
-    with pytest.raises(ReadbackError):
-        read_placement(gds, netlist)
+    with pytest.raises(ReadbackError, match="garbled parameter 'w='"):
+        read_placement(gds, CASES / "bias_garbled.spice")
 
 
 # Netlists the generator refuses
@@ -308,7 +322,7 @@ REFUSED = {
 def test_refused_netlist_keeps_the_earlier_gds(root, tmp_path, case):
     netlists = tmp_path / "cells"
     netlists.mkdir()
-    (netlists / f"{CELL}.spice").write_text((root / "tests/cases" / case).read_text())
+    shutil.copy(CASES / case, netlists / f"{CELL}.spice")
     out = tmp_path / "gds"
     out.mkdir()
     (out / f"{CELL}.gds").write_bytes(EARLIER)
@@ -319,14 +333,10 @@ def test_refused_netlist_keeps_the_earlier_gds(root, tmp_path, case):
     assert sorted(path.name for path in out.iterdir()) == [f"{CELL}.gds"]
 
 
-def test_guard_ring_group_without_its_cell_fails(drawn, tmp_path, capsys):
+def test_guard_ring_group_without_its_cell_fails(drawn, root, tmp_path, capsys):
     gds, _, _ = drawn
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    layout.cell("canrx_bias_nmos_mirror").name = "renamed"
-    edited = tmp_path / "renamed.gds"
-    layout.write(str(edited))
-    assert not guard_rings.check(edited)
+    edits = _module(root, "tests/cases/layout_edits.py")
+    assert not guard_rings.check(edits.edit(gds, tmp_path / "renamed.gds", edits.mirror_cell_renamed))
     printed = capsys.readouterr().out
     assert "NMOS mirror: FAIL no cell canrx_bias_nmos_mirror to take the group from" in printed
 
@@ -334,12 +344,9 @@ def test_guard_ring_group_without_its_cell_fails(drawn, tmp_path, capsys):
 # The beta multiplier's current after extraction
 def bias_current(netlist, corner, folder, probes):
     """XMB1's current in A at the corner with VDD at 3.3 V, summed over the probed devices."""
-    deck = "\n".join([f"* beta multiplier current, {Path(netlist).name}", ngspice.header(corner),
-                      f".include {Path(netlist).resolve()}", "VDD VDD 0 3.3",
-                      f"XB VDD 0 VBN VBP VCN VCP VSW {CELL}", ".control", "op",
-                      "let ids = " + " + ".join(f"abs(@n.xb.{probe}.nsg13_hv_nmos[ids])" for probe in probes),
-                      "print ids", ".endc", ".end", ""])
-    found = ngspice.run(deck, folder)
+    probes = " + ".join(f"abs(@n.xb.{probe}.nsg13_hv_nmos[ids])" for probe in probes)
+    found = ngspice.run(deck("bias_current.sp", corner, name=Path(netlist).name, netlist=Path(netlist).resolve(),
+                             probes=probes), folder)
     if "ids" not in found:
         raise ngspice.SimulationError(f"{folder}: no current printed")
     return found["ids"][0]
@@ -392,7 +399,5 @@ def test_bias_current_check_catches_a_longer_resistor(root, extracted, tmp_path)
 
 
 def test_bias_current_refuses_a_netlist_without_the_diode(root, tmp_path):
-    netlist = tmp_path / "no_diode.spice"
-    netlist.write_text(re.sub(r"^XMB1 .*\n", "", (root / NETLIST).read_text(), flags=re.M))
     with pytest.raises(ngspice.SimulationError, match="no NMOS diode"):
-        diode_units(netlist)
+        diode_units(_edited(root, tmp_path, "no_diode"))

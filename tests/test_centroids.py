@@ -1,5 +1,7 @@
 # Matched-group listings and unreadable inputs of the centroid check
 
+import shutil
+
 import pytest
 
 from bierail import cli, sizing
@@ -60,9 +62,9 @@ def test_missing_gds(tmp_path, capsys):
     assert f"bierail: centroid check failed on {tmp_path / 'absent.gds'}" in error
 
 
-def test_garbled_gds(tmp_path, capsys):
+def test_garbled_gds(root, tmp_path, capsys):
     gds = tmp_path / "garbled.gds"
-    gds.write_bytes(bytes(range(256)) * 8)
+    shutil.copy(root / "tests/cases/garbled_layout.txt", gds)
     code, printed, _ = run(["check", "centroids", str(gds)], capsys)
     assert code == 1
     assert len(printed) == 1

@@ -1,17 +1,19 @@
 # Guard-ring check
 
 import importlib.util
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
-import klayout.db as kdb
 import pytest
 
-from bierail import cli, layers
+from bierail import cli
 from bierail.checks import guard_rings
 from bierail.sizing import divider as divider_sizing
 
 SCRIPT = "tests/cases/guard_ring_layouts.py"
+EDITS = "tests/cases/layout_edits.py"
 PREFIX = "canrx_divider: divider array: "
 
 # Verdict of each case in the layouts script
@@ -56,12 +58,21 @@ N_VERDICTS = {
 }
 
 
-@pytest.fixture(scope="module")
-def cases(root):
-    spec = importlib.util.spec_from_file_location("guard_ring_layouts", root / SCRIPT)
+def _module(root, path):
+    spec = importlib.util.spec_from_file_location(Path(path).stem, root / path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="module")
+def cases(root):
+    return _module(root, SCRIPT)
+
+
+@pytest.fixture(scope="module")
+def edits(root):
+    return _module(root, EDITS)
 
 
 @pytest.fixture(scope="module")
@@ -124,9 +135,9 @@ def test_missing_gds(tmp_path, capsys):
     assert "guard rings: FAIL, cannot read" in printed and "no such file" in printed
 
 
-def test_garbage_gds(tmp_path, capsys):
+def test_garbage_gds(root, tmp_path, capsys):
     gds = tmp_path / "garbage.gds"
-    gds.write_bytes(bytes(range(256)) * 8)
+    shutil.copy(root / "tests/cases/garbled_layout.txt", gds)
     passed, printed = run(gds, capsys)
     assert not passed
     assert f"guard rings: FAIL, cannot read {gds}: Stream has unknown format" in printed
@@ -140,23 +151,15 @@ def test_truncated_gds(layouts, tmp_path, capsys):
     assert f"guard rings: FAIL, cannot read {gds}" in printed
 
 
-def test_unlisted_top_cell(layouts, tmp_path, capsys):
-    layout = kdb.Layout()
-    layout.read(str(layouts["closed"]))
-    layout.top_cell().name = "canrx_latch"
-    gds = tmp_path / "canrx_latch.gds"
-    layout.write(str(gds))
+def test_unlisted_top_cell(layouts, edits, tmp_path, capsys):
+    gds = edits.edit(layouts["closed"], tmp_path / "canrx_latch.gds", edits.top_renamed)
     passed, printed = run(gds, capsys)
     assert not passed
     assert "guard rings: FAIL, no groups listed for top cell canrx_latch" in printed
 
 
-def test_two_top_cells(layouts, tmp_path, capsys):
-    layout = kdb.Layout()
-    layout.read(str(layouts["closed"]))
-    layout.create_cell("canrx_latch")
-    gds = tmp_path / "two_tops.gds"
-    layout.write(str(gds))
+def test_two_top_cells(layouts, edits, tmp_path, capsys):
+    gds = edits.edit(layouts["closed"], tmp_path / "two_tops.gds", edits.second_top)
     passed, printed = run(gds, capsys)
     assert not passed
     assert "must have one top cell, it has 2" in printed
@@ -181,48 +184,21 @@ def divider_gds(root, tmp_path_factory):
     return folder / "canrx_divider.gds"
 
 
-def edited(gds, folder, name, edit):
-    """A copy of gds as folder/name.gds after edit(layout, top cell, ring's outer box, ring's inner box)."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    activ = kdb.Region(top.begin_shapes_rec(layout.find_layer(*layers.gds("Activ")))).merged()
-    ring = max(activ.each(), key=lambda polygon: polygon.holes() * polygon.bbox().area())
-    inner = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
-    edit(layout, top, ring.bbox(), inner)
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
-
 def test_divider_layout(divider_gds, capsys):
     passed, printed = run(divider_gds, capsys)
     assert passed
     assert PREFIX + "PASS p+ ring tied to VSS, 4 sides contacted" in printed
 
 
-def test_divider_label_without_wire(divider_gds, tmp_path, capsys):
-    def edit(layout, top, outer, inner):
-        # Drop every Via1 tie, then label the middle of the ring's left side VSS on plain Metal1
-        vias = [instance for instance in top.each_inst() if instance.cell.name.startswith("via_stack")]
-        for instance in vias:
-            instance.delete()
-        x, y = (outer.left + inner.left) // 2, outer.center().y
-        top.shapes(layout.layer(*layers.gds("Metal1.text"))).insert(kdb.Text("VSS", kdb.Trans(x, y)))
-
-    passed, printed = run(edited(divider_gds, tmp_path, "label_without_wire", edit), capsys)
+def test_divider_label_without_wire(divider_gds, edits, tmp_path, capsys):
+    gds = edits.edit(divider_gds, tmp_path / "label_without_wire.gds", edits.label_without_wire)
+    passed, printed = run(gds, capsys)
     assert not passed
     assert PREFIX + ("FAIL the p+ ring's Metal1 reaches no VSS port, only the bare text VSS on Metal1"
                      " with no pin shape under it") in printed.splitlines()
 
 
-def test_divider_nsd_over_ring(divider_gds, tmp_path, capsys):
-    def edit(layout, top, outer, inner):
-        # Cover a stretch of the bottom side with nSD
-        x = outer.center().x
-        top.shapes(layout.layer(*layers.gds("nSD"))).insert(kdb.Box(x - 1000, outer.bottom - 200, x + 1000,
-                                                                     inner.bottom + 200))
-
-    passed, printed = run(edited(divider_gds, tmp_path, "nsd_over_ring", edit), capsys)
+def test_divider_nsd_over_ring(divider_gds, edits, tmp_path, capsys):
+    passed, printed = run(edits.edit(divider_gds, tmp_path / "nsd_over_ring.gds", edits.nsd_over_ring), capsys)
     assert not passed
     assert PREFIX + "FAIL nSD (7/0) is drawn over the p+ ring at" in printed

@@ -2,6 +2,7 @@
 
 import copy
 import json
+import re
 import tomllib
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import pytest
 from bierail import cli, config, netlist
 from bierail.checks import verify
 from bierail.sim import ngspice
+from decks import deck
 
 CORNERS = ["ff_cold", "fs_hot", "sf_cold", "ss_hot", "tt"]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -111,41 +113,39 @@ def test_the_committed_record_reads(record):
     assert set(expected["offsets"]) == set(expected["points"]["tt"])
 
 
-def _broken(record, change):
-    broken = copy.deepcopy(record)
-    change(broken)
-    return broken
+RECORD_EDITS = tomllib.loads((CASES / "verify_record_edits.toml").read_text())["edit"]
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda r: r.pop("input_stage"), "no input_stage"),
-    (lambda r: r["input_stage"].pop("predictions"), "no input_stage.predictions"),
-    (lambda r: r["input_stage"]["predictions"]["points"].pop("ss_hot"), "no predictions.points.ss_hot"),
-    (lambda r: r["input_stage"]["predictions"]["points"]["tt"]["2.5"].update(gm_n_us="42"), "not a number"),
-    (lambda r: r["input_stage"]["predictions"]["points"]["tt"]["2.5"].pop("vgs_p_v"), "vgs_p_v is None"),
-    (lambda r: r["input_stage"]["predictions"]["bias_unit_ua"].update(tt=float("nan")), "not a number"),
-    (lambda r: r["input_stage"]["predictions"].pop("switching_tap_v"), "no predictions.switching_tap_v"),
-    (lambda r: r["input_stage"]["predictions"]["switching_tap_v"].pop("sf_cold"), "switching_tap_v.sf_cold is None"),
-    (lambda r: r["input_stage"]["predictions"].pop("offset_sigma_mv"), "no predictions.offset_sigma_mv"),
-    (lambda r: r["input_stage"]["devices"]["pair_n"].update(w_um=True), "not a number"),
-    (lambda r: r["input_stage"].update(predictions=[1, 2]), "no input_stage.predictions"),
-    (lambda r: r["input_stage"]["predictions"]["currents_ua"]["fs_hot"].pop("total"), "fs_hot.total is None"),
-    (lambda r: r["input_stage"]["predictions"]["currents_ua"]["tt"].update(startup="2"), "tt.startup is '2'"),
-])
-def test_garbled_record_fails(record, change, message):
-    with pytest.raises(verify.VerifyError, match=message):
-        verify.predictions(_broken(record, change), CORNERS)
+def _record_edited(record, edit):
+    edited = copy.deepcopy(record)
+    *path, last = edit["path"]
+    place = edited
+    for key in path:
+        place = place[key]
+    if edit.get("drop"):
+        del place[last]
+    else:
+        place[last] = edit["value"]
+    return edited
 
 
-def test_command_fails_on_a_missing_or_garbled_record(tmp_path, capsys):
-    assert cli.main(["verify", "--record", str(tmp_path / "none.json"), "--out", str(tmp_path / "out")]) == 1
-    garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"input_stage": {')
-    assert cli.main(["verify", "--record", str(garbled), "--out", str(tmp_path / "out")]) == 1
-    empty = tmp_path / "empty.json"
-    empty.write_text(json.dumps({"divider": {}}))
-    assert cli.main(["verify", "--record", str(empty), "--out", str(tmp_path / "out")]) == 1
-    assert "no input_stage" in capsys.readouterr().err
+@pytest.mark.parametrize("edit", RECORD_EDITS, ids=[edit["name"] for edit in RECORD_EDITS])
+def test_garbled_record_fails(record, edit):
+    change = "dropped" if edit.get("drop") else f"set to {edit['value']!r}"
+    print(f"{'.'.join(edit['path'])} {change}: expecting {edit['says']!r}")
+    with pytest.raises(verify.VerifyError, match=re.escape(edit["says"])):
+        verify.predictions(_record_edited(record, edit), CORNERS)
+
+
+@pytest.mark.parametrize("name, message", [("none.json", "no sizing record"),
+                                           ("verify_record_garbled.json", "garbled sizing record"),
+                                           ("verify_record_without_stage.json", "no input_stage")])
+def test_command_fails_on_a_missing_or_garbled_record(tmp_path, capsys, name, message):
+    print(f"verify on {name}")
+    assert cli.main(["verify", "--record", str(CASES / name), "--out", str(tmp_path / "out")]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert error.startswith("bierail: ") and message in error
 
 
 def test_command_fails_without_netlists(record, root, tmp_path):
@@ -266,15 +266,10 @@ def _swept_down(spec, root, tap, folder):
     """The VDD current at a tap reached by a plain sweep of the common mode from 1.5 V down, with neither the
     shunts nor KLU: a second simulation, apart from the corner deck."""
     corner = spec.corner("sf_cold")
-    deck = "\n".join([
-        "* stage and bias swept down to one tap", ngspice.header(corner),
-        *(f".include {root / 'cells' / cell}.spice" for cell in verify.CELLS),
-        f"VDD VDD 0 {corner.vdd:g}", "XB VDD 0 VBN VBP VCN VCP VSW canrx_bias",
-        "XI INH INL OUTH OUTL VDD 0 VBN VBP VCN VCP VSW canrx_input_stage",
-        f"VCM INH 0 {tap:g}", "VL INL INH 0", f"VOH OUTH 0 {corner.vdd / 2:g}", f"VOL OUTL 0 {corner.vdd / 2:g}",
-        ".control", f"dc VCM 1.5 {tap - 1e-6:.6f} -0.005", "let current = -i(vdd)",
-        "let last = current[length(current) - 1]", "print last", ".endc", ".end", ""])
-    return ngspice.run(deck, folder)["last"][0]
+    includes = [f".include {root / 'cells' / cell}.spice" for cell in verify.CELLS]
+    text = deck("stage_swept_down.sp", corner, includes=includes, vdd=f"{corner.vdd:g}", tap=f"{tap:g}",
+                output=f"{corner.vdd / 2:g}", stop=f"{tap - 1e-6:.6f}")
+    return ngspice.run(text, folder)["last"][0]
 
 
 def test_sf_cold_lowest_tap_reads_the_converged_state(spec, root, sf_cold_taps, tmp_path):
@@ -343,7 +338,7 @@ def _offset_rows(taps, currents, common_shift=0.0):
 
 @pytest.mark.parametrize("text, message", [
     (None, "unreadable offsets.txt"),
-    ("v-sweep v(cm) v(vd)\n0 1.2 -0.002\n", "has columns"),
+    ((CASES / "verify_offsets_short.txt").read_text(), "has columns"),
     (_offset_rows([0.8, 1.2], [-1e-7, 1e-7], common_shift=0.01), "did not reach tap 1.2 V"),
     (_offset_rows([0.8, 1.2], [-1e-7, -1e-7]), "does not rise or fall"),
 ])
