@@ -1,6 +1,8 @@
 # Divider layout: the islands netlist and the substrate netlist drawn, and netlists it cannot draw refused
 
 import re
+import tomllib
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -116,47 +118,29 @@ def test_substrate_layout_has_no_islands(drawn, capsys):
     assert area < drawn["islands"][0].top_cell().bbox().area() * layout.dbu ** 2
 
 
-# Netlists the generator cannot draw: (name, edit of the committed netlist, words of the message)
-REFUSED = [
-    ("unknown_device", lambda text: text.replace(".ends", "C1 INH VSS 1p\n.ends"),
-     "C1 is none of an rppd unit XR<arm>_<H|L><n>, a dpantenna diode XD<arm>_<H|L><n> and an rhigh ladder unit"),
-    ("body_on_a_port", lambda text: text.replace("XRA_H1 INH nah_0_1 VSS", "XRA_H1 INH nah_0_1 VREFP"),
-     "XRA_H1 has its body on VREFP, which is neither VSS nor an n-well island of its own"),
-    ("shared_island", lambda text: text.replace("XRA_H1 INH nah_0_1 VSS", "XRA_H1 INH nah_0_1 isl_h3"),
-     "share the island isl_h3; an island holds one unit"),
-    ("no_diode", lambda text: re.sub(r"XDT_H5 .*\n", "", text),
-     "XRT_H5 has its body on the island isl_h5, which needs one dpantenna diode and one rhigh rung"),
-    ("no_rung", lambda text: re.sub(r"XRL_L3 .*\n", "", text),
-     "XRT_L3 has its body on the island isl_l3, which needs one dpantenna diode and one rhigh rung"),
-    ("diode_off_the_unit", lambda text: text.replace("XDT_H2 nth_0_2 isl_h2", "XDT_H2 nth_0_4 isl_h2"),
-     "XDT_H2 has its anode on nth_0_4, not on an end of XRT_H2"),
-    ("diode_to_no_island", lambda text: text.replace("XDT_H2 nth_0_2 isl_h2", "XDT_H2 nth_0_2 VSS"),
-     "XDT_H2 has its cathode on VSS, which is no unit's n-well island"),
-    ("rung_body_elsewhere", lambda text: text.replace("XRL_H4 isl_h4 isl_h3 isl_h4", "XRL_H4 isl_h4 isl_h3 isl_h5"),
-     "XRL_H4 has its body on isl_h5, which is neither VSS nor the n-well island at one of its ends"),
-    ("foot_not_to_ground", lambda text: text.replace("XRL_H0 lad_h VSS VSS", "XRL_H0 lad_h INH VSS"),
-     "XRL_H0 has its body on VSS, so it must run from the end of a ladder to VSS; it runs from lad_h to INH"),
-    ("ladder_to_nowhere", lambda text: re.sub(r"XRL_L0 .*\n", "", text),
-     "XRL_L1 runs from the island isl_l1 to lad_l, which is neither another island nor the end of an rhigh to VSS"),
-    ("bent_rung", lambda text: re.sub(r"^(XRL_H6 isl_h6 isl_h5 isl_h6 rhigh .*)b=0", r"\1b=2", text, flags=re.M),
-     "XRL_H6 must be a straight single ladder unit (b=0, m=1)"),
-    ("rungs_differ", lambda text: re.sub(r"^(XRL_H6 isl_h6 isl_h5 isl_h6 rhigh w=\S+) l=\S+", r"\1 l=20u", text,
-                                         flags=re.M),
-     "ladder units differ in size"),
-]
+# Netlists the generator cannot draw, each an edit of the committed netlist
+REFUSED = tomllib.loads((Path(__file__).parent / "cases/divider_edits.toml").read_text())["edit"]
 
 
-@pytest.mark.parametrize("name,edit,message", REFUSED, ids=[case[0] for case in REFUSED])
-def test_layout_refuses_a_netlist_it_cannot_draw(root, tmp_path, name, edit, message):
+def _edited(text, edit):
+    if "pattern" in edit:
+        return re.sub(edit["pattern"], edit["replace"], text, flags=re.M)
+    assert edit["old"] in text, f"{edit['name']}: the edit finds nothing to replace"
+    return text.replace(edit["old"], edit["new"])
+
+
+@pytest.mark.parametrize("edit", REFUSED, ids=[edit["name"] for edit in REFUSED])
+def test_layout_refuses_a_netlist_it_cannot_draw(root, tmp_path, edit):
+    print(f"{edit['name']}: expecting {edit['says']!r}")
     netlists, out = tmp_path / "netlists", tmp_path / "gds"
     netlists.mkdir()
     out.mkdir()
     text = (root / "cells/canrx_divider.spice").read_text()
-    edited = edit(text)
-    assert edited != text, f"{name}: the edit changes nothing"
+    edited = _edited(text, edit)
+    assert edited != text, f"{edit['name']}: the edit changes nothing"
     (netlists / f"{CELL}.spice").write_text(edited)
     (out / f"{CELL}.gds").write_bytes(EARLIER)
     result = _layout(root, netlists, out)
     assert result.returncode == 1
-    assert message in result.stderr
+    assert edit["says"] in result.stderr
     assert (out / f"{CELL}.gds").read_bytes() == EARLIER
