@@ -3,14 +3,18 @@
 import copy
 import json
 import os
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from bierail import cli, config
 from bierail.sizing import divider as sizing
+
+CASES = Path(__file__).parent / "cases"
 
 
 def _pinned(design, record):
@@ -178,42 +182,49 @@ def test_command_writes_the_committed_record(root, tmp_path, monkeypatch, capsys
     assert sorted(path.name for path in tmp_path.iterdir()) == [record.name]
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "nokit", "no_rows"])
+BAD_FILES = tomllib.loads((CASES / "sizing_bad_files.toml").read_text())
+
+
+def _broken(text, case):
+    """The committed text as the case breaks it."""
+    if "cut_at" in case:
+        assert case["cut_at"] in text
+        return text.split(case["cut_at"])[0]
+    if "add" in case:
+        return text + case["add"]
+    assert case["old"] in text, f"{case['name']}: the edit finds nothing to replace"
+    return text.replace(case["old"], case["new"], 1)
+
+
+def _refused(root, written, result, says):
+    print(result.stderr)
+    assert result.returncode != 0
+    assert result.stderr.startswith("bierail: ") and says in result.stderr
+    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
+
+
+@pytest.mark.parametrize("case", BAD_FILES["limits"], ids=[case["name"] for case in BAD_FILES["limits"]])
 def test_bad_limits_file(root, tmp_path, case):
     path = tmp_path / "limits.toml"
-    text = (root / "signoff/canrx.limits.toml").read_text()
-    if case == "garbled":
-        path.write_text(text.replace("[[corner]]", "[[corner", 1))
-    elif case == "nokit":
-        path.write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
-    elif case == "no_rows":
-        path.write_text(text.split("[[spec]]")[0])
+    path.write_text(_broken((root / "signoff/canrx.limits.toml").read_text(), case))
     result, written = _run(root, tmp_path, "--limits", str(path))
-    print(result.stderr)
-    assert result.returncode != 0
-    assert result.stderr.startswith("bierail: ")
-    assert {"missing": "no such", "garbled": "unreadable", "nokit": "nokit", "no_rows": "garbled"}[case] \
-        in result.stderr
-    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
+    _refused(root, written, result, case["says"])
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "unknown_key", "wrong_type", "no_table"])
+@pytest.mark.parametrize("case", BAD_FILES["design"], ids=[case["name"] for case in BAD_FILES["design"]])
 def test_bad_design_file(root, tmp_path, case):
     path = tmp_path / "design.toml"
-    text = (root / "design/canrx.toml").read_text()
-    if case == "garbled":
-        path.write_text(text.replace("margin_v = 0.3", "margin_v = = 0.3"))
-    elif case == "unknown_key":
-        path.write_text(text + "margin_mv = 300\n")
-    elif case == "wrong_type":
-        path.write_text(text.replace("margin_v = 0.3", 'margin_v = "0.3"'))
-    elif case == "no_table":
-        path.write_text("title = 1\n")
+    path.write_text(_broken((root / "design/canrx.toml").read_text(), case))
     result, written = _run(root, tmp_path, "--design", str(path))
-    print(result.stderr)
-    assert result.returncode != 0
-    assert result.stderr.startswith("bierail: ")
-    assert written.read_text() == (root / "design/canrx.sizing.json").read_text()
+    _refused(root, written, result, case["says"])
+
+
+@pytest.mark.parametrize("option,name,says", [("--limits", "limits.toml", "no such"),
+                                              ("--design", "design.toml", "no such"),
+                                              ("--design", "design_no_table.toml", "no [divider] table")])
+def test_missing_limits_or_design_file(root, tmp_path, option, name, says):
+    result, written = _run(root, tmp_path, option, str(CASES / name))
+    _refused(root, written, result, says)
 
 
 def test_nokit_fails_in_the_kit_reader():
@@ -266,18 +277,16 @@ def test_tap_load_takes_the_largest_stage_capacitance(design, tmp_path, order):
 
 
 def test_tap_load_without_a_stage_is_the_design_target(design, tmp_path):
-    assert sizing.tap_load(_with_record(design, tmp_path, json.dumps({"divider": {}}))) == \
+    without = (CASES / "record_without_stage.json").read_text()
+    assert sizing.tap_load(_with_record(design, tmp_path, without)) == \
         (design["divider"]["tap_load_pf"], "design")
     assert sizing.tap_load(dict(design, record=str(tmp_path / "none.json")))[1] == "design"
 
 
-@pytest.mark.parametrize("text, says", [
-    ("{not json", "unreadable record"),
-    (json.dumps({"input_stage": {}}), "tap_capacitance_ff is missing"),
-    (json.dumps({"input_stage": {"predictions": {"tap_capacitance_ff": {"tt": "many"}}}}), "not positive numbers"),
-    (json.dumps({"input_stage": {"predictions": {"tap_capacitance_ff": {"tt": 0.0}}}}), "not positive numbers"),
-    (json.dumps({"input_stage": {"predictions": {"tap_capacitance_ff": {}}}}), "missing"),
-])
-def test_tap_load_from_a_garbled_record_fails(design, tmp_path, text, says):
-    with pytest.raises(sizing.SizingError, match=says):
-        sizing.tap_load(_with_record(design, tmp_path, text))
+TAP_LOAD_RECORDS = tomllib.loads((CASES / "tap_load_records.toml").read_text())["record"]
+
+
+@pytest.mark.parametrize("case", TAP_LOAD_RECORDS, ids=[case["name"] for case in TAP_LOAD_RECORDS])
+def test_tap_load_from_a_garbled_record_fails(design, tmp_path, case):
+    with pytest.raises(sizing.SizingError, match=re.escape(case["says"])):
+        sizing.tap_load(_with_record(design, tmp_path, case["text"]))

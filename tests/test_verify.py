@@ -139,7 +139,7 @@ def test_garbled_record_fails(record, edit):
 
 @pytest.mark.parametrize("name, message", [("none.json", "no sizing record"),
                                            ("verify_record_garbled.json", "garbled sizing record"),
-                                           ("verify_record_without_stage.json", "no input_stage")])
+                                           ("record_without_stage.json", "no input_stage")])
 def test_command_fails_on_a_missing_or_garbled_record(tmp_path, capsys, name, message):
     print(f"verify on {name}")
     assert cli.main(["verify", "--record", str(CASES / name), "--out", str(tmp_path / "out")]) == 1
