@@ -1,5 +1,6 @@
 # ngspice runs that fail where they should
 
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -9,8 +10,7 @@ from bierail.sim import ngspice
 
 CASES = tomllib.loads((Path(__file__).parent / "cases/ngspice_logs.toml").read_text())["log"]
 CELLS = ("canrx_bias", "canrx_input_stage")
-GARBLED = {"empty": b"", "binary": b"\x89PNG\r\n\x1a\n\xff\xfe", "null_bytes": b"Circuit: * a\0\0\0",
-           "no_circuit": b"Note: No compatibility mode\n"}
+GARBLED = sorted((Path(__file__).parent / "cases/garbled_logs").glob("*.out"))
 
 
 @pytest.mark.parametrize("case", CASES, ids=[case["name"] for case in CASES])
@@ -32,11 +32,12 @@ def test_a_missing_log_fails(tmp_path):
         ngspice.read_log(tmp_path)
 
 
-@pytest.mark.parametrize("text", GARBLED.values(), ids=GARBLED.keys())
-def test_a_garbled_log_fails(tmp_path, text):
-    print(f"a log of {len(text)} bytes that shows no circuit read")
-    (tmp_path / "run.out").write_bytes(text)
-    with pytest.raises(ngspice.SimulationError, match="log"):
+@pytest.mark.parametrize("path", GARBLED, ids=[path.stem for path in GARBLED])
+def test_a_garbled_log_fails(tmp_path, path):
+    print(f"{path.name}: a log of {path.stat().st_size} bytes that shows no circuit read")
+    shutil.copy(path, tmp_path / "run.out")
+    says = "the log is not text" if path.stem == "binary" else "the log shows no circuit read by ngspice"
+    with pytest.raises(ngspice.SimulationError, match=says):
         ngspice.read_log(tmp_path)
 
 
