@@ -1,5 +1,6 @@
 # Island predictions against ngspice
 
+import tomllib
 from dataclasses import replace
 
 import numpy as np
@@ -10,9 +11,9 @@ from bierail.sim import ngspice, rawfile
 from bierail.sizing import SizingError
 from bierail.sizing import divider as divider_sizing
 from bierail.sizing import divider_body
+from decks import CASES, deck
 
 CELL = "cells/canrx_divider.spice"
-INSTANCE = "X1 CANH CANL INH INL VREFP 0 canrx_divider"
 
 
 @pytest.fixture(scope="module")
@@ -24,34 +25,20 @@ def islands_netlist(root, divider, record, tmp_path_factory):
     return path
 
 
-def _deck(title, corner, netlist, body):
-    return "\n".join([f"* {title}", ngspice.header(corner), f".include {netlist}", INSTANCE, body, ".end", ""])
-
-
 def _island_names(count):
     return [f"v(x1.isl_h{k})" for k in range(1, count + 1)]
 
 
 def _let_islands(count):
-    return "\n".join([f"let island{k} = v(x1.isl_h{k})" for k in range(1, count + 1)] +
-                     [" ".join(["print"] + [f"island{k}" for k in range(1, count + 1)])])
+    names = [f"island{k}" for k in range(1, count + 1)]
+    return [f"let {name} = v(x1.isl_h{k})" for k, name in enumerate(names, 1)] + [" ".join(["print", *names])]
 
 
 def test_island_voltages_against_ngspice(spec, design, divider, islands_netlist, tmp_path):
     print("island voltages at tt: CANH at 16 V unpowered, then at -3 V powered")
     count = divider.series["T"]
-    body = f"""VREF VREFP 0 0
-VH CANH 0 16
-VL CANL 0 2.5
-.control
-op
-{_let_islands(count)}
-alter VREF dc=3.3
-alter VH dc=-3
-op
-{_let_islands(count)}
-.endc"""
-    found = ngspice.run(_deck("island voltages", spec.corner("tt"), islands_netlist, body), tmp_path / "op")
+    text = deck("island_voltages.sp", spec.corner("tt"), netlist=islands_netlist, islands=_let_islands(count))
+    found = ngspice.run(text, tmp_path / "op")
     corner = spec.corner("tt")
     for index, (vrefp, pin) in enumerate(((0.0, 16.0), (3.3, -3.0))):
         network = divider_sizing.island_side(divider, design["divider"], corner, "H", vrefp, spec.kit)
@@ -63,15 +50,8 @@ op
 
 def test_island_input_resistance_against_ngspice(spec, record, islands_netlist, tmp_path):
     print("input resistance at tt with CANH at 2.5 V, ladders and diodes conducting")
-    body = """VREF VREFP 0 3.3
-VH CANH 0 2.5
-VL CANL 0 2.5
-.control
-dc VH 2.499 2.501 0.002
-let rin = -0.002 / (i(vh)[1] - i(vh)[0])
-print rin
-.endc"""
-    found = ngspice.run(_deck("island input resistance", spec.corner("tt"), islands_netlist, body), tmp_path / "rin")
+    found = ngspice.run(deck("island_input_resistance.sp", spec.corner("tt"), netlist=islands_netlist),
+                        tmp_path / "rin")
     predicted = record["divider"]["predictions"]["input_resistance_kohm"]["tt"]
     print(f"ngspice {found['rin'][0] / 1e3:.2f} kohm, predicted {predicted} kohm")
     assert found["rin"][0] / 1e3 == pytest.approx(predicted, rel=3e-3)
@@ -81,16 +61,8 @@ def test_island_step_against_ngspice(spec, divider, record, islands_netlist, tmp
     print("CANH steps from 16 V to -3 V in 1 us and back at tt, powered")
     count = divider.series["T"]
     string = ["v(inh)"] + [f"v(x1.nth_0_{k})" for k in range(1, count)] + ["v(canh)"]
-    body = f"""VREF VREFP 0 3.3
-VH CANH 0 pwl(0 16 3u 16 4u -3 7u -3 8u 16 11u 16)
-VL CANL 0 2.5
-.control
-set filetype=binary
-save {' '.join(string + _island_names(count))}
-tran 5n 11u
-write step.raw
-.endc"""
-    ngspice.run(_deck("island step", spec.corner("tt"), islands_netlist, body), tmp_path / "step")
+    ngspice.run(deck("island_step.sp", spec.corner("tt"), netlist=islands_netlist,
+                     nodes=" ".join(string + _island_names(count))), tmp_path / "step")
     plot = rawfile.read(tmp_path / "step" / "step.raw")[0]
     nodes = [plot[name] for name in string]
     islands = [plot[name] for name in _island_names(count)]
@@ -105,20 +77,9 @@ def test_island_threshold_against_ngspice(spec, record, islands_netlist, tmp_pat
     predicted = record["divider"]["predictions"]["threshold_with_islands_mv"]
     for vcm in (2.5, 7.0):
         print(f"threshold at tt, common mode {vcm:g} V")
-        body = f"""VREF VREFP 0 3.3
-VH CANH 0 {vcm + 0.5}
-VL CANL 0 {vcm - 0.5}
-.control
-op
-let one = v(inh)-v(inl)
-print one
-alter VH dc={vcm}
-alter VL dc={vcm}
-op
-let zero = v(inh)-v(inl)
-print zero
-.endc"""
-        found = ngspice.run(_deck("island threshold", spec.corner("tt"), islands_netlist, body), tmp_path / f"th{vcm}")
+        text = deck("island_threshold.sp", spec.corner("tt"), netlist=islands_netlist, high=f"{vcm + 0.5:g}",
+                    low=f"{vcm - 0.5:g}", common=f"{vcm:g}")
+        found = ngspice.run(text, tmp_path / f"th{vcm}")
         threshold = -found["zero"][0] / (found["one"][0] - found["zero"][0]) * 1000
         expected = predicted[f"{vcm:g}"]
         print(f"ngspice {threshold:.2f} mV, predicted {expected} mV")
@@ -142,10 +103,8 @@ def test_island_tap_delay_against_ngspice(spec, design, record, islands_netlist,
 @pytest.mark.parametrize("xd_um,temp", [(0.0, 27.0), (1.0, 27.0), (1.0, -55.0), (0.0, -55.0)])
 def test_junction_breakdown_against_ngspice(spec, tmp_path, xd_um, temp):
     print(f"island junction breakdown at 1 uA, xd {xd_um} um, {temp:g} C")
-    deck = "\n".join(["* breakdown", ngspice.header(spec.corner("tt")), f".temp {temp:g}",
-                      f"XJ a 0 ddnwpsub w=5u l=100u xd={xd_um:g}u", "VA a 0 0", ".control", "dc VA 8 40 0.01",
-                      "meas dc vbd when i(va)=-1e-6 fall=1", ".endc", ".end", ""])
-    found = ngspice.run(deck, tmp_path / "bv")["vbd"][0]
+    text = deck("junction_breakdown.sp", spec.corner("tt"), temp=f"{temp:g}", xd=f"{xd_um:g}")
+    found = ngspice.run(text, tmp_path / "bv")["vbd"][0]
     predicted = divider_body.island_junction(spec.kit, 500, 210, xd_um).breakdown(temp)
     print(f"ngspice {found:.2f} V, predicted {predicted:.2f} V")
     assert found == pytest.approx(predicted, rel=0.02)
@@ -154,11 +113,8 @@ def test_junction_breakdown_against_ngspice(spec, tmp_path, xd_um, temp):
 @pytest.mark.parametrize("reverse", [0.0, 10.0])
 def test_junction_capacitance_against_ngspice(spec, tmp_path, reverse):
     print(f"island junction capacitance at {reverse:g} V reverse, tt")
-    deck = "\n".join(["* junction capacitance", ngspice.header(spec.corner("tt")),
-                      "XJ a 0 ddnwpsub w=5u l=100u xd=1u", f"VA a 0 dc {reverse:g} ac 1", ".control",
-                      "ac lin 1 1meg 1meg", "let c = -imag(i(va)) / (2 * 3.14159265 * 1e6)", "print c", ".endc",
-                      ".end", ""])
-    found = ngspice.run(deck, tmp_path / "cap")["c"][0]
+    text = deck("junction_capacitance.sp", spec.corner("tt"), reverse=f"{reverse:g}")
+    found = ngspice.run(text, tmp_path / "cap")["c"][0]
     predicted = divider_body.island_junction(spec.kit, 500, 210, 1.0).capacitance(reverse)
     print(f"ngspice {found * 1e15:.2f} fF, predicted {predicted * 1e15:.2f} fF")
     assert found == pytest.approx(predicted, rel=0.1)
@@ -207,9 +163,11 @@ def test_missing_diode_models_fail(monkeypatch, tmp_path):
 
 
 def test_garbled_junction_expression_fails(monkeypatch, tmp_path, spec):
+    edit = tomllib.loads((CASES / "garbled_diode_lib.toml").read_text())
+    print(f"the kit's diodes.lib with {edit['old']} as {edit['new']}")
     text = (kit.models(spec.kit) / "diodes.lib").read_text()
-    garbled = text.replace("+cj=70.13e-18", "+cj='70.13e-18;import os'")
-    (tmp_path / "diodes.lib").write_text(garbled)
+    assert edit["old"] in text
+    (tmp_path / "diodes.lib").write_text(text.replace(edit["old"], edit["new"]))
     monkeypatch.setattr(kit, "models", lambda name: tmp_path)
-    with pytest.raises(divider_body.BodyError):
+    with pytest.raises(divider_body.BodyError, match=edit["says"]):
         divider_body.island_junction("nokit", 500, 210, 1.0)
