@@ -6,10 +6,12 @@ import math
 import pytest
 
 from bierail import config
+from bierail.sim import ngspice
 from bierail.tables import lookup as gmid
 from bierail.sizing import SizingError
 from bierail.sizing import divider as divider_sizing
 from bierail.sizing import input_stage
+from decks import deck
 
 TABLES = "build/gmid"
 
@@ -169,13 +171,8 @@ def test_offset_without_a_source_gm_fails(spec, stage, stage_record, root, sourc
 # start-up stack
 def _startup_simulated(corner, root, folder):
     """The start-up stack's current in ngspice: the committed bias cell alone at the corner's supply."""
-    from bierail.sim import ngspice
-    deck = "\n".join([f"* start-up stack at {corner.name}", ngspice.header(corner),
-                      f".include {root / 'cells/canrx_bias.spice'}", ".option rshunt=1e12",
-                      f"VDD VDD 0 {corner.vdd:g}", "XB VDD 0 VBN VBP VCN VCP VSW canrx_bias",
-                      ".control", "op", "let stack = abs(@n.xb.xms1a.nsg13_hv_pmos[ids])", "print stack",
-                      ".endc", ".end", ""])
-    return ngspice.run(deck, folder)["stack"][0]
+    text = deck("startup_stack.sp", corner, netlist=root / "cells/canrx_bias.spice", vdd=f"{corner.vdd:g}")
+    return ngspice.run(text, folder)["stack"][0]
 
 
 def test_startup_current_against_ngspice(spec, stage, stage_record, root, tmp_path):

@@ -18,6 +18,7 @@ from bierail.tables import check as tables_check
 from bierail.tables import lookup as gmid
 from bierail.tables.build import TableError
 from bierail.tables.check import Bias
+from decks import CASES, deck
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -65,23 +66,9 @@ def _operating_point(device, corner, temp, tmp_path, width):
     """One device of one finger in a deck of its own, on its own sources."""
     sign = 1 if device.endswith("nmos") else -1
     inner = tables.DEVICES[device]["inner"]
-    deck = f"""* single {device}
-.lib cornerMOShv.lib mos_{corner}
-.temp {temp}
-XM1 d g s b {device} w={width}u l=1u ng=1 m=1
-VD d 0 {sign * GRID_VDS}
-VG g 0 {sign * 0.9}
-VS s 0 0
-VB b 0 {-sign * 0.5}
-.control
-op
-let id = abs(@n.xm1.{inner}[ids])
-let gm = abs(@n.xm1.{inner}[gm])
-print id gm
-.endc
-.end
-"""
-    found = ngspice.run(deck, tmp_path / f"{device}_{corner}_{temp:g}_{width:g}")
+    text = deck("single_device_op.sp", None, device=device, process=corner, temp=temp, width=width,
+                vds=sign * GRID_VDS, vgs=sign * 0.9, vbs=-sign * 0.5, inner=inner)
+    found = ngspice.run(text, tmp_path / f"{device}_{corner}_{temp:g}_{width:g}")
     return found["id"][0], found["gm"][0]
 
 
@@ -375,28 +362,14 @@ def test_half_written_table(folder, tmp_path):
         gmid.Table.load(tmp_path, "sg13_hv_nmos", "tt")
 
 
-WRITER = """
-import sys, time
-from pathlib import Path
-import numpy as np
-from bierail.tables import build as tables
-
-class Stalled:
-    def __array__(self, dtype=None, copy=None):
-        Path(sys.argv[2]).write_text("writing")
-        time.sleep(600)
-
-tables.write(sys.argv[1], "sg13_hv_nmos", "tt", "ihp-sg13g2", {"vgs": np.zeros(1000), "vth": Stalled()})
-"""
-
-
 def test_a_write_killed_halfway_leaves_the_old_table(root, folder, tmp_path):
     # the writer stalls inside np.savez after its first arrays, and is killed there
     target = tables.path(tmp_path, "sg13_hv_nmos", "tt")
     shutil.copy(tables.path(folder, "sg13_hv_nmos", "tt"), target)
     before = target.read_bytes()
     marker = tmp_path / "writing"
-    writer = subprocess.Popen([sys.executable, "-c", WRITER, str(tmp_path), str(marker)], cwd=root)
+    writer = subprocess.Popen([sys.executable, str(CASES / "stalled_table_writer.py"), str(tmp_path), str(marker)],
+                              cwd=root, env=dict(os.environ, PYTHONPATH=str(root)))
     for _ in range(600):
         if marker.exists() or writer.poll() is not None:
             break
