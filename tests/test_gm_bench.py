@@ -1,6 +1,8 @@
 # Transconductance bench against the pairs' own gm and the bench's AC form
 
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +11,8 @@ from bierail.sim import ngspice
 CELLS = ("canrx_divider", "canrx_bias", "canrx_input_stage")
 POINT = r"bus common mode (\S+) V, differential (\S+) mV: gm (\S+) uS"
 COMMON_MODES = [-2 + 0.9 * n for n in range(11)]
+CASES = Path(__file__).parent / "cases"
+EDITS = tomllib.loads((CASES / "gm_bench_edits.toml").read_text())
 
 
 def _deck(root, corner, text):
@@ -63,15 +67,9 @@ def test_gm_bench_against_pair_gm(root, spec, bench, tmp_path):
     # Both pairs conduct at 2.5 V, so the operating point there checks that each counts once. The probe comes
     # down from 7 V as the bench does, with the taps at balance.
     bus, gm = _at(points, 2.5)
-    text = (root / "benches/gm.sp").read_text()
-    circuit = text.split(".control")[0]
-    pmos, nmos = "@n.xstage.xmp1.nsg13_hv_pmos[gm]", "@n.xstage.xmn1.nsg13_hv_nmos[gm]"
-    probe = "\n".join([circuit, ".control", f"save v(inh) v(inl) v(d) {pmos} {nmos}",
-                       "echo \"point: taps at balance, bus common mode 7 V to 2.5 V\"", "dc VCM 7 2.5 -0.1",
-                       "let last = length(v(inh)) - 1",
-                       "let taps_uv = 1e6 * (v(inh)[last] - v(inl)[last])", "let bus_mv = 1e3 * v(d)[last]",
-                       f"let gm_p = 1e6 * {pmos}[last]", f"let gm_n = 1e6 * {nmos}[last]",
-                       "print taps_uv bus_mv gm_p gm_n", ".endc", ".end"])
+    circuit = (root / "benches/gm.sp").read_text().split(".control")[0]
+    control = (CASES / "gm_pairs_control.sp").read_text().partition("\n")[2]
+    probe = circuit + control
     pairs = ngspice.run(_deck(root, spec.corner("tt"), probe), tmp_path / "pairs")
     gm_p, gm_n = pairs["gm_p"][0], pairs["gm_n"][0]
     print(f"taps {pairs['taps_uv'][0]:.1f} uV apart at {pairs['bus_mv'][0]:.2f} mV (bench {bus:.2f} mV); "
@@ -89,7 +87,7 @@ def test_gm_bench_against_its_ac_form(root, spec, tmp_path):
     corner = spec.corner("fs_hot")
     print(f"benches/gm.sp and its AC form, each point solved from zero, on the schematic netlists at {corner.name}")
     found, points = _run(root, corner, (root / "benches/gm.sp").read_text(), tmp_path / "sweep")
-    ac_found, ac_points = _run(root, corner, (root / "tests/cases/gm_ac.sp").read_text(), tmp_path / "ac")
+    ac_found, ac_points = _run(root, corner, (CASES / "gm_ac.sp").read_text(), tmp_path / "ac")
     assert sorted(points) == pytest.approx(sorted(ac_points))
     for vcm in sorted(points):
         (bus, gm), (ac_bus, ac_gm) = points[vcm], ac_points[vcm]
@@ -102,28 +100,21 @@ def test_gm_bench_against_its_ac_form(root, spec, tmp_path):
     assert found["spread_pct"][0] == pytest.approx(ac_found["spread_pct"][0], abs=0.05)
 
 
-@pytest.mark.parametrize("edit, says", [
-    (("dc VTAP -0.5m 0.5m 1m", "dc VTAP 0.5m -0.5m -1m"), "do not straddle the balance"),
-    (("dc VTAP -0.5m 0.5m 1m", "dc VTAP -0.51m -0.01m 0.5m"), "do not straddle the balance"),
-    (("VCM 7 -2 -0.1", "VCM 7.00001 -1.99999 -0.1"), "not the specification's point"),
-    (("VCM 7 -2 -0.1", "VCM 7 -2.1 -0.1"), "184 points, 182 expected"),
-], ids=["taps_reversed", "taps_10_uV_under", "common_mode_10_uV_over", "sweep_past_-2_V"])
-def test_a_point_that_misses_prints_no_spread(root, spec, tmp_path, edit, says):
-    print(f"benches/gm.sp with '{edit[0]}' as '{edit[1]}'")
+def _edited(root, edit):
+    print(f"benches/gm.sp with '{edit['old']}' as '{edit['new']}'")
     text = (root / "benches/gm.sp").read_text()
-    assert edit[0] in text
-    found = ngspice.run(_deck(root, spec.corner("tt"), text.replace(edit[0], edit[1])), tmp_path / "gm")
+    assert edit["old"] in text
+    return text.replace(edit["old"], edit["new"])
+
+
+@pytest.mark.parametrize("edit", EDITS["refused"], ids=[edit["name"] for edit in EDITS["refused"]])
+def test_a_point_that_misses_prints_no_spread(root, spec, tmp_path, edit):
+    found = ngspice.run(_deck(root, spec.corner("tt"), _edited(root, edit)), tmp_path / "gm")
     assert "spread_pct" not in found
-    assert says in (tmp_path / "gm/run.out").read_text()
+    assert edit["says"] in (tmp_path / "gm/run.out").read_text()
 
 
-@pytest.mark.parametrize("edit", [
-    ("dc VTAP -0.5m 0.5m 1m", "dc VTAP -0.49m 0.01m 0.5m"),
-    ("VCM 7 -2 -0.1", "VCM 7.0000005 -1.9999995 -0.1"),
-], ids=["taps_10_uV_over", "common_mode_0.5_uV_over"])
+@pytest.mark.parametrize("edit", EDITS["inside"], ids=[edit["name"] for edit in EDITS["inside"]])
 def test_a_point_just_inside_prints_the_spread(root, spec, tmp_path, edit):
-    print(f"benches/gm.sp with '{edit[0]}' as '{edit[1]}'")
-    text = (root / "benches/gm.sp").read_text()
-    assert edit[0] in text
-    found = ngspice.run(_deck(root, spec.corner("tt"), text.replace(edit[0], edit[1])), tmp_path / "gm")
+    found = ngspice.run(_deck(root, spec.corner("tt"), _edited(root, edit)), tmp_path / "gm")
     assert len(found["spread_pct"]) == 1
