@@ -6,7 +6,6 @@ import re
 import klayout.db as kdb
 import pytest
 
-from bierail import layers
 from bierail.checks import centroids, guard_rings
 from bierail.sim import spice
 from drawing import draw
@@ -32,14 +31,12 @@ def drawn(root, tmp_path_factory):
     return out / f"{CELL}.gds", result.stdout
 
 
-def edited(gds, folder, name, edit):
-    """A copy of gds as folder/name.gds after edit(layout, top cell)."""
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    edit(layout, layout.top_cell())
-    path = folder / f"{name}.gds"
-    layout.write(str(path))
-    return path
+@pytest.fixture(scope="module")
+def edits(root):
+    spec = importlib.util.spec_from_file_location("layout_edits", root / "tests/cases/layout_edits.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run(check, gds, capsys):
@@ -156,92 +153,46 @@ def test_pair_rings(drawn, capsys):
     assert any(line.startswith(f"{CELL}: PMOS pair: PASS n+ ring tied to sp, 4 sides contacted") for line in printed)
 
 
-def _drop_ring(layout, top):
-    """Delete the ptap1 sides round the NMOS pair."""
-    box = layout.cell(NMOS_PAIR).bbox().enlarged(5000, 5000)
-    sides = [instance for instance in top.each_inst()
-             if instance.cell.name.startswith("ptap1") and instance.bbox().inside(box)]
-    assert len(sides) == 4
-    for instance in sides:
-        instance.delete()
-
-
-def test_pair_without_its_ring(drawn, tmp_path, capsys):
-    passed, printed = run(guard_rings.check, edited(drawn[0], tmp_path, "no_ring", _drop_ring), capsys)
+def test_pair_without_its_ring(drawn, edits, tmp_path, capsys):
+    gds = edits.edit(drawn[0], tmp_path / "no_ring.gds", edits.nmos_pair_ring_dropped)
+    passed, printed = run(guard_rings.check, gds, capsys)
     assert not passed
     assert f"{CELL}: NMOS pair: FAIL no closed p+ ring around the group" in printed
     assert any(line.startswith(f"{CELL}: PMOS pair: PASS n+ ring tied to sp, 4 sides contacted") for line in printed)
 
 
-def _stray_device(inside):
-    """An edit that puts a copy of a NMOS pair finger in the top cell, inside the pair's ring or just beyond it."""
-    def edit(layout, top):
-        pair = layout.cell(NMOS_PAIR)
-        finger = next(pair.each_inst())
-        box = pair.bbox()
-        x = box.left + 100 if inside else box.left - 6000
-        top.insert(kdb.CellInstArray(finger.cell_index, kdb.Trans(x - finger.bbox().left + finger.trans.disp.x,
-                                                                  finger.trans.disp.y)))
-    return edit
-
-
-def test_ring_shared_with_another_device(drawn, tmp_path, capsys):
-    passed, printed = run(guard_rings.check, edited(drawn[0], tmp_path, "stray", _stray_device(True)), capsys)
+def test_ring_shared_with_another_device(drawn, edits, tmp_path, capsys):
+    gds = edits.edit(drawn[0], tmp_path / "stray.gds", edits.stray_finger_inside)
+    passed, printed = run(guard_rings.check, gds, capsys)
     assert not passed
     assert (f"{CELL}: NMOS pair: FAIL every closed ring around the group also holds GatPoly and Activ outside"
             f" {NMOS_PAIR}") in printed
 
 
-def test_device_beyond_the_ring(drawn, tmp_path, capsys):
-    passed, printed = run(guard_rings.check, edited(drawn[0], tmp_path, "beyond", _stray_device(False)), capsys)
+def test_device_beyond_the_ring(drawn, edits, tmp_path, capsys):
+    gds = edits.edit(drawn[0], tmp_path / "beyond.gds", edits.stray_finger_beyond)
+    passed, printed = run(guard_rings.check, gds, capsys)
     assert f"{CELL}: NMOS pair: PASS p+ ring tied to VSS, 4 sides contacted, largest contact gap 0.18 um" in printed
 
 
-def _relabel(text):
-    """An edit that renames the sp label on the PMOS pair's ring, or deletes it when text is empty."""
-    def edit(layout, top):
-        shapes = top.shapes(layout.layer(*layers.gds("Metal1.text")))
-        labels = [shape for shape in shapes.each() if shape.is_text() and shape.text.string == "sp"]
-        assert len(labels) == 1
-        if text:
-            labels[0].text = kdb.Text(text, labels[0].text.trans)
-        else:
-            shapes.erase(labels[0])
-    return edit
-
-
 INNER_NET = [
-    ("unlabelled", _relabel(""), "FAIL the n+ ring's metal carries no sp label"),
-    ("mislabelled", _relabel("sq"), "FAIL the n+ ring's metal is labelled sq, not sp"),
+    ("sp_label_deleted", "FAIL the n+ ring's metal carries no sp label"),
+    ("sp_label_as_sq", "FAIL the n+ ring's metal is labelled sq, not sp"),
+    ("sp_label_as_vdd_port", "FAIL the n+ ring is tied to the port VDD, not to sp"),
 ]
 
 
-@pytest.mark.parametrize("name,edit,verdict", INNER_NET, ids=[case[0] for case in INNER_NET])
-def test_inner_net_of_the_pmos_ring(drawn, tmp_path, capsys, name, edit, verdict):
-    passed, printed = run(guard_rings.check, edited(drawn[0], tmp_path, name, edit), capsys)
+@pytest.mark.parametrize("name,verdict", INNER_NET, ids=[case[0] for case in INNER_NET])
+def test_inner_net_of_the_pmos_ring(drawn, edits, tmp_path, capsys, name, verdict):
+    passed, printed = run(guard_rings.check, edits.edit(drawn[0], tmp_path / f"{name}.gds", getattr(edits, name)),
+                          capsys)
     assert not passed
     assert f"{CELL}: PMOS pair: {verdict}" in printed
 
 
-def test_pmos_ring_on_a_port(drawn, tmp_path, capsys):
-    def edit(layout, top):
-        label = next(shape for shape in top.shapes(layout.layer(*layers.gds("Metal1.text"))).each()
-                     if shape.is_text() and shape.text.string == "sp")
-        point = kdb.Point(label.text.x, label.text.y)
-        top.shapes(layout.layer(*layers.gds("Metal1.pin"))).insert(kdb.Box(point, point).enlarged(100, 100))
-        top.shapes(layout.layer(*layers.gds("Metal1.text"))).insert(kdb.Text("VDD", kdb.Trans(point.x, point.y)))
-        label.delete()
-
-    passed, printed = run(guard_rings.check, edited(drawn[0], tmp_path, "on_port", edit), capsys)
-    assert not passed
-    assert f"{CELL}: PMOS pair: FAIL the n+ ring is tied to the port VDD, not to sp" in printed
-
-
-def test_ring_group_of_a_missing_cell(drawn, tmp_path, capsys):
-    def edit(layout, top):
-        layout.cell(PMOS_PAIR).name = "renamed"
-
-    passed, printed = run(guard_rings.check, edited(drawn[0], tmp_path, "renamed", edit), capsys)
+def test_ring_group_of_a_missing_cell(drawn, edits, tmp_path, capsys):
+    passed, printed = run(guard_rings.check, edits.edit(drawn[0], tmp_path / "renamed.gds", edits.pmos_pair_renamed),
+                          capsys)
     assert not passed
     assert f"{CELL}: PMOS pair: FAIL no cell {PMOS_PAIR} to take the group from" in printed
 

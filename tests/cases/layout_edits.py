@@ -57,3 +57,69 @@ def nsd_over_ring(layout):
     x = outer.center().x
     top.shapes(layout.layer(*layers.gds("nSD"))).insert(kdb.Box(x - 1000, outer.bottom - 200, x + 1000,
                                                                  inner.bottom + 200))
+
+
+# Input stage edits
+NMOS_PAIR, PMOS_PAIR = "canrx_input_stage_nmos_pair", "canrx_input_stage_pmos_pair"
+
+
+def nmos_pair_ring_dropped(layout):
+    top = layout.top_cell()
+
+    # Delete the ptap1 sides round the NMOS pair
+    box = layout.cell(NMOS_PAIR).bbox().enlarged(5000, 5000)
+    sides = [instance for instance in top.each_inst()
+             if instance.cell.name.startswith("ptap1") and instance.bbox().inside(box)]
+    assert len(sides) == 4
+    for instance in sides:
+        instance.delete()
+
+
+def _stray_finger(layout, inside):
+    """A copy of an NMOS pair finger in the top cell, 0.1 um inside the pair's left edge or 6 um beyond it."""
+    pair = layout.cell(NMOS_PAIR)
+    finger = next(pair.each_inst())
+    box = pair.bbox()
+    x = box.left + 100 if inside else box.left - 6000
+    layout.top_cell().insert(kdb.CellInstArray(finger.cell_index, kdb.Trans(x - finger.bbox().left +
+                                                                            finger.trans.disp.x, finger.trans.disp.y)))
+
+
+def stray_finger_inside(layout):
+    _stray_finger(layout, True)
+
+
+def stray_finger_beyond(layout):
+    _stray_finger(layout, False)
+
+
+def _sp_labels(layout):
+    shapes = layout.top_cell().shapes(layout.layer(*layers.gds("Metal1.text")))
+    labels = [shape for shape in shapes.each() if shape.is_text() and shape.text.string == "sp"]
+    assert len(labels) == 1
+    return shapes, labels[0]
+
+
+def sp_label_deleted(layout):
+    shapes, label = _sp_labels(layout)
+    shapes.erase(label)
+
+
+def sp_label_as_sq(layout):
+    _, label = _sp_labels(layout)
+    label.text = kdb.Text("sq", label.text.trans)
+
+
+def sp_label_as_vdd_port(layout):
+    top = layout.top_cell()
+    _, label = _sp_labels(layout)
+
+    # Put a VDD pin and text where the sp label was
+    point = kdb.Point(label.text.x, label.text.y)
+    top.shapes(layout.layer(*layers.gds("Metal1.pin"))).insert(kdb.Box(point, point).enlarged(100, 100))
+    top.shapes(layout.layer(*layers.gds("Metal1.text"))).insert(kdb.Text("VDD", kdb.Trans(point.x, point.y)))
+    label.delete()
+
+
+def pmos_pair_renamed(layout):
+    layout.cell(PMOS_PAIR).name = "renamed"
