@@ -2,6 +2,7 @@
 
 import os
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +10,7 @@ import built
 from bierail.tables import build as tables
 
 CELL = "canrx_bias"
+CASES = Path(__file__).parent / "cases"
 
 
 def _extraction(folder, after_s):
@@ -16,8 +18,8 @@ def _extraction(folder, after_s):
     gds, netlist = folder / f"build/gds/{CELL}.gds", folder / f"build/extracted/{CELL}.spice"
     gds.parent.mkdir(parents=True)
     netlist.parent.mkdir(parents=True)
-    gds.write_bytes(b"layout")
-    netlist.write_text(f".subckt {CELL}\n.ends\n")
+    shutil.copy(CASES / "garbled_layout.txt", gds)
+    shutil.copy(CASES / f"stub_{CELL}.spice", netlist)
     drawn = gds.stat().st_mtime
     os.utime(netlist, (drawn + after_s, drawn + after_s))
     return netlist

@@ -71,8 +71,8 @@ def test_garbled_gds(root, tmp_path, capsys):
     assert printed[0].startswith(f"centroids: FAIL, cannot read {gds}: Stream has unknown format")
 
 
-def test_folder_without_the_layouts(tmp_path, capsys):
-    (tmp_path / "canrx_bias.gds").write_bytes(b"")
+def test_folder_without_the_layouts(root, tmp_path, capsys):
+    shutil.copy(root / "tests/cases/empty_layout.txt", tmp_path / "canrx_bias.gds")
     code, printed, error = run(["check", "centroids", "--folder", str(tmp_path)], capsys)
     assert code == 1
     assert printed[0] == f"centroids: canrx_bias, canrx_input_stage from {tmp_path}"

@@ -1,5 +1,7 @@
 # Netlists taken from a sign-off report
 
+import shutil
+
 import pytest
 
 from bierail import extracted
@@ -12,7 +14,7 @@ def _report(root, tmp_path, name):
     netlists = tmp_path / "netlists"
     netlists.mkdir()
     for cell in ("canrx_bias", "canrx_divider"):
-        (netlists / f"{cell}.spice").write_text(f"* {cell}, extracted\n.subckt {cell} A\n.ends\n")
+        shutil.copy(root / f"tests/cases/stub_{cell}.spice", netlists / f"{cell}.spice")
     path = tmp_path / name
     path.write_text((root / CASES / name).read_text().replace("NETLISTS", str(netlists)))
     return path
