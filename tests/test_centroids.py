@@ -1,5 +1,7 @@
 # Matched-group listings and unreadable inputs of the centroid check
 
+import shutil
+
 import pytest
 
 from bierail import cli, sizing
@@ -60,17 +62,17 @@ def test_missing_gds(tmp_path, capsys):
     assert f"bierail: centroid check failed on {tmp_path / 'absent.gds'}" in error
 
 
-def test_garbled_gds(tmp_path, capsys):
+def test_garbled_gds(root, tmp_path, capsys):
     gds = tmp_path / "garbled.gds"
-    gds.write_bytes(bytes(range(256)) * 8)
+    shutil.copy(root / "tests/cases/garbled_layout.txt", gds)
     code, printed, _ = run(["check", "centroids", str(gds)], capsys)
     assert code == 1
     assert len(printed) == 1
     assert printed[0].startswith(f"centroids: FAIL, cannot read {gds}: Stream has unknown format")
 
 
-def test_folder_without_the_layouts(tmp_path, capsys):
-    (tmp_path / "canrx_bias.gds").write_bytes(b"")
+def test_folder_without_the_layouts(root, tmp_path, capsys):
+    shutil.copy(root / "tests/cases/empty_layout.txt", tmp_path / "canrx_bias.gds")
     code, printed, error = run(["check", "centroids", "--folder", str(tmp_path)], capsys)
     assert code == 1
     assert printed[0] == f"centroids: canrx_bias, canrx_input_stage from {tmp_path}"
