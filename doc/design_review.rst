@@ -113,11 +113,12 @@ signoff/pending that stands for it is named instead.
      - moderate
      - A net and its mirror image share a track wherever their spans stay apart, and the taps run side by side
        between a ground shield and the ground track. After extraction the skew was 0.095 ns (tt) and 0.106 ns
-       (ss_hot) and the common-mode step gave 32.8 mV. With the islands the skew is 0.076 ns and 0.084 ns, and
-       the step gives 88.9 mV beyond the settled values at tt, because the islands charge through their diodes at
-       slightly different rates on the two sides.
-     - tests/test_divider_ngspice.py (skew at tt and ss_hot after extraction, the common-mode step against its
-       figure, and the sense of both benches on a schematic with 20 fF on INH alone)
+       (ss_hot) and the common-mode step gave 32.8 mV. With the islands the skew is 0.082 ns and 0.090 ns, and
+       the step gives 82.1 mV beyond the settled values at tt (pytest of tests/test_divider_ngspice.py at commit
+       fd226a1), because the islands charge through their diodes at slightly different rates on the two sides.
+     - tests/test_divider_ngspice.py (skew at tt and ss_hot after extraction, the common-mode step against a
+       second simulation in tests/cases/divider_cm_step.sp for each edge and sense, and the sense of both benches
+       on a schematic with 20 fF on INH alone)
    * - R13
      - Lookups between grid points blended the curves at equal VGS. For sg13_hv_pmos at fs, 27 C, L 0.836 um,
        VSB 0.971 V, VDS 0.968 V and gm/ID 19.47 the table gave 5.5 nA/um at 0.899 V where ngspice gives
