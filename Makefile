@@ -6,7 +6,7 @@ VENV = build/venv
 KLAYOUT_VENV = build/klayout-venv
 VENV_PYTHON = $(VENV)/bin/python
 BIERAIL = $(VENV_PYTHON) -m bierail.cli
-CELLS = canrx_divider canrx_bias canrx_input_stage
+CELLS = canrx_divider canrx_bias canrx_input_stage canrx_latch canrx_output
 DRAWN = canrx_divider canrx_bias canrx_input_stage
 
 RECORD = build/design/canrx.sizing.json
@@ -55,6 +55,8 @@ $(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sizi
 	$(BIERAIL) size divider --record $@
 	$(BIERAIL) size input-stage --record $@
 	$(BIERAIL) size divider --record $@
+	$(BIERAIL) size latch --record $@
+	$(BIERAIL) size output --record $@
 
 netlists: $(NETLISTS)
 build/cells/%.spice: templates/%.spice.j2 $(RECORD)

@@ -145,6 +145,17 @@ INPUT_STAGE_KEYS = {
     "fold_n_vds_v": float, "fold_p_vds_v": float,
 }
 
+LATCH_KEYS = {
+    "hysteresis_mv": float, "load_kohm": float, "load_w_um": float, "reference_v": float, "reference_units": int,
+    "tail_units": int, "pair_gm_id": float, "pair_l_um": float, "diode_fingers": int, "cross_fingers": int,
+    "diode_l_um": float, "steer_w_um": float, "steer_l_um": float, "hysteresis_finger_um": float,
+}
+
+OUTPUT_KEYS = {
+    "mirror_ratio": int, "mirror_p_gm_id": float, "load_pf": float, "stages": int, "last_edge_ns": float,
+    "first_n_um": float, "chain_l_n_um": float, "chain_l_p_um": float, "edge_corner": str,
+}
+
 
 def _section(path, data, name, keys):
     section = data.get(name)
@@ -178,4 +189,7 @@ def design(path):
     found = {"divider": targets}
     if "input_stage" in data:
         found["input_stage"] = _section(path, data, "input_stage", INPUT_STAGE_KEYS)
+    for name, keys in (("latch", LATCH_KEYS), ("output", OUTPUT_KEYS)):
+        if name in data:
+            found[name] = _section(path, data, name, keys)
     return found

@@ -709,6 +709,23 @@ def record(sized, spec, design, folder=None):
     return rounded(body)
 
 
+def stage_from_record(record, design):
+    """The sized stage as the record holds it, with the design targets that the record does not repeat."""
+    found = targets(design)
+    try:
+        section = record["input_stage"]
+        devices = {name: Device(dev["model"], float(dev["w_um"]), float(dev["l_um"]), int(dev["fingers"]))
+                   for name, dev in section["devices"].items()}
+        return Stage(devices, float(section["mirror_ratio"]), float(section["unit_ua"]) * 1e-6,
+                     dict(section["resistor"]), dict(section["reference"]), float(section["tail_ratio"]),
+                     float(section["fold_p_ratio"]), float(section["fold_n_ratio"]),
+                     found["cascode_ua"] / found["unit_ua"], float(section["pair_gm_id"]),
+                     found["fold_p_vds_v"], found["fold_n_vds_v"], found["source_gm_id"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"sizing record has no usable input stage ({error!r}); run bierail size input-stage") \
+            from error
+
+
 def summary(body):
     found = body["input_stage"]
     worst_spread = found["predictions"]["gm_spread_worst"]
