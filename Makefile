@@ -18,7 +18,7 @@ EXTRACTED = $(DRAWN:%=build/extracted/%.spice)
 WORKERS ?= 2
 PYTEST = $(VENV_PYTHON) -m pytest -v -n $(WORKERS) --dist loadgroup --durations=25 tests
 
-.PHONY: all env tables size netlists layouts extract signoff-netlists rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
+.PHONY: all env tables size netlists layouts extract signoff-netlists rings centroids verify verify-extracted verify-receiver update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -88,6 +88,12 @@ centroids: layouts
 verify: size netlists
 	$(BIERAIL) verify --record $(RECORD) --cells build/cells
 
+# the latch and output's predictions: the core current against its own run, the thresholds and hysteresis against
+# the threshold bench of the last signoff run
+verify-receiver: size netlists
+	$(BIERAIL) verify --receiver --record $(RECORD) --cells build/cells --values build/signoff/canrx/spec/values.csv \
+		--out build/verify_receiver
+
 # the same on the netlists that sign-off extracts from the layouts
 verify-extracted: size extract
 	$(BIERAIL) verify --extracted --record $(RECORD) --out build/verify_extracted
@@ -110,6 +116,7 @@ test: all
 	step "centroids" $(MAKE) --no-print-directory centroids; \
 	step "verify" $(MAKE) --no-print-directory verify; \
 	step "verify on the extracted netlists" $(MAKE) --no-print-directory verify-extracted; \
+	step "verify the latch and output" $(MAKE) --no-print-directory verify-receiver; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -105,6 +105,8 @@ def _centroids(args):
 
 def _verify(args):
     from . import verify
+    if args.receiver:
+        return _verify_receiver(args)
     spec = config.specification(args.limits)
     record = netlist.read_record(args.record)
     cells = args.cells or ("build/extracted" if args.extracted else "cells")
@@ -113,6 +115,25 @@ def _verify(args):
     try:
         failures = verify.verify(spec, record, cells, args.out, args.tables, args.jobs, extracted=args.extracted,
                                  pairs=args.pairs)
+    except verify.VerifyError as error:
+        raise CommandFailed(f"verify: {error}") from error
+    if failures:
+        print("\n".join(failures))
+        raise CommandFailed(f"verify: {len(failures)} figures off their predictions")
+    print("verify: every judged figure within its tolerance")
+
+
+def _verify_receiver(args):
+    from . import verify, verify_receiver
+    if args.extracted or args.pairs:
+        raise CommandFailed("verify: --receiver runs on the schematics, without --extracted or --pairs")
+    spec = config.specification(args.limits)
+    record = netlist.read_record(args.record)
+    cells = args.cells or "cells"
+    print(f"verify: the latch and output in {args.record} against ngspice runs of the netlists in {cells}"
+          + (f" and the threshold bench in {args.values}" if args.values else ""))
+    try:
+        failures = verify_receiver.verify(spec, record, cells, args.out, args.values, args.jobs)
     except verify.VerifyError as error:
         raise CommandFailed(f"verify: {error}") from error
     if failures:
@@ -201,6 +222,10 @@ def main(argv=None):
                          help="netlists from signoff extract: the ports' figures only, as device names are lost")
     compare.add_argument("--pairs", action="store_true",
                          help="each pair's gm and VGS alone, from the corner decks, with no Monte Carlo")
+    compare.add_argument("--receiver", action="store_true",
+                         help="the latch and output: the core current, and with --values the thresholds")
+    compare.add_argument("--values", help="signoff's spec/values.csv, whose threshold bench figures --receiver "
+                         "holds against the record")
     compare.add_argument("--limits", default=LIMITS)
     compare.add_argument("--tables", default="build/gmid", help="gm/ID tables, for the VGS tolerance")
     compare.add_argument("--out", default="build/verify", help="folder of the decks and their logs")
