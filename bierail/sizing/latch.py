@@ -299,7 +299,7 @@ def check(rows, predictions, spec):
                               f"{low:g} mV to {high:g} mV")
     for found in rows:
         if found["margin_v"] < 0:
-            broken.append(f"{found['name']} {found['margin_v'] * 1e3:.0f} mV short at {found['corner']}, "
+            broken.append(f"{found['name']} {-found['margin_v'] * 1e3:.0f} mV short at {found['corner']}, "
                           f"{found['vcm_v']:g} V")
     if broken:
         raise SizingError("the latch breaks " + "; ".join(broken))
