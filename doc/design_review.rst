@@ -127,7 +127,7 @@ signoff/pending that stands for it is named instead.
        so that each neighbour sits at the asked inversion level.
      - tests/test_tables.py (the failing cases and one axis at a time off the grid, each against a single
        device at the same gm/ID, and one VGS lookup); ``python3 -m bierail.tables_check`` scores a new random
-       draw; bierail:miss:table_off_grid_temperature (pending)
+       draw
    * - R14
      - The tables held the model's intrinsic cgg and cgd only. For sg13_hv_nmos at tt, 27 C, L 0.45 um and
        gm/ID 15 the table's fT was 4.58 GHz against 2.38 GHz from the AC gate current, and its Cgd was 20 times
@@ -215,9 +215,10 @@ signoff/pending that stands for it is named instead.
      - moderate
      - 10 uA tails and 5 uA cascodes. Every branch is listed in the sizing record at every corner (currents_ua),
        with the worst total.
-     - the record's currents_ua, start-up stack included, printed beside the VDD current of ``bierail verify``
-       at every corner (69.6 uA predicted and 68.7 uA simulated at tt, commit e93ceb1) but not judged yet;
-       core_current on signoff/pending until the supply bench exists
+     - the record's currents_ua, start-up stack included, held against the VDD current of ``bierail verify`` at
+       every corner within 10 % on the schematics and the extracted cells (tests/test_verify.py, cases
+       core_current_twice and core_current_twice_extracted); core_current on signoff/pending until the supply
+       bench exists
    * - R23
      - Flatness, input capacitance and the halved-pair catch pulled against each other. 1:1 steering left 22 % to
        41 % excess gm at -55 C for L = 2 um, weak-inversion sizes gave 0.85 pF per tap, and halving the NMOS width
@@ -245,6 +246,36 @@ signoff/pending that stands for it is named instead.
        by a sweep agrees with a shunted operating point), tests/test_verify.py (an operating point that disagrees
        with the continuation fails, the sf_cold current against a second simulation), tests/test_gm_bench.py
        (the continuation bench against the AC form)
+   * - R25
+     - ``bierail verify`` and the centroid check could not fail on what they printed. The tap capacitance times 2
+       or 0.5, the core current times 2, VSW 1 V off, both pairs at 0 A and a gm of the wrong sign all passed
+       verify. Moving every XMNF1 unit by 1 um, or strapping the INH and INL columns on Metal3, passed the centroid
+       check, which read back only the two input pairs.
+     - serious
+     - verify judges every figure that it prints against a bound named once in bierail/verify.py, keeps the sign
+       of every gm, and fails a pair that is on in the record and off in ngspice or the reverse. Each cell's sizing
+       module lists every matched group in MATCHED_GROUPS, halves that share a gate told apart by drain and
+       source, and ``bierail check centroids`` reads each back from the GDS, failing a gate or diffusion that
+       reaches two labels. ``make centroids`` runs on every drawn cell that lists groups.
+     - tests/test_verify.py with tests/cases/verify_runs.toml (79 hand-made cases, among them tap_capacitance_twice,
+       tap_capacitance_half, core_current_twice, switch_reference_a_volt_high, both_pairs_at_zero_at_tt and
+       output_gm_of_the_wrong_sign, each also on the extracted path, and test_swapped_outputs_fail_at_the_ports),
+       tests/test_centroids.py, tests/test_input_stage_layout.py (16 edited layouts, the moved XMNF1 and the
+       INH-INL strap among them) and tests/test_bias_layout.py (7 edited mirrors)
+   * - R26
+     - Table lookups failed at the top of the gm/ID curve and in intrinsic gain. For sg13_hv_pmos at ss, 125 C, L
+       1.0035 um, VSB 1.348 V, VDS 2.129 V and gm/ID 20.70 the table gave 2.811 nA/um where a single device gives
+       3.787 nA/um, because one VSB neighbour peaks at 20.75 and the other at 21.43. gm/gds read low at all 120
+       points of a draw, 51 % low at VDS 0.31 V, because the gain rises and falls between the VDS grid points.
+     - serious
+     - The lookup goes through the current density, blends gm/ID over the densities that every neighbour reaches,
+       answers on the falling side of that curve and refuses a gm/ID above its peak, naming the peak. The VDS grid
+       holds 11 points from 0.2 V to 3.3 V, and every axis is blended with cubic weights. ``bierail.tables_check``
+       scores gm/gds and the peak as well, and draws gm/ID up to the highest neighbouring peak.
+     - tests/test_tables.py (the two cases above against a single device, a gm/ID past the blended peak refused,
+       round trips near the peak, off-grid lookups with gm/gds), tests/test_tables_check.py (180 drawn points at
+       tabled temperatures, the gain median); bierail:miss:table_at_gm_id_peak and bierail:miss:table_gain_low_vds
+       (pending) for the three drawn points past their targets
    * - R27
      - CI took 48.5 minutes on two cores with three cells drawn. The stress grid restarted every row from a far
        point (689 s a corner on one core), pytest used one core, and four pieces of work ran twice.
