@@ -287,6 +287,37 @@ signoff/pending that stands for it is named instead.
        the halved_nmos_pair fault runs the pair rows of ``bierail verify`` alone.
      - CI's own time on two cores, printed by step in the README's section on CI time; tests/test_stress.py (a
        missing or repeated grid point fails)
+   * - R29
+     - Diode loads on the summing outputs would bring back R3. The stage's net output current runs from +I_tail/2 a
+       side at -2 V to -I_tail/2 at 7 V (+5.1 uA to -4.7 uA at tt), so a diode load needs at least I_tail/2 of
+       bias and its gm, the gain and the hysteresis swing about 3:1, 6.5:1 with the corners.
+     - serious
+     - canrx_latch loads OUTH and OUTL with rppd resistors of 26 kohm to a diode fed with three bias units, which
+       sinks and sources the common-mode current. The hysteresis is made in current, so it does not depend on the
+       load. The sizing records each output's current, the reference and the outputs' level and swing at every
+       common-mode point of every corner, and refuses a design whose stage cascodes, decision tail or hysteresis
+       source lack 0.1 V of headroom where the decision is made.
+     - the record's latch predictions (output_current_ua, reference_v, output_level_v, output_swing_v,
+       headroom), tests/test_latch.py (a headroom short refused), the hysteresis row at 11 common modes and 5
+       corners
+   * - R30
+     - The gain that the Allstot form's hysteresis needs costs the delay. 7.2 mV of hysteresis at the tap needs gm R
+       near 10, the outputs then swing 1.2 V, and a trial took 50 ns from the taps to RXD at ss_hot and -2 V.
+     - serious
+     - The current form needs no gain for its hysteresis (2 I_h / gm at the tap), so the loads are 26 kohm (gm R
+       about 2.6) and the outputs swing 0.22 V to 0.33 V. The record gives each edge's delay from the taps to RXD
+       by part (summing outputs, decision stage, mirror, chain) at every delay point and corner, and the sizing
+       refuses a design whose delay, taps included, leaves no margin to 80 ns.
+     - the record's output predictions (delay_ns), tests/test_latch.py (a delay just past 80 ns refused), rows
+       delay_dominant and delay_recessive (pending until the delay bench)
+   * - R33
+     - The two forms of hysteresis differ in delay. At ss_hot and -2 V, recessive edge, the Allstot trial took
+       60.1 ns from the bus crossing to RXD and the current-feedback trial 31.2 ns, for about the same hysteresis
+       over corners (42 mV to 91 mV against 43 mV to 95 mV).
+     - moderate
+     - The sizing computes both forms' hysteresis range from the tables (the Allstot form with beta 2 and 98 kohm
+       loads) and records the current form, whose delay needs no gain. The record's forms entry holds both ranges.
+     - the record's latch.form and latch.predictions.forms, doc/latch_output.md
    * - R34
      - With R and C on the stage and bias, one offset deck of ``bierail verify --extracted`` took 505 s instead of
        157 s, so the extracted Monte Carlo would have taken about 50 minutes on two cores.

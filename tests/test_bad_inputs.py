@@ -159,15 +159,25 @@ def test_design_just_inside(root, tmp_path, case):
     _sized_like_the_committed(root, record, "signoff/canrx.limits.toml", design)
 
 
-def _with(text, key, value):
-    changed = re.sub(rf"^{key} = .*$", f"{key} = {value}", text, count=1, flags=re.M)
-    assert changed != text, f"{key}: nothing set"
+KINDS = {"divider": config.DIVIDER_KEYS, "input_stage": config.INPUT_STAGE_KEYS, "latch": config.LATCH_KEYS,
+         "output": config.OUTPUT_KEYS}
+
+
+def _with(text, key, value, section="divider", required=True):
+    """The design file with key set in its own section; required, the edit must change the file."""
+    start = re.search(rf"^\[{section}\]$", text, re.M)
+    assert start, f"no [{section}] in the design file"
+    end = re.search(r"^\[", text[start.end():], re.M)
+    stop = start.end() + end.start() if end else len(text)
+    part = re.sub(rf"^{key} = .*$", f"{key} = {value}", text[start.end():stop], count=1, flags=re.M)
+    changed = text[:start.end()] + part + text[stop:]
+    assert changed != text or not required, f"{key}: nothing set"
     return changed
 
 
-def _written(key, value):
+def _written(key, value, section="divider"):
     """A value as the design file takes it and as a message shows it."""
-    if {**config.DIVIDER_KEYS, **config.INPUT_STAGE_KEYS}[key] is list:
+    if KINDS[section][key] is list:
         return f"[{value}]", config._shown([value])
     return f"{value}", config._shown(value)
 
@@ -178,43 +188,43 @@ LEAST = [(section, key) for section, keys in config.LEAST.items() for key in key
 @pytest.mark.parametrize("section,key", LEAST, ids=[f"{section}.{key}" for section, key in LEAST])
 def test_least_design_values(root, tmp_path, section, key):
     least, equal = config.LEAST[section][key]
-    whole = {**config.DIVIDER_KEYS, **config.INPUT_STAGE_KEYS}[key] is int
+    whole = KINDS[section][key] is int
     step = 1 if whole else 0.001
     past, inside = (least - step, least) if equal else (least, least + step)
     text = (root / "design/canrx.toml").read_text()
     path = tmp_path / "design.toml"
 
     # just past the least value
-    written, shown = _written(key, past)
-    path.write_text(_with(text, key, written))
+    written, shown = _written(key, past, section)
+    path.write_text(_with(text, key, written, section))
     bound = "at least" if equal else "above"
     with pytest.raises(config.ConfigError, match=re.escape(f"[{section}] {key} = {shown} must be {bound} {least:g}")):
         config.design(path)
 
     # just inside, with the lower key of an ordered pair moved along
-    written, _ = _written(key, inside)
-    text = _with(text, key, written)
+    written, _ = _written(key, inside, section)
+    text = _with(text, key, written, section, required=False)
     for low, high in config.ORDERED.get(section, ()):
         if key == high:
-            text = _with(text, low, written)
+            text = _with(text, low, written, section)
     path.write_text(text)
     config.design(path)
     print(f"[{section}] {key}: {past:g} refused, {inside:g} taken")
 
 
-ORDERED = [pair for pairs in config.ORDERED.values() for pair in pairs]
+ORDERED = [(section, low, high) for section, pairs in config.ORDERED.items() for low, high in pairs]
 
 
-@pytest.mark.parametrize("low,high", ORDERED, ids=[low for low, _ in ORDERED])
-def test_ordered_design_values(root, tmp_path, low, high):
+@pytest.mark.parametrize("section,low,high", ORDERED, ids=[low for _, low, _ in ORDERED])
+def test_ordered_design_values(root, tmp_path, section, low, high):
     text = (root / "design/canrx.toml").read_text()
-    top = config.design(root / "design/canrx.toml")["divider"][high]
+    top = config.design(root / "design/canrx.toml")[section][high]
     step = 1 if isinstance(top, int) else 0.1
     path = tmp_path / "design.toml"
-    path.write_text(_with(text, low, top + step))
+    path.write_text(_with(text, low, top + step, section))
     with pytest.raises(config.ConfigError, match=re.escape(f"{low} = {top + step:g} is above {high} = {top:g}")):
         config.design(path)
-    path.write_text(_with(text, low, top))
+    path.write_text(_with(text, low, top, section))
     config.design(path)
     print(f"{low} = {top + step:g} refused, {top:g} taken")
 

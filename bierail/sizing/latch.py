@@ -120,6 +120,26 @@ def stage_point(stage, divider, corner, vcm, folder=TABLES):
     return point, side
 
 
+def check_inputs(spec, design, folder=None):
+    """Refuse what can be known before the sizing: the tables, the lengths and finger widths they hold, and a
+    record that holds the stage and divider to build on."""
+    folder = folder or design.get("tables", TABLES)
+    found = targets(design)
+    where = f"{design.get('file', 'design file')}: [latch]"
+    for model in (NMOS, PMOS):
+        table = stage_sizing._table(model, spec.typical(), folder)
+        lengths, widths = table.axes["lengths"], table.axes["widths"]
+        for key in ("pair_l_um", "diode_l_um", "steer_l_um"):
+            if not lengths[0] - 1e-9 <= found[key] <= lengths[-1] + 1e-9:
+                raise SizingError(f"{where} {key} = {found[key]:g} is outside the tables' lengths for {model} "
+                                  f"({lengths[0]:g} to {lengths[-1]:g} um)")
+        for key in ("steer_w_um", "hysteresis_finger_um"):
+            if not any(abs(width - found[key]) < 1e-6 for width in widths):
+                raise SizingError(f"{where} {key} = {found[key]:g} is no tabled finger width "
+                                  f"({', '.join(f'{width:g}' for width in widths)} um)")
+    _record(design)
+
+
 def size(spec, design):
     found = targets(design)
     folder = design.get("tables", TABLES)
@@ -270,21 +290,67 @@ def predict(latch, stage, divider, spec, design, folder=TABLES):
     return found, rows
 
 
+def outputs_capacitance(latch, stage, corner, branches, kit_name, folder=TABLES):
+    """Capacitance in F on each summing output: the load resistor's end, the stage's cascode drains, the decision
+    pair's gate and the steering switch's drain."""
+    ntable, ptable = stage_sizing._table(NMOS, corner, folder), stage_sizing._table(PMOS, corner, folder)
+    unit = stage_sizing.bias_current(stage, corner, folder)
+    cascode_n = at_current(ntable, corner, stage.devices["cascode_n"], stage.cascode_ratio * unit, 0.6)
+    cascode_p = at_current(ptable, corner, stage.devices["cascode_p"], stage.cascode_ratio * unit, 0.6)
+    pair = at_current(ptable, corner, latch.devices["pair"], branches["tail"] / 2, PAIR_VDS)
+    steer = at_current(ptable, corner, latch.devices["steer"], max(branches["hysteresis"], 1e-9), 1.0)
+    resistor = kit.rppd(kit_name)
+    return (resistor.end_farad(latch.load["w_um"], latch.load["l_um"]) + cascode_n["cgd"] + cascode_p["cgd"]
+            + pair["cgg"] + steer["cgd"])
+
+
 def compare_forms(latch, stage, divider, spec, design, folder=TABLES):
-    """Each form's hysteresis range over corners and common modes, in mV at the bus. The current form's figures
-    are the predictions; the Allstot form is taken with its decision circuit at the pair's gm/ID."""
-    found = {form: [] for form in FORMS}
+    """Each form's hysteresis range over corners and common modes in mV at the bus, and the slowest time constant
+    of its summing outputs in ns, which their recovery from a full swing takes a few of. The current form's
+    figures are the predictions; the Allstot form is taken with beta 2, 98 kohm loads and its decision pair at the
+    latch pair's gm/ID."""
+    found = {form: {"hysteresis": [], "time_constant": []} for form in FORMS}
     resistor = kit.rppd(spec.kit)
+    allstot_length = load_length(resistor, latch.load["w_um"], ALLSTOT_LOAD_KOHM * 1e3)
     for corner in sorted(spec.corners, key=lambda c: c.name):
         branches = currents(latch, stage, corner, folder)
-        load = resistor.ohm(latch.load["w_um"], load_length(resistor, latch.load["w_um"], ALLSTOT_LOAD_KOHM * 1e3),
-                            corner.res, corner.temp)
+        capacitance = outputs_capacitance(latch, stage, corner, branches, spec.kit, folder)
+        loads = {"current": resistor.ohm(latch.load["w_um"], latch.load["l_um"], corner.res, corner.temp),
+                 "allstot": resistor.ohm(latch.load["w_um"], allstot_length, corner.res, corner.temp)}
+        for form, ohm in loads.items():
+            found[form]["time_constant"].append(ohm * capacitance * 1e9)
         for vcm in common_modes(spec):
             point, _ = stage_point(stage, divider, corner, vcm, folder)
-            found["current"].append(hysteresis_bus(branches["hysteresis"], point.gm, divider.k) * 1e3)
+            found["current"]["hysteresis"].append(hysteresis_bus(branches["hysteresis"], point.gm, divider.k) * 1e3)
             gm_id = design["latch"]["pair_gm_id"]
-            found["allstot"].append(allstot_hysteresis_bus(ALLSTOT_BETA, gm_id, point.gm, load, divider.k) * 1e3)
-    return {form: {"least_mv": min(values), "most_mv": max(values)} for form, values in found.items()}
+            found["allstot"]["hysteresis"].append(
+                allstot_hysteresis_bus(ALLSTOT_BETA, gm_id, point.gm, loads["allstot"], divider.k) * 1e3)
+    return {form: {"hysteresis_least_mv": min(values["hysteresis"]), "hysteresis_most_mv": max(values["hysteresis"]),
+                   "outputs_time_constant_ns": max(values["time_constant"])} for form, values in found.items()}
+
+
+def choose_form(forms, spec):
+    """The form whose hysteresis stays in the specification's window at every point, with the faster outputs,
+    and the reason in words."""
+    row = spec.row("hysteresis")
+    low, high = float(row["min"]), float(row["max"])
+    inside = {form: low <= values["hysteresis_least_mv"] and values["hysteresis_most_mv"] <= high
+              for form, values in forms.items()}
+    meeting = [form for form in FORMS if inside[form]]
+    if not meeting:
+        raise SizingError("neither form of hysteresis stays within " + f"{low:g} mV to {high:g} mV: " + "; ".join(
+            f"{form} {values['hysteresis_least_mv']:.1f} mV to {values['hysteresis_most_mv']:.1f} mV"
+            for form, values in forms.items()))
+    chosen = min(meeting, key=lambda form: forms[form]["outputs_time_constant_ns"])
+    words = "; ".join(f"{form} form: hysteresis {values['hysteresis_least_mv']:.1f} mV to "
+                      f"{values['hysteresis_most_mv']:.1f} mV, outputs' time constant up to "
+                      f"{values['outputs_time_constant_ns']:.2f} ns" for form, values in forms.items())
+    reason = (f"{chosen}: of the forms whose hysteresis stays within {low:g} mV to {high:g} mV at every corner and "
+              f"common mode, its summing outputs recover fastest, which sets the delay rows ({words})")
+    if chosen != "current":
+        raise SizingError(f"the sizing chose the {chosen} form, which templates/canrx_latch.spice.j2 does not draw "
+                          f"({reason})")
+    return chosen, reason
 
 
 def check(rows, predictions, spec):
@@ -311,10 +377,11 @@ def record(sized, spec, design, folder=None):
     predictions, rows = predict(latch, stage, divider, spec, design, folder)
     check(rows, predictions, spec)
     forms = compare_forms(latch, stage, divider, spec, design, folder)
+    form, reason = choose_form(forms, spec)
     hysteresis = {f"{corner} {vcm}": point["hysteresis_mv"]
                   for corner, values in predictions.items() for vcm, point in values["points"].items()}
     body = {"latch": {
-        "form": "current",
+        "form": form, "form_reason": reason,
         "devices": {name: dev.record() for name, dev in sorted(latch.devices.items())},
         "load": latch.load, "beta": latch.beta, "reference_units": latch.reference_units,
         "tail_units": latch.tail_units,

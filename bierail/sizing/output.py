@@ -56,6 +56,25 @@ def _tables(corner, folder):
     return stage_sizing._table(NMOS, corner, folder), stage_sizing._table(PMOS, corner, folder)
 
 
+def check_inputs(spec, design, folder=None):
+    """Refuse what can be known before the sizing: the tables, the chain's lengths, the slow corner's name and a
+    record that holds the latch."""
+    folder = folder or design.get("tables", TABLES)
+    found = targets(design)
+    where = f"{design.get('file', 'design file')}: [output]"
+    for key, model in (("chain_l_n_um", NMOS), ("chain_l_p_um", PMOS)):
+        lengths = stage_sizing._table(model, spec.typical(), folder).axes["lengths"]
+        if not lengths[0] - 1e-9 <= found[key] <= lengths[-1] + 1e-9:
+            raise SizingError(f"{where} {key} = {found[key]:g} is outside the tables' lengths for {model} "
+                              f"({lengths[0]:g} to {lengths[-1]:g} um)")
+    if found["edge_corner"] not in {corner.name for corner in spec.corners}:
+        raise SizingError(f"{where} edge_corner = {found['edge_corner']!r} is no corner of the specification")
+    if found["stages"] % 2 == 0:
+        raise SizingError(f"{where} stages = {found['stages']}, but the chain needs an odd count so that RXD is low "
+                          f"while DOM is high")
+    _from_record(spec, design)
+
+
 def size(spec, design):
     found = targets(design)
     folder = design.get("tables", TABLES)
@@ -153,16 +172,10 @@ def node_capacitances(output, latch, stage, corner, branches, kit_name, folder=T
     """Capacitance in F of each summing output, each decision node and the mirror's output, from the tables'
     gate and gate-drain figures and the load resistor's end."""
     ntable, ptable = _tables(corner, folder)
-    unit = stage_sizing.bias_current(stage, corner, folder)
-    resistor = kit.rppd(kit_name)
     tail = branches["tail"]
 
-    cascode_n = at_current(ntable, corner, stage.devices["cascode_n"], stage.cascode_ratio * unit, 0.6)
-    cascode_p = at_current(ptable, corner, stage.devices["cascode_p"], stage.cascode_ratio * unit, 0.6)
     pair = at_current(ptable, corner, latch.devices["pair"], tail / 2, 1.0)
-    steer = at_current(ptable, corner, latch.devices["steer"], max(branches["hysteresis"], 1e-9), 1.0)
-    outputs = (resistor.end_farad(latch.load["w_um"], latch.load["l_um"]) + cascode_n["cgd"] + cascode_p["cgd"]
-               + pair["cgg"] + steer["cgd"])
+    outputs = latch_sizing.outputs_capacitance(latch, stage, corner, branches, kit_name, folder)
 
     diode = at_current(ntable, corner, latch.devices["diode"], tail / 2, 0.8)
     cross = at_current(ntable, corner, latch.devices["cross"], tail / 2, 0.8)
