@@ -126,7 +126,7 @@ signoff/pending that stands for it is named instead.
        then blended in log L and log id/W. Across temperature the gm/ID is scaled by the absolute temperature,
        so that each neighbour sits at the asked inversion level.
      - tests/test_tables.py (the failing cases and one axis at a time off the grid, each against a single
-       device at the same gm/ID, and one VGS lookup); ``python3 -m bierail.tables_check`` scores a new random
+       device at the same gm/ID, and one VGS lookup); ``python3 -m bierail.tables.check`` scores a new random
        draw
    * - R14
      - The tables held the model's intrinsic cgg and cgd only. For sg13_hv_nmos at tt, 27 C, L 0.45 um and
@@ -252,7 +252,7 @@ signoff/pending that stands for it is named instead.
        verify. Moving every XMNF1 unit by 1 um, or strapping the INH and INL columns on Metal3, passed the centroid
        check, which read back only the two input pairs.
      - serious
-     - verify judges every figure that it prints against a bound named once in bierail/verify.py, keeps the sign
+     - verify judges every figure that it prints against a bound named once in bierail/checks/verify.py, keeps the sign
        of every gm, and fails a pair that is on in the record and off in ngspice or the reverse. Each cell's sizing
        module lists every matched group in MATCHED_GROUPS, halves that share a gate told apart by drain and
        source, and ``bierail check centroids`` reads each back from the GDS, failing a gate or diffusion that
@@ -270,7 +270,7 @@ signoff/pending that stands for it is named instead.
      - serious
      - The lookup goes through the current density, blends gm/ID over the densities that every neighbour reaches,
        answers on the falling side of that curve and refuses a gm/ID above its peak, naming the peak. The VDS grid
-       holds 11 points from 0.2 V to 3.3 V, and every axis is blended with cubic weights. ``bierail.tables_check``
+       holds 11 points from 0.2 V to 3.3 V, and every axis is blended with cubic weights. ``bierail.tables.check``
        scores gm/gds and the peak as well, and draws gm/ID up to the highest neighbouring peak.
      - tests/test_tables.py (the two cases above against a single device, a gm/ID past the blended peak refused,
        round trips near the peak, off-grid lookups with gm/gds), tests/test_tables_check.py (180 drawn points at

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from bierail import gmid, tables, tables_check
-from bierail.tables import TableError
-from bierail.tables_check import TARGETS, Bias
+from bierail.tables import build as tables, check as tables_check, lookup as gmid
+from bierail.tables.build import TableError
+from bierail.tables.check import TARGETS, Bias
 
 # Fixed draws scored at the tabled temperatures, with their finger widths, and the points of them that miss a target
 DRAWS = {1: (5.0,), 2: (5.0,), 3: tables.WIDTHS}

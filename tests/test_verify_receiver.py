@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bierail import verify, verify_receiver
+from bierail.checks import verify, verify_receiver
 
 CASES = Path(__file__).parent / "cases"
 EDITS = tomllib.loads((CASES / "receiver_values.toml").read_text())["case"]

@@ -6,7 +6,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import ngspice
+from ..sim import ngspice
 from .verify import Row, VerifyError, summary, table
 
 # tolerances
