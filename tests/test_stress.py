@@ -291,17 +291,24 @@ def test_grid_check_counts_each_point_once(case):
         stress.visits(case["state"], canh, canl)
 
 
-def test_serpentine_steps_one_pin_by_one_step():
-    print("the sweep visits every point of the grid once, each one step of one pin from the one before")
+def test_serpentine_steps_one_pin_or_both_and_switches_once():
+    print("the sweep visits every point of the grid once, each one step of one pin or of both from the one before, "
+          "with the bus differential never falling")
     order = stress.serpentine()
     assert sorted(order) == sorted((high, low) for high in range(39) for low in range(39))
     for before, after in zip(order, order[1:]):
-        assert sorted(abs(a - b) for a, b in zip(before, after)) == [0, 1]
+        moves = [b - a for a, b in zip(before, after)]
+        assert sorted(abs(move) for move in moves) in ([0, 1], [1, 1])
+        if moves[0] and moves[1]:
+            assert moves[0] == moves[1]
+    differences = [high - low for high, low in order]
+    assert differences == sorted(differences)
+
     # the pin tables give each pin's grid volts at every integer index, and 0 V at -1 for the steps
     for column in (0, 1):
         volts = [stress.PIN_MIN + stress.PIN_STEP * point[column] for point in order]
         table = np.array(stress.pin_table(volts))
-        assert len(table) < 100
+        assert len(table) < 200
         assert list(np.interp(np.arange(-1, len(order)), table[:, 0], table[:, 1])) == [0.0] + volts
 
 

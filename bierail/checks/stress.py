@@ -33,10 +33,12 @@ STATES = (("powered", None, None), ("unpowered", 0.0, 0.0), ("split_vdd", SPLIT_
 ATTACHED = (("Xbias", "canrx_bias", ("VDD", "VSS", "VBN", "VBP", "VCN", "VCP", "VSW")),
             ("Xstage", "canrx_input_stage", ("INH", "INL", "OUTH", "OUTL", "VDD", "VSS", "VBN", "VBP", "VCN", "VCP",
                                              "VSW")))
-# A diode-connected latch input at the folding currents would be 10 to 20 kohm (1/gm at 10 uA), so 100 kohm still
-# lets the outputs swing further than the latch will. With 1 Mohm the outputs slam between the rails as the taps
-# cross, and ngspice takes twice the Newton steps per grid point; with 100 kohm the stage's gain of about 10 still
-# takes them to the rails at the grid's larger tap differences.
+# The latch and output, which load the stage's outputs, whenever the netlist holds them
+LOADING = (("Xlatch", "canrx_latch", ("OUTH", "OUTL", "LA", "LB", "DOM", "DOMB", "VDD", "VSS", "VBP")),
+           ("Xoutput", "canrx_output", ("LA", "LB", "DOM", "DOMB", "RXD", "VDD", "VSS")))
+# Without them each output is held by 100 kohm to VDD / 2, which lets the outputs swing at least as far as the
+# latch's 26 kohm loads will. With 1 Mohm the outputs slam between the rails as the taps cross, and ngspice takes
+# twice the Newton steps per grid point.
 OUTPUT_LOAD_OHM = 1e5
 
 
@@ -189,10 +191,17 @@ def levels(vdd, supplies):
 
 
 def serpentine():
-    """Grid indexes (CANH, CANL) in the order that the sweep visits them: CANH runs up the first row, CANL steps
-    once, CANH runs back down, and so on, so that each point is one PIN_STEP of one pin from the one before."""
+    """Grid indexes (CANH, CANL) in the order that the sweep visits them. The sweep runs along each diagonal of
+    equal bus differential, up one and down the next, from CANH - CANL at its lowest to its highest, and moves
+    from one diagonal to the next by one PIN_STEP of one pin. Along a diagonal both pins step together. The
+    comparator then switches where the differential crosses its threshold, once in the whole sweep, and not at
+    every row, where each switch is a jump that ngspice cannot continue across."""
     count = int(round((PIN_MAX - PIN_MIN) / PIN_STEP)) + 1
-    return [(h if row % 2 == 0 else count - 1 - h, row) for row in range(count) for h in range(count)]
+    order = []
+    for rank, difference in enumerate(range(-(count - 1), count)):
+        lows = range(max(0, -difference), min(count, count - difference))
+        order += [(low + difference, low) for low in (lows if rank % 2 == 0 else reversed(lows))]
+    return order
 
 
 def pin_table(values):
@@ -222,8 +231,8 @@ def deck(instances, nodes, header, netlist, vdd, ammeters=(), steps=True):
         lines += ["+ , " + ", ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)] + ["+ )"]
         lines.append(f"{source} can{pin} grid_{pin} dc 0 pwl(0 0 1u 0)")
     lines += [f"V{port} {SOURCES[port]} 0 0" for port in supplies]
-    if any(instance.attached for instance in instances):
-        # Until the latch is built, a resistor to mid-supply loads each output in its place
+    loaded = any(instance.subckt.name == LOADING[0][1] for instance in instances)
+    if any(instance.attached for instance in instances) and not loaded:
         lines += ["Emid mid 0 vdd 0 0.5", f"Routh outh mid {OUTPUT_LOAD_OHM:g}", f"Routl outl mid {OUTPUT_LOAD_OHM:g}"]
     saved = sorted(set(nodes) - {"0"})
     # Use KLU: Sparse 1.3 took 15 times longer on the extracted divider's grid, with equal voltages within 0.1 nV.
@@ -309,7 +318,19 @@ def instances_of(cells, cell):
     taps = [port for port in ("INH", "INL") if port not in cells[cell].ports]
     if taps:
         raise StressError(f"{cell}: ports {taps} missing, so the input stage has no taps to hang on")
-    return found + [Instance(name, cells[model], attached=True) for name, model, _ in ATTACHED]
+    found += [Instance(name, cells[model], attached=True) for name, model, _ in ATTACHED]
+
+    # the latch and output come as a pair, or the stand-in loads take their place
+    loading = [name for _, name, _ in LOADING if name in cells]
+    if not loading:
+        return found
+    if len(loading) < len(LOADING):
+        lacking = [name for _, name, _ in LOADING if name not in cells]
+        raise StressError(f"the netlist holds {', '.join(loading)} without {', '.join(lacking)}")
+    for name, model, ports in LOADING:
+        if list(cells[model].ports) != list(ports):
+            raise StressError(f"{model}: ports {' '.join(cells[model].ports)}, the receiver joins {' '.join(ports)}")
+    return found + [Instance(name, cells[model], attached=True) for name, model, _ in LOADING]
 
 
 def well_nets(subckt):
@@ -446,7 +467,9 @@ def run(cell, netlist, header, folder, vdd, temp=27.0, layout=None, steps=True):
         print(f"stress: {instance.subckt.name} as {instance.name}, {len(instance.subckt.devices) - left} devices, "
               f"{len(found)} terminal pairs, its ports {' '.join(instance.subckt.ports)} on the nets of those names",
               flush=True)
-    if len(instances) > 1:
+    if len(instances) > len(ATTACHED) + 1:
+        print("stress: the latch and output load OUTH and OUTL, RXD unloaded")
+    elif len(instances) > 1:
         print(f"stress: OUTH and OUTL each held by {OUTPUT_LOAD_OHM / 1e3:g} kohm to VDD / 2 in place of the latch")
     else:
         print(f"stress: {cell} alone, the netlist holds no {' or '.join(name for _, name, _ in ATTACHED)}")
