@@ -30,8 +30,9 @@ signoff/pending that stands for it is named instead.
      - serious
      - Matching is set by area and delay by resistance, so the sizing picks the longest unit whose tap settles
        within the design target (18 ns, 2 ns under the 20 ns budget) at ss_hot with wcs resistors and 0.35 pF
-       per tap. The model's capacitance is scaled by 1.5, because the first extracted divider settled in
-       22.8 ns where the model predicted 18.0 ns. The delay budget was redone.
+       per tap. The model's capacitance is scaled by 3.0 (extracted_capacitance_scale in design/canrx.toml),
+       because the first extracted divider settled in 22.8 ns where the model predicted 18.0 ns, and the scale
+       was fitted again on the extracted island layout. The delay budget was redone.
      - tests/test_divider_ngspice.py (predicted tap delay against a transient of the schematic at ss_hot and tt,
        and of the extracted layout at ss_hot), rows delay_dominant and delay_recessive (pending)
    * - R3
@@ -49,7 +50,7 @@ signoff/pending that stands for it is named instead.
      - serious
      - ``bierail verify`` compares the table-based gm in the sizing record with an ngspice operating point of
        the built netlist at 10 % tolerance. gm_flatness was tightened to 20 % as a second net.
-     - bierail:fault:halved_nmos_pair and bierail:verify (pending)
+     - the halved_nmos_pair fault in ``signoff run`` and ``bierail verify`` (tests/test_verify.py)
    * - R5
      - The reversed-latch patch never reached the simulated circuit because the layout generator did not read
        the netlist template, so the patch either left +60 mV of hysteresis or broke LVS.
@@ -65,7 +66,7 @@ signoff/pending that stands for it is named instead.
        resistor_body_stress prints the end-to-substrate figure, which reads 16.0 V. The n-well island
        variant is a later study.
      - tests/test_stress.py (hand-worked string, one MOS, a case just past 3.6 V), rows device_stress and
-       resistor_body_stress, bierail:study:nwell_island (pending)
+       resistor_body_stress, the divider body study (doc/divider_body_stress.md)
    * - R7
      - With CANL open and CANH recessive, CANL floats to 0.41 VREFP and the receiver reads dominant once CANH
        passes about 2.06 V.
@@ -93,7 +94,7 @@ signoff/pending that stands for it is named instead.
        to 2.4 times at fs_hot.
      - minor
      - rppd in the bias as well as the divider, and currents stated at their worst corner. The sizing record
-       gives 100.8 uA from VREFP at ff_cold with the bus at -2 V.
+       gives 139.1 uA from VREFP at ff_cold with the bus at -2 V (record at commit 86f4e16).
      - rows core_current and total_current (pending)
    * - R11
      - The resistor body was left out of device_stress. The kit's LVS deck extracts rppd with a body terminal
@@ -102,7 +103,7 @@ signoff/pending that stands for it is named instead.
      - serious
      - The stress bench counts the body pairs in max_v and prints res_body_max_v and ends_max_v apart. The
        divider body study (doc/divider_body_stress.md) put each pin-side T unit on an n-well island, and
-       device_stress now reads at most 3.597 V over the five corners on the extracted layout.
+       device_stress now reads at most 3.5998 V over the five corners on the extracted cells (CI run at commit 86f4e16).
      - tests/test_stress.py (a body pair just past 3.6 V, the divider's end pairs against the sizing's island
        model), the device_stress row in ``signoff run``
    * - R12
@@ -225,7 +226,7 @@ signoff/pending that stands for it is named instead.
        cut its gm by only 10 % to 18 %.
      - moderate
      - The sizing tries each pair gm/ID and steering ratio from the tables and keeps the least tap capacitance
-       that holds the spread target at every corner (gm/ID 20, 1:1, 18.0 % worst at fs_hot, 385 fF per tap). The
+       that holds the spread target at every corner (gm/ID 20, 1:1, 17.9 % worst at fs_hot, 385 fF per tap, record at commit 86f4e16). The
        divider is sized again with that capacitance. ``bierail verify`` compares VGS at the bias current, which a
        halved width moves, and the halved_nmos_pair fault checks that it does.
      - gm_flatness on the extracted cells at every corner (the gm bench), ``bierail verify`` and the
