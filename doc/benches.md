@@ -9,7 +9,7 @@ Sign-off runs two benches of the project on the extracted cells at every corner 
 
 ## Stress bench
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. canrx_latch and canrx_output load OUTH and OUTL as the receiver joins them, and the bench names them too, so their devices are stressed with the rest (their schematics until they are drawn). A netlist that holds the stage without the latch and output, as some test cases do, gets 100 kohm from each output to VDD / 2 in their place, which lets the outputs swing at least as far as the latch's 26 kohm loads will.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -42,7 +42,7 @@ device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V
 
 ### One sweep a state
 
-Each state's grid is one back-and-forth DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL, so that CANH runs up a row, CANL steps by 0.5 V, and CANH runs back down. Every point is one 0.5 V step of one pin from the point before it, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
+Each state's grid is one DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL along the diagonals of equal bus differential, up one diagonal and down the next, from CANH - CANL = -19 V to 19 V. Along a diagonal both pins step by 0.5 V together, and one pin steps by 0.5 V to reach the next diagonal, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. Because the differential never falls along the sweep, the comparator switches once in each state's grid, where the differential passes its threshold between 0.5 V and 1 V. Each switch is a jump that Newton cannot follow, and the earlier order, row by row, crossed the threshold in every row: with the latch and output attached it fell back to ngspice's transient operating point 14 times at tt. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
 
 | figure, old nested sweep / one sweep a state | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
