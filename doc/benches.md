@@ -42,7 +42,7 @@ device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V
 
 ### One sweep a state
 
-Each state's grid is one DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL along the diagonals of equal bus differential, up one diagonal and down the next, from CANH - CANL = -19 V to 19 V. Along a diagonal both pins step by 0.5 V together, and one pin steps by 0.5 V to reach the next diagonal, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. Because the differential never falls along the sweep, the comparator switches once in each state's grid, where the differential passes its threshold between 0.5 V and 1 V. Each switch is a jump that Newton cannot follow, and the earlier order, row by row, crossed the threshold in every row: with the latch and output attached it fell back to ngspice's transient operating point 14 times at tt. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
+Each state's grid is one DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL along the diagonals of equal bus differential, up one diagonal and down the next, from CANH - CANL = -19 V to 19 V. Along a diagonal both pins step by 0.5 V together, and one pin steps by 0.5 V to reach the next diagonal, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. Because the differential never falls along the sweep, the comparator switches once in each state's grid, where the differential passes its threshold between 0.5 V and 1 V. Each switch is a jump that Newton cannot follow, and the earlier order, row by row, crossed the threshold in every row: a trial of that order at tt with the latch and output attached fell back to ngspice's transient operating point at 7 points before it was stopped, partway through its first grid. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
 
 | figure, old nested sweep / one sweep a state | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
