@@ -159,6 +159,7 @@ LATCH_KEYS = {
 OUTPUT_KEYS = {
     "mirror_ratio": int, "mirror_p_gm_id": float, "load_pf": float, "stages": int, "last_edge_ns": float,
     "first_n_um": float, "chain_l_n_um": float, "chain_l_p_um": float, "edge_corner": str,
+    "steer_driver_l_um": float, "steer_capacitor_um": float,
 }
 
 

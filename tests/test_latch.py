@@ -100,7 +100,7 @@ def test_chain_is_odd_and_tapered(record):
     assert len(chain) % 2 == 1
     widths = [stage["n"]["w_um"] for stage in chain]
     assert widths == sorted(widths)
-    assert [node for node, _ in output.chain_nodes(5)] == ["ob", "DOMB", "DOM", "n3", "n4"]
+    assert [node for node, _ in output.chain_nodes(5)] == ["ob", "n1", "n2", "n3", "n4"]
     assert output.chain_nodes(5)[-1][1] == "RXD"
 
 

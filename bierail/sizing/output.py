@@ -113,7 +113,11 @@ def size(spec, design):
         n = last_n if index == stages - 1 else whole(NMOS, width, found["chain_l_n_um"])
         p = whole(PMOS, n.w_um * p_per_n, found["chain_l_p_um"])
         chain.append((n, p))
-    devices = {"mirror_n": mirror_n, "mirror_p": mirror_p}
+    # steering drivers: long weak inverters into a square gate capacitance each
+    driver_l, capacitor = found["steer_driver_l_um"], found["steer_capacitor_um"]
+    devices = {"mirror_n": mirror_n, "mirror_p": mirror_p,
+               "steer_driver_n": Device(NMOS, 1.0, driver_l, 1), "steer_driver_p": Device(PMOS, 1.0, driver_l, 1),
+               "steer_capacitor": Device(NMOS, capacitor, capacitor, 1)}
     return Output(devices, chain, found["mirror_ratio"]), latch, stage, divider, record
 
 
@@ -140,7 +144,7 @@ def _from_record(spec, design):
 
 def chain_nodes(stages):
     """Each inverter's input and output node, from the mirror's output ob to RXD."""
-    outputs = ["DOMB", "DOM"] + [f"n{index}" for index in range(3, stages)] + ["RXD"]
+    outputs = [f"n{index}" for index in range(1, stages)] + ["RXD"]
     return list(zip(["ob"] + outputs[:-1], outputs))
 
 
@@ -158,9 +162,11 @@ def chain_delays(output, corner, load, folder=TABLES):
     vdd = corner.vdd
     caps = [tuple(map(sum, zip(_gate(ntable, corner, n, vdd), _gate(ptable, corner, p, vdd))))
             for n, p in output.chain]
+    drivers = (_gate(ntable, corner, output.devices["steer_driver_n"], vdd)[0] +
+               _gate(ptable, corner, output.devices["steer_driver_p"], vdd)[0])
     found = []
     for index, (n, p) in enumerate(output.chain):
-        own = caps[index][1]
+        own = caps[index][1] + (drivers if index < 2 else 0.0)
         following = caps[index + 1][0] if index + 1 < len(output.chain) else load
         capacitance = own + following
         found.append({"rise": capacitance * vdd / 2 / on_current(ptable, corner, p, vdd),
