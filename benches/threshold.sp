@@ -29,9 +29,10 @@ VRAMP RAMP 0 dc 0 pwl(0 0 1u 0)
 BD D 0 v = v(path) + v(ramp) - 3 * v(trace) * v(dom) / v(vdd)
 
 * Gear integration: trapezoidal rings on RXD after each edge, and at tt and -2 V that ringing ended the transient
-* with a time step too small at the divider's island diodes. noopiter sends every restart through gmin stepping,
-* so that each one shows in the log.
-.option klu rshunt=1e12 itl2=100 noopiter method=gear
+* with a time step too small at the divider's island diodes. cshunt puts 0.1 fF from every node to ground: without
+* it 5 of the 55 bracket transients on the provisional cells still ended that way, at RXD's edges. noopiter sends
+* every restart through gmin stepping, so that each one shows in the log.
+.option klu rshunt=1e12 cshunt=1e-16 itl2=100 noopiter method=gear
 
 .control
 save v(d) v(dom) v(rxd) v(vdd)

@@ -1,0 +1,18 @@
+* the provisional hand-sized latch of commit 8569d18: held 10 mV under its DC recessive threshold at tt and
+* 2.5 V, the receiver does not settle recessive, and RXD pulses high and falls back to low again
+.subckt canrx_latch OUTH OUTL LA LB DOM DOMB VDD VSS VBP
+XMRS vref VBP VDD VDD sg13_hv_pmos w=60u l=2u ng=12 m=1
+XMRD vref vref VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
+XRLH OUTH vref VSS rppd w=1u l=100u b=0 m=1
+XRLL OUTL vref VSS rppd w=1u l=100u b=0 m=1
+XMLT lt VBP VDD VDD sg13_hv_pmos w=40u l=2u ng=8 m=1
+XML1 LA OUTH lt lt sg13_hv_pmos w=20u l=1u ng=4 m=1
+XML2 LB OUTL lt lt sg13_hv_pmos w=20u l=1u ng=4 m=1
+XMD1 LA LA VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+XMD2 LB LB VSS VSS sg13_hv_nmos w=5u l=1u ng=1 m=1
+XMX1 LA LB VSS VSS sg13_hv_nmos w=3.75u l=1u ng=1 m=1
+XMX2 LB LA VSS VSS sg13_hv_nmos w=3.75u l=1u ng=1 m=1
+XMHT ht VBP VDD VDD sg13_hv_pmos w=1.6u l=2u ng=1 m=1
+XMH1 OUTH DOM ht ht sg13_hv_pmos w=5u l=1u ng=1 m=1
+XMH2 OUTL DOMB ht ht sg13_hv_pmos w=5u l=1u ng=1 m=1
+.ends canrx_latch

@@ -1,0 +1,37 @@
+# Threshold bench against a slow ramp
+
+import pytest
+import thresholds
+
+# the DC branch ends and the ramp's RXD edges agree within this
+AGREEMENT_MV = 2.0
+SEEDS = (1, 2, 3, 4, 5)
+POINTS = [("tt", 2.5, None), ("ff_cold", -2, None), ("sf_cold", 7, None)] + [("tt", 2.5, seed) for seed in SEEDS]
+IDS = [f"{corner}_{vcm:g}V" + (f"_seed_{seed}" if seed else "") for corner, vcm, seed in POINTS]
+
+# Points whose dominant branch end lies more than AGREEMENT_MV above the ramp's RXD fall on the provisional latch:
+# the listed miss bierail:miss:threshold_dc_above_ramp. A point that agrees again fails, so that it leaves the list.
+DOMINANT_MISSES = {"tt_2.5V", "ff_cold_-2V"} | {f"tt_2.5V_seed_{seed}" for seed in SEEDS}
+
+
+@pytest.mark.parametrize("corner, vcm, seed", POINTS, ids=IDS)
+def test_dc_thresholds_against_a_slow_ramp(root, spec, tmp_path, corner, vcm, seed):
+    point = IDS[POINTS.index((corner, vcm, seed))]
+    corner = spec.corner(corner)
+    found, _ = thresholds.bench(root, corner, vcm, tmp_path / "bench", seed=seed)
+    dom, rec = thresholds.single(found, "dom_mv"), thresholds.single(found, "rec_mv")
+    ramped = thresholds.ramp(root, corner, vcm, dom, rec, tmp_path / "ramp", seed)
+    ramp_dom, ramp_rec = thresholds.single(ramped, "ramp_dom_mv"), thresholds.single(ramped, "ramp_rec_mv")
+    print(f"  dominant: DC {dom:.2f} mV, ramp {ramp_dom:.2f} mV; recessive: DC {rec:.2f} mV, ramp {ramp_rec:.2f} mV")
+
+    # both readings of the hysteresis are positive
+    assert dom - rec > 0
+    assert ramp_dom - ramp_rec > 0
+    assert ramp_rec == pytest.approx(rec, abs=AGREEMENT_MV)
+
+    agrees = abs(ramp_dom - dom) <= AGREEMENT_MV
+    if point in DOMINANT_MISSES:
+        assert not agrees, f"{point} agrees within {AGREEMENT_MV} mV: take it out of DOMINANT_MISSES"
+        pytest.xfail(f"listed miss bierail:miss:threshold_dc_above_ramp: the dominant branch end lies "
+                     f"{dom - ramp_dom:.2f} mV above the ramp's RXD fall")
+    assert agrees
