@@ -17,7 +17,7 @@ def test_every_patch_is_listed(root):
 
 
 @pytest.mark.parametrize("name", ["open_divider_resistor", "missing_guard_ring", "tables_without_temperature",
-                                  "halved_nmos_pair", "missing_nmos_pair_ring"])
+                                  "halved_nmos_pair", "missing_nmos_pair_ring", "reversed_latch_feedback"])
 def test_patch_applies_to_the_tree(root, name):
     # a patch that no longer applies fails signoff's faults check for the wrong reason
     path = root / f"tests/faults/{name}.patch"
