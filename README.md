@@ -285,6 +285,7 @@ Sign-off runs these benches on the extracted cells at every corner of the specif
 | bench | what it does | prints |
 | --- | --- | --- |
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct |
+| threshold (benches/threshold.sp) | follows the whole hysteresis curve of the receiver in one DC sweep, then confirms each branch end with a transient held 10 mV either side of it (below) | vth_dom_mv, vth_rec_mv, hyst_mv |
 | stress (`build/venv/bin/python -m bierail.stress canrx_divider --layout build/gds/canrx_divider.gds`) | every point of a grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict |
 
 The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch.
@@ -351,6 +352,7 @@ The bench prints `junction check: PASS` or `junction check: FAIL` with each brok
 | tables_without_temperature | the table deck stops stepping the temperature | `bierail tables`, which refuses the run |
 | halved_nmos_pair | the input stage sizing halves the NMOS pair's width after it has written its predictions | `bierail verify`, on the NMOS pair's VGS |
 | missing_nmos_pair_ring | the input stage's layout generator leaves out the NMOS pair's ring | the guard-ring check |
+| reversed_latch_feedback | the latch template drives the steering devices XMH1 and XMH2 from DOMB and DOM | hysteresis_typical, once the latch is rendered from its sizing (pending until then) |
 
 The bench figures above come from `signoff run signoff/canrx.toml` (all five corners) at commit 3ec6155. The drawn divider is 29,922 um2, with 2.69 pF of extracted wiring and body capacitance. device_stress reads at most 3.597 V (VREFP on an A unit's body at ff_cold and fs_hot), rin_match 0.056 % and rin_match_mc 0.331 %. With the extracted bias and input stage attached, `signoff sim signoff/canrx.toml stress` on the bench of commit 14678b9 reads device_stress 3.600 V at every corner, the supply itself across a bias device in the split_vdd state (VDD 3.6 V, VREFP 0 V), and the junction check passes at every corner. doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
 
@@ -384,6 +386,51 @@ Sign-off runs the row on the extracted netlists of all three cells. You can run 
 | gm at tt, extracted (uS) | 95.99 | 95.97 | 95.96 | 96.08 | 97.79 | 108.31 | 109.34 | 103.40 | 103.01 | 103.32 | 103.60 |
 
 The figures come from `signoff sim signoff/canrx.toml gm`, with and without `--schematic`, at commit 89e266c, on the three cells extracted with R and C. The earlier column is the AC form that this bench replaced (an operating point and a 1 kHz AC analysis at each point), run on the same netlists at commit c3cd267. The two agree within 0.004 points of spread and 0.005 % at every point. The row holds its 20 % at every corner, closest at fs_hot. tests/test_gm_bench.py holds the bench against the pairs' own gm and against the AC form at fs_hot.
+
+### Receiver thresholds and hysteresis
+
+benches/threshold.sp holds vth_dominant, vth_recessive, hysteresis, hysteresis_typical and the three _mc rows. It joins canrx_divider, canrx_bias, canrx_input_stage, canrx_latch and canrx_output as the receiver does, feeds VDD and VREFP from the corner's supply, and splits the bus differential about the row's common mode (vcm).
+
+A sweep of the differential itself would have to jump to the other branch where each branch ends, and ngspice's restart from zero there failed gmin stepping, source stepping and its transient operating point at tt and -2 V. The deck therefore sweeps a path voltage and sets the differential to that path less 3 V times DOM over VDD. On either branch DOM sits at a rail, so the differential follows the path. Between the branch ends the path carries DOM across the supply while the differential goes back by the hysteresis. Every path voltage then has exactly one solution, as long as DOM moves by more than VDD / 3 per volt of differential between the branch ends (3.5 V/V to 3.7 V/V on the provisional latch), and the sweep continues from point to point along the whole curve. The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV) and 20 mV steps between. The dominant threshold is the highest differential before the curve turns back, and the recessive threshold the lowest after it.
+
+| check on the curve | must hold |
+| --- | --- |
+| RXD on the recessive branch up to its end | above VDD / 2 |
+| RXD on the dominant branch | below VDD / 2 |
+| RXD past each threshold, where a sweep of the differential lands after the jump | within 10 % of its rail |
+| largest move of DOM between neighbouring points | under 10 % of VDD (a 20 mV step moves it 1 % to 2 %) |
+
+A DC branch can end where no transient reaches, so one transient then starts from the recessive state at 400 mV and holds the differential for 0.5 us at each of four levels. 10 mV short of the dominant threshold RXD must stay high, and 10 mV past it RXD must fall within the hold and stay low through the next hold, 10 mV over the recessive threshold. 10 mV under the recessive threshold RXD must rise within the hold and stay high to the end. The transient takes steps of at most 2 ns, Gear integration and 0.1 fF from every node to ground (`.option cshunt`), because with larger steps, trapezoidal integration or no cshunt some transients ended with a time step too small at the divider's island diodes as RXD switched.
+
+| printed | meaning |
+| --- | --- |
+| dom_mv, rec_mv | the DC branch ends |
+| curve_ok | 1 where the curve passed every check above |
+| dom_short_ok, dom_past_ok, rec_past_ok | 1 for each bracket that held |
+| dom_fall_ns, rec_rise_ns | RXD's edge after the ramp crossed the branch end, about 1e9 where RXD never crossed |
+| vth_dom_mv, vth_rec_mv | the branch ends that their brackets confirm, 0 for one that they do not |
+| hyst_mv | vth_dom_mv minus vth_rec_mv, 0 where either is 0 |
+
+A curve without branch ends, such as the one of a latch whose feedback is reversed, prints every figure at 0 and runs no transient. After each run `build/venv/bin/python -m bierail.threshold` reads the run's log. It prints `curve_solves`, the times ngspice solved the curve from zero, and prints every figure again at 0 where ngspice fell back to its transient operating point, where gmin and source stepping both failed, or where the curve was solved from zero more than three times. The first point is always solved from zero. Because every path voltage has one solution, a restart lands where continuation would have, and one is accepted where the curve turns off each branch (sf_cold and 4 V takes two). The deck uses `.option noopiter`, so that every restart shows in the log as gmin stepping.
+
+You can run the bench alone on the schematics, or its tests:
+
+    taskset -c 2,3 signoff sim signoff/canrx.toml threshold --schematic --corner tt
+    build/venv/bin/python -m pytest -s tests/test_threshold_bench.py tests/test_threshold_ramp.py tests/test_threshold_log.py
+
+The branch ends of the provisional latch and output, dominant / recessive / difference in mV, from `signoff sim signoff/canrx.toml threshold --schematic` with the bench of commit 5b1244d:
+
+| corner | -2 V | 0 V | 2.5 V | 5 V | 7 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 730.8 / 661.1 / 69.7 | 768.5 / 693.0 / 75.5 | 708.1 / 645.4 / 62.7 | 706.8 / 641.0 / 65.8 | 706.2 / 640.8 / 65.4 |
+| ss_hot | 678.8 / 587.1 / 91.7 | 719.8 / 619.9 / 99.9 | 656.0 / 574.8 / 81.2 | 654.2 / 570.0 / 84.2 | 653.5 / 569.5 / 84.0 |
+| ff_cold | 787.0 / 732.7 / 54.3 | 825.6 / 766.8 / 58.8 | 763.4 / 712.6 / 50.8 | 762.4 / 708.5 / 54.0 | 761.9 / 708.4 / 53.6 |
+| sf_cold | 660.1 / 607.4 / 52.7 | 678.0 / 622.9 / 55.0 | 640.4 / 593.5 / 46.9 | 642.4 / 588.1 / 54.4 | 642.2 / 588.0 / 54.2 |
+| fs_hot | 820.5 / 724.2 / 96.2 | 863.7 / 760.0 / 103.6 | 780.6 / 694.1 / 86.5 | 773.9 / 691.2 / 82.7 | 773.2 / 690.1 / 83.0 |
+
+Over all 11 common modes the dominant ends lie from 640.4 mV to 863.7 mV and the differences from 46.8 mV to 103.6 mV. Every dominant bracket holds, so vth_dominant is met on the schematic. No recessive bracket holds: 10 mV under the branch end the provisional latch does not settle recessive, and RXD pulses high and falls back (about every 185 ns at tt and -2 V). vth_recessive and every hysteresis row therefore read 0 mV. The same latch with its steering devices XMH1 and XMH2 at 1 um instead of 5 um (tests/cases/latch_small_steering.spice) passed the recessive bracket at 34 of the 55 points (every corner from 3 V up, ss_hot at every common mode but 0 V, tt, sf_cold and fs_hot at 2.5 V, and fs_hot at 2 V) in a scratch run of this bench before it took cshunt. Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V) the dominant ends lie from 643.4 mV to 776.0 mV and the differences from 58.8 mV to 73.9 mV, and one run of the 90 ended in a time step too small in its brackets, so signoff took no value from it.
+
+signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 10 minutes 51 s, 8.8 s a run on average (6.3 s to 15.1 s). The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one, where 10 mV/us moved RXD's edge by 2.3 mV. The recessive ends agree within 1.5 mV everywhere, but the dominant ends lie 2.3 mV to 3.2 mV above the ramp's fall at tt and 2.5 V, ff_cold and -2 V and five mismatch seeds, which is more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
 
 ## Checking the input stage against ngspice
 
