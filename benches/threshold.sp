@@ -20,8 +20,8 @@ EL CANL CM D 0 -0.5
 * carries DOM across the supply while the differential goes back by the hysteresis. Each path voltage has
 * exactly one solution while DOM moves by more than VDD / 3 per volt of differential between the branch ends;
 * the provisional latch moves it by at least 3.5 V/V.
-* The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV), because at sf_cold and 7 V
-* Newton needed a restart at 2 mV and 5 mV steps, and 20 mV steps between.
+* The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV) and 20 mV steps between.
+* Steps of 2 mV and 5 mV there needed restarts at sf_cold and 7 V.
 VSTEP STEP 0 0
 BPATH PATH 0 v = pwl(v(step), 0, 0.4, 5, 0.45, 505, 0.95, 630, 3.45, 1130, 3.95, 1135, 4.0)
 VTRACE TRACE 0 1
