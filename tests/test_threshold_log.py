@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bierail import threshold
+from bierail.checks import threshold
 
 CASES = tomllib.loads((Path(__file__).parent / "cases/threshold_logs.toml").read_text())
 LOGS = CASES["log"]
@@ -70,9 +70,9 @@ def test_a_garbled_log_fails(tmp_path, text):
 
 
 def test_the_command_without_a_run_fails(root):
-    print("python -m bierail.threshold with no SIGNOFF_DIR")
+    print("python -m bierail.checks.threshold with no SIGNOFF_DIR")
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    done = subprocess.run([sys.executable, "-m", "bierail.threshold"], cwd=root, env=environment,
+    done = subprocess.run([sys.executable, "-m", "bierail.checks.threshold"], cwd=root, env=environment,
                           capture_output=True, text=True)
     print(done.stderr)
     assert done.returncode == 1
@@ -80,9 +80,9 @@ def test_the_command_without_a_run_fails(root):
 
 
 def test_the_command_reads_the_run_folder(root, tmp_path):
-    print("python -m bierail.threshold on a clean run folder")
+    print("python -m bierail.checks.threshold on a clean run folder")
     _folder(tmp_path, LOGS[0]["log"])
-    done = subprocess.run([sys.executable, "-m", "bierail.threshold"], cwd=root,
+    done = subprocess.run([sys.executable, "-m", "bierail.checks.threshold"], cwd=root,
                           env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)), capture_output=True, text=True)
     print(done.stdout)
     assert done.returncode == 0

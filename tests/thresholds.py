@@ -1,6 +1,6 @@
 # Threshold bench and ramp runs for the tests
 
-from bierail import ngspice
+from bierail.sim import ngspice
 
 CELLS = ("canrx_divider", "canrx_bias", "canrx_input_stage", "canrx_latch", "canrx_output")
 

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import ngspice
+from ..sim import ngspice
 
 CURVE = "hysteresis curve"
 FIGURES = ("vth_dom_mv", "vth_rec_mv", "hyst_mv")

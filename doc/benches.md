@@ -141,7 +141,7 @@ A DC branch can end where no transient reaches, so one transient then starts fro
 | vth_dom_mv, vth_rec_mv | the branch ends that their brackets confirm, 0 for one that they do not |
 | hyst_mv | vth_dom_mv minus vth_rec_mv, 0 where either is 0 |
 
-A curve without branch ends, such as the one of a latch whose feedback is reversed, prints every figure at 0 and runs no transient. After each run `build/venv/bin/python -m bierail.threshold` reads the run's log. It prints `curve_solves`, the times ngspice solved the curve from zero, and prints every figure again at 0 where ngspice fell back to its transient operating point, where gmin and source stepping both failed, or where the curve was solved from zero more than three times. The first point is always solved from zero. Because every path voltage has one solution, a restart lands where continuation would have, and one is accepted where the curve turns off each branch (sf_cold and 4 V takes two). The deck uses `.option noopiter`, so that every restart shows in the log as gmin stepping.
+A curve without branch ends, such as the one of a latch whose feedback is reversed, prints every figure at 0 and runs no transient. After each run `build/venv/bin/python -m bierail.checks.threshold` reads the run's log. It prints `curve_solves`, the times ngspice solved the curve from zero, and prints every figure again at 0 where ngspice fell back to its transient operating point, where gmin and source stepping both failed, or where the curve was solved from zero more than three times. The first point is always solved from zero. Because every path voltage has one solution, a restart lands where continuation would have, and one is accepted where the curve turns off each branch (sf_cold and 4 V takes two). The deck uses `.option noopiter`, so that every restart shows in the log as gmin stepping.
 
 You can run the bench alone on the schematics, or its tests:
 
