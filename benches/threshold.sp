@@ -30,9 +30,11 @@ BD D 0 v = v(path) + v(ramp) - 3 * v(trace) * v(dom) / v(vdd)
 
 * Gear integration: trapezoidal rings on RXD after each edge, and at tt and -2 V that ringing ended the transient
 * with a time step too small at the divider's island diodes. cshunt puts 0.1 fF from every node to ground: without
-* it 5 of the 55 bracket transients on the provisional cells still ended that way, at RXD's edges. noopiter sends
-* every restart through gmin stepping, so that each one shows in the log.
-.option klu rshunt=1e12 cshunt=1e-16 itl2=100 noopiter method=gear
+* it 5 of the 55 bracket transients on the provisional cells still ended that way, at RXD's edges, and with it 3 of
+* the 90 mismatch runs on the sized cells did; trtol=1 (7 by default) holds the truncation error tighter, and those
+* three then ran through at about 10 % more time. noopiter sends every restart through gmin stepping, so that each
+* one shows in the log.
+.option klu rshunt=1e12 cshunt=1e-16 itl2=100 noopiter method=gear trtol=1
 
 .control
 save v(d) v(dom) v(rxd) v(vdd)
