@@ -207,9 +207,11 @@ signoff/pending that stands for it is named instead.
      - The threshold bench's fast ramp stopped 50 mV short of the expected threshold, inside the random budget, so
        many Monte Carlo readings would fall in the fast ramp and read late.
      - moderate
-     - The threshold bench is not written yet. Its plan stops the fast ramp 100 mV short and fails a run in which
-       RXD switches during a fast ramp.
-     - bierail:bench:threshold (pending)
+     - The threshold bench runs no fast ramp. It traces the whole hysteresis curve by DC continuation, 1 mV a step
+       from 450 mV to 950 mV of bus differential, wherever the thresholds of a Monte Carlo sample fall, and confirms
+       each branch end by a transient held 10 mV either side of it.
+     - benches/threshold.sp, tests/test_threshold_bench.py, rows vth_dominant_mc, vth_recessive_mc and
+       hysteresis_mc (30 samples at three common modes)
    * - R22
      - The current budget broke the folding rule. Folding sources carry tail plus cascode current, so the summing
        stage draws at least 2 (I_tail + I_cascode).
@@ -288,6 +290,18 @@ signoff/pending that stands for it is named instead.
        the halved_nmos_pair fault runs the pair rows of ``bierail verify`` alone.
      - CI's own time on two cores, printed by step in the README's section on CI time; tests/test_stress.py (a
        missing or repeated grid point fails)
+   * - R28
+     - The threshold bench's DC sweeps had to restart where each branch of the hysteresis ends. In a trial at
+       ff_cold and -2 V the restart failed gmin stepping, source stepping and the transient operating point, and at
+       sf_cold every crossing ended in a transient operating point.
+     - serious
+     - The bench sweeps a path voltage and sets the bus differential to the path less 3 V times DOM over VDD, so
+       that every path voltage has one solution and one sweep continues along the whole curve, the unstable middle
+       included. A log check (bierail/checks/threshold.py) fails the run on a fallback, on failed gmin and source
+       stepping, and on more than three solves from zero, and prints every figure at 0 then. The deck checks that
+       RXD sits at its rail on each branch and that DOM never jumps between neighbouring points.
+     - tests/test_threshold_bench.py (the hard points ff_cold -2 V, sf_cold 2.5 V and 7 V, tt -2 V, ff_cold 7 V),
+       tests/test_threshold_log.py with tests/cases/threshold_logs.toml
    * - R29
      - Diode loads on the summing outputs would bring back R3. The stage's net output current runs from +I_tail/2 a
        side at -2 V to -I_tail/2 at 7 V (+5.1 uA to -4.7 uA at tt), so a diode load needs at least I_tail/2 of
@@ -311,6 +325,28 @@ signoff/pending that stands for it is named instead.
        refuses a design whose delay, taps included, leaves no margin to 80 ns.
      - the record's output predictions (delay_ns), tests/test_latch.py (a delay just past 80 ns refused), rows
        delay_dominant and delay_recessive (pending until the delay bench)
+   * - R31
+     - A DC sweep can settle on a branch that no transient reaches. Under mismatch two seeds of a trial read 87 mV
+       and 88 mV of hysteresis by DC against 71.5 mV and 73.1 mV by a slow ramp.
+     - serious
+     - Each DC branch end is confirmed by one transient from the recessive state, held 0.5 us each 10 mV short of
+       and past the dominant end and 10 mV over and under the recessive end. A bracket that fails prints 0 for its
+       threshold and the hysteresis, so the row fails on a value. On the sized cells five of the 90 Monte Carlo
+       runs fail their brackets this way (tt and -2 V, samples 3, 12, 18 and 19, 2.5 V sample 19): in sample 3 a
+       2.5 mV/us ramp turns RXD high at 690.5 mV where the DC curve's lowest point lies at 676.8 mV, because the
+       weak steering drivers switch at another level than the chain's second inverter.
+     - tests/test_threshold_bench.py (a latch that oscillates fails its bracket), tests/test_threshold_ramp.py
+       (DC ends against slow ramps at three points and five seeds), rows vth_dominant_mc, vth_recessive_mc and
+       hysteresis_mc (pending with the five samples), bierail:miss:threshold_dc_above_ramp (pending)
+   * - R32
+     - The reversed feedback need not read negative. Both trial forms read 0 mV by DC, and the current form with its
+       polarity swapped oscillates in a ramp, so a bench that voids its run on an oscillation turns the fault into a
+       crash, which is no catch.
+     - moderate
+     - A curve without branch ends prints every figure at 0 and runs no transient, so the reversed latch reads 0 mV
+       of hysteresis and fails the 25 mV minimum of hysteresis_typical.
+     - the reversed_latch_feedback fault (tests/faults/reversed_latch_feedback.patch, fails = spec:hysteresis_typical),
+       tests/test_threshold_bench.py with tests/cases/latch_reversed_feedback.spice
    * - R33
      - The two forms of hysteresis differ in delay. At ss_hot and -2 V, recessive edge, the Allstot trial took
        60.1 ns from the bus crossing to RXD and the current-feedback trial 31.2 ns, for about the same hysteresis

@@ -148,17 +148,20 @@ You can run the bench alone on the schematics, or its tests:
     taskset -c 2,3 signoff sim signoff/canrx.toml threshold --schematic --corner tt
     build/venv/bin/python -m pytest -s tests/test_threshold_bench.py tests/test_threshold_ramp.py tests/test_threshold_log.py
 
-The branch ends of the provisional latch and output, dominant / recessive / difference in mV, from `signoff sim signoff/canrx.toml threshold --schematic` with the bench of commit 5b1244d:
+The thresholds and hysteresis of the sized cells on the schematics, dominant / recessive / hysteresis in mV, from `signoff sim signoff/canrx.toml threshold --schematic` at commit 0475520:
 
 | corner | -2 V | 0 V | 2.5 V | 5 V | 7 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 730.8 / 661.1 / 69.7 | 768.5 / 693.0 / 75.5 | 708.1 / 645.4 / 62.7 | 706.8 / 641.0 / 65.8 | 706.2 / 640.8 / 65.4 |
-| ss_hot | 678.8 / 587.1 / 91.7 | 719.8 / 619.9 / 99.9 | 656.0 / 574.8 / 81.2 | 654.2 / 570.0 / 84.2 | 653.5 / 569.5 / 84.0 |
-| ff_cold | 787.0 / 732.7 / 54.3 | 825.6 / 766.8 / 58.8 | 763.4 / 712.6 / 50.8 | 762.4 / 708.5 / 54.0 | 761.9 / 708.4 / 53.6 |
-| sf_cold | 660.1 / 607.4 / 52.7 | 678.0 / 622.9 / 55.0 | 640.4 / 593.5 / 46.9 | 642.4 / 588.1 / 54.4 | 642.2 / 588.0 / 54.2 |
-| fs_hot | 820.5 / 724.2 / 96.2 | 863.7 / 760.0 / 103.6 | 780.6 / 694.1 / 86.5 | 773.9 / 691.2 / 82.7 | 773.2 / 690.1 / 83.0 |
+| tt | 731.1 / 661.1 / 70.0 | 768.9 / 693.1 / 75.9 | 708.4 / 645.4 / 63.0 | 707.3 / 640.7 / 66.5 | 706.6 / 640.5 / 66.1 |
+| ss_hot | 677.5 / 589.5 / 88.0 | 718.5 / 622.5 / 96.0 | 654.9 / 576.9 / 78.0 | 653.2 / 571.8 / 81.4 | 652.5 / 571.3 / 81.2 |
+| ff_cold | 788.1 / 730.6 / 57.5 | 826.9 / 764.6 / 62.3 | 764.4 / 710.7 / 53.7 | 763.7 / 706.2 / 57.5 | 763.2 / 706.0 / 57.1 |
+| sf_cold | 661.2 / 605.6 / 55.6 | 679.1 / 621.1 / 58.1 | 641.4 / 591.8 / 49.5 | 643.7 / 586.0 / 57.7 | 643.4 / 585.9 / 57.5 |
+| fs_hot | 819.7 / 726.7 / 93.0 | 862.9 / 762.8 / 100.2 | 779.8 / 696.3 / 83.5 | 773.4 / 693.0 / 80.4 | 772.7 / 692.0 / 80.8 |
 
-Over all 11 common modes the dominant ends lie from 640.4 mV to 863.7 mV and the differences from 46.8 mV to 103.6 mV. Every dominant bracket holds, so vth_dominant is met on the schematic. No recessive bracket holds: 10 mV under the branch end the provisional latch does not settle recessive, and RXD pulses high and falls back (about every 185 ns at tt and -2 V). vth_recessive and every hysteresis row therefore read 0 mV. The same latch with its steering devices XMH1 and XMH2 at 1 um instead of 5 um (tests/cases/latch_small_steering.spice) passed the recessive bracket at 34 of the 55 points (every corner from 3 V up, ss_hot at every common mode but 0 V, tt, sf_cold and fs_hot at 2.5 V, and fs_hot at 2 V) in a scratch run of this bench before it took cshunt. Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V) the dominant ends lie from 643.4 mV to 776.0 mV and the differences from 58.8 mV to 73.9 mV, and one run of the 90 ended in a time step too small in its brackets, so signoff took no value from it.
+Over all 11 common modes the dominant threshold lies from 641.4 mV to 862.9 mV, the recessive from 571.3 mV to 764.6 mV and the hysteresis from 49.5 mV to 100.2 mV, so vth_dominant, vth_recessive, hysteresis and hysteresis_typical (63.0 mV to 70.0 mV) are met on the schematics, and every bracket holds. `bierail verify --receiver --values` on that run finds the record's thresholds within 5.1 mV (dominant) and 10.9 mV (recessive, fs_hot at 0 V), and its hysteresis within 13 %.
 
-signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 10 minutes 51 s, 8.8 s a run on average (6.3 s to 15.1 s). The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one, where 10 mV/us moved RXD's edge by 2.3 mV. The recessive ends agree within 1.5 mV everywhere, but the dominant ends lie 2.3 mV to 3.2 mV above the ramp's fall at tt and 2.5 V, ff_cold and -2 V and five mismatch seeds, which is more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
+On the provisional hand-sized latch of commit 5b1244d no recessive bracket held. 10 mV under the recessive branch end RXD pulsed high and fell back, because the steering switches' gates swung rail to rail within a nanosecond and coupled more into OUTH and OUTL than the few mV by which the stage had passed its threshold. The sized output drives DOM and DOMB through weak inverters into a gate capacitance each, whose edges take tens of ns.
 
+Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V, the same run) 85 of the 90 runs read the dominant threshold from 637.5 mV to 789.8 mV, the recessive from 574.0 mV to 727.9 mV and the hysteresis from 59.6 mV to 77.2 mV. Five runs fail their brackets and read 0 (tt and -2 V, samples 3, 12, 18 and 19, and 2.5 V sample 19), so the three _mc rows stay on signoff/pending. In sample 3 the DC curve runs from the dominant branch through a stretch where RXD already reads dominant while DOM lies between the rails, because the weak steering drivers switch at another input level than the chain's second inverter. The curve's lowest point on that stretch, 676.8 mV, is the recessive branch end that the bench reads, but a 2.5 mV/us ramp turns RXD high at 690.5 mV, and the bracket 10 mV over 676.8 mV sees RXD rise. The thresholds that a transient reaches lie inside the specification's window, but the bench reports what it can confirm.
+
+signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 9 minutes 58 s, about 8 s a run. The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one. On the provisional latch the dominant ends lay 2.3 mV to 3.2 mV above the ramp's fall, more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
