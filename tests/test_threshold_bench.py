@@ -28,7 +28,8 @@ def test_the_curve_at_a_hard_point(root, spec, tmp_path, corner, vcm):
 
 
 def test_a_recessive_bracket_that_fails(root, spec, tmp_path):
-    found, _ = thresholds.bench(root, spec.corner(TYPICAL[0]), TYPICAL[1], tmp_path, latch="latch_oscillating.spice")
+    found, _ = thresholds.bench(root, spec.corner(TYPICAL[0]), TYPICAL[1], tmp_path, latch="latch_oscillating.spice",
+                                output="output_fast_steering.spice")
     for name in ("curve_ok", "dom_short_ok", "dom_past_ok", "rec_past_ok", "vth_dom_mv", "vth_rec_mv", "hyst_mv"):
         print(f"  {name} = {thresholds.single(found, name):g}")
     assert thresholds.single(found, "curve_ok") == 1

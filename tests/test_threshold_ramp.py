@@ -9,9 +9,9 @@ SEEDS = (1, 2, 3, 4, 5)
 POINTS = [("tt", 2.5, None), ("ff_cold", -2, None), ("sf_cold", 7, None)] + [("tt", 2.5, seed) for seed in SEEDS]
 IDS = [f"{corner}_{vcm:g}V" + (f"_seed_{seed}" if seed else "") for corner, vcm, seed in POINTS]
 
-# Points whose dominant branch end lies more than AGREEMENT_MV above the ramp's RXD fall on the provisional latch:
-# the listed miss bierail:miss:threshold_dc_above_ramp. A point that agrees again fails, so that it leaves the list.
-DOMINANT_MISSES = {"tt_2.5V", "ff_cold_-2V"} | {f"tt_2.5V_seed_{seed}" for seed in SEEDS}
+# Points whose recessive DC branch end lies more than AGREEMENT_MV below the ramp's RXD rise: the listed miss
+# bierail:miss:threshold_recessive_fold. A point that agrees again fails, so that it leaves the list.
+RECESSIVE_MISSES = {"tt_2.5V_seed_3"}
 
 
 @pytest.mark.parametrize("corner, vcm, seed", POINTS, ids=IDS)
@@ -27,11 +27,10 @@ def test_dc_thresholds_against_a_slow_ramp(root, spec, tmp_path, corner, vcm, se
     # both readings of the hysteresis are positive
     assert dom - rec > 0
     assert ramp_dom - ramp_rec > 0
-    assert ramp_rec == pytest.approx(rec, abs=AGREEMENT_MV)
-
-    agrees = abs(ramp_dom - dom) <= AGREEMENT_MV
-    if point in DOMINANT_MISSES:
-        assert not agrees, f"{point} agrees within {AGREEMENT_MV} mV: take it out of DOMINANT_MISSES"
-        pytest.xfail(f"listed miss bierail:miss:threshold_dc_above_ramp: the dominant branch end lies "
-                     f"{dom - ramp_dom:.2f} mV above the ramp's RXD fall")
+    assert ramp_dom == pytest.approx(dom, abs=AGREEMENT_MV)
+    agrees = abs(ramp_rec - rec) <= AGREEMENT_MV
+    if point in RECESSIVE_MISSES:
+        assert not agrees, f"{point} agrees within {AGREEMENT_MV} mV: take it out of RECESSIVE_MISSES"
+        pytest.xfail(f"listed miss bierail:miss:threshold_recessive_fold: the recessive branch end lies "
+                     f"{ramp_rec - rec:.2f} mV below the ramp's RXD rise")
     assert agrees

@@ -5,22 +5,25 @@ from bierail.sim import ngspice
 CELLS = ("canrx_divider", "canrx_bias", "canrx_input_stage", "canrx_latch", "canrx_output")
 
 
-def deck(root, corner, vcm, text, latch=None, mismatch=False, params=""):
-    """A deck at a corner and common mode on the schematic netlists, with the latch from tests/cases if named."""
+def deck(root, corner, vcm, text, latch=None, mismatch=False, params="", output=None):
+    """A deck at a corner and common mode on the schematic netlists, with the latch and output from tests/cases if
+    named."""
     title, _, body = text.partition("\n")
     paths = [root / "cells" / f"{cell}.spice" for cell in CELLS]
     if latch:
         paths[CELLS.index("canrx_latch")] = root / "tests/cases" / latch
+    if output:
+        paths[CELLS.index("canrx_output")] = root / "tests/cases" / output
     return "\n".join([title, ngspice.header(corner, mismatch), f".param vdd={corner.vdd:g} vcm={vcm:g} {params}",
                       *(f".include {path}" for path in paths), body])
 
 
-def bench(root, corner, vcm, folder, latch=None, seed=None):
+def bench(root, corner, vcm, folder, latch=None, seed=None, output=None):
     """Figures and log of benches/threshold.sp; a seed draws the kit's mismatch."""
     text = (root / "benches/threshold.sp").read_text()
     print(f"benches/threshold.sp at {corner.name}, {vcm:g} V" + (f", latch {latch}" if latch else "")
-          + (f", mismatch seed {seed}" if seed else ""))
-    found = ngspice.run(deck(root, corner, vcm, text, latch, seed is not None), folder, seed=seed or 1)
+          + (f", output {output}" if output else "") + (f", mismatch seed {seed}" if seed else ""))
+    found = ngspice.run(deck(root, corner, vcm, text, latch, seed is not None, output=output), folder, seed=seed or 1)
     return found, (folder / "run.out").read_text()
 
 

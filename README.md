@@ -1,6 +1,6 @@
 # bierail
 
-bierail sizes and draws CAN bus receiver front ends on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). It builds gm/ID tables from batch ngspice runs, sizes each cell from the specification and the design targets, renders the netlists from templates and draws the layouts with laygo2 on the kit's PCells. The first block is the receiver canrx. A matched rppd divider squeezes the -3 V to 16 V bus pins into the supply, and its two taps drive a comparator with a constant-gm complementary input stage, a hysteresis latch and an inverter chain onto RXD. The divider, the bias and the input stage are sized, drawn and extracted today. The latch, the output stage and the assembled receiver are still open, and signoff/pending lists each of them.
+bierail sizes and draws CAN bus receiver front ends on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). It builds gm/ID tables from batch ngspice runs, sizes each cell from the specification and the design targets, renders the netlists from templates and draws the layouts with laygo2 on the kit's PCells. The first block is the receiver canrx. A matched rppd divider squeezes the -3 V to 16 V bus pins into the supply, and its two taps drive a comparator with a constant-gm complementary input stage, a hysteresis latch and an inverter chain onto RXD. The divider, the bias and the input stage are sized, drawn and extracted today. The latch and the output stage are sized and simulated on their schematics. Their layouts and the assembled receiver are still open, and signoff/pending lists each of them.
 
 ## Setting up
 
