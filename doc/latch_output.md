@@ -66,7 +66,7 @@ The delay from the taps to RXD comes from a model that steps the bus through the
 
 ## Thresholds on the schematics
 
-The threshold bench (doc/benches.md) reads the thresholds and hysteresis at every corner and common mode. On the schematics at commit 0475520 the dominant threshold lies from 641.4 mV to 862.9 mV, the recessive from 571.3 mV to 764.6 mV and the hysteresis from 49.5 mV to 100.2 mV, and `bierail verify --receiver --values` on that run finds the record's thresholds within 5.1 mV (dominant, ff_cold at -1 V) and 10.9 mV (recessive, fs_hot at 0 V) and its hysteresis within 13 % (fs_hot at 0 V). The record's hysteresis reads low at the hot corners, where the stage's output resistance, which the model leaves out, adds to the steered current's effect.
+The threshold bench (doc/benches.md) reads the thresholds and hysteresis at every corner and common mode. On the schematics at commit 0475520 the dominant threshold lies from 641.4 mV to 862.9 mV, the recessive from 571.3 mV to 764.6 mV and the hysteresis from 49.5 mV to 100.2 mV, and `bierail verify --receiver --values` on that run finds the record's thresholds within 5.1 mV (dominant, ff_cold at -1 V) and 10.9 mV (recessive, fs_hot at 0 V) and its hysteresis within 13 % (fs_hot at 0 V). The record's hysteresis reads low at the hot corners (x1.127 at fs_hot and 0 V), and the cause is not located yet.
 
 With the NMOS input pair drawn at half its width (the halved_nmos_pair fault's netlist, run by hand on the schematics of commit 0475520) the thresholds and the hysteresis stay inside their windows: at tt the dominant threshold reads 708.8 mV to 768.9 mV, the recessive 632.4 mV to 693.1 mV and the hysteresis 65.0 mV to 81.0 mV, because the divider's ratio sets the thresholds and the halved pair only lowers the gm that the steered current works against. gm_flatness sees the fault, 22.6 % at tt and 29.4 % at sf_cold against 20 % (`signoff sim signoff/canrx.toml threshold gm --schematic`), and `bierail verify --pairs` catches it on the pair's VGS, as before.
 
