@@ -6,7 +6,7 @@ VENV = build/venv
 KLAYOUT_VENV = build/klayout-venv
 VENV_PYTHON = $(VENV)/bin/python
 BIERAIL = $(VENV_PYTHON) -m bierail.cli
-CELLS = canrx_divider canrx_bias canrx_input_stage
+CELLS = canrx_divider canrx_bias canrx_input_stage canrx_latch canrx_output
 DRAWN = canrx_divider canrx_bias canrx_input_stage
 
 RECORD = build/design/canrx.sizing.json
@@ -18,7 +18,7 @@ EXTRACTED = $(DRAWN:%=build/extracted/%.spice)
 WORKERS ?= 2
 PYTEST = $(VENV_PYTHON) -m pytest -v -n $(WORKERS) --dist loadgroup --durations=25 tests
 
-.PHONY: all env tables size netlists layouts extract signoff-netlists rings centroids verify verify-extracted update test unit signoff pending bench-tables clean
+.PHONY: all env tables size netlists layouts extract signoff-netlists rings centroids verify verify-extracted verify-receiver update test unit signoff pending bench-tables clean
 
 all: env tables size netlists layouts
 
@@ -56,8 +56,8 @@ build/gmid/.done: bierail/tables/build.py bierail/sim/ngspice.py bierail/sim/raw
 size: $(RECORD)
 # The divider's ratio sets the tap window that the input stage is sized in, and the input stage's gate
 # capacitance sets the divider's resistance level, so the divider is sized again last.
-# The three steps start from no record, so that the first divider takes the design's tap load as on a fresh
-# clone. They write a record of their own beside the built one, which replaces it only once all three pass, so a
+# The steps start from no record, so that the first divider takes the design's tap load as on a fresh
+# clone. They write a record of their own beside the built one, which replaces it only once all pass, so a
 # failed sizing leaves the earlier record in place.
 $(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sim/*.py bierail/tables/*.py bierail/sizing/*.py \
 		build/gmid/.done | build/.venvs
@@ -65,6 +65,8 @@ $(RECORD): signoff/canrx.limits.toml design/canrx.toml bierail/*.py bierail/sim/
 	$(BIERAIL) size divider --record $@.next
 	$(BIERAIL) size input-stage --record $@.next
 	$(BIERAIL) size divider --record $@.next
+	$(BIERAIL) size latch --record $@.next
+	$(BIERAIL) size output --record $@.next
 	mv $@.next $@
 
 netlists: $(NETLISTS)
@@ -97,6 +99,12 @@ centroids: layouts
 verify: size netlists
 	$(BIERAIL) verify --record $(RECORD) --cells build/cells
 
+# the latch and output's predictions: the core current against its own run, the thresholds and hysteresis against
+# the threshold bench of the last signoff run
+verify-receiver: size netlists
+	$(BIERAIL) verify --receiver --record $(RECORD) --cells build/cells --values build/signoff/canrx/spec/values.csv \
+		--out build/verify_receiver
+
 # the same on the netlists that sign-off extracts from the layouts
 verify-extracted: size extract
 	$(BIERAIL) verify --extracted --record $(RECORD) --out build/verify_extracted
@@ -119,6 +127,7 @@ test: all
 	step "centroids" $(MAKE) --no-print-directory centroids; \
 	step "verify" $(MAKE) --no-print-directory verify; \
 	step "verify on the extracted netlists" $(MAKE) --no-print-directory verify-extracted; \
+	step "verify the latch and output" $(MAKE) --no-print-directory verify-receiver; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

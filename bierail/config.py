@@ -150,6 +150,18 @@ INPUT_STAGE_KEYS = {
     "fold_n_vds_v": float, "fold_p_vds_v": float,
 }
 
+LATCH_KEYS = {
+    "hysteresis_mv": float, "load_kohm": float, "load_w_um": float, "reference_v": float, "reference_units": int,
+    "tail_units": int, "pair_gm_id": float, "pair_l_um": float, "diode_fingers": int, "cross_fingers": int,
+    "diode_l_um": float, "steer_w_um": float, "steer_l_um": float, "hysteresis_finger_um": float,
+}
+
+OUTPUT_KEYS = {
+    "mirror_ratio": int, "mirror_p_gm_id": float, "load_pf": float, "stages": int, "last_edge_ns": float,
+    "first_n_um": float, "chain_l_n_um": float, "chain_l_p_um": float, "edge_corner": str,
+    "steer_driver_l_um": float, "steer_capacitor_um": float,
+}
+
 
 # Least value of each design key, and whether the key may equal it; every item of a list is held to it
 LEAST = {
@@ -170,12 +182,17 @@ LEAST = {
         "source_gm_id": (0, False), "beta_ratio": (2, True), "pair_gm_id": (0, False), "mirror_ratios": (0, False),
         "spread_target_pct": (0, False), "fold_n_vds_v": (0, False), "fold_p_vds_v": (0, False),
     },
+    "latch": {key: (0, False) for key in LATCH_KEYS} | {
+        "reference_units": (1, True), "tail_units": (1, True), "diode_fingers": (1, True), "cross_fingers": (1, True)},
+    "output": {key: (0, False) for key, kind in OUTPUT_KEYS.items() if kind is not str} | {
+        "mirror_ratio": (1, True), "stages": (3, True)},
 }
 
 # Pairs of design keys whose first must not exceed the second
 ORDERED = {
     "divider": (("segments_min", "segments_max"), ("unit_w_min_um", "unit_w_max_um"),
                 ("unit_l_min_um", "unit_l_max_um"), ("pin_min_v", "pin_max_v")),
+    "latch": (("cross_fingers", "diode_fingers"),),
 }
 
 CHOICES = {"divider": {"body_scheme": ("substrate", "islands")}}
@@ -243,7 +260,10 @@ def design(path):
     found = {"divider": _section(path, data, "divider", DIVIDER_KEYS), "file": str(path)}
     if "input_stage" in data:
         found["input_stage"] = _section(path, data, "input_stage", INPUT_STAGE_KEYS)
-    for name in ("divider", "input_stage"):
+    for name, keys in (("latch", LATCH_KEYS), ("output", OUTPUT_KEYS)):
+        if name in data:
+            found[name] = _section(path, data, name, keys)
+    for name in ("divider", "input_stage", "latch", "output"):
         if name in found:
             _check_ranges(path, name, found[name])
     return found

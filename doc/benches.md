@@ -9,7 +9,7 @@ Sign-off runs two benches of the project on the extracted cells at every corner 
 
 ## Stress bench
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The latch that will load OUTH and OUTL is not built, so in its place each output has 100 kohm to VDD / 2, more than the 10 to 20 kohm that a diode-connected latch input would present at the folding currents, so the outputs swing at least as far as they will with the latch.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. canrx_latch and canrx_output load OUTH and OUTL as the receiver joins them, and the bench names them too, so their devices are stressed with the rest (their schematics until they are drawn). A netlist that holds the stage without the latch and output, as some test cases do, gets 100 kohm from each output to VDD / 2 in their place, which lets the outputs swing at least as far as the latch's 26 kohm loads will.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -42,7 +42,7 @@ device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V
 
 ### One sweep a state
 
-Each state's grid is one back-and-forth DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL, so that CANH runs up a row, CANL steps by 0.5 V, and CANH runs back down. Every point is one 0.5 V step of one pin from the point before it, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
+Each state's grid is one DC sweep of an index. Two piecewise-linear tables of that index drive CANH and CANL along the diagonals of equal bus differential, up one diagonal and down the next, from CANH - CANL = -19 V to 19 V. Along a diagonal both pins step by 0.5 V together, and one pin steps by 0.5 V to reach the next diagonal, so ngspice reaches each point from its neighbour, and at every whole index the pins sit exactly on grid values. Because the differential never falls along the sweep, the comparator switches once in each state's grid, where the differential passes its threshold between 0.5 V and 1 V. Each switch is a jump that Newton cannot follow, and the earlier order, row by row, crossed the threshold in every row: a trial of that order at tt with the latch and output attached fell back to ngspice's transient operating point at 7 points before it was stopped, partway through its first grid. The bench reads the pin voltages of every point back from the raw file and fails, naming the state and the point, when a state's sweep misses a grid point, visits one twice or leaves the grid. Only the first point of each grid and the operating point of each pin step are solved from nothing (three or four gmin-stepping runs a corner, each completed). The earlier nested sweep (`dc VH -3 16 0.5 VL -3 16 0.5`) sent CANH from 16 V back to -3 V at the head of every row, where ngspice needed gmin stepping 66 to 134 times a corner.
 
 | figure, old nested sweep / one sweep a state | tt | ss_hot | ff_cold | sf_cold | fs_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -116,3 +116,52 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | missing_nmos_pair_ring | the input stage's layout generator leaves out the NMOS pair's ring | the guard-ring check |
 
 doc/design_review.rst keeps the design review's findings and the test or pending row that covers each.
+
+## Receiver thresholds and hysteresis
+
+benches/threshold.sp holds vth_dominant, vth_recessive, hysteresis, hysteresis_typical and the three _mc rows. It joins canrx_divider, canrx_bias, canrx_input_stage, canrx_latch and canrx_output as the receiver does, feeds VDD and VREFP from the corner's supply, and splits the bus differential about the row's common mode (vcm).
+
+A sweep of the differential itself would have to jump to the other branch where each branch ends, and ngspice's restart from zero there failed gmin stepping, source stepping and its transient operating point at tt and -2 V. The deck therefore sweeps a path voltage and sets the differential to that path less 3 V times DOM over VDD. On either branch DOM sits at a rail, so the differential follows the path. Between the branch ends the path carries DOM across the supply while the differential goes back by the hysteresis. Every path voltage then has exactly one solution, as long as DOM moves by more than VDD / 3 per volt of differential between the branch ends (3.5 V/V to 3.7 V/V on the provisional latch), and the sweep continues from point to point along the whole curve. The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV) and 20 mV steps between. The dominant threshold is the highest differential before the curve turns back, and the recessive threshold the lowest after it.
+
+| check on the curve | must hold |
+| --- | --- |
+| RXD on the recessive branch up to its end | above VDD / 2 |
+| RXD on the dominant branch | below VDD / 2 |
+| RXD past each threshold, where a sweep of the differential lands after the jump | within 10 % of its rail |
+| largest move of DOM between neighbouring points | under 10 % of VDD (a 20 mV step moves it 1 % to 2 %) |
+
+A DC branch can end where no transient reaches, so one transient then starts from the recessive state at 400 mV and holds the differential for 0.5 us at each of four levels. 10 mV short of the dominant threshold RXD must stay high, and 10 mV past it RXD must fall within the hold and stay low through the next hold, 10 mV over the recessive threshold. 10 mV under the recessive threshold RXD must rise within the hold and stay high to the end. The transient takes steps of at most 2 ns, Gear integration and 0.1 fF from every node to ground (`.option cshunt`), because with larger steps, trapezoidal integration or no cshunt some transients ended with a time step too small at the divider's island diodes as RXD switched.
+
+| printed | meaning |
+| --- | --- |
+| dom_mv, rec_mv | the DC branch ends |
+| curve_ok | 1 where the curve passed every check above |
+| dom_short_ok, dom_past_ok, rec_past_ok | 1 for each bracket that held |
+| dom_fall_ns, rec_rise_ns | RXD's edge after the ramp crossed the branch end, about 1e9 where RXD never crossed |
+| vth_dom_mv, vth_rec_mv | the branch ends that their brackets confirm, 0 for one that they do not |
+| hyst_mv | vth_dom_mv minus vth_rec_mv, 0 where either is 0 |
+
+A curve without branch ends, such as the one of a latch whose feedback is reversed, prints every figure at 0 and runs no transient. After each run `build/venv/bin/python -m bierail.checks.threshold` reads the run's log. It prints `curve_solves`, the times ngspice solved the curve from zero, and prints every figure again at 0 where ngspice fell back to its transient operating point, where gmin and source stepping both failed, or where the curve was solved from zero more than three times. The first point is always solved from zero. Because every path voltage has one solution, a restart lands where continuation would have, and one is accepted where the curve turns off each branch (sf_cold and 4 V takes two). The deck uses `.option noopiter`, so that every restart shows in the log as gmin stepping.
+
+You can run the bench alone on the schematics, or its tests:
+
+    taskset -c 2,3 signoff sim signoff/canrx.toml threshold --schematic --corner tt
+    build/venv/bin/python -m pytest -s tests/test_threshold_bench.py tests/test_threshold_ramp.py tests/test_threshold_log.py
+
+The thresholds and hysteresis of the sized cells on the schematics, dominant / recessive / hysteresis in mV, from `signoff sim signoff/canrx.toml threshold --schematic` at commit 0475520:
+
+| corner | -2 V | 0 V | 2.5 V | 5 V | 7 V |
+| --- | --- | --- | --- | --- | --- |
+| tt | 731.1 / 661.1 / 70.0 | 768.9 / 693.1 / 75.9 | 708.4 / 645.4 / 63.0 | 707.3 / 640.7 / 66.5 | 706.6 / 640.5 / 66.1 |
+| ss_hot | 677.5 / 589.5 / 88.0 | 718.5 / 622.5 / 96.0 | 654.9 / 576.9 / 78.0 | 653.2 / 571.8 / 81.4 | 652.5 / 571.3 / 81.2 |
+| ff_cold | 788.1 / 730.6 / 57.5 | 826.9 / 764.6 / 62.3 | 764.4 / 710.7 / 53.7 | 763.7 / 706.2 / 57.5 | 763.2 / 706.0 / 57.1 |
+| sf_cold | 661.2 / 605.6 / 55.6 | 679.1 / 621.1 / 58.1 | 641.4 / 591.8 / 49.5 | 643.7 / 586.0 / 57.7 | 643.4 / 585.9 / 57.5 |
+| fs_hot | 819.7 / 726.7 / 93.0 | 862.9 / 762.8 / 100.2 | 779.8 / 696.3 / 83.5 | 773.4 / 693.0 / 80.4 | 772.7 / 692.0 / 80.8 |
+
+Over all 11 common modes the dominant threshold lies from 641.4 mV to 862.9 mV, the recessive from 571.3 mV to 764.6 mV and the hysteresis from 49.5 mV to 100.2 mV, so vth_dominant, vth_recessive, hysteresis and hysteresis_typical (63.0 mV to 70.0 mV) are met on the schematics, and every bracket holds. `bierail verify --receiver --values` on that run finds the record's thresholds within 5.1 mV (dominant) and 10.9 mV (recessive, fs_hot at 0 V), and its hysteresis within 13 %.
+
+On the provisional hand-sized latch of commit 5b1244d no recessive bracket held. 10 mV under the recessive branch end RXD pulsed high and fell back, because the steering switches' gates swung rail to rail within a nanosecond and coupled more into OUTH and OUTL than the few mV by which the stage had passed its threshold. The sized output drives DOM and DOMB through weak inverters into a gate capacitance each, whose edges take tens of ns.
+
+Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V, the same run) 85 of the 90 runs read the dominant threshold from 637.5 mV to 789.8 mV, the recessive from 574.0 mV to 727.9 mV and the hysteresis from 59.6 mV to 77.2 mV. Five runs fail their brackets and read 0 (tt and -2 V, samples 3, 12, 18 and 19, and 2.5 V sample 19), so the three _mc rows stay on signoff/pending. In sample 3 the DC curve runs from the dominant branch through a stretch where RXD already reads dominant while DOM lies between the rails, because the weak steering drivers switch at another input level than the chain's second inverter. The curve's lowest point on that stretch, 676.8 mV, is the recessive branch end that the bench reads, but a 2.5 mV/us ramp turns RXD high at 690.5 mV, and the bracket 10 mV over 676.8 mV sees RXD rise. The thresholds that a transient reaches lie inside the specification's window, but the bench reports what it can confirm.
+
+signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 9 minutes 58 s, about 8 s a run. The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one. On the provisional latch the dominant ends lay 2.3 mV to 3.2 mV above the ramp's fall, more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
