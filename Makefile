@@ -99,11 +99,10 @@ centroids: layouts
 verify: size netlists
 	$(BIERAIL) verify --record $(RECORD) --cells build/cells
 
-# the latch and output's predictions: the core current against its own run, the thresholds and hysteresis against
-# the threshold bench of the last signoff run
+# the latch and output's predictions: the core current against its own run. The thresholds and hysteresis are held
+# against the threshold bench with --values once that bench runs in sign-off.
 verify-receiver: size netlists
-	$(BIERAIL) verify --receiver --record $(RECORD) --cells build/cells --values build/signoff/canrx/spec/values.csv \
-		--out build/verify_receiver
+	$(BIERAIL) verify --receiver --record $(RECORD) --cells build/cells --out build/verify_receiver
 
 # the same on the netlists that sign-off extracts from the layouts
 verify-extracted: size extract

@@ -24,7 +24,10 @@ EL CANL CM D 0 -0.5
 * Steps of 2 mV and 5 mV there needed restarts at sf_cold and 7 V.
 VSTEP STEP 0 0
 BPATH PATH 0 v = pwl(v(step), 0, 0.4, 5, 0.45, 505, 0.95, 630, 3.45, 1130, 3.95, 1135, 4.0)
-VTRACE TRACE 0 1
+* The trace starts at the first point's next step, so that the first point is solved without the loop from DOM back
+* to the differential. With it, gmin and source stepping both failed there on the extracted cells, and ngspice fell
+* back to its transient operating point.
+BTRACE TRACE 0 v = min(v(step), 1)
 VRAMP RAMP 0 dc 0 pwl(0 0 1u 0)
 BD D 0 v = v(path) + v(ramp) - 3 * v(trace) * v(dom) / v(vdd)
 
@@ -120,7 +123,7 @@ set half = "$&half"
 
 * Brackets, one transient from the recessive state at 400 mV: 0.5 us held 10 mV short of the dominant threshold,
 * where RXD must stay high, then 0.5 us held 10 mV past it, where it must fall, and the same about the recessive
-* threshold. The ramp source adds to the path's first point, with the curve's trace off.
+* threshold. The ramp source adds to the path's first point, where the curve's trace is off.
 if curve_ok > 0
   let dom_far = (dom_mv - 440) / 1000
   let dom_short = (dom_mv - 410) / 1000
@@ -128,7 +131,6 @@ if curve_ok > 0
   let rec_far = (rec_mv - 360) / 1000
   let rec_short = (rec_mv - 390) / 1000
   let rec_past = (rec_mv - 410) / 1000
-  alter VTRACE dc=0
   alter @vramp[pwl] = [ 0 0 200n $&dom_far 400n $&dom_short 900n $&dom_short 1.1u $&dom_past 1.6u $&dom_past 1.7u $&rec_far 1.9u $&rec_short 2.4u $&rec_short 2.6u $&rec_past 3.1u $&rec_past ]
 
   * At most 2 ns a step: with 10 ns and 20 ns the step that met the latch's first move failed to converge at

@@ -164,4 +164,6 @@ On the provisional hand-sized latch of commit 5b1244d no recessive bracket held.
 
 Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V, the same run) 85 of the 90 runs read the dominant threshold from 637.5 mV to 789.8 mV, the recessive from 574.0 mV to 727.9 mV and the hysteresis from 59.6 mV to 77.2 mV. Five runs fail their brackets and read 0 (tt and -2 V, samples 3, 12, 18 and 19, and 2.5 V sample 19), so the three _mc rows stay on signoff/pending. In sample 3 the DC curve runs from the dominant branch through a stretch where RXD already reads dominant while DOM lies between the rails, because the weak steering drivers switch at another input level than the chain's second inverter. The curve's lowest point on that stretch, 676.8 mV, is the recessive branch end that the bench reads, but a 2.5 mV/us ramp turns RXD high at 690.5 mV, and the bracket 10 mV over 676.8 mV sees RXD rise. The thresholds that a transient reaches lie inside the specification's window, but the bench reports what it can confirm.
 
-signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 9 minutes 58 s, about 8 s a run. The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one. On the provisional latch the dominant ends lay 2.3 mV to 3.2 mV above the ramp's fall, more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
+The bench is not in sign-off yet. On the cells that signoff extracts with R and C, one run at tt and 2.5 V takes 66 s on one core, 32 s for the curve and 34 s for the brackets, where the plan allows 10 s, so its 145 runs would take about 80 minutes of CI's 60 on two cores. Until the run is that fast, the threshold rows stay on signoff/pending with their figures from the schematics, and you run the bench by hand as shown above. The first point of the curve is solved with the trace off, because with the loop from DOM back to the differential closed gmin and source stepping both failed there on the extracted cells.
+
+On the schematics signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 9 minutes 58 s, about 8 s a run. The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one. On the provisional latch the dominant ends lay 2.3 mV to 3.2 mV above the ramp's fall, more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
