@@ -1,5 +1,7 @@
 # Threshold bench and ramp runs for the tests
 
+from bierail.checks import crossing as crossing_check
+from bierail.checks import threshold
 from bierail.sim import ngspice
 
 CELLS = ("canrx_divider", "canrx_bias", "canrx_input_stage", "canrx_latch", "canrx_output")
@@ -34,6 +36,20 @@ def ramp(root, corner, vcm, dom_mv, rec_mv, folder, seed=None):
           + (f", mismatch seed {seed}" if seed else ""))
     params = f"dom_mv={dom_mv:.4f} rec_mv={rec_mv:.4f}"
     return ngspice.run(deck(root, corner, vcm, text, None, seed is not None, params), folder, seed=seed or 1)
+
+
+def crossings(root, corner, vcm, folder, latch=None, output=None):
+    """Each crossing's edges and the steering nodes' excursion from benches/crossing.sp, with the log check's
+    findings."""
+    text = (root / "benches/crossing.sp").read_text()
+    print(f"benches/crossing.sp at {corner.name}, {vcm:g} V" + (f", latch {latch}" if latch else "")
+          + (f", output {output}" if output else ""))
+    ngspice.run(deck(root, corner, vcm, text, latch, output=output), folder)
+    log, sent = (folder / "run.out").read_text(), (folder / "deck.sp").read_text()
+    problems, _ = threshold.problems(log, sent)
+    lines = crossing_check.measure(log, crossing_check.read_data(folder / crossing_check.DATA))
+    print("\n".join(f"  {line}" for line in lines))
+    return ngspice.figures("\n".join(lines)), problems
 
 
 def single(found, name):
