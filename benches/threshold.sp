@@ -13,23 +13,24 @@ VCM CM 0 {vcm}
 EH CANH CM D 0 0.5
 EL CANL CM D 0 -0.5
 
-* Differential: a path voltage less 3 V times DOM over VDD, so that one sweep follows the whole hysteresis curve.
-* A sweep of the differential itself must jump to the other branch where a branch ends, and ngspice's restart
-* from zero there failed gmin stepping, source stepping and its transient operating point at tt and -2 V.
-* On either branch DOM sits at a rail and the differential follows the path. Between the branch ends the path
-* carries DOM across the supply while the differential goes back by the hysteresis. Each path voltage has
-* exactly one solution while DOM moves by more than VDD / 3 per volt of differential between the branch ends;
-* the provisional latch moves it by at least 3.5 V/V.
+* Differential: a path voltage less 3 V times the state, (DOM - DOMB + VDD) / 2 VDD, so that one sweep follows the
+* whole hysteresis curve. A sweep of the differential itself must jump to the other branch where a branch ends, and
+* ngspice's restart from zero there failed gmin stepping, source stepping and its transient operating point at tt
+* and -2 V. On either branch the state sits at 0 or 1 and the differential follows the path. Between the branch ends
+* the path carries the state across while the differential goes back by the hysteresis. Each path voltage has
+* exactly one solution while the state moves by more than 1/3 per volt of differential between the branch ends.
+* DOM alone will not do: the steering drivers switch DOM and then DOMB, and where DOMB moves with DOM still, a
+* path on DOM alone held several solutions and failed to converge at ff_cold and 7 V.
 * The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV) and 20 mV steps between.
 * Steps of 2 mV and 5 mV there needed restarts at sf_cold and 7 V.
 VSTEP STEP 0 0
 BPATH PATH 0 v = pwl(v(step), 0, 0.4, 5, 0.45, 505, 0.95, 630, 3.45, 1130, 3.95, 1135, 4.0)
-* The trace starts at the first point's next step, so that the first point is solved without the loop from DOM back
-* to the differential. With it, gmin and source stepping both failed there on the extracted cells, and ngspice fell
+* The trace starts at the first point's next step, so that the first point is solved without the loop from the
+* state back to the differential. With it, gmin and source stepping both failed there on the extracted cells, and ngspice fell
 * back to its transient operating point.
 BTRACE TRACE 0 v = min(v(step), 1)
 VRAMP RAMP 0 dc 0 pwl(0 0 1u 0)
-BD D 0 v = v(path) + v(ramp) - 3 * v(trace) * v(dom) / v(vdd)
+BD D 0 v = v(path) + v(ramp) - 1.5 * v(trace) * (v(dom) - v(domb) + v(vdd)) / v(vdd)
 
 * Gear integration: trapezoidal rings on RXD after each edge, and at tt and -2 V that ringing ended the transient
 * with a time step too small at the divider's island diodes. cshunt puts 0.1 fF from every node to ground: without
@@ -40,7 +41,7 @@ BD D 0 v = v(path) + v(ramp) - 3 * v(trace) * v(dom) / v(vdd)
 .option klu rshunt=1e12 cshunt=1e-16 itl2=100 noopiter method=gear trtol=1
 
 .control
-save v(d) v(dom) v(rxd) v(vdd)
+save v(d) v(dom) v(domb) v(rxd) v(vdd)
 echo "point: hysteresis curve, differential 400 mV to 1000 mV and back on either branch"
 dc VSTEP 0 1135 1
 let vid = 1000 * v(d)
@@ -48,9 +49,10 @@ let rxd = v(rxd)
 let half = v(vdd)[0] / 2
 let n = length(vid)
 
-* largest move of DOM between neighbouring points, as a fraction of VDD: a jump to another part of the curve
-* moves it by far more than the 1 % to 2 % of a 20 mV step of the path
-let curve_jump = vecmax(abs(v(dom)[1, n - 1] - v(dom)[0, n - 2])) / (2 * half)
+* largest move of the state between neighbouring points: a jump to another part of the curve moves it by far
+* more than the 0.7 % of a 20 mV step of the path
+let state = (v(dom) - v(domb) + v(vdd)) / (2 * v(vdd))
+let curve_jump = vecmax(abs(state[1, n - 1] - state[0, n - 2]))
 
 * find the branch ends: the last point before vid first falls 3 mV below its running maximum, and the last
 * point before it then rises 3 mV above its running minimum

@@ -159,7 +159,8 @@ LATCH_KEYS = {
 OUTPUT_KEYS = {
     "mirror_ratio": int, "mirror_p_gm_id": float, "load_pf": float, "stages": int, "last_edge_ns": float,
     "first_n_um": float, "chain_l_n_um": float, "chain_l_p_um": float, "edge_corner": str,
-    "steer_driver_l_um": float, "steer_capacitor_um": float,
+    "steer_driver_p_ratio": float, "steer_resistor_kohm": float, "steer_resistor_w_um": float,
+    "steer_capacitor_um": float,
 }
 
 

@@ -365,6 +365,43 @@ signoff/pending that stands for it is named instead.
        offset deck takes 30 s to 49 s.
      - tests/test_verify.py (the two-level solve against a sweep every 2 mV, within 10 uV), CI's own time with
        R and C on every cell
+   * - R35
+     - A bench that signoff runs can pass on a point that ngspice reached only through its transient fallback,
+       because signoff voids a run on an ngspice error alone.
+     - serious
+     - The threshold and crossing benches read their own logs in a post script and print their figures at 0 on a
+       fallback. The gm and rin benches have no such check yet.
+     - tests/test_threshold_log.py, tests/test_crossing.py; bierail:miss:bench_fallback_gm_rin (pending)
+   * - R36
+     - A fallback in a corner deck of ``bierail verify`` or in the stress bench names no point, only an analysis,
+       the same for every state and step.
+     - moderate
+     - Not mended: neither the decks of bierail/checks/verify.py nor those of bierail/checks/stress.py echo a
+       point before their analyses.
+     - bierail:miss:point_echo (pending)
+   * - R37
+     - Fallback tests accepted any failure, a missing ngspice or a syntax error among them.
+     - moderate
+     - Each test reads its message.
+     - tests/test_verify.py (test_sf_cold_without_the_shunts_fails, test_pair_rows_need_device_names)
+   * - R38
+     - The stress bench's comment says that the operating point before each pin step takes the altered dc values,
+       where ngspice starts the transient from the PWL value at time 0.
+     - minor
+     - Not mended: the comment and the alters are still in bierail/checks/stress.py.
+     - bierail:miss:stress_step_comment (pending)
+   * - R39
+     - Each pytest worker forks a process pool as large as the usable cores, four processes on two cores, and a
+       fork in a threaded parent can hang.
+     - minor
+     - Not mended: bierail/parallel.py sizes the pool by the usable cores and forks.
+     - bierail:miss:pool_in_pytest_workers (pending)
+   * - I28
+     - Slow bus crossings pulsed RXD: the steering drivers kicked DOM and DOMB past the rails, and the steering
+       switches' channel charge pushed the outputs back.
+     - serious
+     - RC steering drivers, and neutralising dummies on OUTH and OUTL.
+     - rows slow_crossing_dominant and slow_crossing_recessive, tests/test_crossing.py
 
 The same review left three findings without a number. The guard-ring check passed a ring whose only tie was a
 text label on its own Metal1, and a p+ ring with nSD drawn over it. Both are now failing cases in

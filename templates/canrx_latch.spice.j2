@@ -22,4 +22,9 @@ XRLL OUTL vref VSS rppd w={{ load.w }} l={{ load.l }} b=0 m=1
 {{- mos("XMHT", "ht", "VBP", "VDD", "VDD", devices.hysteresis_source) }}
 {{- mos("XMH1", "OUTH", "DOM", "ht", "ht", devices.steer) }}
 {{- mos("XMH2", "OUTL", "DOMB", "ht", "ht", devices.steer) }}
+* Neutralising dummies: a switch-sized device on each output, gated by the other output's steering signal. A switch
+* in triode gives up or takes its channel charge as its gate moves, before its current changes, and pushes the
+* outputs back towards the old state; each dummy puts the same charge on the other output.
+{{- mos("XMN1", "OUTL", "DOM", "OUTL", "ht", devices.steer) }}
+{{- mos("XMN2", "OUTH", "DOMB", "OUTH", "ht", devices.steer) }}
 .ends canrx_latch

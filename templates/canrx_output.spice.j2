@@ -15,13 +15,14 @@
 {{- mos("XI" ~ loop.index ~ "N", stage.out, stage.input, "VSS", "VSS", stage.n) }}
 {{- mos("XI" ~ loop.index ~ "P", stage.out, stage.input, "VDD", "VDD", stage.p) }}
 {%- endfor %}
-* steering drivers: weak inverters from the chain into a gate capacitance each, so that DOM and DOMB move over tens
-* of ns. A rail-to-rail edge in a nanosecond on the steering gates couples into OUTH and OUTL more than the few mV
-* by which the stage has passed its threshold, and pulls the latch back to its old state.
-{{- mos("XS1N", "DOM", "n1", "VSS", "VSS", devices.steer_driver_n) }}
-{{- mos("XS1P", "DOM", "n1", "VDD", "VDD", devices.steer_driver_p) }}
-{{- mos("XS2N", "DOMB", "n2", "VSS", "VSS", devices.steer_driver_n) }}
-{{- mos("XS2P", "DOMB", "n2", "VDD", "VDD", devices.steer_driver_p) }}
+* steering drivers: small inverters, each into an RC, so that DOM and DOMB move monotonically and within the rails.
+* A long-channel driver's gate couples the chain's edge into its output and pushes it past a rail the wrong way first.
+{{- mos("XS1N", "s1", "n1", "VSS", "VSS", devices.steer_driver_n) }}
+{{- mos("XS1P", "s1", "n1", "VDD", "VDD", devices.steer_driver_p) }}
+{{- mos("XS2N", "s2", "n2", "VSS", "VSS", devices.steer_driver_n) }}
+{{- mos("XS2P", "s2", "n2", "VDD", "VDD", devices.steer_driver_p) }}
+XRS1 s1 DOM VSS {{ steer_resistor.model }} w={{ steer_resistor.w }} l={{ steer_resistor.l }} b=0 m=1
+XRS2 s2 DOMB VSS {{ steer_resistor.model }} w={{ steer_resistor.w }} l={{ steer_resistor.l }} b=0 m=1
 {{- mos("XSC1", "VSS", "DOM", "VSS", "VSS", devices.steer_capacitor) }}
 {{- mos("XSC2", "VSS", "DOMB", "VSS", "VSS", devices.steer_capacitor) }}
 .ends canrx_output

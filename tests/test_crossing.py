@@ -179,3 +179,12 @@ def test_the_cells_before_the_mend_switch_more_than_once(root, spec, tmp_path):
     assert problems == []
     assert max(found["dom_edges"] + found["rec_edges"]) > 1
     assert found["steer_over_mv"][0] > 300
+
+
+@pytest.mark.parametrize("corner, vcm", [("tt", 7), ("ss_hot", -2)], ids=["tt_7V", "ss_hot_-2V"])
+def test_the_mended_cells_switch_once(root, spec, tmp_path, corner, vcm):
+    found, problems = thresholds.crossings(root, spec.corner(corner), vcm, tmp_path)
+    assert problems == []
+    assert found["dom_edges"] == [1, 1, 1]
+    assert found["rec_edges"] == [1, 1, 1]
+    assert found["steer_over_mv"][0] < 20

@@ -112,3 +112,23 @@ def test_even_chain_is_refused(spec, tmp_path):
         pytest.fail("build/gmid: no tables; run make tables")
     with pytest.raises(SizingError, match="stages = 4, but the chain needs an odd count"):
         output.size(spec, design)
+
+
+# Drivers are drawn in whole tabled fingers, so 2.99 gives a 2 um PMOS and 3 a 4 um one against the second
+# inverter's 2.5.
+@pytest.mark.parametrize("ratio, refused", [(2.99, True), (3.0, False)], ids=["just_short", "just_past"])
+def test_steering_driver_ratio_against_the_second_inverter(spec, ratio, refused):
+    design = dict(config.design(ROOT / "design/canrx.toml"), record=str(ROOT / "design/canrx.sizing.json"),
+                  tables="build/gmid")
+    design["output"] = dict(design["output"], steer_driver_p_ratio=ratio)
+    if not (ROOT / "build/gmid").is_dir():
+        pytest.fail("build/gmid: no tables; run make tables")
+    print(f"  driver ratio {ratio:g} against the second inverter's 2.5")
+    if refused:
+        with pytest.raises(SizingError, match=r"ratio 2 in whole fingers, which must exceed the second inverter's \(2.5\)"):
+            output.size(spec, design)
+    else:
+        sized = output.size(spec, design)[0]
+        second_n, second_p = sized.chain[1]
+        assert second_p.w_um / second_n.w_um == 2.5
+        assert sized.devices["steer_driver_p"].w_um / sized.devices["steer_driver_n"].w_um == 4

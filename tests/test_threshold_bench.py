@@ -40,8 +40,9 @@ def test_a_recessive_bracket_that_fails(root, spec, tmp_path):
 
 
 def test_brackets_that_pass_keep_the_dc_figures(root, spec, tmp_path):
+    # the provisional latch has no neutralising dummies, so it runs with the output it was sized against
     found, _ = thresholds.bench(root, spec.corner(TYPICAL[0]), TYPICAL[1], tmp_path,
-                                latch="latch_small_steering.spice")
+                                latch="latch_small_steering.spice", output="output_long_drivers.spice")
     dom, rec = thresholds.single(found, "dom_mv"), thresholds.single(found, "rec_mv")
     print(f"  branch ends {dom:.3f} mV and {rec:.3f} mV, hysteresis {thresholds.single(found, 'hyst_mv'):.3f} mV")
     for name in ("curve_ok", "dom_short_ok", "dom_past_ok", "rec_past_ok"):

@@ -9,9 +9,9 @@ SEEDS = (1, 2, 3, 4, 5)
 POINTS = [("tt", 2.5, None), ("ff_cold", -2, None), ("sf_cold", 7, None)] + [("tt", 2.5, seed) for seed in SEEDS]
 IDS = [f"{corner}_{vcm:g}V" + (f"_seed_{seed}" if seed else "") for corner, vcm, seed in POINTS]
 
-# Points whose recessive DC branch end lies more than AGREEMENT_MV below the ramp's RXD rise: the listed miss
-# bierail:miss:threshold_recessive_fold. A point that agrees again fails, so that it leaves the list.
-RECESSIVE_MISSES = {"tt_2.5V_seed_3"}
+# Points whose recessive DC branch end lies more than AGREEMENT_MV below the ramp's RXD rise, each a listed miss on
+# signoff/pending. A point that agrees again fails, so that it leaves the list.
+RECESSIVE_MISSES = set()
 
 
 @pytest.mark.parametrize("corner, vcm, seed", POINTS, ids=IDS)
@@ -31,6 +31,6 @@ def test_dc_thresholds_against_a_slow_ramp(root, spec, tmp_path, corner, vcm, se
     agrees = abs(ramp_rec - rec) <= AGREEMENT_MV
     if point in RECESSIVE_MISSES:
         assert not agrees, f"{point} agrees within {AGREEMENT_MV} mV: take it out of RECESSIVE_MISSES"
-        pytest.xfail(f"listed miss bierail:miss:threshold_recessive_fold: the recessive branch end lies "
+        pytest.xfail(f"listed miss on signoff/pending: the recessive branch end lies "
                      f"{ramp_rec - rec:.2f} mV below the ramp's RXD rise")
     assert agrees

@@ -292,7 +292,7 @@ def predict(latch, stage, divider, spec, design, folder=TABLES):
 
 def outputs_capacitance(latch, stage, corner, branches, kit_name, folder=TABLES):
     """Capacitance in F on each summing output: the load resistor's end, the stage's cascode drains, the decision
-    pair's gate and the steering switch's drain."""
+    pair's gate, the steering switch's drain and its neutralising dummy, taken at the switch's gate capacitance."""
     ntable, ptable = stage_sizing._table(NMOS, corner, folder), stage_sizing._table(PMOS, corner, folder)
     unit = stage_sizing.bias_current(stage, corner, folder)
     cascode_n = at_current(ntable, corner, stage.devices["cascode_n"], stage.cascode_ratio * unit, 0.6)
@@ -301,7 +301,7 @@ def outputs_capacitance(latch, stage, corner, branches, kit_name, folder=TABLES)
     steer = at_current(ptable, corner, latch.devices["steer"], max(branches["hysteresis"], 1e-9), 1.0)
     resistor = kit.rppd(kit_name)
     return (resistor.end_farad(latch.load["w_um"], latch.load["l_um"]) + cascode_n["cgd"] + cascode_p["cgd"]
-            + pair["cgg"] + steer["cgd"])
+            + pair["cgg"] + steer["cgd"] + steer["cgg"])
 
 
 def compare_forms(latch, stage, divider, spec, design, folder=TABLES):

@@ -17,6 +17,8 @@ CELL = "canrx_output"
 # tabled finger widths, the widest that fits a device
 FINGERS_UM = (1.0, 2.0, 5.0, 10.0)
 
+STEER_RESISTOR = "rhigh"
+
 # the delay model's time step and how long it waits for a switch
 STEP_S = 0.02e-9
 REACH_S = 400e-9
@@ -34,6 +36,7 @@ class Output:
     devices: dict
     chain: list          # (NMOS, PMOS) a stage, first to last
     mirror_ratio: int
+    steer_resistor: dict  # rhigh w_um and l_um
 
 
 def finger_for(width_um):
@@ -113,12 +116,43 @@ def size(spec, design):
         n = last_n if index == stages - 1 else whole(NMOS, width, found["chain_l_n_um"])
         p = whole(PMOS, n.w_um * p_per_n, found["chain_l_p_um"])
         chain.append((n, p))
-    # steering drivers: long weak inverters into a square gate capacitance each
-    driver_l, capacitor = found["steer_driver_l_um"], found["steer_capacitor_um"]
-    devices = {"mirror_n": mirror_n, "mirror_p": mirror_p,
-               "steer_driver_n": Device(NMOS, 1.0, driver_l, 1), "steer_driver_p": Device(PMOS, 1.0, driver_l, 1),
+    # steering drivers: the first inverter's NMOS under a stronger PMOS, each into an rhigh resistor and a square
+    # gate capacitance
+    capacitor = found["steer_capacitor_um"]
+    driver_n, driver_p = steer_drivers(chain, found)
+    devices = {"mirror_n": mirror_n, "mirror_p": mirror_p, "steer_driver_n": driver_n, "steer_driver_p": driver_p,
                "steer_capacitor": Device(NMOS, capacitor, capacitor, 1)}
-    return Output(devices, chain, found["mirror_ratio"]), latch, stage, divider, record
+    resistor = steer_resistor(spec, found)
+    return Output(devices, chain, found["mirror_ratio"], resistor), latch, stage, divider, record
+
+
+def steer_drivers(chain, found):
+    """The DOM and DOMB drivers' NMOS and PMOS. The PMOS is stronger against its NMOS than the second inverter's, so
+    that DOM starts to move as n1 falls before n2 switches RXD. Otherwise RXD reads dominant on the DC curve before
+    the steering has moved, and the threshold bench's curve check fails."""
+    ratio = found["steer_driver_p_ratio"]
+    second_n, second_p = chain[1]
+    second = second_p.w_um / second_n.w_um
+    driver_n = chain[0][0]
+    driver_p = whole(PMOS, driver_n.w_um * ratio, found["chain_l_p_um"])
+    drawn = driver_p.w_um / driver_n.w_um
+    if drawn <= second:
+        raise SizingError(f"output: steer_driver_p_ratio = {ratio:g} gives drivers of PMOS to NMOS width ratio "
+                          f"{drawn:g} in whole fingers, which must exceed the second inverter's ({second:g}), so that "
+                          f"DOM moves before RXD switches")
+    return driver_n, driver_p
+
+
+def steer_resistor(spec, found):
+    """The steering resistor's rhigh width and length for its resistance at the typical corner and 27 C."""
+    model = kit.resistor(spec.kit, STEER_RESISTOR)
+    width = found["steer_resistor_w_um"]
+    ohm = found["steer_resistor_kohm"] * 1e3
+    length = (ohm - model.head_ohm(width)) / model.body_ohm(width, 1.0)
+    if length <= 0:
+        raise SizingError(f"output: an {STEER_RESISTOR} of {width:g} um has {model.head_ohm(width):.0f} ohm in its "
+                          f"heads alone, more than the {ohm:.0f} ohm steering resistor")
+    return {"w_um": width, "l_um": round(length, 2)}
 
 
 def _record(design):
@@ -344,6 +378,7 @@ def record(sized, spec, design, folder=None):
         "devices": {name: dev.record() for name, dev in sorted(output.devices.items())},
         "chain": [{"n": n.record(), "p": p.record()} for n, p in output.chain],
         "mirror_ratio": output.mirror_ratio,
+        "steer_resistor": dict(output.steer_resistor),
         "predictions": {
             "corners": predictions,
             "core_current_worst": dict(zip(("corner", "ua"), worst(totals))),
@@ -370,6 +405,9 @@ def netlist_context(record):
         nodes = chain_nodes(len(section["chain"]))
         chain = [{"input": node_in, "out": node_out, "n": spice(stage["n"]), "p": spice(stage["p"])}
                  for (node_in, node_out), stage in zip(nodes, section["chain"])]
-        return {"devices": {name: spice(dev) for name, dev in section["devices"].items()}, "chain": chain}
+        resistor = section["steer_resistor"]
+        return {"devices": {name: spice(dev) for name, dev in section["devices"].items()}, "chain": chain,
+                "steer_resistor": {"model": STEER_RESISTOR, "w": f"{resistor['w_um']:g}u",
+                                   "l": f"{resistor['l_um']:g}u"}}
     except (KeyError, TypeError) as error:
         raise SizingError(f"sizing record has no usable output ({error!r})") from error

@@ -1,6 +1,6 @@
 # bierail
 
-bierail sizes and draws CAN bus receiver front ends on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). It builds gm/ID tables from batch ngspice runs, sizes each cell from the specification and the design targets, renders the netlists from templates and draws the layouts with laygo2 on the kit's PCells. The first block is the receiver canrx. A matched rppd divider squeezes the -3 V to 16 V bus pins into the supply, and its two taps drive a comparator with a constant-gm complementary input stage, a hysteresis latch and an inverter chain onto RXD. The divider, the bias and the input stage are sized, drawn and extracted today. The latch and the output stage are sized and simulated on their schematics. Their layouts and the assembled receiver are still open, and signoff/pending lists each of them.
+bierail sizes and draws CAN bus receiver front ends on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). It builds gm/ID tables from batch ngspice runs, sizes each cell from the specification and the design targets, renders the netlists from templates and draws the layouts with laygo2 on the kit's PCells. The first block is the receiver canrx. A matched rppd divider squeezes the bus pins into the supply. The pins stand -3 V to 16 V, powered or not, with edges no faster than 19 V in 1 us (a fall from 16 V to -3 V in 100 ns overstresses the pin-side island diodes). The divider's two taps drive a comparator with a constant-gm complementary input stage, a hysteresis latch and an inverter chain onto RXD. The divider, the bias and the input stage are sized, drawn and extracted today. The latch and the output stage are sized and simulated on their schematics. Their layouts and the assembled receiver are still open, and signoff/pending lists each of them.
 
 ## Setting up
 
@@ -116,7 +116,7 @@ Pin every long run with `taskset -c A,B` to the cores that you may use. Each ngs
 | canrx_input_stage and canrx_bias: sizing, layout, the gm bench and `bierail verify` | [doc/input_stage.md](doc/input_stage.md) |
 | gm/ID tables, the lookup and its accuracy | [doc/tables.md](doc/tables.md) |
 | the time that the table build takes | [doc/performance.md](doc/performance.md) |
-| the stress and rin benches, the guard-ring check and the planted faults | [doc/benches.md](doc/benches.md) |
+| the stress, rin and crossing benches, the guard-ring check and the planted faults | [doc/benches.md](doc/benches.md) |
 | the design review's findings and what covers each | [doc/design_review.rst](doc/design_review.rst) |
 
 ## Open items

@@ -1,15 +1,16 @@
 # Benches, checks and planted faults
 
-Sign-off runs two benches of the project on the extracted cells at every corner of the specification. rin holds the divider alone, and stress holds the divider with the bias and the input stage on its taps. The gm bench of the input stage is described in doc/input_stage.md.
+Sign-off runs three benches of the project on the extracted cells at every corner of the specification. rin holds the divider alone, stress holds the divider with the bias and the input stage on its taps, and crossing holds the whole receiver. The gm bench of the input stage is described in doc/input_stage.md.
 
 | bench | what it does | prints |
 | --- | --- | --- |
 | rin (benches/rin.sp) | steps each pin by 0.1 V around 2.5 V with the other held | rin_h_kohm, rin_l_kohm, match_pct |
+| crossing (benches/crossing.sp) | the DC hysteresis curve at one common mode, then slow crossings of both of its thresholds at 10, 3 and 1 mV/us | dom_edges and rec_edges, RXD's edges in each crossing, and steer_over_mv |
 | stress (`build/venv/bin/python -m bierail.checks.stress canrx_divider --layout build/gds/canrx_divider.gds`) | every point of a grid of CANH and CANL from -3 V to 16 V in 0.5 V steps in each of four supply states (below), then a step on each pin from 16 V to -3 V and back, 1 us each way with 5 us holds, the other pin at 2.5 V and both supplies at the corner's VDD | max_v (every terminal pair of every device over the four grids and the steps), STATE_max_v for each supply state, ends_max_v and res_body_max_v (grids only), step_max_v, junctions_left_out, junction_fwd_max_v, junction_fwd_current_ua, junction_rev_max_v, junction_rev_ratio, diode_fwd_max_v, and the junction check's verdict |
 
 ## Stress bench
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. canrx_latch and canrx_output load OUTH and OUTL as the receiver joins them, and the bench names them too, so their devices are stressed with the rest (their schematics until they are drawn). A netlist that holds the stage without the latch and output, as some test cases do, gets 100 kohm from each output to VDD / 2 in their place, which lets the outputs swing at least as far as the latch's 26 kohm loads will.
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The command attaches canrx_latch and canrx_output to OUTH and OUTL as the receiver joins them when the netlist holds both, but the bench in signoff/canrx.toml does not name them. Its netlist therefore holds no latch and no output, and each output gets 100 kohm to VDD / 2 in their place, which lets the outputs swing at least as far as the latch's 26 kohm loads will. The latch's and the output's own devices are not stressed in sign-off, and they exceed 3.6 V (canrx:spec:device_stress on signoff/pending).
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -38,7 +39,7 @@ The figures below are those of the `signoff run` in `.ci/run` on a clone of comm
 | junction_rev_ratio | 0.4460 | 0.4092 | 0.4798 | 0.4875 | 0.4035 |
 | diode_fwd_max_v | 2.0203 | 1.9410 | 2.1744 | 1.9378 | 2.1503 |
 
-device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V as well. The worst pair is the same bias device at every corner (Xbias.X10, from VDD to VSS), which carries the supply itself. It is set in the split_vdd grid at tt, ss_hot and sf_cold, and during a powered pin step at ff_cold and fs_hot, whose VDD is 3.6 V too. The divider's own worst pair is an R_A unit, from its VREFP end to its body on VSS, in the split_vrefp grid (3.5981 V to 3.5985 V). The worst reverse-biased junction is island isl_l7 with CANL at 16 V, at 40 % to 49 % of its breakdown. The junction check passes at every corner. At ss_hot and fs_hot the 14 island junctions are left out, as described below, so junction_fwd_current_ua is not measured there.
+These figures leave out the latch and the output, whose places the 100 kohm stand-ins take. On the divider, the bias and the input stage device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V as well. The worst pair is the same bias device at every corner (Xbias.X10, from VDD to VSS), which carries the supply itself. It is set in the split_vdd grid at tt, ss_hot and sf_cold, and during a powered pin step at ff_cold and fs_hot, whose VDD is 3.6 V too. The divider's own worst pair is an R_A unit, from its VREFP end to its body on VSS, in the split_vrefp grid (3.5981 V to 3.5985 V). The worst reverse-biased junction is island isl_l7 with CANL at 16 V, at 40 % to 49 % of its breakdown. The junction check passes at every corner. At ss_hot and fs_hot the 14 island junctions are left out, as described below, so junction_fwd_current_ua is not measured there.
 
 ### One sweep a state
 
@@ -121,14 +122,14 @@ doc/design_review.rst keeps the design review's findings and the test or pending
 
 benches/threshold.sp holds vth_dominant, vth_recessive, hysteresis, hysteresis_typical and the three _mc rows. It joins canrx_divider, canrx_bias, canrx_input_stage, canrx_latch and canrx_output as the receiver does, feeds VDD and VREFP from the corner's supply, and splits the bus differential about the row's common mode (vcm).
 
-A sweep of the differential itself would have to jump to the other branch where each branch ends, and ngspice's restart from zero there failed gmin stepping, source stepping and its transient operating point at tt and -2 V. The deck therefore sweeps a path voltage and sets the differential to that path less 3 V times DOM over VDD. On either branch DOM sits at a rail, so the differential follows the path. Between the branch ends the path carries DOM across the supply while the differential goes back by the hysteresis. Every path voltage then has exactly one solution, as long as DOM moves by more than VDD / 3 per volt of differential between the branch ends (3.5 V/V to 3.7 V/V on the provisional latch), and the sweep continues from point to point along the whole curve. The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV) and 20 mV steps between. The dominant threshold is the highest differential before the curve turns back, and the recessive threshold the lowest after it.
+A sweep of the differential itself would have to jump to the other branch where each branch ends, and ngspice's restart from zero there failed gmin stepping, source stepping and its transient operating point at tt and -2 V. The deck therefore sweeps a path voltage and sets the differential to that path less 3 V times the state (DOM - DOMB + VDD) / 2 VDD. On the recessive branch the state is 0 and on the dominant one 1, so the differential follows the path. Between the branch ends the path carries the state across while the differential goes back by the hysteresis. Every path voltage then has exactly one solution, as long as the state moves by more than 1/3 per volt of differential between the branch ends, and the sweep continues from point to point along the whole curve. DOM alone will not do, because the steering drivers move DOM and then DOMB, and where DOMB moves with DOM still a path on DOM alone holds several solutions (at ff_cold and 7 V it failed to converge there). The path takes 1 mV steps where a branch may end (differential 450 mV to 950 mV) and 20 mV steps between. The dominant threshold is the highest differential before the curve turns back, and the recessive threshold the lowest after it.
 
 | check on the curve | must hold |
 | --- | --- |
 | RXD on the recessive branch up to its end | above VDD / 2 |
 | RXD on the dominant branch | below VDD / 2 |
 | RXD past each threshold, where a sweep of the differential lands after the jump | within 10 % of its rail |
-| largest move of DOM between neighbouring points | under 10 % of VDD (a 20 mV step moves it 1 % to 2 %) |
+| largest move of the state between neighbouring points | under 0.1 (a 20 mV step of the path moves it about 0.007) |
 
 A DC branch can end where no transient reaches, so one transient then starts from the recessive state at 400 mV and holds the differential for 0.5 us at each of four levels. 10 mV short of the dominant threshold RXD must stay high, and 10 mV past it RXD must fall within the hold and stay low through the next hold, 10 mV over the recessive threshold. 10 mV under the recessive threshold RXD must rise within the hold and stay high to the end. The transient takes steps of at most 2 ns, Gear integration and 0.1 fF from every node to ground (`.option cshunt`), because with larger steps, trapezoidal integration or no cshunt some transients ended with a time step too small at the divider's island diodes as RXD switched.
 
@@ -143,27 +144,60 @@ A DC branch can end where no transient reaches, so one transient then starts fro
 
 A curve without branch ends, such as the one of a latch whose feedback is reversed, prints every figure at 0 and runs no transient. After each run `build/venv/bin/python -m bierail.checks.threshold` reads the run's log. It prints `curve_solves`, the times ngspice solved the curve from zero, and prints every figure again at 0 where ngspice fell back to its transient operating point, where gmin and source stepping both failed, or where the curve was solved from zero more than three times. The first point is always solved from zero. Because every path voltage has one solution, a restart lands where continuation would have, and one is accepted where the curve turns off each branch (sf_cold and 4 V takes two). The deck uses `.option noopiter`, so that every restart shows in the log as gmin stepping.
 
-You can run the bench alone on the schematics, or its tests:
+signoff/canrx.toml does not name the bench (see below), so you run it from a copy that does, with this entry:
 
-    taskset -c 2,3 signoff sim signoff/canrx.toml threshold --schematic --corner tt
+    [[bench]]
+    name = "threshold"
+    deck = "benches/threshold.sp"
+    post = "build/venv/bin/python -m bierail.checks.threshold"
+
+You can run it alone on the schematics, or its tests:
+
+    cp signoff/canrx.toml build/threshold.toml    # then add the bench below to build/threshold.toml
+    taskset -c 2,3 signoff sim build/threshold.toml threshold --schematic --corner tt
     build/venv/bin/python -m pytest -s tests/test_threshold_bench.py tests/test_threshold_ramp.py tests/test_threshold_log.py
 
-The thresholds and hysteresis of the sized cells on the schematics, dominant / recessive / hysteresis in mV, from `signoff sim signoff/canrx.toml threshold --schematic` at commit 0475520:
+The thresholds and hysteresis of the sized cells on the schematics, dominant / recessive / hysteresis in mV, from `signoff sim build/threshold.toml threshold --schematic` on the cells of the slow-crossing mend:
 
 | corner | -2 V | 0 V | 2.5 V | 5 V | 7 V |
 | --- | --- | --- | --- | --- | --- |
-| tt | 731.1 / 661.1 / 70.0 | 768.9 / 693.1 / 75.9 | 708.4 / 645.4 / 63.0 | 707.3 / 640.7 / 66.5 | 706.6 / 640.5 / 66.1 |
-| ss_hot | 677.5 / 589.5 / 88.0 | 718.5 / 622.5 / 96.0 | 654.9 / 576.9 / 78.0 | 653.2 / 571.8 / 81.4 | 652.5 / 571.3 / 81.2 |
-| ff_cold | 788.1 / 730.6 / 57.5 | 826.9 / 764.6 / 62.3 | 764.4 / 710.7 / 53.7 | 763.7 / 706.2 / 57.5 | 763.2 / 706.0 / 57.1 |
-| sf_cold | 661.2 / 605.6 / 55.6 | 679.1 / 621.1 / 58.1 | 641.4 / 591.8 / 49.5 | 643.7 / 586.0 / 57.7 | 643.4 / 585.9 / 57.5 |
-| fs_hot | 819.7 / 726.7 / 93.0 | 862.9 / 762.8 / 100.2 | 779.8 / 696.3 / 83.5 | 773.4 / 693.0 / 80.4 | 772.7 / 692.0 / 80.8 |
+| tt | 731.1 / 661.1 / 70.0 | 768.9 / 693.0 / 75.9 | 708.4 / 645.4 / 63.0 | 707.2 / 640.7 / 66.5 | 706.5 / 640.5 / 66.0 |
+| ss_hot | 677.4 / 589.4 / 88.0 | 718.4 / 622.5 / 96.0 | 654.8 / 576.8 / 78.0 | 653.1 / 571.7 / 81.4 | 652.4 / 571.3 / 81.1 |
+| ff_cold | 788.0 / 730.6 / 57.5 | 826.8 / 764.5 / 62.3 | 764.4 / 710.6 / 53.7 | 763.6 / 706.1 / 57.5 | 763.1 / 706.0 / 57.0 |
+| sf_cold | 661.2 / 605.5 / 55.6 | 679.1 / 621.0 / 58.1 | 641.3 / 591.8 / 49.5 | 643.6 / 585.9 / 57.7 | 643.4 / 585.9 / 57.5 |
+| fs_hot | 819.6 / 726.7 / 92.9 | 862.9 / 762.7 / 100.2 | 779.7 / 696.2 / 83.5 | 773.3 / 693.0 / 80.3 | 772.6 / 691.9 / 80.7 |
 
-Over all 11 common modes the dominant threshold lies from 641.4 mV to 862.9 mV, the recessive from 571.3 mV to 764.6 mV and the hysteresis from 49.5 mV to 100.2 mV, so vth_dominant, vth_recessive, hysteresis and hysteresis_typical (63.0 mV to 70.0 mV) are met on the schematics, and every bracket holds. `bierail verify --receiver --values` on that run finds the record's thresholds within 5.1 mV (dominant) and 10.9 mV (recessive, fs_hot at 0 V), and its hysteresis within 13 %.
+Over all 11 common modes the dominant threshold lies from 641.3 mV to 862.9 mV, the recessive from 571.3 mV to 764.6 mV and the hysteresis from 49.5 mV to 100.2 mV, so vth_dominant, vth_recessive, hysteresis and hysteresis_typical (63.0 mV to 70.0 mV) are met on the schematics, and every bracket holds. `bierail verify --receiver --values` was not run on this run.
 
-On the provisional hand-sized latch of commit 5b1244d no recessive bracket held. 10 mV under the recessive branch end RXD pulsed high and fell back, because the steering switches' gates swung rail to rail within a nanosecond and coupled more into OUTH and OUTL than the few mV by which the stage had passed its threshold. The sized output drives DOM and DOMB through weak inverters into a gate capacitance each, whose edges take tens of ns.
+Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V, the same run) all 90 runs hold their brackets and read the dominant threshold from 635.5 mV to 789.9 mV, the recessive from 574.7 mV to 728.0 mV and the hysteresis from 57.6 mV to 75.9 mV.
 
-Under mismatch (30 samples at tt and -2 V, 2.5 V and 7 V, the same run) 85 of the 90 runs read the dominant threshold from 637.5 mV to 789.8 mV, the recessive from 574.0 mV to 727.9 mV and the hysteresis from 59.6 mV to 77.2 mV. Five runs fail their brackets and read 0 (tt and -2 V, samples 3, 12, 18 and 19, and 2.5 V sample 19), so the three _mc rows stay on signoff/pending. In sample 3 the DC curve runs from the dominant branch through a stretch where RXD already reads dominant while DOM lies between the rails, because the weak steering drivers switch at another input level than the chain's second inverter. The curve's lowest point on that stretch, 676.8 mV, is the recessive branch end that the bench reads, but a 2.5 mV/us ramp turns RXD high at 690.5 mV, and the bracket 10 mV over 676.8 mV sees RXD rise. The thresholds that a transient reaches lie inside the specification's window, but the bench reports what it can confirm.
+The bench is not in sign-off yet. On the cells that signoff extracts with R and C, one run at tt and 2.5 V takes 66 s on one core, 32 s for the curve and 34 s for the brackets, where the plan allows 10 s, so its 145 runs would take about 80 minutes of CI's 60 on two cores. Until the run is that fast, the threshold rows stay on signoff/pending with their figures from the schematics, and you run the bench by hand as shown above. The first point of the curve is solved with the trace off, because with the loop from the state back to the differential closed gmin and source stepping both failed there on the extracted cells.
 
-The bench is not in sign-off yet. On the cells that signoff extracts with R and C, one run at tt and 2.5 V takes 66 s on one core, 32 s for the curve and 34 s for the brackets, where the plan allows 10 s, so its 145 runs would take about 80 minutes of CI's 60 on two cores. Until the run is that fast, the threshold rows stay on signoff/pending with their figures from the schematics, and you run the bench by hand as shown above. The first point of the curve is solved with the trace off, because with the loop from DOM back to the differential closed gmin and source stepping both failed there on the extracted cells.
+On the schematics signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On three cores they took 4 minutes 34 s. The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one, at tt and 2.5 V, ff_cold and -2 V, sf_cold and 7 V and five mismatch samples at tt, and all agree within 2 mV.
 
-On the schematics signoff makes 145 runs of the deck for these rows: one at each of the 55 corner and common-mode points, which hysteresis_typical shares, and 90 for the three _mc rows together. On two cores they took 9 minutes 58 s, about 8 s a run. The unit tests compare the DC branch ends with ramps through them, 10 mV/us on the dominant edge and 2.5 mV/us on the recessive one. On the provisional latch the dominant ends lay 2.3 mV to 3.2 mV above the ramp's fall, more than the 2 mV the tests allow (bierail:miss:threshold_dc_above_ramp).
+## Slow crossings
+
+benches/crossing.sp holds the project's own rows slow_crossing_dominant and slow_crossing_recessive, which signoff/canrx.toml adds to the specification's. A comparator with hysteresis must give exactly one RXD edge each time the bus differential passes a threshold, however slowly it passes, because a CAN controller counts every edge. The deck joins the five cells as the receiver does, with VREFP on VDD, each bus pin driven through 50 ohm and 15 pF on RXD, at -2 V and 7 V common mode and every corner. It first traces the DC hysteresis curve as benches/threshold.sp does and takes its two branch ends. One transient then crosses each of them six times, at 10, 3 and 1 mV/us in turn: 0.3 us from the other side to 2 mV short of the branch end, the slow ramp to 2 mV past it, and a 0.1 us hold. The transient uses ngspice's default trapezoidal integration with steps of at most 1 ns.
+
+After each run `build/venv/bin/python -m bierail.checks.crossing` reads the crossings' times from the log and RXD from crossing.dat, and counts RXD's crossings of VDD / 2 from the start of each approach to the start of the next. It checks the log for fallbacks and restarts as the threshold bench's check does.
+
+| printed | meaning |
+| --- | --- |
+| dom_edges, rec_edges | RXD's edges in each crossing of the dominant and of the recessive threshold, three of each, at 10, 3 and 1 mV/us in that order; 0 where RXD starts the crossing in the wrong state, first switches before the slow ramp or never switches, and every one 0 where the log check fails or the curve has no branch ends |
+| steer_over_mv | the largest excursion of DOM or DOMB past either rail |
+
+Behavioural sources drive the pins. With a VCVS from the differential in their place, a transient step on the extracted cells took about ten times as long.
+
+On the cells before the slow-crossing mend (tests/cases/latch_without_dummies.spice and output_long_drivers.spice, with the divider, bias and stage extracted) 11 of the 30 dominant crossings read 3 edges, at least one at every corner, and DOM and DOMB went 0.71 V to 0.84 V past the rails. Every recessive crossing read one edge. On the mended cells every one of the 60 crossings reads one edge.
+
+The differential at RXD's first edge less the branch end, dominant / recessive, in mV over -2 V and 7 V:
+
+| corner | 10 mV/us | 3 mV/us | 1 mV/us | steer_over_mv, -2 V / 7 V |
+| --- | --- | --- | --- | --- |
+| tt | +0.68 to +0.80 / -0.70 to -0.68 | +0.08 to +0.18 / -0.10 to -0.04 | -0.09 to +0.05 / +0.09 to +0.16 | 7.45 / 19.04 |
+| ss_hot | +0.95 to +1.04 / -0.89 to -0.89 | +0.25 to +0.29 / -0.19 to -0.15 | +0.04 to +0.13 / +0.04 to +0.07 | 6.09 / 18.51 |
+| ff_cold | +0.49 to +0.61 / -0.51 to -0.40 | +0.01 to +0.13 / +0.00 to +0.09 | -0.12 to +0.02 / +0.17 to +0.25 | 8.37 / 19.73 |
+| sf_cold | +0.73 to +0.81 / -0.70 to -0.65 | +0.20 to +0.21 / -0.16 to -0.14 | +0.04 to +0.08 / +0.02 to +0.04 | 8.24 / 15.43 |
+| fs_hot | +0.67 to +0.87 / -0.55 to -0.44 | +0.02 to +0.31 / +0.13 to +0.24 | -0.15 to +0.14 / +0.31 to +0.41 | 7.25 / 19.71 |
+
+The figures come from `signoff sim signoff/canrx.toml crossing` on the extracted divider, bias and stage, on three cores in 9 minutes 22 s. A run takes about 2.5 minutes on one core, 25 s of it for the curve, because the transient takes about 14,000 steps. The 15 mV to 20 mV of steer_over_mv at 7 V is DOMB, which rises that far above VDD for a few ns as DOM starts to move, before its own driver switches (tt and 7 V, 1 mV/us).

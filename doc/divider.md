@@ -4,7 +4,7 @@ Each bus pin has a top string R_T from the pin to its tap and three arms from th
 
 | port | direction | notes |
 | --- | --- | --- |
-| CANH, CANL | input | bus pins, -3 V to 16 V, powered or not |
+| CANH, CANL | input | bus pins, -3 V to 16 V, powered or not, with edges no faster than 19 V in 1 us (a fall from 16 V to -3 V in 100 ns overstresses the pin-side island diodes) |
 | INH, INL | output | taps to the comparator, 0.80 V to 2.08 V at the threshold over the bus common-mode range (tap_window in the sizing record) |
 | VREFP | supply | top of the arms, equal to VDD |
 | VSS | ground | substrate and the p+ guard ring |

@@ -4,6 +4,8 @@ The summing stage of canrx_input_stage delivers two currents, OUTH and OUTL. can
 
 The hysteresis is made in current. While the bus reads recessive a small current I_h, mirrored from the bias, flows into OUTH, and while it reads dominant into OUTL. The stage then balances at a tap differential of I_h / gm on one side or the other, so the hysteresis at the taps is 2 I_h / gm and at the bus 2 I_h / (gm k), where k is the divider's ratio. It does not depend on the load resistance, so the loads can stay low (26 kohm, a gain gm R of about 2.6) and the summing outputs recover quickly after a bus edge. The state that steers I_h is taken from the inverter chain (DOM and DOMB), so the loop gain is large and the steering switches fully on either side of the thresholds.
 
+The steering must never push the outputs back towards the old state, because at a slow bus crossing the stage has passed its threshold by microvolts when RXD switches. Two parts of the design see to that. Each of DOM and DOMB comes from a small inverter through an RC, so it moves monotonically over about 15 ns and stays within the rails. The DOM driver switches at a higher level of n1 than the chain's second inverter, so that on the DC curve the steering has moved before RXD reads dominant. Each output also carries a dummy switch on the other output's steering signal: a steering switch works in triode, and as its gate moves it gives up or takes its channel charge before its current changes, so the dummy puts the same charge on the other output and only the common mode moves.
+
 ## Ports
 
 | port of canrx_latch | direction | meaning |
@@ -32,10 +34,13 @@ The hysteresis is made in current. While the bus reads recessive a small current
 | XMLT, XML1, XML2 | decision pair, PMOS in an n-well on its common source, tail of two bias units | pair at gm/ID 15 on half the tail |
 | XMD1, XMD2, XMX1, XMX2 | diodes and cross-coupled devices, 4 and 3 fingers of 1 um (beta 0.75) | no hysteresis of their own |
 | XMHT, XMH1, XMH2 | hysteresis source and steering switches | the source's length gives I_h for 60 mV of bus hysteresis at tt and 2.5 V |
+| XMN1, XMN2 | neutralising dummies, drain and source on OUTL (gate DOM) and on OUTH (gate DOMB), in the switches' n-well | the steering switch's size |
 | XMO1 to XMO4 | differential to single ended, the diodes' currents mirrored once | PMOS mirror at gm/ID 5 |
 | XI1 to XI5 | inverter chain, tapered from 1 um to the last stage | the last NMOS gives a 3 ns edge into 15 pF at ss_hot |
+| XS1, XS2 | steering drivers from n1 (DOM) and n2 (DOMB) | the first inverter's NMOS under a PMOS 5 times as wide, stronger than the second inverter's 2.5, so that DOM moves before RXD switches |
+| XRS1, XRS2, XSC1, XSC2 | RC from each driver to DOM and DOMB, rhigh 0.5 um wide and a 5 um x 5 um NMOS gate | 130 kohm at the typical corner |
 
-The sizing refuses a design whose hysteresis leaves the specification's 25 mV to 150 mV at any corner and common-mode point, whose stage cascodes, decision tail or hysteresis source lack 0.1 V of headroom where the decision is made, whose delay with the taps leaves no margin to 80 ns, or whose core current passes 150 uA, naming the corner and point. Far from the thresholds the outputs swing further and may take a stage cascode into triode, which only clips that swing. The record holds those margins too (full_swing_margin_v).
+The sizing refuses a design whose hysteresis leaves the specification's 25 mV to 150 mV at any corner and common-mode point, whose stage cascodes, decision tail or hysteresis source lack 0.1 V of headroom where the decision is made, whose delay with the taps leaves no margin to 80 ns, or whose core current passes 150 uA at the specification's five corners, naming the corner and point. Far from the thresholds the outputs swing further and may take a stage cascode into triode, which only clips that swing. The record holds those margins too (full_swing_margin_v).
 
 ## The form chosen
 
@@ -43,22 +48,22 @@ The sizing works out both forms of hysteresis from the tables at every corner an
 
 | form | bus hysteresis over 5 corners and 11 common modes | outputs' time constant, slowest corner |
 | --- | --- | --- |
-| current (chosen) | 48.3 mV to 89.0 mV | 3.77 ns |
-| Allstot | 56.1 mV to 83.2 mV | 14.21 ns |
+| current (chosen) | 48.3 mV to 89.0 mV | 3.94 ns |
+| Allstot | 56.1 mV to 83.2 mV | 14.84 ns |
 
-The record's latch.form_reason gives the same in words. The figures come from `bierail size latch` at commit 495b9cb.
+The record's latch.form_reason gives the same in words. The figures come from `make size` on the design and record committed with this document. The time constants count the neutralising dummies on each output.
 
 ## Predicted figures
 
-From the sizing record (`make size` at commit 495b9cb), over the 11 common-mode points of the threshold rows:
+From the sizing record (`make size`, the same run), over the 11 common-mode points of the threshold rows and, for the delays, the worst of the 5 points of the delay rows:
 
 | corner | hysteresis, mV | dominant threshold, mV | recessive threshold, mV | core current, uA | taps to RXD, dominant / recessive, ns | taps, ns |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 59.8 to 69.2 | 709.2 to 769.8 | 644.6 to 700.6 | 105.1 | 11.6 / 11.9 | 8.8 / 10.6 |
-| ss_hot | 74.9 to 87.3 | 655.0 to 717.2 | 575.1 to 630.2 | 112.2 | 13.6 / 14.7 | 8.6 / 13.0 |
-| ff_cold | 48.7 to 56.5 | 765.2 to 828.8 | 710.8 to 772.3 | 105.6 | 10.0 / 9.8 | 9.0 / 8.5 |
-| sf_cold | 48.2 to 56.6 | 643.8 to 679.9 | 589.7 to 624.9 | 89.0 | 10.4 / 11.0 | 7.6 / 11.6 |
-| fs_hot | 74.9 to 89.0 | 776.6 to 862.6 | 697.2 to 773.7 | 128.8 | 13.1 / 13.0 | 10.0 / 9.6 |
+| tt | 59.8 to 69.2 | 709.2 to 769.8 | 644.6 to 700.6 | 105.1 | 11.8 / 12.1 | 8.8 / 10.6 |
+| ss_hot | 74.9 to 87.3 | 655.0 to 717.2 | 575.1 to 630.2 | 112.2 | 13.8 / 14.9 | 8.6 / 13.0 |
+| ff_cold | 48.7 to 56.5 | 765.2 to 828.8 | 710.8 to 772.3 | 105.6 | 10.2 / 10.0 | 9.0 / 8.5 |
+| sf_cold | 48.2 to 56.6 | 643.8 to 679.9 | 589.7 to 624.9 | 89.0 | 10.6 / 11.2 | 7.6 / 11.6 |
+| fs_hot | 74.9 to 89.0 | 776.6 to 862.6 | 697.2 to 773.7 | 128.8 | 13.3 / 13.2 | 10.0 / 9.6 |
 
 The hysteresis rises with temperature, because the pairs' gm/ID falls while I_h follows the bias. The thresholds sit half the hysteresis either side of the divider's balance, which the n-well islands raise by up to 70 mV near 0 V common mode. The core current counts the stage and bias, the reference, the decision tail, I_h and the output mirror, whose current flows only while the bus reads dominant.
 
