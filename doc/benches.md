@@ -10,7 +10,7 @@ Sign-off runs three benches of the project on the extracted cells at every corne
 
 ## Stress bench
 
-The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The command attaches canrx_latch and canrx_output to OUTH and OUTL as the receiver joins them when the netlist holds both, but the bench in signoff/canrx.toml does not name them. Its netlist therefore holds no latch and no output, and each output gets 100 kohm to VDD / 2 in their place, which lets the outputs swing at least as far as the latch's 26 kohm loads will. The latch's and the output's own devices are not stressed in sign-off, and they exceed 3.6 V (canrx:spec:device_stress on signoff/pending).
+The stress bench runs on the divider with the bias and the input stage hung on it, as the receiver joins them: INH and INL drive the input stage's pairs, VDD feeds the bias and the stage, VREFP feeds the divider, and the bias's VBN, VBP, VCN, VCP and VSW go to the stage. The bench names all three cells, so signoff puts their extracted netlists into $SIGNOFF_NETLIST. The bench attaches the two cells whenever the netlist or a file it includes holds both of them. If it holds one without the other, or either one with ports other than these, the bench fails. If it holds neither, the divider is stressed alone. The bench names canrx_latch and canrx_output too, so they load OUTH and OUTL as the receiver joins them and their devices are stressed with the rest (their schematics until they are drawn). Their chain's inner nodes pass the rails as RXD switches during a pin step, so device_stress is not met (canrx:spec:device_stress and bierail:miss:stress_with_latch on signoff/pending). A netlist that holds the stage without the latch and output, as some test cases do, gets 100 kohm from each output to VDD / 2 in their place, which lets the outputs swing at least as far as the latch's 26 kohm loads will.
 
 | supply state | VDD | VREFP | what it stands for |
 | --- | --- | --- | --- |
@@ -39,7 +39,7 @@ The figures below are those of the `signoff run` in `.ci/run` on a clone of comm
 | junction_rev_ratio | 0.4460 | 0.4092 | 0.4798 | 0.4875 | 0.4035 |
 | diode_fwd_max_v | 2.0203 | 1.9410 | 2.1744 | 1.9378 | 2.1503 |
 
-These figures leave out the latch and the output, whose places the 100 kohm stand-ins take. On the divider, the bias and the input stage device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V as well. The worst pair is the same bias device at every corner (Xbias.X10, from VDD to VSS), which carries the supply itself. It is set in the split_vdd grid at tt, ss_hot and sf_cold, and during a powered pin step at ff_cold and fs_hot, whose VDD is 3.6 V too. The divider's own worst pair is an R_A unit, from its VREFP end to its body on VSS, in the split_vrefp grid (3.5981 V to 3.5985 V). The worst reverse-biased junction is island isl_l7 with CANL at 16 V, at 40 % to 49 % of its breakdown. The junction check passes at every corner. At ss_hot and fs_hot the 14 island junctions are left out, as described below, so junction_fwd_current_ua is not measured there.
+These figures come from the bench as it stood at 86f4e16, with the 100 kohm stand-ins in place of the latch and the output, so they leave those two cells out. On the divider, the bias and the input stage device_stress reads 3.5998 V at every corner, and split_vdd_max_v reads 3.5998 V as well. The worst pair is the same bias device at every corner (Xbias.X10, from VDD to VSS), which carries the supply itself. It is set in the split_vdd grid at tt, ss_hot and sf_cold, and during a powered pin step at ff_cold and fs_hot, whose VDD is 3.6 V too. The divider's own worst pair is an R_A unit, from its VREFP end to its body on VSS, in the split_vrefp grid (3.5981 V to 3.5985 V). The worst reverse-biased junction is island isl_l7 with CANL at 16 V, at 40 % to 49 % of its breakdown. The junction check passes at every corner. At ss_hot and fs_hot the 14 island junctions are left out, as described below, so junction_fwd_current_ua is not measured there.
 
 ### One sweep a state
 
