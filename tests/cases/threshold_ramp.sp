@@ -19,7 +19,9 @@ EL CANL CM D 0 -0.5
 VD D 0 pwl(0 0.4 200n {(dom_mv - 20) / 1000} 3.2u {(dom_mv + 10) / 1000} 3.4u {(rec_mv + 5) / 1000}
 + 6.6u {(rec_mv - 3) / 1000})
 
-.option klu rshunt=1e12 cshunt=1e-16 noopiter method=gear
+* trtol=1 as in benches/threshold.sp: with the default 7 the ramp at ff_cold and -2 V ended with a time step too
+* small at the divider's island diode.
+.option klu rshunt=1e12 cshunt=1e-16 noopiter method=gear trtol=1
 
 .control
 save v(d) v(rxd) v(vdd)
