@@ -5,7 +5,7 @@ import thresholds
 
 from bierail.checks import threshold
 
-# the restarts and fallbacks of the lead's DC sweeps of the differential: ff_cold and -2 V, sf_cold, tt and -2 V
+# where the design review's DC sweeps of the differential restarted or fell back: ff_cold and -2 V, sf_cold, tt and -2 V
 HARD_POINTS = [("ff_cold", -2), ("sf_cold", 2.5), ("sf_cold", 7), ("tt", -2), ("ff_cold", 7)]
 TYPICAL = ("tt", 2.5)
 

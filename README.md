@@ -11,32 +11,33 @@ You need the IHP SG13G2 kit under PDK_ROOT, ngspice, KLayout, Magic, Netgen, the
 
 | command | time on two cores | leaves behind |
 | --- | --- | --- |
-| `make` (CI runs `make -j2`) | 260 s | build/venv and build/klayout-venv, the gm/ID tables in build/gmid, the sizing record build/design/canrx.sizing.json, the netlists in build/cells and the layouts in build/gds |
-| `make test` | 1293 s (21.6 minutes) | the sign-off run in build/signoff/canrx (report.json and each tool's logs), the extracted netlists in build/extracted, and the decks and logs of `bierail verify` in build/verify and build/verify_extracted |
+| `make` (CI runs `make -j2`) | 176 s | build/venv and build/klayout-venv, the gm/ID tables in build/gmid, the sizing record build/design/canrx.sizing.json, the netlists in build/cells and the layouts in build/gds |
+| `make test` | 2006 s (33.4 minutes) | the sign-off run in build/signoff/canrx (report.json and each tool's logs), the extracted netlists in build/extracted, and the decks and logs of `bierail verify` in build/verify and build/verify_extracted |
 
-Both times come from the run of `.ci/run` that the CI time section below gives step by step. `taskset -c 0,1 make -j2` in a fresh worktree of the same commit took 261 s. `make test` runs `signoff run signoff/canrx.toml`, copies the netlists that its pex check extracted into build/extracted, runs the unit tests on two pytest workers, the guard-ring and centroid checks, and `bierail verify` on the schematics and on the extracted stage and bias. It times each step and prints signoff/pending at the end. The last line of `signoff run` tells you where the block stands. Only SIGNOFF PASS means that it is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
+Both times come from the run of `.ci/run` that the CI time section below gives step by step. `make test` runs `signoff run signoff/canrx.toml`, copies the netlists that its pex check extracted into build/extracted, runs the unit tests on two pytest workers, the guard-ring and centroid checks, and `bierail verify` on the schematics and on the extracted stage and bias. It times each step and prints signoff/pending at the end. The last line of `signoff run` tells you where the block stands. Only SIGNOFF PASS means that it is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 `make` creates build/venv from the `python3` on your PATH for bierail, pytest and the sign-off's commands, so you run bierail as build/venv/bin/bierail. It also creates build/klayout-venv from /usr/bin/python3 (KLAYOUT_PYTHON), whose site-packages `bierail layout` passes to KLayout's own Python in KLAYOUT_PYTHONPATH. laygo2, Jinja2, NumPy and matplotlib (which laygo2 imports) come from PyPI.
 
 ### CI time
 
-CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project keeps it under 30 minutes. The table gives two runs of `.ci/run` on a clean clone with an empty HOME, each pinned to two cores of an 8-core machine whose other cores were busy (`taskset -c 6,7` for commit 86f4e16, `taskset -c 0,1` for ff7a7a4). Both were green and ended SIGNOFF OPEN, with every failing item on signoff/pending.
+CI runs `.ci/run`, which installs the apt packages, runs `make -j2` and then `make test`, each step timed. It must end within 60 minutes on a 2-core machine, and the project aims to keep it under 30 minutes, which it does not meet at present. The table gives the run of `.ci/run` on a clean clone of commit 8d69176 with an empty HOME, pinned to two cores of an 8-core machine (`taskset -c 0,1`). Its unit tests and checks were green. Its sign-off ended SIGNOFF FAIL only on the item device_stress/schematic, which had no pending row yet (the following commit lists it).
 
-| step | commit 86f4e16 | commit ff7a7a4 |
-| --- | --- | --- |
-| apt packages | 4 s | 4 s |
-| `make -j2`: venvs, tables, sizing, netlists, layouts | 260 s | 243 s |
-| `signoff run`, whole | 691 s | 656 s |
-| of which lock, rebuilt, lvs, drc, pex | 0, 0, 10, 24, 72 s | 0, 0, 19, 29, 78 s |
-| of which spec (the gm, rin and stress benches at five corners) | 572 s | 564 s (gm about 30 s, rin about 70 s, stress 394 s for five corners two at a time) |
-| of which faults (five planted faults) | 118 s | 91 s |
-| unit tests, two workers | 363 s (897 passed, 4 listed expected failures) | 278 s (494 passed, 1 listed expected failure) |
-| guard rings and centroids | 3 s | 3 s |
-| `bierail verify` on the schematics | 19 s | 19 s |
-| `bierail verify --extracted`, offset Monte Carlo included | 216 s | 246 s |
-| whole run | 1557 s (25.9 minutes) | 1449 s (24.1 minutes) |
+| step | commit 8d69176 |
+| --- | --- |
+| apt packages | 3 s |
+| `make -j2`: venvs, tables, sizing, netlists, layouts | 176 s |
+| `signoff run`, whole | 1479 s |
+| of which rebuilt, lvs, drc, pex | 0, 10, 16, 49 s |
+| of which spec (the gm, rin, crossing and stress benches at five corners) | 1389 s |
+| of which faults (six planted faults) | 90 s |
+| unit tests, two workers | 366 s (1030 passed, 4 listed expected failures) |
+| guard rings and centroids | 2 s |
+| `bierail verify` on the schematics | 11 s |
+| `bierail verify --extracted`, offset Monte Carlo included | 145 s |
+| `bierail verify --receiver` | 3 s |
+| whole run | 2185 s (36.4 minutes) |
 
-The stress bench is the largest single item, 3.4 to 3.6 minutes a corner on one core (`signoff sim signoff/canrx.toml stress` at tt and ss_hot, commit 86f4e16). At fc4d273, before the stress grid ran as one sweep a state and the unit tests on two workers, the same kind of run took 2913 s.
+The crossing bench and the stress bench take most of the spec step. The crossing bench makes 10 runs of about 2.5 minutes on one core: the spec step took 1098 s in a run at commit 9d09b66, with the crossing bench and the 100 kohm stand-ins on the stress bench, against 564 s at commit ff7a7a4 before the crossing bench. Stressing the latch and the output with the rest added the other 291 s.
 
 ## Commands
 
