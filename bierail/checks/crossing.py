@@ -1,6 +1,5 @@
 # Slow-crossing edge count
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -125,16 +124,7 @@ def measure(log, data):
 def check(folder):
     """Lines to print for the run in folder; where ngspice fell back or the curve restarted past what is
     accepted, the reason and every figure at 0."""
-    folder = Path(folder)
-    texts = []
-    for name in ("run.log", "run.sp"):
-        try:
-            texts.append((folder / name).read_text())
-        except (FileNotFoundError, UnicodeDecodeError) as error:
-            raise CrossingError(f"{folder / name}: cannot read ({error})") from None
-    log, deck = texts
-    if not re.search(r"^Circuit: ", log, re.M):
-        raise CrossingError(f"{folder / 'run.log'}: the log shows no circuit read by ngspice")
+    log, deck = threshold.read_run(folder, CrossingError)
     found, count_ = threshold.problems(log, deck)
     lines = [] if count_ is None else [f"curve_solves = {count_}"]
     if found:
@@ -142,20 +132,11 @@ def check(folder):
     if not crossings(log):
         return lines + ["crossing: failed, the curve has no branch ends, so no crossing ran"] + \
             [f"{name} = 0" for name in FIGURES]
-    return lines + measure(log, read_data(folder / DATA))
+    return lines + measure(log, read_data(Path(folder) / DATA))
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise CrossingError("SIGNOFF_DIR is not set, so there is no run to read")
-        lines = check(folder)
-    except CrossingError as error:
-        print(f"crossing: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return threshold.post(check, CrossingError, "crossing")
 
 
 if __name__ == "__main__":

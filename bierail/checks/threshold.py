@@ -64,19 +64,25 @@ def problems(log, deck):
     return found, count
 
 
-def check(folder):
-    """Lines to print for the run in folder: the count of solves, and where the run fails, why and 0 for each
-    figure of the deck."""
+def read_run(folder, error=ThresholdError):
+    """The log and deck of the signoff run in folder, each raising error where it cannot be read."""
     folder = Path(folder)
     texts = []
     for name in ("run.log", "run.sp"):
         try:
             texts.append((folder / name).read_text())
-        except (FileNotFoundError, UnicodeDecodeError) as error:
-            raise ThresholdError(f"{folder / name}: cannot read ({error})") from None
+        except (FileNotFoundError, UnicodeDecodeError) as cause:
+            raise error(f"{folder / name}: cannot read ({cause})") from None
     log, deck = texts
     if not re.search(r"^Circuit: ", log, re.M):
-        raise ThresholdError(f"{folder / 'run.log'}: the log shows no circuit read by ngspice")
+        raise error(f"{folder / 'run.log'}: the log shows no circuit read by ngspice")
+    return log, deck
+
+
+def check(folder):
+    """Lines to print for the run in folder: the count of solves, and where the run fails, why and 0 for each
+    figure of the deck."""
+    log, deck = read_run(folder)
     found, count = problems(log, deck)
     lines = [] if count is None else [f"curve_solves = {count}"]
     if not found:
@@ -84,17 +90,23 @@ def check(folder):
     return lines + [f"threshold: failed, {reason}" for reason in found] + [f"{name} = 0" for name in FIGURES]
 
 
-def main():
+def post(check, error, bench):
+    """A post script's exit status: the check's lines for the run in $SIGNOFF_DIR on stdout, or its error on
+    stderr and 1."""
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:
-            raise ThresholdError("SIGNOFF_DIR is not set, so there is no run to read")
+            raise error("SIGNOFF_DIR is not set, so there is no run to read")
         lines = check(folder)
-    except ThresholdError as error:
-        print(f"threshold: {error}", file=sys.stderr)
+    except error as cause:
+        print(f"{bench}: {cause}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main():
+    return post(check, ThresholdError, "threshold")
 
 
 if __name__ == "__main__":

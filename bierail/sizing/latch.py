@@ -49,13 +49,13 @@ def _record(design):
     return record, stage, divider
 
 
-def load_length(resistor, w_um, ohm):
-    """The rppd length of a resistance at the typical corner and 27 C."""
+def load_length(resistor, w_um, ohm, name="rppd", role="load", where=""):
+    """The length of a resistor of this model at a resistance, at the typical corner and 27 C."""
     per_um = resistor.body_ohm(w_um, 1.0)
     length = (ohm - resistor.head_ohm(w_um)) / per_um
     if length <= 0:
-        raise SizingError(f"an rppd of {w_um:g} um has {resistor.head_ohm(w_um):.0f} ohm in its heads alone, "
-                          f"more than the {ohm:.0f} ohm load")
+        raise SizingError(f"{where}an {name} of {w_um:g} um has {resistor.head_ohm(w_um):.0f} ohm in its heads "
+                          f"alone, more than the {ohm:.0f} ohm {role}")
     return round(length, 2)
 
 

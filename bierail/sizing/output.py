@@ -145,14 +145,11 @@ def steer_drivers(chain, found):
 
 def steer_resistor(spec, found):
     """The steering resistor's rhigh width and length for its resistance at the typical corner and 27 C."""
-    model = kit.resistor(spec.kit, STEER_RESISTOR)
     width = found["steer_resistor_w_um"]
-    ohm = found["steer_resistor_kohm"] * 1e3
-    length = (ohm - model.head_ohm(width)) / model.body_ohm(width, 1.0)
-    if length <= 0:
-        raise SizingError(f"output: an {STEER_RESISTOR} of {width:g} um has {model.head_ohm(width):.0f} ohm in its "
-                          f"heads alone, more than the {ohm:.0f} ohm steering resistor")
-    return {"w_um": width, "l_um": round(length, 2)}
+    length = latch_sizing.load_length(kit.resistor(spec.kit, STEER_RESISTOR), width,
+                                      found["steer_resistor_kohm"] * 1e3, STEER_RESISTOR, "steering resistor",
+                                      "output: ")
+    return {"w_um": width, "l_um": length}
 
 
 def _record(design):
